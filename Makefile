@@ -1,0 +1,53 @@
+CELLS   := axt_tap_1 axt_nti_1 axt_tiem_1
+CORNERS ?= tt ss
+PYTHON  ?= build/venv/bin/python
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+LEFS     := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all cells views lef-commit test signoff clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+.SECONDEXPANSION:
+
+all: cells
+
+# CELLS
+# Characterisation per corner comes with the Liberty writer; until then CORNERS only reaches the corner file.
+cells: views build/signoff/axtern.corners.toml
+
+views: $(NETLISTS) $(LAYOUTS) $(LEFS)
+
+build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.sh
+	scripts/netlist.sh $* build/cells
+
+build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/template.tcl scripts/magic_cell.tcl
+	AXT_CELL_SCRIPT=cells/$*/$*.tcl $(MAGIC) scripts/magic_cell.tcl > build/$*.magic.log 2>&1 \
+		|| { tail -30 build/$*.magic.log; exit 1; }
+	test -s build/gds/$*.gds && test -s build/mag/$*.lef
+
+build/lef/%.lef: build/mag/%.lef axtern/cells.py
+	$(PYTHON) -m axtern.cells lef $< $@
+
+# LEVELS
+build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py
+	$(PYTHON) -m axtern.levels corners --corners "$(CORNERS)" --out $@
+
+# COMMITTED VIEWS
+# The committed copies are what users and the block read; sign-off's rebuilt check holds them equal.
+lef-commit: $(LEFS) build/signoff/axtern.corners.toml
+	mkdir -p lef
+	cp $(LEFS) lef/
+	cp build/signoff/axtern.corners.toml signoff/axtern.corners.toml
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: cells
+	signoff run signoff/axtern.toml
+
+clean:
+	rm -rf build/cells build/mag build/gds build/lef build/signoff build/*.magic.log

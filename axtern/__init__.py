@@ -1,0 +1,1 @@
+"""Ternary double pass-transistor standard cells for sky130A."""

@@ -1,0 +1,127 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "netlist.sh"
+
+CELLS = {
+    "axt_nti_1": {
+        "ports": ["A", "VGND", "VMID", "VNB", "VPB", "VPWR", "Y"],
+        "devices": [
+            ("sky130_fd_pr__pfet_01v8_hvt", ["Y", "A", "VPWR", "VPB"]),
+            ("sky130_fd_pr__nfet_01v8", ["Y", "A", "VGND", "VNB"]),
+        ],
+    },
+    "axt_tiem_1": {
+        "ports": ["VGND", "VMID", "VNB", "VPB", "VPWR", "TM"],
+        "devices": [("sky130_fd_pr__res_generic_m1", ["VMID", "TM"])],
+    },
+    "axt_tap_1": {
+        "ports": ["VGND", "VMID", "VPWR"],
+        "devices": [],
+    },
+}
+
+
+def run_netlist(cell, outdir, script=SCRIPT, tmp_home=None):
+    env = dict(os.environ)
+    if tmp_home is not None:
+        tmp_home.mkdir(exist_ok=True)
+        env["HOME"] = str(tmp_home)
+    return subprocess.run(
+        ["bash", str(script), cell, str(outdir)],
+        env=env, capture_output=True, text=True, timeout=120,
+    )
+
+
+def read_subckt(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    heads = [line for line in lines if line.lower().startswith(".subckt")]
+    assert len(heads) == 1, lines
+    start = lines.index(heads[0])
+    end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    assert start < end
+
+    name, *ports = heads[0].split()[1:]
+    ports = [port for port in ports if "=" not in port]
+    devices = []
+    for line in lines[start + 1:end]:
+        words = [word for word in line.split() if "=" not in word]
+        devices.append((words[-1], words[1:-1]))
+    return name, ports, devices
+
+
+# CELLS
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_cell_netlist(cell, tmp_path):
+    result = run_netlist(cell, tmp_path / "out", tmp_home=tmp_path / "home")
+    assert result.returncode == 0, result.stderr
+    netlist = tmp_path / "out" / f"{cell}.spice"
+    assert netlist.is_file()
+
+    name, ports, devices = read_subckt(netlist)
+    assert name == cell
+    assert ports == CELLS[cell]["ports"]
+    assert sorted(devices) == sorted(CELLS[cell]["devices"])
+
+
+def test_nti_device_parameters(tmp_path):
+    result = run_netlist("axt_nti_1", tmp_path, tmp_home=tmp_path / "home")
+    assert result.returncode == 0, result.stderr
+    for line in (tmp_path / "axt_nti_1.spice").read_text().splitlines():
+        if line.startswith("XM"):
+            params = dict(word.split("=", 1) for word in line.split() if "=" in word)
+            assert {"L", "W"} <= params.keys()
+            assert params["nf"] == "1"
+
+
+# FAILURES
+def test_unknown_cell_fails(tmp_path):
+    result = run_netlist("nokit", tmp_path)
+    assert result.returncode != 0
+    assert not list(tmp_path.iterdir())
+
+
+def test_missing_device_symbol_fails(tmp_path):
+    # xschem itself exits with 0 here, so the script's own check is what fails.
+    tree = tmp_path / "tree"
+    (tree / "scripts").mkdir(parents=True)
+    shutil.copy(SCRIPT, tree / "scripts" / "netlist.sh")
+    source = ROOT / "cells" / "axt_nti_1"
+    broken = tree / "cells" / "axt_nti_1"
+    broken.mkdir(parents=True)
+    shutil.copy(source / "axt_nti_1.sym", broken)
+    schematic = (source / "axt_nti_1.sch").read_text()
+    assert "sky130_fd_pr/nfet_01v8.sym" in schematic
+    (broken / "axt_nti_1.sch").write_text(
+        schematic.replace("sky130_fd_pr/nfet_01v8.sym", "sky130_fd_pr/nfet_nokit.sym"))
+
+    result = run_netlist("axt_nti_1", tmp_path / "out", script=tree / "scripts" / "netlist.sh",
+                         tmp_home=tmp_path / "home")
+    assert result.returncode != 0
+    assert not (tmp_path / "out" / "axt_nti_1.spice").exists()
+
+
+def test_missing_symbol_fails(tmp_path):
+    tree = tmp_path / "tree"
+    (tree / "scripts").mkdir(parents=True)
+    shutil.copy(SCRIPT, tree / "scripts" / "netlist.sh")
+    cell = tree / "cells" / "axt_tap_1"
+    cell.mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "axt_tap_1" / "axt_tap_1.sch", cell)
+
+    result = run_netlist("axt_tap_1", tmp_path / "out", script=tree / "scripts" / "netlist.sh")
+    assert result.returncode != 0
