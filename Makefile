@@ -7,12 +7,19 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells views lef-commit test signoff clean
+.PHONY: all cells views commit-views test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
 all: cells
+
+# PYTHON
+# The project's own venv, so that nothing depends on what HOME or the system site-packages hold.
+$(PYTHON): pyproject.toml
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -e '.[test]'
+	touch $@
 
 # CELLS
 # Characterisation per corner comes with the Liberty writer; until then CORNERS only reaches the corner file.
@@ -28,22 +35,22 @@ build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/templ
 		|| { tail -30 build/$*.magic.log; exit 1; }
 	test -s build/gds/$*.gds && test -s build/mag/$*.lef
 
-build/lef/%.lef: build/mag/%.lef axtern/cells.py
+build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(PYTHON)
 	$(PYTHON) -m axtern.cells lef $< $@
 
 # LEVELS
-build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py
+build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(PYTHON)
 	$(PYTHON) -m axtern.levels corners --corners "$(CORNERS)" --out $@
 
 # COMMITTED VIEWS
 # The committed copies are what users and the block read; sign-off's rebuilt check holds them equal.
-lef-commit: $(LEFS) build/signoff/axtern.corners.toml
+commit-views: $(LEFS) build/signoff/axtern.corners.toml
 	mkdir -p lef
 	cp $(LEFS) lef/
 	cp build/signoff/axtern.corners.toml signoff/axtern.corners.toml
 
 # TESTS AND SIGN-OFF
-test:
+test: | $(PYTHON)
 	$(PYTHON) -m pytest -q
 
 signoff: cells

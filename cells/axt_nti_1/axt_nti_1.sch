@@ -23,7 +23,7 @@ C {devices/iopin.sym} 420 -380 3 0 {name=p6 lab=VPWR}
 C {devices/opin.sym} 540 -260 0 0 {name=p7 lab=Y}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -320 0 0 {name=M2
 W=0.42
-L=1
+L=2
 nf=1
 mult=1
 model=pfet_01v8_hvt

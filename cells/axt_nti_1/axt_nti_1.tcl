@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] .. template.tcl]
 
-axt::begin axt_nti_1 4 {A VGND VMID VNB VPB VPWR Y}
+axt::begin axt_nti_1 7 {A VGND VMID VNB VPB VPWR Y}
 axt::wells
 
 # PULL-DOWN
@@ -13,12 +13,12 @@ axt::rect poly 0.42 0.22 0.77 1.95
 axt::rect poly 1.05 0.22 1.40 1.95
 
 # PULL-UP
-# pfet_01v8_hvt W = 0.42, L = 1, long to keep the switching point low
-axt::rect pdiff 0.135 1.95 1.705 2.37
-axt::rect poly 0.42 1.82 1.42 2.50
-axt::rect pfethvt 0.42 1.95 1.42 2.37
+# pfet_01v8_hvt W = 0.42, L = 2, weak so that the switching point stays low (doc/levels.md)
+axt::rect pdiff 0.135 1.95 2.705 2.37
+axt::rect poly 0.42 1.82 2.42 2.50
+axt::rect pfethvt 0.42 1.95 2.42 2.37
 axt::contact pdc 0.28 2.16
-axt::contact pdc 1.56 2.16
+axt::contact pdc 2.56 2.16
 
 # INPUT A
 # The poly contact sits 0.3 um in from the cell edge to keep npc clear of a neighbour's.
@@ -33,10 +33,10 @@ axt::rect locali 0.195 1.995 0.365 2.72
 
 # OUTPUT Y
 axt::rect locali 0.825 0.435 0.995 1.62
-axt::rect locali 0.825 1.45 1.645 1.62
-axt::rect locali 1.475 1.45 1.645 2.325
+axt::rect locali 0.825 1.45 2.645 1.62
+axt::rect locali 2.475 1.45 2.645 2.325
 
 axt::pin A locali 0.425 1.195 0.595 1.555 signal input
-axt::pin Y locali 1.475 1.45 1.645 2.325 signal output
+axt::pin Y locali 2.475 1.45 2.645 2.325 signal output
 
 axt::finish

@@ -1,0 +1,96 @@
+"""Switching point and level margins of an extracted literal cell, as a sign-off bench.
+
+    python -m axtern.margin axt_nti_1 --signoff
+"""
+
+import argparse
+import os
+import shutil
+import sys
+from pathlib import Path
+
+from axtern import levels, spice
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches" / "levels"
+
+LITERALS = {
+    "axt_nti_1": ("nti", BENCHES / "nti_cell.sp"),
+}
+
+SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VMID")
+
+
+class MarginBenchError(Exception):
+    pass
+
+
+def figures(kind, vsw, vsw_last, vmid, vdd):
+    """Margins of one switching point, in mV, by the rules of tech/levels.toml.
+
+    A transfer curve that crosses VDD/2 more than once has no single
+    switching point, so it is refused.
+    """
+    if abs(vsw - vsw_last) > 1e-3:
+        raise MarginBenchError(f"the output crosses VDD/2 at {vsw:.4f} V and again at {vsw_last:.4f} V")
+    if kind == "nti":
+        return {
+            "vsw_mv": vsw * 1000,
+            "margin_mv": levels.nti_margin_mv(vsw, vmid, vdd),
+            "low_margin_mv": levels.nti_low_margin_mv(vsw, vdd),
+        }
+    if kind == "pti":
+        return {
+            "vsw_mv": vsw * 1000,
+            "margin_mv": levels.pti_margin_mv(vsw, vmid, vdd),
+            "high_margin_mv": levels.pti_high_margin_mv(vsw, vdd),
+        }
+    raise MarginBenchError(f"unknown literal kind {kind!r}")
+
+
+def signoff_environment():
+    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(key)]
+    if missing:
+        raise MarginBenchError(f"not run by signoff: {', '.join(missing)} not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vmid = float(os.environ["SIGNOFF_VMID"])
+    except ValueError as error:
+        raise MarginBenchError(f"unreadable supply from signoff: {error}") from None
+    return (Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_DIR"]), vdd, vmid)
+
+
+def measure(cell, netlist, header, folder, vdd, vmid):
+    if cell not in LITERALS:
+        raise MarginBenchError(f"{cell} is not a literal cell; known: {', '.join(LITERALS)}")
+    kind, deck = LITERALS[cell]
+    for path in (netlist, header):
+        if not path.is_file():
+            raise MarginBenchError(f"{path} does not exist")
+    run_folder = folder / f"margin_{cell}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(netlist, run_folder / "cell.spice")
+    result = spice.run(deck, run_folder, header.read_text(), expect=("vsw", "vsw_last"))
+    return figures(kind, result["vsw"], result["vsw_last"], vmid, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m axtern.margin")
+    parser.add_argument("cell")
+    parser.add_argument("--signoff", action="store_true", required=True,
+                        help="run as a sign-off bench on the netlist and corner that signoff gives")
+    args = parser.parse_args(argv)
+
+    try:
+        netlist, header, folder, vdd, vmid = signoff_environment()
+        result = measure(args.cell, netlist, header, folder, vdd, vmid)
+    except (MarginBenchError, spice.SpiceError) as error:
+        print(f"axtern.margin: {args.cell}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

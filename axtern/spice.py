@@ -1,0 +1,133 @@
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+from pathlib import Path
+
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+HEADER_NAME = "corner.spice"
+DECK_NAME = "deck.sp"
+LOG_NAME = "run.log"
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
+ERROR = re.compile(r"^\s*(\*+\s*)?(error\b|fatal\b)|\bfailed!|simulation interrupted",
+                   re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that did not give a trustworthy set of figures."""
+
+
+def model_library():
+    """Return the path of the kit's combined model library, checked to exist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the sky130A models cannot be found")
+    path = Path(root) / MODEL_LIBRARY
+    if not path.is_file():
+        raise SpiceError(f"model library {path} does not exist")
+    return path
+
+
+def header(process, temp, params):
+    """Return the text of a corner header.
+
+    ``process`` is a section of the combined library (tt, ss, ff, sf, fs),
+    ``temp`` is in degrees C and ``params`` maps parameter names to numbers,
+    written as ``.param`` lines (``vdd`` and ``vmid`` among them).
+    """
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process {process!r}; expected one of {', '.join(PROCESSES)}")
+    lines = [f".lib {model_library()} {process}", f".temp {float(temp):g}"]
+    for name, value in params.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpiceError(f"parameter {name} = {value!r} is not a finite number")
+        lines.append(f".param {name} = {value!r}")
+    return "\n".join(lines) + "\n"
+
+
+def parse(text):
+    """Return the ``name = value`` figures of an ngspice log as floats.
+
+    An error line, a figure whose value is not a number and a name printed
+    twice each raise :class:`SpiceError`.
+    """
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if ERROR.search(line):
+            raise SpiceError(f"ngspice reported an error on log line {number}: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figure = float(value)
+        except ValueError:
+            raise SpiceError(f"figure {name} on log line {number} does not parse: {line.strip()}") from None
+        if not math.isfinite(figure):
+            raise SpiceError(f"figure {name} on log line {number} is not finite: {line.strip()}")
+        if name in figures:
+            raise SpiceError(f"figure {name} is printed twice")
+        figures[name] = figure
+    return figures
+
+
+def run(deck, folder, corner, expect=(), timeout=900, ngspice="ngspice"):
+    """Run ``deck`` in ``folder`` with the header text ``corner``; return its figures.
+
+    The deck includes ``corner.spice`` (the header, see :func:`header`) and
+    prints each figure as ``name = value`` (``meas``, ``print`` or ``echo``).
+    It runs in batch mode with one thread.  The folder loses an earlier
+    run's files and receives the deck, the header, a ``.spiceinit`` and
+    ``run.log``.  Every name in ``expect`` must be among the figures.
+    Raises :class:`SpiceError` on a missing ngspice, a non-zero exit, an
+    error line, a time-out, a garbled figure or a missing one.
+    """
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise SpiceError(f"ngspice executable {ngspice!r} not found")
+
+    deck = Path(deck)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (DECK_NAME, HEADER_NAME, LOG_NAME):
+        (folder / name).unlink(missing_ok=True)
+    shutil.copyfile(deck, folder / DECK_NAME)
+    (folder / HEADER_NAME).write_text(corner)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.Popen([executable, "-b", DECK_NAME], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        process.communicate()
+        raise SpiceError(f"{deck} timed out after {timeout} s in {folder}") from None
+
+    log = stdout + "\n" + stderr
+    (folder / LOG_NAME).write_text(log)
+    if process.returncode != 0:
+        raise SpiceError(f"{deck} exited with status {process.returncode}; see {folder / LOG_NAME}")
+    try:
+        figures = parse(log)
+    except SpiceError as error:
+        raise SpiceError(f"{deck} in {folder}: {error}") from None
+
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise SpiceError(f"{deck} in {folder} did not print {', '.join(missing)}")
+    return figures

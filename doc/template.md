@@ -1,0 +1,62 @@
+# Row template
+
+Every axtern row cell is drawn on one template, cells/template.tcl, so that cells abut each other and the
+sky130_fd_sc_hd cells in a unithd row. A cell script calls `axt::begin` with its name, its width in sites
+and its port order, draws its own devices and wiring, and ends with `axt::finish`, which runs Magic's DRC
+and writes the .mag, GDS and LEF. Magic numbers the ports in the schematic's order, so the LEF pins and the
+netlist agree.
+
+## Numbers
+
+All figures are in um, with the cell's lower left corner at the origin and W the cell width.
+
+| item | value |
+|---|---|
+| site | unithd, 0.46 x 2.72 |
+| VGND rail | met1, y = -0.24 to 0.24, full width, li1 y = -0.085 to 0.085 under it with one mcon per site |
+| VPWR rail | met1, y = 2.48 to 2.96, full width, li1 y = 2.635 to 2.805 under it with one mcon per site |
+| VMID strap | met2, full width, y = 1.22 to 1.50 (centre 1.36, width 0.28) |
+| n-well | x = -0.19 to W + 0.19, y = 1.305 to 2.91 |
+| nsdm | y = -0.19 to 1.015, full width |
+| psdm | y = 1.355 to 2.91, full width |
+| hvtp | y = 1.25 to 2.72, full width |
+| areaid.standardc | the cell box, 0 to W by 0 to 2.72 |
+| tap cell implants | psdm y = 0.19 to 0.975 and 2.53 to 2.91, nsdm y = -0.19 to 0.19 and 1.395 to 2.53 |
+| widest tapless cell | 29 sites (13.34) |
+
+The strap sits on the row centre, so a flipped row puts it at the same height and straps of abutted
+cells join into one line along the row. It is 0.28 wide everywhere, the drawn width of a via2, so the
+block's VMID stripes can drop a via2 anywhere along it. That also keeps a 1-site piece (0.129 um2) above
+met2's minimum area of 0.0676 um2. VMID never uses the met1 rails.
+
+The implant, well and hvtp edges are those of the sky130_fd_sc_hd cells, so the implants of neighbours
+merge without notches. Magic derives implants from the diffusion it is given, and it writes areaid.sc only
+around its standard-cell device types, so the template sets the full-width edges through Magic's
+MASKHINTS_NSDM, MASKHINTS_PSDM, MASKHINTS_HVTP and MASKHINTS_STDCELL properties. The abutment box is
+FIXED_BBOX.
+
+## Rules found at the cell edge
+
+Two rules set how close a cell's own shapes may come to its sides. Both were found by `signoff run
+signoff/axtern.toml` (checks drc and abutment), which places each cell between taps and beside itself
+and three kit cells in every flip.
+
+- Diffusion and taps keep 0.135 from the side, so that two neighbours are 0.27 apart (difftap.3).
+- A poly contact keeps its npc at least 0.21 from the side. A kit neighbour (nand2_1) brings its own npc
+  to 0.058 from its side, and npc.2 asks for 0.27 between them. In axt_nti_1 the contact is 0.425 in.
+
+## Pins
+
+Signal pins are on li1, placed near the 0.46 x 0.34 grid where the devices allow. VGND and VPWR are met1
+pins with SHAPE ABUTMENT, and VMID is a met2 pin with USE POWER and SHAPE ABUTMENT. In cells with devices
+the n-well carries the VPB label and the p-well the VNB label, as in the kit. The tap cell has no body pins
+because it ties the wells to the rails.
+
+## Taps
+
+Row cells are tapless. axt_tap_1 is one site wide, with a substrate tap (psc to VGND) and a well tap
+(two nsc to VPWR). sky130 asks for every point within 15 of a tap of the same well. The block places tap
+columns as the sky130hd platform does (tapcell with a distance of 14), which leaves 27.14 free in inner
+rows and 13.34 in the first and last rows. A tapless cell is therefore at most 29 sites wide. The LEF step
+of `make cells` (python -m axtern.cells lef) refuses a wider cell unless it is marked as carrying its own
+taps.
