@@ -207,7 +207,7 @@ def test_corner_file_refuses_unknown_and_recorded_corners(tmp_path):
 # NGSPICE RUNNER
 
 def test_parse_figures():
-    figures = spice.parse((CASES / "spice" / "good.log").read_text())
+    figures = spice.parse((CASES / "spice" / "good.out").read_text())
     assert figures == {"vout_low": 1.8, "idd_mid": 2.418e-08, "vsw": 0.6034}
 
 
@@ -233,7 +233,7 @@ def _fake_run(tmp_path, monkeypatch, log, expect=(), exit_status=0, sleep=None, 
 
 
 def test_run_collects_figures(tmp_path, monkeypatch):
-    figures = _fake_run(tmp_path, monkeypatch, "good.log", expect=["vsw"])
+    figures = _fake_run(tmp_path, monkeypatch, "good.out", expect=["vsw"])
     assert figures["vsw"] == 0.6034
     assert (tmp_path / "run" / ".spiceinit").read_text().count("num_threads=1") == 1
     assert (tmp_path / "run" / "corner.spice").read_text() == ".param vdd = 1.8\n"
@@ -241,27 +241,27 @@ def test_run_collects_figures(tmp_path, monkeypatch):
 
 def test_run_garbled_output_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="does not parse"):
-        _fake_run(tmp_path, monkeypatch, "garbled.log")
+        _fake_run(tmp_path, monkeypatch, "garbled.out")
 
 
 def test_run_ngspice_error_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="unknown subckt"):
-        _fake_run(tmp_path, monkeypatch, "error.log")
+        _fake_run(tmp_path, monkeypatch, "error.out")
 
 
 def test_run_exit_status_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="status 1"):
-        _fake_run(tmp_path, monkeypatch, "good.log", exit_status=1)
+        _fake_run(tmp_path, monkeypatch, "good.out", exit_status=1)
 
 
 def test_run_missing_figure_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="did not print vsw_last"):
-        _fake_run(tmp_path, monkeypatch, "good.log", expect=["vsw", "vsw_last"])
+        _fake_run(tmp_path, monkeypatch, "good.out", expect=["vsw", "vsw_last"])
 
 
 def test_run_timeout_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="timed out"):
-        _fake_run(tmp_path, monkeypatch, "good.log", sleep=20, timeout=0.5)
+        _fake_run(tmp_path, monkeypatch, "good.out", sleep=20, timeout=0.5)
 
 
 def test_run_missing_executable_fails(tmp_path):
