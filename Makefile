@@ -1,13 +1,15 @@
 CELLS   := axt_tap_1 axt_nti_1 axt_tiem_1
 CORNERS ?= tt ss
-PYTHON  ?= build/venv/bin/python
+PYTHON3 ?= python3
+PYTHON  := build/venv/bin/python
+VENV    := build/venv/installed.stamp
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells views commit-views test signoff clean
+.PHONY: all venv cells views commit-views test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -16,9 +18,11 @@ all: cells
 
 # PYTHON
 # The project's own venv, so that nothing depends on what HOME or the system site-packages hold.
-$(PYTHON): pyproject.toml
-	python3 -m venv build/venv
-	build/venv/bin/pip install -q -e '.[test]'
+venv: $(VENV)
+
+$(VENV): pyproject.toml
+	$(PYTHON3) -m venv build/venv
+	$(PYTHON) -m pip install -q -e '.[test]'
 	touch $@
 
 # CELLS
@@ -35,11 +39,11 @@ build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/templ
 		|| { tail -30 build/$*.magic.log; exit 1; }
 	test -s build/gds/$*.gds && test -s build/mag/$*.lef
 
-build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(PYTHON)
+build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 	$(PYTHON) -m axtern.cells lef $< $@
 
 # LEVELS
-build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(PYTHON)
+build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(VENV)
 	$(PYTHON) -m axtern.levels corners --corners "$(CORNERS)" --out $@
 
 # COMMITTED VIEWS
@@ -50,7 +54,7 @@ commit-views: $(LEFS) build/signoff/axtern.corners.toml
 	cp build/signoff/axtern.corners.toml signoff/axtern.corners.toml
 
 # TESTS AND SIGN-OFF
-test: | $(PYTHON)
+test: | $(VENV)
 	$(PYTHON) -m pytest -q
 
 signoff: cells

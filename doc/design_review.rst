@@ -129,3 +129,22 @@ Second review
        25 to 100 C). The project row nti_low_margin_mv on the extracted axt_nti_1 at tt and ss, 25,
        85 and 100 C (bench margin_nti). The PTI's row comes with axt_pti_1.
      - NTI passes; PTI open
+
+Planted faults
+--------------
+
+Each fault that the specification names is a ``[[fault]]`` entry in signoff/axtern.toml, added with
+the part it tests. Sign-off applies its patch to a copy of the project, rebuilds, and requires a check
+that passes on the product to fail on the copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - fault
+     - patch
+     - check that catches it
+   * - tiem_vmid_via_removed
+     - tests/faults/tiem_vmid_via_removed.patch leaves out the via1 between the TM path and the VMID
+       strap of axt_tiem_1
+     - lvs: the layout's res_generic_m1 has no end on VMID
