@@ -1,8 +1,3 @@
-"""Row-cell rules applied to each LEF that Magic writes, and the committed LEF header.
-
-    python -m axtern.cells lef build/mag/axt_nti_1.lef build/lef/axt_nti_1.lef
-"""
-
 import argparse
 import re
 import sys

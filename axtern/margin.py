@@ -1,8 +1,3 @@
-"""Switching point and level margins of an extracted literal cell, as a sign-off bench.
-
-    python -m axtern.margin axt_nti_1 --signoff
-"""
-
 import argparse
 import os
 import shutil

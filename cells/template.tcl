@@ -1,8 +1,3 @@
-# Row template shared by every axtern row cell. A cell script sources this file, calls
-# axt::begin, draws its own devices and wiring in um, and ends with axt::finish.
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/NAME/NAME.tcl
-
 namespace eval axt {
     # ROW NUMBERS (doc/template.md)
     variable site_width   0.46
@@ -40,20 +35,10 @@ proc axt::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc axt::erase_rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    erase $layer
-}
-
-# Square contact of 0.17 um centred on (x, y), with the landing layers around it
+# Square 0.17 um contact centred on (x, y)
 proc axt::contact {type x y} {
     set half 0.085
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# li1 over a licon needs 0.08 um beyond it in one direction (li.5): pad vertically
-proc axt::licon_li {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
 # mcon with met1 pad: 0.03 um all round, 0.06 um in one direction (ct.4, met1.5)
