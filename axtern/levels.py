@@ -23,7 +23,7 @@ INPUT_LABELS = ("0", "VMID - 10%", "VMID", "VMID + 10%", "VDD")
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 STACK = {"nti": 1, "pti": 2}    # series pull-down devices drawn in each deck
-SMALL_CELL_MAX_W = 1.0          # NTI devices up to this size fit a cell of about 7 sites
+SMALL_CELL_MAX_W = 1.0          # NTI fingers up to this width fit a cell of about 7 sites
 SMALL_CELL_MAX_L = 2.0          # at 2 um the NTI pull-up is as strong as the PTI pull-down at ss 25 C
 
 
@@ -56,8 +56,13 @@ SWEEP_CORNERS = (
 @dataclass(frozen=True)
 class Device:
     model: str
-    w: float
+    w: float                    # width of one finger
     l: float
+    fingers: int = 1            # parallel devices of width w, the ngspice multiplier m
+
+    def size_text(self):
+        text = f"{self.w:g}/{self.l:g}"
+        return f"{text} m={self.fingers}" if self.fingers > 1 else text
 
 
 @dataclass(frozen=True)
@@ -78,7 +83,8 @@ class Candidate:
 
     @property
     def gate_area(self):
-        return self.up.w * self.up.l + self.stack * self.down.w * self.down.l
+        up, down = self.up, self.down
+        return up.fingers * up.w * up.l + self.stack * down.fingers * down.w * down.l
 
     @property
     def small(self):
@@ -88,11 +94,25 @@ class Candidate:
 
     def sizes(self):
         stack = f"{self.stack} x " if self.stack > 1 else ""
-        return f"P {self.up.w:g}/{self.up.l:g} ; N {stack}{self.down.w:g}/{self.down.l:g}"
+        return f"P {self.up.size_text()} ; N {stack}{self.down.size_text()}"
+
+    def params(self):
+        """Return the size parameters that the deck reads from its header."""
+        return {
+            "up_w": self.up.w,
+            "up_l": self.up.l,
+            "up_m": self.up.fingers,
+            "down_w": self.down.w,
+            "down_l": self.down.l,
+            "down_m": self.down.fingers,
+        }
 
 
 def check_size(device):
     """Raise LevelsError for a device size the library does not draw."""
+    if isinstance(device.fingers, bool) or not isinstance(device.fingers, int) \
+            or device.fingers < 1:
+        raise LevelsError(f"{device.model} has {device.fingers!r} fingers")
     if device.w < 0.42:
         raise LevelsError(f"{device.model} W = {device.w} um is under 0.42 um")
     for value in (device.w, device.l):
@@ -105,14 +125,16 @@ def check_size(device):
         raise LevelsError(f"{device.model} W/L 0.42/{device.l} lies in the bin that is avoided")
 
 
+# A 1 um nfet is drawn as two 0.5 um fingers in the row, and the narrow fingers switch lower
+# than one wide device, so such candidates are swept as drawn.
 CANDIDATES = (
     Candidate("nti_a", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.42, 0.35)),
-    Candidate("nti_b", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 1.0, 0.35)),
+    Candidate("nti_b", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.5, 0.35, fingers=2)),
     Candidate("nti_c", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.42, 0.15)),
     Candidate("nti_d", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.65, 0.35)),
-    Candidate("nti_e", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 1.0, 0.18)),
-    Candidate("nti_f", "nti", Device(PFET_HVT, 0.42, 1.5), Device(NFET, 1.0, 0.35)),
-    Candidate("nti_g", "nti", Device(PFET_HVT, 0.42, 2.0), Device(NFET, 1.0, 0.35)),
+    Candidate("nti_e", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.5, 0.18, fingers=2)),
+    Candidate("nti_f", "nti", Device(PFET_HVT, 0.42, 1.5), Device(NFET, 0.5, 0.35, fingers=2)),
+    Candidate("nti_g", "nti", Device(PFET_HVT, 0.42, 2.0), Device(NFET, 0.5, 0.35, fingers=2)),
     Candidate("pti_a", "pti", Device(PFET_HVT, 4.0, 0.15), Device(NFET, 0.42, 8.0)),
     Candidate("pti_b", "pti", Device(PFET_HVT, 2.0, 0.15), Device(NFET, 0.42, 8.0)),
     Candidate("pti_c", "pti", Device(PFET_HVT, 4.0, 0.15), Device(NFET, 0.42, 16.0), reference=True),
@@ -263,9 +285,52 @@ def _by_temp(table, key, where):
     return result
 
 
+def _device(table, key, literal, where):
+    value = _take(table, key, (dict,), where)
+    where = f"{where} {key}"
+    number = (int, float)
+    device = Device(
+        model=_take(value, "model", (str,), where),
+        w=float(_take(value, "w", number, where)),
+        l=float(_take(value, "l", number, where)),
+        fingers=_take(value, "fingers", (int,), where),
+    )
+    if device.fingers < 1:
+        raise LevelsError(f"{where}: fingers = {device.fingers} is under 1")
+    count = _take(value, "count", (int,), where)
+    drawn = STACK[literal] if key == "down" else 1
+    if count != drawn:
+        raise LevelsError(f"{where}: count = {count}, but the {literal} deck has {drawn} in series")
+    return device
+
+
+def _candidate(table, name_key, literal, where):
+    name = _take(table, name_key, (str,), where)
+    if literal not in STACK:
+        raise LevelsError(f"{where}: unknown literal {literal!r}")
+    return Candidate(name, literal, _device(table, "up", literal, where),
+                     _device(table, "down", literal, where))
+
+
+def _literals(data, path):
+    return {literal: _candidate(_take(data, literal, (dict,), str(path)), "candidate", literal,
+                                f"{path} [{literal}]")
+            for literal in STACK}
+
+
+def literals(path=LEVELS_FILE):
+    """Return the chosen NTI and PTI of a levels file as Candidates by literal."""
+    return _literals(load(path), path)
+
+
 def read(path=LEVELS_FILE):
-    """Return every corner of a levels file as a dict of Corner by name."""
+    """Return every corner of a levels file as a dict of Corner by name.
+
+    The chosen literals are checked as well, so that a file with a missing
+    or garbled device fails here too.
+    """
     data = load(path)
+    _literals(data, path)
     tables = _take(data, "corner", (list,), str(path))
     corners = {}
     for index, table in enumerate(tables):
@@ -307,14 +372,7 @@ def corner(name, path=LEVELS_FILE):
 
 def _simulate(job):
     candidate, sweep_corner, temp, vmid, folder = job
-    params = {
-        "vdd": sweep_corner.vdd,
-        "vmid": vmid,
-        "up_w": candidate.up.w,
-        "up_l": candidate.up.l,
-        "down_w": candidate.down.w,
-        "down_l": candidate.down.l,
-    }
+    params = {"vdd": sweep_corner.vdd, "vmid": vmid, **candidate.params()}
     header = spice.header(sweep_corner.process, temp, params)
     expect = ["vsw", "vsw_last", "idrive_up", "idrive_down"] \
         + [f"vout_{i}" for i in INPUTS] + [f"idd_{i}" for i in INPUTS]
@@ -437,7 +495,8 @@ def _by_temp_text(values, render):
 
 
 def _device_text(device, count=1):
-    return f'{{model = "{device.model}", w = {device.w!r}, l = {device.l!r}, count = {count}}}'
+    return (f'{{model = "{device.model}", w = {device.w!r}, l = {device.l!r}, '
+            f'count = {count}, fingers = {device.fingers}}}')
 
 
 def _render(nti, pti, placements, scores, first, final):
@@ -603,10 +662,12 @@ def table(levels=LEVELS_FILE):
             + " | worst margin (mV) | I(VPWR) at VDD/2, tt 25 C (nA) "
             "| pull-up drive, ss 25 C (uA) | pull-down drive, ss 25 C (uA) |",
             "|---|---|" + "---|" * len(SWEEP_CORNERS) + "---|---|---|---|"]
-    for raw in data.get("candidate", []):
-        up = Device(raw["up"]["model"], raw["up"]["w"], raw["up"]["l"])
-        down = Device(raw["down"]["model"], raw["down"]["w"], raw["down"]["l"])
-        sizes = Candidate(raw["name"], raw["literal"], up, down).sizes()
+    for index, raw in enumerate(_take(data, "candidate", (list,), str(levels))):
+        where = f"{levels} candidate {index + 1}"
+        if not isinstance(raw, dict):
+            raise LevelsError(f"{where} is not a table")
+        literal = _take(raw, "literal", (str,), where)
+        sizes = _candidate(raw, "name", literal, where).sizes()
         spans = []
         for k in SWEEP_CORNERS:
             values = raw[f"vsw_{k.name}"].values()

@@ -64,7 +64,7 @@ First review
      - VMID per corner at the midpoint of the worst switching points, with 20 mV of margin.
      - ``python -m axtern.levels sweep`` (doc/levels.md). The margin_nti bench on the extracted cell.
        The truth benches and the cascade bench come later.
-     - open: ss misses by 5.8 mV over 25 to 100 C with the planning PTI
+     - open: ss misses by 22.1 mV (margin -2.1 mV) over 25 to 100 C with the planning PTI
    * - R7
      - low
      - A 500 ps maximum step puts the fall slew 46% and the delay 13.7% off a 2 ps reference at ss.

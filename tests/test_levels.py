@@ -55,6 +55,37 @@ def test_reader_wrong_type(tmp_path):
         levels.read(path)
 
 
+def test_reader_returns_literals():
+    chosen = levels.literals(GOOD)
+    assert chosen["nti"].name == "nti_g"
+    assert chosen["nti"].down == Device(levels.NFET, 0.5, 0.35, fingers=2)
+    assert chosen["pti"].down == Device(levels.NFET, 0.42, 8.0)
+    assert chosen["pti"].stack == 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("count = 1, fingers = 2}", "count = 1}", "nti] down has no key 'fingers'"),
+    ("count = 1, fingers = 2}", 'count = 1, fingers = "2"}', "wrong type"),
+    ("count = 1, fingers = 2}", "count = 1, fingers = 2.0}", "wrong type"),
+    ("count = 1, fingers = 2}", "count = 1, fingers = true}", "wrong type"),
+    ("count = 1, fingers = 2}", "count = 1, fingers = 0}", "fingers = 0 is under 1"),
+    ("count = 2, fingers = 1}", "count = 1, fingers = 1}", "2 in series"),
+])
+def test_reader_refuses_garbled_device(tmp_path, old, new, message):
+    path = tmp_path / "levels.toml"
+    path.write_text(GOOD.read_text().replace(old, new))
+    for reader in (levels.read, levels.literals):
+        with pytest.raises(LevelsError, match=message):
+            reader(path)
+
+
+def test_committed_levels_describe_their_candidates():
+    swept = {c.name: c for c in levels.CANDIDATES}
+    for literal, chosen in levels.literals().items():
+        assert chosen == swept[chosen.name]
+        assert chosen.literal == literal
+
+
 # VMID AND MARGINS
 
 def test_central_margin_just_over_limit():
@@ -104,16 +135,16 @@ def test_no_switching_points_refused():
 
 
 def test_margin_against_hand_calculation():
-    placement = levels.place_vmid(1.8, [0.6034, 0.5897, 0.5861], [1.0549, 1.1707, 1.1991])
-    assert placement.nti_margin_mv == pytest.approx(((0.6034 + 1.0549) / 2 - 0.6034 - 0.18) * 1000, abs=0.06)
-    assert placement.pti_margin_mv == pytest.approx((1.0549 - (0.6034 + 1.0549) / 2 - 0.18) * 1000, abs=0.06)
-    assert placement.nti_low_margin_mv == pytest.approx((0.5861 - 0.18) * 1000)
+    placement = levels.place_vmid(1.8, [0.5848, 0.5688, 0.5646], [1.0549, 1.1707, 1.1991])
+    assert placement.nti_margin_mv == pytest.approx(((0.5848 + 1.0549) / 2 - 0.5848 - 0.18) * 1000, abs=0.06)
+    assert placement.pti_margin_mv == pytest.approx((1.0549 - (0.5848 + 1.0549) / 2 - 0.18) * 1000, abs=0.06)
+    assert placement.nti_low_margin_mv == pytest.approx((0.5646 - 0.18) * 1000)
     assert placement.pti_high_margin_mv == pytest.approx((1.62 - 1.1991) * 1000)
 
 
 def test_slow_corner_of_the_sweep_refused():
-    with pytest.raises(MarginError, match="pti_margin_mv -5.8 mV"):
-        levels.place_vmid(1.6, [0.5443, 0.5408, 0.539], [0.8527, 0.9532, 0.9786])
+    with pytest.raises(MarginError, match="pti_margin_mv -2.1 mV"):
+        levels.place_vmid(1.6, [0.5369, 0.5311, 0.5287], [0.8527, 0.9532, 0.9786])
 
 
 def test_committed_levels_agree_with_their_switching_points():
@@ -145,6 +176,37 @@ def test_size_accepted():
     levels.check_size(Device(levels.PFET_HVT, 0.42, 0.52))
     levels.check_size(Device(levels.PFET_HVT, 0.42, 2.0))
     levels.check_size(Device(levels.NFET, 1.0, 0.35))
+    levels.check_size(Device(levels.NFET, 0.5, 0.35, fingers=2))
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5, True])
+def test_fingers_refused(fingers):
+    with pytest.raises(LevelsError, match="fingers"):
+        levels.check_size(Device(levels.NFET, 0.5, 0.35, fingers=fingers))
+
+
+def test_fingers_in_sizes_area_and_deck():
+    nti = Candidate("nti_x", "nti", Device(levels.PFET_HVT, 0.42, 2.0),
+                    Device(levels.NFET, 0.5, 0.35, fingers=2))
+    assert nti.sizes() == "P 0.42/2 ; N 0.5/0.35 m=2"
+    assert nti.gate_area == pytest.approx(0.42 * 2.0 + 2 * 0.5 * 0.35)
+    assert nti.params()["down_m"] == 2 and nti.params()["up_m"] == 1
+    assert PTI.sizes() == "P 4/0.15 ; N 2 x 0.42/8"
+    assert PTI.gate_area == pytest.approx(4.0 * 0.15 + 2 * 0.42 * 8.0)
+
+
+def test_finger_width_decides_small():
+    assert _nti("nti_fingers", 0.6, fingers=2).small
+    assert not _nti("nti_wide", 1.2).small
+
+
+@pytest.mark.parametrize("deck", ["nti.sp", "pti.sp"])
+def test_decks_read_every_size(deck):
+    text = (levels.BENCHES / deck).read_text()
+    for name in PTI.params():
+        assert f"{{{name}}}" in text
+    assert text.count("m={up_m}") == 1
+    assert text.count("m={down_m}") == levels.STACK[deck[:3]]
 
 
 def _switching(points):
@@ -153,8 +215,9 @@ def _switching(points):
             for corner in levels.SWEEP_CORNERS for t in levels.TEMPS}
 
 
-def _nti(name, down_w, up_l=1.0):
-    return Candidate(name, "nti", Device(levels.PFET_HVT, 0.42, up_l), Device(levels.NFET, down_w, 0.35))
+def _nti(name, down_w, up_l=1.0, fingers=1):
+    return Candidate(name, "nti", Device(levels.PFET_HVT, 0.42, up_l),
+                     Device(levels.NFET, down_w, 0.35, fingers))
 
 
 PTI = Candidate("pti_x", "pti", Device(levels.PFET_HVT, 4.0, 0.15), Device(levels.NFET, 0.42, 8.0))
@@ -180,6 +243,10 @@ def test_choose_skips_large_nti():
     candidates = [_nti("nti_long", 1.0, up_l=3.0), _nti("nti_short", 1.0), PTI]
     switching = _switching({"nti_long": 0.50, "nti_short": 0.55, "pti_x": 1.0})
     assert levels.choose(candidates, switching)[0].name == "nti_short"
+
+
+def test_table_shows_fingers():
+    assert "| nti_g | P 0.42/2 ; N 0.5/0.35 m=2 |" in levels.table()
 
 
 # SIGN-OFF CORNERS
@@ -286,11 +353,8 @@ def test_header_needs_pdk_root(monkeypatch):
 
 def test_ngspice_nti_switching_point_second_simulation(tmp_path):
     tt = levels.corner("tt")
-    chosen = levels.load()["nti"]
     vsw = tt.nti_vsw[25]
-    params = {"vdd": tt.vdd, "vmid": vsw,
-              "up_w": chosen["up"]["w"], "up_l": chosen["up"]["l"],
-              "down_w": chosen["down"]["w"], "down_l": chosen["down"]["l"]}
+    params = {"vdd": tt.vdd, "vmid": vsw, **levels.literals()["nti"].params()}
     figures = spice.run(levels.BENCHES / "nti.sp", tmp_path / "run", spice.header("tt", 25, params),
                         expect=["vsw", "vout_mid"], timeout=120)
     assert figures["vsw"] == pytest.approx(vsw, abs=0.0005)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from axtern import levels
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "netlist.sh"
 
@@ -81,11 +83,19 @@ def test_cell_netlist(cell, tmp_path):
 def test_nti_device_parameters(tmp_path):
     result = run_netlist("axt_nti_1", tmp_path, tmp_home=tmp_path / "home")
     assert result.returncode == 0, result.stderr
+    sizes = {}
     for line in (tmp_path / "axt_nti_1.spice").read_text().splitlines():
         if line.startswith("XM"):
             params = dict(word.split("=", 1) for word in line.split() if "=" in word)
-            assert {"L", "W"} <= params.keys()
+            assert {"L", "W", "m"} <= params.keys()
             assert params["nf"] == "1"
+            model = [word for word in line.split() if "=" not in word][-1]
+            sizes[model] = (float(params["W"]), float(params["L"]), int(params["m"]))
+
+    # The schematic must hold the devices that the levels study swept.
+    chosen = levels.literals()["nti"]
+    assert sizes == {device.model: (device.w, device.l, device.fingers)
+                     for device in (chosen.up, chosen.down)}
 
 
 # FAILURES

@@ -2,12 +2,13 @@ axtern S1 NTI candidate: DC transfer, output levels and VPWR current
 .include corner.spice
 .option gmin=1e-15
 
-* The header sets vdd, vmid, up_w, up_l, down_w and down_l. Size parameters
-* never use the name ln, which ngspice reads as the natural logarithm.
+* The header sets vdd, vmid and the sizes up_w, up_l, up_m, down_w, down_l and
+* down_m, where m counts parallel fingers of width w. Size parameters never use
+* the name ln, which ngspice reads as the natural logarithm.
 
 .subckt nti a y vpwr vgnd
-xup y a vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w={up_w} l={up_l}
-xdown y a vgnd vgnd sky130_fd_pr__nfet_01v8 w={down_w} l={down_l}
+xup y a vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w={up_w} l={up_l} m={up_m}
+xdown y a vgnd vgnd sky130_fd_pr__nfet_01v8 w={down_w} l={down_l} m={down_m}
 .ends
 
 * TRANSFER CURVE

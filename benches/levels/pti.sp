@@ -2,14 +2,15 @@ axtern S1 PTI candidate: DC transfer, output levels and VPWR current
 .include corner.spice
 .option gmin=1e-15
 
-* The header sets vdd, vmid, up_w, up_l, down_w and down_l. The pull-down is two
-* equal nfets in series. Size parameters never use the name ln, which ngspice
-* reads as the natural logarithm.
+* The header sets vdd, vmid and the sizes up_w, up_l, up_m, down_w, down_l and
+* down_m, where m counts parallel fingers of width w. The pull-down is two equal
+* nfets in series. Size parameters never use the name ln, which ngspice reads
+* as the natural logarithm.
 
 .subckt pti a y vpwr vgnd
-xup y a vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w={up_w} l={up_l}
-xdown_top y a stack vgnd sky130_fd_pr__nfet_01v8 w={down_w} l={down_l}
-xdown_bottom stack a vgnd vgnd sky130_fd_pr__nfet_01v8 w={down_w} l={down_l}
+xup y a vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w={up_w} l={up_l} m={up_m}
+xdown_top y a stack vgnd sky130_fd_pr__nfet_01v8 w={down_w} l={down_l} m={down_m}
+xdown_bottom stack a vgnd vgnd sky130_fd_pr__nfet_01v8 w={down_w} l={down_l} m={down_m}
 .ends
 
 * TRANSFER CURVE

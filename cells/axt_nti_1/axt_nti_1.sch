@@ -30,10 +30,10 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M1
-W=1
+W=0.5
 L=0.35
 nf=1
-mult=1
+mult=2
 model=nfet_01v8
 spiceprefix=X
 }
