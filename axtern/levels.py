@@ -160,6 +160,14 @@ class Placement:
                    self.nti_low_margin_mv, self.pti_high_margin_mv)
 
 
+def switching_point(first, last, where):
+    """Return the input at which the output crosses VDD/2, from its first and last
+    crossings; a second crossing more than 1 mV away makes it ambiguous."""
+    if abs(first - last) > 0.001:
+        raise LevelsError(f"{where} crosses VDD/2 at {first:.4f} and {last:.4f} V")
+    return first
+
+
 def nti_margin_mv(vsw, vmid, vdd):
     """Distance of an NTI switching point under VMID, less 10% of VDD, in mV."""
     return (vmid - vsw - DEVIATION * vdd) * 1000
@@ -378,10 +386,8 @@ def _simulate(job):
         + [f"vout_{i}" for i in INPUTS] + [f"idd_{i}" for i in INPUTS]
     figures = spice.run(candidate.deck, folder, header, expect=expect)
 
-    # A second crossing would make the switching point ambiguous.
-    if abs(figures["vsw"] - figures["vsw_last"]) > 0.001:
-        raise LevelsError(f"{candidate.name} at {sweep_corner.name} {temp} C crosses VDD/2 "
-                          f"at {figures['vsw']:.4f} and {figures['vsw_last']:.4f} V")
+    switching_point(figures["vsw"], figures["vsw_last"],
+                    f"{candidate.name} at {sweep_corner.name} {temp} C")
     print(f"{candidate.name} {sweep_corner.name} {temp} C: vsw = {figures['vsw']:.4f} V",
           file=sys.stderr)
     return figures

@@ -9,7 +9,7 @@ from axtern import levels, spice
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "levels"
 
 LITERALS = {
-    "axt_nti_1": ("nti", BENCHES / "nti_cell.sp"),
+    "axt_nti_1": BENCHES / "nti_cell.sp",
 }
 
 SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VMID")
@@ -19,27 +19,13 @@ class MarginBenchError(Exception):
     pass
 
 
-def figures(kind, vsw, vsw_last, vmid, vdd):
-    """Margins of one switching point, in mV, by the rules of tech/levels.toml.
-
-    A transfer curve that crosses VDD/2 more than once has no single
-    switching point, so it is refused.
-    """
-    if abs(vsw - vsw_last) > 1e-3:
-        raise MarginBenchError(f"the output crosses VDD/2 at {vsw:.4f} V and again at {vsw_last:.4f} V")
-    if kind == "nti":
-        return {
-            "vsw_mv": vsw * 1000,
-            "margin_mv": levels.nti_margin_mv(vsw, vmid, vdd),
-            "low_margin_mv": levels.nti_low_margin_mv(vsw, vdd),
-        }
-    if kind == "pti":
-        return {
-            "vsw_mv": vsw * 1000,
-            "margin_mv": levels.pti_margin_mv(vsw, vmid, vdd),
-            "high_margin_mv": levels.pti_high_margin_mv(vsw, vdd),
-        }
-    raise MarginBenchError(f"unknown literal kind {kind!r}")
+def figures(vsw, vmid, vdd):
+    """NTI margins of one switching point, in mV, by the rules of tech/levels.toml."""
+    return {
+        "vsw_mv": vsw * 1000,
+        "margin_mv": levels.nti_margin_mv(vsw, vmid, vdd),
+        "low_margin_mv": levels.nti_low_margin_mv(vsw, vdd),
+    }
 
 
 def signoff_environment():
@@ -58,7 +44,7 @@ def signoff_environment():
 def measure(cell, netlist, header, folder, vdd, vmid):
     if cell not in LITERALS:
         raise MarginBenchError(f"{cell} is not a literal cell; known: {', '.join(LITERALS)}")
-    kind, deck = LITERALS[cell]
+    deck = LITERALS[cell]
     for path in (netlist, header):
         if not path.is_file():
             raise MarginBenchError(f"{path} does not exist")
@@ -66,7 +52,8 @@ def measure(cell, netlist, header, folder, vdd, vmid):
     run_folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(netlist, run_folder / "cell.spice")
     result = spice.run(deck, run_folder, header.read_text(), expect=("vsw", "vsw_last"))
-    return figures(kind, result["vsw"], result["vsw_last"], vmid, vdd)
+    vsw = levels.switching_point(result["vsw"], result["vsw_last"], f"{cell} at {header.name}")
+    return figures(vsw, vmid, vdd)
 
 
 def main(argv=None):
@@ -79,7 +66,7 @@ def main(argv=None):
     try:
         netlist, header, folder, vdd, vmid = signoff_environment()
         result = measure(args.cell, netlist, header, folder, vdd, vmid)
-    except (MarginBenchError, spice.SpiceError) as error:
+    except (MarginBenchError, levels.LevelsError, spice.SpiceError) as error:
         print(f"axtern.margin: {args.cell}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

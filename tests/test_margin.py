@@ -9,32 +9,24 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_nti_figures_against_hand_calculation():
-    result = margin.figures("nti", 0.537, 0.537, vmid=0.6985, vdd=1.6)
+    result = margin.figures(0.537, vmid=0.6985, vdd=1.6)
     assert result["vsw_mv"] == pytest.approx(537.0)
     assert result["margin_mv"] == pytest.approx(698.5 - 537.0 - 160.0)
     assert result["low_margin_mv"] == pytest.approx(537.0 - 160.0)
 
 
-def test_pti_figures_against_hand_calculation():
-    result = margin.figures("pti", 1.055, 1.055, vmid=0.8292, vdd=1.8)
-    assert result["margin_mv"] == pytest.approx(1055.0 - 829.2 - 180.0)
-    assert result["high_margin_mv"] == pytest.approx(1620.0 - 1055.0)
-
-
 def test_low_margin_just_past_the_row():
-    assert margin.figures("nti", 0.1799, 0.1799, 0.8, 1.6)["low_margin_mv"] == pytest.approx(19.9)
-    assert margin.figures("nti", 0.1801, 0.1801, 0.8, 1.6)["low_margin_mv"] == pytest.approx(20.1)
+    assert margin.figures(0.1799, 0.8, 1.6)["low_margin_mv"] == pytest.approx(19.9)
+    assert margin.figures(0.1801, 0.8, 1.6)["low_margin_mv"] == pytest.approx(20.1)
 
 
 @pytest.mark.parametrize("first, last", [(0.53, 0.60), (0.60, 0.53)])
 def test_two_crossings_refused(first, last):
-    with pytest.raises(margin.MarginBenchError, match="crosses VDD/2"):
-        margin.figures("nti", first, last, 0.7, 1.6)
+    with pytest.raises(levels.LevelsError, match="crosses VDD/2"):
+        levels.switching_point(first, last, "axt_nti_1")
 
 
-def test_unknown_kind_and_cell(tmp_path):
-    with pytest.raises(margin.MarginBenchError, match="unknown literal kind"):
-        margin.figures("nokit", 0.5, 0.5, 0.7, 1.6)
+def test_unknown_cell(tmp_path):
     with pytest.raises(margin.MarginBenchError, match="not a literal cell"):
         margin.measure("axt_tap_1", tmp_path / "a", tmp_path / "b", tmp_path, 1.6, 0.7)
 
