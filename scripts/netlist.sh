@@ -33,7 +33,9 @@ netlist=$scratch/$cell.spice
 # NETLIST
 # The kit's rc opens a TCP port for a waveform viewer, which a batch run has no use for, so it is cleared.
 # The top cell is written as a .subckt in the pin order of its symbol, with the kit's lvs_format lines.
-if ! (cd "$scratch" && env -u DISPLAY PDK=sky130A xschem -n -s -q -x -r \
+# Each run gets its own HOME, because xschem creates ~/.xschem at start-up and two parallel runs
+# in a new HOME race to create it.
+if ! (cd "$scratch" && env -u DISPLAY HOME="$scratch" PDK=sky130A xschem -n -s -q -x -r \
       --rcfile "$rcfile" \
       --tcl 'set bespice_listen_port {}; set top_is_subckt 1; set lvs_netlist 1' \
       -o "$scratch" -N "$cell.spice" "$schematic" >"$log" 2>&1); then
