@@ -1,0 +1,694 @@
+import argparse
+import array
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from axtern import levels, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "char"
+
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT_GRID_CELL = "sky130_fd_sc_hd__inv_1"
+TEMPLATE = "del_1_7_7"
+GRID_SIZE = 7
+CENTRE = (3, 3)                 # grid point of the Verilog delays, the capacitance and the arcs bench
+
+MAX_STEP = 100e-12              # R7: a 500 ps step put the ss fall slew 46% off a 2 ps reference
+EDGE_START = 0.2e-9
+SLEW_SHARE = 0.6                # a linear ramp spends 60% of its time between 20 and 80%
+SETTLE_KOHM = 400               # first guess of the window after the ramp, per unit of load
+SETTLE_FLOOR = 1e-9
+SETTLE_TRIES = 6                # each try doubles the window
+SETTLE_SHARE = 0.005            # output may still move this share of VDD over the last quarter
+SWITCH_SHARE = 0.5              # an output must cover this share of its nominal step
+
+LEVELS = (0, 1, 2)
+PAIRS = ((0, 1), (1, 0), (1, 2), (2, 1), (0, 2), (2, 0))
+SUPPLIES = ("VPWR", "VMID")
+WELLS = {"VPB": "VPWR", "VNB": "VGND"}
+RESULT = re.compile(r"^axt_(run|leak|unsettled)\s+(.*)$")
+
+
+class CharacteriseError(Exception):
+    """A characterisation that cannot give a trustworthy table."""
+
+
+class MeasureError(CharacteriseError):
+    """A waveform that does not have the edge being measured."""
+
+
+# CELLS
+
+@dataclass(frozen=True)
+class CellModel:
+    name: str
+    inputs: tuple = ()          # independent pins, each stepped over every level pair
+    outputs: dict = field(default_factory=dict)       # pin: Liberty function, or None
+    complements: dict = field(default_factory=dict)   # pin: the pin it complements, always 2 - level
+    logic: object = None        # levels of the inputs -> levels of the outputs
+    legal: str = None
+
+    @property
+    def pins(self):
+        return self.inputs + tuple(self.complements) + tuple(self.outputs)
+
+    def input_levels(self, assignment):
+        driven = dict(assignment)
+        for pin, partner in self.complements.items():
+            driven[pin] = 2 - assignment[partner]
+        return driven
+
+
+def _nti(level):
+    return {"Y": 2 if level["A"] == 0 else 0}
+
+
+def _pti(level):
+    return {"Y": 0 if level["A"] == 2 else 2}
+
+
+def _and2n(level):
+    low = min(level["A"], level["B"])
+    return {"Y": low, "YN": 2 - low}
+
+
+CELLS = {
+    "axt_tap_1": CellModel("axt_tap_1", logic=lambda level: {}),
+    "axt_nti_1": CellModel("axt_nti_1", ("A",), {"Y": "!A"}, logic=_nti),
+    "axt_pti_1": CellModel("axt_pti_1", ("A",), {"Y": "!A"}, logic=_pti),
+    "axt_tiem_1": CellModel("axt_tiem_1", (), {"TM": None}, logic=lambda level: {"TM": 1}),
+    "axt_and2n_1": CellModel("axt_and2n_1", ("A", "B"), {"Y": "A&B", "YN": "!(A&B)"},
+                             {"AN": "A", "BN": "B"}, _and2n, "(A ^ AN) & (B ^ BN)"),
+}
+
+
+def cell_model(name):
+    if name not in CELLS:
+        raise CharacteriseError(f"no characterisation data for {name}; known: {', '.join(CELLS)}")
+    return CELLS[name]
+
+
+@dataclass(frozen=True)
+class Case:
+    pin: str
+    start: int
+    end: int
+    side: tuple                 # (pin, level) of the other inputs
+    outputs: tuple              # (pin, level before, level after) of each output that moves
+
+    @property
+    def label(self):
+        side = "".join(f" {pin}={level}" for pin, level in self.side)
+        return f"{self.pin} {self.start}->{self.end}{side}"
+
+
+def cases(cell):
+    """Return every input step of ``cell`` that moves an output, in a fixed order."""
+    found = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for side_levels in itertools.product(LEVELS, repeat=len(others)):
+            side = tuple(zip(others, side_levels))
+            for start, end in PAIRS:
+                before = cell.logic({pin: start, **dict(side)})
+                after = cell.logic({pin: end, **dict(side)})
+                moved = tuple((out, before[out], after[out]) for out in cell.outputs
+                              if before[out] != after[out])
+                if moved:
+                    found.append(Case(pin, start, end, side, moved))
+    return found
+
+
+def states(cell):
+    """Return every static input state of ``cell`` as a dict of levels, complements included."""
+    return [cell.input_levels(dict(zip(cell.inputs, combination)))
+            for combination in itertools.product(LEVELS, repeat=len(cell.inputs))]
+
+
+# KIT GRID
+
+def kit_grid(path=None):
+    """Return the input slews (ns) and loads (pF) of the kit's inv_1 delay tables.
+
+    Raises CharacteriseError when the library, the cell or a 7-point index is missing.
+    """
+    if path is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise CharacteriseError("PDK_ROOT is not set, so the kit's Liberty cannot be read")
+        path = Path(root) / KIT_LIBRARY
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} does not exist")
+    text = path.read_text()
+    start = text.find(f'cell ("{KIT_GRID_CELL}")')
+    if start < 0:
+        raise CharacteriseError(f"{path} has no cell {KIT_GRID_CELL}")
+    table = re.compile(r'cell_rise\s*\("' + TEMPLATE + r'"\)\s*\{\s*index_1\("([^"]*)"\);\s*'
+                       r'index_2\("([^"]*)"\);')
+    match = table.search(text, start)
+    if match is None:
+        raise CharacteriseError(f"{path}: {KIT_GRID_CELL} has no {TEMPLATE} cell_rise table")
+    grid = []
+    for index in match.groups():
+        try:
+            values = tuple(float(value) for value in index.split(","))
+        except ValueError:
+            raise CharacteriseError(f"{path}: unreadable index {index!r}") from None
+        if len(values) != GRID_SIZE or any(b <= a for a, b in zip(values, values[1:])):
+            raise CharacteriseError(f"{path}: index {index!r} is not {GRID_SIZE} rising values")
+        grid.append(values)
+    return tuple(grid)
+
+
+# WAVEFORMS
+
+def read_raw(path):
+    """Return the vectors of a binary ngspice raw file by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} was not written")
+    data = path.read_bytes()
+    marker = b"Binary:\n"
+    split = data.find(marker)
+    if split < 0:
+        raise CharacteriseError(f"{path} is not a binary raw file")
+    header = data[:split].decode(errors="replace")
+    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.MULTILINE)
+    points = re.search(r"^No\. Points:\s*(\d+)", header, re.MULTILINE)
+    if not count or not points or "complex" in header.lower().split("flags:")[-1].split("\n")[0]:
+        raise CharacteriseError(f"{path}: unreadable raw header")
+    count, points = int(count.group(1)), int(points.group(1))
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1], re.MULTILINE)
+    if len(names) != count:
+        raise CharacteriseError(f"{path}: {len(names)} variable names for {count} variables")
+    values = array.array("d")
+    body = data[split + len(marker):]
+    if len(body) != 8 * count * points:
+        raise CharacteriseError(f"{path}: {len(body)} bytes of data for {count} x {points} values")
+    values.frombytes(body)
+    if sys.byteorder != "little":
+        values.byteswap()
+    return {name.lower(): values[index::count] for index, name in enumerate(names)}
+
+
+def crossing(times, values, level, rising, after=None):
+    """Return the first time (after ``after``) at which ``values`` crosses ``level`` in one direction."""
+    for k in range(1, len(times)):
+        if after is not None and times[k] < after:
+            continue
+        a, b = values[k - 1], values[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return times[k - 1] + (level - a) / (b - a) * (times[k] - times[k - 1])
+    direction = "rising" if rising else "falling"
+    raise MeasureError(f"the waveform never crosses {level:.4g} V {direction}")
+
+
+def edge(times, values, nominal_step, settle_limit, ramp_end=None):
+    """Return the midpoint time and the 20-80% slew of a settled step of ``values``.
+
+    The step runs from the first to the last value.  A step shorter than half
+    its nominal size, or one still moving by more than ``settle_limit`` over
+    the last quarter of the time after ``ramp_end``, raises MeasureError.
+    """
+    if len(times) < 3 or len(times) != len(values):
+        raise MeasureError("the waveform has too few points")
+    first, last = values[0], values[-1]
+    step = last - first
+    if abs(step) < SWITCH_SHARE * abs(nominal_step) or step * nominal_step <= 0:
+        raise MeasureError(f"the output moved {step:.4g} V of a {nominal_step:.4g} V step")
+    ramp_end = times[0] if ramp_end is None else ramp_end
+    late = ramp_end + 0.75 * (times[-1] - ramp_end)
+    quarter = next(k for k, t in enumerate(times) if t >= late)
+    share = (late - times[quarter - 1]) / (times[quarter] - times[quarter - 1]) if quarter else 0.0
+    value_late = values[quarter - 1] + share * (values[quarter] - values[quarter - 1]) if quarter else values[0]
+    if abs(last - value_late) > settle_limit:
+        raise MeasureError(f"the output is still moving {abs(last - value_late):.4g} V "
+                           "over the last quarter of the window")
+    rising = step > 0
+    middle = crossing(times, values, first + 0.5 * step, rising)
+    low = crossing(times, values, first + 0.2 * step, rising)
+    high = crossing(times, values, first + 0.8 * step, rising, after=low)
+    return middle, high - low
+
+
+def integral(times, values, start=None):
+    total = 0.0
+    for k in range(1, len(times)):
+        if start is not None and times[k] <= start:
+            continue
+        left = times[k - 1] if start is None else max(times[k - 1], start)
+        share = (left - times[k - 1]) / (times[k] - times[k - 1])
+        value_left = values[k - 1] + share * (values[k] - values[k - 1])
+        total += 0.5 * (value_left + values[k]) * (times[k] - left)
+    return total
+
+
+# DECK
+
+@dataclass(frozen=True)
+class Supply:
+    vdd: float
+    vmid: float
+
+    def volts(self, level):
+        return (0.0, self.vmid, self.vdd)[level]
+
+
+def subckt_ports(netlist, name):
+    match = re.search(r"^\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", netlist, re.MULTILINE | re.IGNORECASE)
+    if match is None or match.group(1) != name:
+        raise CharacteriseError(f"the netlist has no .subckt {name}")
+    return match.group(2).split()
+
+
+def _pwl(start_volts, end_volts, ramp):
+    if ramp is None:
+        return f"[ 0 {start_volts!r} 1 {start_volts!r} ]"
+    return f"[ 0 {start_volts!r} {EDGE_START!r} {start_volts!r} $&tend {end_volts!r} ]"
+
+
+def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
+    """Return the text of one characterisation deck of ``cell``.
+
+    It runs an operating point for every static state, then for every case
+    in ``steps`` and every grid point a transient that is lengthened until
+    the outputs settle, written to raw files run<N>.
+    """
+    known = set(cell.pins) | set(SUPPLIES) | {"VGND"} | set(WELLS)
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise CharacteriseError(f"{cell.name} has ports {', '.join(unknown)} that the characteriser does not know")
+    slews, loads = grid
+    driven = cell.inputs + tuple(cell.complements)
+    lines = [
+        f"axtern characterisation of {cell.name}",
+        ".include corner.spice",
+        ".include cell.spice",
+        ".option gmin=1e-15 method=gear",
+        "",
+        "vpwr VPWR 0 {vdd}",
+        "vmid VMID 0 {vmid}",
+        "vgnd VGND 0 0",
+    ]
+    lines += [f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in driven]
+    lines += [f"c_{pin} {pin} 0 1f" for pin in cell.outputs]
+    lines.append(f"xdut {' '.join(WELLS.get(port, port) for port in ports)} {cell.name}")
+    saved = " ".join([f"v({pin})" for pin in driven + tuple(cell.outputs)]
+                     + [f"i({name.lower()})" for name in SUPPLIES]
+                     + [f"i(v_{pin})" for pin in driven])
+
+    lines += [
+        "",
+        ".control",
+        "set noaskquit",
+        "set filetype=binary",
+        f"compose slews values {' '.join(f'{value:g}n' for value in slews)}",
+        f"compose loads values {' '.join(f'{value:g}p' for value in loads)}",
+        "let run = 0",
+    ]
+
+    # STATIC STATES
+    for number, state in enumerate(states(cell)):
+        for pin in driven:
+            lines.append(f"alter @v_{pin}[pwl] = {_pwl(supply.volts(state[pin]), None, None)}")
+        lines += [
+            "op",
+            "let ipwr = i(vpwr)",
+            "let imid = i(vmid)",
+            f"echo \"axt_leak {number} $&ipwr $&imid\"",
+            "destroy all",
+        ]
+
+    # STEPS OVER THE GRID
+    settle = SETTLE_SHARE * supply.vdd
+    for number, case in enumerate(steps):
+        base = dict(case.side)
+        before = cell.input_levels({**base, case.pin: case.start})
+        after = cell.input_levels({**base, case.pin: case.end})
+        lines.append(f"* case {number}: {case.label}")
+        lines += ["let i = 0", f"while i lt {len(slews)}",
+                  f"  let tend = {EDGE_START!r} + slews[i] / {SLEW_SHARE}"]
+        for pin in driven:
+            if before[pin] == after[pin]:
+                wave = _pwl(supply.volts(before[pin]), None, None)
+            else:
+                wave = _pwl(supply.volts(before[pin]), supply.volts(after[pin]), True)
+            lines.append(f"  alter @v_{pin}[pwl] = {wave}")
+        checks = " and ".join(
+            f"(abs(v({out})[length(time) - 1] - v({out})[0]) gt "
+            f"{SWITCH_SHARE * abs(supply.volts(end) - supply.volts(start))!r})"
+            f" and (abs(v({out})[length(time) - 1] - late_{out}) lt {settle!r})"
+            for out, start, end in case.outputs)
+        lines += [
+            "  let j = 0",
+            f"  while j lt {len(loads)}",
+            "    let cl = loads[j]",
+        ]
+        lines += [f"    alter c_{out} c = $&cl" for out in cell.outputs]
+        lines += [
+            f"    let tstop = tend + {SETTLE_FLOOR!r} + {SETTLE_KOHM * 1e3!r} * cl",
+            "    let tries = 0",
+            "    let settled = 0",
+            "    while settled lt 1",
+            "      let tcheck = tend + 0.75 * (tstop - tend)",
+            f"      tran 1p $&tstop 0 {step!r}",
+        ]
+        lines += [f"      meas tran late_{out} find v({out}) at=$&tcheck" for out, _, _ in case.outputs]
+        lines += [
+            f"      let ok = {checks}",
+            "      set okay = $&ok",
+            "      if $okay",
+            f"        write run$&run {saved}",
+            "      end",
+            "      setplot const",
+            "      destroy all",
+            "      if $okay",
+            "        let settled = 1",
+            "      else",
+            "        let tstop = 2 * tstop",
+            "        let tries = tries + 1",
+            f"        if tries ge {SETTLE_TRIES}",
+            f"          echo \"axt_unsettled {number} $&i $&j\"",
+            "          let settled = 1",
+            "        end",
+            "      end",
+            "    end",
+            "    if $okay",
+            f"      echo \"axt_run $&run {number} $&i $&j\"",
+            "    end",
+            "    let run = run + 1",
+            "    let j = j + 1",
+            "  end",
+            "  let i = i + 1",
+            "end",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# RUN
+
+def run_ngspice(folder, timeout, ngspice="ngspice"):
+    """Run deck.sp in ``folder`` with one thread; return the log, raising on any failure."""
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise CharacteriseError(f"ngspice executable {ngspice!r} not found")
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.Popen([executable, "-b", spice.DECK_NAME], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        process.communicate()
+        raise CharacteriseError(f"ngspice timed out after {timeout} s in {folder}") from None
+    log = stdout + "\n" + stderr
+    (folder / spice.LOG_NAME).write_text(log)
+    if process.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with status {process.returncode}; see {folder / spice.LOG_NAME}")
+    return log
+
+
+def parse_log(log, where):
+    """Return the run and leakage lines of a characterisation log.
+
+    An error line, an unsettled run or a garbled result line raises.
+    """
+    runs, leaks = {}, {}
+    for number, line in enumerate(log.splitlines(), 1):
+        if spice.ERROR.search(line) or line.lstrip().lower().startswith("warning"):
+            raise CharacteriseError(f"{where}: ngspice log line {number}: {line.strip()}")
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        kind, fields = match.group(1), match.group(2).split()
+        if kind == "unsettled":
+            raise CharacteriseError(f"{where}: outputs of case {fields[0]} at grid point "
+                                    f"({' '.join(fields[1:])}) did not settle in {SETTLE_TRIES} tries")
+        try:
+            if kind == "run" and len(fields) == 4:
+                runs[fields[0]] = tuple(int(float(value)) for value in fields[1:])
+            elif kind == "leak" and len(fields) == 3:
+                leaks[int(float(fields[0]))] = tuple(float(value) for value in fields[1:])
+            else:
+                raise ValueError
+        except ValueError:
+            raise CharacteriseError(f"{where}: garbled result on log line {number}: {line.strip()}") from None
+    return runs, leaks
+
+
+def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w):
+    """Return delay, slew and energy of each moving output, and each driven pin's charge."""
+    times = vectors.get("time")
+    if times is None:
+        raise CharacteriseError("the run has no time vector")
+
+    def vector(name):
+        for key in (name, f"v({name})", f"i({name.removesuffix('#branch')})"):
+            if key in vectors:
+                return vectors[key]
+        raise CharacteriseError(f"the run has no vector {name}")
+
+    base = dict(case.side)
+    before = cell.input_levels({**base, case.pin: case.start})
+    after = cell.input_levels({**base, case.pin: case.end})
+    step_in = supply.volts(case.end) - supply.volts(case.start)
+    rising_in = step_in > 0
+    input_middle = crossing(times, vector(case.pin.lower()),
+                            supply.volts(case.start) + 0.5 * step_in, rising_in)
+    input_slew = (crossing(times, vector(case.pin.lower()), supply.volts(case.start) + 0.8 * step_in, rising_in)
+                  - crossing(times, vector(case.pin.lower()), supply.volts(case.start) + 0.2 * step_in, rising_in))
+
+    outputs = {}
+    for out, start, end in case.outputs:
+        nominal = supply.volts(end) - supply.volts(start)
+        middle, slew = edge(times, vector(out.lower()), nominal, SETTLE_SHARE * supply.vdd,
+                            EDGE_START + slew_ns * 1e-9 / SLEW_SHARE)
+        outputs[out] = {"edge": "rise" if end > start else "fall", "delay": middle - input_middle,
+                        "slew": slew, "step": nominal}
+
+    volts = {"VPWR": supply.vdd, "VMID": supply.vmid}
+    power = [sum(-volts[name] * vector(f"{name.lower()}#branch")[k] for name in SUPPLIES)
+             for k in range(len(times))]
+    window = times[-1] - EDGE_START
+    load_energy = sum(0.5 * load_pf * 1e-12 * info["step"] ** 2 for info in outputs.values())
+    energy = integral(times, power, EDGE_START) - static_w * window - load_energy
+
+    charges = {}
+    for pin in cell.inputs + tuple(cell.complements):
+        swing = supply.volts(after[pin]) - supply.volts(before[pin])
+        if swing:
+            charge = -integral(times, vector(f"v_{pin.lower()}#branch"))
+            charges[pin] = charge / swing
+    return {"outputs": outputs, "energy": energy, "capacitance": charges, "input_slew": input_slew}
+
+
+def characterise(cell_name, netlist, header_text, supply, folder, grid=None, step=MAX_STEP,
+                 timeout=3600, ngspice="ngspice"):
+    """Characterise one cell at one corner in one ngspice process; return the result record."""
+    cell = cell_model(cell_name)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist} does not exist; run signoff extract first")
+    grid = grid or kit_grid()
+    ports = subckt_ports(netlist.read_text(), cell_name)
+    for pin in cell.pins:
+        if pin not in ports:
+            raise CharacteriseError(f"{netlist}: {cell_name} has no port {pin}")
+    steps = cases(cell)
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(netlist, folder / "cell.spice")
+    (folder / spice.HEADER_NAME).write_text(header_text)
+    (folder / spice.DECK_NAME).write_text(deck(cell, ports, supply, grid, steps, step))
+    log = run_ngspice(folder, timeout, ngspice)
+    runs, leaks = parse_log(log, f"{cell_name} in {folder}")
+
+    static = states(cell)
+    leakage = []
+    for number, state in enumerate(static):
+        if number not in leaks:
+            raise CharacteriseError(f"{cell_name}: no operating point for state {number}")
+        ipwr, imid = leaks[number]
+        leakage.append({"state": state, "power_nw": -(ipwr * supply.vdd + imid * supply.vmid) * 1e9})
+
+    slews, loads = grid
+    records = []
+    seen = set()
+    for name, (number, i, j) in sorted(runs.items(), key=lambda item: item[1]):
+        if not 0 <= number < len(steps) or not 0 <= i < len(slews) or not 0 <= j < len(loads):
+            raise CharacteriseError(f"{cell_name}: run {name} is outside the cases and grid")
+        case = steps[number]
+        end_state = cell.input_levels({**dict(case.side), case.pin: case.end})
+        static_w = leakage[static.index(end_state)]["power_nw"] * 1e-9
+        try:
+            measured = measure_run(read_raw(folder / f"run{name}"), cell, case, supply, loads[j], slews[i],
+                                   static_w)
+        except MeasureError as error:
+            raise CharacteriseError(f"{cell_name} {case.label} at grid ({i}, {j}): {error}") from None
+        records.append({"case": number, "slew": i, "load": j, **measured})
+        seen.add((number, i, j))
+    missing = [(number, i, j) for number in range(len(steps)) for i in range(len(slews))
+               for j in range(len(loads)) if (number, i, j) not in seen]
+    if missing:
+        number, i, j = missing[0]
+        raise CharacteriseError(f"{cell_name}: {len(missing)} runs missing, the first "
+                                f"{steps[number].label} at grid ({i}, {j})")
+    for raw in folder.glob("run[0-9]*"):
+        raw.unlink()
+
+    return {
+        "cell": cell_name,
+        "vdd": supply.vdd,
+        "vmid": supply.vmid,
+        "max_step": step,
+        "grid": {"slew_ns": list(slews), "load_pf": list(loads)},
+        "cases": [{"pin": c.pin, "start": c.start, "end": c.end, "side": [list(s) for s in c.side],
+                   "outputs": [list(o) for o in c.outputs]} for c in steps],
+        "runs": records,
+        "leakage": leakage,
+    }
+
+
+# WORST OVER PAIRS
+
+def worst_tables(result, cell=None):
+    """Return the Liberty tables of a result, each entry the worst over its level pairs.
+
+    Keys are (input pin, output pin); each value holds the timing sense and,
+    per output edge, 7 x 7 lists of delay and slew (ns) and energy (pJ).
+    Every case must have run at every grid point, or CharacteriseError is raised.
+    """
+    cell = cell or cell_model(result["cell"])
+    slews, loads = result["grid"]["slew_ns"], result["grid"]["load_pf"]
+    expected = cases(cell)
+    recorded = [Case(c["pin"], c["start"], c["end"], tuple(tuple(s) for s in c["side"]),
+                     tuple(tuple(o) for o in c["outputs"])) for c in result["cases"]]
+    if recorded != expected:
+        raise CharacteriseError(f"{result['cell']}: the recorded level pairs are not the cell's")
+    by_point = {}
+    for record in result["runs"]:
+        key = (record["case"], record["slew"], record["load"])
+        if key in by_point:
+            raise CharacteriseError(f"{result['cell']}: case {record['case']} ran twice at one grid point")
+        by_point[key] = record
+
+    tables = {}
+    for number, case in enumerate(expected):
+        rising_in = case.end > case.start
+        for out, start, end in case.outputs:
+            edge_name = "rise" if end > start else "fall"
+            arc = tables.setdefault((case.pin, out), {"senses": set(), "rise": None, "fall": None})
+            arc["senses"].add("positive_unate" if (end > start) == rising_in else "negative_unate")
+            if arc[edge_name] is None:
+                arc[edge_name] = {kind: [[None] * len(loads) for _ in slews]
+                                  for kind in ("delay", "slew", "energy")}
+                arc[edge_name]["pairs"] = [[None] * len(loads) for _ in slews]
+            table = arc[edge_name]
+            for i in range(len(slews)):
+                for j in range(len(loads)):
+                    record = by_point.get((number, i, j))
+                    if record is None:
+                        raise CharacteriseError(f"{result['cell']}: {case.label} is missing at grid ({i}, {j})")
+                    measured = record["outputs"].get(out)
+                    if measured is None or measured["edge"] != edge_name:
+                        raise CharacteriseError(f"{result['cell']}: {case.label} has no {out} {edge_name}")
+                    values = {"delay": measured["delay"] * 1e9, "slew": measured["slew"] * 1e9,
+                              "energy": record["energy"] * 1e12}
+                    for kind, value in values.items():
+                        if not math.isfinite(value):
+                            raise CharacteriseError(f"{result['cell']}: {kind} of {case.label} is not finite")
+                        if table[kind][i][j] is None or value > table[kind][i][j]:
+                            table[kind][i][j] = value
+                            if kind == "delay":
+                                table["pairs"][i][j] = case.label
+    for arc in tables.values():
+        senses = arc.pop("senses")
+        arc["sense"] = senses.pop() if len(senses) == 1 else "non_unate"
+    return tables
+
+
+def pin_capacitance(result, cell=None):
+    """Return each driven pin's rise and fall capacitance (pF), the worst over pairs at the grid centre."""
+    cell = cell or cell_model(result["cell"])
+    steps = result["cases"]
+    found = {}
+    for record in result["runs"]:
+        if (record["slew"], record["load"]) != CENTRE:
+            continue
+        case = steps[record["case"]]
+        for pin, capacitance in record["capacitance"].items():
+            partner = cell.complements.get(pin)
+            rising = (case["end"] > case["start"]) != (partner is not None)
+            key = "rise" if rising else "fall"
+            entry = found.setdefault(pin, {"rise": None, "fall": None})
+            value = capacitance * 1e12
+            if entry[key] is None or value > entry[key]:
+                entry[key] = value
+    for pin in cell.inputs + tuple(cell.complements):
+        entry = found.get(pin)
+        if entry is None or entry["rise"] is None or entry["fall"] is None:
+            raise CharacteriseError(f"{result['cell']}: no rise and fall charge for pin {pin}")
+    return found
+
+
+# COMMAND
+
+def corner_supply(name):
+    corner = levels.corner(name)
+    return corner, Supply(corner.vdd, corner.vmid)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m axtern.characterise")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", required=True, help="a sign-off corner of tech/levels.toml")
+    parser.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
+    parser.add_argument("--out", type=Path, required=True, help="result file (JSON)")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="seconds; default 100 ps")
+    args = parser.parse_args(argv)
+
+    netlist = args.netlist or ROOT / "build" / "extracted" / f"{args.cell}.spice"
+    try:
+        if not 0 < args.max_step <= MAX_STEP:
+            raise CharacteriseError(f"maximum step {args.max_step:g} s is not in (0, {MAX_STEP:g}]")
+        corner, supply = corner_supply(args.corner)
+        if not corner.signoff:
+            raise CharacteriseError(f"corner {args.corner} is not a sign-off corner")
+        header = spice.header(corner.process, corner.temp, {"vdd": corner.vdd, "vmid": corner.vmid})
+        folder = BUILD / "runs" / f"{args.cell}.{args.corner}"
+        result = characterise(args.cell, netlist, header, supply, folder, step=args.max_step)
+        result["corner"] = {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                            "temp": corner.temp, "vmid": corner.vmid}
+        worst_tables(result)
+        pin_capacitance(result)
+    except (CharacteriseError, levels.LevelsError, spice.SpiceError) as error:
+        print(f"axtern.characterise: {args.cell}: {error}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"{args.cell} at {args.corner}: {len(result['runs'])} runs, {len(result['leakage'])} states")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
