@@ -26,8 +26,7 @@ $(VENV): pyproject.toml
 	touch $@
 
 # CELLS
-# Characterisation per corner comes with the Liberty writer; until then CORNERS only reaches the corner file.
-cells: views build/signoff/axtern.corners.toml
+cells: views characterisation build/signoff/axtern.corners.toml
 
 views: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
@@ -45,6 +44,41 @@ build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 # LEVELS
 build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(VENV)
 	$(PYTHON) -m axtern.levels corners --corners "$(CORNERS)" --out $@
+
+# CHARACTERISATION
+# One ngspice process per cell and corner, on the netlist that sign-off extracts; make -j sets how many run at once.
+LIBNAME_tt := tt_025C_1v80
+LIBNAME_ss := ss_100C_1v60
+LIBS   := $(foreach corner,$(CORNERS),build/lib/axtern__$(LIBNAME_$(corner)).lib)
+MODELS := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: characterisation commit-characterisation clean-characterisation
+characterisation: $(LIBS) $(MODELS)
+
+build/extracted/%.spice: build/gds/%.gds signoff/axtern.toml
+	signoff extract signoff/axtern.toml $* > build/$*.extract.log 2>&1 || { tail -20 build/$*.extract.log; exit 1; }
+	test -s $@
+
+build/char/%.json: build/extracted/$$(notdir $$*).spice tech/levels.toml axtern/characterise.py axtern/spice.py | $(VENV)
+	$(PYTHON) -m axtern.characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@
+
+build/lib/axtern__%.lib: $$(addprefix build/char/$$(firstword $$(subst _, ,$$*))/,$$(addsuffix .json,$$(CELLS))) \
+		$(LEFS) axtern/liberty.py | $(VENV)
+	$(PYTHON) -m axtern.liberty lib --corner $(firstword $(subst _, ,$*)) --name $* --lef $(LEFS) --out $@ \
+		$(addprefix build/char/$(firstword $(subst _, ,$*))/,$(addsuffix .json,$(CELLS)))
+
+build/verilog/%.v: cells/$$*/$$*.v $(LIBS) axtern/liberty.py | $(VENV)
+	$(PYTHON) -m axtern.liberty verilog --model cells/$*/$*.v --out $@ $(LIBS)
+
+commit-views: commit-characterisation
+commit-characterisation: $(LIBS) $(MODELS)
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
+
+clean: clean-characterisation
+clean-characterisation:
+	rm -rf build/extracted build/char build/lib build/verilog build/*.extract.log
 
 # COMMITTED VIEWS
 # The committed copies are what users and the block read; sign-off's rebuilt check holds them equal.

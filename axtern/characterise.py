@@ -36,6 +36,7 @@ LEVELS = (0, 1, 2)
 PAIRS = ((0, 1), (1, 0), (1, 2), (2, 1), (0, 2), (2, 0))
 SUPPLIES = ("VPWR", "VMID")
 WELLS = {"VPB": "VPWR", "VNB": "VGND"}
+HARMLESS = re.compile(r"^Warning: Model issue on line \d+ :$")   # the kit's metal resistor models carry tref
 RESULT = re.compile(r"^axt_(run|leak|unsettled)\s+(.*)$")
 
 
@@ -432,7 +433,8 @@ def parse_log(log, where):
     """
     runs, leaks = {}, {}
     for number, line in enumerate(log.splitlines(), 1):
-        if spice.ERROR.search(line) or line.lstrip().lower().startswith("warning"):
+        warning = line.lstrip().lower().startswith("warning") and not HARMLESS.match(line.strip())
+        if spice.ERROR.search(line) or warning:
             raise CharacteriseError(f"{where}: ngspice log line {number}: {line.strip()}")
         match = RESULT.match(line.strip())
         if not match:

@@ -1,0 +1,467 @@
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from axtern import characterise, levels
+from axtern.cells import CellError, read_macro
+
+ROOT = Path(__file__).resolve().parents[1]
+TIMING_TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                 ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
+POWER_TABLES = (("rise_power", "rise"), ("fall_power", "fall"))
+INPUT_MAX_TRANSITION = 1.5      # ns, the kit's default and the end of its slew index
+LIBRARY_COMMAND = "python -m axtern.liberty lib --corner {corner}"
+VERILOG_COMMAND = "python -m axtern.liberty verilog"
+
+
+class LibertyError(Exception):
+    """A Liberty file that cannot be written or read as the project needs."""
+
+
+# NAMES
+
+def library_name(corner):
+    """Return the kit-style corner name, for example tt_025C_1v80."""
+    return f"{corner.process}_{corner.temp:03d}C_{corner.vdd:.2f}".replace(".", "v")
+
+
+# WRITING
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{where}: {value!r} is not a finite number")
+    return f"{value:.7g}"
+
+
+def _index(values, where):
+    return ", ".join(_number(value, where) for value in values)
+
+
+def table_lines(name, template, grid, values, where, indent):
+    """Return the lines of one 7 x 7 table; a wrong size or a non-finite entry raises."""
+    slews, loads = grid
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        size = f"{len(values)} x {len(values[0]) if values else 0}"
+        raise LibertyError(f"{where}: {name} is {size}, not {len(slews)} x {len(loads)}")
+    pad = " " * indent
+    rows = [f'{pad}        "{_index(row, f"{where} {name}")}"' for row in values]
+    return ([f'{pad}{name} ("{template}") {{',
+             f'{pad}    index_1("{_index(slews, where)}");',
+             f'{pad}    index_2("{_index(loads, where)}");',
+             f"{pad}    values("]
+            + [row + (", \\" if k < len(rows) - 1 else ");") for k, row in enumerate(rows)]
+            + [f"{pad}}}"])
+
+
+def when(state, cell):
+    """Return the Liberty condition of a binary state, or None for a state with a level 1."""
+    if any(level == 1 for level in state.values()):
+        return None
+    pins = cell.inputs + tuple(cell.complements)
+    return "&".join(pin if state[pin] == 2 else f"!{pin}" for pin in pins)
+
+
+def cell_lines(cell, result, area):
+    where = f"{cell.name} at {result['corner']['name']}"
+    grid = (result["grid"]["slew_ns"], result["grid"]["load_pf"])
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {_number(area, where)};"]
+
+    # LEAKAGE
+    binary = [(when(entry["state"], cell), entry["power_nw"]) for entry in result["leakage"]]
+    binary = [(condition, power) for condition, power in binary if condition is not None]
+    if not binary:
+        raise LibertyError(f"{where}: no binary state to take leakage from")
+    mean = sum(power for _, power in binary) / len(binary)
+    lines.append(f"        cell_leakage_power : {_number(mean, where)};")
+    if cell.inputs:
+        for condition, power in binary:
+            lines += ["        leakage_power () {", f"            value : {_number(power, where)};",
+                      f'            when : "{condition}";', "        }"]
+
+    # SUPPLIES
+    lines += [
+        '        pg_pin ("VGND") {', '            pg_type : "primary_ground";',
+        '            related_bias_pin : "VNB";', '            voltage_name : "VGND";', "        }",
+        '        pg_pin ("VMID") {', '            pg_type : "primary_power";',
+        '            voltage_name : "VMID";', "        }",
+        '        pg_pin ("VNB") {', '            pg_type : "pwell";',
+        '            physical_connection : "device_layer";', '            voltage_name : "VNB";', "        }",
+        '        pg_pin ("VPB") {', '            pg_type : "nwell";',
+        '            physical_connection : "device_layer";', '            voltage_name : "VPB";', "        }",
+        '        pg_pin ("VPWR") {', '            pg_type : "primary_power";',
+        '            related_bias_pin : "VPB";', '            voltage_name : "VPWR";', "        }",
+    ]
+
+    # INPUTS
+    capacitance = characterise.pin_capacitance(result, cell) if cell.inputs else {}
+    for pin in sorted(cell.inputs + tuple(cell.complements)):
+        rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
+        lines += [f'        pin ("{pin}") {{',
+                  f"            capacitance : {_number(max(rise, fall), where)};",
+                  '            direction : "input";',
+                  f"            fall_capacitance : {_number(fall, where)};",
+                  f"            max_transition : {_number(INPUT_MAX_TRANSITION, where)};",
+                  '            related_ground_pin : "VGND";',
+                  '            related_power_pin : "VPWR";',
+                  f"            rise_capacitance : {_number(rise, where)};",
+                  "        }"]
+
+    # OUTPUTS
+    tables = characterise.worst_tables(result, cell) if cell.inputs else {}
+    for pin, function in cell.outputs.items():
+        arcs = [(related, tables[(related, out)]) for related, out in sorted(tables) if out == pin]
+        lines += [f'        pin ("{pin}") {{', '            direction : "output";']
+        if function:
+            lines.append(f'            function : "({function})";')
+        for related, arc in arcs:
+            lines += ["            internal_power () {", f'                related_pin : "{related}";']
+            for name, edge_name in POWER_TABLES:
+                if arc[edge_name] is None:
+                    raise LibertyError(f"{where}: {related} -> {pin} has no {edge_name} edge")
+                lines += table_lines(name, "power_outputs_1", grid, arc[edge_name]["energy"],
+                                     where, 16)
+            lines.append("            }")
+        if arcs:
+            slews = [value for _, arc in arcs for edge_name in ("rise", "fall")
+                     for row in arc[edge_name]["slew"] for value in row]
+            lines += [f"            max_capacitance : {_number(max(grid[1]), where)};",
+                      f"            max_transition : {_number(max(slews), where)};"]
+        ground, power = ("VGND", "VMID") if function is None else ("VGND", "VPWR")
+        lines += [f'            related_ground_pin : "{ground}";', f'            related_power_pin : "{power}";']
+        for related, arc in arcs:
+            lines += ["            timing () {", f'                related_pin : "{related}";']
+            for name, edge_name, kind in TIMING_TABLES:
+                lines += table_lines(name, characterise.TEMPLATE, grid, arc[edge_name][kind], where, 16)
+            lines += [f'                timing_sense : "{arc["sense"]}";',
+                      '                timing_type : "combinational";', "            }"]
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def library_text(corner, results, areas, command):
+    """Return a whole Liberty library for one corner from characterisation results."""
+    name = library_name(corner)
+    where = f"axtern__{name}"
+    if not results:
+        raise LibertyError(f"{where}: no cells")
+    grid = None
+    for result in results:
+        if result["corner"]["name"] != corner.name:
+            raise LibertyError(f"{result['cell']}: characterised at {result['corner']['name']}, not {corner.name}")
+        for key in ("vdd", "vmid"):
+            if abs(result[key] - getattr(corner, key)) > 1e-9:
+                raise LibertyError(f"{result['cell']}: {key} {result[key]} differs from the corner's")
+        cell_grid = (result["grid"]["slew_ns"], result["grid"]["load_pf"])
+        if grid is not None and cell_grid != grid:
+            raise LibertyError(f"{result['cell']}: its grid differs from the other cells'")
+        grid = cell_grid
+    cells = ", ".join(result["cell"] for result in results)
+    vdd, vmid = _number(corner.vdd, where), _number(corner.vmid, where)
+    ones = ", ".join(str(k) for k in range(1, characterise.GRID_SIZE + 1))
+    lines = [
+        f"/* Generated by `{command}` from the extracted {cells} and tech/levels.toml; do not edit. */",
+        f'library ("{where}") {{',
+        '    technology("cmos");',
+        '    delay_model : "table_lookup";',
+        '    time_unit : "1ns";',
+        '    voltage_unit : "1V";',
+        '    leakage_power_unit : "1nW";',
+        '    current_unit : "1mA";',
+        '    pulling_resistance_unit : "1kohm";',
+        '    capacitive_load_unit(1.0000000000, "pf");',
+        "    default_cell_leakage_power : 0;",
+        "    default_fanout_load : 1;",
+        "    default_inout_pin_cap : 0;",
+        "    default_input_pin_cap : 0;",
+        "    default_output_pin_cap : 0;",
+        f"    default_max_transition : {_number(INPUT_MAX_TRANSITION, where)};",
+        f'    default_operating_conditions : "{name}";',
+        f'    operating_conditions ("{name}") {{',
+        f"        voltage : {vdd};",
+        "        process : 1;",
+        f"        temperature : {_number(corner.temp, where)};",
+        '        tree_type : "balanced_tree";',
+        "    }",
+        '    power_lut_template ("power_outputs_1") {',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f'        index_1("{ones}");',
+        f'        index_2("{ones}");',
+        "    }",
+        f'    lu_table_template ("{characterise.TEMPLATE}") {{',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f'        index_1("{ones}");',
+        f'        index_2("{ones}");',
+        "    }",
+        '    voltage_map("VGND", 0);',
+        f'    voltage_map("VMID", {vmid});',
+        '    voltage_map("VNB", 0);',
+        f'    voltage_map("VPB", {vdd});',
+        f'    voltage_map("VPWR", {vdd});',
+        "    input_threshold_pct_fall : 50;",
+        "    input_threshold_pct_rise : 50;",
+        "    output_threshold_pct_fall : 50;",
+        "    output_threshold_pct_rise : 50;",
+        "    slew_derate_from_library : 1;",
+        "    slew_lower_threshold_pct_fall : 20;",
+        "    slew_lower_threshold_pct_rise : 20;",
+        "    slew_upper_threshold_pct_fall : 80;",
+        "    slew_upper_threshold_pct_rise : 80;",
+        "    nom_process : 1;",
+        f"    nom_temperature : {_number(corner.temp, where)};",
+        f"    nom_voltage : {vdd};",
+    ]
+    for result in results:
+        cell = characterise.cell_model(result["cell"])
+        if result["cell"] not in areas:
+            raise LibertyError(f"{result['cell']}: no area")
+        lines += cell_lines(cell, result, areas[result["cell"]])
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+# READING
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
+
+    def one(self, kind, name=None):
+        found = self.find(kind, name)
+        if len(found) != 1:
+            label = f"{kind} {name}" if name else kind
+            raise LibertyError(f"{self.kind} {self.name}: {len(found)} groups {label}, expected one")
+        return found[0]
+
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.DOTALL)
+
+
+def _tokens(text):
+    position = 0
+    tokens = []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None or match.end() == position:
+            if text[position:].strip() == "":
+                break
+            raise LibertyError(f"unreadable Liberty text at character {position}: {text[position:position + 30]!r}")
+        position = match.end()
+        comment, string, punctuation, continuation, word = match.groups()
+        if comment or continuation:
+            continue
+        tokens.append(string if string is not None else punctuation if punctuation is not None else word)
+    return tokens
+
+
+def parse(text):
+    """Return the library group of a Liberty text; garbled text raises LibertyError."""
+    tokens = _tokens(text)
+    position = 0
+
+    def unquote(token):
+        return token[1:-1] if token.startswith('"') else token
+
+    def arguments():
+        nonlocal position
+        values = []
+        position += 1
+        while position < len(tokens) and tokens[position] != ")":
+            if tokens[position] != ",":
+                values.append(unquote(tokens[position]))
+            position += 1
+        if position >= len(tokens):
+            raise LibertyError("unclosed argument list")
+        position += 1
+        return values
+
+    def body(group):
+        nonlocal position
+        while position < len(tokens):
+            token = tokens[position]
+            if token == "}":
+                position += 1
+                return group
+            name = token
+            position += 1
+            if position >= len(tokens):
+                break
+            if tokens[position] == ":":
+                position += 1
+                value = []
+                while position < len(tokens) and tokens[position] != ";":
+                    value.append(unquote(tokens[position]))
+                    position += 1
+                position += 1
+                group.attributes[name] = " ".join(value)
+            elif tokens[position] == "(":
+                values = arguments()
+                if position < len(tokens) and tokens[position] == "{":
+                    position += 1
+                    group.groups.append(body(Group(name, values[0] if values else "")))
+                else:
+                    if position < len(tokens) and tokens[position] == ";":
+                        position += 1
+                    group.complex.setdefault(name, []).append(values)
+            else:
+                raise LibertyError(f"unexpected {tokens[position]!r} after {name!r}")
+        raise LibertyError(f"{group.kind} {group.name} is not closed")
+
+    if len(tokens) < 4 or tokens[0] != "library" or tokens[1] != "(":
+        raise LibertyError("the text does not start with a library group")
+    position = 1
+    values = arguments()
+    if position >= len(tokens) or tokens[position] != "{":
+        raise LibertyError("the library group has no body")
+    position += 1
+    library = body(Group("library", values[0] if values else ""))
+    if position != len(tokens):
+        raise LibertyError("text after the library group")
+    return library
+
+
+def read_table(group):
+    """Return (index_1, index_2, rows) of a table group as floats."""
+    try:
+        index_1 = [float(v) for v in group.complex["index_1"][0][0].split(",")]
+        index_2 = [float(v) for v in group.complex["index_2"][0][0].split(",")]
+        rows = [[float(v) for v in row.split(",")] for row in group.complex["values"][0]]
+    except (KeyError, IndexError, ValueError):
+        raise LibertyError(f"{group.kind} {group.name}: unreadable table") from None
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{group.kind}: table size does not match its indices")
+    if any(not math.isfinite(v) for row in rows for v in row):
+        raise LibertyError(f"{group.kind}: table has a value that is not finite")
+    return index_1, index_2, rows
+
+
+def arcs(library, cell_name):
+    """Return {(related pin, output pin): {table name: (index_1, index_2, rows)}} of a cell."""
+    cell = library.one("cell", cell_name)
+    found = {}
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            related = timing.attributes.get("related_pin")
+            if not related:
+                raise LibertyError(f"{cell_name} pin {pin.name}: timing with no related_pin")
+            tables = {}
+            for name, _, _ in TIMING_TABLES:
+                tables[name] = read_table(timing.one(name))
+            tables["sense"] = timing.attributes.get("timing_sense")
+            found[(related, pin.name)] = tables
+    return found
+
+
+# VERILOG
+
+def specify_delays(libraries, cell_name, point=characterise.CENTRE):
+    """Return {(related, output): (rise ns, fall ns)}, the worst of the libraries at one grid point."""
+    delays = {}
+    for library in libraries:
+        for key, tables in arcs(library, cell_name).items():
+            rise = tables["cell_rise"][2][point[0]][point[1]]
+            fall = tables["cell_fall"][2][point[0]][point[1]]
+            old = delays.get(key, (-math.inf, -math.inf))
+            delays[key] = (max(old[0], rise), max(old[1], fall))
+    counts = {len(arcs(library, cell_name)) for library in libraries}
+    if len(counts) != 1:
+        raise LibertyError(f"{cell_name}: the libraries have different arcs")
+    return delays
+
+
+def verilog_text(model_text, cell_name, delays, command, sources):
+    """Return the hand-written model with a specify block of ``delays`` before endmodule."""
+    if model_text.count("endmodule") != 1:
+        raise LibertyError(f"{cell_name}: the model must hold exactly one endmodule")
+    if re.search(r"\bspecify\b", model_text):
+        raise LibertyError(f"{cell_name}: the hand-written model already has a specify block")
+    if not re.search(rf"\bmodule\s+{re.escape(cell_name)}\b", model_text):
+        raise LibertyError(f"the model does not define module {cell_name}")
+    block = ""
+    if delays:
+        lines = ["", "  specify"]
+        for (related, output), (rise, fall) in sorted(delays.items()):
+            lines.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines += ["  endspecify"]
+        block = "\n".join(lines) + "\n"
+    head, tail = model_text.split("endmodule")
+    marker = f"// Generated by `{command}` from {sources}; do not edit.\n"
+    return marker + head + block + "endmodule" + tail
+
+
+# COMMAND
+
+def _areas(lefs):
+    areas = {}
+    for path in lefs:
+        try:
+            macro = read_macro(Path(path).read_text(), str(path))
+        except (OSError, CellError) as error:
+            raise LibertyError(f"{path}: {error}") from None
+        areas[macro.name] = macro.width * macro.height
+    return areas
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m axtern.liberty")
+    commands = parser.add_subparsers(dest="command", required=True)
+    lib = commands.add_parser("lib", help="write one corner's Liberty from characterisation results")
+    lib.add_argument("--corner", required=True)
+    lib.add_argument("--name", required=True, help="the corner's kit-style name, for example tt_025C_1v80")
+    lib.add_argument("--lef", nargs="+", required=True, type=Path)
+    lib.add_argument("--out", required=True, type=Path)
+    lib.add_argument("results", nargs="+", type=Path)
+    verilog = commands.add_parser("verilog", help="write a model with specify delays from Liberty")
+    verilog.add_argument("--model", required=True, type=Path)
+    verilog.add_argument("--out", required=True, type=Path)
+    verilog.add_argument("libraries", nargs="+", type=Path)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "lib":
+            corner = levels.corner(args.corner)
+            if library_name(corner) != args.name:
+                raise LibertyError(f"corner {args.corner} is {library_name(corner)}, not {args.name}")
+            results = []
+            for path in args.results:
+                try:
+                    results.append(json.loads(path.read_text()))
+                except (OSError, json.JSONDecodeError) as error:
+                    raise LibertyError(f"{path}: {error}") from None
+            text = library_text(corner, results, _areas(args.lef),
+                                LIBRARY_COMMAND.format(corner=args.corner))
+            parse(text)
+        else:
+            cell_name = args.model.stem
+            libraries = []
+            for path in args.libraries:
+                try:
+                    libraries.append(parse(path.read_text()))
+                except OSError as error:
+                    raise LibertyError(f"{path}: {error}") from None
+            delays = specify_delays(libraries, cell_name)
+            sources = f"{args.model} and " + ", ".join(path.name for path in args.libraries)
+            text = verilog_text(args.model.read_text(), cell_name, delays, VERILOG_COMMAND, sources)
+    except (LibertyError, characterise.CharacteriseError, levels.LevelsError, OSError) as error:
+        print(f"axtern.liberty: {error}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
