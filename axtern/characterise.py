@@ -309,13 +309,14 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
                      + [f"i({name.lower()})" for name in SUPPLIES]
                      + [f"i(v_{pin})" for pin in driven])
 
+    # ngspice cannot index a vector of one value, so each list carries its last value twice.
     lines += [
         "",
         ".control",
         "set noaskquit",
         "set filetype=binary",
-        f"compose slews values {' '.join(f'{value:g}n' for value in slews)}",
-        f"compose loads values {' '.join(f'{value:g}p' for value in loads)}",
+        f"compose slews values {' '.join(f'{value:g}n' for value in slews + slews[-1:])}",
+        f"compose loads values {' '.join(f'{value:g}p' for value in loads + loads[-1:])}",
         "let run = 0",
     ]
 
@@ -578,7 +579,9 @@ def worst_tables(result, cell=None):
 
     Keys are (input pin, output pin); each value holds the timing sense and,
     per output edge, 7 x 7 lists of delay and slew (ns) and energy (pJ).
-    Every case must have run at every grid point, or CharacteriseError is raised.
+    Energy is the worst over the steps between levels 0 and 2 only, the edges
+    that Liberty's function describes.  Every case must have run at every
+    grid point, or CharacteriseError is raised.
     """
     cell = cell or cell_model(result["cell"])
     slews, loads = result["grid"]["slew_ns"], result["grid"]["load_pf"]
@@ -597,6 +600,7 @@ def worst_tables(result, cell=None):
     tables = {}
     for number, case in enumerate(expected):
         rising_in = case.end > case.start
+        binary = all(level != 1 for level in (case.start, case.end) + tuple(level for _, level in case.side))
         for out, start, end in case.outputs:
             edge_name = "rise" if end > start else "fall"
             arc = tables.setdefault((case.pin, out), {"senses": set(), "rise": None, "fall": None})
@@ -619,11 +623,17 @@ def worst_tables(result, cell=None):
                     for kind, value in values.items():
                         if not math.isfinite(value):
                             raise CharacteriseError(f"{result['cell']}: {kind} of {case.label} is not finite")
+                        if kind == "energy" and not binary:
+                            continue
                         if table[kind][i][j] is None or value > table[kind][i][j]:
                             table[kind][i][j] = value
                             if kind == "delay":
                                 table["pairs"][i][j] = case.label
-    for arc in tables.values():
+    for (pin, out), arc in tables.items():
+        for edge_name in ("rise", "fall"):
+            if arc[edge_name] is not None and arc[edge_name]["energy"][0][0] is None:
+                raise CharacteriseError(f"{result['cell']}: no step between levels 0 and 2 moves {out} "
+                                        f"({edge_name}) from {pin}, so there is no energy table")
         senses = arc.pop("senses")
         arc["sense"] = senses.pop() if len(senses) == 1 else "non_unate"
     return tables
@@ -653,6 +663,78 @@ def pin_capacitance(result, cell=None):
     return found
 
 
+# ARCS BENCH
+
+CHECK_STEP = 10e-12
+ARC_LIMIT_PCT = 5.0
+ARC_LIMIT_PS = 2.0
+SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                "SIGNOFF_VMID")
+
+
+def compare(table_ns, simulated_ns):
+    """Return (error in %, error in ps, off), off when both limits are exceeded."""
+    error_ps = abs(table_ns - simulated_ns) * 1e3
+    error_pct = 100.0 * error_ps / abs(simulated_ns * 1e3) if simulated_ns else math.inf
+    return error_pct, error_ps, error_pct > ARC_LIMIT_PCT and error_ps > ARC_LIMIT_PS
+
+
+def check(cell_name, netlist, header_text, supply, folder, library_path, step=CHECK_STEP, grid=None):
+    """Re-simulate every Liberty timing table of a cell at the grid centre, over every level pair.
+
+    Returns the bench figures: tables compared, tables off by more than 5%
+    and 2 ps, the worst errors, and the largest static supply current.
+    """
+    from axtern import liberty
+
+    cell = cell_model(cell_name)
+    try:
+        library = liberty.parse(Path(library_path).read_text())
+    except OSError as error:
+        raise CharacteriseError(f"{library_path}: {error}") from None
+    maps = {name: float(value) for name, value in library.complex.get("voltage_map", [])}
+    for name, value in (("VPWR", supply.vdd), ("VMID", supply.vmid)):
+        if name not in maps or abs(maps[name] - value) > 1e-6:
+            raise CharacteriseError(f"{library_path}: {name} is {maps.get(name)} V, the corner's {value} V")
+    slews, loads = grid or kit_grid()
+    point = ((slews[CENTRE[0]],), (loads[CENTRE[1]],))
+    result = characterise(cell_name, netlist, header_text, supply, folder, grid=point, step=step)
+
+    figures = {"tables": 0, "tables_off": 0, "worst_error_pct": 0.0, "worst_error_ps": 0.0}
+    if cell.inputs:
+        simulated = worst_tables(result, cell)
+        written = liberty.arcs(library, cell_name)
+        if set(simulated) != set(written):
+            raise CharacteriseError(f"{cell_name}: Liberty arcs {sorted(written)} are not the cell's {sorted(simulated)}")
+        for key, arc in sorted(simulated.items()):
+            for name, edge_name, kind in liberty.TIMING_TABLES:
+                index_1, index_2, rows = written[key][name]
+                if abs(index_1[CENTRE[0]] - slews[CENTRE[0]]) > 1e-9 or abs(index_2[CENTRE[1]] - loads[CENTRE[1]]) > 1e-9:
+                    raise CharacteriseError(f"{cell_name} {name}: the table's centre is not the kit grid's")
+                error_pct, error_ps, off = compare(rows[CENTRE[0]][CENTRE[1]], arc[edge_name][kind][0][0])
+                figures["tables"] += 1
+                figures["tables_off"] += off
+                figures["worst_error_pct"] = max(figures["worst_error_pct"], error_pct)
+                figures["worst_error_ps"] = max(figures["worst_error_ps"], error_ps)
+    figures["supply_current_na"] = max(abs(entry["power_nw"]) for entry in result["leakage"]) / supply.vdd
+    return figures
+
+
+def signoff_environment():
+    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(key)]
+    if missing:
+        raise CharacteriseError(f"not run by signoff: {', '.join(missing)} not set")
+    try:
+        supply = Supply(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VMID"]))
+    except ValueError as error:
+        raise CharacteriseError(f"unreadable supply from signoff: {error}") from None
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise CharacteriseError(f"{header} does not exist")
+    return (Path(os.environ["SIGNOFF_NETLIST"]), header.read_text(), Path(os.environ["SIGNOFF_DIR"]),
+            os.environ["SIGNOFF_CORNER"], supply)
+
+
 # COMMAND
 
 def corner_supply(name):
@@ -660,14 +742,39 @@ def corner_supply(name):
     return corner, Supply(corner.vdd, corner.vmid)
 
 
+def run_check(cell_name):
+    from axtern import liberty
+
+    netlist, header, folder, corner_name, supply = signoff_environment()
+    corner = levels.corner(corner_name)
+    library = ROOT / "lib" / f"axtern__{liberty.library_name(corner)}.lib"
+    return check(cell_name, netlist, header, supply, folder / f"arcs_{cell_name}", library)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m axtern.characterise")
     parser.add_argument("cell")
-    parser.add_argument("--corner", required=True, help="a sign-off corner of tech/levels.toml")
+    parser.add_argument("--corner", help="a sign-off corner of tech/levels.toml")
     parser.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
-    parser.add_argument("--out", type=Path, required=True, help="result file (JSON)")
+    parser.add_argument("--out", type=Path, help="result file (JSON)")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="seconds; default 100 ps")
+    parser.add_argument("--signoff", action="store_true",
+                        help="run as sign-off's arcs bench against the committed Liberty of its corner")
     args = parser.parse_args(argv)
+
+    if args.signoff:
+        from axtern import liberty
+
+        try:
+            figures = run_check(args.cell)
+        except (CharacteriseError, levels.LevelsError, spice.SpiceError, liberty.LibertyError) as error:
+            print(f"axtern.characterise: {args.cell}: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        return 0
+    if args.corner is None or args.out is None:
+        parser.error("--corner and --out are required unless --signoff is given")
 
     netlist = args.netlist or ROOT / "build" / "extracted" / f"{args.cell}.spice"
     try:
@@ -693,4 +800,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the imported module's main, so that its errors are the classes that axtern.liberty raises.
+    from axtern.characterise import main as imported_main
+    sys.exit(imported_main())
