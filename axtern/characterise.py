@@ -26,6 +26,7 @@ CENTRE = (3, 3)                 # grid point of the Verilog delays, the capacita
 MAX_STEP = 100e-12              # R7: a 500 ps step put the ss fall slew 46% off a 2 ps reference
 EDGE_START = 0.2e-9
 SLEW_SHARE = 0.6                # a linear ramp spends 60% of its time between 20 and 80%
+WINDOW_STEPS = 200              # a short window gets a finer step than MAX_STEP, for fast edges
 SETTLE_KOHM = 400               # first guess of the window after the ramp, per unit of load
 SETTLE_FLOOR = 1e-9
 SETTLE_TRIES = 6                # each try doubles the window
@@ -364,7 +365,11 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
             "    let settled = 0",
             "    while settled lt 1",
             "      let tcheck = tend + 0.75 * (tstop - tend)",
-            f"      tran 1p $&tstop 0 {step!r}",
+            f"      let tmax = tstop / {WINDOW_STEPS}",
+            f"      if tmax gt {step!r}",
+            f"        let tmax = {step!r}",
+            "      end",
+            "      tran 1p $&tstop 0 $&tmax",
         ]
         lines += [f"      meas tran late_{out} find v({out}) at=$&tcheck" for out, _, _ in case.outputs]
         lines += [
@@ -503,8 +508,12 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w):
 
 
 def characterise(cell_name, netlist, header_text, supply, folder, grid=None, step=MAX_STEP,
-                 timeout=3600, ngspice="ngspice"):
-    """Characterise one cell at one corner in one ngspice process; return the result record."""
+                 timeout=3600, ngspice="ngspice", select=None):
+    """Characterise one cell at one corner in one ngspice process; return the result record.
+
+    ``select``, a test on each Case, limits the run to some steps; such a
+    result cannot be made into Liberty.
+    """
     cell = cell_model(cell_name)
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -514,7 +523,7 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
     for pin in cell.pins:
         if pin not in ports:
             raise CharacteriseError(f"{netlist}: {cell_name} has no port {pin}")
-    steps = cases(cell)
+    steps = [case for case in cases(cell) if select is None or select(case)]
 
     folder = Path(folder)
     if folder.exists():
@@ -574,7 +583,7 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
 
 # WORST OVER PAIRS
 
-def worst_tables(result, cell=None):
+def worst_tables(result, cell=None, select=None):
     """Return the Liberty tables of a result, each entry the worst over its level pairs.
 
     Keys are (input pin, output pin); each value holds the timing sense and,
@@ -585,7 +594,7 @@ def worst_tables(result, cell=None):
     """
     cell = cell or cell_model(result["cell"])
     slews, loads = result["grid"]["slew_ns"], result["grid"]["load_pf"]
-    expected = cases(cell)
+    expected = [case for case in cases(cell) if select is None or select(case)]
     recorded = [Case(c["pin"], c["start"], c["end"], tuple(tuple(s) for s in c["side"]),
                      tuple(tuple(o) for o in c["outputs"])) for c in result["cases"]]
     if recorded != expected:
