@@ -131,6 +131,11 @@ def cases(cell):
     return found
 
 
+def case_records(steps):
+    return [{"pin": case.pin, "start": case.start, "end": case.end, "side": [list(s) for s in case.side],
+             "outputs": [list(o) for o in case.outputs]} for case in steps]
+
+
 def states(cell):
     """Return every static input state of ``cell`` as a dict of levels, complements included."""
     return [cell.input_levels(dict(zip(cell.inputs, combination)))
@@ -574,8 +579,7 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
         "vmid": supply.vmid,
         "max_step": step,
         "grid": {"slew_ns": list(slews), "load_pf": list(loads)},
-        "cases": [{"pin": c.pin, "start": c.start, "end": c.end, "side": [list(s) for s in c.side],
-                   "outputs": [list(o) for o in c.outputs]} for c in steps],
+        "cases": case_records(steps),
         "runs": records,
         "leakage": leakage,
     }

@@ -68,6 +68,8 @@ def when(state, cell):
 def cell_lines(cell, result, area):
     where = f"{cell.name} at {result['corner']['name']}"
     grid = (result["grid"]["slew_ns"], result["grid"]["load_pf"])
+    if any(len(index) != characterise.GRID_SIZE for index in grid):
+        raise LibertyError(f"{where}: the grid is not the kit's {characterise.GRID_SIZE} x {characterise.GRID_SIZE}")
     lines = [f'    cell ("{cell.name}") {{', f"        area : {_number(area, where)};"]
 
     # LEAKAGE

@@ -1,0 +1,365 @@
+import math
+import os
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from axtern import characterise, levels, liberty, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "char"
+FAKE_NGSPICE = Path(__file__).parent / "cases" / "spice" / "fake_ngspice"
+NTI = characterise.CELLS["axt_nti_1"]
+GRID = ((0.01, 0.02, 0.05, 0.1, 0.3, 0.6, 1.5), (0.0005, 0.001, 0.003, 0.01, 0.03, 0.07, 0.2))
+
+
+def synthetic(delays, slews=None, missing=None):
+    """A result of axt_nti_1 on a 7 x 7 grid whose delays (ns) are given per case index."""
+    steps = characterise.cases(NTI)
+    runs = []
+    for number, case in enumerate(steps):
+        out, start, end = case.outputs[0]
+        for i in range(7):
+            for j in range(7):
+                if (number, i, j) == missing:
+                    continue
+                runs.append({
+                    "case": number, "slew": i, "load": j,
+                    "outputs": {out: {"edge": "rise" if end > start else "fall",
+                                      "delay": delays[number] * 1e-9,
+                                      "slew": (slews or delays)[number] * 1e-9, "step": 1.8}},
+                    "energy": 1e-15, "capacitance": {"A": 2e-15}, "input_slew": 1e-11,
+                })
+    return {"cell": "axt_nti_1", "vdd": 1.8, "vmid": 0.82, "max_step": 1e-10,
+            "grid": {"slew_ns": list(GRID[0]), "load_pf": list(GRID[1])},
+            "cases": characterise.case_records(steps), "runs": runs,
+            "leakage": [{"state": {"A": level}, "power_nw": 1.0 + level} for level in range(3)],
+            "corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25, "vmid": 0.82}}
+
+
+# LEVEL PAIRS
+
+def test_nti_steps_that_move_its_output():
+    labels = [case.label for case in characterise.cases(NTI)]
+    assert labels == ["A 0->1", "A 1->0", "A 0->2", "A 2->0"]
+
+
+def test_and2n_steps_cover_every_side_level():
+    steps = characterise.cases(characterise.CELLS["axt_and2n_1"])
+    sides = {case.side for case in steps if case.pin == "A"}
+    assert sides == {(("B", 1),), (("B", 2),)}
+    assert characterise.CELLS["axt_and2n_1"].input_levels({"A": 0, "B": 1}) == {"A": 0, "B": 1, "AN": 2, "BN": 1}
+
+
+# WORST OVER PAIRS
+
+@pytest.mark.parametrize("first, second", [(2.0, 1.0), (1.0, 2.0)])
+def test_worst_fall_over_pairs_in_both_orders(first, second):
+    tables = characterise.worst_tables(synthetic({0: first, 1: 0.5, 2: second, 3: 0.7}))
+    fall = tables[("A", "Y")]["fall"]
+    assert fall["delay"][3][3] == pytest.approx(2.0)
+    assert fall["pairs"][3][3] == ("A 0->1" if first > second else "A 0->2")
+    assert tables[("A", "Y")]["rise"]["delay"][0][6] == pytest.approx(0.7)
+    assert tables[("A", "Y")]["sense"] == "negative_unate"
+
+
+def test_worst_slew_taken_apart_from_delay():
+    tables = characterise.worst_tables(synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7},
+                                                 slews={0: 0.1, 1: 0.5, 2: 0.3, 3: 0.7}))
+    assert tables[("A", "Y")]["fall"]["slew"][0][0] == pytest.approx(0.3)
+
+
+def test_energy_from_full_swing_steps_only():
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    for run in result["runs"]:
+        run["energy"] = 5e-15 if run["case"] == 0 else 1e-15
+    assert characterise.worst_tables(result)[("A", "Y")]["fall"]["energy"][2][2] == pytest.approx(1e-3)
+
+
+def test_missing_pair_fails():
+    with pytest.raises(characterise.CharacteriseError, match="A 0->2 is missing at grid \\(4, 5\\)"):
+        characterise.worst_tables(synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7}, missing=(2, 4, 5)))
+
+
+def test_pairs_that_are_not_the_cells_fail():
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["cases"] = result["cases"][:3]
+    with pytest.raises(characterise.CharacteriseError, match="not the cell's"):
+        characterise.worst_tables(result)
+
+
+def test_pair_run_twice_fails():
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["runs"].append(dict(result["runs"][0]))
+    with pytest.raises(characterise.CharacteriseError, match="ran twice"):
+        characterise.worst_tables(result)
+
+
+@pytest.mark.parametrize("first, second", [(3e-15, 2e-15), (2e-15, 3e-15)])
+def test_capacitance_worst_over_pairs(first, second):
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    for run in result["runs"]:
+        run["capacitance"]["A"] = {0: first, 2: second}.get(run["case"], 1e-15)
+    capacitance = characterise.pin_capacitance(result)["A"]
+    assert capacitance["rise"] == pytest.approx(3e-3)
+    assert capacitance["fall"] == pytest.approx(1e-3)
+
+
+# MIDPOINT AND SLEW
+
+def ramp(start, end, t_start, t_end, stop=10.0, points=1001):
+    times = [stop * k / (points - 1) for k in range(points)]
+    values = [start if t <= t_start else end if t >= t_end
+              else start + (end - start) * (t - t_start) / (t_end - t_start) for t in times]
+    return times, values
+
+
+def test_midpoint_and_slew_of_a_ramp():
+    times, values = ramp(0.0, 1.8, 1.0, 2.0)
+    middle, slew = characterise.edge(times, values, 1.8, 0.009)
+    assert middle == pytest.approx(1.5)
+    assert slew == pytest.approx(0.6)
+
+
+def test_falling_step_to_vmid():
+    times, values = ramp(1.8, 0.82, 1.0, 3.0)
+    middle, slew = characterise.edge(times, values, 0.82 - 1.8, 0.009)
+    assert middle == pytest.approx(2.0)
+    assert slew == pytest.approx(1.2)
+
+
+def test_step_that_never_crosses_its_midpoint_fails():
+    times, values = ramp(0.0, 0.85, 1.0, 2.0)
+    with pytest.raises(characterise.MeasureError, match="moved 0.85 V of a 1.8 V step"):
+        characterise.edge(times, values, 1.8, 0.009)
+
+
+def test_step_just_over_half_is_measured():
+    times, values = ramp(0.0, 0.95, 1.0, 2.0)
+    assert characterise.edge(times, values, 1.8, 0.009)[0] == pytest.approx(1.5)
+
+
+def test_step_in_the_wrong_direction_fails():
+    times, values = ramp(1.8, 0.0, 1.0, 2.0)
+    with pytest.raises(characterise.MeasureError):
+        characterise.edge(times, values, 1.8, 0.009)
+
+
+def test_unsettled_output_fails():
+    times, values = ramp(0.0, 1.8, 1.0, 9.9)
+    with pytest.raises(characterise.MeasureError, match="still moving"):
+        characterise.edge(times, values, 1.8, 0.009)
+
+
+def test_crossing_that_never_happens_fails():
+    with pytest.raises(characterise.MeasureError, match="never crosses"):
+        characterise.crossing([0.0, 1.0, 2.0], [0.0, 0.4, 0.8], 0.9, True)
+
+
+def test_integral_from_a_start_time():
+    times, values = [0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 3.0, 3.0]
+    assert characterise.integral(times, values) == pytest.approx(6.0)
+    assert characterise.integral(times, values, start=1.5) == pytest.approx(0.5 * (2.0 + 3.0) * 0.5 + 3.0)
+
+
+# NGSPICE OUTPUT
+
+def test_log_results_read():
+    runs, leaks = characterise.parse_log((CASES / "good.log").read_text(), "good.log")
+    assert runs == {"0": (0, 0, 0), "1": (0, 0, 1)}
+    assert leaks == {0: (-2.79915e-13, 0.0)}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.log", "garbled result"),
+    ("error.log", "ngspice log line 3"),
+    ("unsettled.log", "did not settle"),
+    ("warning.log", "Warning from checkvalid"),
+])
+def test_bad_log_fails(name, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.parse_log((CASES / name).read_text(), name)
+
+
+def test_model_warning_of_the_kit_resistor_passes():
+    runs, leaks = characterise.parse_log((CASES / "resistor_warning.log").read_text(), "log")
+    assert leaks == {0: (0.0, 0.0)}
+
+
+def test_garbled_raw_fails(tmp_path):
+    raw = tmp_path / "run0"
+    raw.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(y)\tvoltage\n"
+                    b"Binary:\n" + b"\0" * 40)
+    with pytest.raises(characterise.CharacteriseError, match="40 bytes of data for 2 x 3"):
+        characterise.read_raw(raw)
+    with pytest.raises(characterise.CharacteriseError, match="was not written"):
+        characterise.read_raw(tmp_path / "run1")
+
+
+def test_garbled_ngspice_output_fails_a_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(CASES / "garbled.log"))
+    netlist = tmp_path / "axt_nti_1.spice"
+    netlist.write_text(".subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y\n.ends axt_nti_1\n")
+    with pytest.raises(characterise.CharacteriseError, match="garbled result"):
+        characterise.characterise("axt_nti_1", netlist, "* header\n", characterise.Supply(1.8, 0.82),
+                                  tmp_path / "run", grid=GRID, ngspice=str(FAKE_NGSPICE))
+
+
+def test_missing_ngspice_fails(tmp_path):
+    netlist = tmp_path / "axt_nti_1.spice"
+    netlist.write_text(".subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y\n.ends axt_nti_1\n")
+    with pytest.raises(characterise.CharacteriseError, match="not found"):
+        characterise.characterise("axt_nti_1", netlist, "* header\n", characterise.Supply(1.8, 0.82),
+                                  tmp_path / "run", grid=GRID, ngspice="no-such-ngspice")
+
+
+def test_unknown_port_fails(tmp_path):
+    netlist = tmp_path / "axt_nti_1.spice"
+    netlist.write_text(".subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y EXTRA\n.ends axt_nti_1\n")
+    with pytest.raises(characterise.CharacteriseError, match="EXTRA"):
+        characterise.characterise("axt_nti_1", netlist, "* header\n", characterise.Supply(1.8, 0.82),
+                                  tmp_path / "run", grid=GRID, ngspice=str(FAKE_NGSPICE))
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no characterisation data for axt_nokit_1"):
+        characterise.cell_model("axt_nokit_1")
+
+
+# KIT GRID
+
+def test_kit_grid_is_inv_1s():
+    slews, loads = characterise.kit_grid()
+    assert slews[0] == pytest.approx(0.01) and slews[-1] == pytest.approx(1.5)
+    assert loads[0] == pytest.approx(0.0005) and loads[-1] == pytest.approx(0.181284)
+
+
+def test_kit_grid_of_six_points_fails():
+    with pytest.raises(characterise.CharacteriseError, match="is not 7 rising values"):
+        characterise.kit_grid(CASES / "kit_six_points.lib")
+
+
+def test_kit_grid_missing_library_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="does not exist"):
+        characterise.kit_grid(tmp_path / "nokit.lib")
+
+
+# ARCS BENCH LIMITS
+
+@pytest.mark.parametrize("table, simulated, off", [
+    (105.1, 100.0, True), (104.9, 100.0, False), (94.9, 100.0, True), (95.1, 100.0, False),
+    (3.0, 1.0, False), (3.1, 1.0, True), (1.0, 3.1, True),
+])
+def test_arc_limit_just_past_each_side(table, simulated, off):
+    assert characterise.compare(table / 1e3, simulated / 1e3)[2] is off
+
+
+def test_arcs_bench_outside_signoff_fails(monkeypatch):
+    for key in characterise.SIGNOFF_KEYS:
+        monkeypatch.delenv(key, raising=False)
+    assert characterise.main(["axt_nti_1", "--signoff"]) == 1
+
+
+# HAND CHECKS
+# These read the committed Liberty and the netlist that signoff extract wrote (make cells).
+
+TT_LIBRARY = ROOT / "lib" / "axtern__tt_025C_1v80.lib"
+EXTRACTED = ROOT / "build" / "extracted" / "axt_nti_1.spice"
+
+
+@pytest.fixture(scope="module")
+def tt_nti():
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; run make cells first")
+    library = liberty.parse(TT_LIBRARY.read_text())
+    return library.one("cell", "axt_nti_1"), liberty.arcs(library, "axt_nti_1")[("A", "Y")]
+
+
+def tt_header():
+    corner = levels.corner("tt")
+    return corner, spice.header(corner.process, corner.temp, {"vdd": corner.vdd, "vmid": corner.vmid})
+
+
+def run_deck(tmp_path, body):
+    corner, header = tt_header()
+    deck = tmp_path / "hand.sp"
+    deck.write_text("axtern hand check of axt_nti_1\n.include corner.spice\n.include cell.spice\n"
+                    ".option gmin=1e-15 method=gear\n" + body)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "cell.spice").write_text(EXTRACTED.read_text())
+    return corner, spice.run(deck, folder, header)
+
+
+def test_rise_delay_against_pull_up_current(tt_nti):
+    # The hvt pull-up charges the largest load to VDD/2 with about the current that the levels
+    # study measured with the output held at VDD/2.
+    data = tomllib.loads((ROOT / "tech" / "levels.toml").read_text())
+    chosen = data["nti"]["candidate"]
+    current = next(c for c in data["candidate"] if c["name"] == chosen)["idrive_up_ua_tt"]["25"] * 1e-6
+    _, arc = tt_nti
+    slews, loads, rise = arc["cell_rise"]
+    hand_ns = loads[-1] * 1e-12 * 0.5 * 1.8 / current * 1e9
+    assert rise[0][-1] == pytest.approx(hand_ns, rel=0.15)
+    assert arc["cell_fall"][2][0][-1] < 0.5 * hand_ns
+
+
+def test_pin_capacitance_against_charge(tt_nti, tmp_path):
+    # Liberty holds the worst over level pairs. The gate charge per volt is larger for the step to VMID
+    # than for the full swing, so both are measured.
+    cell, _ = tt_nti
+    pin = cell.one("pin", "A")
+    corner, figures = run_deck(tmp_path, (
+        "vpwr VPWR 0 {vdd}\nvmid VMID 0 {vmid}\nvgnd VGND 0 0\n"
+        "vmiddle A1 0 pwl(0 0 0.2n 0 0.404n {vmid})\nvfull A2 0 pwl(0 0 0.2n 0 0.404n {vdd})\n"
+        "cload1 Y1 0 0.0095206p\ncload2 Y2 0 0.0095206p\n"
+        "x1 A1 VGND VMID VGND VPWR VPWR Y1 axt_nti_1\nx2 A2 VGND VMID VGND VPWR VPWR Y2 axt_nti_1\n"
+        ".control\ntran 1p 6n 0 10p\nlet middle = integ(i(vmiddle))\nlet full = integ(i(vfull))\n"
+        "let charge_middle = middle[length(middle) - 1]\nlet charge_full = full[length(full) - 1]\n"
+        "print charge_middle\nprint charge_full\n.endc\n.end\n"))
+    middle_pf = -figures["charge_middle"] / corner.vmid * 1e12
+    full_pf = -figures["charge_full"] / corner.vdd * 1e12
+    assert middle_pf > full_pf
+    assert float(pin.attributes["rise_capacitance"]) == pytest.approx(middle_pf, rel=0.05)
+
+
+def test_energy_against_load_cv2(tt_nti):
+    _, arc = tt_nti
+    library = liberty.parse(TT_LIBRARY.read_text())
+    power = library.one("cell", "axt_nti_1").one("pin", "Y").one("internal_power")
+    _, loads, rise = liberty.read_table(power.one("rise_power"))
+    _, _, fall = liberty.read_table(power.one("fall_power"))
+    half_cv2 = 0.5 * (loads[-1] - loads[0]) * 1.8 ** 2
+    assert rise[0][-1] - rise[0][0] == pytest.approx(half_cv2, rel=0.1)
+    assert fall[0][-1] - fall[0][0] == pytest.approx(-half_cv2, rel=0.1)
+
+
+def test_leakage_against_operating_point(tt_nti, tmp_path):
+    cell, _ = tt_nti
+    written = {group.attributes["when"]: float(group.attributes["value"])
+               for group in cell.find("leakage_power")}
+    corner, figures = run_deck(tmp_path, (
+        "vpwr0 VPWR0 0 {vdd}\nvpwr2 VPWR2 0 {vdd}\nvmid VMID 0 {vmid}\n"
+        "xlow 0 0 VMID 0 VPWR0 VPWR0 Y0 axt_nti_1\nxhigh VPWR2 0 VMID 0 VPWR2 VPWR2 Y2 axt_nti_1\n"
+        ".control\nop\nlet low = -i(vpwr0)\nlet high = -i(vpwr2)\nprint low\nprint high\n.endc\n.end\n"))
+    assert written["!A"] == pytest.approx(figures["low"] * corner.vdd * 1e9, rel=0.05)
+    assert written["A"] == pytest.approx(figures["high"] * corner.vdd * 1e9, rel=0.05)
+
+
+def test_fall_grid_against_a_2_ps_run(tt_nti, tmp_path):
+    # R7: the fall of the NTI, worst at the 0 to 1 step, against the same runs with a 2 ps maximum step.
+    _, arc = tt_nti
+    corner, header = tt_header()
+    rising = lambda case: case.end > case.start
+    result = characterise.characterise("axt_nti_1", EXTRACTED, header, characterise.Supply(corner.vdd, corner.vmid),
+                                       tmp_path / "fine", step=2e-12, select=rising)
+    fine = characterise.worst_tables(result, select=rising)[("A", "Y")]["fall"]
+    offs = []
+    for name, kind in (("cell_fall", "delay"), ("fall_transition", "slew")):
+        rows = arc[name][2]
+        for i in range(7):
+            for j in range(7):
+                if characterise.compare(rows[i][j], fine[kind][i][j])[2]:
+                    offs.append((name, i, j, rows[i][j], fine[kind][i][j]))
+    assert offs == []
