@@ -52,8 +52,10 @@ LIBNAME_ss := ss_100C_1v60
 LIBS   := $(foreach corner,$(CORNERS),build/lib/axtern__$(LIBNAME_$(corner)).lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+
 .PHONY: characterisation commit-characterisation clean-characterisation
-characterisation: $(LIBS) $(MODELS)
+characterisation: $(LIBS) $(MODELS) build/doc/leakage.md
 
 build/extracted/%.spice: build/gds/%.gds signoff/axtern.toml
 	signoff extract signoff/axtern.toml $* > build/$*.extract.log 2>&1 || { tail -20 build/$*.extract.log; exit 1; }
@@ -70,15 +72,19 @@ build/lib/axtern__%.lib: $$(addprefix build/char/$$(firstword $$(subst _, ,$$*))
 build/verilog/%.v: cells/$$*/$$*.v $(LIBS) axtern/liberty.py | $(VENV)
 	$(PYTHON) -m axtern.liberty verilog --model cells/$*/$*.v --out $@ $(LIBS)
 
+build/doc/leakage.md: $(RESULTS) axtern/liberty.py | $(VENV)
+	$(PYTHON) -m axtern.liberty leakage --out $@ $(RESULTS)
+
 commit-views: commit-characterisation
-commit-characterisation: $(LIBS) $(MODELS)
+commit-characterisation: $(LIBS) $(MODELS) build/doc/leakage.md
 	mkdir -p lib verilog
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
+	cp build/doc/leakage.md doc/leakage.md
 
 clean: clean-characterisation
 clean-characterisation:
-	rm -rf build/extracted build/char build/lib build/verilog build/*.extract.log
+	rm -rf build/extracted build/char build/lib build/verilog build/doc build/*.extract.log
 
 # COMMITTED VIEWS
 # The committed copies are what users and the block read; sign-off's rebuilt check holds them equal.

@@ -546,7 +546,8 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
         if number not in leaks:
             raise CharacteriseError(f"{cell_name}: no operating point for state {number}")
         ipwr, imid = leaks[number]
-        leakage.append({"state": state, "power_nw": -(ipwr * supply.vdd + imid * supply.vmid) * 1e9})
+        power = -(ipwr * supply.vdd + imid * supply.vmid) * 1e9
+        leakage.append({"state": state, "power_nw": power if power else 0.0})
 
     slews, loads = grid
     records = []
