@@ -130,6 +130,58 @@ Second review
        85 and 100 C (bench margin_nti). The PTI's row comes with axt_pti_1.
      - NTI passes; PTI open
 
+Review of the compact PTI change
+--------------------------------
+
+After the first landing the levels study left ss 2.1 mV short of the literal margins, and a planning
+sweep proposed a diode-stack PTI. One reviewer who had no part in the change worked cases through it
+with ngspice. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 25 23 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - R11
+     - high
+     - The diode-stack PTI's first-stage hvt pull-up has only VDD - VMID on its gate when the input
+       falls from 2 to 1, under its threshold at ss. Input 2 to VMID took 27.9 ns at ss 25 C, and
+       input 2 to VMID + 10% took 425 ns.
+     - Inside dual-rail cells every literal is an NTI, and the PTI of A is the binary inverse of the
+       NTI of AN. axt_pti_1 keeps the diode stack, with its first-stage pull-up sized in study S2 for
+       this edge, and every miss is listed.
+     - the slow-edge bench of axt_pti_1 at ss 25 and 100 C (plan:bench:pti-fall-to-1)
+     - open: bench not built
+   * - R12
+     - medium
+     - The diode stack switches on two nfet thresholds, so it moves 180 mV from tt to sf while the NTI
+       moves 58 mV. No single VMID at 1.80 V serves both literals at the skew corners.
+     - NTI-only literals need only VMID at least 10% of VDD plus 20 mV above the NTI's switching point.
+       The levels study records sf and fs, and axt_pti_1's skew-corner margins are listed as a miss
+       where short.
+     - the levels study at sf and fs (plan:study:skew-corners)
+     - open: sf and fs not recorded
+   * - R13
+     - low
+     - A higher VMID slows a transmission pair pulling a node from VDD down to VMID, because the nfet
+       that finishes the pull loses gate drive (1.47 ns with VMID 0.695 V against 4.05 ns with
+       0.797 V, two pairs in series at ss 25 C).
+     - VMID is placed inside the margin window with this edge in view, not at the window's midpoint by
+       default. The 2 to 1 output edges of axt_and2n_1 and axt_mul3_1 are measured at ss 25 C.
+     - doc/sizing.md, the 2 to 1 edges at ss 25 C (plan:bench:fall-to-vmid)
+     - open: not measured
+   * - R14
+     - low
+     - With two 7-device PTIs as literals the AND/NAND pair has 29 devices, 13 over the locked 16.
+     - Follows from R11: NTI-only literals bring the pair to 19 devices or so, as in R9.
+     - the count bench count_and2n
+     - open: axt_and2n_1 not built
+
 Planted faults
 --------------
 
