@@ -1,0 +1,450 @@
+import itertools
+from dataclasses import dataclass, field, replace
+
+LEVELS = (0, 1, 2)
+BINARY_LEVELS = (0, 2)
+THRESHOLDS = (0.5, 1.5)
+KINDS = ("n", "p")
+LITERAL_FUNCTIONS = ("nti", "pti", "not")
+INVERTER_DEVICES = 2            # device count of a literal made by complement()
+
+
+class EvaluationError(ValueError):
+    """A network that cannot be evaluated, or an unknown cell."""
+
+
+class ConflictError(EvaluationError):
+    """Two sources on at once with different levels."""
+
+
+class HighImpedanceError(EvaluationError):
+    """No source on at an output."""
+
+
+class PartnerError(EvaluationError):
+    """A transmission pair with a device gated by a ternary signal."""
+
+
+class TableError(ValueError):
+    """A fixture table that is missing or cannot be read."""
+
+
+# NETWORK DATA
+
+@dataclass(frozen=True)
+class Device:
+    kind: str                   # 'n' or 'p'
+    gate: str                   # input pin or internal literal
+    threshold: float | None = None   # needed only where the gate is a ternary pin
+
+
+@dataclass(frozen=True)
+class Pair:
+    n: Device
+    p: Device
+
+
+@dataclass(frozen=True)
+class Branch:
+    source: int | str           # level 0, 1 or 2, or an input pin
+    switches: tuple = ()        # series Devices and Pairs, empty for a tie
+
+
+@dataclass(frozen=True)
+class Literal:
+    function: str               # 'nti' or 'pti' of a pin, 'not' of a literal
+    signal: str
+    devices: int = 2
+
+
+@dataclass
+class Network:
+    outputs: dict               # output pin -> tuple of Branches
+    literals: dict = field(default_factory=dict)
+    complements: dict = field(default_factory=dict)   # pin -> its dual-rail partner, both ways
+    binary_pins: frozenset = frozenset()
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: tuple               # independent inputs, first most significant
+    network: Network
+
+
+def n(gate, threshold=None):
+    return Device("n", gate, threshold)
+
+
+def p(gate, threshold=None):
+    return Device("p", gate, threshold)
+
+
+def pair(n_gate, p_gate):
+    return Pair(n(n_gate), p(p_gate))
+
+
+def rails(*pairs):
+    """Complement map, both ways, from (pin, partner) pairs."""
+    table = {}
+    for pin, partner in pairs:
+        table[pin] = partner
+        table[partner] = pin
+    return table
+
+
+def devices_of(switch):
+    return (switch.n, switch.p) if isinstance(switch, Pair) else (switch,)
+
+
+# CHECKS
+
+def pins_of(network):
+    pins = set(network.complements) | set(network.binary_pins)
+    for branches in network.outputs.values():
+        for branch in branches:
+            if isinstance(branch.source, str):
+                pins.add(branch.source)
+            for switch in branch.switches:
+                for device in devices_of(switch):
+                    if device.gate not in network.literals:
+                        pins.add(device.gate)
+    for literal in network.literals.values():
+        if literal.function != "not":
+            pins.add(literal.signal)
+    return pins
+
+
+def is_ternary(network, signal):
+    return signal not in network.literals and signal not in network.binary_pins
+
+
+def validate(network):
+    """Raise EvaluationError on malformed data; return the network."""
+    if not network.outputs:
+        raise EvaluationError("network has no outputs")
+    for name, literal in network.literals.items():
+        if literal.function not in LITERAL_FUNCTIONS:
+            raise EvaluationError(f"literal {name}: unknown function {literal.function!r}")
+        if literal.function == "not" and literal.signal not in network.literals:
+            raise EvaluationError(f"literal {name}: {literal.signal} is not a literal")
+        if literal.function != "not" and literal.signal in network.literals:
+            raise EvaluationError(f"literal {name}: {literal.function} needs a pin, not literal {literal.signal}")
+        if not isinstance(literal.devices, int) or literal.devices < 0:
+            raise EvaluationError(f"literal {name}: device count {literal.devices!r}")
+        seen = {name}
+        while literal.function == "not":
+            if literal.signal in seen:
+                raise EvaluationError(f"literal {name}: defined through itself")
+            seen.add(literal.signal)
+            literal = network.literals[literal.signal]
+    for pin, partner in network.complements.items():
+        if network.complements.get(partner) != pin:
+            raise EvaluationError(f"complement of {pin} is {partner}, but not the other way")
+
+    for output, branches in network.outputs.items():
+        if not branches:
+            raise EvaluationError(f"output {output} has no branches")
+        for branch in branches:
+            if isinstance(branch.source, bool) or not isinstance(branch.source, (int, str)):
+                raise EvaluationError(f"output {output}: source {branch.source!r}")
+            if isinstance(branch.source, int) and branch.source not in LEVELS:
+                raise EvaluationError(f"output {output}: source level {branch.source}")
+            if branch.source in network.literals:
+                raise EvaluationError(f"output {output}: literal {branch.source} used as a source")
+            for switch in branch.switches:
+                if isinstance(switch, Pair):
+                    if switch.n.kind != "n" or switch.p.kind != "p":
+                        raise EvaluationError(f"output {output}: a pair needs one n and one p device")
+                elif not isinstance(switch, Device):
+                    raise EvaluationError(f"output {output}: {switch!r} is not a device or pair")
+                for device in devices_of(switch):
+                    if device.kind not in KINDS:
+                        raise EvaluationError(f"output {output}: device kind {device.kind!r}")
+                    if device.threshold is not None and device.threshold not in THRESHOLDS:
+                        raise EvaluationError(f"output {output}: threshold {device.threshold}")
+                    if is_ternary(network, device.gate) and device.threshold is None:
+                        raise EvaluationError(f"output {output}: {device.kind}fet gated by ternary "
+                                              f"pin {device.gate} has no threshold")
+    return network
+
+
+def check_partners(network):
+    """Refuse a transmission pair with a device gated by a ternary signal.
+
+    A partner whose gate can sit at level 1 conducts partly, and fights the pass device it backs.
+    """
+    for output, branches in network.outputs.items():
+        for branch in branches:
+            for switch in branch.switches:
+                if not isinstance(switch, Pair):
+                    continue
+                for device in devices_of(switch):
+                    if is_ternary(network, device.gate):
+                        raise PartnerError(f"output {output}: transmission pair on {branch.source} has its "
+                                           f"{device.kind}fet gated by ternary signal {device.gate}")
+
+
+def check_pass_gates(network):
+    """Refuse a device gated by a ternary signal on a branch that does not come from rail 0 or 2."""
+    check_partners(network)
+    for output, branches in network.outputs.items():
+        for branch in branches:
+            if branch.source in BINARY_LEVELS:
+                continue
+            for switch in branch.switches:
+                for device in devices_of(switch):
+                    if is_ternary(network, device.gate):
+                        raise PartnerError(f"output {output}: pass {device.kind}fet on {branch.source} "
+                                           f"is gated by ternary signal {device.gate}")
+
+
+# EVALUATION
+
+def literal_level(network, name, inputs):
+    literal = network.literals[name]
+    if literal.function == "not":
+        return 2 - literal_level(network, literal.signal, inputs)
+    level = signal_level(network, literal.signal, inputs)
+    if literal.function == "nti":
+        return 2 if level < 0.5 else 0
+    return 2 if level < 1.5 else 0
+
+
+def signal_level(network, signal, inputs):
+    if signal in network.literals:
+        return literal_level(network, signal, inputs)
+    if signal not in inputs:
+        raise EvaluationError(f"no level given for pin {signal}")
+    level = inputs[signal]
+    allowed = BINARY_LEVELS if signal in network.binary_pins else LEVELS
+    if isinstance(level, bool) or level not in allowed:
+        raise EvaluationError(f"pin {signal} at {level!r}, not one of {allowed}")
+    return level
+
+
+def conducts(network, device, inputs):
+    """Threshold comparison: high-acting for an nfet, low-acting for a pfet."""
+    level = signal_level(network, device.gate, inputs)
+    if device.threshold is None:
+        if level == 1:
+            raise EvaluationError(f"{device.kind}fet gate {device.gate} at level 1 has no threshold")
+        threshold = 1.0
+    else:
+        threshold = device.threshold
+    return level > threshold if device.kind == "n" else level < threshold
+
+
+def transmits(network, branch, inputs):
+    """Switch product of a branch: series devices, each pair a sum of two."""
+    return all(any(conducts(network, device, inputs) for device in devices_of(switch))
+               for switch in branch.switches)
+
+
+def evaluate(network, inputs):
+    """Output levels for one input vector, by transmission and union."""
+    check_partners(network)
+    validate(network)
+    outputs = {}
+    for output, branches in network.outputs.items():
+        passed = {}
+        for branch in branches:
+            if transmits(network, branch, inputs):
+                level = branch.source if isinstance(branch.source, int) else signal_level(network, branch.source, inputs)
+                passed.setdefault(level, branch.source)
+        if not passed:
+            raise HighImpedanceError(f"output {output} floats at {_vector_text(inputs)}")
+        if len(passed) > 1:
+            sources = ", ".join(f"{source} ({level})" for level, source in sorted(passed.items()))
+            raise ConflictError(f"output {output} at {_vector_text(inputs)}: sources {sources} on at once")
+        outputs[output] = next(iter(passed))
+    return outputs
+
+
+def _vector_text(inputs):
+    return " ".join(f"{pin}={level}" for pin, level in inputs.items()) or "no inputs"
+
+
+def vectors(inputs, complements=None, binary_pins=frozenset()):
+    """Every input vector over the independent inputs, first most significant, with complement pins."""
+    complements = complements or {}
+    choices = [BINARY_LEVELS if pin in binary_pins else LEVELS for pin in inputs]
+    for levels in itertools.product(*choices):
+        vector = {}
+        for pin, level in zip(inputs, levels):
+            vector[pin] = level
+            if pin in complements:
+                vector[complements[pin]] = 2 - level
+        yield vector
+
+
+def network_table(network, inputs):
+    validate(network)
+    return [(vector, evaluate(network, vector))
+            for vector in vectors(inputs, network.complements, network.binary_pins)]
+
+
+# TRANSFORMS
+
+def _map_devices(network, change):
+    outputs = {}
+    for output, branches in network.outputs.items():
+        new_branches = []
+        for branch in branches:
+            source, switches = change(branch)
+            new_branches.append(Branch(source, switches))
+        outputs[output] = tuple(new_branches)
+    return outputs
+
+
+def _swap_pair(switch, swap_device):
+    if isinstance(switch, Pair):
+        return Pair(n=swap_device(switch.p), p=swap_device(switch.n))
+    return swap_device(switch)
+
+
+def _flip(threshold):
+    return None if threshold is None else 2 - threshold
+
+
+def complement(network):
+    """Swap n and p, invert every pass and gate signal."""
+    validate(network)
+    literals = dict(network.literals)
+
+    def inverse(signal):
+        if signal in network.literals:
+            literal = network.literals[signal]
+            if literal.function == "not":
+                return literal.signal
+            for name, other in literals.items():
+                if other.function == "not" and other.signal == signal:
+                    return name
+            name = f"{signal}_bar"
+            while name in literals or name in pins_of(network):
+                name += "_bar"
+            literals[name] = Literal("not", signal, INVERTER_DEVICES)
+            return name
+        if signal not in network.complements:
+            raise EvaluationError(f"pin {signal} has no complement pin")
+        return network.complements[signal]
+
+    def swap_device(device):
+        kind = "p" if device.kind == "n" else "n"
+        if is_ternary(network, device.gate):
+            return Device(kind, inverse(device.gate), _flip(device.threshold))
+        if device.gate in network.binary_pins:
+            return Device(kind, inverse(device.gate), device.threshold)
+        return Device(kind, inverse(device.gate))
+
+    def change(branch):
+        source = 2 - branch.source if isinstance(branch.source, int) else inverse(branch.source)
+        return source, tuple(_swap_pair(switch, swap_device) for switch in branch.switches)
+
+    outputs = _map_devices(network, change)
+    return Network(outputs, literals, dict(network.complements), network.binary_pins)
+
+
+def dual(network):
+    """Swap n and p, swap levels 0 and 2, swap NTI and PTI literals."""
+    validate(network)
+
+    def swap_device(device):
+        return Device("p" if device.kind == "n" else "n", device.gate, _flip(device.threshold))
+
+    def change(branch):
+        source = 2 - branch.source if isinstance(branch.source, int) else branch.source
+        return source, tuple(_swap_pair(switch, swap_device) for switch in branch.switches)
+
+    swapped = {"nti": "pti", "pti": "nti", "not": "not"}
+    literals = {name: replace(literal, function=swapped[literal.function])
+                for name, literal in network.literals.items()}
+    return Network(_map_devices(network, change), literals, dict(network.complements), network.binary_pins)
+
+
+def count(network):
+    """Pass devices plus literal generators."""
+    validate(network)
+    passing = sum(len(devices_of(switch))
+                  for branches in network.outputs.values()
+                  for branch in branches
+                  for switch in branch.switches)
+    return passing + sum(literal.devices for literal in network.literals.values())
+
+
+# CELLS
+
+DUAL_RAIL = rails(("A", "AN"), ("B", "BN"))
+
+# NTI-only literals: the PTI of a rail is the inverse of the NTI of its partner.
+AND2N_LITERALS = {
+    "na": Literal("nti", "A"),
+    "pa": Literal("not", "na"),     # PTI(AN)
+    "nbn": Literal("nti", "BN"),
+    "pb": Literal("not", "nbn"),    # PTI(B)
+}
+
+# Fig. 3(c) of the synthesis paper, eq. 14 with its complement, with transmission pairs
+AND2N = Network(
+    outputs={
+        "Y": (
+            Branch(0, (n("na"),)),
+            Branch("A", (pair("nbn", "pb"),)),
+            Branch("B", (pair("pb", "nbn"), pair("pa", "na"))),
+        ),
+        "YN": (
+            Branch(2, (p("pa"),)),
+            Branch("AN", (pair("nbn", "pb"),)),
+            Branch("BN", (pair("pb", "nbn"), pair("pa", "na"))),
+        ),
+    },
+    literals=AND2N_LITERALS,
+    complements=DUAL_RAIL,
+)
+
+# The paper's 8 pass devices, no partners
+AND2N_SINGLE = Network(
+    outputs={
+        "Y": (
+            Branch(0, (n("na"),)),
+            Branch("A", (p("pb"),)),
+            Branch("B", (n("pb"), n("pa"))),
+        ),
+        "YN": (
+            Branch(2, (p("pa"),)),
+            Branch("AN", (n("nbn"),)),
+            Branch("BN", (p("nbn"), p("na"))),
+        ),
+    },
+    literals=AND2N_LITERALS,
+    complements=DUAL_RAIL,
+)
+
+NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
+PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
+TIEM = Network({"TM": (Branch(1),)})
+
+CELLS = {
+    "axt_nti_1": Cell("axt_nti_1", ("A",), NTI),
+    "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
+    "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
+    "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N),
+}
+
+
+def cell(name):
+    if name not in CELLS:
+        raise EvaluationError(f"unknown cell {name!r}; known: {', '.join(CELLS)}")
+    return CELLS[name]
+
+
+def truth_table(cell_name):
+    """(inputs, outputs) pairs over every vector; inputs carry the complement pins."""
+    chosen = cell(cell_name)
+    check_pass_gates(chosen.network)
+    validate(chosen.network)
+    return network_table(chosen.network, chosen.inputs)
+
+
+def transistor_count(cell_name):
+    return count(cell(cell_name).network)
