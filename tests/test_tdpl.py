@@ -1,9 +1,16 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from axtern import tdpl
 from axtern.tdpl import Branch, Literal, Network, n, p, pair
 
-DUAL_RAIL_A = tdpl.rails(("A", "AN"))
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURES = ROOT / "tests" / "fixtures"
+CASES = ROOT / "tests" / "cases" / "tables"
+CUTTER = ROOT / "scripts" / "cut_tables.py"
 
 
 def levels_of(table, pin):
@@ -187,3 +194,167 @@ def test_count_by_hand():
     # partners add 1 on the A path and 2 on the B path of each output: 16 + 2 * 3 = 22
     assert tdpl.transistor_count("axt_and2n_1") == 22
     assert tdpl.transistor_count("axt_nti_1") == 2
+
+
+# PAPER TABLES
+
+def column_of(network, pin="A", output="Y"):
+    return [outputs[output] for _, outputs in tdpl.network_table(network, (pin,))]
+
+
+def test_synthesis_table1_literals():
+    table = tdpl.read_table(FIXTURES / "synthesis_table1.csv")
+    assert table.inputs == ("X",)
+    assert table.outputs == ("0x0", "0x0_bar", "2x2", "2x2_bar")
+    expected = {
+        "0x0": column_of(tdpl.UNARY["0x0"]),
+        "0x0_bar": column_of(tdpl.complement(tdpl.UNARY["0x0"])),
+        "2x2": column_of(tdpl.UNARY["2x2"]),
+        "2x2_bar": column_of(tdpl.complement(tdpl.UNARY["2x2"])),
+    }
+    for head, levels in expected.items():
+        assert [row[head] for row in table.rows] == levels, head
+
+
+def test_synthesis_table1_against_literal_generators():
+    table = tdpl.read_table(FIXTURES / "synthesis_table1.csv")
+    literals = {"nti": Literal("nti", "A"), "pti": Literal("pti", "A")}
+    network = Network({"Y": (Branch(0, ()),)}, literals)
+    for row in table.rows:
+        assert tdpl.literal_level(network, "nti", {"A": row["X"]}) == row["0x0"]
+        assert tdpl.literal_level(network, "pti", {"A": row["X"]}) == row["2x2_bar"]
+    assert levels_of(tdpl.truth_table("axt_nti_1"), "Y") == [row["0x0"] for row in table.rows]
+    assert levels_of(tdpl.truth_table("axt_pti_1"), "Y") == [row["2x2_bar"] for row in table.rows]
+
+
+def test_synthesis_table2_unary_functions():
+    table = tdpl.read_table(FIXTURES / "synthesis_table2.csv")
+    assert table.outputs == ("x (+) 1", "x (+) 2", "x + 1", "x - 1")
+    for head in table.outputs:
+        assert [row[head] for row in table.rows] == column_of(tdpl.UNARY[head]), head
+
+
+def test_unary_duals_as_the_paper_pairs_them():
+    for function, partner in (("x (+) 1", "x (+) 2"), ("x + 1", "x - 1")):
+        assert column_of(tdpl.dual(tdpl.UNARY[function])) == column_of(tdpl.UNARY[partner])
+        assert column_of(tdpl.dual(tdpl.UNARY[partner])) == column_of(tdpl.UNARY[function])
+
+
+def outputs_through_literals(network, vector):
+    # Y0, Y1 and Y2 of the gates paper: NTI, 2 - x and PTI of the min or max output
+    level = tdpl.evaluate(network, vector)["Y"]
+    return {
+        "Y0": tdpl.evaluate(tdpl.NTI, {"A": level})["Y"],
+        "Y1": tdpl.evaluate(network, vector)["YN"],
+        "Y2": tdpl.evaluate(tdpl.PTI, {"A": level})["Y"],
+    }
+
+
+@pytest.mark.parametrize("fixture, network", [
+    ("gates_table1.csv", tdpl.AND2N),
+    ("gates_table1.csv", tdpl.AND2N_SINGLE),
+    ("gates_table2.csv", tdpl.dual(tdpl.AND2N)),
+    ("gates_table2.csv", tdpl.dual(tdpl.AND2N_SINGLE)),
+])
+def test_gates_nand_and_nor_tables(fixture, network):
+    table = tdpl.read_table(FIXTURES / fixture)
+    assert table.inputs == ("X1", "X2") and table.outputs == ("Y0", "Y1", "Y2")
+    assert len(table.rows) == 9
+    for row in table.rows:
+        vector = {"A": row["X1"], "AN": 2 - row["X1"], "B": row["X2"], "BN": 2 - row["X2"]}
+        assert outputs_through_literals(network, vector) == {key: row[key] for key in table.outputs}, row
+
+
+# FIXTURE READER
+
+def test_missing_fixture(tmp_path):
+    with pytest.raises(tdpl.TableError, match="does not exist"):
+        tdpl.read_table(tmp_path / "gates_table1.csv")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[1:], "marker"),
+    (lambda lines: lines[:5], "rows do not run over every input vector"),
+    (lambda lines: lines[:6] + [lines[7], lines[6]] + lines[8:], "rows do not run over every input vector"),
+    (lambda lines: lines[:3] + ["0,2,2,2"] + lines[4:], "4 values for 5 columns"),
+    (lambda lines: lines[:3] + ["0,1,2,2,3"] + lines[4:], "not 0, 1 or 2"),
+    (lambda lines: lines[:3] + ["0,1,2,2,"] + lines[4:], "not 0, 1 or 2"),
+    (lambda lines: lines[:1] + ["X1,X2,Y0,Y0,Y2"] + lines[2:], "repeated column head"),
+    (lambda lines: lines[:1] + ["Y0,X2,X1,Y1,Y2"] + lines[2:], "needs input columns"),
+    (lambda lines: lines[:2], "no rows"),
+    (lambda lines: [], "marker"),
+])
+def test_garbled_fixture(tmp_path, change, message):
+    lines = (FIXTURES / "gates_table1.csv").read_text().splitlines()
+    path = tmp_path / "garbled.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(tdpl.TableError, match=message):
+        tdpl.read_table(path)
+
+
+# TABLE CUTTER
+
+def cut(paper, number, out):
+    return subprocess.run([sys.executable, str(CUTTER), str(paper), str(number), str(out)],
+                          capture_output=True, text=True)
+
+
+def test_cutter_layouts(tmp_path):
+    expected = {
+        1: ["X,0x0,0x0_bar", "0,2,0", "1,0,2", "2,0,2"],
+        2: ["x,x (+) 1,x - 1", "0,1,0", "1,2,0", "2,0,1"],
+        3: ["X1,X2,Y0"] + [f"{a},{b},{max(a, b)}" for a in range(3) for b in range(3)],
+    }
+    for number, lines in expected.items():
+        out = tmp_path / f"table{number}.csv"
+        result = cut(CASES / "layouts.md", number, out)
+        assert result.returncode == 0, result.stderr
+        text = out.read_text().splitlines()
+        assert text[0] == (f"# Generated by `python scripts/cut_tables.py PAPER {number} table{number}.csv` "
+                           f"from \"Layout cases for the table cutter\", Table {number}; do not edit.")
+        assert text[1:] == lines
+        assert tdpl.read_table(out).rows
+
+
+@pytest.mark.parametrize("paper, number, message", [
+    ("synthesis_table2_short.md", 2, "14 values do not fill rows of 5"),
+    ("synthesis_table1_no_heads.md", 1, "no column heads"),
+    ("gates_table1_short_row.md", 1, "4 values, not 5"),
+    ("gates_table2_letter.md", 2, "do not run over every input vector"),
+    ("layouts.md", 4, "no column heads"),
+    ("layouts.md", 5, "no caption for Table 5"),
+    ("absent.md", 1, "does not exist"),
+])
+def test_cutter_refuses_garbled_copy(tmp_path, paper, number, message):
+    out = tmp_path / "table.csv"
+    result = cut(CASES / paper, number, out)
+    assert result.returncode == 1
+    assert message in result.stderr and len(result.stderr.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("0\t2\t0\n1\t0\t2", "0\t2\t0\n1\t0\t7", "'7' is not a level"),
+    ("\n1\t1\t1\n", "\n1\t1\t1\t1\n", "4 values, not 3"),
+    ("\n 0\n 1\n 0\n", "\n 0 1\n 1\n 0\n", "unreadable row"),
+    ("X\t0 x <sup>0</sup>\t0 x <sup>0</sup>", "X\t0 x <sup>0</sup>\t2x2\t0 x <sup>0</sup>", "appears twice"),
+    ("X_1\tX_2\tY_0", "X_1\tX_2", "no output columns"),
+    ("TABLE 4", "Table 1 Again", "2 captions"),
+])
+def test_cutter_refuses_garbled_layout(tmp_path, old, new, message):
+    text = (CASES / "layouts.md").read_text()
+    assert old in text
+    paper = tmp_path / "paper.md"
+    paper.write_text(text.replace(old, new, 1))
+    number = {"4 values, not 3": 3, "no output columns": 3, "unreadable row": 2}.get(message, 1)
+    out = tmp_path / "table.csv"
+    result = cut(paper, number, out)
+    assert result.returncode == 1, result.stdout
+    assert message in result.stderr
+    assert not out.exists()
+
+
+def test_cutter_usage_error_is_one_line(tmp_path):
+    result = cut(CASES / "layouts.md", "one", tmp_path / "table.csv")
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1
