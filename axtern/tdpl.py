@@ -141,6 +141,13 @@ def validate(network):
                 raise EvaluationError(f"literal {name}: defined through itself")
             seen.add(literal.signal)
             literal = network.literals[literal.signal]
+    used = {literal.signal for literal in network.literals.values()}
+    used |= {device.gate for branches in network.outputs.values() for branch in branches
+             for switch in branch.switches if isinstance(switch, (Device, Pair))
+             for device in devices_of(switch)}
+    for name in network.literals:
+        if name not in used:
+            raise EvaluationError(f"literal {name} gates nothing, so its devices would be counted for nothing")
     for pin, partner in network.complements.items():
         if network.complements.get(partner) != pin:
             raise EvaluationError(f"complement of {pin} is {partner}, but not the other way")
@@ -229,13 +236,11 @@ def signal_level(network, signal, inputs):
 def conducts(network, device, inputs):
     """Threshold comparison: high-acting for an nfet, low-acting for a pfet."""
     level = signal_level(network, device.gate, inputs)
-    if device.threshold is None:
-        if level == 1:
-            raise EvaluationError(f"{device.kind}fet gate {device.gate} at level 1 has no threshold")
-        threshold = 1.0
-    else:
-        threshold = device.threshold
-    return level > threshold if device.kind == "n" else level < threshold
+    if device.threshold is not None:
+        return level > device.threshold if device.kind == "n" else level < device.threshold
+    if level == 1:
+        raise EvaluationError(f"{device.kind}fet gate {device.gate} at level 1 has no threshold")
+    return level == (2 if device.kind == "n" else 0)
 
 
 def transmits(network, branch, inputs):
@@ -248,6 +253,7 @@ def evaluate(network, inputs):
     """Output levels for one input vector, by transmission and union."""
     check_partners(network)
     validate(network)
+    check_vector(network, inputs)
     outputs = {}
     for output, branches in network.outputs.items():
         passed = {}
@@ -262,6 +268,17 @@ def evaluate(network, inputs):
             raise ConflictError(f"output {output} at {_vector_text(inputs)}: sources {sources} on at once")
         outputs[output] = next(iter(passed))
     return outputs
+
+
+def check_vector(network, inputs):
+    missing = sorted(pin for pin in pins_of(network) if pin not in inputs)
+    if missing:
+        raise EvaluationError(f"no level given for pin {', '.join(missing)}")
+    for pin in inputs:
+        signal_level(network, pin, inputs)
+        partner = network.complements.get(pin)
+        if partner in inputs and inputs[pin] + inputs[partner] != 2:
+            raise EvaluationError(f"pins {pin}={inputs[pin]} and {partner}={inputs[partner]} are not complements")
 
 
 def _vector_text(inputs):
@@ -365,6 +382,33 @@ def dual(network):
     return Network(_map_devices(network, change), literals, dict(network.complements), network.binary_pins)
 
 
+def nti_only(network):
+    """Rewrite each PTI literal of a dual-rail pin as the inverse of the NTI of its partner.
+
+    A PTI literal with an inverse already in the network trades places with it, so the count holds.
+    """
+    validate(network)
+    literals = dict(network.literals)
+    for name, literal in network.literals.items():
+        if literal.function != "pti":
+            continue
+        if literal.signal not in network.complements:
+            raise EvaluationError(f"literal {name}: pin {literal.signal} has no complement pin")
+        partner = network.complements[literal.signal]
+        inverses = [other for other, definition in literals.items()
+                    if definition.function == "not" and definition.signal == name]
+        if inverses:
+            inverse = inverses[0]
+            literals[inverse] = Literal("nti", partner, literals[inverse].devices)
+        else:
+            inverse = f"{name}_bar"
+            while inverse in literals or inverse in pins_of(network):
+                inverse += "_bar"
+            literals[inverse] = Literal("nti", partner, INVERTER_DEVICES)
+        literals[name] = Literal("not", inverse, literal.devices)
+    return validate(Network(dict(network.outputs), literals, dict(network.complements), network.binary_pins))
+
+
 def count(network):
     """Pass devices plus literal generators."""
     validate(network)
@@ -429,7 +473,7 @@ AND2N = Network(
 )
 
 # The paper's 8 pass devices, no partners
-AND2N_SINGLE = Network(
+AND2N_NO_PARTNERS = Network(
     outputs={
         "Y": (
             Branch(0, (n("na"),)),

@@ -33,7 +33,7 @@ def test_tiem():
     assert tdpl.transistor_count("axt_tiem_1") == 0
 
 
-@pytest.mark.parametrize("network", [tdpl.AND2N, tdpl.AND2N_SINGLE], ids=["partners", "single"])
+@pytest.mark.parametrize("network", [tdpl.AND2N, tdpl.AND2N_NO_PARTNERS], ids=["partners", "single"])
 def test_and2n_is_min_and_its_complement(network):
     table = tdpl.network_table(network, ("A", "B"))
     assert len(table) == 9
@@ -63,6 +63,13 @@ def test_conflict():
     assert tdpl.evaluate(network, {"A": 2}) == {"Y": 0}
     with pytest.raises(tdpl.ConflictError, match="at A=1"):
         tdpl.evaluate(network, {"A": 1})
+
+
+@pytest.mark.parametrize("first, second", [(0, 2), (2, 0)])
+def test_conflict_in_both_orders(first, second):
+    network = Network({"Y": (Branch(first, (n("A", 0.5),)), Branch(second, (n("A", 1.5),)))})
+    with pytest.raises(tdpl.ConflictError, match=r"sources 0 \(0\), 2 \(2\) on at once"):
+        tdpl.evaluate(network, {"A": 2})
 
 
 def test_equal_sources_on_together_are_no_conflict():
@@ -107,6 +114,17 @@ def test_malformed_network(network, message):
         tdpl.evaluate(network, {"A": 0})
 
 
+def test_unused_literal_refused():
+    network = Network(tdpl.NTI.outputs, {"na": Literal("nti", "A")})
+    with pytest.raises(tdpl.EvaluationError, match="literal na gates nothing"):
+        tdpl.count(network)
+
+
+def test_rails_that_are_not_complements_refused():
+    with pytest.raises(tdpl.EvaluationError, match="AN=2 are not complements"):
+        tdpl.evaluate(tdpl.AND2N, {"A": 1, "AN": 2, "B": 0, "BN": 2})
+
+
 def test_missing_input_level():
     with pytest.raises(tdpl.EvaluationError, match="no level given for pin A"):
         tdpl.evaluate(tdpl.NTI, {})
@@ -147,7 +165,7 @@ def test_rail_gated_pass_device_refused_in_a_cell():
 
 def test_complement_of_and_by_hand():
     # Y of the single-device AND, with each device kind swapped and each signal inverted
-    and_only = Network({"Y": tdpl.AND2N_SINGLE.outputs["Y"]}, tdpl.AND2N_LITERALS, tdpl.DUAL_RAIL)
+    and_only = Network({"Y": tdpl.AND2N_NO_PARTNERS.outputs["Y"]}, tdpl.AND2N_LITERALS, tdpl.DUAL_RAIL)
     expected = (
         Branch(2, (p("pa"),)),
         Branch("AN", (n("nbn"),)),
@@ -156,7 +174,7 @@ def test_complement_of_and_by_hand():
     result = tdpl.complement(and_only)
     assert result.outputs["Y"] == expected
     assert result.literals == tdpl.AND2N_LITERALS
-    assert result.outputs["Y"] == tdpl.AND2N_SINGLE.outputs["YN"]
+    assert result.outputs["Y"] == tdpl.AND2N_NO_PARTNERS.outputs["YN"]
 
 
 def test_complement_adds_missing_inverse():
@@ -188,9 +206,34 @@ def test_dual_of_and_is_or():
         assert outputs == {"Y": high, "YN": 2 - high}
 
 
+def test_nti_only_dual_of_and():
+    result = tdpl.nti_only(tdpl.dual(tdpl.AND2N))
+    assert result.literals == {
+        "na": Literal("not", "pa"), "pa": Literal("nti", "AN"),
+        "nbn": Literal("not", "pb"), "pb": Literal("nti", "B"),
+    }
+    assert tdpl.count(result) == tdpl.count(tdpl.AND2N)
+    for inputs, outputs in tdpl.network_table(result, ("A", "B")):
+        assert outputs["Y"] == max(inputs["A"], inputs["B"])
+
+
+def test_nti_only_adds_an_inverter_where_needed():
+    network = Network({"Y": (Branch(2, (p("q"),)), Branch(0, (n("q"),)))}, {"q": Literal("pti", "A")},
+                      tdpl.rails(("A", "AN")))
+    result = tdpl.nti_only(network)
+    assert result.literals == {"q": Literal("not", "q_bar"), "q_bar": Literal("nti", "AN")}
+    assert tdpl.count(result) == tdpl.count(network) + 2
+    assert column_of(result) == [0, 0, 2]
+
+
+def test_dual_rail_cells_use_nti_literals_only():
+    for name, cell in tdpl.CELLS.items():
+        assert all(literal.function != "pti" for literal in cell.network.literals.values()), name
+
+
 def test_count_by_hand():
     # 4 pass devices for AND, 4 for NAND, four 2-device literals: 8 + 8 = 16
-    assert tdpl.count(tdpl.AND2N_SINGLE) == 16
+    assert tdpl.count(tdpl.AND2N_NO_PARTNERS) == 16
     # partners add 1 on the A path and 2 on the B path of each output: 16 + 2 * 3 = 22
     assert tdpl.transistor_count("axt_and2n_1") == 22
     assert tdpl.transistor_count("axt_nti_1") == 2
@@ -252,9 +295,9 @@ def outputs_through_literals(network, vector):
 
 @pytest.mark.parametrize("fixture, network", [
     ("gates_table1.csv", tdpl.AND2N),
-    ("gates_table1.csv", tdpl.AND2N_SINGLE),
+    ("gates_table1.csv", tdpl.AND2N_NO_PARTNERS),
     ("gates_table2.csv", tdpl.dual(tdpl.AND2N)),
-    ("gates_table2.csv", tdpl.dual(tdpl.AND2N_SINGLE)),
+    ("gates_table2.csv", tdpl.dual(tdpl.AND2N_NO_PARTNERS)),
 ])
 def test_gates_nand_and_nor_tables(fixture, network):
     table = tdpl.read_table(FIXTURES / fixture)
@@ -352,6 +395,18 @@ def test_cutter_refuses_garbled_layout(tmp_path, old, new, message):
     assert result.returncode == 1, result.stdout
     assert message in result.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("extra, found", [(3, True), (4, False)])
+def test_cutter_header_search_limit(tmp_path, extra, found):
+    # one unreadable line already sits between the caption and the heads
+    text = (CASES / "layouts.md").read_text()
+    paper = tmp_path / "paper.md"
+    paper.write_text(text.replace("Unreadable line above the heads\n", "Unreadable line above the heads\n" * (1 + extra)))
+    out = tmp_path / "table.csv"
+    result = cut(paper, 1, out)
+    assert (result.returncode == 0) == found, result.stderr
+    assert out.exists() == found
 
 
 def test_cutter_usage_error_is_one_line(tmp_path):
