@@ -25,7 +25,7 @@ class HighImpedanceError(EvaluationError):
 
 
 class PartnerError(EvaluationError):
-    """A transmission pair with a device gated by a ternary signal."""
+    """A transmission partner or pass device gated by a ternary signal."""
 
 
 class TableError(ValueError):
@@ -123,17 +123,25 @@ def is_ternary(network, signal):
 
 
 def validate(network):
-    """Raise EvaluationError on malformed data; return the network."""
-    if not network.outputs:
+    """Raise EvaluationError on malformed data or a ternary-gated partner; return the network."""
+    if not isinstance(network, Network):
+        raise EvaluationError(f"{network!r} is not a Network")
+    if not isinstance(network.outputs, dict) or not network.outputs:
         raise EvaluationError("network has no outputs")
+    if not isinstance(network.literals, dict) or not isinstance(network.complements, dict):
+        raise EvaluationError("literals and complements must be dicts")
+
+    # LITERALS
     for name, literal in network.literals.items():
+        if not isinstance(literal, Literal):
+            raise EvaluationError(f"literal {name}: {literal!r} is not a Literal")
         if literal.function not in LITERAL_FUNCTIONS:
             raise EvaluationError(f"literal {name}: unknown function {literal.function!r}")
         if literal.function == "not" and literal.signal not in network.literals:
             raise EvaluationError(f"literal {name}: {literal.signal} is not a literal")
         if literal.function != "not" and literal.signal in network.literals:
             raise EvaluationError(f"literal {name}: {literal.function} needs a pin, not literal {literal.signal}")
-        if not isinstance(literal.devices, int) or literal.devices < 0:
+        if isinstance(literal.devices, bool) or not isinstance(literal.devices, int) or literal.devices < 0:
             raise EvaluationError(f"literal {name}: device count {literal.devices!r}")
         seen = {name}
         while literal.function == "not":
@@ -141,21 +149,17 @@ def validate(network):
                 raise EvaluationError(f"literal {name}: defined through itself")
             seen.add(literal.signal)
             literal = network.literals[literal.signal]
-    used = {literal.signal for literal in network.literals.values()}
-    used |= {device.gate for branches in network.outputs.values() for branch in branches
-             for switch in branch.switches if isinstance(switch, (Device, Pair))
-             for device in devices_of(switch)}
-    for name in network.literals:
-        if name not in used:
-            raise EvaluationError(f"literal {name} gates nothing, so its devices would be counted for nothing")
     for pin, partner in network.complements.items():
         if network.complements.get(partner) != pin:
             raise EvaluationError(f"complement of {pin} is {partner}, but not the other way")
 
+    # BRANCHES
     for output, branches in network.outputs.items():
-        if not branches:
+        if not isinstance(branches, tuple) or not branches:
             raise EvaluationError(f"output {output} has no branches")
         for branch in branches:
+            if not isinstance(branch, Branch) or not isinstance(branch.switches, tuple):
+                raise EvaluationError(f"output {output}: {branch!r} is not a Branch of switches")
             if isinstance(branch.source, bool) or not isinstance(branch.source, (int, str)):
                 raise EvaluationError(f"output {output}: source {branch.source!r}")
             if isinstance(branch.source, int) and branch.source not in LEVELS:
@@ -164,6 +168,8 @@ def validate(network):
                 raise EvaluationError(f"output {output}: literal {branch.source} used as a source")
             for switch in branch.switches:
                 if isinstance(switch, Pair):
+                    if not all(isinstance(device, Device) for device in devices_of(switch)):
+                        raise EvaluationError(f"output {output}: {switch!r} does not hold two devices")
                     if switch.n.kind != "n" or switch.p.kind != "p":
                         raise EvaluationError(f"output {output}: a pair needs one n and one p device")
                 elif not isinstance(switch, Device):
@@ -173,6 +179,20 @@ def validate(network):
                         raise EvaluationError(f"output {output}: device kind {device.kind!r}")
                     if device.threshold is not None and device.threshold not in THRESHOLDS:
                         raise EvaluationError(f"output {output}: threshold {device.threshold}")
+
+    used = {literal.signal for literal in network.literals.values()}
+    used |= {device.gate for branches in network.outputs.values() for branch in branches
+             for switch in branch.switches for device in devices_of(switch)}
+    for name in network.literals:
+        if name not in used:
+            raise EvaluationError(f"literal {name} gates nothing, so its devices would be counted for nothing")
+
+    # A ternary-gated partner is refused before the missing threshold that it also has.
+    check_partners(network)
+    for output, branches in network.outputs.items():
+        for branch in branches:
+            for switch in branch.switches:
+                for device in devices_of(switch):
                     if is_ternary(network, device.gate) and device.threshold is None:
                         raise EvaluationError(f"output {output}: {device.kind}fet gated by ternary "
                                               f"pin {device.gate} has no threshold")
@@ -251,7 +271,6 @@ def transmits(network, branch, inputs):
 
 def evaluate(network, inputs):
     """Output levels for one input vector, by transmission and union."""
-    check_partners(network)
     validate(network)
     check_vector(network, inputs)
     outputs = {}
@@ -259,8 +278,9 @@ def evaluate(network, inputs):
         passed = {}
         for branch in branches:
             if transmits(network, branch, inputs):
-                level = branch.source if isinstance(branch.source, int) else signal_level(network, branch.source, inputs)
-                passed.setdefault(level, branch.source)
+                source = branch.source
+                level = source if isinstance(source, int) else signal_level(network, source, inputs)
+                passed.setdefault(level, source)
         if not passed:
             raise HighImpedanceError(f"output {output} floats at {_vector_text(inputs)}")
         if len(passed) > 1:
@@ -446,7 +466,7 @@ UNARY = {
 
 DUAL_RAIL = rails(("A", "AN"), ("B", "BN"))
 
-# NTI-only literals: the PTI of a rail is the inverse of the NTI of its partner.
+# Every literal is an NTI or its inverse, because the PTI of a rail is the inverse of the NTI of its partner.
 AND2N_LITERALS = {
     "na": Literal("nti", "A"),
     "pa": Literal("not", "na"),     # PTI(AN)
@@ -454,7 +474,7 @@ AND2N_LITERALS = {
     "pb": Literal("not", "nbn"),    # PTI(B)
 }
 
-# Fig. 3(c) of the synthesis paper, eq. 14 with its complement, with transmission pairs
+# AND/NAND with transmission pairs
 AND2N = Network(
     outputs={
         "Y": (
@@ -472,7 +492,7 @@ AND2N = Network(
     complements=DUAL_RAIL,
 )
 
-# The paper's 8 pass devices, no partners
+# AND/NAND as the synthesis paper draws it (eq. 14, Fig. 3(c)), 8 pass devices
 AND2N_NO_PARTNERS = Network(
     outputs={
         "Y": (
@@ -511,8 +531,8 @@ def cell(name):
 def truth_table(cell_name):
     """(inputs, outputs) pairs over every vector; inputs carry the complement pins."""
     chosen = cell(cell_name)
-    check_pass_gates(chosen.network)
     validate(chosen.network)
+    check_pass_gates(chosen.network)
     return network_table(chosen.network, chosen.inputs)
 
 

@@ -108,6 +108,13 @@ def test_nfet_threshold_is_high_acting(threshold, on):
     (Network({"Y": (Branch(0, (n("q"),)),)}, {"q": Literal("not", "q")}), "defined through itself"),
     (Network({"Y": ()}), "Y has no branches"),
     (Network({}), "no outputs"),
+    (Network({"Y": ((0, ()),)}), "is not a Branch"),
+    (Network({"Y": [Branch(0)]}), "Y has no branches"),
+    (Network({"Y": (Branch(0, (tdpl.Pair(p("na"), n("na")),)),)}, {"na": Literal("nti", "A")}),
+     "one n and one p"),
+    (Network({"Y": (Branch(0, (n("q"),)),)}, {"q": ("nti", "A")}), "is not a Literal"),
+    (Network({"Y": (Branch("q", (n("q"),)),)}, {"q": Literal("nti", "A")}), "literal q used as a source"),
+    ({"Y": (Branch(0),)}, "is not a Network"),
 ])
 def test_malformed_network(network, message):
     with pytest.raises(tdpl.EvaluationError, match=message):
