@@ -33,7 +33,7 @@ def test_tiem():
     assert tdpl.transistor_count("axt_tiem_1") == 0
 
 
-@pytest.mark.parametrize("network", [tdpl.AND2N, tdpl.AND2N_NO_PARTNERS], ids=["partners", "single"])
+@pytest.mark.parametrize("network", [tdpl.AND2N, tdpl.AND2N_NO_PARTNERS], ids=["partners", "no_partners"])
 def test_and2n_is_min_and_its_complement(network):
     table = tdpl.network_table(network, ("A", "B"))
     assert len(table) == 9
@@ -65,10 +65,10 @@ def test_conflict():
         tdpl.evaluate(network, {"A": 1})
 
 
-@pytest.mark.parametrize("first, second", [(0, 2), (2, 0)])
+@pytest.mark.parametrize("first, second", [(0, 2), (2, 0), (1, 2), (2, 1), ("A", 1), (1, "A")])
 def test_conflict_in_both_orders(first, second):
     network = Network({"Y": (Branch(first, (n("A", 0.5),)), Branch(second, (n("A", 1.5),)))})
-    with pytest.raises(tdpl.ConflictError, match=r"sources 0 \(0\), 2 \(2\) on at once"):
+    with pytest.raises(tdpl.ConflictError, match="on at once"):
         tdpl.evaluate(network, {"A": 2})
 
 
