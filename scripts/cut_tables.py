@@ -44,7 +44,7 @@ def split_heads(line):
 
 def name_heads(heads, where):
     # The text copy drops overbars, so the complement of a literal carries the same head as the
-    # literal just before it. Such a repeat is named as the complement; any other repeat is refused.
+    # literal just before it. Such a repeat is named as the complement, and any other is refused.
     named = []
     for head in heads:
         if not head:
@@ -188,8 +188,12 @@ def main(argv=None):
     except CutError as error:
         print(f"cut_tables.py: {args.paper.name}: {error}", file=sys.stderr)
         return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(output)
+    try:
+        args.out.parent.mkdir(parents=True, exist_ok=True)
+        args.out.write_text(output)
+    except OSError as error:
+        print(f"cut_tables.py: cannot write {args.out}: {error.strerror}", file=sys.stderr)
+        return 1
     print(f"{args.out}: {len(rows)} rows, columns {' '.join(heads)}")
     return 0
 

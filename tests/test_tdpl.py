@@ -416,6 +416,12 @@ def test_cutter_header_search_limit(tmp_path, extra, found):
     assert out.exists() == found
 
 
+def test_cutter_unwritable_output(tmp_path):
+    result = cut(CASES / "layouts.md", 1, tmp_path)
+    assert result.returncode == 1
+    assert "cannot write" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+
+
 def test_cutter_usage_error_is_one_line(tmp_path):
     result = cut(CASES / "layouts.md", "one", tmp_path / "table.csv")
     assert result.returncode == 2
