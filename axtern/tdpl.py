@@ -9,7 +9,7 @@ BINARY_LEVELS = (0, 2)
 THRESHOLDS = (0.5, 1.5)
 KINDS = ("n", "p")
 LITERAL_FUNCTIONS = ("nti", "pti", "not")
-INVERTER_DEVICES = 2            # device count of a literal made by complement()
+ADDED_LITERAL_DEVICES = 2       # an inverter or a skewed NTI that a transform adds
 
 
 class EvaluationError(ValueError):
@@ -363,7 +363,7 @@ def complement(network):
             name = f"{signal}_bar"
             while name in literals or name in pins_of(network):
                 name += "_bar"
-            literals[name] = Literal("not", signal, INVERTER_DEVICES)
+            literals[name] = Literal("not", signal, ADDED_LITERAL_DEVICES)
             return name
         if signal not in network.complements:
             raise EvaluationError(f"pin {signal} has no complement pin")
@@ -424,7 +424,7 @@ def nti_only(network):
             inverse = f"{name}_bar"
             while inverse in literals or inverse in pins_of(network):
                 inverse += "_bar"
-            literals[inverse] = Literal("nti", partner, INVERTER_DEVICES)
+            literals[inverse] = Literal("nti", partner, ADDED_LITERAL_DEVICES)
         literals[name] = Literal("not", inverse, literal.devices)
     return validate(Network(dict(network.outputs), literals, dict(network.complements), network.binary_pins))
 
@@ -510,6 +510,7 @@ AND2N_NO_PARTNERS = Network(
     complements=DUAL_RAIL,
 )
 
+# Single ratioed stages. The PTI cell may restore its stage with more devices than this network counts.
 NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
 PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
 TIEM = Network({"TM": (Branch(1),)})
