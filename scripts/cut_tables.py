@@ -65,7 +65,8 @@ def find_caption(lines, number):
     if not found:
         raise CutError(f"no caption for Table {number}")
     if len(found) > 1:
-        raise CutError(f"Table {number} has {len(found)} captions, on lines {', '.join(str(i + 1) for i in found)}")
+        where = ", ".join(str(index + 1) for index in found)
+        raise CutError(f"Table {number} has {len(found)} captions, on lines {where}")
     return found[0]
 
 

@@ -407,9 +407,9 @@ def test_cutter_refuses_garbled_layout(tmp_path, old, new, message):
 @pytest.mark.parametrize("extra, found", [(3, True), (4, False)])
 def test_cutter_header_search_limit(tmp_path, extra, found):
     # one unreadable line already sits between the caption and the heads
-    text = (CASES / "layouts.md").read_text()
+    line = "Unreadable line above the heads\n"
     paper = tmp_path / "paper.md"
-    paper.write_text(text.replace("Unreadable line above the heads\n", "Unreadable line above the heads\n" * (1 + extra)))
+    paper.write_text((CASES / "layouts.md").read_text().replace(line, line * (1 + extra)))
     out = tmp_path / "table.csv"
     result = cut(paper, 1, out)
     assert (result.returncode == 0) == found, result.stderr
