@@ -21,7 +21,7 @@ axt::contact pdc 0.28 2.16
 axt::contact pdc 2.56 2.16
 
 # INPUT A
-# The poly contact sits 0.3 um in from the cell edge to keep npc clear of a neighbour's.
+# The poly contact sits 0.425 um in from the cell edge (its npc 0.325 um) to keep npc clear of a neighbour's.
 axt::rect poly 0.375 1.21 0.77 1.54
 axt::contact pc 0.51 1.375
 axt::rect locali 0.425 1.195 0.595 1.555
@@ -29,7 +29,7 @@ axt::rect locali 0.425 1.195 0.595 1.555
 # SUPPLY TIES
 axt::rect locali 0.195 0.0 0.365 0.765
 axt::rect locali 1.455 0.0 1.625 0.765
-axt::rect locali 0.195 1.995 0.365 2.72
+axt::rect locali 0.195 1.995 0.365 $axt::row_height
 
 # OUTPUT Y
 axt::rect locali 0.825 0.435 0.995 1.62

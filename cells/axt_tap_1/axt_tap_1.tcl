@@ -12,6 +12,6 @@ axt::rect locali 0.145 0.0 0.315 0.715
 axt::rect nsubdiff 0.135 1.655 0.325 2.405
 axt::contact nsc 0.23 1.86
 axt::contact nsc 0.23 2.20
-axt::rect locali 0.145 1.695 0.315 2.72
+axt::rect locali 0.145 1.695 0.315 $axt::row_height
 
 axt::finish tap

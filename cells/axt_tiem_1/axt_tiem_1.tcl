@@ -11,7 +11,7 @@ axt::mcon 0.23 0.70
 # The rmetal1 piece keeps TM a net of its own for LVS, as a metal resistor of a few ohms.
 axt::rect metal1 0.16 0.70 0.30 1.23
 axt::rect rmetal1 0.16 0.93 0.30 1.07
-axt::via1 0.23 1.36
+axt::via1 0.23 $axt::strap_y
 
 axt::pin TM locali 0.145 0.45 0.315 0.95 signal output
 
