@@ -1,9 +1,15 @@
-CELLS   := axt_tap_1 axt_nti_1 axt_tiem_1
 CORNERS ?= tt ss
 PYTHON3 ?= python3
 PYTHON  := build/venv/bin/python
 VENV    := build/venv/installed.stamp
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# CELL LIST
+# The cells are listed once, in signoff/axtern.toml, and read with the system Python because the venv may not exist yet.
+CELLS := $(shell $(PYTHON3) -m axtern.cells list)
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot read the cell list from signoff/axtern.toml)
+endif
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
@@ -34,10 +40,15 @@ views: $(NETLISTS) $(LAYOUTS) $(LEFS)
 build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.sh
 	scripts/netlist.sh $* build/cells
 
+# Old views are removed first, so that a failed Magic run leaves nothing for sign-off to pass on.
+# build/lef/CELL.lef goes too, because it would otherwise match the committed LEF.
 build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/template.tcl scripts/magic_cell.tcl
+	rm -f build/gds/$*.gds build/mag/$*.mag build/mag/$*.lef build/lef/$*.lef
+	mkdir -p build
 	AXT_CELL_SCRIPT=cells/$*/$*.tcl $(MAGIC) scripts/magic_cell.tcl > build/$*.magic.log 2>&1 \
-		|| { tail -30 build/$*.magic.log; exit 1; }
-	test -s build/gds/$*.gds && test -s build/mag/$*.lef
+		&& test -s build/gds/$*.gds && test -s build/mag/$*.mag && test -s build/mag/$*.lef \
+		|| { tail -30 build/$*.magic.log; rm -f build/gds/$*.gds build/mag/$*.mag build/mag/$*.lef; \
+		     echo "make: Magic failed to build $*; see build/$*.magic.log" >&2; exit 1; }
 
 build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 	$(PYTHON) -m axtern.cells lef $< $@

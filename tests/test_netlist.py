@@ -5,12 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from axtern import levels
+from axtern import cells, levels
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "netlist.sh"
 
-CELLS = {
+MODELS = {"sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_generic_m1"}
+RAILS = {"VGND", "VMID", "VPWR"}
+
+# Netlists read from the schematics once and kept as the expected result
+KNOWN = {
     "axt_nti_1": {
         "ports": ["A", "VGND", "VMID", "VNB", "VPB", "VPWR", "Y"],
         "devices": [
@@ -67,7 +71,7 @@ def read_subckt(path):
 
 
 # CELLS
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", cells.library_cells())
 def test_cell_netlist(cell, tmp_path):
     result = run_netlist(cell, tmp_path / "out", tmp_home=tmp_path / "home")
     assert result.returncode == 0, result.stderr
@@ -76,8 +80,15 @@ def test_cell_netlist(cell, tmp_path):
 
     name, ports, devices = read_subckt(netlist)
     assert name == cell
-    assert ports == CELLS[cell]["ports"]
-    assert sorted(devices) == sorted(CELLS[cell]["devices"])
+    assert RAILS <= set(ports)
+    assert {model for model, _ in devices} <= MODELS
+    if cell in KNOWN:
+        assert ports == KNOWN[cell]["ports"]
+        assert sorted(devices) == sorted(KNOWN[cell]["devices"])
+
+
+def test_known_netlists_are_library_cells():
+    assert set(KNOWN) <= set(cells.library_cells())
 
 
 def test_nti_device_parameters(tmp_path):
@@ -102,6 +113,7 @@ def test_nti_device_parameters(tmp_path):
 def test_unknown_cell_fails(tmp_path):
     result = run_netlist("nokit", tmp_path)
     assert result.returncode != 0
+    assert result.stderr == f"netlist.sh: nokit: missing {ROOT}/cells/nokit/nokit.sch\n"
     assert not list(tmp_path.iterdir())
 
 
@@ -122,6 +134,8 @@ def test_missing_device_symbol_fails(tmp_path):
     result = run_netlist("axt_nti_1", tmp_path / "out", script=tree / "scripts" / "netlist.sh",
                          tmp_home=tmp_path / "home")
     assert result.returncode != 0
+    assert "nfet_nokit.sym" in result.stderr
+    assert result.stderr.splitlines()[-1] == "netlist.sh: axt_nti_1: xschem reported errors"
     assert not (tmp_path / "out" / "axt_nti_1.spice").exists()
 
 
@@ -135,3 +149,5 @@ def test_missing_symbol_fails(tmp_path):
 
     result = run_netlist("axt_tap_1", tmp_path / "out", script=tree / "scripts" / "netlist.sh")
     assert result.returncode != 0
+    assert result.stderr == f"netlist.sh: axt_tap_1: missing {cell}/axt_tap_1.sym\n"
+    assert not (tmp_path / "out").exists()
