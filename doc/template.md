@@ -43,7 +43,8 @@ and three kit cells in every flip.
 
 - Diffusion and taps keep 0.135 from the side, so that two neighbours are 0.27 apart (difftap.3).
 - A poly contact keeps its npc at least 0.21 from the side. A kit neighbour (nand2_1) brings its own npc
-  to 0.058 from its side, and npc.2 asks for 0.27 between them. In axt_nti_1 the contact is 0.425 in.
+  to 0.058 from its side, and npc.2 asks for 0.27 between them. In axt_nti_1 the poly contact is 0.425 in
+  from the side and its npc 0.325.
 
 ## Pins
 
@@ -60,3 +61,12 @@ columns as the sky130hd platform does (tapcell with a distance of 14), which lea
 rows and 13.34 in the first and last rows. A tapless cell is therefore at most 29 sites wide. The LEF step
 of `make cells` (python -m axtern.cells lef) refuses a wider cell unless it is marked as carrying its own
 taps.
+
+The contacts of axt_tap_1 are listed below. tests/test_layout.py counts them in the built GDS, because
+sign-off's drawn checks still pass when one of the two nsc is left out.
+
+| contact | lands on | count |
+|---|---|---|
+| psc | tap (65/44) in psdm, under the VGND li1 | 1 |
+| nsc | tap (65/44) in nsdm, under the VPWR li1 | 2 |
+| mcon | li1 rails to the met1 rails, one per site | 2 |
