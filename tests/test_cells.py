@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -9,6 +10,9 @@ from axtern import cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "lef"
+
+# A make started from `make test` must not join the outer make's jobs or print its directory
+MAKE_ENV = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
 
 def finish(name, tmp_path, out_name=None, **options):
@@ -222,7 +226,8 @@ def test_missing_cell_list_refused(tmp_path, capsys):
 
 
 def test_makefile_reads_the_cell_list():
-    result = subprocess.run(["make", "-n", "-B", "views"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["make", "-n", "-B", "views"], cwd=ROOT, capture_output=True, text=True, timeout=60,
+                            env=MAKE_ENV)
     assert result.returncode == 0, result.stderr
     for name in cells.library_cells():
         assert f"AXT_CELL_SCRIPT=cells/{name}/{name}.tcl" in result.stdout
@@ -234,7 +239,8 @@ def test_makefile_stops_on_a_garbled_cell_list(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "axtern.toml").write_text('[library\ncells = ["axt_tap_1"]\n')
 
-    result = subprocess.run(["make", "-n", "views"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["make", "-n", "views"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
+                            env=MAKE_ENV)
     assert result.returncode != 0
     assert "cannot read the cell list from signoff/axtern.toml" in result.stderr
     assert result.stdout == ""

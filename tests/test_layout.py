@@ -25,6 +25,9 @@ PSDM = (94, 20)
 
 CUT_UM = 0.17
 
+# A make started from `make test` must not join the outer make's jobs or print its directory
+MAKE_ENV = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
 
 class LayoutError(Exception):
     pass
@@ -129,7 +132,7 @@ def apply_fault(tree, name):
 
 def make_layout(tree, cell):
     return subprocess.run(["make", f"build/gds/{cell}.gds", f"PYTHON3={sys.executable}"], cwd=tree,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True, timeout=300, env=MAKE_ENV)
 
 
 # TAP CONTACTS
