@@ -4,7 +4,13 @@ Every axtern row cell is drawn on one template, cells/template.tcl, so that cell
 sky130_fd_sc_hd cells in a unithd row. A cell script calls `axt::begin` with its name, its width in sites
 and its port order, draws its own devices and wiring, and ends with `axt::finish`, which runs Magic's DRC
 and writes the .mag, GDS and LEF. Magic numbers the ports in the schematic's order, so the LEF pins and the
-netlist agree.
+netlist agree. Cell scripts take row figures such as `$axt::row_height` and `$axt::strap_y` from the
+template rather than repeating them.
+
+The cells are listed once, in `[library] cells` of signoff/axtern.toml, which the Makefile and the tests
+read. A new cell is its folder cells/NAME/ (schematic, symbol, layout script and Verilog model) and one
+entry in that list. When Magic fails on a cell, `make` removes that cell's GDS, .mag and LEF and names
+its log (build/NAME.magic.log), so sign-off never sees an earlier layout.
 
 ## Numbers
 
