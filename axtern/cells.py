@@ -104,6 +104,8 @@ def macro_statements(text: str, source: str) -> tuple[str, dict[str, list[str]]]
             if keyword == "MACRO":
                 if stack:
                     raise CellError(f"{where}: MACRO inside {stack[-1][0]}")
+                if macros:
+                    raise CellError(f"{where}: second MACRO {words[1]}, one cell a file")
                 macros.append(words[1])
             elif not stack or stack[0][0] != "MACRO":
                 raise CellError(f"{where}: {keyword} outside a MACRO")
@@ -135,8 +137,8 @@ def macro_statements(text: str, source: str) -> tuple[str, dict[str, list[str]]]
         raise CellError(f"{source}: cut short inside {opened} {name} (opened on line {number})")
     if not ended:
         raise CellError(f"{source}: no END LIBRARY")
-    if len(macros) != 1:
-        raise CellError(f"{source}: expected one MACRO, found {len(macros)}")
+    if not macros:
+        raise CellError(f"{source}: no MACRO")
     return macros[0], statements
 
 

@@ -108,6 +108,33 @@ def test_text_after_end_library_refused(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("  SITE unithd ;", "  SITE unithd", r"axt_wide_29.lef:8: unreadable line 'SITE unithd'"),
+    ("END axt_wide_29", "END axt_wide_30", "END axt_wide_30 does not close MACRO axt_wide_29"),
+    ("  SIZE 13.340 BY 2.720 ;", "  SIZE 13.340 BY 2.720 ;\n  SIZE 0.460 BY 2.720 ;", "second SIZE in MACRO"),
+    ("END LIBRARY", "MACRO axt_wide_29\n  SITE unithd ;\nEND axt_wide_29\nEND LIBRARY", "second MACRO axt_wide_29"),
+    ("MACRO axt_wide_29", "MACRO_ axt_wide_29", "unreadable line"),
+    ("VERSION 5.7 ;", "VERSION 5.7 ;\nPIN A\nEND A", "PIN outside a MACRO"),
+    ("  FOREIGN axt_wide_29 ;\n", "", "no FOREIGN statement in MACRO axt_wide_29"),
+])
+def test_garbled_structure_refused(old, new, message, tmp_path):
+    text = (CASES / "axt_wide_29.lef").read_text()
+    assert old in text
+    raw = tmp_path / "raw" / "axt_wide_29.lef"
+    raw.parent.mkdir()
+    raw.write_text(text.replace(old, new))
+    with pytest.raises(cells.CellError, match=message):
+        cells.finish_lef(raw, tmp_path / "out" / "axt_wide_29.lef", "cells")
+    assert not (tmp_path / "out").exists()
+
+
+def test_lef_without_macro_refused(tmp_path):
+    raw = tmp_path / "axt_wide_29.lef"
+    raw.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    with pytest.raises(cells.CellError, match="axt_wide_29.lef: no MACRO"):
+        cells.read_macro(cells.read_text(raw), str(raw))
+
+
 # GARBLED AND MISSING INPUT
 def test_garbled_size(tmp_path):
     refused("axt_garbled", tmp_path, "unreadable SIZE: 13.340 BY")
