@@ -51,6 +51,7 @@ build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/templ
 		     echo "make: Magic failed to build $*; see build/$*.magic.log" >&2; exit 1; }
 
 build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
+	rm -f $@
 	$(PYTHON) -m axtern.cells lef $< $@
 
 # LEVELS

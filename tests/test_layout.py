@@ -262,3 +262,21 @@ def test_failed_magic_build_leaves_no_view(fault, tmp_path):
     assert "make: Magic failed to build axt_tap_1; see build/axt_tap_1.magic.log" in result.stderr
     assert (tree / "build" / "axt_tap_1.magic.log").is_file()
     assert [view for view in views if view.exists()] == []
+
+
+def test_refused_lef_leaves_no_view(tmp_path):
+    tree = copy_tree(tmp_path, "axt_tap_1")
+    raw = tree / "build" / "mag" / "axt_wide_30.lef"
+    stale = tree / "build" / "lef" / "axt_wide_30.lef"
+    for view in (raw, stale):
+        view.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "tests" / "cases" / "lef" / "axt_wide_30.lef", raw)
+    stale.write_text("earlier build\n")
+    os.utime(stale, (1e9, 1e9))
+
+    result = subprocess.run(["make", "build/lef/axt_wide_30.lef", "VENV=", f"PYTHON={sys.executable}",
+                             f"PYTHON3={sys.executable}"], cwd=tree, capture_output=True, text=True, timeout=60,
+                            env=MAKE_ENV)
+    assert result.returncode != 0
+    assert "30 sites is past the 29-site limit" in result.stderr
+    assert not stale.exists()
