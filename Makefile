@@ -5,7 +5,7 @@ VENV    := build/venv/installed.stamp
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # CELL LIST
-# The cells are listed once, in signoff/axtern.toml, and read with the system Python because the venv may not exist yet.
+# The cells are listed once, in signoff/axtern.toml. PYTHON3 reads them, because the venv may not exist yet.
 CELLS := $(shell $(PYTHON3) -m axtern.cells list)
 ifneq ($(.SHELLSTATUS),0)
 $(error cannot read the cell list from signoff/axtern.toml)
