@@ -4,7 +4,13 @@ Every axtern row cell is drawn on one template, cells/template.tcl, so that cell
 sky130_fd_sc_hd cells in a unithd row. A cell script calls `axt::begin` with its name, its width in sites
 and its port order, draws its own devices and wiring, and ends with `axt::finish`, which runs Magic's DRC
 and writes the .mag, GDS and LEF. Magic numbers the ports in the schematic's order, so the LEF pins and the
-netlist agree.
+netlist agree. Cell scripts take row figures such as `$axt::row_height` and `$axt::strap_y` from the
+template rather than repeating them.
+
+The cells are listed once, in `[library] cells` of signoff/axtern.toml, which the Makefile and the tests
+read. A new cell is its folder cells/NAME/ (schematic, symbol, layout script and Verilog model) and one
+entry in that list. When Magic fails on a cell, `make` removes that cell's GDS, .mag and LEF and names
+its log (build/NAME.magic.log), so sign-off never sees an earlier layout.
 
 ## Numbers
 
@@ -43,7 +49,8 @@ and three kit cells in every flip.
 
 - Diffusion and taps keep 0.135 from the side, so that two neighbours are 0.27 apart (difftap.3).
 - A poly contact keeps its npc at least 0.21 from the side. A kit neighbour (nand2_1) brings its own npc
-  to 0.058 from its side, and npc.2 asks for 0.27 between them. In axt_nti_1 the contact is 0.425 in.
+  to 0.058 from its side, and npc.2 asks for 0.27 between them. In axt_nti_1 the poly contact is 0.425 in
+  from the side and its npc 0.325.
 
 ## Pins
 
@@ -60,3 +67,12 @@ columns as the sky130hd platform does (tapcell with a distance of 14), which lea
 rows and 13.34 in the first and last rows. A tapless cell is therefore at most 29 sites wide. The LEF step
 of `make cells` (python -m axtern.cells lef) refuses a wider cell unless it is marked as carrying its own
 taps.
+
+The contacts of axt_tap_1 are listed below. tests/test_layout.py counts them in the built GDS, because
+sign-off's drawn checks still pass when one of the two nsc is left out.
+
+| contact | lands on | count |
+|---|---|---|
+| psc | tap (65/44) in psdm, under the VGND li1 | 1 |
+| nsc | tap (65/44) in nsdm, under the VPWR li1 | 2 |
+| mcon | li1 rails to the met1 rails, one per site | 2 |
