@@ -330,13 +330,10 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
     for number, state in enumerate(states(cell)):
         for pin in driven:
             lines.append(f"alter @v_{pin}[pwl] = {_pwl(supply.volts(state[pin]), None, None)}")
-        lines += [
-            "op",
-            "let ipwr = i(vpwr)",
-            "let imid = i(vmid)",
-            f"echo \"axt_leak {number} $&ipwr $&imid\"",
-            "destroy all",
-        ]
+        lines += ["op", "let ipwr = i(vpwr)", "let imid = i(vmid)"]
+        lines += [f"let input_{pin} = i(v_{pin})" for pin in driven]
+        inputs = "".join(f" $&input_{pin}" for pin in driven)
+        lines += [f"echo \"axt_leak {number} $&ipwr $&imid{inputs}\"", "destroy all"]
 
     # STEPS OVER THE GRID
     settle = SETTLE_SHARE * supply.vdd
@@ -457,7 +454,7 @@ def parse_log(log, where):
         try:
             if kind == "run" and len(fields) == 4:
                 runs[fields[0]] = tuple(int(float(value)) for value in fields[1:])
-            elif kind == "leak" and len(fields) == 3:
+            elif kind == "leak" and len(fields) >= 3:
                 leaks[int(float(fields[0]))] = tuple(float(value) for value in fields[1:])
             else:
                 raise ValueError
@@ -466,8 +463,12 @@ def parse_log(log, where):
     return runs, leaks
 
 
-def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w):
-    """Return delay, slew and energy of each moving output, and each driven pin's charge."""
+def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_inputs):
+    """Return delay, slew and energy of each moving output, and each driven pin's charge.
+
+    The final state's static supply power and input currents are taken off
+    over the window, so that a state with an input at level 1 adds nothing.
+    """
     times = vectors.get("time")
     if times is None:
         raise CharacteriseError("the run has no time vector")
@@ -507,7 +508,8 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w):
     for pin in cell.inputs + tuple(cell.complements):
         swing = supply.volts(after[pin]) - supply.volts(before[pin])
         if swing:
-            charge = -integral(times, vector(f"v_{pin.lower()}#branch"))
+            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START)
+                       - static_inputs[pin] * window)
             charges[pin] = charge / swing
     return {"outputs": outputs, "energy": energy, "capacitance": charges, "input_slew": input_slew}
 
@@ -545,9 +547,14 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
     for number, state in enumerate(static):
         if number not in leaks:
             raise CharacteriseError(f"{cell_name}: no operating point for state {number}")
-        ipwr, imid = leaks[number]
+        driven = cell.inputs + tuple(cell.complements)
+        if len(leaks[number]) != 2 + len(driven):
+            raise CharacteriseError(f"{cell_name}: state {number} has {len(leaks[number])} currents, "
+                                    f"not {2 + len(driven)}")
+        ipwr, imid = leaks[number][:2]
         power = -(ipwr * supply.vdd + imid * supply.vmid) * 1e9
-        leakage.append({"state": state, "power_nw": power if power else 0.0})
+        leakage.append({"state": state, "power_nw": power if power else 0.0,
+                        "input_currents": dict(zip(driven, leaks[number][2:]))})
 
     slews, loads = grid
     records = []
@@ -557,10 +564,10 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
             raise CharacteriseError(f"{cell_name}: run {name} is outside the cases and grid")
         case = steps[number]
         end_state = cell.input_levels({**dict(case.side), case.pin: case.end})
-        static_w = leakage[static.index(end_state)]["power_nw"] * 1e-9
+        final = leakage[static.index(end_state)]
         try:
             measured = measure_run(read_raw(folder / f"run{name}"), cell, case, supply, loads[j], slews[i],
-                                   static_w)
+                                   final["power_nw"] * 1e-9, final["input_currents"])
         except MeasureError as error:
             raise CharacteriseError(f"{cell_name} {case.label} at grid ({i}, {j}): {error}") from None
         records.append({"case": number, "slew": i, "load": j, **measured})
@@ -594,7 +601,8 @@ def worst_tables(result, cell=None, select=None):
     Keys are (input pin, output pin); each value holds the timing sense and,
     per output edge, 7 x 7 lists of delay and slew (ns) and energy (pJ).
     Energy is the worst over the steps between levels 0 and 2 only, the edges
-    that Liberty's function describes.  Every case must have run at every
+    that Liberty's function describes, and a run that moves two outputs gives
+    each half its energy.  Every case must have run at every
     grid point, or CharacteriseError is raised.
     """
     cell = cell or cell_model(result["cell"])
@@ -633,7 +641,7 @@ def worst_tables(result, cell=None, select=None):
                     if measured is None or measured["edge"] != edge_name:
                         raise CharacteriseError(f"{result['cell']}: {case.label} has no {out} {edge_name}")
                     values = {"delay": measured["delay"] * 1e9, "slew": measured["slew"] * 1e9,
-                              "energy": record["energy"] * 1e12}
+                              "energy": record["energy"] * 1e12 / len(case.outputs)}
                     for kind, value in values.items():
                         if not math.isfinite(value):
                             raise CharacteriseError(f"{result['cell']}: {kind} of {case.label} is not finite")
@@ -651,6 +659,20 @@ def worst_tables(result, cell=None, select=None):
         senses = arc.pop("senses")
         arc["sense"] = senses.pop() if len(senses) == 1 else "non_unate"
     return tables
+
+
+def with_complements(cell, tables):
+    """Return the tables with an arc from each complement pin, its pair's tables with the opposite sense.
+
+    A complement pin moves with its pair, both midpoints at the same time.
+    """
+    flipped = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+    timing = dict(tables)
+    for pin, partner in cell.complements.items():
+        for (related, out), arc in tables.items():
+            if related == partner:
+                timing[(pin, out)] = {**arc, "sense": flipped[arc["sense"]]}
+    return timing
 
 
 def pin_capacitance(result, cell=None):
@@ -716,7 +738,7 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
 
     figures = {"tables": 0, "tables_off": 0, "worst_error_pct": 0.0, "worst_error_ps": 0.0}
     if cell.inputs:
-        simulated = worst_tables(result, cell)
+        simulated = with_complements(cell, worst_tables(result, cell))
         written = liberty.arcs(library, cell_name)
         if set(simulated) != set(written):
             raise CharacteriseError(f"{cell_name}: Liberty arcs {sorted(written)} are not the cell's {sorted(simulated)}")

@@ -113,7 +113,9 @@ def cell_lines(cell, result, area):
                   "        }"]
 
     # OUTPUTS
+    # Complement pins get timing arcs but no internal power, which would count the same edge twice.
     tables = characterise.worst_tables(result, cell) if cell.inputs else {}
+    timing = characterise.with_complements(cell, tables)
     for pin, function in cell.outputs.items():
         arcs = [(related, tables[(related, out)]) for related, out in sorted(tables) if out == pin]
         lines += [f'        pin ("{pin}") {{', '            direction : "output";']
@@ -134,7 +136,7 @@ def cell_lines(cell, result, area):
                       f"            max_transition : {_number(max(slews), where)};"]
         ground, power = ("VGND", "VMID") if function is None else ("VGND", "VPWR")
         lines += [f'            related_ground_pin : "{ground}";', f'            related_power_pin : "{power}";']
-        for related, arc in arcs:
+        for related, arc in [(related, timing[(related, out)]) for related, out in sorted(timing) if out == pin]:
             lines += ["            timing () {", f'                related_pin : "{related}";']
             for name, edge_name, kind in TIMING_TABLES:
                 lines += table_lines(name, characterise.TEMPLATE, grid, arc[edge_name][kind], where, 16)

@@ -14,12 +14,11 @@ NTI = characterise.CELLS["axt_nti_1"]
 GRID = ((0.01, 0.02, 0.05, 0.1, 0.3, 0.6, 1.5), (0.0005, 0.001, 0.003, 0.01, 0.03, 0.07, 0.2))
 
 
-def synthetic(delays, slews=None, missing=None):
-    """A result of axt_nti_1 on a 7 x 7 grid whose delays (ns) are given per case index."""
-    steps = characterise.cases(NTI)
+def synthetic(delays, slews=None, missing=None, cell=NTI):
+    """A result on a 7 x 7 grid whose delays (ns) are given per case index."""
+    steps = characterise.cases(cell)
     runs = []
     for number, case in enumerate(steps):
-        out, start, end = case.outputs[0]
         for i in range(7):
             for j in range(7):
                 if (number, i, j) == missing:
@@ -28,10 +27,11 @@ def synthetic(delays, slews=None, missing=None):
                     "case": number, "slew": i, "load": j,
                     "outputs": {out: {"edge": "rise" if end > start else "fall",
                                       "delay": delays[number] * 1e-9,
-                                      "slew": (slews or delays)[number] * 1e-9, "step": 1.8}},
+                                      "slew": (slews or delays)[number] * 1e-9, "step": 1.8}
+                                for out, start, end in case.outputs},
                     "energy": 1e-15, "capacitance": {"A": 2e-15}, "input_slew": 1e-11,
                 })
-    return {"cell": "axt_nti_1", "vdd": 1.8, "vmid": 0.82, "max_step": 1e-10,
+    return {"cell": cell.name, "vdd": 1.8, "vmid": 0.82, "max_step": 1e-10,
             "grid": {"slew_ns": list(GRID[0]), "load_pf": list(GRID[1])},
             "cases": characterise.case_records(steps), "runs": runs,
             "leakage": [{"state": {"A": level}, "power_nw": 1.0 + level} for level in range(3)],
@@ -75,6 +75,25 @@ def test_energy_from_full_swing_steps_only():
     for run in result["runs"]:
         run["energy"] = 5e-15 if run["case"] == 0 else 1e-15
     assert characterise.worst_tables(result)[("A", "Y")]["fall"]["energy"][2][2] == pytest.approx(1e-3)
+
+
+def test_energy_of_two_moving_outputs_split():
+    and2n = characterise.CELLS["axt_and2n_1"]
+    result = synthetic({number: 1.0 for number in range(20)}, cell=and2n)
+    tables = characterise.worst_tables(result, and2n)
+    assert tables[("A", "Y")]["rise"]["energy"][1][1] == pytest.approx(0.5e-3)
+    assert tables[("B", "YN")]["fall"]["energy"][1][1] == pytest.approx(0.5e-3)
+
+
+def test_complement_arcs_take_the_opposite_sense():
+    and2n = characterise.CELLS["axt_and2n_1"]
+    tables = characterise.worst_tables(synthetic({number: 1.0 for number in range(20)}, cell=and2n), and2n)
+    timing = characterise.with_complements(and2n, tables)
+    assert timing[("A", "Y")]["sense"] == "positive_unate"
+    assert timing[("AN", "Y")]["sense"] == "negative_unate"
+    assert timing[("BN", "YN")]["sense"] == "positive_unate"
+    assert timing[("AN", "Y")]["rise"] is tables[("A", "Y")]["rise"]
+    assert len(timing) == 8
 
 
 def test_missing_pair_fails():
@@ -180,6 +199,15 @@ def test_log_results_read():
 def test_bad_log_fails(name, message):
     with pytest.raises(characterise.CharacteriseError, match=message):
         characterise.parse_log((CASES / name).read_text(), name)
+
+
+def test_state_with_missing_input_current_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(CASES / "good.log"))
+    netlist = tmp_path / "axt_nti_1.spice"
+    netlist.write_text(".subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y\n.ends axt_nti_1\n")
+    with pytest.raises(characterise.CharacteriseError, match="state 0 has 2 currents, not 3"):
+        characterise.characterise("axt_nti_1", netlist, "* header\n", characterise.Supply(1.8, 0.82),
+                                  tmp_path / "run", grid=GRID, ngspice=str(FAKE_NGSPICE))
 
 
 def test_model_warning_of_the_kit_resistor_passes():
