@@ -73,7 +73,8 @@ build/extracted/%.spice: build/gds/%.gds signoff/axtern.toml
 	signoff extract signoff/axtern.toml $* > build/$*.extract.log 2>&1 || { tail -20 build/$*.extract.log; exit 1; }
 	test -s $@
 
-build/char/%.json: build/extracted/$$(notdir $$*).spice tech/levels.toml axtern/characterise.py axtern/spice.py | $(VENV)
+build/char/%.json: build/extracted/$$(notdir $$*).spice tech/levels.toml axtern/characterise.py axtern/spice.py \
+		axtern/levels.py | $(VENV)
 	$(PYTHON) -m axtern.characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@
 
 build/lib/axtern__%.lib: $$(addprefix build/char/$$(firstword $$(subst _, ,$$*))/,$$(addsuffix .json,$$(CELLS))) \

@@ -86,6 +86,8 @@ def _and2n(level):
 
 CELLS = {
     "axt_tap_1": CellModel("axt_tap_1", logic=lambda level: {}),
+    "axt_fill_1": CellModel("axt_fill_1", logic=lambda level: {}),
+    "axt_fill_2": CellModel("axt_fill_2", logic=lambda level: {}),
     "axt_nti_1": CellModel("axt_nti_1", ("A",), {"Y": "!A"}, logic=_nti),
     "axt_pti_1": CellModel("axt_pti_1", ("A",), {"Y": "!A"}, logic=_pti),
     "axt_tiem_1": CellModel("axt_tiem_1", (), {"TM": None}, logic=lambda level: {"TM": 1}),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from axtern import characterise, levels, liberty, spice
+from axtern import cells, characterise, levels, liberty, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "char"
@@ -248,6 +248,10 @@ def test_unknown_port_fails(tmp_path):
     with pytest.raises(characterise.CharacteriseError, match="EXTRA"):
         characterise.characterise("axt_nti_1", netlist, "* header\n", characterise.Supply(1.8, 0.82),
                                   tmp_path / "run", grid=GRID, ngspice=str(FAKE_NGSPICE))
+
+
+def test_every_library_cell_has_characterisation_data():
+    assert set(cells.library_cells()) <= set(characterise.CELLS)
 
 
 def test_unknown_cell_fails():

@@ -41,9 +41,14 @@ characteriser reads it from the PDK at each run.
 - Energy is the supply energy (VPWR and VMID) from the start of the edge, less the final state's
   static power over the window and half the load's C times the output step squared. It is taken
   over the steps between levels 0 and 2 only, because these are the edges that Liberty's function
-  describes. The rise plus fall energy then follows the kit's convention.
-- Pin capacitance is the charge drawn from the input source over the window, divided by the step,
-  at the grid centre (slew 0.122 ns, load 0.0095 pF). It is the worst over the pairs, per edge.
+  describes. The rise plus fall energy then follows the kit's convention. Where one step moves two
+  outputs (Y and YN), each output's table gets half the energy, so a tool that adds up both pins
+  counts the edge once.
+- Pin capacitance is the charge drawn from the input source from the start of the edge, less the
+  final state's static input current over the window, divided by the step. It is measured at the
+  grid centre (slew 0.122 ns, load 0.0095 pF) and is the worst over the pairs, per edge.
+- A complement pin (AN, BN) has timing arcs with its pair's tables and the opposite sense, because
+  both midpoints fall at the same time. It has no internal power of its own.
 - Leakage is an operating point per input state. States with every input at level 0 or 2 go into
   Liberty with a `when` condition, and `cell_leakage_power` is their mean. doc/leakage.md lists every
   state, level 1 included.
@@ -120,7 +125,9 @@ emptied except for the venv, `time make -j2 cells` took 54 s of wall time and 10
 three cells at tt and ss, netlists, layout and extraction included. One characterisation of axt_nti_1 takes 22 s at tt and 25 s
 at ss, of which about 10 s is model loading.
 
-On 2 cores the central cells should take about 3 minutes. This assumes that axt_pti_1 costs the same as
-axt_nti_1 and that axt_and2n_1, with 20 input steps against the NTI's 4, costs 5 times its transient
-part. The whole library estimate of the plan (19 CPU-minutes) gives about 10 minutes on 2 cores,
-inside the budget of 20 minutes.
+axt_and2n_1 has 20 input steps (980 runs a corner) against the NTI's 4. One characterisation of a
+work-in-progress axt_and2n_1 schematic netlist, with no parasitics, took 115 s of CPU time at tt. With
+axt_pti_1 costing the same as axt_nti_1 and axt_and2n_1 about 2.5 minutes a corner once extracted, the
+central cells need about 7.5 CPU-minutes, or about 4 minutes on 2 cores. At the 0.11 s per run that
+axt_and2n_1 took, the plan's 12,348 edges would need about 23 CPU-minutes, or about 12 minutes on 2
+cores, inside the budget of 20 minutes. These are estimates, as only three cells are built.
