@@ -704,6 +704,8 @@ def pin_capacitance(result, cell=None):
 # ARCS BENCH
 
 CHECK_STEP = 10e-12
+CHECKED_TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "slew"),   # apart from the writer's
+                  "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "slew")}
 ARC_LIMIT_PCT = 5.0
 ARC_LIMIT_PS = 2.0
 SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
@@ -745,7 +747,7 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
         if set(simulated) != set(written):
             raise CharacteriseError(f"{cell_name}: Liberty arcs {sorted(written)} are not the cell's {sorted(simulated)}")
         for key, arc in sorted(simulated.items()):
-            for name, edge_name, kind in liberty.TIMING_TABLES:
+            for name, (edge_name, kind) in CHECKED_TABLES.items():
                 index_1, index_2, rows = written[key][name]
                 if abs(index_1[CENTRE[0]] - slews[CENTRE[0]]) > 1e-9 or abs(index_2[CENTRE[1]] - loads[CENTRE[1]]) > 1e-9:
                     raise CharacteriseError(f"{cell_name} {name}: the table's centre is not the kit grid's")

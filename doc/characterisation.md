@@ -98,7 +98,10 @@ The arcs_nti bench stands in for them. `python -m axtern.characterise axt_nti_1 
 every pair again at the grid centre on sign-off's extraction, with a 10 ps maximum step, takes the
 worst and compares it with each timing table of the committed library. The row nti_arcs_tables_off
 allows no table more than 5% and 2 ps off. The worst error was 0.37% (8 ps) at tt and 0.75% (36 ps)
-at ss. The same command on axt_tap_1 is the static_tap bench, whose row holds the tap's largest DC
+at ss. The bench reads table names with its own mapping, apart from the writer's. The planted fault
+liberty_delay_edges_swapped (tests/faults/) makes the writer put the fall delays in `cell_rise`, and
+sign-off's faults check found the bench catching it with 2 tables off at tt. The same command on
+axt_tap_1 is the static_tap bench, whose row holds the tap's largest DC
 supply current under 0.001 nA (it printed 0 at both corners).
 
 ## Checks against a second method
