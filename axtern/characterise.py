@@ -490,6 +490,9 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
                             supply.volts(case.start) + 0.5 * step_in, rising_in)
     input_slew = (crossing(times, vector(case.pin.lower()), supply.volts(case.start) + 0.8 * step_in, rising_in)
                   - crossing(times, vector(case.pin.lower()), supply.volts(case.start) + 0.2 * step_in, rising_in))
+    if abs(input_slew - slew_ns * 1e-9) > 0.01 * slew_ns * 1e-9:
+        raise MeasureError(f"the input's 20-80% time is {input_slew * 1e12:.4g} ps, not the index's "
+                           f"{slew_ns * 1e3:.4g} ps")
 
     outputs = {}
     for out, start, end in case.outputs:
@@ -513,7 +516,7 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
             charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START)
                        - static_inputs[pin] * window)
             charges[pin] = charge / swing
-    return {"outputs": outputs, "energy": energy, "capacitance": charges, "input_slew": input_slew}
+    return {"outputs": outputs, "energy": energy, "capacitance": charges}
 
 
 def characterise(cell_name, netlist, header_text, supply, folder, grid=None, step=MAX_STEP,

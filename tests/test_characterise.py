@@ -29,7 +29,7 @@ def synthetic(delays, slews=None, missing=None, cell=NTI):
                                       "delay": delays[number] * 1e-9,
                                       "slew": (slews or delays)[number] * 1e-9, "step": 1.8}
                                 for out, start, end in case.outputs},
-                    "energy": 1e-15, "capacitance": {"A": 2e-15}, "input_slew": 1e-11,
+                    "energy": 1e-15, "capacitance": {"A": 2e-15},
                 })
     return {"cell": cell.name, "vdd": 1.8, "vmid": 0.82, "max_step": 1e-10,
             "grid": {"slew_ns": list(GRID[0]), "load_pf": list(GRID[1])},
