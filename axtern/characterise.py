@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from axtern import levels, spice
+from axtern import levels, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "char"
@@ -34,6 +34,7 @@ SETTLE_SHARE = 0.005            # output may still move this share of VDD over t
 SWITCH_SHARE = 0.5              # an output must cover this share of its nominal step
 
 LEVELS = (0, 1, 2)
+BINARY = (0, 2)
 PAIRS = ((0, 1), (1, 0), (1, 2), (2, 1), (0, 2), (2, 0))
 SUPPLIES = ("VPWR", "VMID")
 WELLS = {"VPB": "VPWR", "VNB": "VGND"}
@@ -57,8 +58,8 @@ class CellModel:
     inputs: tuple = ()          # independent pins, each stepped over every level pair
     outputs: dict = field(default_factory=dict)       # pin: Liberty function, or None
     complements: dict = field(default_factory=dict)   # pin: the pin it complements, always 2 - level
-    logic: object = None        # levels of the inputs -> levels of the outputs
-    legal: str = None
+    network: object = None      # the evaluator's network, the reference for output levels
+    binary: frozenset = frozenset()                   # pins that only take levels 0 and 2
 
     @property
     def pins(self):
@@ -70,36 +71,39 @@ class CellModel:
             driven[pin] = 2 - assignment[partner]
         return driven
 
+    def levels(self, pin):
+        return BINARY if pin in self.binary else LEVELS
 
-def _nti(level):
-    return {"Y": 2 if level["A"] == 0 else 0}
-
-
-def _pti(level):
-    return {"Y": 0 if level["A"] == 2 else 2}
-
-
-def _and2n(level):
-    low = min(level["A"], level["B"])
-    return {"Y": low, "YN": 2 - low}
+    def logic(self, assignment):
+        if self.network is None:
+            return {}
+        return tdpl.evaluate(self.network, self.input_levels(assignment))
 
 
-CELLS = {
-    "axt_tap_1": CellModel("axt_tap_1", logic=lambda level: {}),
-    "axt_fill_1": CellModel("axt_fill_1", logic=lambda level: {}),
-    "axt_fill_2": CellModel("axt_fill_2", logic=lambda level: {}),
-    "axt_nti_1": CellModel("axt_nti_1", ("A",), {"Y": "!A"}, logic=_nti),
-    "axt_pti_1": CellModel("axt_pti_1", ("A",), {"Y": "!A"}, logic=_pti),
-    "axt_tiem_1": CellModel("axt_tiem_1", (), {"TM": None}, logic=lambda level: {"TM": 1}),
-    "axt_and2n_1": CellModel("axt_and2n_1", ("A", "B"), {"Y": "A&B", "YN": "!(A&B)"},
-                             {"AN": "A", "BN": "B"}, _and2n, "(A ^ AN) & (B ^ BN)"),
+NO_LOGIC = ("axt_tap_1", "axt_fill_1", "axt_fill_2")
+FUNCTIONS = {                   # Liberty function of each output at full-swing inputs
+    "axt_nti_1": {"Y": "!A"},
+    "axt_pti_1": {"Y": "!A"},
+    "axt_tiem_1": {"TM": None},
+    "axt_and2n_1": {"Y": "A&B", "YN": "!(A&B)"},
 }
 
 
 def cell_model(name):
-    if name not in CELLS:
-        raise CharacteriseError(f"no characterisation data for {name}; known: {', '.join(CELLS)}")
-    return CELLS[name]
+    """Return the characterisation model of a cell, its output levels from the evaluator."""
+    if name in NO_LOGIC:
+        return CellModel(name)
+    if name not in FUNCTIONS or name not in tdpl.CELLS:
+        raise CharacteriseError(f"no characterisation data for {name}; known: "
+                                f"{', '.join(NO_LOGIC + tuple(FUNCTIONS))}")
+    reference = tdpl.cell(name)
+    network = reference.network
+    if set(FUNCTIONS[name]) != set(network.outputs):
+        raise CharacteriseError(f"{name}: Liberty functions for {sorted(FUNCTIONS[name])}, "
+                                f"but the evaluator's outputs are {sorted(network.outputs)}")
+    complements = {pin: partner for pin, partner in network.complements.items() if pin not in reference.inputs}
+    return CellModel(name, tuple(reference.inputs), dict(FUNCTIONS[name]), complements, network,
+                     frozenset(network.binary_pins))
 
 
 @dataclass(frozen=True)
@@ -121,9 +125,11 @@ def cases(cell):
     found = []
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
-        for side_levels in itertools.product(LEVELS, repeat=len(others)):
+        for side_levels in itertools.product(*(cell.levels(other) for other in others)):
             side = tuple(zip(others, side_levels))
             for start, end in PAIRS:
+                if start not in cell.levels(pin) or end not in cell.levels(pin):
+                    continue
                 before = cell.logic({pin: start, **dict(side)})
                 after = cell.logic({pin: end, **dict(side)})
                 moved = tuple((out, before[out], after[out]) for out in cell.outputs
@@ -141,7 +147,7 @@ def case_records(steps):
 def states(cell):
     """Return every static input state of ``cell`` as a dict of levels, complements included."""
     return [cell.input_levels(dict(zip(cell.inputs, combination)))
-            for combination in itertools.product(LEVELS, repeat=len(cell.inputs))]
+            for combination in itertools.product(*(cell.levels(pin) for pin in cell.inputs))]
 
 
 # KIT GRID

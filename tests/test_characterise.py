@@ -10,7 +10,7 @@ from axtern import cells, characterise, levels, liberty, spice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "char"
 FAKE_NGSPICE = Path(__file__).parent / "cases" / "spice" / "fake_ngspice"
-NTI = characterise.CELLS["axt_nti_1"]
+NTI = characterise.cell_model("axt_nti_1")
 GRID = ((0.01, 0.02, 0.05, 0.1, 0.3, 0.6, 1.5), (0.0005, 0.001, 0.003, 0.01, 0.03, 0.07, 0.2))
 
 
@@ -46,10 +46,10 @@ def test_nti_steps_that_move_its_output():
 
 
 def test_and2n_steps_cover_every_side_level():
-    steps = characterise.cases(characterise.CELLS["axt_and2n_1"])
+    steps = characterise.cases(characterise.cell_model("axt_and2n_1"))
     sides = {case.side for case in steps if case.pin == "A"}
     assert sides == {(("B", 1),), (("B", 2),)}
-    assert characterise.CELLS["axt_and2n_1"].input_levels({"A": 0, "B": 1}) == {"A": 0, "B": 1, "AN": 2, "BN": 1}
+    assert characterise.cell_model("axt_and2n_1").input_levels({"A": 0, "B": 1}) == {"A": 0, "B": 1, "AN": 2, "BN": 1}
 
 
 # WORST OVER PAIRS
@@ -78,7 +78,7 @@ def test_energy_from_full_swing_steps_only():
 
 
 def test_energy_of_two_moving_outputs_split():
-    and2n = characterise.CELLS["axt_and2n_1"]
+    and2n = characterise.cell_model("axt_and2n_1")
     result = synthetic({number: 1.0 for number in range(20)}, cell=and2n)
     tables = characterise.worst_tables(result, and2n)
     assert tables[("A", "Y")]["rise"]["energy"][1][1] == pytest.approx(0.5e-3)
@@ -86,7 +86,7 @@ def test_energy_of_two_moving_outputs_split():
 
 
 def test_complement_arcs_take_the_opposite_sense():
-    and2n = characterise.CELLS["axt_and2n_1"]
+    and2n = characterise.cell_model("axt_and2n_1")
     tables = characterise.worst_tables(synthetic({number: 1.0 for number in range(20)}, cell=and2n), and2n)
     timing = characterise.with_complements(and2n, tables)
     assert timing[("A", "Y")]["sense"] == "positive_unate"
@@ -251,7 +251,8 @@ def test_unknown_port_fails(tmp_path):
 
 
 def test_every_library_cell_has_characterisation_data():
-    assert set(cells.library_cells()) <= set(characterise.CELLS)
+    for name in cells.library_cells():
+        characterise.cell_model(name)
 
 
 def test_unknown_cell_fails():
