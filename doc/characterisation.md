@@ -31,7 +31,9 @@ characteriser reads it from the PDK at each run.
 - An input step is a straight ramp between two levels whose 20 to 80% time is the index slew, as
   the kit's `ramp` driver waveform.
 - Every level pair (0-1, 1-2, 0-2 and back) of each input is stepped over every level of the other
-  inputs. A complement pin (AN, BN) always moves with its pair, to 2 minus its level.
+  inputs. A complement pin (AN, BN) always moves with its pair, to 2 minus its level. The evaluator
+  (axtern/tdpl.py) gives the output levels before and after each step, and a step that moves no
+  output is not run.
 - Delay runs from the midpoint of the input step to the midpoint of the output step. Slew is the 20
   to 80% time of the output step. The output step runs from the settled value before the edge to the
   settled value at the end of the window.
