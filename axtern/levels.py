@@ -1,5 +1,10 @@
 import argparse
+import json
+import math
+import os
+import re
 import sys
+import tempfile
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +22,10 @@ TEMPS = (25, 85, 100)
 DEVIATION = 0.1                 # share of VDD that a legal level may stray from its target
 LIMIT_MV = 20.0
 MAX_JOBS = 3
+CROSSING_TOLERANCE_V = 0.001    # first and last VDD/2 crossings of one sweep
+REPEAT_TOLERANCE_V = 0.0005     # second pass against the first
+TIE_WINDOW_MV = 0.5             # pairs this close to the best go to the smaller NTI
+VMID_DIGITS = 4                 # VMID in volts to 0.1 mV
 INPUTS = ("low", "mid_low", "mid", "mid_high", "high")
 INPUT_LABELS = ("0", "VMID - 10%", "VMID", "VMID + 10%", "VDD")
 
@@ -109,10 +118,12 @@ class Candidate:
 
 
 def check_size(device):
-    """Raise LevelsError for a device size the library does not draw."""
+    """Return the device, or raise LevelsError for a size the library does not draw."""
     if isinstance(device.fingers, bool) or not isinstance(device.fingers, int) \
             or device.fingers < 1:
         raise LevelsError(f"{device.model} has {device.fingers!r} fingers")
+    if not all(math.isfinite(value) for value in (device.w, device.l)):
+        raise LevelsError(f"{device.model} W/L {device.w}/{device.l} is not a finite size")
     if device.w < 0.42:
         raise LevelsError(f"{device.model} W = {device.w} um is under 0.42 um")
     for value in (device.w, device.l):
@@ -123,6 +134,7 @@ def check_size(device):
     # The hvt pfet model gives non-physical currents at ss in this bin.
     if device.model == PFET_HVT and device.w == 0.42 and 0.5 <= device.l <= 0.51:
         raise LevelsError(f"{device.model} W/L 0.42/{device.l} lies in the bin that is avoided")
+    return device
 
 
 # A 1 um nfet is drawn as two 0.5 um fingers in the row, and the narrow fingers switch lower
@@ -163,7 +175,7 @@ class Placement:
 def switching_point(first, last, where):
     """Return the input at which the output crosses VDD/2, from its first and last
     crossings; a second crossing more than 1 mV away makes it ambiguous."""
-    if abs(first - last) > 0.001:
+    if abs(first - last) > CROSSING_TOLERANCE_V:
         raise LevelsError(f"{where} crosses VDD/2 at {first:.4f} and {last:.4f} V")
     return first
 
@@ -204,7 +216,7 @@ def evaluate(vdd, nti_vsw, pti_vsw):
 
     nti_worst = max(nti_vsw)
     pti_worst = min(pti_vsw)
-    vmid = round((nti_worst + pti_worst) / 2, 4)
+    vmid = round((nti_worst + pti_worst) / 2, VMID_DIGITS)
     return Placement(
         vdd=vdd,
         vmid=vmid,
@@ -258,13 +270,22 @@ class Corner:
     meets_limit: bool
 
 
+MARGINS = ("nti_margin_mv", "pti_margin_mv", "nti_low_margin_mv", "pti_high_margin_mv")
+MODELS = {"up": PFET_HVT, "down": NFET}
+
+
 def load(path=LEVELS_FILE):
-    """Return the parsed TOML of a levels file, raising LevelsError if absent or garbled."""
+    """Return the parsed TOML of a levels file, raising LevelsError if it is absent,
+    unreadable, not text or garbled."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise LevelsError(f"{path} does not exist; run python -m axtern.levels sweep") from None
+    except UnicodeDecodeError:
+        raise LevelsError(f"{path} is not a text file") from None
+    except OSError as error:
+        raise LevelsError(f"{path} cannot be read: {error.strerror}") from None
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -280,31 +301,57 @@ def _take(table, key, kinds, where):
     return value
 
 
-def _by_temp(table, key, where):
+def _real(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        raise LevelsError(f"{where} = {value!r} is not a finite number")
+    return float(value)
+
+
+def _finite(table, key, where):
+    _take(table, key, (int, float), where)
+    return _real(table[key], f"{where}: {key}")
+
+
+def _row(value, where):
+    if not isinstance(value, list) or len(value) != len(INPUTS):
+        raise LevelsError(f"{where} = {value!r} is not a list of {len(INPUTS)} numbers, "
+                          f"one for each input ({', '.join(INPUT_LABELS)})")
+    return [_real(item, where) for item in value]
+
+
+def _by_temp(table, key, where, convert=_real):
+    """Return a table of values keyed by temperature, which must hold every swept temperature."""
     values = _take(table, key, (dict,), where)
     result = {}
     for temp, value in values.items():
-        if not temp.lstrip("-").isdigit() or isinstance(value, bool) \
-                or not isinstance(value, (int, float)):
-            raise LevelsError(f"{where}: {key}.{temp} = {value!r} is not a voltage per temperature")
-        result[int(temp)] = float(value)
-    if not result:
-        raise LevelsError(f"{where}: {key} is empty")
-    return result
+        if not re.fullmatch(r"-?[0-9]+", temp):
+            raise LevelsError(f"{where}: {key}.{temp} = {value!r} is not a value per temperature")
+        result[int(temp)] = convert(value, f"{where}: {key}.{temp}")
+    if sorted(result) != sorted(TEMPS):
+        found = ", ".join(str(t) for t in sorted(result)) or "no temperature"
+        raise LevelsError(f"{where}: {key} holds {found}, not the swept "
+                          f"{', '.join(str(t) for t in TEMPS)} C")
+    return {t: result[t] for t in TEMPS}
 
 
 def _device(table, key, literal, where):
     value = _take(table, key, (dict,), where)
     where = f"{where} {key}"
-    number = (int, float)
     device = Device(
         model=_take(value, "model", (str,), where),
-        w=float(_take(value, "w", number, where)),
-        l=float(_take(value, "l", number, where)),
+        w=_finite(value, "w", where),
+        l=_finite(value, "l", where),
         fingers=_take(value, "fingers", (int,), where),
     )
     if device.fingers < 1:
         raise LevelsError(f"{where}: fingers = {device.fingers} is under 1")
+    if device.model != MODELS[key]:
+        raise LevelsError(f"{where}: model {device.model!r} is not {MODELS[key]}")
+    try:
+        check_size(device)
+    except LevelsError as error:
+        raise LevelsError(f"{where}: {error}") from None
     count = _take(value, "count", (int,), where)
     drawn = STACK[literal] if key == "down" else 1
     if count != drawn:
@@ -331,6 +378,56 @@ def literals(path=LEVELS_FILE):
     return _literals(load(path), path)
 
 
+def _corner(table, name, where):
+    process = _take(table, "process", (str,), where)
+    if process not in spice.PROCESSES:
+        raise LevelsError(f"{where}: process {process!r} is not one of {', '.join(spice.PROCESSES)}")
+    vdd = _finite(table, "vdd", where)
+    if vdd <= 0:
+        raise LevelsError(f"{where}: vdd = {vdd:g} V is not a positive supply")
+    vmid = _finite(table, "vmid", where)
+    if not 0 < vmid < vdd:
+        raise LevelsError(f"{where}: vmid = {vmid:g} V does not lie between 0 and vdd = {vdd:g} V")
+    temp = _take(table, "temp", (int,), where)
+    if temp not in TEMPS:
+        raise LevelsError(f"{where}: temp = {temp} C is not among the swept "
+                          f"{', '.join(str(t) for t in TEMPS)} C")
+
+    switching = {}
+    for key in ("nti_vsw", "pti_vsw"):
+        switching[key] = _by_temp(table, key, where)
+        for t, vsw in switching[key].items():
+            if not 0 < vsw < vdd:
+                raise LevelsError(f"{where}: {key}.{t} = {vsw:g} V does not lie between 0 and vdd")
+
+    margins = {key: _finite(table, key, where) for key in MARGINS}
+    meets_limit = _take(table, "meets_limit", (bool,), where)
+    short = [f"{key} {value:g}" for key, value in margins.items() if value < LIMIT_MV]
+    # Rounding to 0.1 mV can leave a missed margin printed at the limit, so only this sense is refused.
+    if meets_limit and short:
+        raise LevelsError(f"{where}: meets_limit = true, but {', '.join(short)} mV is under "
+                          f"{LIMIT_MV:g} mV")
+    return Corner(name=name, process=process, vdd=vdd, temp=temp,
+                  signoff=_take(table, "signoff", (bool,), where), vmid=vmid,
+                  **switching, **margins, meets_limit=meets_limit)
+
+
+def _corner_tables(data, path):
+    tables = _take(data, "corner", (list,), str(path))
+    if not tables:
+        raise LevelsError(f"{path} has no corner")
+    named = {}
+    for index, table in enumerate(tables):
+        where = f"{path} corner {index + 1}"
+        if not isinstance(table, dict):
+            raise LevelsError(f"{where} is not a table")
+        name = _take(table, "name", (str,), where)
+        if name in named:
+            raise LevelsError(f"{path} corner {name!r} appears twice")
+        named[name] = table
+    return named
+
+
 def read(path=LEVELS_FILE):
     """Return every corner of a levels file as a dict of Corner by name.
 
@@ -339,33 +436,8 @@ def read(path=LEVELS_FILE):
     """
     data = load(path)
     _literals(data, path)
-    tables = _take(data, "corner", (list,), str(path))
-    corners = {}
-    for index, table in enumerate(tables):
-        where = f"{path} corner {index + 1}"
-        if not isinstance(table, dict):
-            raise LevelsError(f"{where} is not a table")
-        name = _take(table, "name", (str,), where)
-        where = f"{path} corner {name!r}"
-        if name in corners:
-            raise LevelsError(f"{where} appears twice")
-        number = (int, float)
-        corners[name] = Corner(
-            name=name,
-            process=_take(table, "process", (str,), where),
-            vdd=float(_take(table, "vdd", number, where)),
-            temp=_take(table, "temp", (int,), where),
-            signoff=_take(table, "signoff", (bool,), where),
-            vmid=float(_take(table, "vmid", number, where)),
-            nti_vsw=_by_temp(table, "nti_vsw", where),
-            pti_vsw=_by_temp(table, "pti_vsw", where),
-            nti_margin_mv=float(_take(table, "nti_margin_mv", number, where)),
-            pti_margin_mv=float(_take(table, "pti_margin_mv", number, where)),
-            nti_low_margin_mv=float(_take(table, "nti_low_margin_mv", number, where)),
-            pti_high_margin_mv=float(_take(table, "pti_high_margin_mv", number, where)),
-            meets_limit=_take(table, "meets_limit", (bool,), where),
-        )
-    return corners
+    return {name: _corner(table, name, f"{path} corner {name!r}")
+            for name, table in _corner_tables(data, path).items()}
 
 
 def corner(name, path=LEVELS_FILE):
@@ -413,8 +485,8 @@ def choose(candidates, switching):
     """Pick the NTI and PTI pair whose worst margin over corners is largest.
 
     Only NTI candidates that fit a small cell compete, and no reference
-    candidate does.  Among the pairs within 0.5 mV of the best, the smaller
-    NTI gate area wins.  The best pair may still miss the limit.  Returns
+    candidate does.  Among the pairs within TIE_WINDOW_MV of the best, the
+    smaller NTI gate area wins, and the larger margin between equal areas.  The best pair may still miss the limit.  Returns
     the NTI, the PTI, their placements by corner, and the worst margin of
     every pair.
     """
@@ -431,7 +503,7 @@ def choose(candidates, switching):
         raise LevelsError("no NTI candidate fits a small cell")
 
     best = max(score for score, *_ in eligible)
-    close = [entry for entry in eligible if entry[0] >= best - 0.5]
+    close = [entry for entry in eligible if entry[0] >= best - TIE_WINDOW_MV]
     score, nti, pti, placements = min(close, key=lambda e: (e[1].gate_area, -e[0]))
     return nti, pti, placements, scores
 
@@ -451,7 +523,7 @@ def sweep(out=LEVELS_FILE, workers=MAX_JOBS):
         check_size(candidate.down)
 
     # First pass: every candidate, input points at VDD/2
-    jobs = [(c, k, t, round(k.vdd / 2, 4), BUILD / "candidates" / c.name / f"{k.name}_{t}")
+    jobs = [(c, k, t, round(k.vdd / 2, VMID_DIGITS), BUILD / "candidates" / c.name / f"{k.name}_{t}")
             for c in CANDIDATES for k in SWEEP_CORNERS for t in TEMPS]
     results = _run_all(jobs, workers)
     first = {(c.name, k.name, t): figures for (c, k, t, _, _), figures in zip(jobs, results)}
@@ -465,16 +537,12 @@ def sweep(out=LEVELS_FILE, workers=MAX_JOBS):
     results = _run_all(jobs, workers)
     final = {}
     for (c, k, t, _, _), figures in zip(jobs, results):
-        if abs(figures["vsw"] - switching[c.name, k.name, t]) > 0.0005:
-            raise LevelsError(f"{c.name} at {k.name} {t} C switched at {figures['vsw']} V in the "
-                              f"second pass and {switching[c.name, k.name, t]} V in the first")
+        if abs(figures["vsw"] - switching[c.name, k.name, t]) > REPEAT_TOLERANCE_V:
+            raise LevelsError(f"{c.name} at {k.name} {t} C switched at {figures['vsw']:.4f} V in the "
+                              f"second pass and {switching[c.name, k.name, t]:.4f} V in the first")
         final[c.literal, k.name, t] = figures
 
-    text = _render(nti, pti, placements, scores, first, final)
-    tomllib.loads(text)
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(text)
-    read(out)
+    _write_whole(out, _render(nti, pti, placements, scores, first, final), check=read)
     elapsed = time.monotonic() - start
 
     failed = [f"{name}: {', '.join(shortfalls(p))}" for name, p in placements.items()
@@ -487,6 +555,44 @@ def sweep(out=LEVELS_FILE, workers=MAX_JOBS):
 
 
 # WRITER
+
+SWEEP_SOURCES = "axtern/levels.py, benches/levels/nti.sp and benches/levels/pti.sp"
+
+
+def marker(command, sources):
+    """Return the first line of a generated file, without its comment syntax."""
+    return f"Generated by `{command}` from {sources}; do not edit."
+
+
+def _shown(path):
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def _write_whole(out, text, check=None):
+    """Write ``text`` to ``out`` through a temporary file beside it, renamed only once it
+    is whole and ``check`` (given the temporary path) has passed, so that a failure
+    leaves no new file behind."""
+    out = Path(out)
+    if out.is_dir():
+        raise LevelsError(f"{out} is a directory")
+    temporary = out.parent / f".{out.name}.{os.getpid()}.part"
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        with open(temporary, "x", encoding="utf-8") as handle:
+            handle.write(text)
+        if check is not None:
+            check(temporary)
+        os.replace(temporary, out)
+    except OSError as error:
+        raise LevelsError(f"cannot write {out}: {error.strerror or error}") from None
+    finally:
+        if temporary.is_file():
+            temporary.unlink()
+
 
 def _number(value, digits):
     return repr(round(float(value), digits))
@@ -507,7 +613,7 @@ def _device_text(device, count=1):
 
 def _render(nti, pti, placements, scores, first, final):
     lines = [
-        "# Generated by `python -m axtern.levels sweep`. Never edit by hand; rerun the command.",
+        f"# {marker('python -m axtern.levels sweep', SWEEP_SOURCES)}",
         "",
         "[sweep]",
         f'models = "$PDK_ROOT/{spice.MODEL_LIBRARY}"',
@@ -535,7 +641,7 @@ def _render(nti, pti, placements, scores, first, final):
             f"vdd = {k.vdd!r}",
             f"temp = {k.temp}",
             f"signoff = {'true' if k.signoff else 'false'}",
-            f"vmid = {_number(placement.vmid, 4)}",
+            f"vmid = {_number(placement.vmid, VMID_DIGITS)}",
             f"meets_limit = {'false' if shortfalls(placement) else 'true'}",
         ]
         for literal, chosen in (("nti", nti), ("pti", pti)):
@@ -584,25 +690,58 @@ def _render(nti, pti, placements, scores, first, final):
     return "\n".join(lines)
 
 
-def write_corners(out, levels=LEVELS_FILE, names=None, command=None):
+def lib_corner(corner):
+    """Return the kit-style name of a corner's library, such as tt_025C_1v80."""
+    return f"{corner.process}_{corner.temp:03d}C_{corner.vdd:.2f}".replace(".", "v")
+
+
+def _lib_path(pattern, corner):
+    if "{lib_corner}" not in pattern:
+        raise LevelsError(f"--lib {pattern} has no {{lib_corner}}, so every corner would "
+                          "read the same Liberty")
+    try:
+        return pattern.format(lib_corner=lib_corner(corner))
+    except (KeyError, IndexError, ValueError):
+        raise LevelsError(f"--lib {pattern} may hold only the field {{lib_corner}}") from None
+
+
+def write_corners(out, levels=LEVELS_FILE, names=None, lib=None):
     """Write sign-off corners of a levels file as [[corner]] tables.
 
     ``names`` selects corners (default: every sign-off corner).  An unknown
-    name or one that is not a sign-off corner raises LevelsError.  A corner
-    that misses the margin limit is still written, with a comment above
-    it, and its name is returned so that the caller can warn.
+    name, a name given twice or one that is not a sign-off corner raises
+    LevelsError.  ``lib`` is a Liberty path pattern with ``{lib_corner}``,
+    which gives each corner ``lib = [...]``.  A corner that misses the
+    margin limit is still written, with a comment above it, and its name
+    is returned so that the caller can warn.  Nothing is written on error.
     """
     if names is None:
         corners = [c for c in read(levels).values() if c.signoff]
     else:
-        corners = [corner(name, levels) for name in names]
+        names = list(names)
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise LevelsError(f"corner {', '.join(twice)} is named more than once")
+        known = read(levels)
+        for name in names:
+            if name not in known:
+                raise LevelsError(f"unknown corner {name!r} in {levels}; known: {', '.join(known)}")
+        corners = [known[name] for name in names]
     for c in corners:
         if not c.signoff:
             raise LevelsError(f"corner {c.name!r} is recorded only and is not a sign-off corner")
     if not corners:
         raise LevelsError(f"no sign-off corner selected from {levels}")
-    command = command or f"python -m axtern.levels corners --out {out}"
-    lines = [f"# Generated by `{command}` from tech/levels.toml. Never edit by hand.", ""]
+
+    command = "python -m axtern.levels corners"
+    if names is not None:
+        command += f' --corners "{" ".join(names)}"'
+    if Path(levels).resolve() != LEVELS_FILE:
+        command += f" --levels {_shown(levels)}"
+    if lib is not None:
+        command += f" --lib {lib}"
+    command += f" --out {out}"
+    lines = [f"# {marker(command, _shown(levels))}", ""]
     short = []
     for c in corners:
         if not c.meets_limit:
@@ -616,11 +755,12 @@ def write_corners(out, levels=LEVELS_FILE, names=None, command=None):
             f'process = "{c.process}"',
             f"vdd = {c.vdd!r}",
             f"temp = {c.temp}",
-            f"params = {{vmid = {_number(c.vmid, 4)}}}",
-            "",
+            f"params = {{vmid = {_number(c.vmid, VMID_DIGITS)}}}",
         ]
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines))
+        if lib is not None:
+            lines.append(f"lib = [{json.dumps(_lib_path(lib, c))}]")
+        lines.append("")
+    _write_whole(out, "\n".join(lines))
     return short
 
 
@@ -635,25 +775,32 @@ def _format_current(na):
 
 
 def table(levels=LEVELS_FILE):
-    """Return the Markdown tables of a levels file."""
+    """Return the Markdown tables of a levels file, headed by the generated-file marker."""
     data = load(levels)
     corners = read(levels)
-    out = []
+    raw_corners = _corner_tables(data, levels)
+    command = "python -m axtern.levels table"
+    if Path(levels).resolve() != LEVELS_FILE:
+        command += f" --levels {_shown(levels)}"
+    out = [f"<!-- {marker(command, _shown(levels))} -->", ""]
     for name, c in corners.items():
-        raw = next(t for t in data["corner"] if t["name"] == name)
+        where = f"{levels} corner {name!r}"
+        raw = raw_corners[name]
         out += [f"### {name}: {c.process}, {c.vdd:.2f} V, VMID = {c.vmid:.4f} V", ""]
         out += ["| literal | figure | " + " | ".join(f"{t} C" for t in TEMPS) + " |",
                 "|---|---|" + "---|" * len(TEMPS)]
         for literal in ("nti", "pti"):
             vsw = getattr(c, f"{literal}_vsw")
+            vout = _by_temp(raw, f"{literal}_vout", where, _row)
+            idd = _by_temp(raw, f"{literal}_idd_na", where, _row)
             out.append(f"| {literal.upper()} | Vsw (V) | "
                        + " | ".join(f"{vsw[t]:.4f}" for t in TEMPS) + " |")
             for index, label in enumerate(INPUT_LABELS):
                 out.append(f"| {literal.upper()} | output at {label} (V) | " + " | ".join(
-                    f"{raw[f'{literal}_vout'][str(t)][index]:.3f}" for t in TEMPS) + " |")
+                    f"{vout[t][index]:.3f}" for t in TEMPS) + " |")
             for index, label in enumerate(INPUT_LABELS):
                 out.append(f"| {literal.upper()} | I(VPWR) at {label} (nA) | " + " | ".join(
-                    _format_current(raw[f'{literal}_idd_na'][str(t)][index]) for t in TEMPS) + " |")
+                    _format_current(idd[t][index]) for t in TEMPS) + " |")
         verdict = "meets" if c.meets_limit else "misses"
         out += ["", f"| margin (mV) | {name} |", "|---|---|",
                 f"| nti_margin_mv | {c.nti_margin_mv:.1f} |",
@@ -668,25 +815,35 @@ def table(levels=LEVELS_FILE):
             + " | worst margin (mV) | I(VPWR) at VDD/2, tt 25 C (nA) "
             "| pull-up drive, ss 25 C (uA) | pull-down drive, ss 25 C (uA) |",
             "|---|---|" + "---|" * len(SWEEP_CORNERS) + "---|---|---|---|"]
-    for index, raw in enumerate(_take(data, "candidate", (list,), str(levels))):
+    candidates = _take(data, "candidate", (list,), str(levels))
+    if not candidates:
+        raise LevelsError(f"{levels} has no candidate")
+    for index, raw in enumerate(candidates):
         where = f"{levels} candidate {index + 1}"
         if not isinstance(raw, dict):
             raise LevelsError(f"{where} is not a table")
         literal = _take(raw, "literal", (str,), where)
-        sizes = _candidate(raw, "name", literal, where).sizes()
+        candidate = _candidate(raw, "name", literal, where)
         spans = []
         for k in SWEEP_CORNERS:
-            values = raw[f"vsw_{k.name}"].values()
+            values = _by_temp(raw, f"vsw_{k.name}", where).values()
             spans.append(f"{min(values):.3f} to {max(values):.3f}")
-        out.append(f"| {raw['name']} | {sizes} | " + " | ".join(spans)
-                   + f" | {raw['worst_margin_mv']:.1f}"
-                   + f" | {_format_current(raw['idd_half_na_tt']['25'])}"
-                   + f" | {raw['idrive_up_ua_ss']['25']:.3g}"
-                   + f" | {raw['idrive_down_ua_ss']['25']:.3g} |")
+        out.append(f"| {candidate.name} | {candidate.sizes()} | " + " | ".join(spans)
+                   + f" | {_finite(raw, 'worst_margin_mv', where):.1f}"
+                   + f" | {_format_current(_by_temp(raw, 'idd_half_na_tt', where)[25])}"
+                   + f" | {_by_temp(raw, 'idrive_up_ua_ss', where)[25]:.3g}"
+                   + f" | {_by_temp(raw, 'idrive_down_ua_ss', where)[25]:.3g} |")
     return "\n".join(out) + "\n"
 
 
 # COMMAND LINE
+
+def _corner_names(text):
+    names = text.replace(",", " ").split()
+    if not names:
+        raise LevelsError(f"--corners {text!r} names no corner")
+    return names
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m axtern.levels")
@@ -697,6 +854,8 @@ def main(argv=None):
     out.add_argument("--out", required=True)
     out.add_argument("--corners", help="corner names, separated by spaces or commas")
     out.add_argument("--levels", default=str(LEVELS_FILE))
+    out.add_argument("--lib", help="Liberty path of each corner, with {lib_corner} "
+                                   "(for example lib/axtern__{lib_corner}.lib)")
     report = commands.add_parser("table", help="print the Markdown tables of tech/levels.toml")
     report.add_argument("--levels", default=str(LEVELS_FILE))
     args = parser.parse_args(argv)
@@ -706,16 +865,12 @@ def main(argv=None):
             elapsed = sweep(workers=args.jobs)
             print(f"wrote {LEVELS_FILE} in {elapsed:.0f} s")
         elif args.command == "corners":
-            names = args.corners.replace(",", " ").split() if args.corners is not None else None
-            command = "python -m axtern.levels corners"
-            if args.corners is not None:
-                command += f' --corners "{" ".join(names)}"'
-            command += f" --out {args.out}"
-            short = write_corners(args.out, args.levels, names, command)
+            names = _corner_names(args.corners) if args.corners is not None else None
+            short = write_corners(args.out, args.levels, names, args.lib)
             print(f"wrote {args.out}")
             for name in short:
                 print(f"warning: corner {name} misses the {LIMIT_MV:g} mV literal margin; "
-                      f"see {args.levels}", file=sys.stderr)
+                      f"see {_shown(args.levels)}", file=sys.stderr)
         else:
             sys.stdout.write(table(args.levels))
     except (LevelsError, spice.SpiceError) as error:

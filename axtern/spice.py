@@ -17,6 +17,7 @@ set ng_nomodcheck
 set num_threads=1
 """
 
+PARAM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
 ERROR = re.compile(r"^\s*(\*+\s*)?(error\b|fatal\b)|\bfailed!|simulation interrupted",
                    re.IGNORECASE)
@@ -37,6 +38,10 @@ def model_library():
     return path
 
 
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def header(process, temp, params):
     """Return the text of a corner header.
 
@@ -46,12 +51,28 @@ def header(process, temp, params):
     """
     if process not in PROCESSES:
         raise SpiceError(f"unknown process {process!r}; expected one of {', '.join(PROCESSES)}")
+    if not _finite(temp):
+        raise SpiceError(f"temperature {temp!r} is not a finite number")
     lines = [f".lib {model_library()} {process}", f".temp {float(temp):g}"]
     for name, value in params.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", str(name)):
+            raise SpiceError(f"parameter name {name!r} is not a SPICE identifier")
+        if not _finite(value):
             raise SpiceError(f"parameter {name} = {value!r} is not a finite number")
         lines.append(f".param {name} = {value!r}")
     return "\n".join(lines) + "\n"
+
+
+def header_params(text):
+    """Return the ``.param`` assignments of a header as text by lower-case name; as in
+    ngspice, the last assignment of a name wins."""
+    params = {}
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".param":
+            for name, value in PARAM.findall(words[1]):
+                params[name.lower()] = value
+    return params
 
 
 def parse(text):
@@ -88,8 +109,9 @@ def run(deck, folder, corner, expect=(), timeout=900, ngspice="ngspice"):
     It runs in batch mode with one thread.  The folder loses an earlier
     run's files and receives the deck, the header, a ``.spiceinit`` and
     ``run.log``.  Every name in ``expect`` must be among the figures.
-    Raises :class:`SpiceError` on a missing ngspice, a non-zero exit, an
-    error line, a time-out, a garbled figure or a missing one.
+    Raises :class:`SpiceError` on a missing ngspice or deck, a folder that
+    cannot be written, a non-zero exit, an error line, a time-out, a garbled
+    figure or a missing one.
     """
     executable = shutil.which(ngspice)
     if executable is None:
@@ -97,12 +119,17 @@ def run(deck, folder, corner, expect=(), timeout=900, ngspice="ngspice"):
 
     deck = Path(deck)
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in (DECK_NAME, HEADER_NAME, LOG_NAME):
-        (folder / name).unlink(missing_ok=True)
-    shutil.copyfile(deck, folder / DECK_NAME)
-    (folder / HEADER_NAME).write_text(corner)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    if not deck.is_file():
+        raise SpiceError(f"deck {deck} does not exist")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in (DECK_NAME, HEADER_NAME, LOG_NAME):
+            (folder / name).unlink(missing_ok=True)
+        shutil.copyfile(deck, folder / DECK_NAME)
+        (folder / HEADER_NAME).write_text(corner)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    except OSError as error:
+        raise SpiceError(f"cannot prepare the run folder {folder}: {error.strerror or error}") from None
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     process = subprocess.Popen([executable, "-b", DECK_NAME], cwd=folder, env=environment,

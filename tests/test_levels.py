@@ -1,13 +1,19 @@
+import math
+import os
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from axtern import levels, spice
-from axtern.levels import Candidate, Device, LevelsError, MarginError
+from axtern.levels import Candidate, Device, LevelsError, MarginError, Placement
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "levels" / "good.toml"
+COMPLETE = CASES / "levels" / "complete.toml"
 FAKE = CASES / "spice" / "fake_ngspice"
 
 
@@ -70,13 +76,60 @@ def test_reader_returns_literals():
     ("count = 1, fingers = 2}", "count = 1, fingers = true}", "wrong type"),
     ("count = 1, fingers = 2}", "count = 1, fingers = 0}", "fingers = 0 is under 1"),
     ("count = 2, fingers = 1}", "count = 1, fingers = 1}", "2 in series"),
+    ("w = 0.5, l = 0.35", "w = 0.5, l = nan", "l = nan is not a finite number"),
+    ("w = 0.42, l = 2.0", "w = 0.42, l = 0.5", "lies in the bin that is avoided"),
+    ('"sky130_fd_pr__pfet_01v8_hvt", w = 0.42', '"sky130_fd_pr__pfet_01v8", w = 0.42',
+     "is not sky130_fd_pr__pfet_01v8_hvt"),
 ])
 def test_reader_refuses_garbled_device(tmp_path, old, new, message):
     path = tmp_path / "levels.toml"
-    path.write_text(GOOD.read_text().replace(old, new))
+    path.write_text(GOOD.read_text().replace(old, new, 1))
     for reader in (levels.read, levels.literals):
         with pytest.raises(LevelsError, match=message):
             reader(path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("one_temperature", "nti_vsw holds 25, not the swept 25, 85, 100 C"),
+    ("vmid_nan", "corner 'tt': vmid = nan is not a finite number"),
+    ("vdd_negative", "corner 'ss': vdd = -1.6 V is not a positive supply"),
+    ("process_xx", "corner 'tt': process 'xx' is not one of tt, ss, ff, sf, fs"),
+    ("binary", "binary.toml is not a text file"),
+])
+def test_reader_refuses_bad_corner(case, message):
+    with pytest.raises(LevelsError, match=message):
+        levels.read(CASES / "levels" / f"{case}.toml")
+
+
+def test_reader_refuses_a_folder():
+    with pytest.raises(LevelsError, match="cannot be read: Is a directory"):
+        levels.read(CASES / "levels")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("nti_vsw = {25 = 0.62, 85 = 0.6, 100 = 0.59}", "nti_vsw = {25 = 0.62, 85 = 0.6, hot = 0.59}",
+     "nti_vsw.hot = 0.59 is not a value per temperature"),
+    ("nti_vsw = {25 = 0.62, 85 = 0.6, 100 = 0.59}", "nti_vsw = {25 = 0.62, 85 = 0.6, 100 = 0.59, 125 = 0.58}",
+     "nti_vsw holds 25, 85, 100, 125, not the swept"),
+    ("nti_vsw = {25 = 0.62, 85 = 0.6, 100 = 0.59}", "nti_vsw = {25 = 0.62, 85 = 0.6, 100 = true}",
+     "nti_vsw.100 = True is not a finite number"),
+    ("pti_vsw = {25 = 1.06, 85 = 1.17, 100 = 1.2}", "pti_vsw = {25 = 1.06, 85 = 1.17, 100 = 1.9}",
+     "pti_vsw.100 = 1.9 V does not lie between 0 and vdd"),
+    ("vmid = 0.84", "vmid = 1.84", "vmid = 1.84 V does not lie between 0 and vdd = 1.8 V"),
+    ("temp = 25", "temp = 27", "temp = 27 C is not among the swept 25, 85, 100 C"),
+    ("nti_margin_mv = 40.0", "nti_margin_mv = 19.9", "meets_limit = true, but nti_margin_mv 19.9 mV"),
+])
+def test_reader_refuses_bad_figure(tmp_path, old, new, message):
+    path = tmp_path / "levels.toml"
+    path.write_text(GOOD.read_text().replace(old, new, 1))
+    with pytest.raises(LevelsError, match=message):
+        levels.read(path)
+
+
+def test_reader_accepts_a_missed_margin_printed_at_the_limit(tmp_path):
+    path = tmp_path / "levels.toml"
+    path.write_text(GOOD.read_text().replace("nti_margin_mv = -5.0", "nti_margin_mv = 20.0", 1))
+    assert levels.corner("ss", path).nti_margin_mv == 20.0
 
 
 def test_committed_levels_describe_their_candidates():
@@ -84,6 +137,15 @@ def test_committed_levels_describe_their_candidates():
     for literal, chosen in levels.literals().items():
         assert chosen == swept[chosen.name]
         assert chosen.literal == literal
+
+
+def test_limits_are_the_specification_rows():
+    locked = tomllib.loads((ROOT / "signoff" / "axtern.limits.toml").read_text())
+    rows = {row["name"]: row for row in locked["spec"]}
+    assert rows["nti_margin_mv"]["min"] == levels.LIMIT_MV
+    assert rows["pti_margin_mv"]["min"] == levels.LIMIT_MV
+    sweep = levels.load()["sweep"]
+    assert (sweep["limit_mv"], sweep["deviation"]) == (levels.LIMIT_MV, levels.DEVIATION)
 
 
 # VMID AND MARGINS
@@ -124,14 +186,38 @@ def test_worst_switching_points(nti, pti):
     assert placement.pti_high_margin_mv == pytest.approx(520.0)
 
 
+def test_vmid_to_a_tenth_of_a_millivolt():
+    assert levels.place_vmid(1.8, [0.585], [1.0548]).vmid == 0.8199
+
+
+@pytest.mark.parametrize("least", levels.MARGINS)
+def test_worst_margin_is_the_least_of_four(least):
+    margins = {name: 300.0 + 10 * index for index, name in enumerate(levels.MARGINS)}
+    margins[least] = 25.0
+    placement = Placement(vdd=1.8, vmid=0.84, nti_worst=0.6, pti_worst=1.08, **margins)
+    assert placement.worst_mv == 25.0
+
+
 def test_literals_in_wrong_order_refused():
-    with pytest.raises(MarginError):
+    with pytest.raises(MarginError, match="nti_margin_mv -380.0 mV, pti_margin_mv -380.0 mV"):
         levels.place_vmid(1.8, [1.05], [0.65])
 
 
-def test_no_switching_points_refused():
-    with pytest.raises(LevelsError):
-        levels.place_vmid(1.8, [], [1.05])
+@pytest.mark.parametrize("nti, pti", [([], [1.05]), ([0.6], [])])
+def test_no_switching_points_refused(nti, pti):
+    with pytest.raises(LevelsError, match="needs at least one NTI and one PTI switching point"):
+        levels.place_vmid(1.8, nti, pti)
+
+
+@pytest.mark.parametrize("first, last", [(0.5300, 0.5311), (0.5311, 0.5300)])
+def test_crossings_just_over_a_millivolt_apart_refused(first, last):
+    with pytest.raises(LevelsError, match=f"nti_x crosses VDD/2 at {first:.4f} and {last:.4f} V"):
+        levels.switching_point(first, last, "nti_x")
+
+
+@pytest.mark.parametrize("first, last", [(0.5300, 0.5309), (0.5309, 0.5300)])
+def test_crossings_within_a_millivolt_accepted(first, last):
+    assert levels.switching_point(first, last, "nti_x") == first
 
 
 def test_margin_against_hand_calculation():
@@ -143,8 +229,15 @@ def test_margin_against_hand_calculation():
 
 
 def test_slow_corner_of_the_sweep_refused():
-    with pytest.raises(MarginError, match="pti_margin_mv -2.1 mV"):
-        levels.place_vmid(1.6, [0.5369, 0.5311, 0.5287], [0.8527, 0.9532, 0.9786])
+    ss = levels.corner("ss")
+    if ss.meets_limit:
+        assert levels.place_vmid(ss.vdd, ss.nti_vsw.values(), ss.pti_vsw.values()).vmid == ss.vmid
+        return
+    short = [f"{name} {getattr(ss, name):.1f} mV" for name in levels.MARGINS
+             if getattr(ss, name) < levels.LIMIT_MV]
+    assert short
+    with pytest.raises(MarginError, match=", ".join(short)):
+        levels.place_vmid(ss.vdd, ss.nti_vsw.values(), ss.pti_vsw.values())
 
 
 def test_committed_levels_agree_with_their_switching_points():
@@ -160,23 +253,30 @@ def test_committed_levels_agree_with_their_switching_points():
 
 # CANDIDATES
 
-@pytest.mark.parametrize("device", [
-    Device(levels.NFET, 0.41, 0.35),
-    Device(levels.NFET, 0.42, 0.355),
-    Device(levels.NFET, 0.42, 0.14),
-    Device(levels.PFET_HVT, 0.42, 0.5),
-    Device(levels.PFET_HVT, 0.42, 0.51),
+@pytest.mark.parametrize("device, message", [
+    (Device(levels.NFET, 0.41, 0.35), "W = 0.41 um is under 0.42 um"),
+    (Device(levels.NFET, 0.42, 0.355), "size 0.355 um is not a multiple of 0.01 um"),
+    (Device(levels.NFET, 0.42, 0.14), "L = 0.14 um is under 0.15 um"),
+    (Device(levels.PFET_HVT, 0.42, 0.5), "W/L 0.42/0.5 lies in the bin that is avoided"),
+    (Device(levels.PFET_HVT, 0.42, 0.51), "W/L 0.42/0.51 lies in the bin that is avoided"),
+    (Device(levels.NFET, math.inf, 0.35), "is not a finite size"),
 ])
-def test_size_refused(device):
-    with pytest.raises(LevelsError):
+def test_size_refused(device, message):
+    with pytest.raises(LevelsError, match=message):
         levels.check_size(device)
 
 
-def test_size_accepted():
-    levels.check_size(Device(levels.PFET_HVT, 0.42, 0.52))
-    levels.check_size(Device(levels.PFET_HVT, 0.42, 2.0))
-    levels.check_size(Device(levels.NFET, 1.0, 0.35))
-    levels.check_size(Device(levels.NFET, 0.5, 0.35, fingers=2))
+@pytest.mark.parametrize("device", [
+    Device(levels.NFET, 0.42, 0.15),
+    Device(levels.PFET_HVT, 0.42, 0.49),
+    Device(levels.PFET_HVT, 0.42, 0.52),
+    Device(levels.PFET_HVT, 0.43, 0.5),
+    Device(levels.NFET, 0.42, 0.5),
+    Device(levels.PFET_HVT, 0.42, 2.0),
+    Device(levels.NFET, 0.5, 0.35, fingers=2),
+])
+def test_size_accepted(device):
+    assert levels.check_size(device) is device
 
 
 @pytest.mark.parametrize("fingers", [0, 1.5, True])
@@ -200,6 +300,19 @@ def test_finger_width_decides_small():
     assert not _nti("nti_wide", 1.2).small
 
 
+@pytest.mark.parametrize("down_w, up_l, small", [
+    (1.0, 2.0, True),
+    (1.01, 2.0, False),
+    (1.0, 2.01, False),
+])
+def test_small_cell_edges(down_w, up_l, small):
+    assert _nti("nti_edge", down_w, up_l=up_l).small is small
+
+
+def test_chosen_nti_is_small():
+    assert {c.name: c for c in levels.CANDIDATES}["nti_g"].small
+
+
 @pytest.mark.parametrize("deck", ["nti.sp", "pti.sp"])
 def test_decks_read_every_size(deck):
     text = (levels.BENCHES / deck).read_text()
@@ -210,14 +323,15 @@ def test_decks_read_every_size(deck):
 
 
 def _switching(points):
-    return {(name, corner.name, t): value
+    """Switching points of every corner and temperature, from one value or a value per corner."""
+    return {(name, corner.name, t): value[corner.name] if isinstance(value, dict) else value
             for name, value in points.items()
             for corner in levels.SWEEP_CORNERS for t in levels.TEMPS}
 
 
-def _nti(name, down_w, up_l=1.0, fingers=1):
+def _nti(name, down_w, up_l=1.0, fingers=1, reference=False):
     return Candidate(name, "nti", Device(levels.PFET_HVT, 0.42, up_l),
-                     Device(levels.NFET, down_w, 0.35, fingers))
+                     Device(levels.NFET, down_w, 0.35, fingers), reference)
 
 
 PTI = Candidate("pti_x", "pti", Device(levels.PFET_HVT, 4.0, 0.15), Device(levels.NFET, 0.42, 8.0))
@@ -232,11 +346,58 @@ def test_choose_best_margin(order):
     assert scores["nti_high", "pti_x"] < scores["nti_low", "pti_x"]
 
 
+# nti_uneven has the best margin of all at one corner and the worst at another, so only the
+# least over corners puts it behind nti_even (35.0 mV against 30.0 or 10.0 mV).
+@pytest.mark.parametrize("uneven", [{"tt": 0.40, "ss": 0.62, "ff": 0.40},
+                                    {"tt": 0.62, "ss": 0.40, "ff": 0.40}])
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_least_margin_over_corners(uneven, order):
+    candidates = [_nti("nti_uneven", 1.0), _nti("nti_even", 1.0), PTI][::order]
+    switching = _switching({"nti_uneven": uneven, "nti_even": 0.54, "pti_x": 1.0})
+    nti, pti, placements, scores = levels.choose(candidates, switching)
+    assert nti.name == "nti_even"
+    assert scores["nti_even", "pti_x"] == pytest.approx(35.0)
+    assert scores["nti_uneven", "pti_x"] == pytest.approx(min(30.0, 10.0) if uneven["tt"] > 0.5 else 30.0)
+    assert max(p.worst_mv for p in placements.values()) > 35.0
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_choose_near_tie_goes_to_smaller_area(order):
     candidates = [_nti("nti_wide", 1.0), _nti("nti_narrow", 0.42), PTI][::order]
     switching = _switching({"nti_wide": 0.5600, "nti_narrow": 0.5608, "pti_x": 1.0})
     assert levels.choose(candidates, switching)[0].name == "nti_narrow"
+
+
+# A 0.6 mV lead is past the 0.5 mV window of doc/levels.md, so the larger area wins it.
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_lead_past_the_window_beats_smaller_area(order):
+    candidates = [_nti("nti_wide", 1.0), _nti("nti_narrow", 0.42), PTI][::order]
+    switching = _switching({"nti_wide": 0.5600, "nti_narrow": 0.5612, "pti_x": 1.0})
+    nti, pti, placements, scores = levels.choose(candidates, switching)
+    assert scores["nti_wide", "pti_x"] - scores["nti_narrow", "pti_x"] == pytest.approx(0.6)
+    assert nti.name == "nti_wide"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_equal_areas_go_to_larger_margin(order):
+    candidates = [_nti("nti_one", 0.5), _nti("nti_two", 0.5), PTI][::order]
+    switching = _switching({"nti_one": 0.5606, "nti_two": 0.5600, "pti_x": 1.0})
+    assert levels.choose(candidates, switching)[0].name == "nti_two"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_never_takes_a_reference(order):
+    pti_reference = Candidate("pti_reference", "pti", PTI.up, Device(levels.NFET, 0.42, 16.0),
+                              reference=True)
+    candidates = [_nti("nti_reference", 1.0, reference=True), _nti("nti_plain", 1.0), PTI,
+                  pti_reference][::order]
+    switching = _switching({"nti_reference": 0.50, "nti_plain": 0.56, "pti_x": 1.0,
+                            "pti_reference": 1.10})
+    nti, pti, placements, scores = levels.choose(candidates, switching)
+    assert (nti.name, pti.name) == ("nti_plain", "pti_x")
+    assert max(scores.values()) == scores["nti_reference", "pti_reference"]
+    assert scores["nti_plain", "pti_reference"] > scores["nti_plain", "pti_x"]
+    assert scores["nti_reference", "pti_x"] > scores["nti_plain", "pti_x"]
 
 
 def test_choose_skips_large_nti():
@@ -245,8 +406,96 @@ def test_choose_skips_large_nti():
     assert levels.choose(candidates, switching)[0].name == "nti_short"
 
 
+# SWEEP WITHOUT NGSPICE
+# The committed first-pass switching points stand in for ngspice, so the sweep's choice, VMID
+# and writer are run on figures with a known outcome.
+
+def _recorded():
+    data = levels.load()
+    return {(c["name"], k.name, t): c[f"vsw_{k.name}"][str(t)]
+            for c in data["candidate"] for k in levels.SWEEP_CORNERS for t in levels.TEMPS}
+
+
+def _fake_sweep(monkeypatch, out, moved=0.0):
+    """Run the sweep with the second pass of the NTI at ss 25 C moved by ``moved`` volts."""
+    recorded = _recorded()
+
+    def simulate(job):
+        candidate, corner, temp, vmid, folder = job
+        vsw = recorded[candidate.name, corner.name, temp]
+        if "chosen" in folder.parts and (candidate.literal, corner.name, temp) == ("nti", "ss", 25):
+            vsw += moved
+        figures = {"vsw": vsw, "vsw_last": vsw, "idd_mid": 1e-8, "idrive_up": 1e-6,
+                   "idrive_down": 1e-6}
+        for index, name in enumerate(levels.INPUTS):
+            figures[f"vout_{name}"] = corner.vdd if index < 2 else 0.0
+            figures[f"idd_{name}"] = 1e-9 * (index + 1)
+        return figures
+
+    monkeypatch.setattr(levels, "_simulate", simulate)
+    return levels.sweep(out)
+
+
+def test_sweep_writes_what_it_chose(tmp_path, monkeypatch):
+    out = tmp_path / "levels.toml"
+    recorded = _recorded()
+    committed = levels.read()
+    with pytest.raises(MarginError, match=r"wrote .* ss: nti_margin_mv -2.1 mV, pti_margin_mv -2.1 mV"):
+        _fake_sweep(monkeypatch, out)
+    text = out.read_text()
+    assert text.splitlines()[0] == ("# Generated by `python -m axtern.levels sweep` from "
+                                    f"{levels.SWEEP_SOURCES}; do not edit.")
+    assert {literal: c.name for literal, c in levels.literals(out).items()} == \
+           {"nti": "nti_g", "pti": "pti_a"}
+    for name, corner in levels.read(out).items():
+        placement = levels.evaluate(corner.vdd,
+                                    [recorded["nti_g", name, t] for t in levels.TEMPS],
+                                    [recorded["pti_a", name, t] for t in levels.TEMPS])
+        assert f'name = "{name}"' in text and f"vmid = {placement.vmid!r}\n" in text
+        assert corner.vmid == placement.vmid
+        assert corner.vmid == pytest.approx(committed[name].vmid, abs=1.01e-4)
+        assert corner.meets_limit == committed[name].meets_limit
+        assert corner.nti_margin_mv == pytest.approx(placement.nti_margin_mv, abs=0.05)
+    assert not list(tmp_path.glob(".*.part"))
+
+
+def test_sweep_second_pass_within_half_a_millivolt(tmp_path, monkeypatch):
+    with pytest.raises(MarginError, match="wrote"):
+        _fake_sweep(monkeypatch, tmp_path / "levels.toml", moved=0.0004)
+    assert levels.corner("ss", tmp_path / "levels.toml").nti_vsw[25] == 0.5369
+
+
+def test_sweep_second_pass_just_past_half_a_millivolt(tmp_path, monkeypatch):
+    with pytest.raises(LevelsError, match=r"nti_g at ss 25 C switched at 0.5375 V in the second pass"):
+        _fake_sweep(monkeypatch, tmp_path / "levels.toml", moved=0.0006)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_sweep_refuses_too_many_jobs(tmp_path):
+    with pytest.raises(LevelsError, match="at most 3 ngspice processes"):
+        levels.sweep(tmp_path / "levels.toml", workers=levels.MAX_JOBS + 1)
+
+
+# TABLES
+
 def test_table_shows_fingers():
     assert "| nti_g | P 0.42/2 ; N 0.5/0.35 m=2 |" in levels.table()
+
+
+def test_table_starts_with_the_marker():
+    first = levels.table(COMPLETE).splitlines()[0]
+    assert first == ("<!-- Generated by `python -m axtern.levels table --levels "
+                     "tests/cases/levels/complete.toml` from tests/cases/levels/complete.toml; "
+                     "do not edit. -->")
+    assert levels.table().splitlines()[0] == \
+        "<!-- Generated by `python -m axtern.levels table` from tech/levels.toml; do not edit. -->"
+
+
+def test_levels_note_holds_the_current_tables():
+    note = (ROOT / "doc" / "levels.md").read_text()
+    corners, candidates = levels.table().split("### Candidates\n\n")
+    assert corners in note
+    assert candidates in note
 
 
 # SIGN-OFF CORNERS
@@ -255,13 +504,57 @@ def test_corner_file(tmp_path):
     out = tmp_path / "corners.toml"
     short = levels.write_corners(out, GOOD)
     text = out.read_text()
-    assert text.splitlines()[0].startswith("# Generated by `python -m axtern.levels corners --out ")
+    assert text.splitlines()[0] == (
+        f"# Generated by `python -m axtern.levels corners --levels tests/cases/levels/good.toml "
+        f"--out {out}` from tests/cases/levels/good.toml; do not edit.")
     assert short == ["ss"]
     assert '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n' \
-           'params = {vmid = 0.84}\n' in text
+           'params = {vmid = 0.84}\n\n' in text
     data = tomllib.loads(text)
     assert [(c["name"], c["temp"], c["params"]["vmid"]) for c in data["corner"]] == \
            [("tt", 25, 0.84), ("ss", 100, 0.7)]
+
+
+def test_corner_file_comments_a_missed_limit(tmp_path):
+    out = tmp_path / "corners.toml"
+    levels.write_corners(out, GOOD, ["ss", "tt"])
+    lines = out.read_text().splitlines()
+    ss, tt = (lines.index(f'name = "{name}"') for name in ("ss", "tt"))
+    assert lines[ss - 2] == ("# ss: no VMID holds every literal margin at 20 mV over 25, 85, 100 C "
+                             "(nti_margin_mv -5.0, pti_margin_mv -5.0)")
+    assert lines[tt - 2] == ""
+    assert sum(line.startswith("# ") for line in lines) == 2
+
+
+def test_corner_file_keeps_vmid_to_a_tenth_of_a_millivolt(tmp_path):
+    out = tmp_path / "corners.toml"
+    levels.write_corners(out, COMPLETE)
+    written = {c["name"]: c["params"]["vmid"] for c in tomllib.loads(out.read_text())["corner"]}
+    assert written == {name: c.vmid for name, c in levels.read(COMPLETE).items() if c.signoff}
+    assert written == {"tt": 0.8199, "ss": 0.6948}
+
+
+def test_corner_file_with_liberty(tmp_path):
+    out = tmp_path / "corners.toml"
+    levels.write_corners(out, GOOD, ["tt", "ss"], lib="lib/axtern__{lib_corner}.lib")
+    text = out.read_text()
+    assert '--lib lib/axtern__{lib_corner}.lib --out' in text.splitlines()[0]
+    data = tomllib.loads(text)
+    assert [c["lib"] for c in data["corner"]] == [["lib/axtern__tt_025C_1v80.lib"],
+                                                 ["lib/axtern__ss_100C_1v60.lib"]]
+    without = tmp_path / "plain.toml"
+    levels.write_corners(without, GOOD, ["tt", "ss"])
+    assert all("lib" not in c for c in tomllib.loads(without.read_text())["corner"])
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("lib/axtern.lib", "has no {lib_corner}"),
+    ("lib/{corner}/axtern__{lib_corner}.lib", "may hold only the field {lib_corner}"),
+])
+def test_corner_file_refuses_a_bad_liberty_pattern(tmp_path, pattern, message):
+    with pytest.raises(LevelsError, match=message):
+        levels.write_corners(tmp_path / "corners.toml", GOOD, lib=pattern)
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_corner_file_refuses_unknown_and_recorded_corners(tmp_path):
@@ -269,6 +562,106 @@ def test_corner_file_refuses_unknown_and_recorded_corners(tmp_path):
         levels.write_corners(tmp_path / "corners.toml", GOOD, ["tt", "nokit"])
     with pytest.raises(LevelsError, match="recorded only"):
         levels.write_corners(tmp_path / "corners.toml", GOOD, ["ff"])
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_corner_file_keeps_the_old_file_on_error(tmp_path):
+    out = tmp_path / "corners.toml"
+    out.write_text("old\n")
+    with pytest.raises(LevelsError, match="named more than once"):
+        levels.write_corners(out, GOOD, ["tt", "tt"])
+    assert out.read_text() == "old\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["corners.toml"]
+
+
+# COMMAND LINE
+
+def _levels_command(capsys, *argv):
+    status = levels.main(list(argv))
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+def test_corners_command_splits_on_commas(tmp_path, capsys):
+    out = tmp_path / "corners.toml"
+    status, printed, err = _levels_command(capsys, "corners", "--corners", "ss,tt", "--levels",
+                                           str(GOOD), "--out", str(out))
+    assert status == 0
+    assert [c["name"] for c in tomllib.loads(out.read_text())["corner"]] == ["ss", "tt"]
+    assert '--corners "ss tt"' in out.read_text().splitlines()[0]
+    assert err == "warning: corner ss misses the 20 mV literal margin; see tests/cases/levels/good.toml\n"
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--corners", "tt,tt"], "corner tt is named more than once"),
+    (["--corners", " , "], "names no corner"),
+    (["--levels", "tests/cases/levels/vmid_nan.toml"], "vmid = nan is not a finite number"),
+    (["--levels", "tests/cases/levels/vdd_negative.toml"], "vdd = -1.6 V is not a positive supply"),
+    (["--levels", "tests/cases/levels/process_xx.toml"], "process 'xx' is not one of"),
+    (["--levels", "tests/cases/levels/one_temperature.toml"], "nti_vsw holds 25, not the swept"),
+    (["--levels", "tests/cases/levels/binary.toml"], "is not a text file"),
+    (["--levels", "tests/cases/levels"], "cannot be read: Is a directory"),
+])
+def test_corners_command_refuses(tmp_path, capsys, monkeypatch, argv, message):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "corners.toml"
+    status, printed, err = _levels_command(capsys, "corners", "--out", str(out), *argv)
+    assert status == 1
+    assert printed == ""
+    assert err.startswith("error: ") and message in err and err.count("\n") == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_corners_command_refuses_a_folder_as_output(tmp_path, capsys):
+    status, printed, err = _levels_command(capsys, "corners", "--levels", str(GOOD), "--out",
+                                           str(tmp_path))
+    assert (status, printed) == (1, "")
+    assert err == f"error: {tmp_path} is a directory\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_corners_command_refuses_an_output_under_a_file(tmp_path, capsys):
+    (tmp_path / "file").write_text("")
+    status, printed, err = _levels_command(capsys, "corners", "--levels", str(GOOD), "--out",
+                                           str(tmp_path / "file" / "corners.toml"))
+    assert (status, printed) == (1, "")
+    assert err.startswith("error: cannot write") and err.count("\n") == 1
+
+
+@pytest.mark.parametrize("case, message", [
+    ("good", "corner 'tt' has no key 'nti_vout'"),
+    ("short_vout", "nti_vout.85 = [1.8, 0.0179, 0.0009, 0.0] is not a list of 5 numbers"),
+    ("missing_vsw_ff", "candidate 1 has no key 'vsw_ff'"),
+    ("string_margin", "candidate 2: worst_margin_mv = '-2.1' has the wrong type"),
+    ("one_temperature", "nti_vsw holds 25, not the swept"),
+    ("binary", "is not a text file"),
+])
+def test_table_command_refuses(capsys, case, message):
+    status, printed, err = _levels_command(capsys, "table", "--levels",
+                                           str(CASES / "levels" / f"{case}.toml"))
+    assert (status, printed) == (1, "")
+    assert err.startswith("error: ") and message in err and err.count("\n") == 1
+
+
+def test_table_command_refuses_a_folder(capsys):
+    status, printed, err = _levels_command(capsys, "table", "--levels", str(CASES / "levels"))
+    assert (status, printed) == (1, "")
+    assert "cannot be read: Is a directory" in err and err.count("\n") == 1
+
+
+def test_table_command_as_a_module():
+    done = subprocess.run([sys.executable, "-m", "axtern.levels", "table", "--levels",
+                           "tests/cases/levels/good.toml"], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert (done.returncode, done.stdout) == (1, "")
+    assert done.stderr == "error: tests/cases/levels/good.toml corner 'tt' has no key 'nti_vout'\n"
+
+
+def test_table_command_prints_a_whole_file(capsys):
+    status, printed, err = _levels_command(capsys, "table", "--levels", str(COMPLETE))
+    assert (status, err) == (0, "")
+    assert printed == levels.table(COMPLETE)
+    assert "| nti_g | P 0.42/2 ; N 0.5/0.35 m=2 | 0.565 to 0.585 |" in printed
 
 
 # NGSPICE RUNNER
