@@ -729,9 +729,51 @@ def test_run_missing_executable_fails(tmp_path):
         spice.run(levels.BENCHES / "nti.sp", tmp_path / "run", "", ngspice=str(tmp_path / "ngspice"))
 
 
+def test_run_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(CASES / "spice" / "good.out"))
+    with pytest.raises(spice.SpiceError, match="deck .*absent.sp does not exist"):
+        spice.run(tmp_path / "absent.sp", tmp_path / "run", "", ngspice=str(FAKE))
+    assert not (tmp_path / "run").exists()
+
+
+def test_run_folder_that_is_a_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "run").write_text("")
+    with pytest.raises(spice.SpiceError, match="cannot prepare the run folder"):
+        _fake_run(tmp_path, monkeypatch, "good.out")
+
+
 def test_header_refuses_unknown_process():
     with pytest.raises(spice.SpiceError, match="unknown process 'nokit'"):
         spice.header("nokit", 25, {"vdd": 1.8})
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, "1.8", True, None])
+def test_header_refuses_a_parameter_that_is_not_a_finite_number(value):
+    with pytest.raises(spice.SpiceError, match=r"parameter vmid = .* is not a finite number"):
+        spice.header("tt", 25, {"vdd": 1.8, "vmid": value})
+
+
+@pytest.mark.parametrize("temp", [math.nan, math.inf, "25"])
+def test_header_refuses_a_temperature_that_is_not_a_finite_number(temp):
+    with pytest.raises(spice.SpiceError, match="temperature .* is not a finite number"):
+        spice.header("tt", temp, {"vdd": 1.8})
+
+
+def test_header_refuses_a_name_that_is_not_an_identifier():
+    with pytest.raises(spice.SpiceError, match="'vdd x' is not a SPICE identifier"):
+        spice.header("tt", 25, {"vdd x": 1.8})
+
+
+def test_header_writes_each_parameter():
+    text = spice.header("ss", 100, {"vdd": 1.6, "vmid": 0.6948, "down_m": 2})
+    assert text.splitlines()[1:] == [".temp 100", ".param vdd = 1.6", ".param vmid = 0.6948",
+                                     ".param down_m = 2"]
+    assert spice.header_params(text) == {"vdd": "1.6", "vmid": "0.6948", "down_m": "2"}
+
+
+def test_header_params_last_wins():
+    text = ".PARAM VDD=1.8 vmid=0.8\n* .param vdd=2.0\n.param  vmid = 0.82\n.temp 25\n"
+    assert spice.header_params(text) == {"vdd": "1.8", "vmid": "0.82"}
 
 
 def test_header_needs_pdk_root(monkeypatch):
@@ -741,8 +783,9 @@ def test_header_needs_pdk_root(monkeypatch):
 
 
 # NGSPICE RUN
-# The only test that starts ngspice (about 10 s, most of it loading the models). An operating
-# point with the input held at the committed switching point must put the output near VDD/2.
+# This test starts ngspice (about 10 s, most of it loading the models), as does the schematic
+# test of test_margin.py. An operating point with the input held at the committed switching
+# point must put the output near VDD/2.
 
 def test_ngspice_nti_switching_point_second_simulation(tmp_path):
     tt = levels.corner("tt")

@@ -1,4 +1,7 @@
+import os
 import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -6,6 +9,7 @@ import pytest
 from axtern import levels, margin, spice
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "margin"
 
 
 def test_nti_figures_against_hand_calculation():
@@ -16,8 +20,15 @@ def test_nti_figures_against_hand_calculation():
 
 
 def test_low_margin_just_past_the_row():
-    assert margin.figures(0.1799, 0.8, 1.6)["low_margin_mv"] == pytest.approx(19.9)
-    assert margin.figures(0.1801, 0.8, 1.6)["low_margin_mv"] == pytest.approx(20.1)
+    config = tomllib.loads((ROOT / "signoff" / "axtern.toml").read_text())
+    row = next(row for row in config["spec"] if row["figure"] == "margin_nti.low_margin_mv")
+    assert row["min"] == levels.LIMIT_MV
+    ss = levels.corner("ss")
+    edge = levels.DEVIATION * ss.vdd + levels.LIMIT_MV / 1000
+    below = margin.figures(edge - 0.0001, ss.vmid, ss.vdd)["low_margin_mv"]
+    above = margin.figures(edge + 0.0001, ss.vmid, ss.vdd)["low_margin_mv"]
+    assert below == pytest.approx(levels.LIMIT_MV - 0.1) and below < row["min"]
+    assert above == pytest.approx(levels.LIMIT_MV + 0.1) and above > row["min"]
 
 
 @pytest.mark.parametrize("first, last", [(0.53, 0.60), (0.60, 0.53)])
@@ -51,6 +62,90 @@ def test_garbled_supply(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.6V")
     with pytest.raises(margin.MarginBenchError, match="unreadable supply"):
         margin.signoff_environment()
+
+
+# BENCH AS SIGN-OFF RUNS IT
+# spice.run is replaced by a fixed switching point of 584.8 mV, so these tests start no ngspice.
+
+def _bench(monkeypatch, tmp_path, capsys, **settings):
+    calls = []
+
+    def run(deck, folder, corner, expect=()):
+        calls.append((folder, corner))
+        return {"vsw": 0.5848, "vsw_last": 0.5848}
+
+    monkeypatch.setattr(margin.spice, "run", run)
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    environment = {"SIGNOFF_NETLIST": str(CASES / "axt_nti_1.spice"),
+                   "SIGNOFF_HEADER": str(CASES / "header_tt.spice"),
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_VMID": "0.8199"}
+    for key, value in (environment | settings).items():
+        if value is None:
+            monkeypatch.delenv(key, raising=False)
+        else:
+            monkeypatch.setenv(key, value)
+    status = margin.main(["axt_nti_1", "--signoff"])
+    out, err = capsys.readouterr()
+    return status, out, err, folder, calls
+
+
+def test_bench_prints_margins(monkeypatch, tmp_path, capsys):
+    status, out, err, folder, calls = _bench(monkeypatch, tmp_path, capsys)
+    assert (status, err) == (0, "")
+    assert out == "vsw_mv = 584.80\nmargin_mv = 55.10\nlow_margin_mv = 404.80\n"
+    assert calls == [(folder / "margin_axt_nti_1", (CASES / "header_tt.spice").read_text())]
+    assert (folder / "margin_axt_nti_1" / "cell.spice").read_text() == \
+        (CASES / "axt_nti_1.spice").read_text()
+
+
+def test_bench_takes_vmid_from_signoff(monkeypatch, tmp_path, capsys):
+    status, out, err, folder, calls = _bench(
+        monkeypatch, tmp_path, capsys, SIGNOFF_VMID="0.72",
+        SIGNOFF_HEADER=str(CASES / "header_tt_vmid_0v72.spice"))
+    assert (status, err) == (0, "")
+    assert "margin_mv = -44.80\n" in out
+
+
+def test_bench_accepts_vmid_within_the_tolerance(monkeypatch, tmp_path, capsys):
+    status, out, err, folder, calls = _bench(monkeypatch, tmp_path, capsys, SIGNOFF_VMID="0.81999")
+    assert (status, err) == (0, "")
+    assert "margin_mv = 55.19\n" in out
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"SIGNOFF_VDD": "nan"}, "VDD = nan V is not a finite number"),
+    ({"SIGNOFF_VMID": "inf"}, "VMID = inf V is not a finite number"),
+    ({"SIGNOFF_VDD": "-1.8"}, "VDD = -1.8 V is not a positive supply"),
+    ({"SIGNOFF_VMID": "1.9"}, "VMID = 1.9 V does not lie between 0 and VDD = 1.8 V"),
+    ({"SIGNOFF_VMID": None}, "not run by signoff: SIGNOFF_VMID not set"),
+    ({"SIGNOFF_VDD": "1.6"}, "VDD = 1.6 V from signoff, but"),
+    ({"SIGNOFF_VMID": "0.82001"}, "VMID = 0.82001 V from signoff, but"),
+    ({"SIGNOFF_VMID": "0.81979"}, "VMID = 0.81979 V from signoff, but"),
+    ({"SIGNOFF_HEADER": str(CASES / "header_no_vmid.spice")}, "header_no_vmid.spice has no .param vmid"),
+    ({"SIGNOFF_HEADER": str(CASES / "binary.spice")}, "binary.spice is not a text file"),
+    ({"SIGNOFF_NETLIST": str(CASES / "binary.spice")}, "binary.spice is not a text file"),
+    ({"SIGNOFF_NETLIST": str(CASES / "no_subckt.spice")}, "has no subcircuit axt_nti_1"),
+    ({"SIGNOFF_NETLIST": str(CASES)}, "cannot be read: Is a directory"),
+    ({"SIGNOFF_DIR": str(CASES / "header_tt.spice")}, "header_tt.spice is not a folder"),
+])
+def test_bench_refuses(monkeypatch, tmp_path, capsys, settings, message):
+    status, out, err, folder, calls = _bench(monkeypatch, tmp_path, capsys, **settings)
+    assert (status, out, calls) == (1, "", [])
+    assert err.startswith("axtern.margin: axt_nti_1: ") and message in err
+    assert err.count("\n") == 1
+    assert list(folder.iterdir()) == []
+
+
+def test_bench_as_a_module(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_NETLIST=str(CASES / "axt_nti_1.spice"),
+                       SIGNOFF_HEADER=str(CASES / "header_tt.spice"), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_VDD="nan", SIGNOFF_VMID="0.8199")
+    done = subprocess.run([sys.executable, "-m", "axtern.margin", "axt_nti_1", "--signoff"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert (done.returncode, done.stdout) == (1, "")
+    assert done.stderr == "axtern.margin: axt_nti_1: VDD = nan V is not a finite number\n"
+    assert list(tmp_path.iterdir()) == []
 
 
 # SECOND SIMULATION
