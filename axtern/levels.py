@@ -4,7 +4,6 @@ import math
 import os
 import re
 import sys
-import tempfile
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -486,9 +485,9 @@ def choose(candidates, switching):
 
     Only NTI candidates that fit a small cell compete, and no reference
     candidate does.  Among the pairs within TIE_WINDOW_MV of the best, the
-    smaller NTI gate area wins, and the larger margin between equal areas.  The best pair may still miss the limit.  Returns
-    the NTI, the PTI, their placements by corner, and the worst margin of
-    every pair.
+    smaller NTI gate area wins, and between equal areas the larger margin.
+    The best pair may still miss the limit.  Returns the NTI, the PTI, their
+    placements by corner, and the worst margin of every pair.
     """
     scores = {}
     eligible = []
@@ -573,9 +572,8 @@ def _shown(path):
 
 
 def _write_whole(out, text, check=None):
-    """Write ``text`` to ``out`` through a temporary file beside it, renamed only once it
-    is whole and ``check`` (given the temporary path) has passed, so that a failure
-    leaves no new file behind."""
+    """Write ``text`` to ``out`` once it is whole and ``check``, given the temporary
+    path, has passed.  On any failure ``out`` is left as it was."""
     out = Path(out)
     if out.is_dir():
         raise LevelsError(f"{out} is a directory")

@@ -11,10 +11,11 @@ the full 10% of VDD that the swing rule allows is still read as level 1 by the n
 | ss | ss | 1.60 | 100 C (the kit's ss_100C_1v60) | 0.6948 | missed, see below |
 | ff | ff | 1.95 | recorded only (the kit's ff_100C_1v95) | 0.9055 | met |
 
-The figures live in tech/levels.toml, which `python -m axtern.levels sweep` writes and which is never
-edited by hand. `python -m axtern.levels corners --out FILE` writes the sign-off [[corner]] tables
-from it with `params = {vmid = ...}`, and `python -m axtern.levels table` prints the tables of this
-note.
+The figures live in tech/levels.toml, which only `python -m axtern.levels sweep` writes. `python -m
+axtern.levels corners --out FILE` writes the sign-off [[corner]] tables from it with `params = {vmid =
+...}`, and `python -m axtern.levels table` prints the tables of this note. With `--lib PATTERN` (for
+example `lib/axtern__{lib_corner}.lib`) each corner also names its Liberty file, where lib_corner is
+the kit's name for the corner (tt_025C_1v80, ss_100C_1v60).
 
 ## Placing VMID
 
