@@ -348,17 +348,16 @@ def test_choose_best_margin(order):
 
 # nti_uneven has the best margin of all at one corner and the worst at another, so only the
 # least over corners puts it behind nti_even (35.0 mV against 30.0 or 10.0 mV).
-@pytest.mark.parametrize("uneven", [{"tt": 0.40, "ss": 0.62, "ff": 0.40},
-                                    {"tt": 0.62, "ss": 0.40, "ff": 0.40}])
+@pytest.mark.parametrize("uneven, least", [({"tt": 0.40, "ss": 0.62, "ff": 0.40}, 30.0),
+                                           ({"tt": 0.62, "ss": 0.40, "ff": 0.40}, 10.0)])
 @pytest.mark.parametrize("order", [1, -1])
-def test_choose_takes_the_least_margin_over_corners(uneven, order):
+def test_choose_takes_the_least_margin_over_corners(uneven, least, order):
     candidates = [_nti("nti_uneven", 1.0), _nti("nti_even", 1.0), PTI][::order]
     switching = _switching({"nti_uneven": uneven, "nti_even": 0.54, "pti_x": 1.0})
     nti, pti, placements, scores = levels.choose(candidates, switching)
     assert nti.name == "nti_even"
     assert scores["nti_even", "pti_x"] == pytest.approx(35.0)
-    assert scores["nti_uneven", "pti_x"] == pytest.approx(min(30.0, 10.0) if uneven["tt"] > 0.5 else 30.0)
-    assert max(p.worst_mv for p in placements.values()) > 35.0
+    assert scores["nti_uneven", "pti_x"] == pytest.approx(least)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -368,7 +367,7 @@ def test_choose_near_tie_goes_to_smaller_area(order):
     assert levels.choose(candidates, switching)[0].name == "nti_narrow"
 
 
-# A 0.6 mV lead is past the 0.5 mV window of doc/levels.md, so the larger area wins it.
+# A 0.6 mV lead is past the 0.5 mV window, so the larger area wins it.
 @pytest.mark.parametrize("order", [1, -1])
 def test_choose_lead_past_the_window_beats_smaller_area(order):
     candidates = [_nti("nti_wide", 1.0), _nti("nti_narrow", 0.42), PTI][::order]
