@@ -179,6 +179,11 @@ margin_mv is VMID - Vsw - 0.1 VDD at that temperature, and low_margin_mv is Vsw 
 sign-off row nti_low_margin_mv (at least 20 mV) is met with 368.87 mV at worst. margin_mv is under
 20 mV at every ss temperature, as the ss corner of the study predicts.
 
+The bench takes VDD and VMID from sign-off's environment (SIGNOFF_VDD and SIGNOFF_VMID) and refuses
+to run when either differs from the header's `.param vdd` or `.param vmid` by more than 0.1 mV, the
+step to which VMID is written. `signoff run signoff/axtern.toml --only spec` gave the same six figures
+after that check was added.
+
 ## Results
 
 Produced by `python -m axtern.levels sweep` (108 ngspice runs, 308 s with three at a time) and printed
