@@ -32,6 +32,7 @@ class Step:
     output: str
     start: str                  # level names, see levels_of
     end: str
+    output_rises: bool = True
 
 
 STEPS = (
@@ -39,6 +40,7 @@ STEPS = (
     Step("vmid_high_ns", "v(a_high)", "v(y_high)", "vdd", "vmid_high"),
     Step("ref_vmid_ns", "v(an_mid)", "v(yref_mid)", "vgnd", "vmid"),
     Step("ref_vmid_low_ns", "v(an_low)", "v(yref_low)", "vgnd", "vmid_low"),
+    Step("rise_ns", "v(a_rise)", "v(y_rise)", "vgnd", "vdd", output_rises=False),
 )
 
 # each PTI step against the reference step at the same distance from the literal's switching point
@@ -99,20 +101,22 @@ def crossing(times, values, level, rising, after=0.0):
     return None
 
 
-def step_delay(times, source, output, start, end, vdd, where="step"):
-    """Return the delay in seconds from the input midpoint to the output's rise
-    through VDD/2. An output that is not low before the step, or that never
-    crosses VDD/2 after the input midpoint, raises EdgeError."""
+def step_delay(times, source, output, start, end, vdd, where="step", output_rises=True):
+    """Return the delay in seconds from the input midpoint to the output's
+    crossing of VDD/2. An output that starts on the wrong side of VDD/2, or
+    that never crosses it after the input midpoint, raises EdgeError."""
     half = vdd / 2
-    if output[0] >= half:
-        raise EdgeError(f"{where}: output starts at {output[0]:.3f} V, not under {half:.3f} V")
+    if (output[0] >= half) if output_rises else (output[0] <= half):
+        side = "under" if output_rises else "over"
+        raise EdgeError(f"{where}: output starts at {output[0]:.3f} V, not {side} {half:.3f} V")
     midpoint = (start + end) / 2
     launch = crossing(times, source, midpoint, rising=end > start)
     if launch is None:
         raise EdgeError(f"{where}: input never crosses its midpoint {midpoint:.3f} V")
-    arrival = crossing(times, output, half, rising=True, after=launch)
+    arrival = crossing(times, output, half, rising=output_rises, after=launch)
     if arrival is None:
-        reached = max(output[index] for index, t in enumerate(times) if t >= launch)
+        after = [output[index] for index, t in enumerate(times) if t >= launch]
+        reached = max(after) if output_rises else min(after)
         raise EdgeError(f"{where}: output never crosses {half:.3f} V within "
                         f"{(times[-1] - launch) * 1e9:.0f} ns of the input midpoint "
                         f"(it reaches {reached:.3f} V)")
@@ -129,7 +133,8 @@ def delays(path, vdd, vmid):
             if column not in columns:
                 raise EdgeError(f"{path} has no column {column}")
         seconds = step_delay(columns["time"], columns[step.source], columns[step.output],
-                             level[step.start], level[step.end], vdd, step.name)
+                             level[step.start], level[step.end], vdd, step.name,
+                             step.output_rises)
         result[step.name] = seconds * 1e9
     return result
 

@@ -124,8 +124,14 @@ CANDIDATES = (
             note="middle inverter skewed low"),
     _diode7("diode7_p4_skew", _p(1.0, fingers=4), mid=(_p(0.42, 1.0), _n(1.0)),
             note="middle inverter skewed low"),
+    _diode7("diode7_p4_d3", _p(1.0, fingers=4), down=_n(0.5), diode=_n(0.5, fingers=3),
+            note="wider stack for the edge from 0 to 2"),
     Candidate("starved7", "starved7", (
         ("up", _p(0.42)), ("down", _n(0.42)), ("starve", _n(0.42, 1.0)),
+        ("mid_up", _p(0.42)), ("mid_down", _n(0.42)), ("out_up", _p(1.0)), ("out_down", _n(0.42))),
+        "pull-down starved by an nfet gated from VMID"),
+    Candidate("starved7_l4", "starved7", (
+        ("up", _p(0.42)), ("down", _n(0.42)), ("starve", _n(0.42, 4.0)),
         ("mid_up", _p(0.42)), ("mid_down", _n(0.42)), ("out_up", _p(1.0)), ("out_down", _n(0.42))),
         "pull-down starved by an nfet gated from VMID"),
 )
@@ -230,7 +236,7 @@ def study(names=None, out=RESULTS, workers=MAX_JOBS, sensitivity=()):
 # REPORT
 
 def _edge_text(figures, name):
-    if "error" in figures:
+    if "error" in figures or name not in figures:
         return "none"
     return f"{figures[name]:.3g}"
 
@@ -271,13 +277,14 @@ def table(path=RESULTS):
                            + f" | {f['idrive_up'] * 1e6:.3g} / {f['idrive_down'] * 1e6:.3g} |")
 
     out += ["", "| candidate | VMID (V) | to VMID, 25/100 C (ns) | to VMID + 10%, 25/100 C (ns) "
-            "| dual-rail to VMID, 25/100 C (ns) | dual-rail to VMID - 10%, 25/100 C (ns) |",
-            "|---|---|---|---|---|---|"]
+            "| dual-rail to VMID, 25/100 C (ns) | dual-rail to VMID - 10%, 25/100 C (ns) "
+            "| 0 to VDD, 25/100 C (ns) |",
+            "|---|---|---|---|---|---|---|"]
     for name, entry in data.items():
         for vmid, by_temp in sorted(entry.get("edge", {}).items(),
                                     key=lambda item: (float(item[0]) != ss.vmid, item[0])):
             cells = []
-            for figure in ("vmid_ns", "vmid_high_ns", "ref_vmid_ns", "ref_vmid_low_ns"):
+            for figure in ("vmid_ns", "vmid_high_ns", "ref_vmid_ns", "ref_vmid_low_ns", "rise_ns"):
                 cells.append("/".join(_edge_text(by_temp[str(t)], figure) for t in EDGE_TEMPS))
             out.append(f"| {name} | {float(vmid):.3f} | " + " | ".join(cells) + " |")
     for name, entry in failed.items():

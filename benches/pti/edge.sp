@@ -29,6 +29,13 @@ xnti_load_high y_high nti_load_high vpwr 0 nti
 xpti_load_high y_high 0 vmid 0 vpwr vpwr pti_load_high dut
 cload_high y_high 0 5f
 
+* PTI, 0 TO VDD
+va_rise a_rise 0 pwl(0 0 {start} 0 {start + ramp} {vdd})
+xdut_rise a_rise 0 vmid 0 vpwr vpwr y_rise dut
+xnti_load_rise y_rise nti_load_rise vpwr 0 nti
+xpti_load_rise y_rise 0 vmid 0 vpwr vpwr pti_load_rise dut
+cload_rise y_rise 0 5f
+
 * DUAL-RAIL LITERAL, AN FROM 0 TO VMID
 van_mid an_mid 0 pwl(0 0 {start} 0 {start + ramp} {vmid})
 xref_nti_mid an_mid ref_inner_mid vpwr 0 nti
@@ -52,6 +59,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata edge.txt v(a_mid) v(y_mid) v(a_high) v(y_high) v(an_mid) v(yref_mid) v(an_low) v(yref_low)
+wrdata edge.txt v(a_mid) v(y_mid) v(a_high) v(y_high) v(an_mid) v(yref_mid) v(an_low) v(yref_low) v(a_rise) v(y_rise)
 .endc
 .end
