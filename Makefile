@@ -55,7 +55,7 @@ build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 
 # LEVELS
 build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(VENV)
-	$(PYTHON) -m axtern.levels corners --corners "$(CORNERS)" --out $@
+	$(PYTHON) -m axtern.levels corners --corners "$(CORNERS)" --lib "lib/axtern__{lib_corner}.lib" --out $@
 
 # CHARACTERISATION
 # One ngspice process per cell and corner, on the netlist that sign-off extracts; make -j sets how many run at once.
