@@ -85,22 +85,25 @@ these files, and the hand-written models stay the source of the function.
 | check | cell | result |
 |---|---|---|
 | liberty | all | OpenSTA and Yosys read both libraries, with pins, area and conditions agreeing |
-| logic | axt_nti_1 | passes at tt and ss, Verilog and Liberty function `!A` |
+| logic | axt_nti_1, axt_pti_1 | passes at tt and ss, Verilog and Liberty function `!A` |
 | logic | axt_tiem_1 | fails, a level-1 output is `1'bx` in Verilog and no Liberty function holds it |
 | logic, arcs | axt_tap_1 | stated bench static_tap instead, as a tap has no signal pin |
 | arcs | axt_nti_1 | rise delay, capacitance, energy and leakage pass; the fall delay and slew and the rise slew at 1.5 ns input slew do not |
+| arcs | axt_pti_1 | fall delay and slew, capacitance, energy and leakage pass; the rise delay (tt, ss) and rise slew (tt) do not |
 
 Sign-off's arcs check steps A from 0 to 2 only, while Liberty holds the worst pair. For the NTI fall
 the worst pair is A from 0 to 1, where the pull-down has only VMID on its gate. At tt, slew 10 ps and
 load 1.3 fF the table gives 331 ps and sign-off's full-swing run 26 ps. At the 1.5 ns input slew the
-rise slew is worst from A 1 to 0 (759 ps against 520 ps for 2 to 0). These items stand under 'tool:'
-rows of signoff/pending.
+rise slew is worst from A 1 to 0 (759 ps against 520 ps for 2 to 0). For the PTI rise the worst pair
+is A from 2 to 1, the slow edge of finding R11 (at tt, slew 0.28 ns and load 0.5 fF, 469 ps against
+147 ps from 2 to 0). These items stand under 'tool:' rows of signoff/pending.
 
-The arcs_nti bench stands in for them. `python -m axtern.characterise axt_nti_1 --signoff` simulates
+The arcs_nti and arcs_pti benches stand in for them. `python -m axtern.characterise axt_nti_1 --signoff` simulates
 every pair again at the grid centre on sign-off's extraction, with a 10 ps maximum step, takes the
 worst and compares it with each timing table of the committed library. The row nti_arcs_tables_off
-allows no table more than 5% and 2 ps off. The worst error was 0.37% (8 ps) at tt and 0.75% (36 ps)
-at ss. The bench reads table names with its own mapping, apart from the writer's. The planted fault
+allows no table more than 5% and 2 ps off, and so does pti_arcs_tables_off. The worst error was
+0.37% (8 ps) at tt and 0.75% (36 ps) at ss for the NTI, and 3.4% (4 ps) at tt and 1.5% (2.4 ps) at ss
+for the PTI. The bench reads table names with its own mapping, apart from the writer's. The planted fault
 liberty_delay_edges_swapped (tests/faults/) makes the writer put the fall delays in `cell_rise`, and
 sign-off's faults check found the bench catching it with 2 tables off at tt. The same command on
 axt_tap_1 is the static_tap bench, whose row holds the tap's largest DC
@@ -125,14 +128,22 @@ binary figure.
 
 ## Run time
 
-The machine has 8 cores, shared with other jobs (load average near 6 during the run). With build/
-emptied except for the venv, `time make -j2 cells` took 54 s of wall time and 105 s of CPU time for the
-three cells at tt and ss, netlists, layout and extraction included. One characterisation of axt_nti_1 takes 22 s at tt and 25 s
-at ss, of which about 10 s is model loading.
+The machine has 8 cores, shared with other jobs. With build/ emptied except for the venv, `time make
+-j2 cells` gave:
 
-axt_and2n_1 has 20 input steps (980 runs a corner) against the NTI's 4. One characterisation of a
-work-in-progress axt_and2n_1 schematic netlist, with no parasitics, took 115 s of CPU time at tt. With
-axt_pti_1 costing the same as axt_nti_1 and axt_and2n_1 about 2.5 minutes a corner once extracted, the
-central cells need about 7.5 CPU-minutes, or about 4 minutes on 2 cores. At the 0.11 s per run that
-axt_and2n_1 took, the plan's 12,348 edges would need about 23 CPU-minutes, or about 12 minutes on 2
-cores, inside the budget of 20 minutes. These are estimates, as only three cells are built.
+| cells | wall time | CPU time | load average during the run |
+|---|---|---|---|
+| axt_tap_1, axt_nti_1, axt_tiem_1 | 54 s | 105 s | about 6 |
+| the same and axt_pti_1 | 133 s | 145 s | 9 rising to 18 |
+
+Both runs cover tt and ss, with netlists, layout and extraction included. The wall time of the second
+run is inflated by the other jobs, so we take CPU time over 2 as the estimate for 2 cores (73 s). One
+characterisation of axt_nti_1 takes 20 s of CPU time at tt and 23 s at ss, of which about 10 s is
+model loading, and axt_pti_1 takes 22 s and 24 s.
+
+axt_and2n_1 has 20 input steps (980 runs a corner) against the 4 of each literal. One
+characterisation of a work-in-progress axt_and2n_1 schematic netlist, with no parasitics, took 115 s of
+CPU time at tt. Taking about 2.5 minutes a corner once it is extracted, the central cells need about
+7.5 CPU-minutes, or about 4 minutes on 2 cores. At the 0.11 s per run that axt_and2n_1 took, the
+plan's 12,348 edges would need about 23 CPU-minutes, or about 12 minutes on 2 cores, inside the budget
+of 20 minutes. These are estimates, as only four cells are built.
