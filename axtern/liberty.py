@@ -9,7 +9,6 @@ from pathlib import Path
 from axtern import characterise, levels
 from axtern.cells import CellError, read_macro
 
-ROOT = Path(__file__).resolve().parents[1]
 TIMING_TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
                  ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
 POWER_TABLES = (("rise_power", "rise"), ("fall_power", "fall"))

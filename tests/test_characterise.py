@@ -1,5 +1,3 @@
-import math
-import os
 import tomllib
 from pathlib import Path
 

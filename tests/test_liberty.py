@@ -7,7 +7,6 @@ from axtern import characterise, levels, liberty
 from test_characterise import GRID, synthetic
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases" / "char"
 TT = levels.Corner("tt", "tt", 1.8, 25, True, 0.82, {}, {}, 0.0, 0.0, 0.0, 0.0, True)
 SS = levels.Corner("ss", "ss", 1.6, 100, True, 0.6948, {}, {}, 0.0, 0.0, 0.0, 0.0, False)
 SEVEN = [[0.1 * (i + j) for j in range(7)] for i in range(7)]
