@@ -221,7 +221,6 @@ pcon 7.025
 ncon 7.45
 ncon 8.01
 pcon 8.01
-ncon 8.57
 pcon 8.57
 pcon 9.06
 to_vpwr 9.545
