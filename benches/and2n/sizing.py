@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from axtern import spice  # noqa: E402
+from axtern import count, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 DECK = HERE / "vectors.sp"
@@ -20,6 +20,7 @@ PRESETS = ((0, 0), (1, 1), (2, 2))
 VECTORS = [(a, b) for a in range(3) for b in range(3)]
 SEGMENTS = [(preset, vector) for vector in VECTORS for preset in PRESETS]
 SEGMENT_NS = PRESET_NS + TARGET_NS
+SWING_LIMIT_PCT = 10
 STOP_NS = len(SEGMENTS) * SEGMENT_NS
 
 # STUDY CORNERS
@@ -191,12 +192,20 @@ def netlist_text(name):
 
 # JUDGING
 def read_waves(path):
+    """Samples of wrdata's t, v(y), v(yn), i(vmid), i(vpwr) as (t, y, yn, vmid, vpwr) rows."""
+    if not path.is_file():
+        raise spice.SpiceError(f"{path} does not exist")
     rows = []
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if not fields or not fields[0][0].isdigit():
+        if not fields:
             continue
-        values = [float(field) for field in fields]
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise spice.SpiceError(f"{path}:{number}: garbled sample line") from None
+        if len(values) != 8:
+            raise spice.SpiceError(f"{path}:{number}: garbled sample line, {len(values)} columns")
         rows.append((values[0], values[1], values[3], values[5], values[7]))
     if not rows:
         raise spice.SpiceError(f"{path} holds no samples")
@@ -219,6 +228,9 @@ def judge(rows, vdd, vmid):
             segment.append(rows[index])
             index += 1
         settled = segment[-1]
+        # Trapezoidal integration rings the strap's coupling current from step to step, so the
+        # VMID current is averaged over the last nanosecond of the hold.
+        tail = [row[3] for row in segment if row[0] * 1e9 >= end - 1.05]
         high = min(vector)
         targets = {"Y": high, "YN": 2 - high}
         before = {"Y": min(preset), "YN": 2 - min(preset)}
@@ -233,8 +245,13 @@ def judge(rows, vdd, vmid):
                 else:
                     delay = (outside[-1] * 1e9 - step) if outside else 0.0
                 edges.append((output, preset, vector, delay))
-        worst["vmid_ua"] = max(worst["vmid_ua"], abs(settled[3]) * 1e6)
+        worst["vmid_ua"] = max(worst["vmid_ua"], abs(sum(tail) / len(tail)) * 1e6)
     return worst, edges
+
+
+def meets_rule(worst, edges):
+    """True when every settled output is within the swing rule and every 2 -> 1 edge settled."""
+    return worst["swing_pct"] <= SWING_LIMIT_PCT and all(delay is not None for *_, delay in edges)
 
 
 def run_one(attempt, corner, netlist=None):
@@ -267,9 +284,9 @@ def main(argv=None):
     corners = args.corners.split(",")
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda corner: run_one(args.attempt, corner, args.netlist), corners))
-    if not args.netlist:
-        count = len(netlist_text(args.attempt).splitlines()) - 3
-        print(f"attempt {args.attempt}: {count} devices")
+    text = Path(args.netlist).read_text() if args.netlist else netlist_text(args.attempt)
+    transistors = count.count(count.read_netlist(text, args.attempt), "axt_and2n_1", args.attempt)
+    print(f"attempt {args.attempt}: {transistors} transistors")
     for corner, (worst, edges) in zip(corners, results):
         slowest = [delay for *_, delay in edges]
         missing = sum(delay is None for delay in slowest)
@@ -277,7 +294,7 @@ def main(argv=None):
         print(f"{corner}: worst swing {worst['swing_pct']:.2f}% at {worst['vector']}, "
               f"VMID current {worst['vmid_ua']:.3f} uA, "
               f"2->1 edges {len(edges)}, slowest {max(timed) if timed else float('nan'):.2f} ns, "
-              f"unsettled {missing}")
+              f"unsettled {missing}, swing rule {'met' if meets_rule(worst, edges) else 'missed'}")
         for output, preset, vector, delay in edges:
             shown = "unsettled" if delay is None else f"{delay:.2f} ns"
             print(f"    {output} {preset}->{vector}: {shown}")
