@@ -89,6 +89,17 @@ def test_fall_to_vmid_against_hand_calculation():
     assert delay == pytest.approx(6.0 * (1 - 0.16 / (VDD - VMID)), abs=0.02)
 
 
+# HAND CALCULATION
+# With the same ramp, Y is VDD - 0.863 * 3 / 6 = 1.1685 V three nanoseconds after the step, which is
+# (1.1685 - 0.737) / 1.6 = 26.97% of VDD from VMID; after 7 ns it has settled.
+def test_swing_after_a_short_hold_against_hand_calculation():
+    number = segment_of((2, 2), (2, 1))
+    ramp = lambda t: max(VMID, VDD - (VDD - VMID) * t / 6.0)
+    rows = waves({(number, 1): ramp}, step_ns=0.01)
+    assert sizing.swing_after(rows, VDD, VMID, 3.0) == pytest.approx(26.97, abs=0.1)
+    assert sizing.swing_after(rows, VDD, VMID, 7.0) == pytest.approx(0.0, abs=1e-9)
+
+
 def test_unsettled_edge_fails_the_rule():
     number = segment_of((2, 2), (2, 1))
     worst, edges = sizing.judge(waves({(number, 1): lambda t: 1.2}), VDD, VMID)

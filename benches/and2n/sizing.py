@@ -21,6 +21,7 @@ VECTORS = [(a, b) for a in range(3) for b in range(3)]
 SEGMENTS = [(preset, vector) for vector in VECTORS for preset in PRESETS]
 SEGMENT_NS = PRESET_NS + TARGET_NS
 SWING_LIMIT_PCT = 10
+SHORT_HOLDS_NS = (10, 15, 20)   # holds a shorter truth bench might use
 STOP_NS = len(SEGMENTS) * SEGMENT_NS
 
 # STUDY CORNERS
@@ -249,6 +250,21 @@ def judge(rows, vdd, vmid):
     return worst, edges
 
 
+def swing_after(rows, vdd, vmid, hold_ns):
+    """Worst distance of an output from its level, in % of VDD, hold_ns after each input step."""
+    volts = {0: 0.0, 1: vmid, 2: vdd}
+    worst = 0.0
+    index = 0
+    for number, (preset, vector) in enumerate(SEGMENTS):
+        time = number * SEGMENT_NS + PRESET_NS + RAMP_NS / 2 + hold_ns
+        while index + 1 < len(rows) and rows[index + 1][0] * 1e9 <= time:
+            index += 1
+        high = min(vector)
+        for column, level in ((1, high), (2, 2 - high)):
+            worst = max(worst, abs(rows[index][column] - volts[level]) / vdd * 100)
+    return worst
+
+
 def meets_rule(worst, edges):
     """True when every settled output is within the swing rule and every 2 -> 1 edge settled."""
     return worst["swing_pct"] <= SWING_LIMIT_PCT and all(delay is not None for *_, delay in edges)
@@ -263,7 +279,10 @@ def run_one(attempt, corner, netlist=None):
     (folder / "waves.txt").unlink(missing_ok=True)
     header = spice.header(process, temp, {"vdd": vdd, "vmid": vmid})
     spice.run(DECK, folder, header, expect=("done",))
-    return judge(read_waves(folder / "waves.txt"), vdd, vmid)
+    rows = read_waves(folder / "waves.txt")
+    worst, edges = judge(rows, vdd, vmid)
+    worst["short_holds"] = {hold: swing_after(rows, vdd, vmid, hold) for hold in SHORT_HOLDS_NS}
+    return worst, edges
 
 
 def main(argv=None):
@@ -295,6 +314,8 @@ def main(argv=None):
               f"VMID current {worst['vmid_ua']:.3f} uA, "
               f"2->1 edges {len(edges)}, slowest {max(timed) if timed else float('nan'):.2f} ns, "
               f"unsettled {missing}, swing rule {'met' if meets_rule(worst, edges) else 'missed'}")
+        shorter = ", ".join(f"{value:.2f}% after {hold} ns" for hold, value in worst["short_holds"].items())
+        print(f"    worst swing {shorter}")
         for output, preset, vector, delay in edges:
             shown = "unsettled" if delay is None else f"{delay:.2f} ns"
             print(f"    {output} {preset}->{vector}: {shown}")

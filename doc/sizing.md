@@ -110,7 +110,24 @@ is 4.33 ns.
 
 After extraction every settled output still meets the swing rule. The worst is YN for (1, 1) entered
 from (0, 0) at ss 25 C with VMID at 0.797 V, 3.84% of VDD from its level after 30 ns, because that
-edge still has a slow tail. A truth bench with a shorter hold will see a larger error there.
+edge still has a slow tail.
+
+### Hold time
+
+The same runs print the worst distance of any output from its level at shorter times after the input
+step, in % of VDD. A truth bench must hold each vector for at least 15 ns to meet the swing rule at
+ss 25 C, and 20 ns leaves 3.2% of VDD to spare. At tt every output is settled after 10 ns.
+
+| point | VMID (V) | 10 ns | 15 ns | 20 ns | 30 ns |
+|---|---|---|---|---|---|
+| ss25_low | 0.695 | 27.50 | 9.09 | 0.75 | 0.01 |
+| ss25 | 0.737 | 14.13 | 7.67 | 2.90 | 0.11 |
+| ss25_high | 0.797 | 12.22 | 8.73 | 6.78 | 3.84 |
+| ss100_low | 0.695 | 2.67 | 0.01 | 0.00 | 0.00 |
+| ss100 | 0.737 | 6.67 | 0.08 | 0.00 | 0.00 |
+| ss100_high | 0.797 | 5.90 | 0.65 | 0.15 | 0.01 |
+
+These figures are for the extracted cell (`sizing.py extracted --netlist build/extracted/axt_and2n_1.spice`).
 
 ### Transistor count
 
