@@ -48,7 +48,7 @@ with VMID at 0.737 V.
 
 | attempt | pass devices | transistors | worst swing tt | worst swing ss | slowest 2 -> 1 at ss 25 C | swing rule |
 |---|---|---|---|---|---|---|
-| paper | single devices as in Fig. 3(c), nfet 0.6, pfet 0.9 | 18 | 44.70% | 50.67% | never settles | missed |
+| paper | single devices as in Fig. 3(c), nfet 0.6, pfet 0.9 | 18 | 44.70% | 50.67% | 2 of 6 never settle | missed |
 | paper_wide | single devices, nfet 1.5, pfet 2 | 18 | 45.49% | 51.37% | 28.22 ns | missed |
 | no_partners_b | pairs only on the A and AN paths, nfet 1.5, pfet 2 | 20 | 44.69% | 50.55% | 29.01 ns | missed |
 | narrow_no_y_b_p | pfet partners of the B path to Y dropped, nfet 0.6, pfet 0.9 | 22 | 0.00% | 39.82% | 29.52 ns | missed |
