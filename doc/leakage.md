@@ -18,3 +18,12 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_pti_1 | A=0 | `!A` | 0.004156 | 0.008337 |
 | axt_pti_1 | A=1 | not written (level 1) | 1.564 | 1.069 |
 | axt_pti_1 | A=2 | `A` | 0.01099 | 0.01303 |
+| axt_and2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01355 | 0.04001 |
+| axt_and2n_1 | A=0 B=1 | not written (level 1) | 50.99 | 52.01 |
+| axt_and2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.01171 | 0.04785 |
+| axt_and2n_1 | A=1 B=0 | not written (level 1) | 50.99 | 51.99 |
+| axt_and2n_1 | A=1 B=1 | not written (level 1) | 102 | 104 |
+| axt_and2n_1 | A=1 B=2 | not written (level 1) | 50.99 | 52.01 |
+| axt_and2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.009804 | 0.01903 |
+| axt_and2n_1 | A=2 B=1 | not written (level 1) | 50.99 | 52 |
+| axt_and2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01089 | 0.03334 |
