@@ -21,7 +21,8 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v8
 KIT_GRID_CELL = "sky130_fd_sc_hd__inv_1"
 TEMPLATE = "del_1_7_7"
 GRID_SIZE = 7
-CENTRE = (3, 3)                 # grid point of the Verilog delays, the capacitance and the arcs bench
+CENTRE = (3, 3)                 # grid point of the Verilog delays and the arcs bench
+CAPACITANCE_POINT = (0, 0)      # fastest ramp and smallest load, for the pin's own charge
 
 MAX_STEP = 100e-12              # R7: a 500 ps step put the ss fall slew 46% off a 2 ps reference
 EDGE_START = 0.2e-9
@@ -257,15 +258,20 @@ def edge(times, values, nominal_step, settle_limit, ramp_end=None):
     return middle, high - low
 
 
-def integral(times, values, start=None):
+def integral(times, values, start=None, end=None):
+    def value_at(k, t):
+        share = (t - times[k - 1]) / (times[k] - times[k - 1])
+        return values[k - 1] + share * (values[k] - values[k - 1])
+
     total = 0.0
     for k in range(1, len(times)):
         if start is not None and times[k] <= start:
             continue
+        if end is not None and times[k - 1] >= end:
+            break
         left = times[k - 1] if start is None else max(times[k - 1], start)
-        share = (left - times[k - 1]) / (times[k] - times[k - 1])
-        value_left = values[k - 1] + share * (values[k] - values[k - 1])
-        total += 0.5 * (value_left + values[k]) * (times[k] - left)
+        right = times[k] if end is None else min(times[k], end)
+        total += 0.5 * (value_at(k, left) + value_at(k, right)) * (right - left)
     return total
 
 
@@ -515,12 +521,15 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
     load_energy = sum(0.5 * load_pf * 1e-12 * info["step"] ** 2 for info in outputs.values())
     energy = integral(times, power, EDGE_START) - static_w * window - load_energy
 
+    # Input charge is taken over the ramp only. Later current is the output load charged through a
+    # pass device, or contention while a literal switches, and neither belongs in the pin capacitance.
+    ramp_end = EDGE_START + slew_ns * 1e-9 / SLEW_SHARE
     charges = {}
     for pin in cell.inputs + tuple(cell.complements):
         swing = supply.volts(after[pin]) - supply.volts(before[pin])
         if swing:
-            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START)
-                       - static_inputs[pin] * window)
+            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START, ramp_end)
+                       - static_inputs[pin] * (ramp_end - EDGE_START))
             charges[pin] = charge / swing
     return {"outputs": outputs, "energy": energy, "capacitance": charges}
 
@@ -687,12 +696,17 @@ def with_complements(cell, tables):
 
 
 def pin_capacitance(result, cell=None):
-    """Return each driven pin's rise and fall capacitance (pF), the worst over pairs at the grid centre."""
+    """Return each driven pin's rise and fall capacitance (pF), the worst over pairs.
+
+    It is taken at the fastest ramp and the smallest load, where a pass device
+    or a switching literal has no time to carry charge on; a pin with no rise
+    or no fall there raises CharacteriseError.
+    """
     cell = cell or cell_model(result["cell"])
     steps = result["cases"]
     found = {}
     for record in result["runs"]:
-        if (record["slew"], record["load"]) != CENTRE:
+        if (record["slew"], record["load"]) != CAPACITANCE_POINT:
             continue
         case = steps[record["case"]]
         for pin, capacitance in record["capacitance"].items():

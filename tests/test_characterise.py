@@ -123,6 +123,51 @@ def test_capacitance_worst_over_pairs(first, second):
     assert capacitance["fall"] == pytest.approx(1e-3)
 
 
+def test_capacitance_only_at_the_fastest_ramp_and_smallest_load():
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    for run in result["runs"]:
+        if (run["slew"], run["load"]) != characterise.CAPACITANCE_POINT:
+            run["capacitance"]["A"] = 50e-15
+    assert characterise.pin_capacitance(result)["A"]["rise"] == pytest.approx(2e-3)
+
+
+def test_capacitance_missing_an_edge_fails():
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    for run in result["runs"]:
+        if run["case"] in (1, 3):
+            run["capacitance"] = {}
+    with pytest.raises(characterise.CharacteriseError, match="no rise and fall charge for pin A"):
+        characterise.pin_capacitance(result)
+
+
+def pass_input_run(tail_start):
+    """Vectors of an NTI A 0->2 step at 10 ps: 20 fF on the ramp, and 10 fC more from ``tail_start``."""
+    supply = characterise.Supply(1.8, 0.82)
+    ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
+    tail_end = tail_start + 10e-12
+    times = sorted({k * 1e-12 for k in range(0, 3001)}
+                   | {characterise.EDGE_START, ramp_end, tail_start, tail_end})
+    ramp_current = 20e-15 * 1.8 / (ramp_end - characterise.EDGE_START)
+    a, current, y = [], [], []
+    for t in times:
+        share = min(max((t - characterise.EDGE_START) / (ramp_end - characterise.EDGE_START), 0.0), 1.0)
+        a.append(1.8 * share)
+        on_ramp = characterise.EDGE_START < t < ramp_end
+        in_tail = tail_start < t < tail_end
+        current.append(-(ramp_current if on_ramp else 0.0) - (1e-3 if in_tail else 0.0))
+        y.append(1.8 if t < 0.5e-9 else 0.0 if t > 0.7e-9 else 1.8 * (0.7e-9 - t) / 0.2e-9)
+    zeros = [0.0] * len(times)
+    vectors = {"time": times, "v(a)": a, "v(y)": y, "i(vpwr)": zeros, "i(vmid)": zeros, "i(v_a)": current}
+    case = characterise.Case("A", 0, 2, (), (("Y", 2, 0),))
+    return characterise.measure_run(vectors, NTI, case, supply, 0.0005, 0.01, 0.0, {"A": 0.0})
+
+
+def test_capacitance_leaves_out_charge_after_the_ramp():
+    ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
+    assert pass_input_run(ramp_end + 1e-12)["capacitance"]["A"] == pytest.approx(20e-15, rel=0.02)
+    assert pass_input_run(ramp_end - 11e-12)["capacitance"]["A"] == pytest.approx(20e-15 + 10e-15 / 1.8, rel=0.02)
+
+
 # MIDPOINT AND SLEW
 
 def ramp(start, end, t_start, t_end, stop=10.0, points=1001):
@@ -178,6 +223,8 @@ def test_integral_from_a_start_time():
     times, values = [0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 3.0, 3.0]
     assert characterise.integral(times, values) == pytest.approx(6.0)
     assert characterise.integral(times, values, start=1.5) == pytest.approx(0.5 * (2.0 + 3.0) * 0.5 + 3.0)
+    assert characterise.integral(times, values, start=0.5, end=1.5) == pytest.approx(0.5 + 0.5 * (1.0 + 2.0) * 0.5)
+    assert characterise.integral(times, values, start=2.5, end=2.5) == 0.0
 
 
 # NGSPICE OUTPUT
@@ -336,23 +383,66 @@ def test_rise_delay_against_pull_up_current(tt_nti):
     assert arc["cell_fall"][2][0][-1] < 0.5 * hand_ns
 
 
-def test_pin_capacitance_against_charge(tt_nti, tmp_path):
-    # Liberty holds the worst over level pairs. The gate charge per volt is larger for the step to VMID
-    # than for the full swing, so both are measured.
-    cell, _ = tt_nti
-    pin = cell.one("pin", "A")
-    corner, figures = run_deck(tmp_path, (
-        "vpwr VPWR 0 {vdd}\nvmid VMID 0 {vmid}\nvgnd VGND 0 0\n"
-        "vmiddle A1 0 pwl(0 0 0.2n 0 0.404n {vmid})\nvfull A2 0 pwl(0 0 0.2n 0 0.404n {vdd})\n"
-        "cload1 Y1 0 0.0095206p\ncload2 Y2 0 0.0095206p\n"
-        "x1 A1 VGND VMID VGND VPWR VPWR Y1 axt_nti_1\nx2 A2 VGND VMID VGND VPWR VPWR Y2 axt_nti_1\n"
-        ".control\ntran 1p 6n 0 10p\nlet middle = integ(i(vmiddle))\nlet full = integ(i(vfull))\n"
-        "let charge_middle = middle[length(middle) - 1]\nlet charge_full = full[length(full) - 1]\n"
-        "print charge_middle\nprint charge_full\n.endc\n.end\n"))
-    middle_pf = -figures["charge_middle"] / corner.vmid * 1e12
-    full_pf = -figures["charge_full"] / corner.vdd * 1e12
-    assert middle_pf > full_pf
-    assert float(pin.attributes["rise_capacitance"]) == pytest.approx(middle_pf, rel=0.05)
+def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
+    """Q/V of each step of ``pin`` in its own deck, one instance a step, with a 1 ps maximum step.
+
+    ngspice's own integral of the source current is taken from the ramp's start to ``window``
+    seconds after it, with 0.5 fF on every output.
+    """
+    cell = characterise.cell_model(cell_name)
+    netlist = ROOT / "build" / "extracted" / f"{cell_name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make cells first")
+    ports = characterise.subckt_ports(netlist.read_text(), cell_name)
+    start_time, ramp = 0.2e-9, 0.01e-9 / characterise.SLEW_SHARE
+    supply = characterise.Supply(corner.vdd, corner.vmid)
+    lines = [f"axtern pin charge of {cell_name}", ".include corner.spice", ".include cell.spice",
+             ".option gmin=1e-15 method=gear", "vpwr VPWR 0 {vdd}", "vmid VMID 0 {vmid}", "vgnd VGND 0 0"]
+    names = {"VPB": "VPWR", "VNB": "VGND", "VPWR": "VPWR", "VMID": "VMID", "VGND": "VGND"}
+    for number, case in enumerate(steps):
+        before = cell.input_levels({**dict(case.side), case.pin: case.start})
+        after = cell.input_levels({**dict(case.side), case.pin: case.end})
+        for driven in before:
+            old, new = supply.volts(before[driven]), supply.volts(after[driven])
+            lines.append(f"v{driven}{number} {driven}{number} 0 pwl(0 {old} {start_time} {old} "
+                         f"{start_time + ramp} {new})")
+        for out in cell.outputs:
+            lines.append(f"c{out}{number} {out}{number} 0 0.5f")
+        nodes = " ".join(names.get(port, f"{port}{number}") for port in ports)
+        lines.append(f"x{number} {nodes} {cell_name}")
+    lines += [".control", "tran 0.1p 3n 0 1p"]
+    for number in range(len(steps)):
+        lines.append(f"meas tran charge{number} integ i(v{pin}{number}) from={start_time} to={start_time + window}")
+    lines += [".endc", ".end", ""]
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    deck = tmp_path / "charge.sp"
+    deck.write_text("\n".join(lines))
+    folder = tmp_path / "charge"
+    folder.mkdir()
+    (folder / "cell.spice").write_text(netlist.read_text())
+    header = spice.header(corner.process, corner.temp, {"vdd": corner.vdd, "vmid": corner.vmid})
+    figures = spice.run(deck, folder, header)
+    return [-figures[f"charge{number}"] / (supply.volts(case.end) - supply.volts(case.start)) * 1e12
+            for number, case in enumerate(steps)]
+
+
+@pytest.mark.parametrize("cell_name", ["axt_nti_1", "axt_and2n_1"])
+def test_pin_capacitance_against_charge(cell_name, tmp_path):
+    # The A rise capacitance is the worst Q/V over the rising steps of A, charge taken over the 10 ps
+    # input ramp. For axt_and2n_1 the whole-window charge of A 0->1 with B at 2 is also taken, to show
+    # what the ramp leaves out (the output load and contention while the NTI of A switches).
+    corner = levels.corner("tt")
+    library = liberty.parse(TT_LIBRARY.read_text())
+    written = float(library.one("cell", cell_name).one("pin", "A").attributes["rise_capacitance"])
+    steps = [case for case in characterise.cases(characterise.cell_model(cell_name))
+             if case.pin == "A" and case.end > case.start]
+    ramp = 0.01e-9 / characterise.SLEW_SHARE
+    charges = ramp_charges(tmp_path, cell_name, corner, "A", steps, ramp)
+    assert written == pytest.approx(max(charges), rel=0.05)
+    if cell_name == "axt_and2n_1":
+        contended = [case for case in steps if (case.start, case.end, case.side) == (0, 1, (("B", 2),))]
+        whole = ramp_charges(tmp_path / "whole", cell_name, corner, "A", contended, 2.5e-9)
+        assert whole[0] > 1.5 * written
 
 
 def test_energy_against_load_cv2(tt_nti):
