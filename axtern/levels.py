@@ -30,9 +30,9 @@ INPUT_LABELS = ("0", "VMID - 10%", "VMID", "VMID + 10%", "VDD")
 
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 NFET = "sky130_fd_pr__nfet_01v8"
-STACK = {"nti": 1, "pti": 2}    # series pull-down devices drawn in each deck
 SMALL_CELL_MAX_W = 1.0          # NTI fingers up to this width fit a cell of about 7 sites
 SMALL_CELL_MAX_L = 2.0          # at 2 um the NTI pull-up is as strong as the PTI pull-down at ss 25 C
+HEADROOM_MV = 2 * LIMIT_MV      # NTI margin that VMID is placed for, see evaluate
 
 
 class LevelsError(Exception):
@@ -58,6 +58,8 @@ SWEEP_CORNERS = (
     SweepCorner("tt", "tt", 1.80, 25, True),
     SweepCorner("ss", "ss", 1.60, 100, True),
     SweepCorner("ff", "ff", 1.95, 100, False),
+    SweepCorner("sf", "sf", 1.80, 25, False),
+    SweepCorner("fs", "fs", 1.80, 25, False),
 )
 
 
@@ -74,46 +76,106 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Form:
+    literal: str
+    deck: str
+    roles: tuple
+    series: int = 1             # equal pull-down devices in series, role "down"
+
+
+FORMS = {
+    "skewed": Form("nti", "nti.sp", ("up", "down")),
+    "ratioed": Form("pti", "pti.sp", ("up", "down"), series=2),
+    "diode": Form("pti", "pti_diode.sp",
+                  ("up", "down", "diode", "mid_up", "mid_down", "out_up", "out_down")),
+}
+MODELS = {"up": PFET_HVT, "down": NFET, "diode": NFET, "mid_up": PFET_HVT, "mid_down": NFET,
+          "out_up": PFET_HVT, "out_down": NFET}
+STACK = {name: form.series for name, form in FORMS.items()}
+
+
+@dataclass(frozen=True)
 class Candidate:
     name: str
-    literal: str
-    up: Device
-    down: Device
+    form: str
+    devices: tuple              # (role, Device) pairs in the form's order
     reference: bool = False     # swept for comparison, never chosen
+
+    def __post_init__(self):
+        if self.form not in FORMS:
+            raise LevelsError(f"{self.name}: unknown form {self.form!r}")
+        roles = tuple(role for role, _ in self.devices)
+        if roles != FORMS[self.form].roles:
+            raise LevelsError(f"{self.name}: roles {', '.join(roles)} are not the {self.form} "
+                              f"form's {', '.join(FORMS[self.form].roles)}")
+
+    @property
+    def literal(self):
+        return FORMS[self.form].literal
 
     @property
     def deck(self):
-        return BENCHES / f"{self.literal}.sp"
+        return BENCHES / FORMS[self.form].deck
 
     @property
     def stack(self):
-        return STACK[self.literal]
+        return FORMS[self.form].series
+
+    def device(self, role):
+        return dict(self.devices)[role]
+
+    @property
+    def up(self):
+        return self.device("up")
+
+    @property
+    def down(self):
+        return self.device("down")
+
+    def count(self, role):
+        """Devices of this role in series in the deck."""
+        return self.stack if role == "down" else 1
 
     @property
     def gate_area(self):
-        up, down = self.up, self.down
-        return up.fingers * up.w * up.l + self.stack * down.fingers * down.w * down.l
+        return sum(self.count(role) * d.fingers * d.w * d.l for role, d in self.devices)
 
     @property
     def small(self):
-        devices = (self.up, self.down)
-        return self.stack == 1 and all(d.w <= SMALL_CELL_MAX_W and d.l <= SMALL_CELL_MAX_L
-                                       for d in devices)
+        return self.form == "skewed" and all(
+            d.w <= SMALL_CELL_MAX_W and d.l <= SMALL_CELL_MAX_L for _, d in self.devices)
 
     def sizes(self):
+        if self.form == "diode":
+            d = self.device
+            return (f"P {d('up').size_text()} ; N {d('down').size_text()} ; "
+                    f"diode {d('diode').size_text()} ; "
+                    f"mid P {d('mid_up').size_text()}, N {d('mid_down').size_text()} ; "
+                    f"out P {d('out_up').size_text()}, N {d('out_down').size_text()}")
         stack = f"{self.stack} x " if self.stack > 1 else ""
         return f"P {self.up.size_text()} ; N {stack}{self.down.size_text()}"
 
     def params(self):
         """Return the size parameters that the deck reads from its header."""
-        return {
-            "up_w": self.up.w,
-            "up_l": self.up.l,
-            "up_m": self.up.fingers,
-            "down_w": self.down.w,
-            "down_l": self.down.l,
-            "down_m": self.down.fingers,
-        }
+        params = {}
+        for role, device in self.devices:
+            params.update({f"{role}_w": device.w, f"{role}_l": device.l,
+                           f"{role}_m": device.fingers})
+        return params
+
+
+def skewed(name, up, down, reference=False):
+    return Candidate(name, "skewed", (("up", up), ("down", down)), reference)
+
+
+def ratioed(name, up, down, reference=False):
+    return Candidate(name, "ratioed", (("up", up), ("down", down)), reference)
+
+
+def diode(name, up, down, diode_nfet, mid, out, reference=False):
+    return Candidate(name, "diode", (
+        ("up", up), ("down", down), ("diode", diode_nfet), ("mid_up", mid[0]),
+        ("mid_down", mid[1]), ("out_up", out[0]), ("out_down", out[1])), reference)
 
 
 def check_size(device):
@@ -139,16 +201,27 @@ def check_size(device):
 # A 1 um nfet is drawn as two 0.5 um fingers in the row, and the narrow fingers switch lower
 # than one wide device, so such candidates are swept as drawn.
 CANDIDATES = (
-    Candidate("nti_a", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.42, 0.35)),
-    Candidate("nti_b", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.5, 0.35, fingers=2)),
-    Candidate("nti_c", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.42, 0.15)),
-    Candidate("nti_d", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.65, 0.35)),
-    Candidate("nti_e", "nti", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.5, 0.18, fingers=2)),
-    Candidate("nti_f", "nti", Device(PFET_HVT, 0.42, 1.5), Device(NFET, 0.5, 0.35, fingers=2)),
-    Candidate("nti_g", "nti", Device(PFET_HVT, 0.42, 2.0), Device(NFET, 0.5, 0.35, fingers=2)),
-    Candidate("pti_a", "pti", Device(PFET_HVT, 4.0, 0.15), Device(NFET, 0.42, 8.0)),
-    Candidate("pti_b", "pti", Device(PFET_HVT, 2.0, 0.15), Device(NFET, 0.42, 8.0)),
-    Candidate("pti_c", "pti", Device(PFET_HVT, 4.0, 0.15), Device(NFET, 0.42, 16.0), reference=True),
+    skewed("nti_a", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.42, 0.35)),
+    skewed("nti_b", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.5, 0.35, fingers=2)),
+    skewed("nti_c", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.42, 0.15)),
+    skewed("nti_d", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.65, 0.35)),
+    skewed("nti_e", Device(PFET_HVT, 0.42, 1.0), Device(NFET, 0.5, 0.18, fingers=2)),
+    skewed("nti_f", Device(PFET_HVT, 0.42, 1.5), Device(NFET, 0.5, 0.35, fingers=2)),
+    skewed("nti_g", Device(PFET_HVT, 0.42, 2.0), Device(NFET, 0.5, 0.35, fingers=2)),
+
+    # Ratioed PTIs are too long for the row and stay as references.
+    ratioed("pti_a", Device(PFET_HVT, 4.0, 0.15), Device(NFET, 0.42, 8.0), reference=True),
+    ratioed("pti_b", Device(PFET_HVT, 2.0, 0.15), Device(NFET, 0.42, 8.0), reference=True),
+    ratioed("pti_c", Device(PFET_HVT, 4.0, 0.15), Device(NFET, 0.42, 16.0), reference=True),
+
+    # Study S2 sized the diode stack for its slow edge from 2 to 1, which this sweep does not
+    # measure, so only axt_pti_1's devices (pti_d) compete and the planning form is a reference.
+    diode("pti_d", Device(PFET_HVT, 1.0, 0.15, fingers=4), Device(NFET, 0.5, 0.15),
+          Device(NFET, 0.5, 0.15, fingers=3), (Device(PFET_HVT, 0.42, 0.15), Device(NFET, 0.42, 0.15)),
+          (Device(PFET_HVT, 1.0, 0.15), Device(NFET, 0.42, 0.15))),
+    diode("pti_e", Device(PFET_HVT, 0.42, 0.15), Device(NFET, 0.42, 0.15), Device(NFET, 0.42, 0.15),
+          (Device(PFET_HVT, 0.42, 0.15), Device(NFET, 0.42, 0.15)),
+          (Device(PFET_HVT, 1.0, 0.15), Device(NFET, 0.42, 0.15)), reference=True),
 )
 
 
@@ -199,23 +272,40 @@ def pti_high_margin_mv(vsw, vdd):
     return ((1 - DEVIATION) * vdd - vsw) * 1000
 
 
-def evaluate(vdd, nti_vsw, pti_vsw):
-    """Place VMID between the worst NTI and PTI switching points of one corner.
-
-    ``nti_vsw`` and ``pti_vsw`` hold the switching points over the swept
-    temperatures.  The worst NTI point is the highest and the worst PTI
-    point the lowest, and VMID is their midpoint rounded to 0.1 mV.  The
-    low margin (NTI from level 0) and the high margin (PTI from level 2)
-    do not depend on VMID.  Nothing is judged here; see :func:`place_vmid`.
-    """
+def _worst(nti_vsw, pti_vsw):
     nti_vsw = list(nti_vsw)
     pti_vsw = list(pti_vsw)
     if not nti_vsw or not pti_vsw:
         raise LevelsError("VMID needs at least one NTI and one PTI switching point")
+    return nti_vsw, pti_vsw, max(nti_vsw), min(pti_vsw)
 
-    nti_worst = max(nti_vsw)
-    pti_worst = min(pti_vsw)
-    vmid = round((nti_worst + pti_worst) / 2, VMID_DIGITS)
+
+def window_margin_mv(vdd, nti_vsw, pti_vsw):
+    """Return the least of the four margins with VMID at the middle of the window, the
+    most that both central margins can hold at once, in mV."""
+    nti_vsw, pti_vsw, nti_worst, pti_worst = _worst(nti_vsw, pti_vsw)
+    return min(((pti_worst - nti_worst) / 2 - DEVIATION * vdd) * 1000,
+               nti_low_margin_mv(min(nti_vsw), vdd),
+               pti_high_margin_mv(max(pti_vsw), vdd))
+
+
+def evaluate(vdd, nti_vsw, pti_vsw, limit_mv=LIMIT_MV):
+    """Place VMID for the switching points of one corner over the swept temperatures.
+
+    The worst NTI point is the highest and the worst PTI point the lowest.
+    VMID sits HEADROOM_MV over the worst NTI point plus 10% of VDD, capped
+    at the middle of the window between the two literals' bounds, and never
+    under the NTI's own bound (``limit_mv`` over that point plus 10% of
+    VDD), rounded to 0.1 mV.  The floor keeps the NTI, the only literal of
+    dual-rail cells, at the limit where the window is empty.
+    Nothing is judged here; see :func:`place_vmid`.
+    """
+    nti_vsw, pti_vsw, nti_worst, pti_worst = _worst(nti_vsw, pti_vsw)
+    nti_bound = nti_worst + DEVIATION * vdd + limit_mv / 1000
+    target = min(nti_worst + DEVIATION * vdd + HEADROOM_MV / 1000, (nti_worst + pti_worst) / 2)
+    scale = 10 ** VMID_DIGITS
+    floor = math.ceil(round(nti_bound * scale, 6)) / scale
+    vmid = max(round(target, VMID_DIGITS), floor)
     return Placement(
         vdd=vdd,
         vmid=vmid,
@@ -230,17 +320,18 @@ def evaluate(vdd, nti_vsw, pti_vsw):
 
 def shortfalls(placement, limit_mv=LIMIT_MV):
     """Return the margins of a placement that are under the limit, as text."""
+    # Margins are compared at 1 nV, so a window exactly as wide as the rule passes.
     return [f"{name} {value:.1f} mV" for name, value in (
         ("nti_margin_mv", placement.nti_margin_mv),
         ("pti_margin_mv", placement.pti_margin_mv),
         ("nti_low_margin_mv", placement.nti_low_margin_mv),
-        ("pti_high_margin_mv", placement.pti_high_margin_mv)) if value < limit_mv]
+        ("pti_high_margin_mv", placement.pti_high_margin_mv)) if round(value, 6) < limit_mv]
 
 
 def place_vmid(vdd, nti_vsw, pti_vsw, limit_mv=LIMIT_MV):
     """Return :func:`evaluate`'s placement, or raise MarginError when any of
     the four margins is under ``limit_mv``."""
-    placement = evaluate(vdd, nti_vsw, pti_vsw)
+    placement = evaluate(vdd, nti_vsw, pti_vsw, limit_mv)
     short = shortfalls(placement, limit_mv)
     if short:
         raise MarginError(
@@ -270,7 +361,6 @@ class Corner:
 
 
 MARGINS = ("nti_margin_mv", "pti_margin_mv", "nti_low_margin_mv", "pti_high_margin_mv")
-MODELS = {"up": PFET_HVT, "down": NFET}
 
 
 def load(path=LEVELS_FILE):
@@ -334,9 +424,9 @@ def _by_temp(table, key, where, convert=_real):
     return {t: result[t] for t in TEMPS}
 
 
-def _device(table, key, literal, where):
-    value = _take(table, key, (dict,), where)
-    where = f"{where} {key}"
+def _device(table, role, form, where):
+    value = _take(table, role, (dict,), where)
+    where = f"{where} {role}"
     device = Device(
         model=_take(value, "model", (str,), where),
         w=_finite(value, "w", where),
@@ -345,31 +435,41 @@ def _device(table, key, literal, where):
     )
     if device.fingers < 1:
         raise LevelsError(f"{where}: fingers = {device.fingers} is under 1")
-    if device.model != MODELS[key]:
-        raise LevelsError(f"{where}: model {device.model!r} is not {MODELS[key]}")
+    if device.model != MODELS[role]:
+        raise LevelsError(f"{where}: model {device.model!r} is not {MODELS[role]}")
     try:
         check_size(device)
     except LevelsError as error:
         raise LevelsError(f"{where}: {error}") from None
     count = _take(value, "count", (int,), where)
-    drawn = STACK[literal] if key == "down" else 1
+    drawn = FORMS[form].series if role == "down" else 1
     if count != drawn:
-        raise LevelsError(f"{where}: count = {count}, but the {literal} deck has {drawn} in series")
+        raise LevelsError(f"{where}: count = {count}, but the {form} deck has {drawn} in series")
     return device
 
 
 def _candidate(table, name_key, literal, where):
     name = _take(table, name_key, (str,), where)
-    if literal not in STACK:
-        raise LevelsError(f"{where}: unknown literal {literal!r}")
-    return Candidate(name, literal, _device(table, "up", literal, where),
-                     _device(table, "down", literal, where))
+    form = _take(table, "form", (str,), where)
+    if form not in FORMS:
+        raise LevelsError(f"{where}: unknown form {form!r}; known: {', '.join(FORMS)}")
+    if FORMS[form].literal != literal:
+        raise LevelsError(f"{where}: the {form} form is an {FORMS[form].literal.upper()}, "
+                          f"not an {literal.upper()}")
+    roles = FORMS[form].roles
+    extra = [key for key, value in table.items()
+             if key not in roles and (key in MODELS or isinstance(value, dict) and "model" in value)]
+    if extra:
+        raise LevelsError(f"{where}: {', '.join(extra)} is not a device of the {form} form "
+                          f"({', '.join(roles)})")
+    return Candidate(name, form, tuple((role, _device(table, role, form, where))
+                                       for role in roles))
 
 
 def _literals(data, path):
     return {literal: _candidate(_take(data, literal, (dict,), str(path)), "candidate", literal,
                                 f"{path} [{literal}]")
-            for literal in STACK}
+            for literal in ("nti", "pti")}
 
 
 def literals(path=LEVELS_FILE):
@@ -480,46 +580,63 @@ def _pair_placements(nti, pti, switching):
             for k in SWEEP_CORNERS}
 
 
-def choose(candidates, switching):
-    """Pick the NTI and PTI pair whose worst margin over corners is largest.
+def _pair_score(nti, pti, switching):
+    return min(window_margin_mv(k.vdd,
+                                [switching[nti.name, k.name, t] for t in TEMPS],
+                                [switching[pti.name, k.name, t] for t in TEMPS])
+               for k in SWEEP_CORNERS if k.signoff)
 
-    Only NTI candidates that fit a small cell compete, and no reference
-    candidate does.  Among the pairs within TIE_WINDOW_MV of the best, the
-    smaller NTI gate area wins, and between equal areas the larger margin.
-    The best pair may still miss the limit.  Returns the NTI, the PTI, their
-    placements by corner, and the worst margin of every pair.
+
+def choose(candidates, switching):
+    """Pick the NTI and PTI pair with the widest margin window over the sign-off corners.
+
+    A pair scores the least over sign-off corners of :func:`window_margin_mv`,
+    which does not depend on where VMID is then placed.  Only NTI candidates
+    that fit a small cell compete, and no reference candidate does.  Among
+    the pairs within TIE_WINDOW_MV of the best, the smaller NTI gate area
+    wins, and between equal areas the larger score.  The best pair may still
+    miss the limit.  Returns the NTI, the PTI, their placements by corner
+    (every swept corner), and the score of every pair.
     """
     scores = {}
     eligible = []
     for nti in (c for c in candidates if c.literal == "nti"):
         for pti in (c for c in candidates if c.literal == "pti"):
-            placements = _pair_placements(nti, pti, switching)
-            score = min(p.worst_mv for p in placements.values())
+            score = _pair_score(nti, pti, switching)
             scores[nti.name, pti.name] = score
             if nti.small and not nti.reference and not pti.reference:
-                eligible.append((score, nti, pti, placements))
+                eligible.append((score, nti, pti))
     if not eligible:
-        raise LevelsError("no NTI candidate fits a small cell")
+        raise LevelsError("no pair of an NTI that fits a small cell and a PTI that is not a "
+                          "reference")
 
     best = max(score for score, *_ in eligible)
     close = [entry for entry in eligible if entry[0] >= best - TIE_WINDOW_MV]
-    score, nti, pti, placements = min(close, key=lambda e: (e[1].gate_area, -e[0]))
-    return nti, pti, placements, scores
+    score, nti, pti = min(close, key=lambda e: (e[1].gate_area, -e[0]))
+    return nti, pti, _pair_placements(nti, pti, switching), scores
+
+
+def misses(placements):
+    """Return the short margins of each corner as text, sign-off corners first."""
+    found = [(k, shortfalls(placements[k.name])) for k in SWEEP_CORNERS]
+    return ([f"{k.name}: {', '.join(short)}" for k, short in found if short and k.signoff],
+            [f"{k.name}: {', '.join(short)}" for k, short in found if short and not k.signoff])
 
 
 def sweep(out=LEVELS_FILE, workers=MAX_JOBS):
     """Run both passes of the sweep and write the levels file.
 
     The file is written even when a corner misses the margin limit, with
-    ``meets_limit = false`` in that corner, and MarginError is raised after
-    writing.  Returns the elapsed seconds.
+    ``meets_limit = false`` in that corner.  A miss at a sign-off corner
+    raises MarginError after writing.  Returns the elapsed seconds and the
+    misses of the recorded corners as text.
     """
     if not 1 <= workers <= MAX_JOBS:
         raise LevelsError(f"at most {MAX_JOBS} ngspice processes may run at once")
     start = time.monotonic()
     for candidate in CANDIDATES:
-        check_size(candidate.up)
-        check_size(candidate.down)
+        for _, device in candidate.devices:
+            check_size(device)
 
     # First pass: every candidate, input points at VDD/2
     jobs = [(c, k, t, round(k.vdd / 2, VMID_DIGITS), BUILD / "candidates" / c.name / f"{k.name}_{t}")
@@ -544,18 +661,21 @@ def sweep(out=LEVELS_FILE, workers=MAX_JOBS):
     _write_whole(out, _render(nti, pti, placements, scores, first, final), check=read)
     elapsed = time.monotonic() - start
 
-    failed = [f"{name}: {', '.join(shortfalls(p))}" for name, p in placements.items()
-              if shortfalls(p)]
-    if failed:
-        raise MarginError(f"wrote {out} after {elapsed:.0f} s, but no VMID holds every margin at "
-                          f"{LIMIT_MV:g} mV with {nti.name} and {pti.name} at "
-                          + "; ".join(failed))
-    return elapsed
+    signoff_misses, recorded_misses = misses(placements)
+    if signoff_misses:
+        text = (f"wrote {out} after {elapsed:.0f} s, but no VMID holds every margin at "
+                f"{LIMIT_MV:g} mV with {nti.name} and {pti.name} at sign-off corner "
+                + "; ".join(signoff_misses))
+        if recorded_misses:
+            text += "; recorded corner " + "; ".join(recorded_misses)
+        raise MarginError(text)
+    return elapsed, recorded_misses
 
 
 # WRITER
 
-SWEEP_SOURCES = "axtern/levels.py, benches/levels/nti.sp and benches/levels/pti.sp"
+SWEEP_SOURCES = ("axtern/levels.py, benches/levels/nti.sp, benches/levels/pti.sp and "
+                 "benches/levels/pti_diode.sp")
 
 
 def marker(command, sources):
@@ -609,6 +729,11 @@ def _device_text(device, count=1):
             f'count = {count}, fingers = {device.fingers}}}')
 
 
+def _devices_text(candidate):
+    return [f"{role} = {_device_text(device, candidate.count(role))}"
+            for role, device in candidate.devices]
+
+
 def _render(nti, pti, placements, scores, first, final):
     lines = [
         f"# {marker('python -m axtern.levels sweep', SWEEP_SOURCES)}",
@@ -622,13 +747,9 @@ def _render(nti, pti, placements, scores, first, final):
         "",
     ]
     for literal, chosen in (("nti", nti), ("pti", pti)):
-        lines += [
-            f"[{literal}]",
-            f'candidate = "{chosen.name}"',
-            f"up = {_device_text(chosen.up)}",
-            f"down = {_device_text(chosen.down, chosen.stack)}",
-            "",
-        ]
+        lines += [f"[{literal}]", f'candidate = "{chosen.name}"', f'form = "{chosen.form}"']
+        lines += _devices_text(chosen)
+        lines.append("")
 
     for k in SWEEP_CORNERS:
         placement = placements[k.name]
@@ -666,8 +787,8 @@ def _render(nti, pti, placements, scores, first, final):
             "[[candidate]]",
             f'name = "{c.name}"',
             f'literal = "{c.literal}"',
-            f"up = {_device_text(c.up)}",
-            f"down = {_device_text(c.down, c.stack)}",
+            f'form = "{c.form}"',
+            *_devices_text(c),
             f"small = {'true' if c.small else 'false'}",
             f"reference = {'true' if c.reference else 'false'}",
         ]
@@ -683,7 +804,7 @@ def _render(nti, pti, placements, scores, first, final):
         partner = pti if c.literal == "nti" else nti
         pair = (c.name, partner.name) if c.literal == "nti" else (partner.name, c.name)
         lines.append(f'paired_with = "{partner.name}"')
-        lines.append(f"worst_margin_mv = {_number(scores[pair], 1)}")
+        lines.append(f"window_margin_mv = {_number(scores[pair], 1)}")
         lines.append("")
     return "\n".join(lines)
 
@@ -809,10 +930,10 @@ def table(levels=LEVELS_FILE):
 
     out += ["### Candidates", "",
             "| candidate | sizes (W/L um) | " + " | ".join(
-                f"Vsw {k.name} (V)" for k in SWEEP_CORNERS)
-            + " | worst margin (mV) | I(VPWR) at VDD/2, tt 25 C (nA) "
+                f"Vsw {name} (V)" for name in corners)
+            + " | window margin (mV) | I(VPWR) at VDD/2, tt 25 C (nA) "
             "| pull-up drive, ss 25 C (uA) | pull-down drive, ss 25 C (uA) |",
-            "|---|---|" + "---|" * len(SWEEP_CORNERS) + "---|---|---|---|"]
+            "|---|---|" + "---|" * len(corners) + "---|---|---|---|"]
     candidates = _take(data, "candidate", (list,), str(levels))
     if not candidates:
         raise LevelsError(f"{levels} has no candidate")
@@ -823,11 +944,11 @@ def table(levels=LEVELS_FILE):
         literal = _take(raw, "literal", (str,), where)
         candidate = _candidate(raw, "name", literal, where)
         spans = []
-        for k in SWEEP_CORNERS:
-            values = _by_temp(raw, f"vsw_{k.name}", where).values()
+        for name in corners:
+            values = _by_temp(raw, f"vsw_{name}", where).values()
             spans.append(f"{min(values):.3f} to {max(values):.3f}")
         out.append(f"| {candidate.name} | {candidate.sizes()} | " + " | ".join(spans)
-                   + f" | {_finite(raw, 'worst_margin_mv', where):.1f}"
+                   + f" | {_finite(raw, 'window_margin_mv', where):.1f}"
                    + f" | {_format_current(_by_temp(raw, 'idd_half_na_tt', where)[25])}"
                    + f" | {_by_temp(raw, 'idrive_up_ua_ss', where)[25]:.3g}"
                    + f" | {_by_temp(raw, 'idrive_down_ua_ss', where)[25]:.3g} |")
@@ -860,8 +981,12 @@ def main(argv=None):
 
     try:
         if args.command == "sweep":
-            elapsed = sweep(workers=args.jobs)
-            print(f"wrote {LEVELS_FILE} in {elapsed:.0f} s")
+            elapsed, recorded_misses = sweep(LEVELS_FILE, workers=args.jobs)
+            print(f"wrote {_shown(LEVELS_FILE)} in {elapsed:.0f} s; every sign-off corner "
+                  f"meets the {LIMIT_MV:g} mV margins")
+            for text in recorded_misses:
+                print(f"miss at recorded corner {text} (recorded only, so the sweep still "
+                      "passes)", file=sys.stderr)
         elif args.command == "corners":
             names = _corner_names(args.corners) if args.corners is not None else None
             short = write_corners(args.out, args.levels, names, args.lib)

@@ -10,7 +10,8 @@ from axtern import levels, spice
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "levels"
 
 LITERALS = {
-    "axt_nti_1": BENCHES / "nti_cell.sp",
+    "axt_nti_1": ("nti", BENCHES / "nti_cell.sp"),
+    "axt_pti_1": ("pti", BENCHES / "pti_cell.sp"),
 }
 
 SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VMID")
@@ -21,13 +22,21 @@ class MarginBenchError(Exception):
     pass
 
 
-def figures(vsw, vmid, vdd):
-    """NTI margins of one switching point, in mV, by the rules of tech/levels.toml."""
-    return {
-        "vsw_mv": vsw * 1000,
-        "margin_mv": levels.nti_margin_mv(vsw, vmid, vdd),
-        "low_margin_mv": levels.nti_low_margin_mv(vsw, vdd),
-    }
+def figures(vsw, vmid, vdd, literal="nti"):
+    """Margins of one literal's switching point, in mV, by the rules of tech/levels.toml."""
+    if literal == "nti":
+        return {
+            "vsw_mv": vsw * 1000,
+            "margin_mv": levels.nti_margin_mv(vsw, vmid, vdd),
+            "low_margin_mv": levels.nti_low_margin_mv(vsw, vdd),
+        }
+    if literal == "pti":
+        return {
+            "vsw_mv": vsw * 1000,
+            "margin_mv": levels.pti_margin_mv(vsw, vmid, vdd),
+            "high_margin_mv": levels.pti_high_margin_mv(vsw, vdd),
+        }
+    raise MarginBenchError(f"unknown literal {literal!r}")
 
 
 def check_supplies(vdd, vmid):
@@ -86,7 +95,7 @@ def measure(cell, netlist, header, folder, vdd, vmid):
     inputs have been checked."""
     if cell not in LITERALS:
         raise MarginBenchError(f"{cell} is not a literal cell; known: {', '.join(LITERALS)}")
-    deck = LITERALS[cell]
+    literal, deck = LITERALS[cell]
     netlist_text = _text(netlist)
     header_text = _text(header)
     if not re.search(rf"^\s*\.subckt\s+{cell}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
@@ -109,7 +118,7 @@ def measure(cell, netlist, header, folder, vdd, vmid):
         raise MarginBenchError(f"cannot write in {run_folder}: {error.strerror or error}") from None
     result = spice.run(deck, run_folder, header_text, expect=("vsw", "vsw_last"))
     vsw = levels.switching_point(result["vsw"], result["vsw_last"], f"{cell} at {header.name}")
-    return figures(vsw, vmid, vdd)
+    return figures(vsw, vmid, vdd, literal)
 
 
 def main(argv=None):

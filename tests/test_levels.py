@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -13,6 +14,7 @@ from axtern.levels import Candidate, Device, LevelsError, MarginError, Placement
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "levels" / "good.toml"
+DIODE = CASES / "levels" / "diode.toml"
 COMPLETE = CASES / "levels" / "complete.toml"
 FAKE = CASES / "spice" / "fake_ngspice"
 
@@ -89,6 +91,55 @@ def test_reader_refuses_garbled_device(tmp_path, old, new, message):
             reader(path)
 
 
+def test_reader_returns_a_diode_stack_pti():
+    pti = levels.literals(DIODE)["pti"]
+    assert (pti.name, pti.form, pti.stack) == ("pti_d", "diode", 1)
+    assert [role for role, _ in pti.devices] == list(levels.FORMS["diode"].roles)
+    assert pti.device("diode") == Device(levels.NFET, 0.5, 0.15, fingers=3)
+    assert pti.up == Device(levels.PFET_HVT, 1.0, 0.15, fingers=4)
+    assert pti == {c.name: c for c in levels.CANDIDATES}["pti_d"]
+
+
+@pytest.mark.parametrize("role", levels.FORMS["diode"].roles)
+def test_reader_refuses_a_diode_stack_without_a_role(tmp_path, role):
+    path = tmp_path / "levels.toml"
+    lines = DIODE.read_text().splitlines(keepends=True)
+    start = lines.index("[pti]\n")
+    cut = next(index for index in range(start, len(lines)) if lines[index].startswith(f"{role} = "))
+    path.write_text("".join(lines[:cut] + lines[cut + 1:]))
+    for reader in (levels.read, levels.literals):
+        with pytest.raises(LevelsError, match=f"\\[pti\\] has no key '{role}'"):
+            reader(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('form = "diode"', 'form = "ratioed"', "diode, mid_up, mid_down, out_up, out_down is not a "
+                                           "device of the ratioed form"),
+    ('form = "diode"', 'form = "skewed"', "the skewed form is an NTI, not an PTI"),
+    ('form = "diode"', 'form = "nokit"', "unknown form 'nokit'"),
+    ('form = "diode"\n', "", "\\[pti\\] has no key 'form'"),
+    ("w = 0.5, l = 0.15, count = 1, fingers = 3", "w = 0.5, l = 0.15, count = 2, fingers = 3",
+     "pti\\] diode: count = 2, but the diode deck has 1 in series"),
+    ('mid_up = {model = "sky130_fd_pr__pfet_01v8_hvt"', 'mid_up = {model = "sky130_fd_pr__nfet_01v8"',
+     "mid_up: model 'sky130_fd_pr__nfet_01v8' is not sky130_fd_pr__pfet_01v8_hvt"),
+])
+def test_reader_refuses_a_garbled_diode_stack(tmp_path, old, new, message):
+    path = tmp_path / "levels.toml"
+    text = DIODE.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(LevelsError, match=message):
+        levels.literals(path)
+
+
+def test_reader_refuses_a_device_the_form_lacks(tmp_path):
+    path = tmp_path / "levels.toml"
+    extra = 'diode = {model = "sky130_fd_pr__nfet_01v8", w = 0.5, l = 0.15, count = 1, fingers = 3}\n'
+    path.write_text(GOOD.read_text().replace('form = "ratioed"\n', 'form = "ratioed"\n' + extra, 1))
+    with pytest.raises(LevelsError, match="diode is not a device of the ratioed form"):
+        levels.literals(path)
+
+
 @pytest.mark.parametrize("case, message", [
     ("one_temperature", "nti_vsw holds 25, not the swept 25, 85, 100 C"),
     ("vmid_nan", "corner 'tt': vmid = nan is not a finite number"),
@@ -137,6 +188,22 @@ def test_committed_levels_describe_their_candidates():
     for literal, chosen in levels.literals().items():
         assert chosen == swept[chosen.name]
         assert chosen.literal == literal
+        assert not chosen.reference
+    assert levels.literals()["pti"].form == "diode"
+
+
+def test_every_ratioed_pti_is_a_reference():
+    ratioed = [c for c in levels.CANDIDATES if c.form == "ratioed"]
+    assert ratioed and all(c.reference for c in ratioed)
+    assert [c.name for c in levels.CANDIDATES if c.literal == "pti" and not c.reference] == ["pti_d"]
+
+
+def test_candidate_refuses_roles_of_another_form():
+    devices = (("up", Device(levels.PFET_HVT, 1.0, 0.15)), ("down", Device(levels.NFET, 0.5, 0.15)))
+    with pytest.raises(LevelsError, match="roles up, down are not the diode form's"):
+        Candidate("pti_x", "diode", devices)
+    with pytest.raises(LevelsError, match="unknown form 'nokit'"):
+        Candidate("pti_x", "nokit", devices)
 
 
 def test_limits_are_the_specification_rows():
@@ -158,8 +225,50 @@ def test_central_margin_just_over_limit():
 
 
 def test_central_margin_just_under_limit():
-    with pytest.raises(MarginError, match="nti_margin_mv 19.9 mV, pti_margin_mv 19.9 mV"):
+    # The NTI keeps its own bound, so the PTI takes the whole shortfall.
+    with pytest.raises(MarginError, match=r"\): pti_margin_mv 19.8 mV$"):
         levels.place_vmid(1.8, [0.6401], [1.0399])
+    assert levels.evaluate(1.8, [0.6401], [1.0399]).vmid == 0.8401
+
+
+def test_vmid_sits_twice_the_limit_over_the_nti():
+    placement = levels.place_vmid(1.8, [0.5848, 0.5688, 0.5646], [1.2, 1.15])
+    assert placement.vmid == 0.8048
+    assert placement.nti_margin_mv == pytest.approx(2 * levels.LIMIT_MV)
+    assert placement.pti_margin_mv == pytest.approx(1150.0 - 804.8 - 180.0)
+    assert levels.HEADROOM_MV == 2 * levels.LIMIT_MV
+
+
+def test_window_just_wide_enough():
+    placement = levels.place_vmid(1.8, [0.6], [1.0])
+    assert placement.vmid == 0.8
+    assert placement.nti_margin_mv == pytest.approx(levels.LIMIT_MV)
+    assert placement.pti_margin_mv == pytest.approx(levels.LIMIT_MV)
+
+
+def test_window_just_too_narrow():
+    with pytest.raises(MarginError, match=r"\): pti_margin_mv 19.9 mV$"):
+        levels.place_vmid(1.8, [0.6], [0.9999])
+    placement = levels.evaluate(1.8, [0.6], [0.9999])
+    assert placement.vmid == 0.8
+    assert placement.nti_margin_mv == pytest.approx(levels.LIMIT_MV)
+
+
+# The rule asks for 0.82 V. A window 30 mV wide (PTI at 1.03 V) caps VMID at its middle, 0.815 V,
+# while one 50 mV wide (1.05 V) leaves the rule's VMID under the middle (0.825 V).
+@pytest.mark.parametrize("pti, vmid", [(1.03, 0.815), (1.04, 0.82), (1.05, 0.82)])
+def test_vmid_capped_at_the_middle_of_the_window(pti, vmid):
+    placement = levels.place_vmid(1.8, [0.6], [pti])
+    assert placement.vmid == vmid
+    assert placement.nti_margin_mv == pytest.approx((vmid - 0.78) * 1000)
+    assert placement.pti_margin_mv == pytest.approx((pti - vmid - 0.18) * 1000)
+
+
+@pytest.mark.parametrize("nti, pti", [([0.61, 0.6], [1.1, 1.05]), ([0.6, 0.61], [1.05, 1.1])])
+def test_window_margin_takes_the_worst_points(nti, pti):
+    assert levels.window_margin_mv(1.8, nti, pti) == pytest.approx((1.05 - 0.61) / 2 * 1000 - 180)
+    assert levels.window_margin_mv(1.8, [0.19, 0.6], pti) == pytest.approx(10.0)
+    assert levels.window_margin_mv(1.8, nti, [1.05, 1.63]) == pytest.approx(-10.0)
 
 
 def test_low_margin_limit():
@@ -187,7 +296,8 @@ def test_worst_switching_points(nti, pti):
 
 
 def test_vmid_to_a_tenth_of_a_millivolt():
-    assert levels.place_vmid(1.8, [0.585], [1.0548]).vmid == 0.8199
+    assert levels.place_vmid(1.8, [0.58484], [1.2]).vmid == 0.8048
+    assert levels.place_vmid(1.8, [0.58484], [1.0246]).vmid == 0.8047
 
 
 @pytest.mark.parametrize("least", levels.MARGINS)
@@ -199,7 +309,7 @@ def test_worst_margin_is_the_least_of_four(least):
 
 
 def test_literals_in_wrong_order_refused():
-    with pytest.raises(MarginError, match="nti_margin_mv -380.0 mV, pti_margin_mv -380.0 mV"):
+    with pytest.raises(MarginError, match=r"\): pti_margin_mv -780.0 mV$"):
         levels.place_vmid(1.8, [1.05], [0.65])
 
 
@@ -222,8 +332,9 @@ def test_crossings_within_a_millivolt_accepted(first, last):
 
 def test_margin_against_hand_calculation():
     placement = levels.place_vmid(1.8, [0.5848, 0.5688, 0.5646], [1.0549, 1.1707, 1.1991])
-    assert placement.nti_margin_mv == pytest.approx(((0.5848 + 1.0549) / 2 - 0.5848 - 0.18) * 1000, abs=0.06)
-    assert placement.pti_margin_mv == pytest.approx((1.0549 - (0.5848 + 1.0549) / 2 - 0.18) * 1000, abs=0.06)
+    assert placement.vmid == 0.8048
+    assert placement.nti_margin_mv == pytest.approx((0.8048 - 0.5848 - 0.18) * 1000)
+    assert placement.pti_margin_mv == pytest.approx((1.0549 - 0.8048 - 0.18) * 1000)
     assert placement.nti_low_margin_mv == pytest.approx((0.5646 - 0.18) * 1000)
     assert placement.pti_high_margin_mv == pytest.approx((1.62 - 1.1991) * 1000)
 
@@ -286,8 +397,8 @@ def test_fingers_refused(fingers):
 
 
 def test_fingers_in_sizes_area_and_deck():
-    nti = Candidate("nti_x", "nti", Device(levels.PFET_HVT, 0.42, 2.0),
-                    Device(levels.NFET, 0.5, 0.35, fingers=2))
+    nti = levels.skewed("nti_x", Device(levels.PFET_HVT, 0.42, 2.0),
+                        Device(levels.NFET, 0.5, 0.35, fingers=2))
     assert nti.sizes() == "P 0.42/2 ; N 0.5/0.35 m=2"
     assert nti.gate_area == pytest.approx(0.42 * 2.0 + 2 * 0.5 * 0.35)
     assert nti.params()["down_m"] == 2 and nti.params()["up_m"] == 1
@@ -313,28 +424,46 @@ def test_chosen_nti_is_small():
     assert {c.name: c for c in levels.CANDIDATES}["nti_g"].small
 
 
-@pytest.mark.parametrize("deck", ["nti.sp", "pti.sp"])
-def test_decks_read_every_size(deck):
-    text = (levels.BENCHES / deck).read_text()
-    for name in PTI.params():
+@pytest.mark.parametrize("form", levels.FORMS)
+def test_decks_read_every_size(form):
+    candidate = next(c for c in levels.CANDIDATES if c.form == form)
+    text = candidate.deck.read_text()
+    assert candidate.deck.name == levels.FORMS[form].deck
+    for name in candidate.params():
         assert f"{{{name}}}" in text
-    assert text.count("m={up_m}") == 1
-    assert text.count("m={down_m}") == levels.STACK[deck[:3]]
+    for role, _ in candidate.devices:
+        assert text.count(f"m={{{role}_m}}") == candidate.count(role) == \
+            (levels.STACK[form] if role == "down" else 1)
+
+
+def test_diode_stack_sizes_and_area():
+    pti = {c.name: c for c in levels.CANDIDATES}["pti_d"]
+    assert pti.sizes() == ("P 1/0.15 m=4 ; N 0.5/0.15 ; diode 0.5/0.15 m=3 ; "
+                           "mid P 0.42/0.15, N 0.42/0.15 ; out P 1/0.15, N 0.42/0.15")
+    assert pti.gate_area == pytest.approx((4 * 1.0 + 0.5 + 3 * 0.5 + 0.42 + 0.42 + 1.0 + 0.42) * 0.15)
+    assert pti.params()["diode_m"] == 3 and pti.params()["out_up_w"] == 1.0
+    assert not pti.small
 
 
 def _switching(points):
-    """Switching points of every corner and temperature, from one value or a value per corner."""
-    return {(name, corner.name, t): value[corner.name] if isinstance(value, dict) else value
+    """Switching points of every corner and temperature, from one value or a value per corner
+    (a corner left out of the table takes its "other" entry)."""
+    def value_at(value, corner):
+        if not isinstance(value, dict):
+            return value
+        return value.get(corner.name, value.get("other"))
+
+    return {(name, corner.name, t): value_at(value, corner)
             for name, value in points.items()
             for corner in levels.SWEEP_CORNERS for t in levels.TEMPS}
 
 
 def _nti(name, down_w, up_l=1.0, fingers=1, reference=False):
-    return Candidate(name, "nti", Device(levels.PFET_HVT, 0.42, up_l),
-                     Device(levels.NFET, down_w, 0.35, fingers), reference)
+    return levels.skewed(name, Device(levels.PFET_HVT, 0.42, up_l),
+                         Device(levels.NFET, down_w, 0.35, fingers), reference)
 
 
-PTI = Candidate("pti_x", "pti", Device(levels.PFET_HVT, 4.0, 0.15), Device(levels.NFET, 0.42, 8.0))
+PTI = levels.ratioed("pti_x", Device(levels.PFET_HVT, 4.0, 0.15), Device(levels.NFET, 0.42, 8.0))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -347,16 +476,16 @@ def test_choose_best_margin(order):
 
 
 # nti_uneven has the best margin of all at one corner and the worst at another, so only the
-# least over corners puts it behind nti_even (35.0 mV against 30.0 or 10.0 mV).
-@pytest.mark.parametrize("uneven, least", [({"tt": 0.40, "ss": 0.62, "ff": 0.40}, 30.0),
-                                           ({"tt": 0.62, "ss": 0.40, "ff": 0.40}, 10.0)])
+# least over corners puts it behind nti_even (50.0 mV against 30.0 or 10.0 mV).
+@pytest.mark.parametrize("uneven, least", [({"tt": 0.40, "ss": 0.62, "other": 0.40}, 30.0),
+                                           ({"tt": 0.62, "ss": 0.40, "other": 0.40}, 10.0)])
 @pytest.mark.parametrize("order", [1, -1])
 def test_choose_takes_the_least_margin_over_corners(uneven, least, order):
     candidates = [_nti("nti_uneven", 1.0), _nti("nti_even", 1.0), PTI][::order]
     switching = _switching({"nti_uneven": uneven, "nti_even": 0.54, "pti_x": 1.0})
     nti, pti, placements, scores = levels.choose(candidates, switching)
     assert nti.name == "nti_even"
-    assert scores["nti_even", "pti_x"] == pytest.approx(35.0)
+    assert scores["nti_even", "pti_x"] == pytest.approx(50.0)
     assert scores["nti_uneven", "pti_x"] == pytest.approx(least)
 
 
@@ -386,8 +515,8 @@ def test_choose_equal_areas_go_to_larger_margin(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_choose_never_takes_a_reference(order):
-    pti_reference = Candidate("pti_reference", "pti", PTI.up, Device(levels.NFET, 0.42, 16.0),
-                              reference=True)
+    pti_reference = levels.ratioed("pti_reference", PTI.up, Device(levels.NFET, 0.42, 16.0),
+                                   reference=True)
     candidates = [_nti("nti_reference", 1.0, reference=True), _nti("nti_plain", 1.0), PTI,
                   pti_reference][::order]
     switching = _switching({"nti_reference": 0.50, "nti_plain": 0.56, "pti_x": 1.0,
@@ -397,6 +526,29 @@ def test_choose_never_takes_a_reference(order):
     assert max(scores.values()) == scores["nti_reference", "pti_reference"]
     assert scores["nti_plain", "pti_reference"] > scores["nti_plain", "pti_x"]
     assert scores["nti_reference", "pti_x"] > scores["nti_plain", "pti_x"]
+
+
+# The PTI misses at a recorded corner whichever NTI it meets, and the NTI that is worse there
+# must still win on the sign-off corners.
+@pytest.mark.parametrize("recorded", ["ff", "sf", "fs"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_ignores_recorded_corners(recorded, order):
+    candidates = [_nti("nti_skew", 1.0), _nti("nti_plain", 1.0), PTI][::order]
+    switching = _switching({"nti_skew": {recorded: 0.70, "other": 0.54},
+                            "nti_plain": {recorded: 0.60, "other": 0.55},
+                            "pti_x": {recorded: 0.95, "other": 1.0}})
+    nti, pti, placements, scores = levels.choose(candidates, switching)
+    assert nti.name == "nti_skew"
+    assert scores["nti_skew", "pti_x"] == pytest.approx(50.0)
+    assert set(placements) == {k.name for k in levels.SWEEP_CORNERS}
+    assert levels.shortfalls(placements[recorded])
+
+
+def test_choose_refuses_when_every_pti_is_a_reference():
+    reference = levels.ratioed("pti_reference", PTI.up, PTI.down, reference=True)
+    with pytest.raises(LevelsError, match="a PTI that is not a reference"):
+        levels.choose([_nti("nti_plain", 1.0), reference], _switching(
+            {"nti_plain": 0.55, "pti_reference": 1.0}))
 
 
 def test_choose_skips_large_nti():
@@ -415,13 +567,18 @@ def _recorded():
             for c in data["candidate"] for k in levels.SWEEP_CORNERS for t in levels.TEMPS}
 
 
-def _fake_sweep(monkeypatch, out, moved=0.0):
-    """Run the sweep with the second pass of the NTI at ss 25 C moved by ``moved`` volts."""
-    recorded = _recorded()
+def _simulator(moved=0.0, points=None):
+    """Stand-in for one ngspice run. The second pass of the NTI at ss 25 C is moved by ``moved``
+    volts, and ``points`` maps a candidate and corner to a switching point in place of the
+    recorded ones."""
+    recorded = _recorded() if points is None else None
 
     def simulate(job):
         candidate, corner, temp, vmid, folder = job
-        vsw = recorded[candidate.name, corner.name, temp]
+        if points is None:
+            vsw = recorded[candidate.name, corner.name, temp]
+        else:
+            vsw = points(candidate, corner)
         if "chosen" in folder.parts and (candidate.literal, corner.name, temp) == ("nti", "ss", 25):
             vsw += moved
         figures = {"vsw": vsw, "vsw_last": vsw, "idd_mid": 1e-8, "idrive_up": 1e-6,
@@ -431,7 +588,11 @@ def _fake_sweep(monkeypatch, out, moved=0.0):
             figures[f"idd_{name}"] = 1e-9 * (index + 1)
         return figures
 
-    monkeypatch.setattr(levels, "_simulate", simulate)
+    return simulate
+
+
+def _fake_sweep(monkeypatch, out, moved=0.0, points=None):
+    monkeypatch.setattr(levels, "_simulate", _simulator(moved, points))
     return levels.sweep(out)
 
 
@@ -439,35 +600,91 @@ def test_sweep_writes_what_it_chose(tmp_path, monkeypatch):
     out = tmp_path / "levels.toml"
     recorded = _recorded()
     committed = levels.read()
-    with pytest.raises(MarginError, match=r"wrote .* ss: nti_margin_mv -2.1 mV, pti_margin_mv -2.1 mV"):
-        _fake_sweep(monkeypatch, out)
+    elapsed, misses = _fake_sweep(monkeypatch, out)
     text = out.read_text()
     assert text.splitlines()[0] == ("# Generated by `python -m axtern.levels sweep` from "
                                     f"{levels.SWEEP_SOURCES}; do not edit.")
     assert {literal: c.name for literal, c in levels.literals(out).items()} == \
-           {"nti": "nti_g", "pti": "pti_a"}
+           {"nti": "nti_g", "pti": "pti_d"}
     for name, corner in levels.read(out).items():
         placement = levels.evaluate(corner.vdd,
                                     [recorded["nti_g", name, t] for t in levels.TEMPS],
-                                    [recorded["pti_a", name, t] for t in levels.TEMPS])
+                                    [recorded["pti_d", name, t] for t in levels.TEMPS])
         assert f'name = "{name}"' in text and f"vmid = {placement.vmid!r}\n" in text
-        assert corner.vmid == placement.vmid
-        assert corner.vmid == pytest.approx(committed[name].vmid, abs=1.01e-4)
+        assert corner.vmid == placement.vmid == committed[name].vmid
         assert corner.meets_limit == committed[name].meets_limit
         assert corner.nti_margin_mv == pytest.approx(placement.nti_margin_mv, abs=0.05)
+    assert [text.split(":")[0] for text in misses] == \
+           [name for name, c in committed.items() if not c.signoff and not c.meets_limit]
     assert not list(tmp_path.glob(".*.part"))
 
 
 def test_sweep_second_pass_within_half_a_millivolt(tmp_path, monkeypatch):
-    with pytest.raises(MarginError, match="wrote"):
-        _fake_sweep(monkeypatch, tmp_path / "levels.toml", moved=0.0004)
-    assert levels.corner("ss", tmp_path / "levels.toml").nti_vsw[25] == 0.5369
+    _fake_sweep(monkeypatch, tmp_path / "levels.toml", moved=0.0004)
+    assert levels.corner("ss", tmp_path / "levels.toml").nti_vsw[25] == \
+        levels.corner("ss").nti_vsw[25]
 
 
 def test_sweep_second_pass_just_past_half_a_millivolt(tmp_path, monkeypatch):
-    with pytest.raises(LevelsError, match=r"nti_g at ss 25 C switched at 0.5375 V in the second pass"):
+    vsw = levels.corner("ss").nti_vsw[25] + 0.0006
+    with pytest.raises(LevelsError, match=f"nti_g at ss 25 C switched at {vsw:.4f} V in the second pass"):
         _fake_sweep(monkeypatch, tmp_path / "levels.toml", moved=0.0006)
     assert list(tmp_path.iterdir()) == []
+
+
+# RECORDED CORNERS
+# Every NTI switches at 0.55 V and the PTI at 1.05 V, except where a test moves the PTI.
+
+def _points(pti_at):
+    def points(candidate, corner):
+        if candidate.literal == "nti":
+            return 0.55
+        return pti_at.get(corner.name, 1.05)
+    return points
+
+
+def test_sweep_reports_a_recorded_miss_and_passes(tmp_path, monkeypatch):
+    out = tmp_path / "levels.toml"
+    elapsed, misses = _fake_sweep(monkeypatch, out, points=_points({"sf": 0.90}))
+    # sf: VMID stays on the NTI's bound, 0.55 + 0.18 + 0.02 V, and the PTI takes the miss.
+    assert misses == ["sf: pti_margin_mv -30.0 mV"]
+    corners = levels.read(out)
+    assert not corners["sf"].meets_limit and corners["sf"].vmid == 0.75
+    assert corners["sf"].nti_margin_mv == pytest.approx(levels.LIMIT_MV)
+    assert all(c.meets_limit for name, c in corners.items() if name != "sf")
+
+
+def test_sweep_fails_on_a_signoff_miss_and_names_recorded_ones(tmp_path, monkeypatch):
+    out = tmp_path / "levels.toml"
+    with pytest.raises(MarginError, match=r"wrote .* at sign-off corner ss: pti_margin_mv -20.0 mV; "
+                                          r"recorded corner fs: pti_margin_mv -30.0 mV$"):
+        _fake_sweep(monkeypatch, out, points=_points({"ss": 0.87, "fs": 0.90}))
+    corners = levels.read(out)
+    assert [name for name, c in corners.items() if not c.meets_limit] == ["ss", "fs"]
+
+
+@pytest.mark.parametrize("pti_at, status, err", [
+    ({}, 0, ""),
+    ({"sf": 0.90, "ff": 0.95}, 0,
+     "miss at recorded corner ff: pti_margin_mv -10.0 mV (recorded only, so the sweep still passes)\n"
+     "miss at recorded corner sf: pti_margin_mv -30.0 mV (recorded only, so the sweep still passes)\n"),
+    ({"ss": 0.87}, 1, r"error: wrote {out} after [0-9]+ s, but no VMID holds every margin at 20 mV "
+                      r"with nti_c and pti_d at sign-off corner ss: pti_margin_mv -20.0 mV\n"),
+])
+def test_sweep_command_reports_misses(tmp_path, monkeypatch, capsys, pti_at, status, err):
+    out = tmp_path / "levels.toml"
+    monkeypatch.setattr(levels, "LEVELS_FILE", out)
+    monkeypatch.setattr(levels, "_simulate", _simulator(points=_points(pti_at)))
+    assert levels.main(["sweep"]) == status
+    printed, error = capsys.readouterr()
+    if status:
+        assert re.fullmatch(err.format(out=out), error)
+        assert printed == ""
+    else:
+        assert error == err
+        assert re.fullmatch(rf"wrote {out} in [0-9]+ s; every sign-off corner meets the 20 mV "
+                            r"margins\n", printed)
+    assert out.is_file()
 
 
 def test_sweep_refuses_too_many_jobs(tmp_path):
@@ -631,7 +848,7 @@ def test_corners_command_refuses_an_output_under_a_file(tmp_path, capsys):
     ("good", "corner 'tt' has no key 'nti_vout'"),
     ("short_vout", "nti_vout.85 = [1.8, 0.0179, 0.0009, 0.0] is not a list of 5 numbers"),
     ("missing_vsw_ff", "candidate 1 has no key 'vsw_ff'"),
-    ("string_margin", "candidate 2: worst_margin_mv = '-2.1' has the wrong type"),
+    ("string_margin", "candidate 2: window_margin_mv = '-2.1' has the wrong type"),
     ("one_temperature", "nti_vsw holds 25, not the swept"),
     ("binary", "is not a text file"),
 ])

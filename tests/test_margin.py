@@ -31,6 +31,32 @@ def test_low_margin_just_past_the_row():
     assert above == pytest.approx(levels.LIMIT_MV + 0.1) and above > row["min"]
 
 
+def test_pti_figures_against_hand_calculation():
+    result = margin.figures(1.078, vmid=0.7369, vdd=1.6, literal="pti")
+    assert result == {"vsw_mv": pytest.approx(1078.0),
+                      "margin_mv": pytest.approx(1078.0 - 736.9 - 160.0),
+                      "high_margin_mv": pytest.approx(1440.0 - 1078.0)}
+
+
+def test_high_margin_just_past_the_row():
+    config = tomllib.loads((ROOT / "signoff" / "axtern.toml").read_text())
+    row = next(row for row in config["spec"] if row["figure"] == "margin_pti.high_margin_mv")
+    assert row["name"] == "pti_high_margin_mv"
+    assert row["min"] == levels.LIMIT_MV
+    assert row["at"] == {"temp": list(levels.TEMPS)}
+    ss = levels.corner("ss")
+    edge = (1 - levels.DEVIATION) * ss.vdd - levels.LIMIT_MV / 1000
+    below = margin.figures(edge + 0.0001, ss.vmid, ss.vdd, "pti")["high_margin_mv"]
+    above = margin.figures(edge - 0.0001, ss.vmid, ss.vdd, "pti")["high_margin_mv"]
+    assert below == pytest.approx(levels.LIMIT_MV - 0.1) and below < row["min"]
+    assert above == pytest.approx(levels.LIMIT_MV + 0.1) and above > row["min"]
+
+
+def test_unknown_literal():
+    with pytest.raises(margin.MarginBenchError, match="unknown literal 'xti'"):
+        margin.figures(1.0, 0.8, 1.8, "xti")
+
+
 @pytest.mark.parametrize("first, last", [(0.53, 0.60), (0.60, 0.53)])
 def test_two_crossings_refused(first, last):
     with pytest.raises(levels.LevelsError, match="crosses VDD/2"):
@@ -67,17 +93,17 @@ def test_garbled_supply(monkeypatch, tmp_path):
 # BENCH AS SIGN-OFF RUNS IT
 # spice.run is replaced by a fixed switching point of 584.8 mV, so these tests start no ngspice.
 
-def _bench(monkeypatch, tmp_path, capsys, **settings):
+def _bench(monkeypatch, tmp_path, capsys, cell="axt_nti_1", vsw=0.5848, **settings):
     calls = []
 
     def run(deck, folder, corner, expect=()):
         calls.append((folder, corner))
-        return {"vsw": 0.5848, "vsw_last": 0.5848}
+        return {"vsw": vsw, "vsw_last": vsw}
 
     monkeypatch.setattr(margin.spice, "run", run)
     folder = tmp_path / "signoff"
     folder.mkdir()
-    environment = {"SIGNOFF_NETLIST": str(CASES / "axt_nti_1.spice"),
+    environment = {"SIGNOFF_NETLIST": str(CASES / f"{cell}.spice"),
                    "SIGNOFF_HEADER": str(CASES / "header_tt.spice"),
                    "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_VMID": "0.8199"}
     for key, value in (environment | settings).items():
@@ -85,7 +111,7 @@ def _bench(monkeypatch, tmp_path, capsys, **settings):
             monkeypatch.delenv(key, raising=False)
         else:
             monkeypatch.setenv(key, value)
-    status = margin.main(["axt_nti_1", "--signoff"])
+    status = margin.main([cell, "--signoff"])
     out, err = capsys.readouterr()
     return status, out, err, folder, calls
 
@@ -97,6 +123,21 @@ def test_bench_prints_margins(monkeypatch, tmp_path, capsys):
     assert calls == [(folder / "margin_axt_nti_1", (CASES / "header_tt.spice").read_text())]
     assert (folder / "margin_axt_nti_1" / "cell.spice").read_text() == \
         (CASES / "axt_nti_1.spice").read_text()
+
+
+def test_pti_bench_prints_margins(monkeypatch, tmp_path, capsys):
+    status, out, err, folder, calls = _bench(monkeypatch, tmp_path, capsys, cell="axt_pti_1",
+                                             vsw=1.1664)
+    assert (status, err) == (0, "")
+    assert out == "vsw_mv = 1166.40\nmargin_mv = 166.50\nhigh_margin_mv = 453.60\n"
+    assert calls == [(folder / "margin_axt_pti_1", (CASES / "header_tt.spice").read_text())]
+
+
+def test_pti_bench_refuses_the_nti_netlist(monkeypatch, tmp_path, capsys):
+    status, out, err, folder, calls = _bench(monkeypatch, tmp_path, capsys, cell="axt_pti_1",
+                                             SIGNOFF_NETLIST=str(CASES / "axt_nti_1.spice"))
+    assert (status, out, calls) == (1, "", [])
+    assert err == f"axtern.margin: axt_pti_1: {CASES / 'axt_nti_1.spice'} has no subcircuit axt_pti_1\n"
 
 
 def test_bench_takes_vmid_from_signoff(monkeypatch, tmp_path, capsys):
@@ -160,3 +201,42 @@ def test_schematic_switching_point_matches_levels_study(tmp_path):
     header.write_text(spice.header("tt", 25, {"vdd": tt.vdd, "vmid": tt.vmid}))
     result = margin.measure("axt_nti_1", tmp_path / "axt_nti_1.spice", header, tmp_path, tt.vdd, tt.vmid)
     assert result["vsw_mv"] == pytest.approx(tt.nti_vsw[25] * 1000, abs=2.0)
+
+
+def _schematic(cell, folder):
+    subprocess.run([ROOT / "scripts" / "netlist.sh", cell, folder], check=True, capture_output=True)
+    return folder / f"{cell}.spice"
+
+
+def test_pti_schematic_switching_point_matches_levels_study(tmp_path):
+    netlist = _schematic("axt_pti_1", tmp_path)
+    tt = levels.corner("tt")
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header("tt", 25, {"vdd": tt.vdd, "vmid": tt.vmid}))
+    result = margin.measure("axt_pti_1", netlist, header, tmp_path, tt.vdd, tt.vmid)
+    assert result["vsw_mv"] == pytest.approx(tt.pti_vsw[25] * 1000, abs=2.0)
+    assert result["high_margin_mv"] == pytest.approx(
+        levels.pti_high_margin_mv(tt.pti_vsw[25], tt.vdd), abs=2.0)
+
+
+# The cell's gain near its switching point is about 5000 V/V at tt 25 C, so the committed
+# switching point, rounded to 0.1 mV, can leave the output anywhere between the rails. Operating
+# points 1 mV to each side must put it on the right rail instead, which a swapped edge or a
+# wrong scale would not.
+OP_STEP_V = 0.001
+OP_RAIL_SHARE = 0.1             # of VDD, from the rail
+
+
+def test_pti_operating_points_around_the_switching_point(tmp_path):
+    netlist = _schematic("axt_pti_1", tmp_path / "cell")
+    tt = levels.corner("tt")
+    vsw = tt.pti_vsw[25]
+    folder = tmp_path / "op"
+    folder.mkdir()
+    (folder / "cell.spice").write_text(netlist.read_text())
+    header = spice.header("tt", 25, {"vdd": tt.vdd, "vmid": tt.vmid, "vsw": vsw, "step": OP_STEP_V})
+    result = spice.run(CASES / "pti_op.sp", folder, header,
+                       expect=("vout_below", "vout_at", "vout_above"))
+    assert result["vout_below"] > (1 - OP_RAIL_SHARE) * tt.vdd
+    assert result["vout_above"] < OP_RAIL_SHARE * tt.vdd
+    assert result["vout_below"] >= result["vout_at"] >= result["vout_above"]

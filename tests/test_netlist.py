@@ -109,6 +109,39 @@ def test_nti_device_parameters(tmp_path):
                      for device in (chosen.up, chosen.down)}
 
 
+# Drain, gate and source of each role of the diode-stack PTI in axt_pti_1's schematic
+PTI_TERMINALS = {
+    "up": ("stage", "A", "VPWR"),
+    "down": ("stage", "A", "stack"),
+    "diode": ("stack", "stack", "VGND"),
+    "mid_up": ("inner", "stage", "VPWR"),
+    "mid_down": ("inner", "stage", "VGND"),
+    "out_up": ("Y", "inner", "VPWR"),
+    "out_down": ("Y", "inner", "VGND"),
+}
+
+
+def test_pti_device_parameters(tmp_path):
+    result = run_netlist("axt_pti_1", tmp_path, tmp_home=tmp_path / "home")
+    assert result.returncode == 0, result.stderr
+    roles = {terminals: role for role, terminals in PTI_TERMINALS.items()}
+    sizes = {}
+    for line in (tmp_path / "axt_pti_1.spice").read_text().splitlines():
+        if line.startswith("XM"):
+            params = dict(word.split("=", 1) for word in line.split() if "=" in word)
+            assert params["nf"] == "1"
+            words = [word for word in line.split() if "=" not in word]
+            role = roles[tuple(words[1:4])]
+            assert role not in sizes
+            sizes[role] = (words[-1], float(params["W"]), float(params["L"]), int(params["m"]))
+
+    # The schematic must hold the devices that the levels study swept, role by role.
+    chosen = levels.literals()["pti"]
+    assert chosen.form == "diode"
+    assert sizes == {role: (device.model, device.w, device.l, device.fingers)
+                     for role, device in chosen.devices}
+
+
 # FAILURES
 def test_unknown_cell_fails(tmp_path):
     result = run_netlist("nokit", tmp_path)

@@ -1,10 +1,12 @@
 [nti]
 candidate = "nti_g"
+form = "skewed"
 up = {model = "sky130_fd_pr__pfet_01v8_hvt", w = 0.42, l = 2.0, count = 1, fingers = 1}
 down = {model = "sky130_fd_pr__nfet_01v8", w = 0.5, l = 0.35, count = 1, fingers = 2}
 
 [pti]
 candidate = "pti_a"
+form = "ratioed"
 up = {model = "sky130_fd_pr__pfet_01v8_hvt", w = 4.0, l = 0.15, count = 1, fingers = 1}
 down = {model = "sky130_fd_pr__nfet_01v8", w = 0.42, l = 8.0, count = 2, fingers = 1}
 

@@ -1,10 +1,12 @@
 [nti]
 candidate = "nti_g"
+form = "skewed"
 up = {model = "sky130_fd_pr__pfet_01v8_hvt", w = 0.42, l = 2.0, count = 1, fingers = 1}
 down = {model = "sky130_fd_pr__nfet_01v8", w = 0.5, l = 0.35, count = 1, fingers = 2}
 
 [pti]
 candidate = "pti_a"
+form = "ratioed"
 up = {model = "sky130_fd_pr__pfet_01v8_hvt", w = 4.0, l = 0.15, count = 1, fingers = 1}
 down = {model = "sky130_fd_pr__nfet_01v8", w = 0.42, l = 8.0, count = 2, fingers = 1}
 
@@ -68,6 +70,7 @@ pti_idd_na = {25 = [3.191e-05, 109.0, 420.2, 928.3, 0.002644], 85 = [0.0003951, 
 [[candidate]]
 name = "nti_g"
 literal = "nti"
+form = "skewed"
 up = {model = "sky130_fd_pr__pfet_01v8_hvt", w = 0.42, l = 2.0, count = 1, fingers = 1}
 down = {model = "sky130_fd_pr__nfet_01v8", w = 0.5, l = 0.35, count = 1, fingers = 2}
 small = true
@@ -85,11 +88,12 @@ idrive_down_ua_tt = {25 = 269.8, 85 = 235.0, 100 = 227.4}
 idrive_down_ua_ss = {25 = 172.5, 85 = 150.9, 100 = 146.3}
 idrive_down_ua_ff = {25 = 368.8, 85 = 321.9, 100 = 311.6}
 paired_with = "pti_a"
-worst_margin_mv = -2.1
+window_margin_mv = -2.1
 
 [[candidate]]
 name = "pti_a"
 literal = "pti"
+form = "ratioed"
 up = {model = "sky130_fd_pr__pfet_01v8_hvt", w = 4.0, l = 0.15, count = 1, fingers = 1}
 down = {model = "sky130_fd_pr__nfet_01v8", w = 0.42, l = 8.0, count = 2, fingers = 1}
 small = false
@@ -107,4 +111,4 @@ idrive_down_ua_tt = {25 = 3.421, 85 = 2.773, 100 = 2.644}
 idrive_down_ua_ss = {25 = 2.141, 85 = 1.783, 100 = 1.71}
 idrive_down_ua_ff = {25 = 4.764, 85 = 3.802, 100 = 3.612}
 paired_with = "nti_g"
-worst_margin_mv = -2.1
+window_margin_mv = -2.1
