@@ -31,7 +31,7 @@ INPUT_LABELS = ("0", "VMID - 10%", "VMID", "VMID + 10%", "VDD")
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 SMALL_CELL_MAX_W = 1.0          # NTI fingers up to this width fit a cell of about 7 sites
-SMALL_CELL_MAX_L = 2.0          # at 2 um the NTI pull-up is as strong as the PTI pull-down at ss 25 C
+SMALL_CELL_MAX_L = 2.0          # a longer NTI pull-up gives less than 2.17 uA of drive at ss 25 C
 HEADROOM_MV = 2 * LIMIT_MV      # NTI margin that VMID is placed for, see evaluate
 
 
@@ -617,7 +617,8 @@ def choose(candidates, switching):
 
 
 def misses(placements):
-    """Return the short margins of each corner as text, sign-off corners first."""
+    """Return the short margins of the sign-off corners and of the recorded corners, as two
+    lists of text."""
     found = [(k, shortfalls(placements[k.name])) for k in SWEEP_CORNERS]
     return ([f"{k.name}: {', '.join(short)}" for k, short in found if short and k.signoff],
             [f"{k.name}: {', '.join(short)}" for k, short in found if short and not k.signoff])

@@ -60,8 +60,9 @@ We place VMID low rather than at the middle of the window for these reasons:
   1.47 ns with VMID 0.695 V and 4.05 ns with 0.797 V. The middle of the ss window is now 0.8075 V,
   above both.
 - The first-stage pull-up of axt_pti_1 has only VDD - VMID on its gate when its input falls from 2
-  to 1 (R11). The review measured that edge at 5.85 ns with VMID 0.695 V and 27.9 ns with 0.797 V
-  (ss 25 C, input 2 to VMID), so a lower VMID speeds it up as well.
+  to 1 (R11). With a 0.42 um pull-up the review measured that edge at 5.85 ns with VMID 0.695 V and
+  27.9 ns with 0.797 V (ss 25 C, input 2 to VMID), so a lower VMID speeds it up as well. The drawn
+  cell takes 3.011 ns at the new ss VMID (see "After extraction").
 
 The ss VMID of 0.7369 V lies between the two VMIDs that the review measured, 42 mV over the first
 landing's 0.6948 V. The tt VMID is 0.8048 V.
