@@ -133,7 +133,11 @@ def test_pti_device_parameters(tmp_path):
             words = [word for word in line.split() if "=" not in word]
             role = roles[tuple(words[1:4])]
             assert role not in sizes
+            assert words[4] == ("VPB" if words[-1] == levels.PFET_HVT else "VNB")
             sizes[role] = (words[-1], float(params["W"]), float(params["L"]), int(params["m"]))
+
+    name, ports, _ = read_subckt(tmp_path / "axt_pti_1.spice")
+    assert (name, ports) == ("axt_pti_1", KNOWN["axt_nti_1"]["ports"])
 
     # The schematic must hold the devices that the levels study swept, role by role.
     chosen = levels.literals()["pti"]

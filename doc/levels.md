@@ -83,7 +83,8 @@ A miss at a recorded corner is reported but does not fail the sweep:
 
 A miss at a sign-off corner writes the file too and then exits with 1, naming every missed corner,
 sign-off and recorded. Where the window is empty, VMID stays on the NTI's bound, so the NTI keeps
-20 mV and the PTI takes the whole shortfall, as R12 asks for the skew corners.
+20 mV and the PTI takes the whole shortfall, which is what review finding R12 asks of the skew
+corners.
 
 Note that the skew corners differ in die, not in supply, so one 1.80 V VMID would have to serve tt,
 sf and fs at once. From the switching points in tech/levels.toml that VMID must lie between 0.8450 V
