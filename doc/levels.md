@@ -64,6 +64,13 @@ We place VMID low rather than at the middle of the window for these reasons:
   27.9 ns with 0.797 V (ss 25 C, input 2 to VMID), so a lower VMID speeds it up as well. The drawn
   cell takes 3.011 ns at the new ss VMID (see "After extraction").
 
+A lower VMID has one cost. The NTI's overdrive for a level-1 input at the low end of the swing rule
+(VMID - 10%) is its margin plus 20 mV, so its edge slows as VMID falls. The dual-rail literal (the
+inverse of the NTI of AN) for AN stepping from 0 to VMID - 10% takes 5.97 ns at ss 25 C with VMID
+0.797 V, 18.9 ns with 0.737 V, and never switches with 0.695 V (doc/sizing.md, section "Edges at
+ss"). The extracted cells gave 19.06 ns at the new ss VMID (see "After extraction"). This is why VMID
+is not placed closer to the NTI's bound than twice the limit.
+
 The ss VMID of 0.7369 V lies between the two VMIDs that the review measured, 42 mV over the first
 landing's 0.6948 V. The tt VMID is 0.8048 V.
 
