@@ -65,7 +65,7 @@ We place VMID low rather than at the middle of the window for these reasons:
   cell takes 3.011 ns at the new ss VMID (see "After extraction").
 
 A lower VMID has one cost. The NTI's overdrive for a level-1 input at the low end of the swing rule
-(VMID - 10%) is its margin plus 20 mV, so its edge slows as VMID falls. The dual-rail literal (the
+(VMID - 10%) is its margin, so its edge slows as VMID falls. The dual-rail literal (the
 inverse of the NTI of AN) for AN stepping from 0 to VMID - 10% takes 5.97 ns at ss 25 C with VMID
 0.797 V, 18.9 ns with 0.737 V, and never switches with 0.695 V (doc/sizing.md, section "Edges at
 ss"). The extracted cells gave 19.06 ns at the new ss VMID (see "After extraction"). This is why VMID
