@@ -22,9 +22,9 @@ KIT_GRID_CELL = "sky130_fd_sc_hd__inv_1"
 TEMPLATE = "del_1_7_7"
 GRID_SIZE = 7
 CENTRE = (3, 3)                 # grid point of the Verilog delays and the arcs bench
-CAPACITANCE_POINT = (0, 0)      # fastest ramp and smallest load, for the pin's own charge
+CAPACITANCE_POINT = (3, 0)      # centre slew and smallest load
 
-MAX_STEP = 100e-12              # R7: a 500 ps step put the ss fall slew 46% off a 2 ps reference
+MAX_STEP = 25e-12               # R7 asks for 100 ps or less; at 50 ps a YN rise slew of axt_and2n_1 was 4% off
 EDGE_START = 0.2e-9
 SLEW_SHARE = 0.6                # a linear ramp spends 60% of its time between 20 and 80%
 WINDOW_STEPS = 200              # a short window gets a finer step than MAX_STEP, for fast edges
@@ -514,12 +514,19 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
         outputs[out] = {"edge": "rise" if end > start else "fall", "delay": middle - input_middle,
                         "slew": slew, "step": nominal}
 
+    # Energy counts the driven inputs as sources too, because a pass device charges the load from
+    # an input. Taking half the load's C V^2 from the supplies alone made and2n's energy negative.
     volts = {"VPWR": supply.vdd, "VMID": supply.vmid}
-    power = [sum(-volts[name] * vector(f"{name.lower()}#branch")[k] for name in SUPPLIES)
+    driven = cell.inputs + tuple(cell.complements)
+    currents = {name: vector(f"{name.lower()}#branch") for name in SUPPLIES}
+    inputs = {pin: (vector(pin.lower()), vector(f"v_{pin.lower()}#branch")) for pin in driven}
+    power = [sum(-volts[name] * currents[name][k] for name in SUPPLIES)
+             + sum(-voltage[k] * current[k] for voltage, current in inputs.values())
              for k in range(len(times))]
+    static_in = sum(-supply.volts(after[pin]) * static_inputs[pin] for pin in driven)
     window = times[-1] - EDGE_START
     load_energy = sum(0.5 * load_pf * 1e-12 * info["step"] ** 2 for info in outputs.values())
-    energy = integral(times, power, EDGE_START) - static_w * window - load_energy
+    energy = integral(times, power, EDGE_START) - (static_w + static_in) * window - load_energy
 
     # Input charge is taken over the ramp only. Later current is the output load charged through a
     # pass device, or contention while a literal switches, and neither belongs in the pin capacitance.
@@ -698,8 +705,7 @@ def with_complements(cell, tables):
 def pin_capacitance(result, cell=None):
     """Return each driven pin's rise and fall capacitance (pF), the worst over pairs.
 
-    It is taken at the fastest ramp and the smallest load, where a pass device
-    or a switching literal has no time to carry charge on; a pin with no rise
+    It is taken at the centre slew and the smallest load; a pin with no rise
     or no fall there raises CharacteriseError.
     """
     cell = cell or cell_model(result["cell"])
@@ -820,7 +826,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="a sign-off corner of tech/levels.toml")
     parser.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
     parser.add_argument("--out", type=Path, help="result file (JSON)")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="seconds; default 100 ps")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="seconds; default 25 ps")
     parser.add_argument("--signoff", action="store_true",
                         help="run as sign-off's arcs bench against the committed Liberty of its corner")
     args = parser.parse_args(argv)

@@ -168,6 +168,36 @@ def test_capacitance_leaves_out_charge_after_the_ramp():
     assert pass_input_run(ramp_end - 11e-12)["capacitance"]["A"] == pytest.approx(20e-15 + 10e-15 / 1.8, rel=0.02)
 
 
+def pass_charged_rise(load_pf, drop=()):
+    """An input that charges the output load through a pass device, the supplies idle."""
+    supply = characterise.Supply(1.8, 0.82)
+    ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
+    times = sorted({k * 1e-12 for k in range(0, 3001)} | {characterise.EDGE_START, ramp_end})
+    charge_current = load_pf * 1e-12 * 1.8 / 0.2e-9
+    a, current, y = [], [], []
+    for t in times:
+        share = min(max((t - characterise.EDGE_START) / (ramp_end - characterise.EDGE_START), 0.0), 1.0)
+        a.append(1.8 * share)
+        current.append(-charge_current if 0.5e-9 < t < 0.7e-9 else 0.0)
+        y.append(0.0 if t < 0.5e-9 else 1.8 if t > 0.7e-9 else 1.8 * (t - 0.5e-9) / 0.2e-9)
+    zeros = [0.0] * len(times)
+    vectors = {"time": times, "v(a)": a, "v(y)": y, "i(vpwr)": zeros, "i(vmid)": zeros, "i(v_a)": current}
+    for name in drop:
+        del vectors[name]
+    case = characterise.Case("A", 0, 2, (), (("Y", 0, 2),))
+    return characterise.measure_run(vectors, NTI, case, supply, load_pf, 0.01, 0.0, {"A": 0.0})
+
+
+def test_energy_of_a_load_charged_from_the_input():
+    # The input source gives C V^2, half of it stored in the load, so the cell's own share is the other half.
+    assert pass_charged_rise(0.1)["energy"] == pytest.approx(0.5 * 0.1e-12 * 1.8 ** 2, rel=0.02)
+
+
+def test_energy_without_the_input_current_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no vector v_a#branch"):
+        pass_charged_rise(0.1, drop=("i(v_a)",))
+
+
 # MIDPOINT AND SLEW
 
 def ramp(start, end, t_start, t_end, stop=10.0, points=1001):
@@ -394,7 +424,8 @@ def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make cells first")
     ports = characterise.subckt_ports(netlist.read_text(), cell_name)
-    start_time, ramp = 0.2e-9, 0.01e-9 / characterise.SLEW_SHARE
+    slew_ns = characterise.kit_grid()[0][characterise.CAPACITANCE_POINT[0]]
+    start_time, ramp = 0.2e-9, slew_ns * 1e-9 / characterise.SLEW_SHARE
     supply = characterise.Supply(corner.vdd, corner.vmid)
     lines = [f"axtern pin charge of {cell_name}", ".include corner.spice", ".include cell.spice",
              ".option gmin=1e-15 method=gear", "vpwr VPWR 0 {vdd}", "vmid VMID 0 {vmid}", "vgnd VGND 0 0"]
@@ -428,15 +459,16 @@ def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
 
 @pytest.mark.parametrize("cell_name", ["axt_nti_1", "axt_and2n_1"])
 def test_pin_capacitance_against_charge(cell_name, tmp_path):
-    # The A rise capacitance is the worst Q/V over the rising steps of A, charge taken over the 10 ps
-    # input ramp. For axt_and2n_1 the whole-window charge of A 0->1 with B at 2 is also taken, to show
-    # what the ramp leaves out (the output load and contention while the NTI of A switches).
+    # The A rise capacitance is the worst Q/V over the rising steps of A, with the charge taken over
+    # the input ramp at the centre slew. For axt_and2n_1 the whole-window charge of A 0->1 with B at 2
+    # is also taken, to show what is left out after the ramp (the output load and contention while
+    # the NTI of A switches).
     corner = levels.corner("tt")
     library = liberty.parse(TT_LIBRARY.read_text())
     written = float(library.one("cell", cell_name).one("pin", "A").attributes["rise_capacitance"])
     steps = [case for case in characterise.cases(characterise.cell_model(cell_name))
              if case.pin == "A" and case.end > case.start]
-    ramp = 0.01e-9 / characterise.SLEW_SHARE
+    ramp = characterise.kit_grid()[0][characterise.CAPACITANCE_POINT[0]] * 1e-9 / characterise.SLEW_SHARE
     charges = ramp_charges(tmp_path, cell_name, corner, "A", steps, ramp)
     assert written == pytest.approx(max(charges), rel=0.05)
     if cell_name == "axt_and2n_1":
@@ -454,6 +486,18 @@ def test_energy_against_load_cv2(tt_nti):
     half_cv2 = 0.5 * (loads[-1] - loads[0]) * 1.8 ** 2
     assert rise[0][-1] - rise[0][0] == pytest.approx(half_cv2, rel=0.1)
     assert fall[0][-1] - fall[0][0] == pytest.approx(-half_cv2, rel=0.1)
+
+
+def test_pass_output_energy_does_not_take_the_load_from_the_supplies():
+    # Y of axt_and2n_1 is charged through the pass devices from A or B, so its rise plus fall energy
+    # must not move with the load by C VDD^2, as it would for an output that a supply charges.
+    library = liberty.parse(TT_LIBRARY.read_text())
+    pin = library.one("cell", "axt_and2n_1").one("pin", "Y")
+    for power in pin.find("internal_power"):
+        _, loads, rise = liberty.read_table(power.one("rise_power"))
+        _, _, fall = liberty.read_table(power.one("fall_power"))
+        change = (rise[0][-1] + fall[0][-1]) - (rise[0][0] + fall[0][0])
+        assert abs(change) < 0.1 * (loads[-1] - loads[0]) * 1.8 ** 2, power.attributes["related_pin"]
 
 
 def test_leakage_against_operating_point(tt_nti, tmp_path):

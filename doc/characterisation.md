@@ -10,8 +10,8 @@ and grid point inside `.control` and leaves build/char/CORNER/CELL.json. From th
 
 | corner | library | VDD (V) | VMID (V) | temperature |
 |---|---|---|---|---|
-| tt | lib/axtern__tt_025C_1v80.lib | 1.80 | 0.8199 | 25 C |
-| ss | lib/axtern__ss_100C_1v60.lib | 1.60 | 0.6948 | 100 C |
+| tt | lib/axtern__tt_025C_1v80.lib | 1.80 | 0.8048 | 25 C |
+| ss | lib/axtern__ss_100C_1v60.lib | 1.60 | 0.7369 | 100 C |
 
 Make runs one characterisation per cell and corner, so `make -j` sets how many run at once. `make
 commit-views` copies the libraries into lib/, the Verilog models into verilog/ and the leakage table
@@ -40,15 +40,25 @@ characteriser reads it from the PDK at each run.
 - Each delay and slew table holds, per grid point and output edge, the worst value over the pairs
   that move the output that way. Delay and slew are picked apart, so they may come from different
   pairs. The timing sense is negative or positive unate when every pair agrees.
-- Energy is the supply energy (VPWR and VMID) from the start of the edge, less the final state's
-  static power over the window and half the load's C times the output step squared. It is taken
+- Energy is the energy from VPWR, VMID and the driven inputs from the start of the edge, less the
+  final state's static power over the window and half the load's C times the output step squared.
+  The inputs count because a pass device charges the load from an input. With the supplies alone,
+  the rise plus fall energy of axt_and2n_1 came out near minus C VDD^2 (-555 fJ at 0.181 pF, tt).
+  Over a rise and a fall the charge of the input pin itself cancels out. It is taken
   over the steps between levels 0 and 2 only, because these are the edges that Liberty's function
   describes. The rise plus fall energy then follows the kit's convention. Where one step moves two
   outputs (Y and YN), each output's table gets half the energy, so a tool that adds up both pins
   counts the edge once.
-- Pin capacitance is the charge drawn from the input source from the start of the edge, less the
-  final state's static input current over the window, divided by the step. It is measured at the
-  grid centre (slew 0.122 ns, load 0.0095 pF) and is the worst over the pairs, per edge.
+- Pin capacitance is the charge drawn from the input source during its own ramp, less the final
+  state's static input current over the ramp, divided by the step. It is measured at the centre
+  slew (0.122 ns) and the smallest load (0.0005 pF), and is the worst over the pairs, per edge.
+  Current after the ramp is left out, because in a pass-transistor cell it is mostly the output
+  load charged through the pass device. Taken over the whole window at the grid centre, the load
+  put A of axt_and2n_1 at 126 fF.
+- The Miller charge of a literal that switches during the ramp is counted, and so is contention
+  during the ramp. In axt_and2n_1, A 0->1 with B at 2 drives Y through the pass pair while the NTI
+  of A, with only VMID on its gate, is slow to turn the pull-down of Y off. That pair sets the rise
+  capacitance of A.
 - A complement pin (AN, BN) has timing arcs with its pair's tables and the opposite sense, because
   both midpoints fall at the same time. It has no internal power of its own.
 - Leakage is an operating point per input state. States with every input at level 0 or 2 go into
@@ -62,9 +72,11 @@ VMID, and VPB and VNB are the n-well and p-well pins as in the kit.
 
 Each transient uses `.option gmin=1e-15 method=gear`. With the default trapezoidal method the supply
 current rang from point to point after the edge (about 7 uA either way at tt), which made the
-energy of a single point meaningless. The maximum time step is 100 ps (R7), or the window divided by
-200 where that is shorter. Without the finer step for short windows the fall slew of axt_nti_1 at
-the smallest load was up to 12.7% off a 2 ps run.
+energy of a single point meaningless. The maximum time step is 25 ps, or the window divided by 200
+where that is shorter. R7 asks for 100 ps or less, but at 100 ps the B to YN rise slew of
+axt_and2n_1 at ss was 5.6% off a 10 ps run (453 against 429 ps at the grid centre), and at 50 ps
+the A to YN rise slew was still 4.2% off. Without the finer step for short windows the fall slew of
+axt_nti_1 at the smallest load was up to 12.7% off a 2 ps run.
 
 The window starts at the ramp end plus 1 ns plus 400 kohm times the load. It doubles, at most six
 times, until every moving output has covered half its nominal step and changed by less than 0.5% of
