@@ -140,6 +140,16 @@ def cases(cell):
     return found
 
 
+def supply_driven(cell, assignment, output):
+    """Return True when only fixed levels, no input pin, pass to ``output`` at ``assignment``."""
+    levels = cell.input_levels(assignment)
+    sources = [branch.source for branch in cell.network.outputs[output]
+               if tdpl.transmits(cell.network, branch, levels)]
+    if not sources:
+        raise CharacteriseError(f"{cell.name}: nothing drives {output} at {levels}")
+    return all(isinstance(source, int) for source in sources)
+
+
 def case_records(steps):
     return [{"pin": case.pin, "start": case.start, "end": case.end, "side": [list(s) for s in case.side],
              "outputs": [list(o) for o in case.outputs]} for case in steps]
@@ -514,19 +524,18 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
         outputs[out] = {"edge": "rise" if end > start else "fall", "delay": middle - input_middle,
                         "slew": slew, "step": nominal}
 
-    # Energy counts the driven inputs as sources too, because a pass device charges the load from
-    # an input. Taking half the load's C V^2 from the supplies alone made and2n's energy negative.
+    # The load's C V^2 is the supplies' only where they alone drive the output at its higher level.
+    # A load charged through a pass device from an input is paid for by the input's driver.
     volts = {"VPWR": supply.vdd, "VMID": supply.vmid}
-    driven = cell.inputs + tuple(cell.complements)
-    currents = {name: vector(f"{name.lower()}#branch") for name in SUPPLIES}
-    inputs = {pin: (vector(pin.lower()), vector(f"v_{pin.lower()}#branch")) for pin in driven}
-    power = [sum(-volts[name] * currents[name][k] for name in SUPPLIES)
-             + sum(-voltage[k] * current[k] for voltage, current in inputs.values())
+    power = [sum(-volts[name] * vector(f"{name.lower()}#branch")[k] for name in SUPPLIES)
              for k in range(len(times))]
-    static_in = sum(-supply.volts(after[pin]) * static_inputs[pin] for pin in driven)
     window = times[-1] - EDGE_START
-    load_energy = sum(0.5 * load_pf * 1e-12 * info["step"] ** 2 for info in outputs.values())
-    energy = integral(times, power, EDGE_START) - (static_w + static_in) * window - load_energy
+    load_energy = 0.0
+    for out, start, end in case.outputs:
+        high = {**base, case.pin: case.end if end > start else case.start}
+        if supply_driven(cell, high, out):
+            load_energy += 0.5 * load_pf * 1e-12 * outputs[out]["step"] ** 2
+    energy = integral(times, power, EDGE_START) - static_w * window - load_energy
 
     # Input charge is taken over the ramp only. Later current is the output load charged through a
     # pass device, or contention while a literal switches, and neither belongs in the pin capacitance.
@@ -702,17 +711,18 @@ def with_complements(cell, tables):
     return timing
 
 
-def pin_capacitance(result, cell=None):
+def pin_capacitance(result, cell=None, point=CAPACITANCE_POINT):
     """Return each driven pin's rise and fall capacitance (pF), the worst over pairs.
 
-    It is taken at the centre slew and the smallest load; a pin with no rise
-    or no fall there raises CharacteriseError.
+    It is taken at ``point`` of the result's grid, by default the centre slew
+    and the smallest load; a pin with no rise or no fall there raises
+    CharacteriseError.
     """
     cell = cell or cell_model(result["cell"])
     steps = result["cases"]
     found = {}
     for record in result["runs"]:
-        if (record["slew"], record["load"]) != CAPACITANCE_POINT:
+        if (record["slew"], record["load"]) != point:
             continue
         case = steps[record["case"]]
         for pin, capacitance in record["capacitance"].items():
@@ -737,6 +747,7 @@ CHECKED_TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "s
                   "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "slew")}
 ARC_LIMIT_PCT = 5.0
 ARC_LIMIT_PS = 2.0
+CAPACITANCE_LIMIT_PCT = 5.0
 SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
                 "SIGNOFF_VMID")
 
@@ -749,10 +760,12 @@ def compare(table_ns, simulated_ns):
 
 
 def check(cell_name, netlist, header_text, supply, folder, library_path, step=CHECK_STEP, grid=None):
-    """Re-simulate every Liberty timing table of a cell at the grid centre, over every level pair.
+    """Re-simulate every Liberty timing table and pin capacitance of a cell, over every level pair.
 
-    Returns the bench figures: tables compared, tables off by more than 5%
-    and 2 ps, the worst errors, and the largest static supply current.
+    Tables are taken at the grid centre and capacitances at the centre slew
+    and smallest load.  Returns the bench figures: tables compared, tables
+    off by more than 5% and 2 ps, the worst errors, pin capacitances off by
+    more than 5%, and the largest static supply current.
     """
     from axtern import liberty
 
@@ -766,11 +779,15 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
         if name not in maps or abs(maps[name] - value) > 1e-6:
             raise CharacteriseError(f"{library_path}: {name} is {maps.get(name)} V, the corner's {value} V")
     slews, loads = grid or kit_grid()
-    point = ((slews[CENTRE[0]],), (loads[CENTRE[1]],))
-    result = characterise(cell_name, netlist, header_text, supply, folder, grid=point, step=step)
+    if CAPACITANCE_POINT[0] != CENTRE[0]:
+        raise CharacteriseError("the capacitance and the tables are not taken at one slew")
+    points = ((slews[CENTRE[0]],), (loads[CAPACITANCE_POINT[1]], loads[CENTRE[1]]))
+    result = characterise(cell_name, netlist, header_text, supply, folder, grid=points, step=step)
 
-    figures = {"tables": 0, "tables_off": 0, "worst_error_pct": 0.0, "worst_error_ps": 0.0}
+    figures = {"tables": 0, "tables_off": 0, "worst_error_pct": 0.0, "worst_error_ps": 0.0,
+               "capacitances": 0, "capacitance_off": 0, "worst_capacitance_error_pct": 0.0}
     if cell.inputs:
+        figures.update(capacitance_errors(library, cell, pin_capacitance(result, cell, point=(0, 0))))
         simulated = with_complements(cell, worst_tables(result, cell))
         written = liberty.arcs(library, cell_name)
         if set(simulated) != set(written):
@@ -780,12 +797,35 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
                 index_1, index_2, rows = written[key][name]
                 if abs(index_1[CENTRE[0]] - slews[CENTRE[0]]) > 1e-9 or abs(index_2[CENTRE[1]] - loads[CENTRE[1]]) > 1e-9:
                     raise CharacteriseError(f"{cell_name} {name}: the table's centre is not the kit grid's")
-                error_pct, error_ps, off = compare(rows[CENTRE[0]][CENTRE[1]], arc[edge_name][kind][0][0])
+                error_pct, error_ps, off = compare(rows[CENTRE[0]][CENTRE[1]], arc[edge_name][kind][0][1])
                 figures["tables"] += 1
                 figures["tables_off"] += off
                 figures["worst_error_pct"] = max(figures["worst_error_pct"], error_pct)
                 figures["worst_error_ps"] = max(figures["worst_error_ps"], error_ps)
     figures["supply_current_na"] = max(abs(entry["power_nw"]) for entry in result["leakage"]) / supply.vdd
+    return figures
+
+
+def capacitance_errors(library, cell, simulated):
+    """Return the count of Liberty pin capacitances compared, those more than 5% off, and the worst error."""
+    from axtern import liberty
+
+    figures = {"capacitances": 0, "capacitance_off": 0, "worst_capacitance_error_pct": 0.0}
+    written = library.one("cell", cell.name)
+    for pin, edges in sorted(simulated.items()):
+        group = written.one("pin", pin)
+        for edge_name in ("rise", "fall"):
+            try:
+                value = float(group.attributes[f"{edge_name}_capacitance"])
+            except (KeyError, ValueError):
+                raise liberty.LibertyError(f"{cell.name} pin {pin}: no readable {edge_name}_capacitance") from None
+            if not edges[edge_name] > 0:
+                raise CharacteriseError(f"{cell.name} pin {pin}: simulated {edge_name} capacitance "
+                                        f"{edges[edge_name]:.4g} pF is not positive")
+            error_pct = 100.0 * abs(value - edges[edge_name]) / edges[edge_name]
+            figures["capacitances"] += 1
+            figures["capacitance_off"] += error_pct > CAPACITANCE_LIMIT_PCT
+            figures["worst_capacitance_error_pct"] = max(figures["worst_capacitance_error_pct"], error_pct)
     return figures
 
 

@@ -168,34 +168,65 @@ def test_capacitance_leaves_out_charge_after_the_ramp():
     assert pass_input_run(ramp_end - 11e-12)["capacitance"]["A"] == pytest.approx(20e-15 + 10e-15 / 1.8, rel=0.02)
 
 
-def pass_charged_rise(load_pf, drop=()):
-    """An input that charges the output load through a pass device, the supplies idle."""
+AND2N = characterise.cell_model("axt_and2n_1")
+
+
+def charged_rise(cell, case, load_pf, supply_current=0.0, drop=()):
+    """A rising step whose outputs are charged by ``supply_current`` from VPWR, else by the input."""
     supply = characterise.Supply(1.8, 0.82)
     ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
     times = sorted({k * 1e-12 for k in range(0, 3001)} | {characterise.EDGE_START, ramp_end})
-    charge_current = load_pf * 1e-12 * 1.8 / 0.2e-9
-    a, current, y = [], [], []
-    for t in times:
-        share = min(max((t - characterise.EDGE_START) / (ramp_end - characterise.EDGE_START), 0.0), 1.0)
-        a.append(1.8 * share)
-        current.append(-charge_current if 0.5e-9 < t < 0.7e-9 else 0.0)
-        y.append(0.0 if t < 0.5e-9 else 1.8 if t > 0.7e-9 else 1.8 * (t - 0.5e-9) / 0.2e-9)
-    zeros = [0.0] * len(times)
-    vectors = {"time": times, "v(a)": a, "v(y)": y, "i(vpwr)": zeros, "i(vmid)": zeros, "i(v_a)": current}
+    vectors = {"time": times}
+    for pin, level in cell.input_levels({**dict(case.side), case.pin: case.start}).items():
+        final = cell.input_levels({**dict(case.side), case.pin: case.end})[pin]
+        vectors[f"v({pin.lower()})"] = [
+            supply.volts(level) + (supply.volts(final) - supply.volts(level))
+            * min(max((t - characterise.EDGE_START) / (ramp_end - characterise.EDGE_START), 0.0), 1.0)
+            for t in times]
+        vectors[f"i(v_{pin.lower()})"] = [0.0] * len(times)
+    for out, start, end in case.outputs:
+        low, high = supply.volts(start), supply.volts(end)
+        vectors[f"v({out.lower()})"] = [low if t < 0.5e-9 else high if t > 0.7e-9
+                                        else low + (high - low) * (t - 0.5e-9) / 0.2e-9 for t in times]
+    vectors["i(vpwr)"] = [-supply_current if 0.5e-9 < t < 0.7e-9 else 0.0 for t in times]
+    vectors["i(vmid)"] = [0.0] * len(times)
     for name in drop:
         del vectors[name]
-    case = characterise.Case("A", 0, 2, (), (("Y", 0, 2),))
-    return characterise.measure_run(vectors, NTI, case, supply, load_pf, 0.01, 0.0, {"A": 0.0})
+    static = {pin: 0.0 for pin in cell.input_levels({**dict(case.side), case.pin: case.start})}
+    return characterise.measure_run(vectors, cell, case, supply, load_pf, 0.01, 0.0, static)
+
+
+def test_energy_of_a_load_charged_by_the_supply():
+    # VPWR gives C V^2, half of it stored in the load, so the cell's own share is the other half.
+    case = characterise.Case("A", 2, 0, (), (("Y", 0, 2),))
+    energy = charged_rise(NTI, case, 0.1, supply_current=0.1e-12 * 1.8 / 0.2e-9)["energy"]
+    assert energy == pytest.approx(0.5 * 0.1e-12 * 1.8 ** 2, rel=0.02)
 
 
 def test_energy_of_a_load_charged_from_the_input():
-    # The input source gives C V^2, half of it stored in the load, so the cell's own share is the other half.
-    assert pass_charged_rise(0.1)["energy"] == pytest.approx(0.5 * 0.1e-12 * 1.8 ** 2, rel=0.02)
+    # Y and YN of axt_and2n_1 are charged through pass devices, so the supplies owe nothing for the load.
+    case = characterise.Case("A", 0, 2, (("B", 2),), (("Y", 0, 2), ("YN", 2, 0)))
+    assert charged_rise(AND2N, case, 0.1)["energy"] == pytest.approx(0.0, abs=1e-18)
 
 
-def test_energy_without_the_input_current_fails():
-    with pytest.raises(characterise.CharacteriseError, match="no vector v_a#branch"):
-        pass_charged_rise(0.1, drop=("i(v_a)",))
+@pytest.mark.parametrize("assignment, output, expected", [
+    ({"A": 2, "B": 2}, "Y", False),
+    ({"A": 0, "B": 0}, "YN", True),
+    ({"A": 0, "B": 2}, "YN", False),
+    ({"A": 1, "B": 0}, "YN", False),
+])
+def test_supply_driven_outputs_of_and2n(assignment, output, expected):
+    assert characterise.supply_driven(AND2N, assignment, output) is expected
+
+
+def test_nti_output_is_always_supply_driven():
+    assert all(characterise.supply_driven(NTI, {"A": level}, "Y") for level in (0, 1, 2))
+
+
+def test_energy_without_the_supply_current_fails():
+    case = characterise.Case("A", 2, 0, (), (("Y", 0, 2),))
+    with pytest.raises(characterise.CharacteriseError, match="no vector vpwr#branch"):
+        charged_rise(NTI, case, 0.1, drop=("i(vpwr)",))
 
 
 # MIDPOINT AND SLEW
@@ -363,6 +394,41 @@ def test_arc_limit_just_past_each_side(table, simulated, off):
     assert characterise.compare(table / 1e3, simulated / 1e3)[2] is off
 
 
+def nti_library(rise, fall=None):
+    lines = ['library ("x") {', '    cell ("axt_nti_1") {', '        pin ("A") {']
+    if rise is not None:
+        lines.append(f"            rise_capacitance : {rise};")
+    lines.append(f"            fall_capacitance : {fall if fall is not None else 0.005};")
+    lines += ["        }", "    }", "}"]
+    return liberty.parse("\n".join(lines))
+
+
+@pytest.mark.parametrize("written, simulated, off", [
+    (0.01051, 0.010, 1), (0.01049, 0.010, 0), (0.00949, 0.010, 1), (0.00951, 0.010, 0),
+    (0.010, 0.01052, 0), (0.010, 0.01054, 1),
+])
+def test_capacitance_limit_just_past_each_side(written, simulated, off):
+    figures = characterise.capacitance_errors(nti_library(written), NTI, {"A": {"rise": simulated, "fall": 0.005}})
+    assert figures["capacitances"] == 2
+    assert figures["capacitance_off"] == off
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0060, 0.0050), (0.0050, 0.0060)])
+def test_capacitance_worst_error_in_both_orders(rise, fall):
+    figures = characterise.capacitance_errors(nti_library(rise, fall), NTI, {"A": {"rise": 0.005, "fall": 0.005}})
+    assert figures["worst_capacitance_error_pct"] == pytest.approx(20.0)
+
+
+def test_capacitance_missing_from_liberty_fails():
+    with pytest.raises(liberty.LibertyError, match="no readable rise_capacitance"):
+        characterise.capacitance_errors(nti_library(None), NTI, {"A": {"rise": 0.005, "fall": 0.005}})
+
+
+def test_capacitance_not_positive_fails():
+    with pytest.raises(characterise.CharacteriseError, match="not positive"):
+        characterise.capacitance_errors(nti_library(0.005), NTI, {"A": {"rise": 0.0, "fall": 0.005}})
+
+
 def test_arcs_bench_outside_signoff_fails(monkeypatch):
     for key in characterise.SIGNOFF_KEYS:
         monkeypatch.delenv(key, raising=False)
@@ -416,8 +482,8 @@ def test_rise_delay_against_pull_up_current(tt_nti):
 def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
     """Q/V of each step of ``pin`` in its own deck, one instance a step, with a 1 ps maximum step.
 
-    ngspice's own integral of the source current is taken from the ramp's start to ``window``
-    seconds after it, with 0.5 fF on every output.
+    ngspice's own integral of the source current is taken up to ``window`` seconds after the
+    ramp's start, with 0.5 fF on every output.
     """
     cell = characterise.cell_model(cell_name)
     netlist = ROOT / "build" / "extracted" / f"{cell_name}.spice"
@@ -441,9 +507,10 @@ def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
             lines.append(f"c{out}{number} {out}{number} 0 0.5f")
         nodes = " ".join(names.get(port, f"{port}{number}") for port in ports)
         lines.append(f"x{number} {nodes} {cell_name}")
-    lines += [".control", "tran 0.1p 3n 0 1p"]
+    lines += [".control", f"tran 0.1p {start_time + window!r} 0 1p"]
     for number in range(len(steps)):
-        lines.append(f"meas tran charge{number} integ i(v{pin}{number}) from={start_time} to={start_time + window}")
+        lines += [f"let whole{number} = integ(i(v{pin}{number}))",
+                  f"let charge{number} = whole{number}[length(whole{number}) - 1]", f"print charge{number}"]
     lines += [".endc", ".end", ""]
     tmp_path.mkdir(parents=True, exist_ok=True)
     deck = tmp_path / "charge.sp"

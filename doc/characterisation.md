@@ -40,15 +40,16 @@ characteriser reads it from the PDK at each run.
 - Each delay and slew table holds, per grid point and output edge, the worst value over the pairs
   that move the output that way. Delay and slew are picked apart, so they may come from different
   pairs. The timing sense is negative or positive unate when every pair agrees.
-- Energy is the energy from VPWR, VMID and the driven inputs from the start of the edge, less the
-  final state's static power over the window and half the load's C times the output step squared.
-  The inputs count because a pass device charges the load from an input. With the supplies alone,
-  the rise plus fall energy of axt_and2n_1 came out near minus C VDD^2 (-555 fJ at 0.181 pF, tt).
-  Over a rise and a fall the charge of the input pin itself cancels out. It is taken
-  over the steps between levels 0 and 2 only, because these are the edges that Liberty's function
-  describes. The rise plus fall energy then follows the kit's convention. Where one step moves two
-  outputs (Y and YN), each output's table gets half the energy, so a tool that adds up both pins
-  counts the edge once.
+- Energy is the supply energy (VPWR and VMID) from the start of the edge, less the final state's
+  static power over the window. Half the load's C times the output step squared is taken off too,
+  but only where the evaluator finds nothing but fixed levels passing to the output at its higher
+  level. An output charged through a pass device from an input (Y of axt_and2n_1 always, and YN
+  unless A is at 0 with B below 2) is paid for by the input's driver, so its load stays in. Taking
+  it off regardless had given axt_and2n_1 a rise plus fall energy of -555 fJ at 0.181 pF (tt),
+  where sign-off's arcs check found 67 fJ from the supplies. Energy is taken over the steps between
+  levels 0 and 2 only, because these are the edges that Liberty's function describes. The rise plus
+  fall energy then follows the kit's convention. Where one step moves two outputs (Y and YN), each
+  output's table gets half the energy, so a tool that adds up both pins counts the edge once.
 - Pin capacitance is the charge drawn from the input source during its own ramp, less the final
   state's static input current over the ramp, divided by the step. It is measured at the centre
   slew (0.122 ns) and the smallest load (0.0005 pF), and is the worst over the pairs, per edge.
