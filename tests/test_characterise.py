@@ -145,8 +145,9 @@ def pass_input_run(tail_start):
     supply = characterise.Supply(1.8, 0.82)
     ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
     tail_end = tail_start + 10e-12
-    times = sorted({k * 1e-12 for k in range(0, 3001)}
-                   | {characterise.EDGE_START, ramp_end, tail_start, tail_end})
+    edges = (characterise.EDGE_START, ramp_end, tail_start, tail_end)
+    times = sorted({k * 1e-12 for k in range(0, 3001)} | set(edges)
+                   | {t + 1e-16 for t in edges} | {t - 1e-16 for t in edges})
     ramp_current = 20e-15 * 1.8 / (ramp_end - characterise.EDGE_START)
     a, current, y = [], [], []
     for t in times:
@@ -164,8 +165,8 @@ def pass_input_run(tail_start):
 
 def test_capacitance_leaves_out_charge_after_the_ramp():
     ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
-    assert pass_input_run(ramp_end + 1e-12)["capacitance"]["A"] == pytest.approx(20e-15, rel=0.02)
-    assert pass_input_run(ramp_end - 11e-12)["capacitance"]["A"] == pytest.approx(20e-15 + 10e-15 / 1.8, rel=0.02)
+    assert pass_input_run(ramp_end + 1e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0, rel=0.02)
+    assert pass_input_run(ramp_end - 11e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0 + 10.0 / 1.8, rel=0.02)
 
 
 AND2N = characterise.cell_model("axt_and2n_1")
@@ -200,7 +201,7 @@ def test_energy_of_a_load_charged_by_the_supply():
     # VPWR gives C V^2, half of it stored in the load, so the cell's own share is the other half.
     case = characterise.Case("A", 2, 0, (), (("Y", 0, 2),))
     energy = charged_rise(NTI, case, 0.1, supply_current=0.1e-12 * 1.8 / 0.2e-9)["energy"]
-    assert energy == pytest.approx(0.5 * 0.1e-12 * 1.8 ** 2, rel=0.02)
+    assert energy * 1e15 == pytest.approx(0.5 * 0.1e3 * 1.8 ** 2, rel=0.02)
 
 
 def test_energy_of_a_load_charged_from_the_input():
@@ -565,6 +566,41 @@ def test_pass_output_energy_does_not_take_the_load_from_the_supplies():
         _, _, fall = liberty.read_table(power.one("fall_power"))
         change = (rise[0][-1] + fall[0][-1]) - (rise[0][0] + fall[0][0])
         assert abs(change) < 0.1 * (loads[-1] - loads[0]) * 1.8 ** 2, power.attributes["related_pin"]
+
+
+@pytest.mark.xfail(strict=True, reason="the window ends when the outputs settle, while the NTI of BN, "
+                   "with its weak hvt pull-up, still draws crowbar current in the next inverter: "
+                   "19.8 fJ in the library against 50.3 fJ over 10 ns")
+def test_and2n_edge_energy_against_a_long_run(tmp_path):
+    # B 0->2 with A at 2 moves Y up and YN down, and each table holds half the edge's energy.
+    library = liberty.parse(TT_LIBRARY.read_text())
+    cell = library.one("cell", "axt_and2n_1")
+    written = 0.0
+    for out, table in (("Y", "rise_power"), ("YN", "fall_power")):
+        power = next(group for group in cell.one("pin", out).find("internal_power")
+                     if group.attributes["related_pin"] == "B")
+        written += liberty.read_table(power.one(table))[2][0][0] * 1e-12
+    netlist = ROOT / "build" / "extracted" / "axt_and2n_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make cells first")
+    corner = levels.corner("tt")
+    ramp_end = 0.2e-9 + 0.01e-9 / characterise.SLEW_SHARE
+    deck = tmp_path / "energy.sp"
+    deck.write_text(
+        "axtern edge energy of axt_and2n_1\n.include corner.spice\n.include cell.spice\n"
+        ".option gmin=1e-15 method=gear\nvpwr VPWR 0 {vdd}\nvmid VMID 0 {vmid}\n"
+        f"va A 0 {{vdd}}\nvan AN 0 0\nvb B 0 pwl(0 0 0.2n 0 {ramp_end!r} {{vdd}})\n"
+        f"vbn BN 0 pwl(0 {{vdd}} 0.2n {{vdd}} {ramp_end!r} 0)\ncy Y 0 0.5f\ncyn YN 0 0.5f\n"
+        "x1 A AN B BN 0 VMID 0 VPWR VPWR Y YN axt_and2n_1\n"
+        ".control\ntran 0.1p 10.2n 0 5p\n"
+        f"let whole = integ(-({corner.vdd!r} * i(vpwr) + {corner.vmid!r} * i(vmid)))\n"
+        "let energy = whole[length(whole) - 1]\nprint energy\n.endc\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "cell.spice").write_text(netlist.read_text())
+    header = spice.header(corner.process, corner.temp, {"vdd": corner.vdd, "vmid": corner.vmid})
+    figures = spice.run(deck, folder, header)
+    assert written * 1e15 == pytest.approx(figures["energy"] * 1e15, rel=0.1)
 
 
 def test_leakage_against_operating_point(tt_nti, tmp_path):
