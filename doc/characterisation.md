@@ -74,9 +74,10 @@ VMID, and VPB and VNB are the n-well and p-well pins as in the kit.
 Each transient uses `.option gmin=1e-15 method=gear`. With the default trapezoidal method the supply
 current rang from point to point after the edge (about 7 uA either way at tt), which made the
 energy of a single point meaningless. The maximum time step is 25 ps, or the window divided by 200
-where that is shorter. R7 asks for 100 ps or less, but at 100 ps the B to YN rise slew of
-axt_and2n_1 at ss was 5.6% off a 10 ps run (453 against 429 ps at the grid centre), and at 50 ps
-the A to YN rise slew was still 4.2% off. Without the finer step for short windows the fall slew of
+where that is shorter. R7 asks for 100 ps or less. At 100 ps, though, the arcs_and2n bench
+(`signoff run signoff/axtern.toml --only spec`) found the B to YN rise slew of axt_and2n_1 at ss
+5.6% off its 10 ps run (453 against 429 ps at the grid centre). Characterised again at that point
+with a 50 ps step, the A to YN rise slew was still 4.2% off. Without the finer step for short windows the fall slew of
 axt_nti_1 at the smallest load was up to 12.7% off a 2 ps run.
 
 The window starts at the ramp end plus 1 ns plus 400 kohm times the load. It doubles, at most six
@@ -88,39 +89,65 @@ VDD over the last quarter of the window. A run that never settles fails the char
 verilog/CELL.v is the hand-written model cells/CELL/CELL.v with a specify block written by
 `python -m axtern.liberty verilog` from both libraries. Each path takes the worse of the tt and ss
 `cell_rise` and `cell_fall` at the table centre (slew 0.122 ns, load 0.0095 pF). For axt_nti_1 this
-is `(A => Y) = (4.828, 3.413)`, both from ss. `[library] verilog` in signoff/axtern.toml points at
+is `(A => Y) = (4.794, 2.093)`, both from ss. `[library] verilog` in signoff/axtern.toml points at
 these files, and the hand-written models stay the source of the function.
 
 ## Sign-off
 
-`signoff run signoff/axtern.toml --only liberty,arcs,logic,rebuilt` on the cells built so far gave:
+`signoff run signoff/axtern.toml --only liberty,arcs,logic,rebuilt,spec` on the cells built so far gave:
 
 | check | cell | result |
 |---|---|---|
+| rebuilt | all | lib/, verilog/, lef/ and the corner file equal a fresh build |
 | liberty | all | OpenSTA and Yosys read both libraries, with pins, area and conditions agreeing |
 | logic | axt_nti_1, axt_pti_1 | passes at tt and ss, Verilog and Liberty function `!A` |
+| logic | axt_and2n_1 | passes at tt and ss with `legal = "(A ^ AN) & (B ^ BN)"`, functions `A&B` and `!(A&B)` |
 | logic | axt_tiem_1 | fails, a level-1 output is `1'bx` in Verilog and no Liberty function holds it |
 | logic, arcs | axt_tap_1 | stated bench static_tap instead, as a tap has no signal pin |
 | arcs | axt_nti_1 | rise delay, capacitance, energy and leakage pass; the fall delay and slew and the rise slew at 1.5 ns input slew do not |
 | arcs | axt_pti_1 | fall delay and slew, capacitance, energy and leakage pass; the rise delay (tt, ss) and rise slew (tt) do not |
+| arcs | axt_and2n_1 | leakage, energy and the capacitance of AN, B and BN pass, and that of A at ss; the capacitance of A at tt and 209 of 244 delay and slew items do not |
+| spec | arcs benches | nti_arcs_tables_off, pti_arcs_tables_off, and2n_arcs_tables_off and and2n_capacitance_off are 0 at tt and ss |
 
-Sign-off's arcs check steps A from 0 to 2 only, while Liberty holds the worst pair. For the NTI fall
-the worst pair is A from 0 to 1, where the pull-down has only VMID on its gate. At tt, slew 10 ps and
-load 1.3 fF the table gives 331 ps and sign-off's full-swing run 26 ps. At the 1.5 ns input slew the
-rise slew is worst from A 1 to 0 (759 ps against 520 ps for 2 to 0). For the PTI rise the worst pair
-is A from 2 to 1, the slow edge of finding R11 (at tt, slew 0.28 ns and load 0.5 fF, 469 ps against
-147 ps from 2 to 0). These items stand under 'tool:' rows of signoff/pending.
+Sign-off's arcs check steps each input between 0 and 2 only, with the side inputs at 0 or 2, while
+Liberty holds the worst over every level pair and side level. For the NTI fall the worst pair is A
+from 0 to 1, where the pull-down has only VMID on its gate. At tt, slew 10 ps and load 1.3 fF the
+table gives 374 ps and sign-off's full-swing run 26 ps. At the 1.5 ns input slew the rise slew is
+worst from A 1 to 0 (771 ps against 520 ps for 2 to 0). For the PTI rise the worst pair is A from 2
+to 1, the slow edge of finding R11 (at tt, slew 0.28 ns and load 0.5 fF, 442 ps against 147 ps from
+2 to 0).
 
-The arcs_nti and arcs_pti benches stand in for them. `python -m axtern.characterise axt_nti_1 --signoff` simulates
-every pair again at the grid centre on sign-off's extraction, with a 10 ps maximum step, takes the
-worst and compares it with each timing table of the committed library. The row nti_arcs_tables_off
-allows no table more than 5% and 2 ps off, and so does pti_arcs_tables_off. The worst error was
-0.37% (8 ps) at tt and 0.75% (36 ps) at ss for the NTI, and 3.4% (4 ps) at tt and 1.5% (2.4 ps) at ss
-for the PTI. The bench reads table names with its own mapping, apart from the writer's. The planted fault
-liberty_delay_edges_swapped (tests/faults/) makes the writer put the fall delays in `cell_rise`, and
-sign-off's faults check found the bench catching it with 2 tables off at tt. The same command on
-axt_tap_1 is the static_tap bench, whose row holds the tap's largest DC
-supply current under 0.001 nA (it printed 0 at both corners).
+In axt_and2n_1 the worst cases hold an output at level 1 or pull it to VMID. The A to Y fall is
+worst from A 2 to 0 with B at 1, where Y falls from VMID (2209 ps against 29.9 ps with B at 2, tt,
+slew 53 ps, load 1.3 fF). The B to Y fall is worst from B 2 to 1 with A at 2, where Y is pulled from
+VDD to VMID (1375 ps against 187 ps at tt, slew 10 ps, load 1.3 fF). Every failing delay and slew
+item of the cell has the table above sign-off's figure. At each of them the characteriser's own
+full-swing run, at the same side state and grid point, was within 4.7% of sign-off's figure, so the
+difference is the level pair and not the measurement. The capacitance of A at tt is worst from A 0
+to 1 with B at 2. A then drives Y through the pass pair against the pull-down of Y, which the NTI
+of A, with VMID on its gate, turns off slowly (35.2 fF against sign-off's 11.1 to 23.1 fF over its
+full-swing steps). These items stand under 'tool:' rows of signoff/pending.
+
+The arcs benches stand in for them. `python -m axtern.characterise CELL --signoff` simulates every
+pair again on sign-off's extraction with a 10 ps maximum step, at the grid centre and at the
+centre slew with the smallest load. It takes the worst over the pairs and compares it with each
+timing table and each rise and fall capacitance of the committed library. The rows
+CELL_arcs_tables_off allow no table more than 5% and 2 ps off, and and2n_capacitance_off allows no
+capacitance more than 5% off. The bench reads table names with its own mapping, apart from the
+writer's.
+
+| bench | corner | worst table error | worst capacitance error |
+|---|---|---|---|
+| arcs_nti | tt, ss | 0.30%, 0.15% | |
+| arcs_pti | tt, ss | 2.7%, 1.5% | |
+| arcs_and2n | tt | 1.25% (3.8 ps) | 0.05% |
+| arcs_and2n | ss | 0.86% (4.8 ps) | 0.69% |
+
+The planted fault liberty_delay_edges_swapped (tests/faults/) makes the writer put the fall delays
+in `cell_rise`, and sign-off's faults check found the bench catching it with 2 tables off at tt.
+That run was made before axt_and2n_1 was characterised and was not repeated here. The same command
+on axt_tap_1 is the static_tap bench, whose row holds the tap's largest DC supply current under
+0.001 nA (it printed 0 at both corners).
 
 ## Checks against a second method
 
@@ -131,32 +158,38 @@ swapped edge.
 | figure | second method | library | other | tolerance |
 |---|---|---|---|---|
 | axt_nti_1 rise delay, slew 10 ps, load 0.181 pF | C VDD/2 over the pull-up current at VDD/2 (4.618 uA, tech/levels.toml) | 36.03 ns | 35.33 ns | 15% |
-| A rise capacitance | Q/V of a 0 to VMID step, separate deck | 10.03 fF | Q/V matches within 5% | 5% |
+| A rise capacitance of axt_nti_1 and axt_and2n_1 | Q/V over the input ramp of every rising step of A, separate deck, 1 ps maximum step | 7.92 and 35.2 fF | within 5% | 5% |
 | rise and fall energy, load 0.181 pF less load 0.0005 pF | half of C VDD^2 | 0.2975 and -0.2920 pJ | 0.2929 pJ | 10% |
+| axt_and2n_1 Y rise plus fall energy, load 0.181 pF less load 0.0005 pF | no change, as the load is charged from A or B | | under 0.1 C VDD^2 | |
+| axt_and2n_1 energy of B 0 to 2 with A at 2, slew 10 ps, load 0.5 fF | supply energy over 10 ns, separate deck | 19.8 fJ | 50.6 fJ | 10%, a listed miss |
 | leakage when `!A` and `A` | operating point, separate deck | 0.000504 and 0.00217 nW | within 5% | 5% |
 | fall delay and slew grid, 49 points each | the same runs with a 2 ps maximum step | | worst 0.87% and 0.21% | 5% or 2 ps |
 
-Note that a full-swing step gives 7.97 fF for the A pin, so the worst pair (to VMID) is 26% above the
-binary figure.
+The whole-window charge of A 0 to 1 with B at 2 in axt_and2n_1 is more than 1.5 times the ramp
+figure, which is what the ramp leaves out. The energy miss is a weakness of the window. The window
+ends once the outputs settle, while the NTI of BN, with its weak hvt pull-up, is still rising and
+the inverter after it still draws current. The delay and slew tables are not affected, but the
+energy of that edge is 2.5 times the library's. The test stays in as a strict expected failure.
 
 ## Run time
 
 The machine has 8 cores, shared with other jobs. With build/ emptied except for the venv, `time make
 -j2 cells` gave:
 
-| cells | wall time | CPU time | load average during the run |
-|---|---|---|---|
-| axt_tap_1, axt_nti_1, axt_tiem_1 | 54 s | 105 s | about 6 |
-| the same and axt_pti_1 | 133 s | 145 s | 9 rising to 18 |
+| cells | maximum step | wall time | CPU time | load average during the run |
+|---|---|---|---|---|
+| axt_tap_1, axt_nti_1, axt_tiem_1 | 100 ps | 54 s | 105 s | about 6 |
+| the same and axt_pti_1 | 100 ps | 133 s | 145 s | 9 rising to 18 |
+| the same and axt_and2n_1 | 100 ps | 211 s | 307 s | about 9 |
+| the same | 25 ps | 591 s | 903 s | 3 to 4 |
 
-Both runs cover tt and ss, with netlists, layout and extraction included. The wall time of the second
-run is inflated by the other jobs, so we take CPU time over 2 as the estimate for 2 cores (73 s). One
-characterisation of axt_nti_1 takes 20 s of CPU time at tt and 23 s at ss, of which about 10 s is
-model loading, and axt_pti_1 takes 22 s and 24 s.
+Every run covers tt and ss, with netlists, layout and extraction included. We take CPU time over 2
+as the estimate for 2 cores, which gives 7.5 minutes for the five central cells at the 25 ps step.
+axt_and2n_1 has 20 input steps (980 runs a corner) against the 4 of each literal, and it takes most
+of the time.
 
-axt_and2n_1 has 20 input steps (980 runs a corner) against the 4 of each literal. One
-characterisation of a work-in-progress axt_and2n_1 schematic netlist, with no parasitics, took 115 s of
-CPU time at tt. Taking about 2.5 minutes a corner once it is extracted, the central cells need about
-7.5 CPU-minutes, or about 4 minutes on 2 cores. At the 0.11 s per run that axt_and2n_1 took, the
-plan's 12,348 edges would need about 23 CPU-minutes, or about 12 minutes on 2 cores, inside the budget
-of 20 minutes. These are estimates, as only four cells are built.
+The step of 25 ps cost about 0.26 s of CPU time per run against 0.11 s at 100 ps. At that rate the
+plan's 12,348 edges would need about 53 CPU-minutes, or about 27 minutes on 2 cores, which is over
+the budget of 20 minutes. The fine step matters only near the edges, so a step that is fine during
+the ramp and the output's transition and coarse while the window waits to settle would win most of
+it back. This is an estimate, as only five cells are built.
