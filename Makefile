@@ -1,4 +1,4 @@
-CELLS   := axt_tap_1 axt_nti_1 axt_tiem_1
+CELLS   := axt_tap_1 axt_nti_1 axt_tiem_1 axt_fill_1 axt_fill_2
 CORNERS ?= tt ss
 PYTHON3 ?= python3
 PYTHON  := build/venv/bin/python
