@@ -62,3 +62,18 @@ signoff: cells
 
 clean:
 	rm -rf build/cells build/mag build/gds build/lef build/signoff build/*.magic.log
+
+# BLOCK
+# ORFS runs from its own folder with every result, log and report under build/block, which is
+# emptied first so that no step is skipped on a stale database.
+BLOCK_WORK := build/block
+BLOCK_LIB  := lib/axtern__tt_025C_1v80.lib
+
+.PHONY: block
+block: $(LAYOUTS)
+	@test -s $(BLOCK_LIB) || { echo "block: $(BLOCK_LIB) is missing; characterise the cells first" >&2; exit 1; }
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+		> $(BLOCK_WORK).log 2>&1 || { tail -40 $(BLOCK_WORK).log; exit 1; }
+	grep -h "Design area" $(BLOCK_WORK)/logs/sky130hd/axt_block/base/6_report.log

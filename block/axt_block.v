@@ -1,0 +1,23 @@
+// First axtern block: literal chains and a VMID tie, placed as written.
+module axt_block (A, B, YA, YB, TM);
+  input A;
+  input B;
+  output YA;
+  output YB;
+  output TM;
+
+  wire a1, a2, a3, b1;
+
+  // LITERAL CHAIN ON A
+  axt_nti_1 u_nti_a0 (.A(A), .Y(a1));
+  axt_nti_1 u_nti_a1 (.A(a1), .Y(a2));
+  axt_nti_1 u_nti_a2 (.A(a2), .Y(a3));
+  axt_nti_1 u_nti_a3 (.A(a3), .Y(YA));
+
+  // LITERAL CHAIN ON B
+  axt_nti_1 u_nti_b0 (.A(B), .Y(b1));
+  axt_nti_1 u_nti_b1 (.A(b1), .Y(YB));
+
+  // VMID TIE
+  axt_tiem_1 u_tiem (.TM(TM));
+endmodule

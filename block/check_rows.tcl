@@ -1,0 +1,3 @@
+source [file join [file dirname [info script]] straps.tcl]
+
+axt_strap::check_rows 1
