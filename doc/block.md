@@ -1,0 +1,99 @@
+# The first block
+
+`make block` places and routes a small structural netlist of axtern cells with
+OpenROAD-flow-scripts on the sky130hd platform. It proves that every row cell built so far places in
+unithd rows, that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC
+and LVS in sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1 and one axt_tiem_1.
+The lane netlist of the macro takes its place once axt_mul3_1 exists, and axt_pti_1 and axt_and2n_1
+are added to it as they land.
+
+| port | direction | net |
+|---|---|---|
+| A, B | input | chain inputs, met2 at the die edge |
+| YA, YB | output | chain outputs, met2 or met3 at the die edge |
+| TM | output | level 1 from axt_tiem_1 |
+| VDD | power | met5 stripes, VPWR of every cell |
+| VSS | ground | met5 stripes, VGND of every cell |
+| VMID | power | a met4 stripe, VMID of every cell |
+
+VDD and VSS are the platform's net names. The platform's global connections tie VPWR and VPB to VDD
+and VGND and VNB to VSS.
+
+## How it is built
+
+The flow runs from $FLOW_HOME with block/config.mk, and every result, log and report goes to
+build/block, which `make block` empties first.
+
+- The netlist goes in through SYNTH_NETLIST_FILES, so Yosys does not run. The views are the committed
+  lef/*.lef, the typical Liberty lib/axtern__tt_025C_1v80.lib and the GDS from `make cells`. The flow
+  stops with an error when the Liberty or the GDS is missing.
+- Every net is dont_touch (block/dont_touch.tcl), and port buffering, timing repair, tie repair and
+  antenna repair are off, so no kit buffer or diode can enter a net. The instances are not dont_touch,
+  because global_connect skips such an instance and leaves its supply pins open.
+- The platform sets TAP_CELL_NAME after the design's config.mk (review finding R10), so block/tapcell.tcl
+  calls tapcell with axt_tap_1 directly, at the platform's distance of 14 um.
+- VDD and VSS get the platform's met1 followpins and met4 and met5 stripes. pdngen draws nothing for a
+  third net (OpenROAD issue 2349), so block/vmid.tcl runs after it and draws VMID itself.
+- Fill goes in before global routing (block/fill_rows.tcl), not after detailed routing as the platform
+  does it. The router must see the strap in every gap, because fill placed after routing closes the
+  strap over met2 wires laid across the gaps. A run with the platform's order showed this as VMID
+  shorted to A, B and YA in sign-off's LVS, and met2.2 errors beside the strap.
+- No step takes a random seed. Two runs, one on 2 cores and one on 8, gave the same routed database
+  (the sha1 that ORFS prints for each step in build/block.log).
+
+## VMID
+
+block/vmid.tcl connects every VMID pin to a special net VMID and draws one met4 stripe, 1.6 um wide,
+in each gap between the platform's met4 stripes. On every row the stripe drops onto the strap centre
+(1.36 um above the row edge) through a stack of two via2 (M2M3_PR_R, whose met2 pad is exactly the
+0.28 um strap) and two via3 (M3M4_PR), 0.6 um apart, on a 1.0 x 0.5 um met3 pad, since met3 needs
+0.24 um2. The first stripe carries the block pin VMID.
+
+The strap has to be whole for this to feed every cell. block/straps.tcl refuses, with an error that
+stops the flow:
+
+- a row that does not span the core, or a row cut into pieces;
+- a placed instance on a row whose master has no met2 VMID shape across its full width over the strap
+  band (y = 1.22 to 1.50 um), such as any kit cell;
+- after fill, any stretch of a row that no cell covers.
+
+The first two are checked before the stripes are drawn, and all three after fill and again after the
+platform's own fill step.
+
+## Checks
+
+| check | what it does | command |
+|---|---|---|
+| masters | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, and there is at least one axt_tap_1 | `build/venv/bin/python -m axtern.block masters` |
+| straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill and axtern fill | `make test` (tests/test_block.py) |
+| routed | the block uses every row cell as now drawn, and its GDS passes DRC (KLayout and Magic) and LVS | `signoff run signoff/axtern.toml --only routed` |
+
+tests/test_block.py fails when `make block` has not been run, so CI must run it before `make test`.
+
+## Results
+
+| figure | value |
+|---|---|
+| die | 60.72 x 57.12 um (3468 um2) |
+| core | 49.68 x 46.24 um, 17 rows (2297 um2) |
+| cell area without fill | 89 um2 (6 axt_nti_1, 1 axt_tiem_1, 28 axt_tap_1) |
+| utilisation | 4% |
+| fill | 866 axt_fill_2 and 33 axt_fill_1, so every row is covered |
+| VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
+| flow time | 2 min 2 s on 2 cores |
+| sign-off routed | passes: 5 cells used as drawn, LVS 13 devices match, no DRC violation in KLayout or Magic |
+
+Area and utilisation are the last "Design area" line of
+build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
+come from `python -m axtern.block masters`. The flow time is `time taskset -c 6,7 make block` with the
+other helpers' jobs running on the machine. These runs used a stand-in Liberty with the cells' pins
+and no characterised tables, because lib/ held no Liberty yet. Area, utilisation and sign-off's
+routed check do not depend on the Liberty's tables.
+
+## Power sequencing
+
+VMID must never be above VPWR. Every hvt pull-up whose source sits on VMID is a p+ junction in the
+n-well, which is tied to VPWR, so VMID up while VPWR is down forward-biases it (review finding R4
+measured 52 uA at 25 C and 337 uA at 100 C for one 2 um device, milliamps for a macro and a latch-up
+trigger). VPWR comes up first, and the VMID supply is enabled from VPWR good. At power-down VMID goes
+first. The block has no circuit of its own that enforces this, so whoever feeds the VMID pin must.
