@@ -38,7 +38,7 @@ build/block, which `make block` empties first.
   does it. The router must see the strap in every gap, because fill placed after routing closes the
   strap over met2 wires laid across the gaps. A run with the platform's order showed this as VMID
   shorted to A, B and YA in sign-off's LVS, and met2.2 errors beside the strap.
-- No step takes a random seed. Two runs, one on 2 cores and one on 8, gave the same routed database
+- No step takes a random seed. Two runs gave the same routed database
   (the sha1 that ORFS prints for each step in build/block.log).
 
 ## VMID
