@@ -5,27 +5,37 @@ import subprocess
 import sys
 import tempfile
 from collections import Counter
+from dataclasses import dataclass, field
 from pathlib import Path
 
 FINAL_ODB = Path("build/block/results/sky130hd/axt_block/base/6_final.odb")
 KIT_PREFIX = "sky130_fd_sc_hd__"
 TAP = "axt_tap_1"
 OWN_PREFIX = "axt_"
-MARKER = "AXT_MASTERS "
+MARKER = "AXT_BLOCK "
 
 # Runs inside `openroad -python`, which aborts on a file that is not a database.
-READ_MASTERS = f"""
+READ_BLOCK = f"""
 import json, sys, odb
 db = odb.dbDatabase.create()
 odb.read_db(db, sys.argv[1])
 chip = db.getChip()
 if chip is None or chip.getBlock() is None:
     sys.exit("no block in " + sys.argv[1])
-counts = {{}}
-for inst in chip.getBlock().getInsts():
+block = chip.getBlock()
+masters = {{}}
+open_vmid = []
+for inst in block.getInsts():
     name = inst.getMaster().getName()
-    counts[name] = counts.get(name, 0) + 1
-print({MARKER!r} + json.dumps(counts))
+    masters[name] = masters.get(name, 0) + 1
+    iterm = inst.findITerm("VMID")
+    if iterm is not None and (iterm.getNet() is None or iterm.getNet().getName() != "VMID"):
+        open_vmid.append(inst.getName())
+bterm = block.findBTerm("VMID")
+pin = None
+if bterm is not None:
+    pin = {{"net": bterm.getNet().getName(), "type": bterm.getSigType(), "shapes": len(bterm.getBPins())}}
+print({MARKER!r} + json.dumps({{"masters": masters, "open_vmid": open_vmid, "vmid_pin": pin}}))
 """
 
 
@@ -33,15 +43,22 @@ class BlockError(Exception):
     pass
 
 
-def read_masters(odb_path: Path, openroad: str = "openroad") -> Counter:
-    """Instance count per master of a database, read by OpenROAD."""
+@dataclass
+class Block:
+    masters: Counter
+    open_vmid: list = field(default_factory=list)
+    vmid_pin: dict | None = None
+
+
+def read_block(odb_path: Path, openroad: str = "openroad") -> Block:
+    """Masters, VMID pins left off the VMID net, and the VMID block pin of a database, read by OpenROAD."""
     if not odb_path.is_file():
         raise BlockError(f"{odb_path}: no database (run make block)")
     if shutil.which(openroad) is None:
         raise BlockError(f"{openroad} is not on PATH")
     with tempfile.TemporaryDirectory() as scratch:
-        script = Path(scratch) / "read_masters.py"
-        script.write_text(READ_MASTERS)
+        script = Path(scratch) / "read_block.py"
+        script.write_text(READ_BLOCK)
         try:
             run = subprocess.run(
                 [openroad, "-python", "-exit", str(script), str(odb_path.resolve())],
@@ -53,10 +70,10 @@ def read_masters(odb_path: Path, openroad: str = "openroad") -> Counter:
     if run.returncode != 0 or len(lines) != 1:
         raise BlockError(f"{odb_path}: openroad could not read the database (exit {run.returncode})")
     try:
-        counts = json.loads(lines[0][len(MARKER):])
-    except json.JSONDecodeError as error:
-        raise BlockError(f"{odb_path}: unreadable master list from openroad") from error
-    return Counter(counts)
+        data = json.loads(lines[0][len(MARKER):])
+        return Block(Counter(data["masters"]), data["open_vmid"], data["vmid_pin"])
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise BlockError(f"{odb_path}: unreadable summary from openroad") from error
 
 
 def check_masters(counts: Counter) -> str:
@@ -75,18 +92,33 @@ def check_masters(counts: Counter) -> str:
     return f"{sum(counts.values())} instances, all axtern: {listed}"
 
 
+def check_vmid(block: Block) -> str:
+    """One-line summary of a block whose every VMID pin is on the VMID net, which has a power pin."""
+    if block.open_vmid:
+        shown = ", ".join(sorted(block.open_vmid)[:5])
+        raise BlockError(f"{len(block.open_vmid)} VMID pins are not on the VMID net: {shown}")
+    pin = block.vmid_pin
+    if pin is None:
+        raise BlockError("the block has no VMID pin")
+    if pin["net"] != "VMID" or pin["type"] != "POWER" or pin["shapes"] < 1:
+        raise BlockError(f"the VMID pin is not a placed power pin on VMID: {pin}")
+    return "VMID: every cell on the net, block pin present"
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m axtern.block")
     commands = parser.add_subparsers(dest="command", required=True)
-    masters = commands.add_parser("masters", help="check that a routed block holds only axtern cells and taps")
-    masters.add_argument("odb", type=Path, nargs="?", default=FINAL_ODB)
+    check = commands.add_parser("check", help="masters and VMID of a routed block")
+    check.add_argument("odb", type=Path, nargs="?", default=FINAL_ODB)
     args = parser.parse_args(argv)
 
     try:
-        print(check_masters(read_masters(args.odb)))
+        block = read_block(args.odb)
+        lines = [check_masters(block.masters), check_vmid(block)]
     except BlockError as error:
         print(f"axtern.block: {error}", file=sys.stderr)
         return 1
+    print("\n".join(lines))
     return 0
 
 

@@ -44,34 +44,51 @@ VMID = f"source {ROOT / 'block' / 'vmid.tcl'}"
 FILLED = "axt_strap::check_rows 1"
 
 
-# MASTERS OF THE ROUTED BLOCK
+# MASTERS AND VMID OF THE ROUTED BLOCK
 
 def test_routed_block_holds_only_axtern_cells():
-    counts = block.read_masters(FINAL_ODB)
-    assert "instances, all axtern" in block.check_masters(counts)
-    assert counts["axt_tap_1"] >= 1
+    routed = block.read_block(FINAL_ODB)
+    assert "instances, all axtern" in block.check_masters(routed.masters)
+    assert routed.masters["axt_tap_1"] >= 1
+    assert block.check_vmid(routed).startswith("VMID: every cell")
 
 
-def test_planted_kit_cell_fails(tmp_path, capsys):
-    assert block.main(["masters", str(plant(tmp_path, "kit_cell"))]) == 1
-    assert "kit masters in the block: sky130_fd_sc_hd__fill_1" in capsys.readouterr().err
+def test_routed_block_command(capsys):
+    assert block.main(["check", str(FINAL_ODB)]) == 0
+    assert "VMID: every cell on the net" in capsys.readouterr().out
 
 
-def test_block_without_taps_fails(tmp_path, capsys):
-    assert block.main(["masters", str(plant(tmp_path, "no_taps"))]) == 1
-    assert "no axt_tap_1" in capsys.readouterr().err
+@pytest.mark.parametrize("mode, message", [
+    ("kit_cell", "kit masters in the block: sky130_fd_sc_hd__fill_1"),
+    ("no_taps", "no axt_tap_1"),
+    ("vmid_pin_removed", "no VMID pin"),
+    ("vmid_open", "1 VMID pins are not on the VMID net: u_nti_a0"),
+])
+def test_planted_block_fails(tmp_path, capsys, mode, message):
+    assert block.main(["check", str(plant(tmp_path, mode))]) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_missing_database_fails(tmp_path, capsys):
-    assert block.main(["masters", str(tmp_path / "absent.odb")]) == 1
+    assert block.main(["check", str(tmp_path / "absent.odb")]) == 1
     assert "no database" in capsys.readouterr().err
 
 
 def test_garbled_database_fails(tmp_path, capsys):
     garbled = tmp_path / "garbled.odb"
     garbled.write_text("not a database\n")
-    assert block.main(["masters", str(garbled)]) == 1
+    assert block.main(["check", str(garbled)]) == 1
     assert "could not read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pin, message", [
+    ({"net": "VDD", "type": "POWER", "shapes": 1}, "not a placed power pin"),
+    ({"net": "VMID", "type": "SIGNAL", "shapes": 1}, "not a placed power pin"),
+    ({"net": "VMID", "type": "POWER", "shapes": 0}, "not a placed power pin"),
+])
+def test_vmid_pin_refused(pin, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.check_vmid(block.Block(Counter({"axt_tap_1": 1}), [], pin))
 
 
 def test_one_tap_is_enough():

@@ -16,6 +16,10 @@ elif mode == "no_taps":
     for inst in list(block.getInsts()):
         if inst.getMaster().getName() == "axt_tap_1":
             odb.dbInst.destroy(inst)
+elif mode == "vmid_pin_removed":
+    odb.dbBTerm.destroy(block.findBTerm("VMID"))
+elif mode == "vmid_open":
+    block.findInst("u_nti_a0").findITerm("VMID").disconnect()
 else:
     sys.exit(f"plant.py: unknown mode {mode}")
 

@@ -64,7 +64,7 @@ platform's own fill step.
 
 | check | what it does | command |
 |---|---|---|
-| masters | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, and there is at least one axt_tap_1 | `build/venv/bin/python -m axtern.block masters` |
+| masters and VMID | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, there is at least one axt_tap_1, every VMID pin is on the VMID net and VMID has a power pin | `build/venv/bin/python -m axtern.block check` |
 | straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill and axtern fill | `make test` (tests/test_block.py) |
 | routed | the block uses every row cell as now drawn, and its GDS passes DRC (KLayout and Magic) and LVS | `signoff run signoff/axtern.toml --only routed` |
 
@@ -85,7 +85,7 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
-come from `python -m axtern.block masters`. The flow time is `time taskset -c 6,7 make block` with the
+come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 make block` with the
 other helpers' jobs running on the machine. These runs used a stand-in Liberty with the cells' pins
 and no characterised tables, because lib/ held no Liberty yet. Area, utilisation and sign-off's
 routed check do not depend on the Liberty's tables.
