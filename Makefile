@@ -82,10 +82,11 @@ BLOCK_WORK := build/block
 BLOCK_LIB  := lib/axtern__tt_025C_1v80.lib
 
 .PHONY: block
-block: $(LAYOUTS)
+block: $(LAYOUTS) | $(VENV)
 	@test -s $(BLOCK_LIB) || { echo "block: $(BLOCK_LIB) is missing; characterise the cells first" >&2; exit 1; }
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set" >&2; exit 1; }
 	rm -rf $(BLOCK_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
 		BLOCK_LIBS=$(abspath $(BLOCK_LIB)) > $(BLOCK_WORK).log 2>&1 || { tail -40 $(BLOCK_WORK).log; exit 1; }
 	grep -h "Design area" $(BLOCK_WORK)/logs/sky130hd/axt_block/base/6_report.log
+	$(PYTHON) -m axtern.block check $(BLOCK_WORK)/results/sky130hd/axt_block/base/6_final.odb

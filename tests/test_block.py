@@ -164,3 +164,9 @@ def test_make_block_refuses_missing_liberty(tmp_path):
     assert run.returncode != 0
     assert "absent.lib is missing" in run.stderr
     assert not (tmp_path / "block").exists()
+
+
+def test_vmid_refuses_block_without_supply_stripes(tmp_path):
+    run = run_tcl(tmp_path, [FLOORPLAN, VMID], plant="no_grid")
+    assert run.returncode != 0
+    assert "no room between the met4 supply stripes" in run.stdout + run.stderr

@@ -1,5 +1,5 @@
 # A floorplan with axt_tap_1 columns and the platform's supply grid, on which the test sources
-# block/vmid.tcl. AXT_PLANT chooses what to break first: none, kit_tap or cut_row.
+# block/vmid.tcl. AXT_PLANT chooses what to break first: none, kit_tap, cut_row or no_grid.
 set root $::env(AXT_ROOT)
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 
@@ -21,7 +21,7 @@ set row_box [$row getBBox]
 
 # PLANTS
 switch $::env(AXT_PLANT) {
-    none {}
+    none - no_grid {}
     kit_tap {
         set master [[ord::get_db] findMaster sky130_fd_sc_hd__tapvpwrvgnd_1]
         set inst [odb::dbInst_create $block $master planted_tap]
@@ -46,5 +46,8 @@ switch $::env(AXT_PLANT) {
     }
 }
 
-source $platform/pdn.tcl
-pdngen
+# SUPPLY GRID
+if {$::env(AXT_PLANT) ne "no_grid"} {
+    source $platform/pdn.tcl
+    pdngen
+}
