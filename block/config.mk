@@ -25,15 +25,18 @@ export DIE_AREA  = 0 0 60.72 57.12
 export CORE_AREA = 5.52 5.44 55.2 51.68
 export PLACE_DENSITY = 0.30
 
-# ROW CELLS
+# TAPS, FILL AND VMID
 # ORFS clears FILL_CELLS before global routing, where fill_rows.tcl needs the list.
-export AXT_FILL_CELLS = axt_fill_1 axt_fill_2
-export FILL_CELLS     = $(AXT_FILL_CELLS)
-export TAPCELL_TCL    = $(AXT_ROOT)/block/tapcell.tcl
-export POST_SYNTH_TCL = $(AXT_ROOT)/block/dont_touch.tcl
-export POST_PDN_TCL   = $(AXT_ROOT)/block/vmid.tcl
+export AXT_FILL_CELLS       = axt_fill_1 axt_fill_2
+export FILL_CELLS           = $(AXT_FILL_CELLS)
+export TAPCELL_TCL          = $(AXT_ROOT)/block/tapcell.tcl
+export POST_SYNTH_TCL       = $(AXT_ROOT)/block/dont_touch.tcl
+export POST_PDN_TCL         = $(AXT_ROOT)/block/vmid.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(AXT_ROOT)/block/fill_rows.tcl
 export POST_FILLCELL_TCL    = $(AXT_ROOT)/block/check_rows.tcl
+
+# NO REPAIRS
+# Each of these would add or swap in a kit cell (buffer, tie or diode).
 export SKIP_REPAIR_TIE_FANOUT = 1
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_PRE_GRT = 1
