@@ -7,24 +7,23 @@ and LVS in sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti
 The lane netlist of the macro takes its place once axt_mul3_1 exists, and axt_pti_1 and axt_and2n_1
 are added to it as they land.
 
-| port | direction | net |
-|---|---|---|
-| A, B | input | chain inputs, met2 at the die edge |
-| YA, YB | output | chain outputs, met2 or met3 at the die edge |
-| TM | output | level 1 from axt_tiem_1 |
-| VDD | power | met5 stripes, VPWR of every cell |
-| VSS | ground | met5 stripes, VGND of every cell |
-| VMID | power | a met4 stripe, VMID of every cell |
+| port | direction | carries | pin |
+|---|---|---|---|
+| A, B | input | chain inputs | met2 or met3 at the die edge, placed by io_placement |
+| YA, YB | output | chain outputs | as A and B |
+| TM | output | level 1 from axt_tiem_1 | as A and B |
+| VDD | power | VPWR and VPB of every cell | met5 stripes |
+| VSS | ground | VGND and VNB of every cell | met5 stripes |
+| VMID | power | VMID of every cell | one met4 stripe |
 
-VDD and VSS are the platform's net names. The platform's global connections tie VPWR and VPB to VDD
-and VGND and VNB to VSS.
+VDD and VSS are the platform's net names, and its global connections tie the cell pins to them.
 
 ## How it is built
 
 The flow runs from $FLOW_HOME with block/config.mk, and every result, log and report goes to
 build/block, which `make block` empties first.
 
-- The netlist goes in through SYNTH_NETLIST_FILES, so Yosys does not run. The views are the committed
+- The netlist goes in through SYNTH_NETLIST_FILES, so Yosys only copies it. The views are the committed
   lef/*.lef, the typical Liberty lib/axtern__tt_025C_1v80.lib and the GDS from `make cells`. The flow
   stops with an error when the Liberty or the GDS is missing.
 - Every net is dont_touch (block/dont_touch.tcl), and port buffering, timing repair, tie repair and
