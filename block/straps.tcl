@@ -1,15 +1,13 @@
-namespace eval axt_strap {
-    variable bottom_um 1.22      ;# VMID strap band, centred on the row, so the same in R0 and MX rows
-    variable top_um    1.50
-}
+# The strap's numbers come from the row template, whose procs need Magic but are never called here.
+source [file join [file dirname [info script]] .. cells template.tcl]
+
+namespace eval axt_strap {}
 
 # True when the master carries VMID on met2 across its full width and over the strap band
 proc axt_strap::master_has_strap {master} {
-    variable bottom_um
-    variable top_um
     set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
-    set bottom [expr {round($bottom_um * $dbu)}]
-    set top [expr {round($top_um * $dbu)}]
+    set bottom [expr {round(($axt::strap_y - $axt::strap_width / 2) * $dbu)}]
+    set top [expr {round(($axt::strap_y + $axt::strap_width / 2) * $dbu)}]
     set width [$master getWidth]
     set mterm [$master findMTerm VMID]
     if {$mterm eq "NULL"} {

@@ -1,7 +1,6 @@
 source [file join [file dirname [info script]] straps.tcl]
 
 namespace eval axt_vmid {
-    variable strap_y_um     1.36  ;# strap centre above the row's lower edge
     variable stripe_um      1.60  ;# met4 width, as the platform's VPWR and VGND stripes
     variable cut_offset_um  0.30  ;# two cuts a level, either side of the stripe centre
     variable met3_pad_x_um  1.00
@@ -48,7 +47,6 @@ proc axt_vmid::stripe_centres {block} {
 }
 
 proc axt_vmid::draw {} {
-    variable strap_y_um
     variable stripe_um
     variable cut_offset_um
     variable met3_pad_x_um
@@ -91,7 +89,7 @@ proc axt_vmid::draw {} {
         odb::dbSBox_create $swire $met4 [expr {$x - $half}] [$core yMin] \
             [expr {$x + $half}] [$core yMax] STRIPE
         foreach row [$block getRows] {
-            set y [expr {[[$row getBBox] yMin] + [um $strap_y_um]}]
+            set y [expr {[[$row getBBox] yMin] + [um $axt::strap_y]}]
             odb::dbSBox_create $swire $met3 [expr {$x - $pad_x}] [expr {$y - $pad_y}] \
                 [expr {$x + $pad_x}] [expr {$y + $pad_y}] STRIPE
             foreach cut_x [list [expr {$x - $offset}] [expr {$x + $offset}]] {
