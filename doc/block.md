@@ -96,3 +96,12 @@ n-well, which is tied to VPWR, so VMID up while VPWR is down forward-biases it (
 measured 52 uA at 25 C and 337 uA at 100 C for one 2 um device, milliamps for a macro and a latch-up
 trigger). VPWR comes up first, and the VMID supply is enabled from VPWR good. At power-down VMID goes
 first. The block has no circuit of its own that enforces this, so whoever feeds the VMID pin must.
+
+## Limits
+
+- The antenna check of the routed block (check_antennas in the route step, 0 violations) says little,
+  because the cell LEFs carry no ANTENNAGATEAREA, so OpenROAD sees no gate on any pin. Sign-off's
+  routed check does not judge antennas either.
+- The SDC times the ports against a virtual clock only. Nothing in the flow repairs timing, and no
+  timing figure of this block is claimed.
+- The netlist is a test of the rows, not the lane of the macro.
