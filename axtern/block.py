@@ -31,11 +31,14 @@ for inst in block.getInsts():
     iterm = inst.findITerm("VMID")
     if iterm is not None and (iterm.getNet() is None or iterm.getNet().getName() != "VMID"):
         open_vmid.append(inst.getName())
+touchable = [net.getName() for net in block.getNets()
+             if net.getSigType() == "SIGNAL" and not net.isDoNotTouch()]
 bterm = block.findBTerm("VMID")
 pin = None
 if bterm is not None:
     pin = {{"net": bterm.getNet().getName(), "type": bterm.getSigType(), "shapes": len(bterm.getBPins())}}
-print({MARKER!r} + json.dumps({{"masters": masters, "open_vmid": open_vmid, "vmid_pin": pin}}))
+summary = {{"masters": masters, "open_vmid": open_vmid, "vmid_pin": pin, "touchable": touchable}}
+print({MARKER!r} + json.dumps(summary))
 """
 
 
@@ -48,10 +51,12 @@ class Block:
     masters: Counter
     open_vmid: list = field(default_factory=list)
     vmid_pin: dict | None = None
+    touchable: list = field(default_factory=list)
 
 
 def read_block(odb_path: Path, openroad: str = "openroad") -> Block:
-    """Masters, VMID pins left off the VMID net, and the VMID block pin of a database, read by OpenROAD."""
+    """Masters, VMID pins left off the VMID net, the VMID block pin and the signal nets that are not
+    dont_touch, read from a database by OpenROAD."""
     if not odb_path.is_file():
         raise BlockError(f"{odb_path}: no database (run make block)")
     if shutil.which(openroad) is None:
@@ -71,7 +76,7 @@ def read_block(odb_path: Path, openroad: str = "openroad") -> Block:
         raise BlockError(f"{odb_path}: openroad could not read the database (exit {run.returncode})")
     try:
         data = json.loads(lines[0][len(MARKER):])
-        return Block(Counter(data["masters"]), data["open_vmid"], data["vmid_pin"])
+        return Block(Counter(data["masters"]), data["open_vmid"], data["vmid_pin"], data["touchable"])
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise BlockError(f"{odb_path}: unreadable summary from openroad") from error
 
@@ -105,16 +110,24 @@ def check_vmid(block: Block) -> str:
     return "VMID: every cell on the net, block pin present"
 
 
+def check_nets(block: Block) -> str:
+    """One-line summary of a block whose every signal net is dont_touch."""
+    if block.touchable:
+        shown = ", ".join(sorted(block.touchable)[:5])
+        raise BlockError(f"{len(block.touchable)} signal nets are not dont_touch: {shown}")
+    return "signal nets: all dont_touch"
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m axtern.block")
     commands = parser.add_subparsers(dest="command", required=True)
-    check = commands.add_parser("check", help="masters and VMID of a routed block")
+    check = commands.add_parser("check", help="masters, VMID and dont_touch nets of a routed block")
     check.add_argument("odb", type=Path, nargs="?", default=FINAL_ODB)
     args = parser.parse_args(argv)
 
     try:
         block = read_block(args.odb)
-        lines = [check_masters(block.masters), check_vmid(block)]
+        lines = [check_masters(block.masters), check_vmid(block), check_nets(block)]
     except BlockError as error:
         print(f"axtern.block: {error}", file=sys.stderr)
         return 1

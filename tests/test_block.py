@@ -51,6 +51,7 @@ def test_routed_block_holds_only_axtern_cells():
     assert "instances, all axtern" in block.check_masters(routed.masters)
     assert routed.masters["axt_tap_1"] >= 1
     assert block.check_vmid(routed).startswith("VMID: every cell")
+    assert block.check_nets(routed) == "signal nets: all dont_touch"
 
 
 def test_routed_block_command(capsys):
@@ -63,6 +64,7 @@ def test_routed_block_command(capsys):
     ("no_taps", "no axt_tap_1"),
     ("vmid_pin_removed", "no VMID pin"),
     ("vmid_open", "1 VMID pins are not on the VMID net: u_nti_a0"),
+    ("net_touchable", "1 signal nets are not dont_touch: a2"),
 ])
 def test_planted_block_fails(tmp_path, capsys, mode, message):
     assert block.main(["check", str(plant(tmp_path, mode))]) == 1

@@ -20,6 +20,8 @@ elif mode == "vmid_pin_removed":
     odb.dbBTerm.destroy(block.findBTerm("VMID"))
 elif mode == "vmid_open":
     block.findInst("u_nti_a0").findITerm("VMID").disconnect()
+elif mode == "net_touchable":
+    block.findNet("a2").setDoNotTouch(False)
 else:
     sys.exit(f"plant.py: unknown mode {mode}")
 

@@ -63,7 +63,7 @@ platform's own fill step.
 
 | check | what it does | command |
 |---|---|---|
-| masters and VMID | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, there is at least one axt_tap_1, every VMID pin is on the VMID net and VMID has a power pin | `build/venv/bin/python -m axtern.block check` |
+| masters, VMID and nets | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, there is at least one axt_tap_1, every VMID pin is on the VMID net, VMID has a power pin, and every signal net is dont_touch | `build/venv/bin/python -m axtern.block check` |
 | straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill and axtern fill | `make test` (tests/test_block.py) |
 | routed | the block uses every row cell as now drawn, and its GDS passes DRC (KLayout and Magic) and LVS | `signoff run signoff/axtern.toml --only routed` |
 
