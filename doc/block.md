@@ -79,15 +79,18 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 | utilisation | 4% |
 | fill | 866 axt_fill_2 and 33 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
-| flow time | 2 min 2 s on 2 cores |
-| sign-off routed | passes: 5 cells used as drawn, LVS 13 devices match, no DRC violation in KLayout or Magic |
+| flow time | 1 min 39 s on 2 cores, of which the steps that ORFS times take 39 s |
+| sign-off routed | every item passes: 5 cells used as drawn, LVS with 13 devices matched, no DRC violation in KLayout or Magic |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
-come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 make block` with the
-other helpers' jobs running on the machine. These runs used a stand-in Liberty with the cells' pins
-and no characterised tables, because lib/ held no Liberty yet. Area, utilisation and sign-off's
-routed check do not depend on the Liberty's tables.
+come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 make block` on an
+8-core machine with a load average near 7 from other jobs, and the step times are the table at the end
+of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
+
+These runs used a stand-in Liberty with the cells' pins and no characterised tables, because lib/
+held no Liberty yet. Area, utilisation and sign-off's routed check do not depend on the Liberty's
+tables.
 
 ## Power sequencing
 
