@@ -75,8 +75,8 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 |---|---|
 | die | 60.72 x 57.12 um (3468 um2) |
 | core | 49.68 x 46.24 um, 17 rows (2297 um2) |
-| cell area without fill | 89 um2 (6 axt_nti_1, 1 axt_tiem_1, 28 axt_tap_1) |
-| utilisation | 4% |
+| cell area without fill | 89 um2 (6 axt_nti_1 of 8.7584 um2, 1 axt_tiem_1 and 28 axt_tap_1 of 1.2512 um2, 88.8 um2 in sum) |
+| utilisation | 4% (88.8 of 2297 um2) |
 | fill | 866 axt_fill_2 and 33 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
 | flow time | 1 min 39 s on 2 cores, of which the steps that ORFS times take 39 s |
