@@ -1,9 +1,10 @@
 // First axtern block: literal chains and a VMID tie, placed as written.
-module axt_block (A, B, YA, YB, TM);
+module axt_block (A, B, YA, YB, YP, TM);
   input A;
   input B;
   output YA;
   output YB;
+  output YP;
   output TM;
 
   wire a1, a2, a3, b1;
@@ -14,9 +15,10 @@ module axt_block (A, B, YA, YB, TM);
   axt_nti_1 u_nti_a2 (.A(a2), .Y(a3));
   axt_nti_1 u_nti_a3 (.A(a3), .Y(YA));
 
-  // LITERAL CHAIN ON B
+  // LITERALS ON B
   axt_nti_1 u_nti_b0 (.A(B), .Y(b1));
   axt_nti_1 u_nti_b1 (.A(b1), .Y(YB));
+  axt_pti_1 u_pti_b0 (.A(B), .Y(YP));
 
   // VMID TIE
   axt_tiem_1 u_tiem (.TM(TM));

@@ -3,14 +3,15 @@
 `make block` places and routes a small structural netlist of axtern cells with
 OpenROAD-flow-scripts on the sky130hd platform. It proves that every row cell built so far places in
 unithd rows, that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC
-and LVS in sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1 and one axt_tiem_1.
-The lane netlist of the macro takes its place once axt_mul3_1 exists, and axt_pti_1 and axt_and2n_1
-are added to it as they land.
+and LVS in sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1 and
+one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists, and axt_and2n_1
+is added to it when it lands.
 
 | port | direction | carries | pin |
 |---|---|---|---|
 | A, B | input | chain inputs | met2 or met3 at the die edge, placed by io_placement |
 | YA, YB | output | chain outputs | as A and B |
+| YP | output | axt_pti_1 of B | as A and B |
 | TM | output | level 1 from axt_tiem_1 | as A and B |
 | VDD | power | VPWR and VPB of every cell | met5 stripes |
 | VSS | ground | VGND and VNB of every cell | met5 stripes |
@@ -75,12 +76,12 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 |---|---|
 | die | 60.72 x 57.12 um (3468 um2) |
 | core | 49.68 x 46.24 um, 17 rows (2297 um2) |
-| cell area without fill | 89 um2 (6 axt_nti_1 of 8.7584 um2, 1 axt_tiem_1 and 28 axt_tap_1 of 1.2512 um2, 88.8 um2 in sum) |
-| utilisation | 4% (88.8 of 2297 um2) |
-| fill | 866 axt_fill_2 and 33 axt_fill_1, so every row is covered |
+| cell area without fill | 104 um2 (6 axt_nti_1 of 8.7584 um2, 1 axt_pti_1 of 15.0144 um2, 1 axt_tiem_1 and 28 axt_tap_1 of 1.2512 um2, 103.8 um2 in sum) |
+| utilisation | 5% (103.8 of 2297 um2) |
+| fill | 861 axt_fill_2 and 31 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
-| flow time | 1 min 39 s on 2 cores, of which the steps that ORFS times take 39 s |
-| sign-off routed | every item passes: 5 cells used as drawn, LVS with 13 devices matched, no DRC violation in KLayout or Magic |
+| flow time | 1 min 58 s on 2 cores, of which the steps that ORFS times take 48 s |
+| sign-off routed | every item passes: 6 cells used as drawn, LVS with 20 devices matched, no DRC violation in KLayout or Magic |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts

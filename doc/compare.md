@@ -36,7 +36,7 @@ these:
   pin (0.12 x 0.11 um in fill_1) on the VGND rail.
 - The kit cells carry their name on the text layer (83/44) and allow R90. The axtern cells do neither.
 - The kit also has fill_4 and fill_8. The block fills any gap with axt_fill_2 and axt_fill_1, which
-  costs only instance count (about 900 fill instances in the first block).
+  costs only instance count (about 900 fill instances in the first block, doc/block.md).
 
 A kit fill cell in an axtern row would cut the strap, which is why the block names only axt_fill_1 and
 axt_fill_2 and refuses a row that holds anything without the strap (doc/block.md).
