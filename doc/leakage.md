@@ -18,3 +18,5 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_pti_1 | A=0 | `!A` | 0.004156 | 0.008337 |
 | axt_pti_1 | A=1 | not written (level 1) | 1.564 | 1.069 |
 | axt_pti_1 | A=2 | `A` | 0.01099 | 0.01303 |
+| axt_fill_1 | none | `cell_leakage_power` | 0 | 0 |
+| axt_fill_2 | none | `cell_leakage_power` | 0 | 0 |
