@@ -80,18 +80,18 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 | utilisation | 5% (103.8 of 2297 um2) |
 | fill | 861 axt_fill_2 and 31 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
-| flow time | 1 min 58 s on 2 cores, of which the steps that ORFS times take 48 s |
+| flow time | 1 min 2 s on 2 cores, of which the steps that ORFS times take 20 s |
 | sign-off routed | every item passes: 6 cells used as drawn, LVS with 20 devices matched, no DRC violation in KLayout or Magic |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
 come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 make block` on an
-8-core machine with a load average near 7 from other jobs, and the step times are the table at the end
+8-core machine with a load average near 9 from other jobs, and the step times are the table at the end
 of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
 
-These runs used a stand-in Liberty with the cells' pins and no characterised tables, because lib/
-held no Liberty yet. Area, utilisation and sign-off's routed check do not depend on the Liberty's
-tables.
+These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. Earlier runs on a
+stand-in Liberty with no characterised tables gave the same area, fill and sign-off result in 1 min
+39 s to 1 min 58 s, with the same command.
 
 ## Power sequencing
 
