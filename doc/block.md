@@ -89,9 +89,8 @@ come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 
 8-core machine with a load average near 9 from other jobs, and the step times are the table at the end
 of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
 
-These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. Earlier runs on a
-stand-in Liberty with no characterised tables gave the same area, fill and sign-off result in 1 min
-39 s to 1 min 58 s, with the same command.
+These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. The flow time moves
+with the machine's load, and earlier runs of the same command took up to 1 min 58 s.
 
 ## Power sequencing
 
