@@ -90,7 +90,7 @@ come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 
 of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
 
 These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. The flow time moves
-with the machine's load, and earlier runs of the same command took up to 1 min 58 s.
+with the machine's load, and earlier runs on a stand-in Liberty took up to 1 min 58 s.
 
 ## Power sequencing
 
