@@ -105,6 +105,7 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
 - The antenna check of the routed block (check_antennas in the route step, 0 violations) says little,
   because the cell LEFs carry no ANTENNAGATEAREA, so OpenROAD sees no gate on any pin. Sign-off's
   routed check does not judge antennas either.
+- No metal fill is inserted (USE_FILL stays off), and sign-off's routed check does not judge density.
 - The SDC times the ports against a virtual clock only. Nothing in the flow repairs timing, and no
   timing figure of this block is claimed.
 - The netlist is a test of the rows, not the lane of the macro.
