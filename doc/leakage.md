@@ -27,3 +27,5 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_and2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.009804 | 0.01903 |
 | axt_and2n_1 | A=2 B=1 | not written (level 1) | 65.4 | 27.48 |
 | axt_and2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01089 | 0.03334 |
+| axt_fill_1 | none | `cell_leakage_power` | 0 | 0 |
+| axt_fill_2 | none | `cell_leakage_power` | 0 | 0 |
