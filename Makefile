@@ -120,9 +120,10 @@ clean:
 # ORFS runs from its own folder with every result, log and report under build/block, which is
 # emptied first so that no step is skipped on a stale database. Two threads are plenty for this
 # block, and eight on a busy machine once took a minute over a two-second global placement.
-BLOCK_WORK  := build/block
-BLOCK_LIB   := lib/axtern__tt_025C_1v80.lib
-BLOCK_CORES ?= 2
+BLOCK_WORK    := build/block
+BLOCK_LIB     := lib/axtern__tt_025C_1v80.lib
+BLOCK_CORES   ?= 2
+BLOCK_NETLIST ?= block/axt_block.v
 
 .PHONY: block
 block: $(LAYOUTS) | $(VENV)
@@ -130,6 +131,7 @@ block: $(LAYOUTS) | $(VENV)
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set" >&2; exit 1; }
 	rm -rf $(BLOCK_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
-		BLOCK_LIBS=$(abspath $(BLOCK_LIB)) NUM_CORES=$(BLOCK_CORES) > $(BLOCK_WORK).log 2>&1 || { tail -40 $(BLOCK_WORK).log; exit 1; }
+		BLOCK_LIBS=$(abspath $(BLOCK_LIB)) NUM_CORES=$(BLOCK_CORES) \
+		BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) > $(BLOCK_WORK).log 2>&1 || { tail -40 $(BLOCK_WORK).log; exit 1; }
 	grep -h "Design area" $(BLOCK_WORK)/logs/sky130hd/axt_block/base/6_report.log
 	$(PYTHON) -m axtern.block check $(BLOCK_WORK)/results/sky130hd/axt_block/base/6_final.odb

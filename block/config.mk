@@ -5,7 +5,8 @@ export DESIGN_NAME     = axt_block
 export DESIGN_NICKNAME = axt_block
 
 # DESIGN
-export SYNTH_NETLIST_FILES = $(AXT_ROOT)/block/axt_block.v
+BLOCK_NETLIST ?= $(AXT_ROOT)/block/axt_block.v
+export SYNTH_NETLIST_FILES = $(BLOCK_NETLIST)
 export SDC_FILE            = $(AXT_ROOT)/block/axt_block.sdc
 
 # AXTERN VIEWS
@@ -46,3 +47,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export REMOVE_ABC_BUFFERS = 1
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
+
+# ROUTING
+# The router stops after 20 passes rather than 64, so that a block it cannot clear fails sign-off
+# inside the CI budget. With axt_and2n_1 in the rows it was still at 4 shorts after 54 passes.
+export DETAILED_ROUTE_END_ITERATION = 20
