@@ -4,8 +4,8 @@
 OpenROAD-flow-scripts on the sky130hd platform. It proves that every row cell built so far places in
 unithd rows, that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC
 and LVS in sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1 and
-one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists, and axt_and2n_1
-is added to it when it lands.
+one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists. axt_and2n_1 is
+not in it yet, because the router does not clear it (see Limits).
 
 | port | direction | carries | pin |
 |---|---|---|---|
@@ -101,6 +101,16 @@ trigger). VPWR comes up first, and the VMID supply is enabled from VPWR good. At
 first. The block has no circuit of its own that enforces this, so whoever feeds the VMID pin must.
 
 ## Limits
+
+- axt_and2n_1 does not route. The block with it added (tests/cases/block/axt_block_and2n.v, run with
+  `make block BLOCK_NETLIST=tests/cases/block/axt_block_and2n.v BLOCK_WORK=build/block-and2n`)
+  ends the router's 20 passes with 4 shorts, all at the cell's pins: AN to the VSS rail, BN to YN,
+  and two between Y and the cell's own obstruction. Sign-off's routed check on that database fails
+  LVS (AN shorted to VSS, BN to YN) and KLayout DRC (ct.1_b, via.1a). Without a pass limit the router
+  was still at 4 shorts after 54 passes and 8 minutes. The cell is 29 sites wide, so it always sits
+  under a met4 supply stripe and the VMID stripe with their via stacks, and the full-width met2 strap
+  of every row leaves met2 no vertical track across a row. Until the cell's pins are reachable,
+  sign-off's routed check fails on uses/axt_and2n_1.
 
 - The antenna check of the routed block (check_antennas in the route step, 0 violations) says little,
   because the cell LEFs carry no ANTENNAGATEAREA, so OpenROAD sees no gate on any pin. Sign-off's
