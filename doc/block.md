@@ -107,9 +107,10 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
   ends the router's 20 passes with 4 shorts, all at the cell's pins: AN to the VSS rail, BN to YN,
   and two between Y and the cell's own obstruction. Sign-off's routed check on that database fails
   LVS (AN shorted to VSS, BN to YN) and KLayout DRC (ct.1_b, via.1a). Without a pass limit the router
-  was still at 4 shorts after 54 passes and 8 minutes. The cell is 29 sites wide, so it always sits
-  under a met4 supply stripe and the VMID stripe with their via stacks, and the full-width met2 strap
-  of every row leaves met2 no vertical track across a row. Until the cell's pins are reachable,
+  was still at 4 shorts after 54 passes and 8 minutes. The cell is 29 sites wide, more than the 12 um
+  between the platform's met4 supply stripes, so it always sits under one of them and its via stacks
+  at the rails. The full-width met2 strap of every row also leaves met2 no vertical track across a
+  row. Which of these stops the router was not isolated. Until the cell's pins are reachable,
   sign-off's routed check fails on uses/axt_and2n_1.
 
 - The antenna check of the routed block (check_antennas in the route step, 0 violations) says little,
