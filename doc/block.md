@@ -112,10 +112,8 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
   at the rails. The full-width met2 strap of every row also leaves met2 no vertical track across a
   row. Which of these stops the router was not isolated. Until the cell's pins are reachable,
   sign-off's routed check fails on uses/axt_and2n_1.
-
-- The antenna check of the routed block (check_antennas in the route step, 0 violations) says little,
-  because the cell LEFs carry no ANTENNAGATEAREA, so OpenROAD sees no gate on any pin. Sign-off's
-  routed check does not judge antennas either.
+- Antennas are judged only by OpenROAD's check_antennas in the route step (0 net and 0 pin
+  violations), on the gate areas that the cell LEFs state. Sign-off's routed check does not judge them.
 - No metal fill is inserted (USE_FILL stays off), and sign-off's routed check does not judge density.
 - The SDC times the ports against a virtual clock only. Nothing in the flow repairs timing, and no
   timing figure of this block is claimed.
