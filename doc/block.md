@@ -107,10 +107,12 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
   ends the router's 20 passes with 4 shorts, all at the cell's pins: AN to the VSS rail, BN to YN,
   and two between Y and the cell's own obstruction. Sign-off's routed check on that database fails
   LVS (AN shorted to VSS, BN to YN) and KLayout DRC (ct.1_b, via.1a). Without a pass limit the router
-  was still at 4 shorts after 54 passes and 8 minutes. The cell is 29 sites wide, more than the 12 um
-  between the platform's met4 supply stripes, so it always sits under one of them and its via stacks
-  at the rails. The full-width met2 strap of every row also leaves met2 no vertical track across a
-  row. Which of these stops the router was not isolated. Until the cell's pins are reachable,
+  was still at 4 shorts after 54 passes and 8 minutes. The cell's LEF shows why. Its own met2 runs
+  across the cell at y = 0.48 to 0.62, 0.88 to 1.02, 1.70 to 1.84 and 2.10 to 2.24 um, beside the
+  strap at 1.22 to 1.50, and no gap between them holds a via1 pad with its spacing. The met1 of pins
+  A, AN and Y (y = 0.49 to 0.63) and YN (2.085 to 2.225) lies under that met2 and between met1
+  obstructions, so a route can reach them only on met1 past the obstructions. Until the cell leaves
+  its pins a via1 landing,
   sign-off's routed check fails on uses/axt_and2n_1.
 - Antennas are judged only by OpenROAD's check_antennas in the route step (0 net and 0 pin
   violations), on the gate areas that the cell LEFs state. Sign-off's routed check does not judge them.
