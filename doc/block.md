@@ -108,12 +108,11 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
   and two between Y and the cell's own obstruction. Sign-off's routed check on that database fails
   LVS (AN shorted to VSS, BN to YN) and KLayout DRC (ct.1_b, via.1a). Without a pass limit the router
   was still at 4 shorts after 54 passes and 8 minutes. The cell's LEF shows why. Its own met2 runs
-  across the cell at y = 0.48 to 0.62, 0.88 to 1.02, 1.70 to 1.84 and 2.10 to 2.24 um, beside the
-  strap at 1.22 to 1.50, and no gap between them holds a via1 pad with its spacing. The met1 of pins
-  A, AN and Y (y = 0.49 to 0.63) and YN (2.085 to 2.225) lies under that met2 and between met1
-  obstructions, so a route can reach them only on met1 past the obstructions. Until the cell leaves
-  its pins a via1 landing,
-  sign-off's routed check fails on uses/axt_and2n_1.
+  along most of the cell at y = 0.48 to 0.62, 0.88 to 1.02, 1.70 to 1.84 and 2.10 to 2.24 um,
+  beside the strap at 1.22 to 1.50, and no gap between them holds a via1 pad with its spacing. The
+  met1 of pins A, AN and Y (y = 0.49 to 0.63) and YN (2.085 to 2.225) lies under that met2 and
+  between met1 obstructions, so a route can reach them only on met1 past the obstructions. Until the
+  cell leaves its pins a via1 landing, sign-off's routed check fails on uses/axt_and2n_1.
 - Antennas are judged only by OpenROAD's check_antennas in the route step (0 net and 0 pin
   violations), on the gate areas that the cell LEFs state. Sign-off's routed check does not judge them.
 - No metal fill is inserted (USE_FILL stays off), and sign-off's routed check does not judge density.
