@@ -103,10 +103,12 @@ def check_ports(ports, inputs, outputs, source="netlist"):
 
 # REFERENCE
 
-def reference(cell):
-    """Return the evaluator's truth table of ``cell``, with its input and output pins."""
-    from axtern import tdpl
-    table = tdpl.truth_table(cell)
+def reference(cell, table=None):
+    """Return the evaluator's truth table of ``cell``, or ``table`` in its place,
+    with the input and output pins, after checking that every vector names them alike."""
+    if table is None:
+        from axtern import tdpl
+        table = tdpl.truth_table(cell)
     if not table:
         raise TruthError(f"the evaluator gives no vectors for {cell}")
     inputs = list(table[0][0])
@@ -311,9 +313,9 @@ def summary(vectors, vdd, vmid):
 
 # RUNS
 
-def simulate(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
+def simulate(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice", table=None):
     """Run the truth deck of ``cell`` and return its Vectors."""
-    table, inputs, outputs = reference(cell)
+    table, inputs, outputs = reference(cell, table)
     if not netlist.is_file():
         raise TruthError(f"no extracted netlist {netlist}; run `signoff extract "
                          f"signoff/axtern.toml {cell}`")
@@ -332,7 +334,7 @@ def simulate(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
     return collect(figures, table, outputs, vdd, vmid, verilog)
 
 
-def margin(cell, netlist, header, folder, vdd, vmid):
+def margin(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
     """Return margin_mv of a literal cell from its switching-point deck."""
     deck_path, rule = LITERALS[cell]
     if not deck_path.is_file():
@@ -340,7 +342,7 @@ def margin(cell, netlist, header, folder, vdd, vmid):
     run_folder = folder / "margin"
     run_folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(netlist, run_folder / "cell.spice")
-    result = spice.run(deck_path, run_folder, header, expect=("vsw", "vsw_last"))
+    result = spice.run(deck_path, run_folder, header, expect=("vsw", "vsw_last"), ngspice=ngspice)
     vsw = levels.switching_point(result["vsw"], result["vsw_last"], cell)
     return rule(vsw, vmid, vdd)
 
