@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from axtern import levels, spice
+from axtern import levels, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -107,7 +107,6 @@ def reference(cell, table=None):
     """Return the evaluator's truth table of ``cell``, or ``table`` in its place,
     with the input and output pins, after checking that every vector names them alike."""
     if table is None:
-        from axtern import tdpl
         table = tdpl.truth_table(cell)
     if not table:
         raise TruthError(f"the evaluator gives no vectors for {cell}")
@@ -421,7 +420,6 @@ def main(argv=None):
                       help="run as a sign-off bench on the netlist and corner that signoff gives")
     args = parser.parse_args(argv)
 
-    from axtern import tdpl
     try:
         if args.signoff:
             netlist, header, folder, vdd, vmid = signoff_setting()
