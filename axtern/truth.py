@@ -17,8 +17,8 @@ LEVEL_BENCHES = ROOT / "benches" / "levels"
 BUILD = ROOT / "build" / "truth"
 
 DEVIATION = levels.DEVIATION    # share of VDD that a settled output may stray from its level
-SETTLE_NS = 500
-DRIFT_NS = 50                   # an output must hold still over the last part of the run
+SETTLE_NS = 1000
+DRIFT_NS = 500                  # an output must hold still over the second half of the run
 DRIFT_LIMIT_MV = 1.0
 START_LIMIT = 0.05              # share of VDD within which the imposed start must be seen at t = 0
 LOAD_FF = 5
@@ -28,7 +28,7 @@ WELLS = {"VPB": "VPWR", "VNB": "VGND"}   # wells are tied to the supply whose cu
 VERILOG_LEVELS = {"0": 0, "x": 1, "1": 2}
 VERILOG_VALUES = {0: "1'b0", 1: "1'bx", 2: "1'b1"}
 
-# Literal cells and their switching-point decks, with the margin rule of each
+# LITERAL MARGINS
 LITERALS = {
     "axt_nti_1": (LEVEL_BENCHES / "nti_cell.sp", levels.nti_margin_mv),
     "axt_pti_1": (LEVEL_BENCHES / "pti_cell.sp", levels.pti_margin_mv),
@@ -209,7 +209,6 @@ def deck(cell, ports, table, inputs, outputs, vdd, vmid):
     measures = []
     expect = []
     index = 0
-    settle = SETTLE_NS
     for number, (vector, expected) in enumerate(table):
         for start in starts(expected):
             index += 1
@@ -225,16 +224,16 @@ def deck(cell, ports, table, inputs, outputs, vdd, vmid):
                 lines.append(f"c{node(pin, index)} {node(pin, index)} 0 {LOAD_FF}f")
                 lines.append(f".ic v({node(pin, index)})="
                              f"{level_voltage(start[pin], vdd, vmid)!r}")
-                for kind, time in (("start", 0), ("early", settle - DRIFT_NS), ("end", settle)):
+                for kind, time in (("start", 0), ("early", SETTLE_NS - DRIFT_NS), ("end", SETTLE_NS)):
                     name = figure_name(kind, index, pin)
                     measures.append(f"meas tran {name} find v({node(pin, index)}) at={time}n")
                     expect.append(name)
             for supply in SUPPLIES:
                 name = figure_name("i", index, supply)
-                measures.append(f"meas tran {name} find i(v{node(supply, index)}) at={settle}n")
+                measures.append(f"meas tran {name} find i(v{node(supply, index)}) at={SETTLE_NS}n")
                 expect.append(name)
             lines.append("")
-    lines += [".control", f"tran 0.5n {settle}n", *measures, ".endc", ".end", ""]
+    lines += [".control", f"tran 0.5n {SETTLE_NS}n", *measures, ".endc", ".end", ""]
     return "\n".join(lines), expect
 
 

@@ -25,13 +25,13 @@ preceding vector because it can impose any level on any output, including level 
 that no input vector produces. The rows judge settled levels. Edges belong to characterisation and to
 the PTI edge bench.
 
-The transient runs for 500 ns with Gear integration. Trapezoidal integration rings on the capacitors
+The transient runs for 1 us with Gear integration. Trapezoidal integration rings on the capacitors
 between constant supplies and showed about 1 nA of false static current. For each copy we read:
 
 - the output at t = 0, which must lie within 5% of VDD of the imposed start, or the run fails;
-- the output at 450 ns and at 500 ns. An output that moves more than 1 mV between them has not settled
+- the output at 500 ns and at 1 us. An output that moves more than 1 mV between them has not settled
   and its vector counts wrong;
-- the current of each supply at 500 ns.
+- the current of each supply at 1 us.
 
 ## Reading and figures
 
