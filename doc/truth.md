@@ -80,7 +80,7 @@ Sign-off runs each corner at its own temperature (tt 25 C, ss 100 C). VMID is te
 | nti_static_ua | at most 1 uA | 0.0283 | 0.0325 |
 | tiem_vectors_wrong | at most 0 | 0 | 0 |
 | tiem_swing_err_pct | at most 10 % | 0 | 0 |
-| tiem_static_ua | at most 0.001 uA | 3.2e-10 | 1.1e-9 |
+| tiem_static_ua | at most 0.001 uA | 4.4e-10 | 1.1e-9 |
 
 The NTI margin at ss is short because the ss VMID was placed with the planning PTI. It is met once VMID
 is re-fixed with the compact PTI.
