@@ -50,6 +50,13 @@ def test_nti_at_the_limit(tmp_path, offset, wrong):
 
 
 @pytest.mark.parametrize("offset, wrong", [(-0.001, 2), (0.001, 0)])
+def test_pti_at_the_limit(tmp_path, offset, wrong):
+    figures = cascade(tmp_path, pti_base=0.9 * VDD + offset)
+    assert figures["cascade_wrong"] == wrong
+    assert figures["cascade_err_pct"] == pytest.approx((0.1 * VDD - offset) / VDD * 100)
+
+
+@pytest.mark.parametrize("offset, wrong", [(-0.001, 2), (0.001, 0)])
 def test_dual_rail_pti_at_the_limit(tmp_path, offset, wrong):
     figures = cascade(tmp_path, pair_base=0.9 * VDD + offset)
     assert figures["cascade_wrong"] == wrong
@@ -64,7 +71,9 @@ def test_worst_nti_input_in_both_orders(tmp_path, slope):
     assert figures["cascade_err_pct"] == pytest.approx(0.18 / VDD * 100)
 
 
-@pytest.mark.parametrize("nti_error, pair_error", [(0.08, 0.12), (0.12, 0.08)])
-def test_worst_literal_kind_in_both_orders(tmp_path, nti_error, pair_error):
-    figures = cascade(tmp_path, nti_base=nti_error, pair_base=VDD - pair_error)
+@pytest.mark.parametrize("errors", [(0.08, 0.10, 0.12), (0.12, 0.10, 0.08), (0.08, 0.12, 0.10)])
+def test_worst_literal_kind_in_every_order(tmp_path, errors):
+    nti_error, pti_error, pair_error = errors
+    figures = cascade(tmp_path, nti_base=nti_error, pti_base=VDD - pti_error,
+                      pair_base=VDD - pair_error)
     assert figures["cascade_err_pct"] == pytest.approx(0.12 / VDD * 100)

@@ -20,15 +20,18 @@ bj VMID 0 i = {gj} * max(v(VMID) - v(VPWR), 0) + {gk} * max(v(VPWR) - v(VMID), 0
 .subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y
 by Y 0 v = v(VPWR) * (v(A) < 0.3) + {nti_offset}
 .ends
+.subckt axt_pti_1 A VGND VMID VNB VPB VPWR Y
+by Y 0 v = v(VPWR) * (v(A) < 1.2) + {pti_offset}
+.ends
 """
 
 
-def powerup(tmp_path, tie_offset=0.0, nti_offset=0.0, gj=0.0, gk=0.0):
+def powerup(tmp_path, tie_offset=0.0, nti_offset=0.0, pti_offset=0.0, gj=0.0, gk=0.0):
     title, body = DECK.read_text().split("\n", 1)
     deck = tmp_path / "powerup.sp"
     deck.write_text(f"{title}\n.include corner.spice\n{body}")
     params = {"vdd": VDD, "vmid": VMID, "tie_offset": tie_offset, "nti_offset": nti_offset,
-              "gj": gj, "gk": gk}
+              "pti_offset": pti_offset, "gj": gj, "gk": gk}
     header = "".join(f".param {name} = {value!r}\n" for name, value in params.items()) + STUBS
     return spice.run(deck, tmp_path / "run", header, expect=FIGURES)
 
@@ -52,6 +55,16 @@ def test_nti_high_output_at_the_swing_limit(tmp_path, offset, wrong):
 def test_nti_low_output_past_the_swing_limit(tmp_path):
     # Both NTIs whose output should be 0 read wrong in each of the three sequences.
     assert powerup(tmp_path, nti_offset=0.161)["powerup_wrong"] == 6
+
+
+def test_pti_high_outputs_past_the_swing_limit(tmp_path):
+    # The PTIs with inputs at 0 and at TM should give 2, in each of the three sequences.
+    assert powerup(tmp_path, pti_offset=-0.161)["powerup_wrong"] == 6
+    assert powerup(tmp_path, pti_offset=-0.159)["powerup_wrong"] == 0
+
+
+def test_pti_low_output_past_the_swing_limit(tmp_path):
+    assert powerup(tmp_path, pti_offset=0.161)["powerup_wrong"] == 3
 
 
 def test_peak_from_vmid_before_vpwr(tmp_path):
