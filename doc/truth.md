@@ -57,8 +57,9 @@ NTI and 44 to 212 nA for the planning PTI at VMID, over tt and ss at 25, 85 and 
 
 We bound static_ua at 1 uA for every cell with literals. That is 3.6 times under the smallest
 contention of R8 and more than 4 times over the largest literal current. axt_tiem_1 has no device, so
-its current is the gmin floor (about 1 fA), and we bound it at 1 nA. Its bench lists static_ua in
-`as_printed`, because sign-off otherwise reads a figure that small as one printed without its prefix.
+its current is the gmin floor (about 1 fA), and we bound it at 1 nA. The diode-stack axt_pti_1 draws
+under 1 nA at level 1. Both benches list static_ua in `as_printed`, because sign-off otherwise reads a
+figure that small as one printed without its prefix.
 
 ## The tie cell
 
@@ -78,6 +79,10 @@ Sign-off runs each corner at its own temperature (tt 25 C, ss 100 C). VMID is te
 | nti_swing_err_pct | at most 10 % | 0.014 | 0.058 |
 | nti_margin_mv | at least 20 mV | 55.1 | 5.9 (missed) |
 | nti_static_ua | at most 1 uA | 0.0283 | 0.0325 |
+| pti_vectors_wrong | at most 0 | 0 | 0 |
+| pti_swing_err_pct | at most 10 % | 1.9e-7 | 7.2e-7 |
+| pti_margin_mv | at least 20 mV | 220.1 | 279.2 |
+| pti_static_ua | at most 1 uA | 0.00087 | 0.00067 |
 | tiem_vectors_wrong | at most 0 | 0 | 0 |
 | tiem_swing_err_pct | at most 10 % | 0 | 0 |
 | tiem_static_ua | at most 0.001 uA | 4.4e-10 | 1.1e-9 |
@@ -91,12 +96,13 @@ benches/cascade/cascade.sp checks the review's finding R6 on the extracted cells
 a level 1 that has strayed by the full 10% of VDD, at VMID - 10% and VMID + 10%:
 
 - axt_nti_1, whose output must read 0;
+- axt_pti_1, whose output must read 2;
 - the dual-rail PTI, the inverse of the NTI of AN, with sky130_fd_sc_hd__inv_1 as the inverter in the
   bench only. AN carries its own stray level, and the output must read 2.
 
 An output more than 10% of VDD from its level counts in cascade_wrong. The deck also prints
 cascade_err_pct, the worst such distance in % of VDD. The row cascade_wrong (at most 0) holds at tt and
-ss, at 25, 85 and 100 C. The standalone axt_pti_1 joins the deck when it is in the library.
+ss, at 25, 85 and 100 C.
 
 | corner | 25 C | 85 C | 100 C |
 |---|---|---|---|
@@ -105,7 +111,7 @@ ss, at 25, 85 and 100 C. The standalone axt_pti_1 joins the deck when it is in t
 
 At ss an input at VMID - 10% (0.535 V) sits just under the NTI's switching point (0.537 V at 25 C), and
 the NTI output stays at 1.01 V (25 C), 0.52 V (85 C) and 0.36 V (100 C) in place of 0. At 25 C the
-dual-rail PTI, built on the same NTI, reads 0 in place of 2 as well. This is the shortfall of
+dual-rail PTI, built on the same NTI, reads 0 in place of 2 as well. axt_pti_1 reads right everywhere. This is the shortfall of
 nti_margin_mv. We reran the decks that `signoff sim signoff/axtern.toml cascade --corner ss` leaves
 in build/signoff/axtern.sim.cascade/spec/cascade/ with `.param vmid=0.737`, the ss VMID expected from
 the compact PTI. cascade_wrong was then 0 at 25, 85 and 100 C, with the worst output 1.1% of VDD from
@@ -114,19 +120,19 @@ its level.
 ## Power-up bench
 
 benches/powerup/powerup.sp ramps VPWR and VMID over 1 us each in three copies of the same circuit: VMID
-before VPWR, with it, and after it. Each copy holds an axt_tiem_1 and three axt_nti_1, with inputs at
-VGND, at the tie's TM and at VPWR. At 5 us every output must read its level within 10% of VDD
+before VPWR, with it, and after it. Each copy holds an axt_tiem_1, three axt_nti_1 and three
+axt_pti_1, with the literal inputs at VGND, at the tie's TM and at VPWR. At 5 us every output must read its level within 10% of VDD
 (powerup_wrong), and the peak VMID current over the three sequences is vmid_peak_ua.
 
 We bound vmid_peak_ua at 1 uA. A pfet with its source on VMID in a well on VPWR is a forward-biased
 junction while VPWR is down, and the review's finding R4 measured 52 uA for one 2 um device at 25 C.
 None of the cells built so far has diffusion on VMID, so the peak is charging current. The worst is
-when VMID rises after VPWR and the tie's TM takes the NTI through its switching point.
+when VMID rises after VPWR and the tie's TM takes the literals through their switching points.
 
 | corner | powerup_wrong 25 C | powerup_wrong 100 C | vmid_peak_ua 25 C | vmid_peak_ua 100 C |
 |---|---|---|---|---|
-| tt | 0 | 0 | 0.0329 | 0.0318 |
-| ss | 0 | 0 | 0.0291 | 0.0256 |
+| tt | 0 | 0 | 0.0414 | 0.0385 |
+| ss | 0 | 0 | 0.0382 | 0.0344 |
 
 Note that VMID must still never exceed VPWR in use. The bench bounds what the cells draw when it does,
 and a cell that puts diffusion on VMID will show the R4 current here.
