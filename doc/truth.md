@@ -126,8 +126,8 @@ axt_pti_1, with the literal inputs at VGND, at the tie's TM and at VPWR. At 5 us
 
 We bound vmid_peak_ua at 1 uA. A pfet with its source on VMID in a well on VPWR is a forward-biased
 junction while VPWR is down, and the review's finding R4 measured 52 uA for one 2 um device at 25 C.
-None of the cells built so far has diffusion on VMID, so the peak is charging current. The worst is
-when VMID rises after VPWR and the tie's TM takes the literals through their switching points.
+None of the cells built so far has diffusion on VMID, so the peak is the current that charges the
+VMID net and the literal inputs on TM. The largest peak came with VMID rising after VPWR.
 
 | corner | powerup_wrong 25 C | powerup_wrong 100 C | vmid_peak_ua 25 C | vmid_peak_ua 100 C |
 |---|---|---|---|---|
