@@ -24,6 +24,7 @@ START_LIMIT = 0.05              # share of VDD within which the imposed start mu
 LOAD_FF = 5
 VERILOG_STEP_NS = 100
 SUPPLIES = ("VPWR", "VMID", "VGND")
+LEVEL_SUPPLIES = ("VGND", "VMID", "VPWR")
 WELLS = {"VPB": "VPWR", "VNB": "VGND"}   # wells are tied to the supply whose current they join
 VERILOG_LEVELS = {"0": 0, "x": 1, "1": 2}
 VERILOG_VALUES = {0: "1'b0", 1: "1'bx", 2: "1'b1"}
@@ -215,10 +216,10 @@ def deck(cell, ports, table, inputs, outputs, vdd, vmid):
             lines.append(f"* vector {number}, run {index}")
             for supply, value in (("VPWR", "{vdd}"), ("VMID", "{vmid}"), ("VGND", "0")):
                 lines.append(f"v{node(supply, index)} {node(supply, index)} 0 {value}")
-            for pin in inputs:
-                value = ("0", "{vmid}", "{vdd}")[vector[pin]]
-                lines.append(f"v{node(pin, index)} {node(pin, index)} 0 {value}")
-            nets = [node(WELLS.get(port, port), index) for port in ports]
+            # Inputs are wired to the supply of their level, so a current that a pass device
+            # draws through an input counts with that supply.
+            wiring = {**WELLS, **{pin: LEVEL_SUPPLIES[vector[pin]] for pin in inputs}}
+            nets = [node(wiring.get(port, port), index) for port in ports]
             lines.append(f"x{index} {' '.join(nets)} {cell}")
             for pin in outputs:
                 lines.append(f"c{node(pin, index)} {node(pin, index)} 0 {LOAD_FF}f")

@@ -15,9 +15,10 @@ vdd` or `.param vmid` differs from SIGNOFF_VDD or SIGNOFF_VMID.
 
 We place one copy of the cell for each input vector and start state in a single ngspice deck, so that
 the models load once per cell and corner. Each copy has its own VPWR, VMID and VGND sources. VPB is tied
-to the copy's VPWR and VNB to its VGND, so well currents are counted with those supplies. Inputs are
-ideal sources at 0, VMID or VDD, and dual-rail pins are driven as pairs (AN = 2 - A) as the evaluator
-lists them. Each output carries 5 fF.
+to the copy's VPWR and VNB to its VGND, so well currents are counted with those supplies. Each input is
+wired to the copy's supply of its level (VGND, VMID or VPWR), so a current that a pass device draws
+through an input counts with that supply, as it would from the driving cell. Dual-rail pins are driven
+as pairs (AN = 2 - A) as the evaluator lists them. Each output carries 5 fF.
 
 Every output is started by an `.ic` at each of the two levels other than its target, so a level-1
 output is entered from 0 and from 2, and a level-0 output from 1 and from 2. We use `.ic` rather than a
