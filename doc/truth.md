@@ -84,6 +84,9 @@ Sign-off runs each corner at its own temperature (tt 25 C, ss 100 C). VMID is te
 | pti_swing_err_pct | at most 10 % | 1.9e-7 | 7.2e-7 |
 | pti_margin_mv | at least 20 mV | 220.1 | 279.2 |
 | pti_static_ua | at most 1 uA | 0.00087 | 0.00067 |
+| and2n_vectors_wrong | at most 0 | 0 | 0 |
+| and2n_swing_err_pct | at most 10 % | 2.3e-6 | 6.7e-6 |
+| and2n_static_ua | at most 1 uA | 0.0566 | 0.0650 |
 | tiem_vectors_wrong | at most 0 | 0 | 0 |
 | tiem_swing_err_pct | at most 10 % | 0 | 0 |
 | tiem_static_ua | at most 0.001 uA | 4.4e-10 | 1.1e-9 |
