@@ -1,4 +1,5 @@
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -331,3 +332,28 @@ def test_settled_level_matches_an_operating_point(tmp_path):
         assert each.currents["VPWR"] == pytest.approx(op["ipwr_op"], rel=0.02)
         assert each.currents["VGND"] == pytest.approx(op["ignd_op"], rel=0.02)
     assert middle.static_ua() == pytest.approx(abs(op["ipwr_op"]) * 1e6, rel=0.02)
+
+
+# RAIL-GATED PARTNER
+# The static row of axt_and2n_1 must catch the review's R8 case, a transmission partner gated
+# from a ternary rail, and pass the cell as drawn.
+
+def static_bound(row):
+    config = tomllib.loads((ROOT / "signoff" / "axtern.toml").read_text())
+    return next(spec["max"] for spec in config["spec"] if spec["name"] == row)
+
+
+def test_rail_gated_partner_past_the_static_bound(tmp_path):
+    subprocess.run([ROOT / "scripts" / "netlist.sh", "axt_and2n_1", tmp_path], check=True,
+                   capture_output=True)
+    header = spice.header("tt", 25, {"vdd": VDD, "vmid": VMID})
+    bound = static_bound("and2n_static_ua")
+    figures = {}
+    for name, netlist in (("drawn", tmp_path / "axt_and2n_1.spice"),
+                          ("rail", CASES / "truth" / "and2n_rail_partner.spice")):
+        vectors = truth.simulate("axt_and2n_1", netlist, header, tmp_path / name, VDD, VMID)
+        figures[name] = truth.summary(vectors, VDD, VMID)
+    assert figures["drawn"]["vectors_wrong"] == 0
+    assert figures["drawn"]["static_ua"] < bound
+    assert figures["rail"]["vectors_wrong"] >= 1
+    assert figures["rail"]["static_ua"] > bound

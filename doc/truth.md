@@ -57,7 +57,12 @@ at VMID, because both of its devices are partly on. tech/levels.toml records 3.7
 NTI and 44 to 212 nA for the planning PTI at VMID, over tt and ss at 25, 85 and 100 C.
 
 We bound static_ua at 1 uA for every cell with literals. That is 3.6 times under the smallest
-contention of R8 and more than 4 times over the largest literal current. axt_tiem_1 has no device, so
+contention of R8 and more than 4 times over the largest literal current. To check the bound against
+the fault itself, we gated the pfet partner XM10 of axt_and2n_1 from the rail BN in place of the
+literal pb, in a copy of its schematic netlist (tests/cases/truth/and2n_rail_partner.spice).
+`axtern.truth.simulate` on that netlist gave static_ua 4.68 uA at tt 25 C and 3.25 uA at ss 100 C,
+with Y at 1.04 V and 1.02 V in place of level 1 for A = 2, B = 1. tests/test_truth.py holds it past
+the bound at tt, and the cell as drawn under it. axt_tiem_1 has no device, so
 its current is the gmin floor (about 1 fA), and we bound it at 1 nA. The diode-stack axt_pti_1 draws
 under 1 nA at level 1. Both benches list static_ua in `as_printed`, because sign-off otherwise reads a
 figure that small as one printed without its prefix.
