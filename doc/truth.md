@@ -62,10 +62,11 @@ the fault itself, we gated the pfet partner XM10 of axt_and2n_1 from the rail BN
 literal pb, in a copy of its schematic netlist (tests/cases/truth/and2n_rail_partner.spice).
 `axtern.truth.simulate` on that netlist gave static_ua 4.68 uA at tt 25 C and 3.25 uA at ss 100 C,
 with Y at 1.04 V and 1.02 V in place of level 1 for A = 2, B = 1. tests/test_truth.py holds it past
-the bound at tt, and the cell as drawn under it. axt_tiem_1 has no device, so
-its current is the gmin floor (about 1 fA), and we bound it at 1 nA. The diode-stack axt_pti_1 draws
-under 1 nA at level 1. Both benches list static_ua in `as_printed`, because sign-off otherwise reads a
-figure that small as one printed without its prefix.
+the bound at tt, and the cell as drawn under it.
+
+axt_tiem_1 has no device, so its current is the gmin floor (about 1 fA), and we bound it at 1 nA. The
+diode-stack axt_pti_1 draws under 1 nA at level 1. Both benches list static_ua in `as_printed`, because
+sign-off otherwise reads a figure that small as one printed without its prefix.
 
 ## The tie cell
 
@@ -96,8 +97,9 @@ Sign-off runs each corner at its own temperature (tt 25 C, ss 100 C). VMID is te
 | tiem_swing_err_pct | at most 10 % | 0 | 0 |
 | tiem_static_ua | at most 0.001 uA | 4.4e-10 | 1.1e-9 |
 
-The NTI margin at ss is short because the ss VMID was placed with the planning PTI. It is met once VMID
-is re-fixed with the compact PTI.
+The NTI margin at ss is short because the ss VMID was placed with the planning PTI. With the ss VMID
+of 0.737 V expected from the compact PTI, the levels study's worst NTI switching point (0.5369 V at
+25 C) would leave 40 mV.
 
 ## Cascade bench
 
@@ -120,8 +122,8 @@ ss, at 25, 85 and 100 C.
 
 At ss an input at VMID - 10% (0.535 V) sits just under the NTI's switching point (0.537 V at 25 C), and
 the NTI output stays at 1.01 V (25 C), 0.52 V (85 C) and 0.36 V (100 C) in place of 0. At 25 C the
-dual-rail PTI, built on the same NTI, reads 0 in place of 2 as well. axt_pti_1 reads right everywhere. This is the shortfall of
-nti_margin_mv. We reran the decks that `signoff sim signoff/axtern.toml cascade --corner ss` leaves
+dual-rail PTI, built on the same NTI, reads 0 in place of 2 as well. axt_pti_1 reads right everywhere.
+This is the shortfall of nti_margin_mv. We reran the decks that `signoff sim signoff/axtern.toml cascade --corner ss` leaves
 in build/signoff/axtern.sim.cascade/spec/cascade/ with `.param vmid=0.737`, the ss VMID expected from
 the compact PTI. cascade_wrong was then 0 at 25, 85 and 100 C, with the worst output 1.1% of VDD from
 its level.
@@ -130,12 +132,13 @@ its level.
 
 benches/powerup/powerup.sp ramps VPWR and VMID over 1 us each in three copies of the same circuit: VMID
 before VPWR, with it, and after it. Each copy holds an axt_tiem_1, three axt_nti_1 and three
-axt_pti_1, with the literal inputs at VGND, at the tie's TM and at VPWR. At 5 us every output must read its level within 10% of VDD
-(powerup_wrong), and the peak VMID current over the three sequences is vmid_peak_ua.
+axt_pti_1, with the literal inputs at VGND, at the tie's TM and at VPWR. At 5 us every output must
+read its level within 10% of VDD (powerup_wrong), and the peak VMID current over the three sequences
+is vmid_peak_ua.
 
 We bound vmid_peak_ua at 1 uA. A pfet with its source on VMID in a well on VPWR is a forward-biased
 junction while VPWR is down, and the review's finding R4 measured 52 uA for one 2 um device at 25 C.
-None of the cells built so far has diffusion on VMID, so the peak is the current that charges the
+None of the cells in the bench has diffusion on VMID, so the peak is the current that charges the
 VMID net and the literal inputs on TM. The largest peak came with VMID rising after VPWR.
 
 | corner | powerup_wrong 25 C | powerup_wrong 100 C | vmid_peak_ua 25 C | vmid_peak_ua 100 C |
