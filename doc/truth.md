@@ -123,10 +123,10 @@ ss, at 25, 85 and 100 C.
 At ss an input at VMID - 10% (0.535 V) sits just under the NTI's switching point (0.537 V at 25 C), and
 the NTI output stays at 1.01 V (25 C), 0.52 V (85 C) and 0.36 V (100 C) in place of 0. At 25 C the
 dual-rail PTI, built on the same NTI, reads 0 in place of 2 as well. axt_pti_1 reads right everywhere.
-This is the shortfall of nti_margin_mv. We reran the decks that `signoff sim signoff/axtern.toml cascade --corner ss` leaves
-in build/signoff/axtern.sim.cascade/spec/cascade/ with `.param vmid=0.737`, the ss VMID expected from
-the compact PTI. cascade_wrong was then 0 at 25, 85 and 100 C, with the worst output 1.1% of VDD from
-its level.
+This is the shortfall of nti_margin_mv. We reran the decks that `signoff sim signoff/axtern.toml cascade
+--corner ss` leaves in build/signoff/axtern.sim.cascade/spec/cascade/ with `.param vmid=0.737`, the ss
+VMID expected from the compact PTI. cascade_wrong was then 0 at 25, 85 and 100 C, with the worst output
+1.1% of VDD from its level.
 
 ## Power-up bench
 
