@@ -53,19 +53,21 @@ Note that an output 10% of VDD from its level still reads right, and one just pa
 
 The review's finding R8 is a transmission-gate partner gated by a ternary rail. It drew 3.6 to 12.8 uA
 from VMID in mul3. The largest legitimate static current in the library is a literal whose input sits
-at VMID, because both of its devices are partly on. tech/levels.toml records 3.7 to 129 nA for the
-NTI and 44 to 212 nA for the planning PTI at VMID, over tt and ss at 25, 85 and 100 C.
+at VMID, because both of its devices are partly on. tech/levels.toml records 1.5 to 151 nA for the
+NTI and 0.05 to 9.5 nA for the diode-stack PTI at VMID, over tt and ss at 25, 85 and 100 C. An NTI
+input that has strayed to VMID - 10% of VDD draws up to 589 nA (tt, 100 C).
 
 We bound static_ua at 1 uA for every cell with literals. That is 3.6 times under the smallest
-contention of R8 and more than 4 times over the largest literal current. To check the bound against
+contention of R8, over 6 times the largest literal current at VMID, and still above the NTI at a
+strayed level 1. To check the bound against
 the fault itself, we gated the pfet partner XM10 of axt_and2n_1 from the rail BN in place of the
 literal pb, in a copy of its schematic netlist (tests/cases/truth/and2n_rail_partner.spice).
-`axtern.truth.simulate` on that netlist gave static_ua 4.68 uA at tt 25 C and 3.25 uA at ss 100 C,
-with Y at 1.04 V and 1.02 V in place of level 1 for A = 2, B = 1. tests/test_truth.py holds it past
+`axtern.truth.simulate` on that netlist, with the VMID of each corner, gave static_ua 5.42 uA at tt
+25 C and 2.17 uA at ss 100 C, with Y at 1.03 V and 1.01 V in place of level 1 for A = 2, B = 1. tests/test_truth.py holds it past
 the bound at tt, and the cell as drawn under it.
 
 axt_tiem_1 has no device, so its current is the gmin floor (about 1 fA), and we bound it at 1 nA. The
-diode-stack axt_pti_1 draws under 1 nA at level 1. Both benches list static_ua in `as_printed`, because
+diode-stack axt_pti_1 draws about 1 nA at level 1. Both benches list static_ua in `as_printed`, because
 sign-off otherwise reads a figure that small as one printed without its prefix.
 
 ## The tie cell
@@ -76,30 +78,29 @@ tiem_vectors_wrong and tiem_swing_err_pct rows stand in for logic and arcs.
 
 ## Results
 
-Made by `signoff run signoff/axtern.toml --only spec,logic` (build/signoff/axtern/spec/values.csv).
-Sign-off runs each corner at its own temperature (tt 25 C, ss 100 C). VMID is tech/levels.toml's
-(0.8199 V at tt, 0.6948 V at ss).
+Made by `signoff run signoff/axtern.toml` (build/signoff/axtern/spec/values.csv). Sign-off runs each
+corner at its own temperature (tt 25 C, ss 100 C), with VMID from tech/levels.toml (0.8048 V at tt,
+0.7369 V at ss).
 
 | row | limit | tt | ss |
 |---|---|---|---|
 | nti_vectors_wrong | at most 0 | 0 | 0 |
-| nti_swing_err_pct | at most 10 % | 0.014 | 0.058 |
-| nti_margin_mv | at least 20 mV | 55.1 | 5.9 (missed) |
-| nti_static_ua | at most 1 uA | 0.0283 | 0.0325 |
+| nti_swing_err_pct | at most 10 % | 0.019 | 0.022 |
+| nti_margin_mv | at least 20 mV | 40.0 | 48.0 |
+| nti_static_ua | at most 1 uA | 0.0363 | 0.0172 |
 | pti_vectors_wrong | at most 0 | 0 | 0 |
 | pti_swing_err_pct | at most 10 % | 1.9e-7 | 7.2e-7 |
-| pti_margin_mv | at least 20 mV | 220.1 | 279.2 |
-| pti_static_ua | at most 1 uA | 0.00087 | 0.00067 |
+| pti_margin_mv | at least 20 mV | 235.2 | 237.1 |
+| pti_static_ua | at most 1 uA | 0.00072 | 0.00105 |
 | and2n_vectors_wrong | at most 0 | 0 | 0 |
-| and2n_swing_err_pct | at most 10 % | 2.3e-6 | 6.7e-6 |
-| and2n_static_ua | at most 1 uA | 0.0566 | 0.0650 |
+| and2n_swing_err_pct | at most 10 % | 2.3e-6 | 1.3e-5 |
+| and2n_static_ua | at most 1 uA | 0.0727 | 0.0343 |
 | tiem_vectors_wrong | at most 0 | 0 | 0 |
 | tiem_swing_err_pct | at most 10 % | 0 | 0 |
-| tiem_static_ua | at most 0.001 uA | 4.4e-10 | 1.1e-9 |
+| tiem_static_ua | at most 0.001 uA | 4.6e-10 | 1.1e-9 |
 
-The NTI margin at ss is short because the ss VMID was placed with the planning PTI. With the ss VMID
-of 0.737 V expected from the compact PTI, the levels study's worst NTI switching point (0.5369 V at
-25 C) would leave 40 mV.
+Note that margin_mv is judged at each corner's own temperature only. The cascade bench below covers
+25, 85 and 100 C.
 
 ## Cascade bench
 
@@ -117,16 +118,14 @@ ss, at 25, 85 and 100 C.
 
 | corner | 25 C | 85 C | 100 C |
 |---|---|---|---|
-| tt | 0 | 0 | 0 |
-| ss | 2 | 1 | 1 |
+| tt | 0 (1.26%) | 0 (1.36%) | 0 (1.39%) |
+| ss | 0 (0.68%) | 0 (1.05%) | 0 (1.12%) |
 
-At ss an input at VMID - 10% (0.535 V) sits just under the NTI's switching point (0.537 V at 25 C), and
-the NTI output stays at 1.01 V (25 C), 0.52 V (85 C) and 0.36 V (100 C) in place of 0. At 25 C the
-dual-rail PTI, built on the same NTI, reads 0 in place of 2 as well. axt_pti_1 reads right everywhere.
-This is the shortfall of nti_margin_mv. We reran the decks that `signoff sim signoff/axtern.toml cascade
---corner ss` leaves in build/signoff/axtern.sim.cascade/spec/cascade/ with `.param vmid=0.737`, the ss
-VMID expected from the compact PTI. cascade_wrong was then 0 at 25, 85 and 100 C, with the worst output
-1.1% of VDD from its level.
+The figures are cascade_wrong with cascade_err_pct in parentheses, from the same sign-off run. With the
+earlier ss VMID of 0.6948 V, placed with the planning PTI, the bench counted 2, 1 and 1 wrong at 25,
+85 and 100 C. An input at VMID - 10% (0.535 V) then sat just under the NTI's switching point (0.537 V
+at 25 C), the NTI output stayed at 1.01, 0.52 and 0.36 V in place of 0, and at 25 C the dual-rail PTI
+read 0 in place of 2 as well. This is the chain that R6 describes.
 
 ## Power-up bench
 
@@ -143,7 +142,7 @@ VMID net and the literal inputs on TM. The largest peak came with VMID rising af
 
 | corner | powerup_wrong 25 C | powerup_wrong 100 C | vmid_peak_ua 25 C | vmid_peak_ua 100 C |
 |---|---|---|---|---|
-| tt | 0 | 0 | 0.0414 | 0.0385 |
+| tt | 0 | 0 | 0.0414 | 0.0379 |
 | ss | 0 | 0 | 0.0382 | 0.0344 |
 
 Note that VMID must still never exceed VPWR in use. The bench bounds what the cells draw when it does,
