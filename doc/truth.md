@@ -102,7 +102,7 @@ corner at its own temperature (tt 25 C, ss 100 C), with VMID from tech/levels.to
 Note that the locked margin rows take margin_mv at each corner's own temperature only. Two project
 rows, nti_margin_temps_mv and pti_margin_temps_mv, hold the same rule at 25, 85 and 100 C on the
 margin_nti and margin_pti benches, which run the same switching-point decks. Their worst figures in
-the same run were 39.9 mV (NTI) and 181.1 mV (PTI), both at ss 25 C. At ss 100 C margin_nti gives
+`signoff run signoff/axtern.toml --only spec` were 39.9 mV (NTI) and 181.1 mV (PTI), both at ss 25 C. At ss 100 C margin_nti gives
 48.03 mV, as truth_nti does.
 
 ## Cascade bench
