@@ -123,19 +123,32 @@ def step_delay(times, source, output, start, end, vdd, where="step", output_rise
     return arrival - launch
 
 
-def delays(path, vdd, vmid):
-    """Return every step's delay in ns from an edge.sp waveform file."""
+def step_delays(path, vdd, vmid):
+    """Return the delays in ns of the steps of an edge.sp waveform file that cross,
+    and the messages of those that do not. A file that cannot be read raises."""
     columns = read_waveforms(path)
     level = levels_of(vdd, vmid)
-    result = {}
+    result, errors = {}, {}
     for step in STEPS:
         for column in (step.source, step.output):
             if column not in columns:
                 raise EdgeError(f"{path} has no column {column}")
-        seconds = step_delay(columns["time"], columns[step.source], columns[step.output],
-                             level[step.start], level[step.end], vdd, step.name,
-                             step.output_rises)
+        try:
+            seconds = step_delay(columns["time"], columns[step.source], columns[step.output],
+                                 level[step.start], level[step.end], vdd, step.name,
+                                 step.output_rises)
+        except EdgeError as error:
+            errors[step.name] = str(error)
+            continue
         result[step.name] = seconds * 1e9
+    return result, errors
+
+
+def delays(path, vdd, vmid):
+    """Return every step's delay in ns, raising EdgeError for the first step that fails."""
+    result, errors = step_delays(path, vdd, vmid)
+    if errors:
+        raise EdgeError(next(iter(errors.values())))
     return result
 
 
@@ -185,8 +198,8 @@ def cell_wrapper(netlist, cell):
             f"x1 {pins} {cell}\n.ends\n")
 
 
-def run(corner_text, dut_text, folder, vdd, vmid, levels_file=levels.LEVELS_FILE):
-    """Simulate edge.sp with a corner header and a dut subcircuit; return figures()."""
+def simulate(corner_text, dut_text, folder, vdd, vmid, levels_file=levels.LEVELS_FILE):
+    """Simulate edge.sp with a corner header and a dut subcircuit; return step_delays()."""
     level = levels_of(vdd, vmid)
     extra = {"vmid_high": level["vmid_high"], "vmid_low": level["vmid_low"], "tstop": STOP_NS * 1e-9}
     lines = [f".param {name} = {value!r}" for name, value in extra.items()]
@@ -196,7 +209,15 @@ def run(corner_text, dut_text, folder, vdd, vmid, levels_file=levels.LEVELS_FILE
     folder.mkdir(parents=True, exist_ok=True)
     (folder / WAVEFORMS).unlink(missing_ok=True)
     spice.run(DECK, folder, header)
-    return figures(delays(folder / WAVEFORMS, vdd, vmid))
+    return step_delays(folder / WAVEFORMS, vdd, vmid)
+
+
+def run(corner_text, dut_text, folder, vdd, vmid, levels_file=levels.LEVELS_FILE):
+    """Return figures() of one simulation, raising EdgeError for the first step that fails."""
+    result, errors = simulate(corner_text, dut_text, folder, vdd, vmid, levels_file)
+    if errors:
+        raise EdgeError(next(iter(errors.values())))
+    return figures(result)
 
 
 # SIGN-OFF BENCH
@@ -223,7 +244,7 @@ def measure(cell, netlist, header, folder, vdd, vmid):
     run_folder = folder / f"edge_{cell}"
     run_folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(netlist, run_folder / "cell.spice")
-    return run(header.read_text(), cell_wrapper(netlist, cell), run_folder, vdd, vmid)
+    return simulate(header.read_text(), cell_wrapper(netlist, cell), run_folder, vdd, vmid)
 
 
 def main(argv=None):
@@ -235,12 +256,19 @@ def main(argv=None):
 
     try:
         netlist, header, folder, vdd, vmid = signoff_environment()
-        result = measure(args.cell, netlist, header, folder, vdd, vmid)
+        result, errors = measure(args.cell, netlist, header, folder, vdd, vmid)
+        if not errors:
+            result = figures(result)
     except (EdgeError, levels.LevelsError, spice.SpiceError, OSError) as error:
         print(f"axtern.edge: {args.cell}: {error}", file=sys.stderr)
         return 1
+
+    # Steps that crossed are printed even when another failed, so the report shows them.
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
+    if errors:
+        print(f"axtern.edge: {args.cell}: {next(iter(errors.values()))}", file=sys.stderr)
+        return 1
     return 0
 
 

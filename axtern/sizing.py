@@ -172,10 +172,8 @@ def dc(candidate, corner, temp, folder):
 
 def edges(candidate, process, vdd, vmid, temp, folder):
     corner_text = spice.header(process, temp, {"vdd": vdd, "vmid": vmid})
-    try:
-        return edge.run(corner_text, candidate.subcircuit(), folder, vdd, vmid)
-    except edge.EdgeError as error:
-        return {"error": str(error)}
+    result, errors = edge.simulate(corner_text, candidate.subcircuit(), folder, vdd, vmid)
+    return {**result, **({"errors": errors} if errors else {})}
 
 
 def _job(job):
@@ -189,7 +187,7 @@ def _job(job):
     return edges(candidate, *arguments)
 
 
-def study(names=None, out=RESULTS, workers=MAX_JOBS, sensitivity=()):
+def study(names=None, out=RESULTS, workers=MAX_JOBS, sensitivity=(), dc_runs=True):
     """Run the DC and edge benches of the named candidates and merge them into ``out``."""
     if not 1 <= workers <= MAX_JOBS:
         raise SizingError(f"at most {MAX_JOBS} ngspice processes may run at once")
@@ -203,7 +201,7 @@ def study(names=None, out=RESULTS, workers=MAX_JOBS, sensitivity=()):
     ss = next(k for k in CORNERS if k.name == "ss")
     jobs = []
     for c in chosen:
-        for k in CORNERS:
+        for k in CORNERS if dc_runs else ():
             for t in TEMPS:
                 jobs.append(("dc", c, (k, t, BUILD / c.name / f"dc_{k.name}_{t}")))
         for vmid in (ss.vmid, *sensitivity):
@@ -236,7 +234,7 @@ def study(names=None, out=RESULTS, workers=MAX_JOBS, sensitivity=()):
 # REPORT
 
 def _edge_text(figures, name):
-    if "error" in figures or name not in figures:
+    if name not in figures:
         return "none"
     return f"{figures[name]:.3g}"
 
@@ -300,6 +298,7 @@ def main(argv=None):
     run = commands.add_parser("study", help="run the PTI study S2 and merge into build/sizing/pti.json")
     run.add_argument("names", nargs="*", help="candidates (default: all)")
     run.add_argument("--jobs", type=int, default=MAX_JOBS)
+    run.add_argument("--edges-only", action="store_true", help="keep the DC figures already merged")
     run.add_argument("--sensitivity", action="store_true",
                      help=f"edges also at ss VMID {' and '.join(map(str, SENSITIVITY_VMID))} V")
     commands.add_parser("table", help="print the Markdown tables of build/sizing/pti.json")
@@ -308,7 +307,8 @@ def main(argv=None):
     try:
         if args.command == "study":
             study(args.names or None, workers=args.jobs,
-                  sensitivity=SENSITIVITY_VMID if args.sensitivity else ())
+                  sensitivity=SENSITIVITY_VMID if args.sensitivity else (),
+                  dc_runs=not args.edges_only)
             print(f"wrote {RESULTS}")
         else:
             sys.stdout.write(table())
