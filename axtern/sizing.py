@@ -234,8 +234,10 @@ def study(names=None, out=RESULTS, workers=MAX_JOBS, sensitivity=(), dc_runs=Tru
 # REPORT
 
 def _edge_text(figures, name):
-    if name not in figures:
+    if "error" in figures or name in figures.get("errors", {}):
         return "none"
+    if name not in figures:
+        return "n/r"
     return f"{figures[name]:.3g}"
 
 

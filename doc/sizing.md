@@ -1,0 +1,258 @@
+# Sizing
+
+## PTI (study S2)
+
+axt_pti_1 is a diode-stack PTI restored by two inverters. The first stage is an hvt pull-up over the
+input nfet in series with a diode-connected nfet, so its node (stage) is pulled low only when A is
+about two nfet thresholds above ground. Two inverters (stage to inner to Y) restore the levels and
+keep the output polarity. The cell needs no VMID connection and has no device longer than 0.15 um.
+It is 12 sites wide (5.52 um).
+
+| device | role | model | W/L (um) | fingers |
+|---|---|---|---|---|
+| M1 | first-stage pull-up, gate A | pfet_01v8_hvt | 1/0.15 | 4 |
+| M2 | input nfet, stage to stack | nfet_01v8 | 0.5/0.15 | 1 |
+| M3 | diode, stack to VGND, gate on stack | nfet_01v8 | 0.5/0.15 | 3 |
+| M4, M5 | middle inverter, stage to inner | pfet_01v8_hvt, nfet_01v8 | 0.42/0.15, 0.42/0.15 | 1, 1 |
+| M6, M7 | output inverter, inner to Y | pfet_01v8_hvt, nfet_01v8 | 1/0.15, 0.42/0.15 | 1, 1 |
+
+The switching point must lie at least 10% of VDD plus 20 mV above VMID (the pti_margin_mv rule) and
+at least 10% of VDD plus 20 mV below VDD (pti_high_margin_mv). The study used the VMID expected after
+the re-fix, 0.805 V at tt and 0.737 V at ss, which puts the lower bound at 1.005 V (tt) and 0.917 V
+(ss). The upper bound is 1.600 V (tt) and 1.420 V (ss).
+
+### How the figures were made
+
+Every figure below comes from these commands, run on the schematic devices (no layout parasitics, no
+junction areas, no mismatch):
+
+```
+python -m axtern.sizing study
+python -m axtern.sizing study diode7_p4_d3 diode7_p4 diode7_p2 --sensitivity
+python -m axtern.sizing study diode7_p4_d3 --edges-only --sensitivity
+python -m axtern.sizing study diode3 ratioed --edges-only
+python -m axtern.sizing table
+```
+
+The study merges its runs into build/sizing/pti.json, and `table` prints the three tables of this
+section. Each candidate is a subcircuit with the cell's ports (axtern/sizing.py).
+
+- DC figures come from benches/pti/dc.sp at tt 1.80 V and ss 1.60 V, 25, 85 and 100 C. It is the
+  levels-study deck with the cell's ports: a sweep in steps of VDD/2000 for the switching point,
+  operating points at 0, VMID - 10%, VMID, VMID + 10% and VDD for the output and the VPWR current,
+  and the output current held at VDD/2 with A at 0 (drive up) or VDD (drive down).
+- Edges come from benches/pti/edge.sp at ss 1.60 V, 25 and 100 C. Each output drives one NTI input
+  (the project's NTI from tech/levels.toml), one input of the same PTI and 5 fF. Inputs ramp in
+  133 ps (80 ps from 20 to 80%). The delay runs from the input midpoint to the output crossing VDD/2,
+  read by axtern/edge.py from the waveforms that ngspice writes (`wrdata`).
+- The reference is the dual-rail literal, a minimum inverter (hvt 0.42/0.15 over nfet 0.42/0.15)
+  driven by the project's NTI of AN. For the step of A from 2 to VMID, AN steps from 0 to VMID. For
+  the step of A to VMID + 10%, AN steps to VMID - 10%, the same distance toward that literal's own
+  switching point.
+- "none" marks a step whose output never crossed VDD/2 within 2 us, and "n/r" a step that was not
+  run (the step from 0 to VDD was added after the first pass).
+
+### Switching points
+
+| candidate | devices (W/L um) | Vsw tt 25/85/100 C (V) | Vsw ss 25/85/100 C (V) | margin from VMID tt/ss (mV) | margin from level 2 tt/ss (mV) |
+|---|---|---|---|---|---|
+| diode3 | up 1/0.15, down 0.42/0.35, diode 0.42/0.35 | 1.159/1.210/1.223 | 1.009/1.055/1.066 | 174/112 | 397/374 |
+| diode7_p042 | up 0.42/0.15, down 0.42/0.15, diode 0.42/0.15, mid_up 0.42/0.15, mid_down 0.42/0.15, out_up 1/0.15, out_down 0.42/0.15 | 1.175/1.200/1.207 | 1.056/1.076/1.080 | 190/159 | 413/360 |
+| diode7_p1 | up 1/0.15, down 0.42/0.15, diode 0.42/0.15, mid_up 0.42/0.15, mid_down 0.42/0.15, out_up 1/0.15, out_down 0.42/0.15 | 1.206/1.247/1.258 | 1.090/1.129/1.139 | 221/193 | 362/301 |
+| diode7_p2 | up 1/0.15 m=2, down 0.42/0.15, diode 0.42/0.15, mid_up 0.42/0.15, mid_down 0.42/0.15, out_up 1/0.15, out_down 0.42/0.15 | 1.229/1.276/1.288 | 1.108/1.151/1.162 | 244/211 | 332/278 |
+| diode7_p2_skew | up 1/0.15 m=2, down 0.42/0.15, diode 0.42/0.15, mid_up 0.42/1, mid_down 1/0.15, out_up 1/0.15, out_down 0.42/0.15 | 1.240/1.293/1.308 | 1.114/1.160/1.172 | 255/217 | 312/268 |
+| diode7_p4 | up 1/0.15 m=4, down 0.42/0.15, diode 0.42/0.15, mid_up 0.42/0.15, mid_down 0.42/0.15, out_up 1/0.15, out_down 0.42/0.15 | 1.251/1.305/1.318 | 1.124/1.172/1.184 | 266/227 | 302/256 |
+| diode7_p4_d3 | up 1/0.15 m=4, down 0.5/0.15, diode 0.5/0.15 m=3, mid_up 0.42/0.15, mid_down 0.42/0.15, out_up 1/0.15, out_down 0.42/0.15 | 1.220/1.269/1.282 | 1.078/1.123/1.134 | 235/181 | 338/306 |
+| diode7_p4_skew | up 1/0.15 m=4, down 0.42/0.15, diode 0.42/0.15, mid_up 0.42/1, mid_down 1/0.15, out_up 1/0.15, out_down 0.42/0.15 | 1.262/1.323/1.341 | 1.131/1.183/1.196 | 277/234 | 279/244 |
+| ratioed | up 4/0.15, down_top 0.42/8, down_bottom 0.42/8 | 1.055/1.171/1.199 | 0.853/0.953/0.979 | 70/-44 | 421/461 |
+| starved7 | up 0.42/0.15, down 0.42/0.15, starve 0.42/1, mid_up 0.42/0.15, mid_down 0.42/0.15, out_up 1/0.15, out_down 0.42/0.15 | 0.867/0.931/0.948 | 0.713/0.753/0.764 | -118/-184 | 672/676 |
+| starved7_l4 | up 0.42/0.15, down 0.42/0.15, starve 0.42/4, mid_up 0.42/0.15, mid_down 0.42/0.15, out_up 1/0.15, out_down 0.42/0.15 | 0.936/1.031/1.055 | 0.732/0.793/0.811 | -49/-165 | 565/629 |
+
+### Output levels, static current and drive
+
+| candidate | corner | output at 0 / VMID - 10% / VMID / VMID + 10% / VDD (V) | I(VPWR) at the same inputs (nA) | drive up/down at VDD/2 (uA) |
+|---|---|---|---|---|
+| diode3 | tt 25 C | 1.800 / 1.800 / 1.800 / 1.799 / 0.093 | 9.2e-05 / 0.129 / 1.05 / 8.17 / 8.0e-04 | 109 / 4.87 |
+| diode3 | tt 100 C | 1.800 / 1.800 / 1.800 / 1.798 / 0.035 | 4.5e-03 / 1.73 / 8.79 / 42.6 / 6.7e-03 | 119 / 5.38 |
+| diode3 | ss 25 C | 1.600 / 1.600 / 1.600 / 1.598 / 0.059 | 4.8e-05 / 0.0268 / 0.167 / 1.04 / 1.6e-04 | 61.2 / 0.986 |
+| diode3 | ss 100 C | 1.600 / 1.600 / 1.600 / 1.598 / 0.008 | 2.3e-03 / 0.5 / 2.09 / 8.6 / 6.7e-04 | 71 / 1.51 |
+| diode7_p042 | tt 25 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 2.3e-03 / 0.025 / 0.243 / 2.53 / 6.5e-03 | 109 / 165 |
+| diode7_p042 | tt 100 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 7.7e-03 / 0.564 / 3.62 / 22.7 / 0.032 | 119 / 150 |
+| diode7_p042 | ss 25 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 6.3e-04 / 1.1e-03 / 5.2e-03 / 0.0494 / 7.0e-04 | 61.2 / 95.7 |
+| diode7_p042 | ss 100 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 8.2e-04 / 0.0248 / 0.158 / 1.02 / 2.7e-03 | 71 / 87.3 |
+| diode7_p1 | tt 25 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 2.3e-03 / 0.025 / 0.243 / 2.53 / 5.3e-03 | 109 / 165 |
+| diode7_p1 | tt 100 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 7.7e-03 / 0.564 / 3.62 / 22.7 / 0.055 | 119 / 150 |
+| diode7_p1 | ss 25 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 6.3e-04 / 1.1e-03 / 5.2e-03 / 0.0494 / 4.7e-04 | 61.2 / 95.7 |
+| diode7_p1 | ss 100 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 8.2e-04 / 0.0248 / 0.158 / 1.02 / 3.9e-03 | 71 / 87.3 |
+| diode7_p2 | tt 25 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 2.3e-03 / 0.025 / 0.243 / 2.53 / 7.8e-03 | 109 / 165 |
+| diode7_p2 | tt 100 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 7.7e-03 / 0.564 / 3.62 / 22.7 / 0.0921 | 119 / 150 |
+| diode7_p2 | ss 25 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 6.3e-04 / 1.1e-03 / 5.2e-03 / 0.0494 / 6.9e-04 | 61.2 / 95.7 |
+| diode7_p2 | ss 100 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 8.2e-04 / 0.0248 / 0.158 / 1.02 / 6.6e-03 | 71 / 87.3 |
+| diode7_p2_skew | tt 25 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 7.5e-04 / 0.0234 / 0.242 / 2.53 / 0.0303 | 109 / 165 |
+| diode7_p2_skew | tt 100 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 4.6e-03 / 0.561 / 3.62 / 22.7 / 0.294 | 119 / 150 |
+| diode7_p2_skew | ss 25 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 1.8e-04 / 6.3e-04 / 4.8e-03 / 0.0489 / 8.0e-03 | 61.2 / 95.7 |
+| diode7_p2_skew | ss 100 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 3.1e-04 / 0.0243 / 0.157 / 1.02 / 0.0725 | 71 / 87.3 |
+| diode7_p4 | tt 25 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 2.3e-03 / 0.025 / 0.243 / 2.53 / 0.0119 | 109 / 165 |
+| diode7_p4 | tt 100 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 7.7e-03 / 0.564 / 3.62 / 22.7 / 0.159 | 119 / 150 |
+| diode7_p4 | ss 25 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 6.3e-04 / 1.1e-03 / 5.2e-03 / 0.0494 / 1.1e-03 | 61.2 / 95.7 |
+| diode7_p4 | ss 100 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 8.2e-04 / 0.0248 / 0.158 / 1.02 / 0.0116 | 71 / 87.3 |
+| diode7_p4_d3 | tt 25 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 2.3e-03 / 0.0724 / 0.717 / 7.18 / 6.2e-03 | 109 / 165 |
+| diode7_p4_d3 | tt 100 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 9.1e-03 / 1.52 / 9.48 / 57.4 / 0.0671 | 119 / 150 |
+| diode7_p4_d3 | ss 25 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 6.3e-04 / 5.9e-03 / 0.0459 / 0.393 / 6.1e-04 | 61.2 / 95.7 |
+| diode7_p4_d3 | ss 100 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 1.1e-03 / 0.188 / 1.04 / 5.73 / 3.6e-03 | 71 / 87.3 |
+| diode7_p4_skew | tt 25 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 7.5e-04 / 0.0234 / 0.242 / 2.53 / 0.0478 | 109 / 165 |
+| diode7_p4_skew | tt 100 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 4.6e-03 / 0.561 / 3.62 / 22.7 / 0.501 | 119 / 150 |
+| diode7_p4_skew | ss 25 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 1.8e-04 / 6.3e-04 / 4.8e-03 / 0.0489 / 0.0142 | 61.2 / 95.7 |
+| diode7_p4_skew | ss 100 C | 1.600 / 1.600 / 1.600 / 1.600 / 0.000 | 3.1e-04 / 0.0243 / 0.157 / 1.02 / 0.124 | 71 / 87.3 |
+| ratioed | tt 25 C | 1.800 / 1.800 / 1.799 / 1.761 / 0.000 | 2.4e-05 / 26.3 / 178 / 491 / 9.8e-04 | 450 / 3.42 |
+| ratioed | tt 100 C | 1.800 / 1.800 / 1.799 / 1.795 / 0.000 | 4.6e-04 / 42.4 / 194 / 464 / 9.7e-03 | 470 / 2.64 |
+| ratioed | ss 25 C | 1.600 / 1.600 / 1.595 / 0.104 / 0.000 | 2.0e-05 / 7.05 / 71.4 / 140 / 2.2e-04 | 263 / 2.14 |
+| ratioed | ss 100 C | 1.600 / 1.600 / 1.599 / 1.580 / 0.000 | 3.0e-04 / 15.4 / 90.1 / 254 / 1.3e-03 | 305 / 1.71 |
+| starved7 | tt 25 C | 1.800 / 1.800 / 1.800 / 0.000 / 0.000 | 2.3e-03 / 274 / 1417 / 450 / 3.8e-03 | 109 / 165 |
+| starved7 | tt 100 C | 1.800 / 1.800 / 1.800 / 0.000 / 0.000 | 1.0e-02 / 579 / 1748 / 1960 / 0.0141 | 119 / 150 |
+| starved7 | ss 25 C | 1.600 / 1.600 / 0.000 / 0.000 / 0.000 | 6.3e-04 / 17.2 / 132 / 10.1 / 8.8e-04 | 61.2 / 95.7 |
+| starved7 | ss 100 C | 1.600 / 1.600 / 1.600 / 0.000 / 0.000 | 8.9e-04 / 86.6 / 516 / 110 / 1.5e-03 | 71 / 87.3 |
+| starved7_l4 | tt 25 C | 1.800 / 1.800 / 1.800 / 0.000 / 0.000 | 2.3e-03 / 170 / 553 / 438 / 3.8e-03 | 109 / 165 |
+| starved7_l4 | tt 100 C | 1.800 / 1.800 / 1.800 / 1.800 / 0.000 | 1.0e-02 / 297 / 645 / 806 / 0.0141 | 119 / 150 |
+| starved7_l4 | ss 25 C | 1.600 / 1.600 / 0.000 / 0.000 / 0.000 | 6.3e-04 / 15.4 / 122 / 10 / 8.8e-04 | 61.2 / 95.7 |
+| starved7_l4 | ss 100 C | 1.600 / 1.600 / 1.600 / 0.000 / 0.000 | 8.9e-04 / 62.8 / 242 / 109 / 1.5e-03 | 71 / 87.3 |
+
+### Edges at ss
+
+| candidate | VMID (V) | to VMID, 25/100 C (ns) | to VMID + 10%, 25/100 C (ns) | dual-rail to VMID, 25/100 C (ns) | dual-rail to VMID - 10%, 25/100 C (ns) | 0 to VDD, 25/100 C (ns) |
+|---|---|---|---|---|---|---|
+| diode3 | 0.737 | 28.3/4.78 | 361/30.2 | 1.51/1.16 | 18.6/7.62 | 8.46/5.85 |
+| diode7_p042 | 0.737 | 11/2.38 | 143/16.2 | 1.48/1.13 | 18.5/7.56 | n/r/n/r |
+| diode7_p1 | 0.737 | 3.91/0.878 | 40.9/4.03 | 1.5/1.15 | 18.6/7.6 | n/r/n/r |
+| diode7_p2 | 0.737 | 2.42/0.622 | 23.3/2.44 | 1.54/1.19 | 18.7/7.67 | 10/3.57 |
+| diode7_p2 | 0.695 | none/0.5 | none/1.58 | none/1.64 | none/36.2 | none/3.57 |
+| diode7_p2 | 0.797 | 5.34/0.942 | 65.4/4.88 | 0.986/0.875 | 5.87/3.05 | 10/3.57 |
+| diode7_p2_skew | 0.737 | 4.09/0.932 | 40.4/4.21 | 1.54/1.19 | 18.7/7.67 | n/r/n/r |
+| diode7_p4 | 0.737 | 1.7/0.514 | 14.8/1.67 | 1.62/1.27 | 18.9/7.8 | 12.5/4.47 |
+| diode7_p4 | 0.695 | none/0.434 | none/1.13 | none/1.72 | none/36.8 | none/4.47 |
+| diode7_p4 | 0.797 | 3.58/0.724 | 40.4/3.19 | 1.07/0.954 | 5.97/3.13 | 12.5/4.47 |
+| diode7_p4_d3 | 0.737 | 1.86/0.546 | 17.8/1.97 | 1.62/1.27 | 18.9/7.81 | 4.88/2 |
+| diode7_p4_d3 | 0.695 | 1.16/0.45 | 9.29/1.29 | 2.55/1.72 | none/36.8 | 4.88/2 |
+| diode7_p4_d3 | 0.797 | 4.04/0.795 | 50.5/3.91 | 1.07/0.958 | 5.97/3.13 | 4.88/2 |
+| diode7_p4_skew | 0.737 | 2.49/0.656 | 23/2.52 | 1.62/1.27 | 18.9/7.8 | n/r/n/r |
+| ratioed | 0.737 | 31.3/4.71 | none/37.3 | 2.17/1.79 | 20.3/8.52 | 27.6/40.5 |
+| starved7 | 0.737 | none/none | none/none | none/none | none/none | none/none |
+| starved7_l4 | 0.737 | none/none | none/none | none/none | none/none | none/none |
+
+### Candidates
+
+- ratioed is the planning PTI of the first landing (hvt 4/0.15 over two 0.42/8 nfets). It is 37
+  sites or more, misses the margin from VMID at ss by 64 mV, and its output falls to 0.104 V with A
+  at VMID + 10% at ss 25 C.
+- diode3 is the diode stack alone. It meets both margins but its low output is soft (0.093 V at tt
+  25 C) and its pull-down drive is 1 uA at ss 25 C. Its 2 to VMID + 10% edge takes 361 ns at ss 25 C.
+- diode7 adds the two inverters. With the planning 0.42 um pull-up (diode7_p042) the edge to VMID +
+  10% takes 143 ns at ss 25 C. A wider pull-up speeds that edge almost in proportion and raises the
+  switching point by about 20 mV for each doubling, which the margin from level 2 can afford.
+- Skewing the middle inverter low (the _skew candidates) made the edge slower, because its 1 um nfet
+  loads the stage node more than the lower threshold gains.
+- starved7 replaces the diode with an nfet gated from VMID. With a 0.42/1 or 0.42/4 starving device
+  the output is already low with A at VMID at ss 25 C, so the switching point sits under VMID. It
+  would need a device as long as the ratioed PTI's, and its switching point follows VMID.
+
+The first layout of diode7_p4 failed sign-off's logic check at ss 100 C. With A stepped from 0 to
+VDD the output had not fallen 5.4 ns after the step, because a single 0.42 um diode carries little
+current with the stage node near VDD/2, and the four pull-up drains load that node. diode7_p4_d3 has a
+0.5 um input nfet and three 0.5 um diode fingers. Its edge from 0 to VDD is 4.88 ns at ss 25 C and
+2.0 ns at ss 100 C against 12.5 and 4.47 ns for diode7_p4, and its switching point drops by 31 to
+50 mV, which leaves 181 mV of margin from VMID at ss.
+
+### Choice
+
+We chose diode7_p4_d3 for axt_pti_1.
+
+- Its margins at tt and ss over 25 to 100 C are 181 mV or more against the 20 mV rule, and its
+  outputs are at the rails for every legal input.
+- It draws at most 57 nA from VPWR with A at VMID + 10% (tt 100 C), against 464 nA for the ratioed
+  PTI, and 1.04 nA at VMID at ss 100 C.
+- Its edges from 2 to level 1 at ss 25 C are 1.86 ns to VMID and 17.8 ns to VMID + 10%, against
+  1.62 and 18.9 ns for the dual-rail literal. The dual-rail literal is as slow on its own worst step,
+  because AN at VMID - 10% is only 40 mV above the NTI's switching point.
+- Its edge from 0 to 2 passes sign-off's logic check, which the single-diode form did not.
+- The pull-up is the largest device. Six fingers would speed the 2 to 1 edge further but widen the
+  cell and cost another 20 mV or so of margin from level 2.
+
+The edge depends strongly on VMID, because the pull-up's gate sees VDD - VMID:
+
+| ss VMID (V) | to VMID, 25/100 C (ns) | to VMID + 10%, 25/100 C (ns) | dual-rail to VMID - 10%, 25/100 C (ns) |
+|---|---|---|---|
+| 0.695 | 1.16/0.45 | 9.29/1.29 | none/36.8 |
+| 0.737 | 1.86/0.546 | 17.8/1.97 | 18.9/7.81 |
+| 0.797 | 4.04/0.795 | 50.5/3.91 | 5.97/3.13 |
+
+At 0.695 V the dual-rail literal never switches at ss 25 C, because AN at VMID - 10% (0.535 V) lies
+under the NTI's switching point (0.537 V).
+
+## The edge row
+
+The sign-off bench edge_pti runs `python -m axtern.edge axt_pti_1 --signoff` on the extracted cell at
+every sign-off corner, at 25 and 100 C. It uses benches/pti/edge.sp with the extracted axt_pti_1 as
+the device and as its PTI load, and prints:
+
+| figure | meaning |
+|---|---|
+| vmid_ns | A from VDD to VMID |
+| vmid_high_ns | A from VDD to VMID + 10% of VDD |
+| ref_vmid_ns | dual-rail literal, AN from 0 to VMID |
+| ref_vmid_low_ns | dual-rail literal, AN from 0 to VMID - 10% of VDD |
+| rise_ns | A from 0 to VDD, output falling |
+| fall_to_1_ns | the larger of vmid_ns and vmid_high_ns |
+| worst_ratio | the larger of vmid_ns / ref_vmid_ns and vmid_high_ns / ref_vmid_low_ns |
+
+The row pti_fall_to_1_ratio holds worst_ratio at 2 or less. The standalone PTI must never be more
+than twice as slow as the literal that every dual-rail cell uses, on the same step from level 2 to
+level 1. An absolute limit in ns would follow VMID, which is about to move. A step that never crosses
+VDD/2 within 2 us fails the bench, and the steps that did cross are still printed.
+
+## The levels-study deck
+
+benches/levels/pti_diode.sp is the levels-study deck for the diode-stack PTI. It prints the same
+figures as benches/levels/pti.sp (vsw, vsw_last, vout_*, idd_*, idrive_up, idrive_down), plus the
+stage node's switching point (vsw_stage) and its level with A at VMID + 10% and at VDD. The drive is
+taken at the held output, because VPWR also feeds the inner stages. The header gives every size as a
+`.param`:
+
+| parameters | device | axt_pti_1 |
+|---|---|---|
+| up_w, up_l, up_m | first-stage pull-up, pfet_01v8_hvt | 1, 0.15, 4 |
+| down_w, down_l, down_m | input nfet | 0.5, 0.15, 1 |
+| diode_w, diode_l, diode_m | diode-connected nfet | 0.5, 0.15, 3 |
+| mid_up_w, mid_up_l, mid_up_m | middle inverter pfet_01v8_hvt | 0.42, 0.15, 1 |
+| mid_down_w, mid_down_l, mid_down_m | middle inverter nfet | 0.42, 0.15, 1 |
+| out_up_w, out_up_l, out_up_m | output inverter pfet_01v8_hvt | 1, 0.15, 1 |
+| out_down_w, out_down_l, out_down_m | output inverter nfet | 0.42, 0.15, 1 |
+
+tests/test_edge.py runs it once with these sizes at tt 25 C and holds its switching point within 2 mV
+of benches/levels/pti_cell.sp on the cell's schematic netlist.
+
+## After extraction
+
+The extracted cell passes drc, abutment, lvs, pex, lef, original and logic in `signoff run
+signoff/axtern.toml --only drc,abutment,lvs,pex,lef,original,logic`. The edge bench was run on it
+with `signoff sim signoff/axtern.toml edge_pti --corner tt` and `--corner ss` (and `--corner ss --at
+temp=25` for the log), at the VMIDs that tech/levels.toml holds now (tt 0.8199 V, ss 0.6948 V):
+
+| corner | vmid_ns | vmid_high_ns | ref_vmid_ns | ref_vmid_low_ns | rise_ns | worst_ratio |
+|---|---|---|---|---|---|---|
+| tt 25 C | 0.450 | 1.88 | 0.692 | 3.25 | 1.10 | 0.651 |
+| tt 100 C | 0.316 | 0.560 | 0.646 | 1.97 | 0.809 | 0.489 |
+| ss 25 C | 1.82 | 15.5 | 2.58 | none | 8.18 | fails |
+| ss 100 C | 0.643 | 2.09 | 1.74 | 37.8 | 3.27 | 0.369 |
+
+At ss 25 C the dual-rail literal never switches, because AN at VMID - 10% (0.535 V) lies under the
+NTI's switching point (0.537 V). That is the NTI margin that the present ss VMID misses, so the row
+fails there until VMID is re-fixed. The PTI's own steps cross at every corner.
+
+## Not run
+
+- The sf and fs corners. The review's finding R12 expects the diode stack's switching point to move
+  about 180 mV from tt toward sf, and that is left to the levels study.
+- Mismatch, and any temperature other than 25, 85 and 100 C.
+- The study's DC figures on the extracted cell. Only the switching point (pti_cell.sp) and the edges
+  (edge_pti) were run after extraction.
+- The edges at tt in the study, and the step from 1 to 2.
