@@ -231,6 +231,52 @@ def study(names=None, out=RESULTS, workers=MAX_JOBS, sensitivity=(), dc_runs=Tru
     return data
 
 
+# EXTRACTED CELL
+
+CELL_DECK = ROOT / "benches" / "levels" / "pti_cell.sp"
+EXTRACTED = ROOT / "build" / "extracted" / "axt_pti_1.spice"
+CELL_CORNERS = (("tt", 1.80), ("ss", 1.60), ("sf", 1.80), ("fs", 1.80))
+
+
+def _cell_switching_point(job):
+    netlist, process, vdd, temp, folder = job
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(netlist.read_text())
+    header = spice.header(process, temp, {"vdd": vdd, "vmid": vdd / 2})
+    figures = spice.run(CELL_DECK, folder, header, expect=("vsw", "vsw_last"))
+    return levels.switching_point(figures["vsw"], figures["vsw_last"],
+                                  f"axt_pti_1 at {process} {temp} C")
+
+
+def extracted(netlist=EXTRACTED, workers=MAX_JOBS):
+    """Return the switching points of an extracted axt_pti_1 as {(process, temp): volts}."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SizingError(f"{netlist} does not exist; run signoff extract signoff/axtern.toml axt_pti_1")
+    jobs = [(netlist, process, vdd, t, BUILD / "extracted" / f"{process}_{t}")
+            for process, vdd in CELL_CORNERS for t in TEMPS]
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        points = list(pool.map(_cell_switching_point, jobs))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return {(process, t): vsw for (_, process, _, t, _), vsw in zip(jobs, points)}
+
+
+def extracted_table(points):
+    vmid = {k.name: k.vmid for k in CORNERS}
+    out = ["| corner | VDD (V) | Vsw 25/85/100 C (V) | margin from level 2 (mV) | margin from VMID (mV) |",
+           "|---|---|---|---|---|"]
+    for process, vdd in CELL_CORNERS:
+        vsw = {t: points[process, t] for t in TEMPS}
+        high = pti_high_margin_mv(max(vsw.values()), vdd)
+        low = f"{margins(vsw, vdd, vmid[process])['pti_margin_mv']:.0f} at VMID {vmid[process]:g} V" \
+            if process in vmid else "VMID not fixed"
+        out.append(f"| {process} | {vdd:.2f} | " + "/".join(f"{vsw[t]:.4f}" for t in TEMPS)
+                   + f" | {high:.0f} | {low} |")
+    return "\n".join(out) + "\n"
+
+
 # REPORT
 
 def _edge_text(figures, name):
@@ -304,6 +350,8 @@ def main(argv=None):
     run.add_argument("--sensitivity", action="store_true",
                      help=f"edges also at ss VMID {' and '.join(map(str, SENSITIVITY_VMID))} V")
     commands.add_parser("table", help="print the Markdown tables of build/sizing/pti.json")
+    cell = commands.add_parser("extracted", help="switching points of the extracted axt_pti_1")
+    cell.add_argument("--netlist", default=str(EXTRACTED))
     args = parser.parse_args(argv)
 
     try:
@@ -312,6 +360,8 @@ def main(argv=None):
                   sensitivity=SENSITIVITY_VMID if args.sensitivity else (),
                   dc_runs=not args.edges_only)
             print(f"wrote {RESULTS}")
+        elif args.command == "extracted":
+            sys.stdout.write(extracted_table(extracted(args.netlist)))
         else:
             sys.stdout.write(table())
     except (SizingError, levels.LevelsError, spice.SpiceError, edge.EdgeError) as error:

@@ -82,3 +82,19 @@ def test_table_names_a_failed_run(tmp_path):
     path = tmp_path / "pti.json"
     path.write_text(json.dumps({"starved": {"sizes": "", "dc": {"tt": {"25": {"error": "crosses twice"}}}}}))
     assert "starved gave no DC figures: crosses twice" in sizing.table(path)
+
+
+# EXTRACTED CELL
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(SizingError, match="does not exist"):
+        sizing.extracted(tmp_path / "axt_pti_1.spice")
+
+
+def test_extracted_table_takes_the_worst_points():
+    points = {(process, t): 1.10 for process, _ in sizing.CELL_CORNERS for t in sizing.TEMPS}
+    points["ss", 85] = 1.00
+    points["ss", 100] = 1.20
+    row = next(line for line in sizing.extracted_table(points).splitlines() if line.startswith("| ss"))
+    assert "| 240 |" in row
+    assert f"{1000 - 737 - 160} at VMID 0.737 V" in row

@@ -232,6 +232,21 @@ of benches/levels/pti_cell.sp on the cell's schematic netlist.
 
 ## After extraction
 
+The switching points of the extracted cell come from `signoff extract signoff/axtern.toml axt_pti_1`
+and then `python -m axtern.sizing extracted`, which runs benches/levels/pti_cell.sp on
+build/extracted/axt_pti_1.spice. They agree with the schematic's within 0.1 mV at tt and ss.
+
+| corner | VDD (V) | Vsw 25/85/100 C (V) | margin from level 2 (mV) | margin from VMID (mV) |
+|---|---|---|---|---|
+| tt | 1.80 | 1.2200/1.2692/1.2816 | 338 | 235 at VMID 0.805 V |
+| ss | 1.60 | 1.0780/1.1228/1.1340 | 306 | 181 at VMID 0.737 V |
+| sf | 1.80 | 1.0871/1.1389/1.1520 | 468 | VMID not fixed |
+| fs | 1.80 | 1.3630/1.4098/1.4216 | 198 | VMID not fixed |
+
+At the skew corners a single VMID at 1.80 V can serve both literals. The review's finding R12 puts
+the least VMID for the NTI at fs at 0.845 V, and this PTI at sf 25 C allows a VMID up to 0.887 V
+(1.0871 V less 10% of VDD less 20 mV). The levels study places that VMID.
+
 The extracted cell passes drc, abutment, lvs, pex, lef, original and logic in `signoff run
 signoff/axtern.toml --only drc,abutment,lvs,pex,lef,original,logic`. The edge bench was run on it
 with `signoff sim signoff/axtern.toml edge_pti --corner tt` and `--corner ss` (and `--corner ss --at
@@ -250,8 +265,7 @@ fails there until VMID is re-fixed. The PTI's own steps cross at every corner.
 
 ## Not run
 
-- The sf and fs corners. The review's finding R12 expects the diode stack's switching point to move
-  about 180 mV from tt toward sf, and that is left to the levels study.
+- The sf and fs corners beyond the extracted cell's switching point, and a VMID for them.
 - Mismatch, and any temperature other than 25, 85 and 100 C.
 - The study's DC figures on the extracted cell. Only the switching point (pti_cell.sp) and the edges
   (edge_pti) were run after extraction.
