@@ -43,7 +43,7 @@ STEPS = (
     Step("rise_ns", "v(a_rise)", "v(y_rise)", "vgnd", "vdd", output_rises=False),
 )
 
-# each PTI step against the reference step at the same distance from the literal's switching point
+# each PTI step and the reference step it is held against
 PAIRS = (("vmid_ns", "ref_vmid_ns"), ("vmid_high_ns", "ref_vmid_low_ns"))
 
 

@@ -1,4 +1,4 @@
-axtern PTI output edge from level 2 to level 1, beside the dual-rail literal
+axtern PTI output edges, beside the dual-rail literal
 .include corner.spice
 .option gmin=1e-15
 
