@@ -70,9 +70,6 @@ class Candidate:
     devices: tuple              # (role, Device) pairs in the topology's order
     note: str = ""
 
-    def device(self, role):
-        return dict(self.devices)[role]
-
     def subcircuit(self):
         roles = ROLES[self.topology]
         if tuple(role for role, _ in self.devices) != roles:
