@@ -209,6 +209,11 @@ than twice as slow as the literal that every dual-rail cell uses, on the same st
 level 1. An absolute limit in ns would follow VMID, which is about to move. A step that never crosses
 VDD/2 within 2 us fails the bench, and the steps that did cross are still printed.
 
+tests/test_edge.py runs the deck once with an ideal switch into a 1 kohm, 100 fF RC in place of the
+cell. The two falling-input steps agree with the hand calculation within 5 ps. On the rising input
+the time step jumps across the ideal switch (from 1.075 to 1.116 ns), and the deck reads 100 ps
+against 86 ps by hand. That case is kept as a strict expected failure.
+
 ## The levels-study deck
 
 benches/levels/pti_diode.sp is the levels-study deck for the diode-stack PTI. It prints the same
