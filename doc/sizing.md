@@ -28,9 +28,7 @@ junction areas, no mismatch):
 
 ```
 python -m axtern.sizing study
-python -m axtern.sizing study diode7_p4_d3 diode7_p4 diode7_p2 --sensitivity
-python -m axtern.sizing study diode7_p4_d3 --edges-only --sensitivity
-python -m axtern.sizing study diode3 ratioed --edges-only
+python -m axtern.sizing study diode7_p4_d3 diode7_p4 diode7_p2 --edges-only --sensitivity
 python -m axtern.sizing table
 ```
 
@@ -49,8 +47,7 @@ section. Each candidate is a subcircuit with the cell's ports (axtern/sizing.py)
   driven by the project's NTI of AN. For the step of A from 2 to VMID, AN steps from 0 to VMID. For
   the step of A to VMID + 10%, AN steps to VMID - 10%, the same distance toward that literal's own
   switching point.
-- "none" marks a step whose output never crossed VDD/2 within 2 us, and "n/r" a step that was not
-  run (the step from 0 to VDD was added after the first pass).
+- "none" marks a step whose output never crossed VDD/2 within 2 us.
 
 ### Switching points
 
@@ -122,22 +119,22 @@ section. Each candidate is a subcircuit with the cell's ports (axtern/sizing.py)
 | candidate | VMID (V) | to VMID, 25/100 C (ns) | to VMID + 10%, 25/100 C (ns) | dual-rail to VMID, 25/100 C (ns) | dual-rail to VMID - 10%, 25/100 C (ns) | 0 to VDD, 25/100 C (ns) |
 |---|---|---|---|---|---|---|
 | diode3 | 0.737 | 28.3/4.78 | 361/30.2 | 1.51/1.16 | 18.6/7.62 | 8.46/5.85 |
-| diode7_p042 | 0.737 | 11/2.38 | 143/16.2 | 1.48/1.13 | 18.5/7.56 | n/r/n/r |
-| diode7_p1 | 0.737 | 3.91/0.878 | 40.9/4.03 | 1.5/1.15 | 18.6/7.6 | n/r/n/r |
+| diode7_p042 | 0.737 | 11/2.38 | 143/16.2 | 1.48/1.13 | 18.5/7.56 | 8.04/2.84 |
+| diode7_p1 | 0.737 | 3.91/0.878 | 40.9/4.03 | 1.5/1.15 | 18.6/7.6 | 8.79/3.11 |
 | diode7_p2 | 0.737 | 2.42/0.622 | 23.3/2.44 | 1.54/1.19 | 18.7/7.67 | 10/3.57 |
-| diode7_p2 | 0.695 | none/0.5 | none/1.58 | none/1.64 | none/36.2 | none/3.57 |
+| diode7_p2 | 0.695 | 1.46/0.5 | 12.2/1.58 | 2.47/1.64 | none/36.2 | 10/3.57 |
 | diode7_p2 | 0.797 | 5.34/0.942 | 65.4/4.88 | 0.986/0.875 | 5.87/3.05 | 10/3.57 |
-| diode7_p2_skew | 0.737 | 4.09/0.932 | 40.4/4.21 | 1.54/1.19 | 18.7/7.67 | n/r/n/r |
+| diode7_p2_skew | 0.737 | 4.09/0.932 | 40.4/4.21 | 1.54/1.19 | 18.7/7.67 | 87.9/21.6 |
 | diode7_p4 | 0.737 | 1.7/0.514 | 14.8/1.67 | 1.62/1.27 | 18.9/7.8 | 12.5/4.47 |
-| diode7_p4 | 0.695 | none/0.434 | none/1.13 | none/1.72 | none/36.8 | none/4.47 |
+| diode7_p4 | 0.695 | 1.08/0.434 | 7.94/1.13 | 2.55/1.72 | none/36.8 | 12.5/4.47 |
 | diode7_p4 | 0.797 | 3.58/0.724 | 40.4/3.19 | 1.07/0.954 | 5.97/3.13 | 12.5/4.47 |
 | diode7_p4_d3 | 0.737 | 1.86/0.546 | 17.8/1.97 | 1.62/1.27 | 18.9/7.81 | 4.88/2 |
 | diode7_p4_d3 | 0.695 | 1.16/0.45 | 9.29/1.29 | 2.55/1.72 | none/36.8 | 4.88/2 |
 | diode7_p4_d3 | 0.797 | 4.04/0.795 | 50.5/3.91 | 1.07/0.958 | 5.97/3.13 | 4.88/2 |
-| diode7_p4_skew | 0.737 | 2.49/0.656 | 23/2.52 | 1.62/1.27 | 18.9/7.8 | n/r/n/r |
+| diode7_p4_skew | 0.737 | 2.49/0.656 | 23/2.52 | 1.62/1.27 | 18.9/7.8 | 94/23.3 |
 | ratioed | 0.737 | 31.3/4.71 | none/37.3 | 2.17/1.79 | 20.3/8.52 | 27.6/40.5 |
-| starved7 | 0.737 | none/none | none/none | none/none | none/none | none/none |
-| starved7_l4 | 0.737 | none/none | none/none | none/none | none/none | none/none |
+| starved7 | 0.737 | none/3.72 | none/none | 1.48/1.13 | 18.5/7.57 | 2.17/1.52 |
+| starved7_l4 | 0.737 | none/3.43 | none/none | 1.48/1.13 | 18.5/7.57 | 2.98/1.64 |
 
 ### Candidates
 
@@ -150,10 +147,12 @@ section. Each candidate is a subcircuit with the cell's ports (axtern/sizing.py)
   10% takes 143 ns at ss 25 C. A wider pull-up speeds that edge almost in proportion and raises the
   switching point by about 20 mV for each doubling, which the margin from level 2 can afford.
 - Skewing the middle inverter low (the _skew candidates) made the edge slower, because its 1 um nfet
-  loads the stage node more than the lower threshold gains.
+  loads the stage node more than the lower threshold gains. Its weak pfet also slows the edge from
+  0 to VDD to 88 ns or more at ss 25 C.
 - starved7 replaces the diode with an nfet gated from VMID. With a 0.42/1 or 0.42/4 starving device
-  the output is already low with A at VMID at ss 25 C, so the switching point sits under VMID. It
-  would need a device as long as the ratioed PTI's, and its switching point follows VMID.
+  the output is already low with A at VMID at ss 25 C, so the switching point sits under VMID, and
+  at ss 25 C the output never rises on a step to level 1. It would need a device as long as the
+  ratioed PTI's, and its switching point follows VMID.
 
 The first layout of diode7_p4 failed sign-off's logic check at ss 100 C. With A stepped from 0 to
 VDD the output had not fallen 5.4 ns after the step, because a single 0.42 um diode carries little
@@ -239,7 +238,8 @@ of benches/levels/pti_cell.sp on the cell's schematic netlist.
 
 The switching points of the extracted cell come from `signoff extract signoff/axtern.toml axt_pti_1`
 and then `python -m axtern.sizing extracted`, which runs benches/levels/pti_cell.sp on
-build/extracted/axt_pti_1.spice. They agree with the schematic's within 0.1 mV at tt and ss.
+build/extracted/axt_pti_1.spice. At tt and ss they agree with the schematic figures above to the
+last digit shown there.
 
 | corner | VDD (V) | Vsw 25/85/100 C (V) | margin from level 2 (mV) | margin from VMID (mV) |
 |---|---|---|---|---|
