@@ -1,9 +1,9 @@
 # The first block
 
 `make block` places and routes a small structural netlist of axtern cells with
-OpenROAD-flow-scripts on the sky130hd platform. It proves that every row cell built so far places in
-unithd rows, that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC
-and LVS in sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1 and
+OpenROAD-flow-scripts on the sky130hd platform. It shows that the row cells place in unithd rows,
+that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC and LVS in
+sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1 and
 one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists. axt_and2n_1 is
 not in it yet, because the router does not clear it (see Limits).
 
@@ -27,7 +27,7 @@ build/block, which `make block` empties first.
 - The netlist goes in through SYNTH_NETLIST_FILES, so Yosys only copies it. The views are the committed
   lef/*.lef, the typical Liberty lib/axtern__tt_025C_1v80.lib and the GDS from `make cells`. The flow
   stops with an error when the Liberty or the GDS is missing.
-- Every net is dont_touch (block/dont_touch.tcl), and port buffering, timing repair, tie repair and
+- Every signal net is dont_touch (block/dont_touch.tcl), and port buffering, timing repair, tie repair and
   antenna repair are off, so no kit buffer or diode can enter a net. The instances are not dont_touch,
   because global_connect skips such an instance and leaves its supply pins open.
 - The platform sets TAP_CELL_NAME after the design's config.mk (review finding R10), so block/tapcell.tcl
@@ -38,8 +38,8 @@ build/block, which `make block` empties first.
   does it. The router must see the strap in every gap, because fill placed after routing closes the
   strap over met2 wires laid across the gaps. A run with the platform's order showed this as VMID
   shorted to A, B and YA in sign-off's LVS, and met2.2 errors beside the strap.
-- No step takes a random seed. Two runs gave the same routed database
-  (the sha1 that ORFS prints for each step in build/block.log).
+- No step takes a random seed. Two runs gave the same routed database (the sha1 that ORFS prints for
+  each step in build/block.log).
 
 ## VMID
 
@@ -65,7 +65,7 @@ platform's own fill step.
 | check | what it does | command |
 |---|---|---|
 | masters, VMID and nets | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, there is at least one axt_tap_1, every VMID pin is on the VMID net, VMID has a power pin, and every signal net is dont_touch | `build/venv/bin/python -m axtern.block check` |
-| straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill and axtern fill | `make test` (tests/test_block.py) |
+| straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill, axtern fill and no supply stripes | `make test` (tests/test_block.py) |
 | routed | the block uses every row cell as now drawn, and its GDS passes DRC (KLayout and Magic) and LVS | `signoff run signoff/axtern.toml --only routed` |
 
 tests/test_block.py fails when `make block` has not been run, so CI must run it before `make test`.
