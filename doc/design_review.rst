@@ -26,8 +26,9 @@ First review
      - A tapless cell is at most 29 sites, and a wider one carries its own taps. Study S2 finds a
        compact PTI.
      - tests/test_cells.py (30 sites refused, 29 passes) on every LEF that ``make cells`` writes.
-       The compact PTI and ``make block`` come later.
-     - open: compact PTI not built
+       axt_pti_1 is a 12-site diode stack (doc/sizing.md) and axt_and2n_1 fills 29 sites with no taps
+       of its own. ``make block`` places both between the block's tap columns.
+     - axt_pti_1 and axt_and2n_1 pass; the block is in doc/block.md
    * - R2
      - high
      - A tie pull-up that is on with no voltage across it leaks the same as hvt or as pfet_01v8, so
@@ -47,8 +48,9 @@ First review
      - medium
      - VMID up while VPWR is down forward-biases every p+ junction on VMID in a well on VPWR.
      - VPWR comes up first and VMID is enabled from VPWR good.
-     - a power-up bench ramping VMID before, with and after VPWR (plan:bench:power-up).
-     - open: bench not built
+     - benches/powerup/powerup.sp ramps VMID before, with and after VPWR at tt and ss for the tie and
+       the literals, and holds the peak VMID current to 1 uA.
+     - met for axt_tiem_1, axt_nti_1 and axt_pti_1 (0 wrong, peak 0.041 uA); axt_conb_1 not drawn
    * - R5
      - low
      - A 0.14 um VMID strap in a 1-site cell is under met2's minimum area.
@@ -61,38 +63,47 @@ First review
      - medium
      - A level-1 output that meets the 10% swing rule can sit beyond a literal's switching point, so a
        chain misreads level 1.
-     - VMID per corner at the midpoint of the worst switching points, with 20 mV of margin.
-     - ``python -m axtern.levels sweep`` (doc/levels.md). The margin_nti bench on the extracted cell.
-       The truth benches and the cascade bench come later.
-     - open: ss misses by 22.1 mV (margin -2.1 mV) over 25 to 100 C with the planning PTI
+     - VMID per corner inside the window that the worst switching points leave, placed low in it
+       (R13), with at least 20 mV on every literal margin.
+     - ``python -m axtern.levels sweep`` (doc/levels.md); the margin_nti and margin_pti benches and
+       the truth benches' margin_mv on the extracted cells (worst 39.89 mV, NTI at ss 25 C); the
+       cascade bench (benches/cascade/cascade.sp) at tt and ss, 25, 85 and 100 C, with 0 wrong.
+     - met at VMID 0.8048 V (tt) and 0.7369 V (ss); the earlier ss VMID gave 2, 1 and 1 wrong in
+       the cascade
    * - R7
      - low
      - A 500 ps maximum step puts the fall slew 46% and the delay 13.7% off a 2 ps reference at ss.
      - The maximum step is 100 ps or less, one process per cell and corner.
-     - one grid compared with a 2 ps run, and the ``make cells`` benchmark.
-     - open: characterisation not built
+     - tests/test_characterise.py compares the tt fall grid of axt_nti_1 with a 2 ps run (worst
+       0.87% in delay, 0.21% in slew), and doc/characterisation.md holds the ``make cells``
+       benchmark.
+     - met
    * - R8
      - medium
      - In mul3 a transmission-gate partner gated by a complement rail sees VMID on its gate, which
        leaves Y 73 to 106 mV low and draws microamps from VMID.
      - Partners are gated from binary literals, and the evaluator refuses a rail-gated partner.
-     - the truth benches' worst static supply current per vector.
-     - open: evaluator and mul3 not built
+     - axtern/tdpl.py refuses a pass device or partner gated by a ternary rail
+       (tests/test_tdpl.py); the truth benches bound the worst static supply current per cell at
+       1 uA, and tests/test_truth.py holds a copy of axt_and2n_1 with one partner on BN past it
+       (5.42 uA at tt).
+     - met for axt_and2n_1 (0.073 uA at worst); axt_mul3_1 not drawn
    * - R9
      - medium
      - The working AND/NAND needs transmission gates (19 to 20 devices with literals), so the locked
        count row of 16 can never be met.
      - Study S3 works toward 16 without missing the swing rule, and after three recorded attempts the
        locked specification is revised with out_of_reach.
-     - the count bench and the three records.
-     - open: axt_and2n_1 not built
+     - the count bench count_and2n (24 transistors) and the attempts in doc/sizing.md.
+     - open: five smaller networks miss the 10% swing at ss; the locked row is to be revised
    * - R10
      - high
      - The sky130hd platform overwrites TAP_CELL_NAME after the design's config.mk, so the block gets
        kit taps that cut the VMID strap.
      - TAPCELL_TCL names the project's tap script with axt_tap_1, and no kit diode is inserted.
-     - a test after ``make block`` for kit masters and axt_tap_1, and the routed check.
-     - open: block not built
+     - the block check of ``make block`` (kit masters and axt_tap_1, tests/test_block.py) and the
+       routed check.
+     - see doc/block.md
 
 Second review
 -------------
@@ -128,7 +139,7 @@ Second review
      - ``python -m axtern.levels sweep`` (nti_low_margin_mv and pti_high_margin_mv at tt, ss and ff,
        25 to 100 C). The project row nti_low_margin_mv on the extracted axt_nti_1 at tt and ss, 25,
        85 and 100 C (bench margin_nti). The PTI's row comes with axt_pti_1.
-     - NTI passes; PTI open
+     - met for both literals (pti_high_margin_mv worst 306 mV at ss)
 
 Review of the compact PTI change
 --------------------------------
@@ -155,8 +166,9 @@ with ngspice. The findings and their fixes follow.
      - Inside dual-rail cells every literal is an NTI, and the PTI of A is the binary inverse of the
        NTI of AN. axt_pti_1 keeps the diode stack, with its first-stage pull-up sized in study S2 for
        this edge, and every miss is listed.
-     - the slow-edge bench of axt_pti_1 at ss 25 and 100 C (plan:bench:pti-fall-to-1)
-     - open: bench not built
+     - the edge_pti bench and its row pti_fall_to_1_ratio (at most twice the dual-rail literal for the
+       same step) at tt and ss, 25 and 100 C; doc/sizing.md
+     - met (worst ratio 1.83 at ss 25 C)
    * - R12
      - medium
      - The diode stack switches on two nfet thresholds, so it moves 180 mV from tt to sf while the NTI
@@ -164,8 +176,10 @@ with ngspice. The findings and their fixes follow.
      - NTI-only literals need only VMID at least 10% of VDD plus 20 mV above the NTI's switching point.
        The levels study records sf and fs, and axt_pti_1's skew-corner margins are listed as a miss
        where short.
-     - the levels study at sf and fs (plan:study:skew-corners)
-     - open: sf and fs not recorded
+     - the levels study at sf and fs (doc/levels.md) and the extracted axt_pti_1 at sf and fs
+       (doc/sizing.md)
+     - met with a VMID per corner; one VMID for tt, sf and fs together must lie in 0.845 to 0.887 V,
+       which is above the tt VMID
    * - R13
      - low
      - A higher VMID slows a transmission pair pulling a node from VDD down to VMID, because the nfet
@@ -173,14 +187,15 @@ with ngspice. The findings and their fixes follow.
        0.797 V, two pairs in series at ss 25 C).
      - VMID is placed inside the margin window with this edge in view, not at the window's midpoint by
        default. The 2 to 1 output edges of axt_and2n_1 and axt_mul3_1 are measured at ss 25 C.
-     - doc/sizing.md, the 2 to 1 edges at ss 25 C (plan:bench:fall-to-vmid)
-     - open: not measured
+     - doc/levels.md (placing VMID) and doc/sizing.md, the 2 to 1 edges of axt_and2n_1 at ss 25 C
+       (12.96 ns at VMID 0.737 V)
+     - axt_and2n_1 measured; axt_mul3_1 not drawn
    * - R14
      - low
      - With two 7-device PTIs as literals the AND/NAND pair has 29 devices, 13 over the locked 16.
      - Follows from R11: NTI-only literals bring the pair to 19 devices or so, as in R9.
      - the count bench count_and2n
-     - open: axt_and2n_1 not built
+     - open: the pair has 24 transistors with NTI-only literals, not the 19 the review estimated
 
 Planted faults
 --------------
@@ -200,3 +215,15 @@ that passes on the product to fail on the copy.
      - tests/faults/tiem_vmid_via_removed.patch leaves out the via1 between the TM path and the VMID
        strap of axt_tiem_1
      - lvs: the layout's res_generic_m1 has no end on VMID
+   * - and2n_outputs_swapped
+     - tests/faults/and2n_outputs_swapped.patch swaps Y and YN of axt_and2n_1 in the schematic and the
+       layout, so the two views still agree
+     - logic: Y differs from the Verilog model in 48 of 48 steps
+   * - tap_ntap_contact_removed
+     - tests/faults/tap_ntap_contact_removed.patch deletes one of the two n-tap contacts of axt_tap_1,
+       which drc, lvs, lef, abutment and pex all pass
+     - the contact count of tests/test_layout.py against doc/template.md
+   * - liberty_delay_edges_swapped
+     - tests/faults/liberty_delay_edges_swapped.patch swaps the rise and fall delay tables in the
+       Liberty writer
+     - spec nti_arcs_tables_off (the arcs_nti bench)
