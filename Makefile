@@ -20,7 +20,7 @@ LEFS     := $(CELLS:%=build/lef/%.lef)
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: cells
+all: cells block
 
 # PYTHON
 # The project's own venv, so that nothing depends on what HOME or the system site-packages hold.

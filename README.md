@@ -18,36 +18,70 @@ sky130_fd_sc_hd rows (unithd site, 2.72 um) and carry VMID on a met2 strap throu
 ## Set-up
 
 The machine needs the sky130A PDK under `$PDK_ROOT`, Magic, netgen, xschem, ngspice, KLayout, Icarus
-Verilog, OpenROAD-flow-scripts and `signoff`. The Makefile makes its own Python venv in build/venv.
+Verilog, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`. The Makefile makes its own
+Python venv in build/venv (pytest and gdstk come from PyPI).
 
-    make cells     # rebuilds every cell from source
-    make test      # runs the tests
+    make all       # rebuilds and characterises every cell, then places and routes the block
+    make test      # runs the tests, some of which read what make all built
 
 ## Commands
 
 | command | what it does | state |
 |---|---|---|
-| `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, and writes the sign-off corners | built without characterisation, so no Liberty yet |
+| `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file | built |
+| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of the row cells; the lane netlist waits for axt_mul3_1 |
+| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1 and axt_and2n_1 |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's .mag, LEF and Verilog | not built yet |
-| `python -m axtern.truth axt_mul3_1 --corner ss` | prints the extracted truth table beside the reference | not built yet |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | reports sleep current per supply | not built yet |
-| `make block` | OpenROAD place and route of the lane netlist | not built yet |
-| `python -m axtern.levels sweep` | study S1: DC sweeps of the literals, writes tech/levels.toml | built |
-| `python -m axtern.margin axt_nti_1 --signoff` | switching point and margins of an extracted literal, run by sign-off as a bench | built for axt_nti_1 |
+| `python -m axtern.levels sweep` | study S1, DC sweeps of the literals at tt, ss, ff, sf and fs, writes tech/levels.toml (doc/levels.md) | built |
+| `python -m axtern.levels corners --out FILE [--lib PATTERN]` | writes the sign-off corners with their VMID and Liberty files | built |
+| `python -m axtern.sizing study` | study S2, the PTI candidates and their edges (doc/sizing.md) | built |
+| `python -m axtern.count axt_and2n_1 --signoff` | transistor count from the xschem netlist | built |
+| `python scripts/cut_tables.py PAPER N OUT` | cuts a truth table from a text copy of a paper into tests/fixtures/ | built |
 
-After a change to a layout or to tech/levels.toml, `make commit-views` copies the rebuilt LEF files into
-lef/ and the sign-off corners into signoff/axtern.corners.toml, where they are committed. Sign-off's
-rebuilt check holds the committed copies equal to the ones just built.
+The sign-off benches run the same modules with `--signoff` on the netlist that sign-off extracts:
+`axtern.margin` (literal switching points and margins), `axtern.truth`, `axtern.edge` (the PTI's slow
+edge), `axtern.characterise` (the worst-pair arcs and the tap) and `axtern.count`. Bad input to any
+command gives a one-line error and a non-zero exit, and writes nothing.
+
+After a change to a layout, a cell or tech/levels.toml, `make commit-views` copies the rebuilt LEF,
+Liberty, Verilog, leakage note and sign-off corners into lef/, lib/, verilog/, doc/leakage.md and
+signoff/axtern.corners.toml, where they are committed. Sign-off's rebuilt check holds the committed
+copies equal to the ones just built. The cell list is kept once, in signoff/axtern.toml ([library]
+cells), so adding a cell is its folder under cells/ and one entry there.
+
+## Levels
+
+VMID is placed low inside the window that the literals' switching points leave, at the worst NTI
+switching point plus 10% of VDD plus 40 mV (doc/levels.md):
+
+| corner | VDD (V) | temperature | VMID (V) |
+|---|---|---|---|
+| tt | 1.80 | 25 C | 0.8048 |
+| ss | 1.60 | 100 C | 0.7369 |
+
+The ff, sf and fs corners are recorded in tech/levels.toml and meet every literal margin with a VMID of
+their own.
+
+## Power sequencing
+
+VMID must never be above VPWR. A pfet with its source on VMID in an n-well on VPWR is a forward-biased
+junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR good. The power-up bench
+(benches/powerup/powerup.sp) ramps VMID before, with and after VPWR and bounds the peak VMID current.
 
 ## Cells
 
 | cell | function | sites | state |
 |---|---|---|---|
-| axt_tap_1 | well and substrate tap | 1 | drawn checks pass |
-| axt_nti_1 | negative ternary inverter, 0 1 2 to 2 0 0 | 7 | drawn checks and sign-off logic pass |
-| axt_tiem_1 | VMID tie, TM at level 1 | 1 | drawn checks pass |
+| axt_tap_1 | well and substrate tap | 1 | drawn checks pass; stated bench static_tap |
+| axt_nti_1 | negative ternary inverter, 0 1 2 to 2 0 0 | 7 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_nti passes |
+| axt_pti_1 | positive ternary inverter, 0 1 2 to 2 2 0, a diode-stack first stage and two inverters | 12 | drawn checks, logic, liberty, truth and the slow-edge row pass; worst-pair arcs under 'tool:' rows, arcs_pti passes |
+| axt_tiem_1 | VMID tie, TM at level 1 | 1 | drawn checks pass; truth_tiem stands in for logic |
+| axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B) | 29 | drawn checks, logic and truth pass; 24 transistors against the specification's 16 |
+| axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
 
-Every cell, figure, command and check not built or met yet is listed in signoff/pending.
+Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI
+prints.
 
 ## Sign-off
 
@@ -59,5 +93,5 @@ and the generated signoff/axtern.corners.toml.
 
 Its last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means that it is not. CI
-(.ci/run) installs what it uses, rebuilds every cell, runs `make test` and then `signoff run` whole, and
-fails when sign-off fails.
+(.ci/run) installs what it uses, rebuilds and characterises every cell, places and routes the block, runs
+`make test` and then `signoff run` whole, and fails when sign-off fails.
