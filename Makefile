@@ -20,7 +20,7 @@ LEFS     := $(CELLS:%=build/lef/%.lef)
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: cells
+all: cells block
 
 # PYTHON
 # The project's own venv, so that nothing depends on what HOME or the system site-packages hold.
@@ -115,3 +115,23 @@ signoff: cells
 
 clean:
 	rm -rf build/cells build/mag build/gds build/lef build/signoff build/*.magic.log
+
+# BLOCK
+# ORFS runs from its own folder with every result, log and report under build/block, which is
+# emptied first so that no step is skipped on a stale database. Two threads are plenty for this
+# block, and eight on a busy machine once took a minute over a two-second global placement.
+BLOCK_WORK    := build/block
+BLOCK_LIB     := lib/axtern__tt_025C_1v80.lib
+BLOCK_CORES   ?= 2
+BLOCK_NETLIST ?= block/axt_block.v
+
+.PHONY: block
+block: $(LAYOUTS) | $(VENV)
+	@test -s $(BLOCK_LIB) || { echo "block: $(BLOCK_LIB) is missing; characterise the cells first" >&2; exit 1; }
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+		BLOCK_LIBS=$(abspath $(BLOCK_LIB)) NUM_CORES=$(BLOCK_CORES) \
+		BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) > $(BLOCK_WORK).log 2>&1 || { tail -40 $(BLOCK_WORK).log; exit 1; }
+	grep -h "Design area" $(BLOCK_WORK)/logs/sky130hd/axt_block/base/6_report.log
+	$(PYTHON) -m axtern.block check $(BLOCK_WORK)/results/sky130hd/axt_block/base/6_final.odb

@@ -1,0 +1,121 @@
+# The first block
+
+`make block` places and routes a small structural netlist of axtern cells with
+OpenROAD-flow-scripts on the sky130hd platform. It shows that the row cells place in unithd rows,
+that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC and LVS in
+sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1 and
+one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists. axt_and2n_1 is
+not in it yet, because the router does not clear it (see Limits).
+
+| port | direction | carries | pin |
+|---|---|---|---|
+| A, B | input | chain inputs | met2 or met3 at the die edge, placed by io_placement |
+| YA, YB | output | chain outputs | as A and B |
+| YP | output | axt_pti_1 of B | as A and B |
+| TM | output | level 1 from axt_tiem_1 | as A and B |
+| VDD | power | VPWR and VPB of every cell | met5 stripes |
+| VSS | ground | VGND and VNB of every cell | met5 stripes |
+| VMID | power | VMID of every cell | one met4 stripe |
+
+VDD and VSS are the platform's net names, and its global connections tie the cell pins to them.
+
+## How it is built
+
+The flow runs from $FLOW_HOME with block/config.mk, and every result, log and report goes to
+build/block, which `make block` empties first.
+
+- The netlist goes in through SYNTH_NETLIST_FILES, so Yosys only copies it. The views are the committed
+  lef/*.lef, the typical Liberty lib/axtern__tt_025C_1v80.lib and the GDS from `make cells`. The flow
+  stops with an error when the Liberty or the GDS is missing.
+- Every signal net is dont_touch (block/dont_touch.tcl), and port buffering, timing repair, tie repair and
+  antenna repair are off, so no kit buffer or diode can enter a net. The instances are not dont_touch,
+  because global_connect skips such an instance and leaves its supply pins open.
+- The platform sets TAP_CELL_NAME after the design's config.mk (review finding R10), so block/tapcell.tcl
+  calls tapcell with axt_tap_1 directly, at the platform's distance of 14 um.
+- VDD and VSS get the platform's met1 followpins and met4 and met5 stripes. pdngen draws nothing for a
+  third net (OpenROAD issue 2349), so block/vmid.tcl runs after it and draws VMID itself.
+- Fill goes in before global routing (block/fill_rows.tcl), not after detailed routing as the platform
+  does it. The router must see the strap in every gap, because fill placed after routing closes the
+  strap over met2 wires laid across the gaps. A run with the platform's order showed this as VMID
+  shorted to A, B and YA in sign-off's LVS, and met2.2 errors beside the strap.
+- No step takes a random seed. Two runs gave the same routed database (the sha1 that ORFS prints for
+  each step in build/block.log).
+
+## VMID
+
+block/vmid.tcl connects every VMID pin to a special net VMID and draws one met4 stripe, 1.6 um wide,
+in each gap between the platform's met4 stripes. On every row the stripe drops onto the strap centre
+(1.36 um above the row edge) through a stack of two via2 (M2M3_PR_R, whose met2 pad is exactly the
+0.28 um strap) and two via3 (M3M4_PR), 0.6 um apart, on a 1.0 x 0.5 um met3 pad, since met3 needs
+0.24 um2. The first stripe carries the block pin VMID.
+
+The strap has to be whole for this to feed every cell. block/straps.tcl refuses, with an error that
+stops the flow:
+
+- a row that does not span the core, or a row cut into pieces;
+- a placed instance on a row whose master has no met2 VMID shape across its full width over the strap
+  band (y = 1.22 to 1.50 um), such as any kit cell;
+- after fill, any stretch of a row that no cell covers.
+
+The first two are checked before the stripes are drawn, and all three after fill and again after the
+platform's own fill step.
+
+## Checks
+
+| check | what it does | command |
+|---|---|---|
+| masters, VMID and nets | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, there is at least one axt_tap_1, every VMID pin is on the VMID net, VMID has a power pin, and every signal net is dont_touch | `build/venv/bin/python -m axtern.block check` |
+| straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill, axtern fill and no supply stripes | `make test` (tests/test_block.py) |
+| routed | the block uses every row cell as now drawn, and its GDS passes DRC (KLayout and Magic) and LVS | `signoff run signoff/axtern.toml --only routed` |
+
+tests/test_block.py fails when `make block` has not been run, so CI must run it before `make test`.
+
+## Results
+
+| figure | value |
+|---|---|
+| die | 60.72 x 57.12 um (3468 um2) |
+| core | 49.68 x 46.24 um, 17 rows (2297 um2) |
+| cell area without fill | 104 um2 (6 axt_nti_1 of 8.7584 um2, 1 axt_pti_1 of 15.0144 um2, 1 axt_tiem_1 and 28 axt_tap_1 of 1.2512 um2, 103.8 um2 in sum) |
+| utilisation | 5% (103.8 of 2297 um2) |
+| fill | 861 axt_fill_2 and 31 axt_fill_1, so every row is covered |
+| VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
+| flow time | 1 min 2 s on 2 cores, of which the steps that ORFS times take 20 s |
+| sign-off routed | every item passes: 6 cells used as drawn, LVS with 20 devices matched, no DRC violation in KLayout or Magic |
+
+Area and utilisation are the last "Design area" line of
+build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
+come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 make block` on an
+8-core machine with a load average near 9 from other jobs, and the step times are the table at the end
+of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
+
+These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. The flow time moves
+with the machine's load, and earlier runs on a stand-in Liberty took up to 1 min 58 s.
+
+## Power sequencing
+
+VMID must never be above VPWR. Every hvt pull-up whose source sits on VMID is a p+ junction in the
+n-well, which is tied to VPWR, so VMID up while VPWR is down forward-biases it (review finding R4
+measured 52 uA at 25 C and 337 uA at 100 C for one 2 um device, milliamps for a macro and a latch-up
+trigger). VPWR comes up first, and the VMID supply is enabled from VPWR good. At power-down VMID goes
+first. The block has no circuit of its own that enforces this, so whoever feeds the VMID pin must.
+
+## Limits
+
+- axt_and2n_1 does not route. The block with it added (tests/cases/block/axt_block_and2n.v, run with
+  `make block BLOCK_NETLIST=tests/cases/block/axt_block_and2n.v BLOCK_WORK=build/block-and2n`)
+  ends the router's 20 passes with 4 shorts, all at the cell's pins: AN to the VSS rail, BN to YN,
+  and two between Y and the cell's own obstruction. Sign-off's routed check on that database fails
+  LVS (AN shorted to VSS, BN to YN) and KLayout DRC (ct.1_b, via.1a). Without a pass limit the router
+  was still at 4 shorts after 54 passes and 8 minutes. The cell's LEF shows why. Its own met2 runs
+  along most of the cell at y = 0.48 to 0.62, 0.88 to 1.02, 1.70 to 1.84 and 2.10 to 2.24 um,
+  beside the strap at 1.22 to 1.50, and no gap between them holds a via1 pad with its spacing. The
+  met1 of pins A, AN and Y (y = 0.49 to 0.63) and YN (2.085 to 2.225) lies under that met2 and
+  between met1 obstructions, so a route can reach them only on met1 past the obstructions. Until the
+  cell leaves its pins a via1 landing, sign-off's routed check fails on uses/axt_and2n_1.
+- Antennas are judged only by OpenROAD's check_antennas in the route step (0 net and 0 pin
+  violations), on the gate areas that the cell LEFs state. Sign-off's routed check does not judge them.
+- No metal fill is inserted (USE_FILL stays off), and sign-off's routed check does not judge density.
+- The SDC times the ports against a virtual clock only. Nothing in the flow repairs timing, and no
+  timing figure of this block is claimed.
+- The netlist is a test of the rows, not the lane of the macro.
