@@ -102,8 +102,9 @@ these files, and the hand-written models stay the source of the function.
 | liberty | all | OpenSTA and Yosys read both libraries, with pins, area and conditions agreeing |
 | logic | axt_nti_1, axt_pti_1 | passes at tt and ss, Verilog and Liberty function `!A` |
 | logic | axt_and2n_1 | passes at tt and ss with `legal = "(A ^ AN) & (B ^ BN)"`, functions `A&B` and `!(A&B)` |
-| logic | axt_tiem_1 | fails, a level-1 output is `1'bx` in Verilog and no Liberty function holds it |
+| logic, arcs | axt_tiem_1 | stated bench truth_tiem instead, as a level-1 output is `1'bx` in Verilog and no Liberty function holds it |
 | logic, arcs | axt_tap_1 | stated bench static_tap instead, as a tap has no signal pin |
+| logic, arcs | axt_fill_1, axt_fill_2 | nothing to simulate, as a fill cell has no output |
 | arcs | axt_nti_1 | rise delay, capacitance, energy and leakage pass; the fall delay and slew and the rise slew at 1.5 ns input slew do not |
 | arcs | axt_pti_1 | fall delay and slew, capacitance, energy and leakage pass; the rise delay (tt, ss) and rise slew (tt) do not |
 | arcs | axt_and2n_1 | leakage, energy and the capacitance of AN, B and BN pass, and that of A at ss; the capacitance of A at tt and 209 of 244 delay and slew items do not |
