@@ -161,10 +161,10 @@ swapped edge.
 | axt_nti_1 rise delay, slew 10 ps, load 0.181 pF | C VDD/2 over the pull-up current at VDD/2 (4.618 uA, tech/levels.toml) | 36.03 ns | 35.33 ns | 15% |
 | A rise capacitance of axt_nti_1 and axt_and2n_1 | Q/V over the input ramp of every rising step of A, separate deck, 1 ps maximum step | 7.92 and 35.2 fF | within 5% | 5% |
 | rise and fall energy, load 0.181 pF less load 0.0005 pF | half of C VDD^2 | 0.2975 and -0.2920 pJ | 0.2929 pJ | 10% |
-| axt_and2n_1 Y rise plus fall energy, load 0.181 pF less load 0.0005 pF | no change, as the load is charged from A or B | | under 0.1 C VDD^2 | |
+| axt_and2n_1 Y rise plus fall energy from A and from B, load 0.181 pF less load 0.0005 pF | no change, as the load is charged from A or B | 20.2 and 15.8 fJ | 0 | 0.1 C VDD^2 (58.6 fJ) |
 | axt_and2n_1 energy of B 0 to 2 with A at 2, slew 10 ps, load 0.5 fF | supply energy over 10 ns, separate deck | 19.8 fJ | 50.6 fJ | 10%, a listed miss |
 | leakage when `!A` and `A` | operating point, separate deck | 0.000504 and 0.00217 nW | within 5% | 5% |
-| fall delay and slew grid, 49 points each | the same runs with a 2 ps maximum step | | worst 0.87% and 0.21% | 5% or 2 ps |
+| fall delay and slew grid, 49 points each | the same runs with a 2 ps maximum step | | every point within the tolerance | 5% or 2 ps |
 
 The whole-window charge of A 0 to 1 with B at 2 in axt_and2n_1 is more than 1.5 times the ramp
 figure, which is what the ramp leaves out. The energy miss is a weakness of the window. The window
