@@ -1,13 +1,12 @@
 import argparse
 import math
-import os
 import re
 import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from axtern import levels, spice
+from axtern import bench, levels, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "pti" / "edge.sp"
@@ -18,7 +17,7 @@ RATIO_LIMIT = 2.0               # PTI edge against the dual-rail literal's, the 
 
 INVERTER = (levels.Device(levels.PFET_HVT, 0.42, 0.15), levels.Device(levels.NFET, 0.42, 0.15))
 CELL_PORTS = ("A", "VGND", "VMID", "VNB", "VPB", "VPWR", "Y")
-SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VMID")
+SIGNOFF_KEYS = bench.KEYS
 
 
 class EdgeError(Exception):
@@ -223,18 +222,11 @@ def run(corner_text, dut_text, folder, vdd, vmid, levels_file=levels.LEVELS_FILE
 # SIGN-OFF BENCH
 
 def signoff_environment():
-    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(key)]
-    if missing:
-        raise EdgeError(f"not run by signoff: {', '.join(missing)} not set")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vmid = float(os.environ["SIGNOFF_VMID"])
-    except ValueError as error:
-        raise EdgeError(f"unreadable supply from signoff: {error}") from None
-    if not 0 < vmid < vdd:
-        raise EdgeError(f"VMID {vmid} V is not between 0 and VDD {vdd} V")
-    return (Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
-            Path(os.environ["SIGNOFF_DIR"]), vdd, vmid)
+        setting = bench.signoff_setting(SIGNOFF_KEYS)
+    except bench.BenchError as error:
+        raise EdgeError(str(error)) from None
+    return setting.netlist, setting.header, setting.folder, setting.vdd, setting.vmid
 
 
 def measure(cell, netlist, header, folder, vdd, vmid):

@@ -1,11 +1,9 @@
 import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from axtern import levels, spice
+from axtern import bench, levels, spice
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "levels"
 
@@ -14,12 +12,9 @@ LITERALS = {
     "axt_pti_1": ("pti", BENCHES / "pti_cell.sp"),
 }
 
-SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VMID")
-SUPPLY_TOLERANCE_V = 0.0001     # environment against header, the 0.1 mV that VMID is written to
-
-
-class MarginBenchError(Exception):
-    pass
+SIGNOFF_KEYS = bench.KEYS
+SUPPLY_TOLERANCE_V = bench.SUPPLY_TOLERANCE_V
+MarginBenchError = bench.BenchError
 
 
 def figures(vsw, vmid, vdd, literal="nti"):
@@ -39,54 +34,9 @@ def figures(vsw, vmid, vdd, literal="nti"):
     raise MarginBenchError(f"unknown literal {literal!r}")
 
 
-def check_supplies(vdd, vmid):
-    """Raise MarginBenchError unless VDD is a positive number and VMID lies between 0 and VDD."""
-    for name, value in (("VDD", vdd), ("VMID", vmid)):
-        if not math.isfinite(value):
-            raise MarginBenchError(f"{name} = {value} V is not a finite number")
-    if vdd <= 0:
-        raise MarginBenchError(f"VDD = {vdd:g} V is not a positive supply")
-    if not 0 < vmid < vdd:
-        raise MarginBenchError(f"VMID = {vmid:g} V does not lie between 0 and VDD = {vdd:g} V")
-
-
 def signoff_environment():
-    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(key)]
-    if missing:
-        raise MarginBenchError(f"not run by signoff: {', '.join(missing)} not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vmid = float(os.environ["SIGNOFF_VMID"])
-    except ValueError as error:
-        raise MarginBenchError(f"unreadable supply from signoff: {error}") from None
-    check_supplies(vdd, vmid)
-    return (Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
-            Path(os.environ["SIGNOFF_DIR"]), vdd, vmid)
-
-
-def _text(path):
-    try:
-        return path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise MarginBenchError(f"{path} does not exist") from None
-    except UnicodeDecodeError:
-        raise MarginBenchError(f"{path} is not a text file") from None
-    except OSError as error:
-        raise MarginBenchError(f"{path} cannot be read: {error.strerror}") from None
-
-
-def header_supplies(text, where):
-    """Return VDD and VMID from a header's ``.param vdd`` and ``.param vmid``."""
-    params = spice.header_params(text)
-    supplies = []
-    for name in ("vdd", "vmid"):
-        if name not in params:
-            raise MarginBenchError(f"{where} has no .param {name}")
-        try:
-            supplies.append(float(params[name]))
-        except ValueError:
-            raise MarginBenchError(f"{where}: .param {name} = {params[name]} is not a number") from None
-    return tuple(supplies)
+    setting = bench.signoff_setting()
+    return setting.netlist, setting.header, setting.folder, setting.vdd, setting.vmid
 
 
 def measure(cell, netlist, header, folder, vdd, vmid):
@@ -96,17 +46,12 @@ def measure(cell, netlist, header, folder, vdd, vmid):
     if cell not in LITERALS:
         raise MarginBenchError(f"{cell} is not a literal cell; known: {', '.join(LITERALS)}")
     literal, deck = LITERALS[cell]
-    netlist_text = _text(netlist)
-    header_text = _text(header)
+    netlist_text = bench.read_text(netlist)
+    header_text = bench.read_text(header)
     if not re.search(rf"^\s*\.subckt\s+{cell}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
         raise MarginBenchError(f"{netlist} has no subcircuit {cell}")
 
-    check_supplies(vdd, vmid)
-    for name, given, written in zip(("VDD", "VMID"), (vdd, vmid),
-                                    header_supplies(header_text, header)):
-        if abs(given - written) > SUPPLY_TOLERANCE_V:
-            raise MarginBenchError(f"{name} = {given:g} V from signoff, but {header} sets "
-                                   f"{written:g} V")
+    bench.check_header(header_text, header, vdd, vmid)
     if not folder.is_dir():
         raise MarginBenchError(f"{folder} is not a folder")
 

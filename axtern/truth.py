@@ -1,14 +1,11 @@
 import argparse
-import math
-import os
-import re
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from axtern import levels, spice, tdpl
+from axtern import bench, levels, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -346,37 +343,13 @@ def margin(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
     return rule(vsw, vmid, vdd)
 
 
-def header_param(text, name):
-    values = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", text,
-                        re.MULTILINE | re.IGNORECASE)
-    if len(values) != 1:
-        raise TruthError(f"the header sets .param {name} {len(values)} times, not once")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise TruthError(f"the header's .param {name} = {values[0]} is not a number") from None
-
-
 def signoff_setting():
     """Return netlist, header text, folder, VDD and VMID of a sign-off run."""
-    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(key)]
-    if missing:
-        raise TruthError(f"not run by signoff: {', '.join(missing)} not set")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vmid = float(os.environ["SIGNOFF_VMID"])
-    except ValueError as error:
-        raise TruthError(f"unreadable supply from signoff: {error}") from None
-    header_file = Path(os.environ["SIGNOFF_HEADER"])
-    if not header_file.is_file():
-        raise TruthError(f"no header {header_file}")
-    header = header_file.read_text()
-    for name, value in (("vdd", vdd), ("vmid", vmid)):
-        found = header_param(header, name)
-        if not math.isclose(found, value, abs_tol=1e-6):
-            raise TruthError(f"the header's {name} = {found} differs from SIGNOFF_{name.upper()} "
-                             f"= {value}")
-    return Path(os.environ["SIGNOFF_NETLIST"]), header, Path(os.environ["SIGNOFF_DIR"]), vdd, vmid
+        setting = bench.signoff_setting(SIGNOFF_KEYS)
+    except bench.BenchError as error:
+        raise TruthError(str(error)) from None
+    return setting.netlist, setting.header_text, setting.folder, setting.vdd, setting.vmid
 
 
 def corner_setting(cell, corner_name):

@@ -130,7 +130,7 @@ def test_outside_signoff_fails(monkeypatch, capsys):
 
 @pytest.mark.parametrize("vdd, vmid, message", [
     ("1.6V", "0.7", "unreadable supply"),
-    ("1.6", "1.7", "not between 0 and VDD"),
+    ("1.6", "1.7", "does not lie between 0 and VDD"),
 ])
 def test_garbled_supply(monkeypatch, tmp_path, vdd, vmid, message):
     for key in edge.SIGNOFF_KEYS:

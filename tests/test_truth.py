@@ -264,9 +264,9 @@ def test_signoff_setting_read(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("header, message", [
-    (".param vdd=1.6\n.param vmid=0.75\n", "vmid = 0.75 differs"),
-    (".param vdd=1.8\n.param vmid=0.7\n", "vdd = 1.8 differs"),
-    (".param vdd=1.6\n", "vmid 0 times"),
+    (".param vdd=1.6\n.param vmid=0.75\n", "VMID = 0.7 V from signoff, but .* sets 0.75 V"),
+    (".param vdd=1.8\n.param vmid=0.7\n", "VDD = 1.6 V from signoff, but .* sets 1.8 V"),
+    (".param vdd=1.6\n", "has no .param vmid"),
     (".param vdd=1.6\n.param vmid=0.7v\n", "not a number"),
 ])
 def test_signoff_header_that_disagrees_refused(monkeypatch, tmp_path, header, message):
