@@ -6,13 +6,11 @@ import math
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from axtern import levels, spice, tdpl
+from axtern import bench, levels, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "char"
@@ -438,24 +436,10 @@ def run_ngspice(folder, timeout, ngspice="ngspice"):
     if executable is None:
         raise CharacteriseError(f"ngspice executable {ngspice!r} not found")
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    process = subprocess.Popen([executable, "-b", spice.DECK_NAME], cwd=folder, env=environment,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               start_new_session=True)
     try:
-        stdout, stderr = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-        process.communicate()
-        raise CharacteriseError(f"ngspice timed out after {timeout} s in {folder}") from None
-    log = stdout + "\n" + stderr
-    (folder / spice.LOG_NAME).write_text(log)
-    if process.returncode != 0:
-        raise CharacteriseError(f"ngspice exited with status {process.returncode}; see {folder / spice.LOG_NAME}")
-    return log
+        return spice.execute(executable, folder, timeout, "ngspice")
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def parse_log(log, where):
@@ -830,18 +814,12 @@ def capacitance_errors(library, cell, simulated):
 
 
 def signoff_environment():
-    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(key)]
-    if missing:
-        raise CharacteriseError(f"not run by signoff: {', '.join(missing)} not set")
     try:
-        supply = Supply(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VMID"]))
-    except ValueError as error:
-        raise CharacteriseError(f"unreadable supply from signoff: {error}") from None
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise CharacteriseError(f"{header} does not exist")
-    return (Path(os.environ["SIGNOFF_NETLIST"]), header.read_text(), Path(os.environ["SIGNOFF_DIR"]),
-            os.environ["SIGNOFF_CORNER"], supply)
+        setting = bench.signoff_setting(SIGNOFF_KEYS)
+    except bench.BenchError as error:
+        raise CharacteriseError(str(error)) from None
+    return (setting.netlist, setting.header_text, setting.folder, os.environ["SIGNOFF_CORNER"],
+            Supply(setting.vdd, setting.vmid))
 
 
 # COMMAND

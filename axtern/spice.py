@@ -101,6 +101,33 @@ def parse(text):
     return figures
 
 
+def execute(executable, folder, timeout, name=DECK_NAME):
+    """Run deck.sp in ``folder`` in batch mode with one thread and write run.log; return the log.
+
+    ``name`` is what a time-out or a non-zero exit is reported as.  The process group is killed
+    at the time-out, so no ngspice is left running.
+    """
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.Popen([executable, "-b", DECK_NAME], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        process.communicate()
+        raise SpiceError(f"{name} timed out after {timeout} s in {folder}") from None
+
+    log = stdout + "\n" + stderr
+    (folder / LOG_NAME).write_text(log)
+    if process.returncode != 0:
+        raise SpiceError(f"{name} exited with status {process.returncode}; see {folder / LOG_NAME}")
+    return log
+
+
 def run(deck, folder, corner, expect=(), timeout=900, ngspice="ngspice"):
     """Run ``deck`` in ``folder`` with the header text ``corner``; return its figures.
 
@@ -131,24 +158,7 @@ def run(deck, folder, corner, expect=(), timeout=900, ngspice="ngspice"):
     except OSError as error:
         raise SpiceError(f"cannot prepare the run folder {folder}: {error.strerror or error}") from None
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    process = subprocess.Popen([executable, "-b", DECK_NAME], cwd=folder, env=environment,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               start_new_session=True)
-    try:
-        stdout, stderr = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-        process.communicate()
-        raise SpiceError(f"{deck} timed out after {timeout} s in {folder}") from None
-
-    log = stdout + "\n" + stderr
-    (folder / LOG_NAME).write_text(log)
-    if process.returncode != 0:
-        raise SpiceError(f"{deck} exited with status {process.returncode}; see {folder / LOG_NAME}")
+    log = execute(executable, folder, timeout, str(deck))
     try:
         figures = parse(log)
     except SpiceError as error:

@@ -292,16 +292,16 @@ def test_integral_from_a_start_time():
 # NGSPICE OUTPUT
 
 def test_log_results_read():
-    runs, leaks = characterise.parse_log((CASES / "good.log").read_text(), "good.log")
+    runs, leaks = characterise.parse_log((CASES / "good.out").read_text(), "good.out")
     assert runs == {"0": (0, 0, 0), "1": (0, 0, 1)}
     assert leaks == {0: (-2.79915e-13, 0.0)}
 
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled.log", "garbled result"),
-    ("error.log", "ngspice log line 3"),
-    ("unsettled.log", "did not settle"),
-    ("warning.log", "Warning from checkvalid"),
+    ("garbled.out", "garbled result"),
+    ("error.out", "ngspice log line 3"),
+    ("unsettled.out", "did not settle"),
+    ("warning.out", "Warning from checkvalid"),
 ])
 def test_bad_log_fails(name, message):
     with pytest.raises(characterise.CharacteriseError, match=message):
@@ -309,7 +309,7 @@ def test_bad_log_fails(name, message):
 
 
 def test_state_with_missing_input_current_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(CASES / "good.log"))
+    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(CASES / "good.out"))
     netlist = tmp_path / "axt_nti_1.spice"
     netlist.write_text(".subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y\n.ends axt_nti_1\n")
     with pytest.raises(characterise.CharacteriseError, match="state 0 has 2 currents, not 3"):
@@ -318,7 +318,7 @@ def test_state_with_missing_input_current_fails(tmp_path, monkeypatch):
 
 
 def test_model_warning_of_the_kit_resistor_passes():
-    runs, leaks = characterise.parse_log((CASES / "resistor_warning.log").read_text(), "log")
+    runs, leaks = characterise.parse_log((CASES / "resistor_warning.out").read_text(), "log")
     assert leaks == {0: (0.0, 0.0)}
 
 
@@ -333,7 +333,7 @@ def test_garbled_raw_fails(tmp_path):
 
 
 def test_garbled_ngspice_output_fails_a_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(CASES / "garbled.log"))
+    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(CASES / "garbled.out"))
     netlist = tmp_path / "axt_nti_1.spice"
     netlist.write_text(".subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y\n.ends axt_nti_1\n")
     with pytest.raises(characterise.CharacteriseError, match="garbled result"):
