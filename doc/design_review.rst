@@ -73,10 +73,11 @@ First review
    * - R7
      - low
      - A 500 ps maximum step puts the fall slew 46% and the delay 13.7% off a 2 ps reference at ss.
-     - The maximum step is 100 ps or less, one process per cell and corner.
+     - The maximum step is 100 ps or less, one process per cell and corner. The characteriser uses
+       25 ps, because 100 ps left an axt_and2n_1 slew 5.6% off its 10 ps re-simulation.
      - tests/test_characterise.py compares the tt fall grid of axt_nti_1 with a 2 ps run (worst
        0.87% in delay, 0.21% in slew), and doc/characterisation.md holds the ``make cells``
-       benchmark.
+       benchmark; the arcs benches re-simulate every table at the grid centre.
      - met
    * - R8
      - medium
