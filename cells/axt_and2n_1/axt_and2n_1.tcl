@@ -15,7 +15,9 @@ set pad_bottom 1.0
 set pad_top 1.33
 set lane_bottom 1.52        ;# li lane above the poly contacts
 set lane_top 1.69
-set track {1 0.55 2 0.95 3 1.77 4 2.17}   ;# met2 tracks clear of the VMID strap
+set track {2 0.95 3 1.77 4 2.17}           ;# met2 tracks clear of the VMID strap
+set m1_bottom 1.42          ;# met1 lanes between the poly contacts and the p-lane
+set m2_bottom 1.745
 
 proc ndiff {x1 x2 width} {
     axt::rect ndiff $x1 $::n_bottom $x2 [expr {$::n_bottom + $width}]
@@ -96,6 +98,14 @@ proc p_lane {x1 x2} {
     axt::rect metal1 $x1 2.085 $x2 2.225
 }
 
+proc m1_lane {x1 x2} {
+    axt::rect metal1 $x1 $::m1_bottom $x2 [expr {$::m1_bottom + 0.14}]
+}
+
+proc m2_lane {x1 x2} {
+    axt::rect metal1 $x1 $::m2_bottom $x2 [expr {$::m2_bottom + 0.14}]
+}
+
 set full_bottom [expr {$n_bottom - 0.13}]
 set full_top [expr {$p_top + 0.13}]
 
@@ -126,9 +136,19 @@ pad 0.50
 pad 1.04
 pad 2.28
 pad 3.42
-pad_to_track 0.50 1
 pad_to_track 1.04 2
-pad_to_track 2.28 3
+
+# na from the literal on the M1 lane
+axt::mcon 0.50 $pad_y
+axt::rect metal1 0.355 1.05 0.645 1.56
+m1_lane 0.355 3.98
+axt::mcon 3.98 1.49
+
+# pb along the poly-contact row, up to met2 past the na contact
+axt::mcon 2.28 $pad_y
+axt::rect metal1 2.28 1.095 4.45 1.235
+axt::rect metal1 4.29 1.05 4.61 1.90
+axt::via1 4.45 [track_y 3]
 
 # AND OUTPUT Y
 strip 1.94
@@ -146,13 +166,11 @@ axt::mcon 2.62 $n_contact
 n_lane 2.62 5.16
 
 # AND INPUT B
-# B joins the far ends of the AND network, so it runs on met2 over the row.
 strip 3.08
-axt::mcon 0.33 $p_contact
-axt::mcon 3.08 $p_contact
-axt::via1 0.33 [track_y 4]
-axt::via1 3.08 [track_y 4]
-met2_track 4 0.33 3.08
+axt::rect locali 0.245 1.70 0.415 2.32
+axt::mcon 0.33 1.815
+axt::mcon 3.08 1.815
+m2_lane 0.33 3.08
 
 # LITERALS OF A
 # n: pa | M4 na | VGND | M2 A | na | M2 A | VGND
@@ -192,16 +210,13 @@ pad_contact 5.16
 axt::mcon 5.16 $pad_y
 axt::rect metal1 5.015 0.445 5.305 1.28
 
-# na and pa to met2
-axt::mcon 5.62 1.605
-axt::rect metal1 5.46 0.42 5.78 1.72
-axt::via1 5.62 [track_y 1]
-met2_track 1 0.50 5.62
+# pa to the NAND on the M1 lane, then the poly-contact row under the pb contact
 axt::mcon 3.64 $p_contact
 p_lane 3.64 6.10
-axt::rect metal1 5.94 0.42 6.26 2.27
-axt::via1 6.10 [track_y 1]
-met2_track 1 6.10 9.39
+axt::rect metal1 5.90 $m1_bottom 6.10 2.225
+m1_lane 5.90 8.27
+axt::rect metal1 8.13 1.095 8.27 1.56
+axt::rect metal1 8.13 1.095 9.39 1.235
 
 # NAND DEVICES
 # n: AN | M17 nbn | YN | M22 pb | nand_n | M21 pa | BN
@@ -234,14 +249,24 @@ pad 7.665
 pad 8.91
 pad 9.39
 pad_to_track 7.665 2
-pad_to_track 8.91 3
-pad_to_track 9.39 1
+axt::mcon 9.39 $pad_y
+
+# pb climbs on li so that the poly-contact row stays free for pa
+axt::rect locali 8.825 $pad_bottom 8.995 1.82
+axt::mcon 8.91 1.735
+axt::rect metal1 8.75 1.62 9.07 1.90
+axt::via1 8.91 [track_y 3]
 
 # NAND OUTPUT YN
+# The p-lane lies under BN's met2, so YN also reaches a met2 landing of its own west of BN.
 strip 8.01
 axt::mcon 8.01 $p_contact
 axt::mcon 9.06 $p_contact
 p_lane 8.01 9.06
+axt::rect metal1 7.865 $m2_bottom 8.155 2.27
+m2_lane 6.55 8.01
+axt::rect metal1 6.41 $m2_bottom 6.69 2.17
+axt::via1 6.55 [track_y 4]
 
 # NAND INPUT AN
 strip 8.57
@@ -295,7 +320,7 @@ met2_track 2 1.04 11.70
 # pb to met2
 axt::mcon 12.945 [track_y 3]
 axt::via1 12.945 [track_y 3]
-met2_track 3 2.28 12.945
+met2_track 3 4.45 12.945
 
 # BN
 pad_contact 10.475
