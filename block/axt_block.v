@@ -1,10 +1,14 @@
-// First axtern block: literal chains and a VMID tie, placed as written.
-module axt_block (A, B, YA, YB, YP, TM);
+// First axtern block: literal chains, a dual-rail AND and a VMID tie, placed as written.
+module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
   input A;
+  input AN;
   input B;
+  input BN;
   output YA;
   output YB;
   output YP;
+  output Y;
+  output YN;
   output TM;
 
   wire a1, a2, a3, b1;
@@ -19,6 +23,9 @@ module axt_block (A, B, YA, YB, YP, TM);
   axt_nti_1 u_nti_b0 (.A(B), .Y(b1));
   axt_nti_1 u_nti_b1 (.A(b1), .Y(YB));
   axt_pti_1 u_pti_b0 (.A(B), .Y(YP));
+
+  // DUAL-RAIL AND
+  axt_and2n_1 u_and2n (.A(A), .AN(AN), .B(B), .BN(BN), .Y(Y), .YN(YN));
 
   // VMID TIE
   axt_tiem_1 u_tiem (.TM(TM));

@@ -15,7 +15,7 @@ set pad_bottom 1.0
 set pad_top 1.33
 set lane_bottom 1.52        ;# li lane above the poly contacts
 set lane_top 1.69
-set track {2 0.95 3 1.77 4 2.17}           ;# met2 tracks clear of the VMID strap
+set track {1 0.55 2 0.95 3 1.77}           ;# met2 tracks clear of the VMID strap
 set m1_bottom 1.42          ;# met1 lanes between the poly contacts and the p-lane
 set m2_bottom 1.745
 
@@ -210,13 +210,11 @@ pad_contact 5.16
 axt::mcon 5.16 $pad_y
 axt::rect metal1 5.015 0.445 5.305 1.28
 
-# pa to the NAND on the M1 lane, then the poly-contact row under the pb contact
+# pa to the NAND on the M1 lane
 axt::mcon 3.64 $p_contact
 p_lane 3.64 6.10
 axt::rect metal1 5.90 $m1_bottom 6.10 2.225
-m1_lane 5.90 8.27
-axt::rect metal1 8.13 1.095 8.27 1.56
-axt::rect metal1 8.13 1.095 9.39 1.235
+m1_lane 5.90 9.39
 
 # NAND DEVICES
 # n: AN | M17 nbn | YN | M22 pb | nand_n | M21 pa | BN
@@ -249,24 +247,22 @@ pad 7.665
 pad 8.91
 pad 9.39
 pad_to_track 7.665 2
-axt::mcon 9.39 $pad_y
 
-# pb climbs on li so that the poly-contact row stays free for pa
-axt::rect locali 8.825 $pad_bottom 8.995 1.82
-axt::mcon 8.91 1.735
-axt::rect metal1 8.75 1.62 9.07 1.90
-axt::via1 8.91 [track_y 3]
+# pa is contacted from the M1 lane, so pb can pass under it to met2 east of the gate
+axt::rect locali 9.305 $pad_top 9.475 1.58
+axt::mcon 9.39 1.49
+axt::mcon 8.91 $pad_y
+axt::rect metal1 8.91 1.095 9.835 1.235
+axt::rect metal1 9.675 1.05 9.995 1.90
+axt::via1 9.835 [track_y 3]
 
 # NAND OUTPUT YN
-# The p-lane lies under BN's met2, so YN also reaches a met2 landing of its own west of BN.
+# YN and AN keep the p-row free above their strips, where the block router lands a via1.
 strip 8.01
-axt::mcon 8.01 $p_contact
-axt::mcon 9.06 $p_contact
-p_lane 8.01 9.06
-axt::rect metal1 7.865 $m2_bottom 8.155 2.27
-m2_lane 6.55 8.01
-axt::rect metal1 6.41 $m2_bottom 6.69 2.17
-axt::via1 6.55 [track_y 4]
+axt::rect locali 8.975 1.79 9.145 2.32
+axt::mcon 8.01 1.815
+axt::mcon 9.06 1.875
+m2_lane 8.01 9.06
 
 # NAND INPUT AN
 strip 8.57
@@ -275,9 +271,13 @@ axt::mcon 8.57 $n_contact
 n_lane 7.45 8.57
 
 # NAND INPUT BN
-axt::mcon 7.025 $p_contact
-axt::via1 7.025 [track_y 4]
-met2_track 4 7.025 10.475
+# BN runs under AN on met2 from the M19 contact, which li brings down past the diffusion.
+axt::rect locali 6.94 0.475 7.11 2.32
+axt::rect locali 6.86 0.475 7.11 0.75
+axt::mcon 6.945 $n_contact
+axt::via1 6.945 [track_y 1]
+met2_track 1 6.945 9.84
+axt::via1 9.84 [track_y 1]
 axt::rect locali 9.46 0.395 9.925 0.725
 axt::mcon 9.84 $n_contact
 n_lane 9.84 10.475
@@ -325,8 +325,7 @@ met2_track 3 4.45 12.945
 # BN
 pad_contact 10.475
 axt::mcon 10.475 $pad_y
-axt::rect metal1 10.315 0.445 10.635 2.30
-axt::via1 10.475 [track_y 4]
+axt::rect metal1 10.315 0.445 10.635 1.28
 
 # PINS
 axt::pin A locali 5.075 $pad_bottom 5.245 $pad_top signal input
