@@ -102,17 +102,17 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
 
 ## Limits
 
-- axt_and2n_1 does not route. The block with it added (tests/cases/block/axt_block_and2n.v, run with
-  `make block BLOCK_NETLIST=tests/cases/block/axt_block_and2n.v BLOCK_WORK=build/block-and2n`)
-  ends the router's 20 passes with 4 shorts, all at the cell's pins: AN to the VSS rail, BN to YN,
-  and two between Y and the cell's own obstruction. Sign-off's routed check on that database fails
-  LVS (AN shorted to VSS, BN to YN) and KLayout DRC (ct.1_b, via.1a). Without a pass limit the router
-  was still at 4 shorts after 54 passes and 8 minutes. The cell's LEF shows why. Its own met2 runs
-  along most of the cell at y = 0.48 to 0.62, 0.88 to 1.02, 1.70 to 1.84 and 2.10 to 2.24 um,
-  beside the strap at 1.22 to 1.50, and no gap between them holds a via1 pad with its spacing. The
-  met1 of pins A, AN and Y (y = 0.49 to 0.63) and YN (2.085 to 2.225) lies under that met2 and
-  between met1 obstructions, so a route can reach them only on met1 past the obstructions. Until the
-  cell leaves its pins a via1 landing, sign-off's routed check fails on uses/axt_and2n_1.
+- axt_and2n_1 has been routed only in this sparse block. The router reaches its pins on the met1 lanes
+  of the n-row (y = 0.49 to 0.63 um) and p-row (1.745 to 2.225 um), through a via1 or on met1 out of
+  the cell's ends. The cell keeps met2 of its own that a denser block may find in the way. nbn and pb
+  run at y = 0.88 to 1.02 and 1.70 to 1.84 um beside the strap along most of the cell, and BN runs at
+  0.48 to 0.62 um from x = 6.8 to 10.0 um.
+- The detailed router cleared the block in 4 passes with the cell placed by block/axt_block.v, and in 4
+  passes with it placed by tests/cases/block/axt_block_and2n.v (`make block
+  BLOCK_NETLIST=tests/cases/block/axt_block_and2n.v BLOCK_WORK=build/block-and2n`, pass counts from
+  logs/sky130hd/axt_block/base/5_2_route.log). The earlier drawing had met2 over every pin lane and left
+  4 shorts after 20 passes. With only the obstruction met2 removed from its LEF, the same run cleared
+  in 7 passes, which is how the cause was confirmed.
 - Antennas are judged only by OpenROAD's check_antennas in the route step (0 net and 0 pin
   violations), on the gate areas that the cell LEFs state. Sign-off's routed check does not judge them.
 - No metal fill is inserted (USE_FILL stays off), and sign-off's routed check does not judge density.
