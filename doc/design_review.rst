@@ -27,8 +27,8 @@ First review
        compact PTI.
      - tests/test_cells.py (30 sites refused, 29 passes) on every LEF that ``make cells`` writes.
        axt_pti_1 is a 12-site diode stack (doc/sizing.md) and axt_and2n_1 fills 29 sites with no taps
-       of its own. ``make block`` places both between the block's tap columns.
-     - axt_pti_1 and axt_and2n_1 pass; the block is in doc/block.md
+       of its own. ``make block`` places and routes both between the block's tap columns.
+     - met: sign-off's routed check passes with both in the block (doc/block.md)
    * - R2
      - high
      - A tie pull-up that is on with no voltage across it leaks the same as hvt or as pfet_01v8, so
@@ -102,9 +102,9 @@ First review
      - The sky130hd platform overwrites TAP_CELL_NAME after the design's config.mk, so the block gets
        kit taps that cut the VMID strap.
      - TAPCELL_TCL names the project's tap script with axt_tap_1, and no kit diode is inserted.
-     - the block check of ``make block`` (kit masters and axt_tap_1, tests/test_block.py) and the
-       routed check.
-     - see doc/block.md
+     - the block check of ``make block`` (only axtern masters, at least one axt_tap_1,
+       tests/test_block.py) and the routed check.
+     - met: 28 axt_tap_1 and no kit cell in the routed block
 
 Second review
 -------------

@@ -29,7 +29,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | command | what it does | state |
 |---|---|---|
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file | built |
-| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of the row cells; the lane netlist waits for axt_mul3_1 |
+| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist waits for axt_mul3_1 |
 | `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1 and axt_and2n_1 |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's .mag, LEF and Verilog | not built yet |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | reports sleep current per supply | not built yet |
@@ -77,7 +77,7 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_nti_1 | negative ternary inverter, 0 1 2 to 2 0 0 | 7 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_nti passes |
 | axt_pti_1 | positive ternary inverter, 0 1 2 to 2 2 0, a diode-stack first stage and two inverters | 12 | drawn checks, logic, liberty, truth and the slow-edge row pass; worst-pair arcs under 'tool:' rows, arcs_pti passes |
 | axt_tiem_1 | VMID tie, TM at level 1 | 1 | drawn checks pass; truth_tiem stands in for logic |
-| axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B) | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 24 transistors against the specification's 16; not yet routable in the block |
+| axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B) | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 24 transistors against the specification's 16 |
 | axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
 
 Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI

@@ -3,15 +3,16 @@
 `make block` places and routes a small structural netlist of axtern cells with
 OpenROAD-flow-scripts on the sky130hd platform. It shows that the row cells place in unithd rows,
 that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC and LVS in
-sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1 and
-one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists. axt_and2n_1 is
-not in it yet, because the router does not clear it (see Limits).
+sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1, one
+axt_and2n_1 and one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists.
 
 | port | direction | carries | pin |
 |---|---|---|---|
-| A, B | input | chain inputs | met2 or met3 at the die edge, placed by io_placement |
+| A, B | input | chain inputs, and the AND/NAND's A and B | met2 or met3 at the die edge, placed by io_placement |
+| AN, BN | input | complement rails of A and B for axt_and2n_1 | as A and B |
 | YA, YB | output | chain outputs | as A and B |
 | YP | output | axt_pti_1 of B | as A and B |
+| Y, YN | output | AND and NAND of axt_and2n_1 | as A and B |
 | TM | output | level 1 from axt_tiem_1 | as A and B |
 | VDD | power | VPWR and VPB of every cell | met5 stripes |
 | VSS | ground | VGND and VNB of every cell | met5 stripes |
@@ -76,12 +77,13 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 |---|---|
 | die | 60.72 x 57.12 um (3468 um2) |
 | core | 49.68 x 46.24 um, 17 rows (2297 um2) |
-| cell area without fill | 104 um2 (6 axt_nti_1 of 8.7584 um2, 1 axt_pti_1 of 15.0144 um2, 1 axt_tiem_1 and 28 axt_tap_1 of 1.2512 um2, 103.8 um2 in sum) |
-| utilisation | 5% (103.8 of 2297 um2) |
-| fill | 861 axt_fill_2 and 31 axt_fill_1, so every row is covered |
+| cell area without fill | 140 um2 (6 axt_nti_1, 1 axt_pti_1, 1 axt_and2n_1 of 36.285 um2, 1 axt_tiem_1 and 28 axt_tap_1), as the flow's report gives it |
+| utilisation | 6% |
+| fill | 846 axt_fill_2 and 32 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
 | flow time | 1 min 2 s on 2 cores, of which the steps that ORFS times take 20 s |
-| sign-off routed | every item passes: 6 cells used as drawn, LVS with 20 devices matched, no DRC violation in KLayout or Magic |
+| detailed routing | 4 passes, with 9, 2, 1 and 0 violations |
+| sign-off routed | every item passes: 7 cells used as drawn, LVS with 42 devices matched, no DRC violation in KLayout or Magic |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
@@ -107,9 +109,7 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
   the cell's ends. The cell keeps met2 of its own that a denser block may find in the way. nbn and pb
   run at y = 0.88 to 1.02 and 1.70 to 1.84 um beside the strap along most of the cell, and BN runs at
   0.48 to 0.62 um from x = 6.8 to 10.0 um.
-- The detailed router cleared the block in 4 passes with the cell placed by block/axt_block.v, and in 4
-  passes with it placed by tests/cases/block/axt_block_and2n.v (`make block
-  BLOCK_NETLIST=tests/cases/block/axt_block_and2n.v BLOCK_WORK=build/block-and2n`, pass counts from
+- The detailed router cleared the block in 4 passes (pass counts from
   logs/sky130hd/axt_block/base/5_2_route.log). The earlier drawing had met2 over every pin lane and left
   4 shorts after 20 passes. With only the obstruction met2 removed from its LEF, the same run cleared
   in 7 passes, which is how the cause was confirmed.
