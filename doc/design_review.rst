@@ -56,9 +56,10 @@ First review
      - A 0.14 um VMID strap in a 1-site cell is under met2's minimum area.
      - The strap is 0.28 um wide everywhere (doc/template.md), so a 1-site piece is 0.129 um2 and a
        via2 lands anywhere on it.
-     - ``signoff run signoff/axtern.toml``: drc of axt_tap_1 and axt_tiem_1 (1 site each) alone and
-       abutment in every pair and flip, with kit cells.
-     - passes
+     - ``signoff run signoff/axtern.toml``: drc of axt_tap_1, axt_tiem_1 and axt_fill_1 (1 site each)
+       alone and abutment in every pair and flip, with kit cells; the routed block, whose rows are
+       closed by axt_fill_1 and axt_fill_2.
+     - met
    * - R6
      - medium
      - A level-1 output that meets the 10% swing rule can sit beyond a literal's switching point, so a
