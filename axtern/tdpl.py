@@ -510,6 +510,61 @@ AND2N_NO_PARTNERS = Network(
     complements=DUAL_RAIL,
 )
 
+# Mod-3 product Y = A (x) B and YN = 2 - Y, with A/AN the only pair that is passed. Y is 0 at B = 0 and
+# A at B = 1. At B = 2 it is 2A mod 3, which is no pass of A, so sources 0, 2 and 1 are picked by the
+# literals of A. Every term holds a literal of B, so no two terms of an output conduct together.
+MUL3_LITERALS = {
+    "na": Literal("nti", "A"),
+    "pa": Literal("not", "na"),     # PTI(AN)
+    "nan": Literal("nti", "AN"),
+    "pan": Literal("not", "nan"),   # PTI(A)
+    "nb": Literal("nti", "B"),
+    "pb": Literal("not", "nb"),     # PTI(BN)
+    "nbn": Literal("nti", "BN"),
+    "pbn": Literal("not", "nbn"),   # PTI(B)
+}
+
+MUL3 = Network(
+    outputs={
+        "Y": (
+            Branch(0, (n("nb"),)),
+            Branch("A", (pair("pbn", "nbn"), pair("pb", "nb"))),
+            Branch(0, (n("nbn"), n("na"))),
+            Branch(2, (p("pbn"), p("na"), p("nan"))),
+            Branch(1, (pair("nbn", "pbn"), pair("nan", "pan"))),
+        ),
+        "YN": (
+            Branch(2, (p("pb"),)),
+            Branch("AN", (pair("pbn", "nbn"), pair("pb", "nb"))),
+            Branch(2, (p("pbn"), p("pa"))),
+            Branch(0, (n("nbn"), n("pa"), n("pan"))),
+            Branch(1, (pair("nbn", "pbn"), pair("nan", "pan"))),
+        ),
+    },
+    literals=MUL3_LITERALS,
+    complements=DUAL_RAIL,
+)
+
+# Eq. 16 of the synthesis paper read as a network, with NTI literals and pairs on every passed input.
+# Y has two paths at A = 0 with B at 0 or 1, and at A = 1 with B at 0 or 1, where the pass of B overlaps.
+MUL3_EQ16 = Network(
+    outputs={"Y": (
+        Branch(0, (n("nb"),)),
+        Branch(0, (n("na"),)),
+        Branch("A", (pair("pb", "nb"), pair("pbn", "nbn"))),
+        Branch("B", (pair("pa", "na"), pair("pan", "nan"))),
+        Branch(1, (pair("nan", "pan"), pair("nbn", "pbn"))),
+    )},
+    literals={
+        "na": Literal("nti", "A"),
+        "pa": Literal("not", "na"),
+        "nan": Literal("nti", "AN"),
+        "pan": Literal("not", "nan"),
+        **MUL3_LITERALS,
+    },
+    complements=DUAL_RAIL,
+)
+
 # Single ratioed stages. The PTI cell may restore its stage with more devices than this network counts.
 NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
 PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
@@ -520,6 +575,7 @@ CELLS = {
     "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N),
+    "axt_mul3_1": Cell("axt_mul3_1", ("A", "B"), MUL3),
 }
 
 

@@ -20,7 +20,7 @@ def levels_of(table, pin):
 # CELLS
 
 def test_cells_listed():
-    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1"}
+    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_mul3_1"}
 
 
 def test_nti_and_pti():
@@ -46,6 +46,60 @@ def test_and2n_is_min_and_its_complement(network):
 def test_and2n_vector_order():
     order = [(inputs["A"], inputs["B"]) for inputs, _ in tdpl.truth_table("axt_and2n_1")]
     assert order == [(a, b) for a in range(3) for b in range(3)]
+
+
+def test_mul3_is_the_product_mod_3_and_its_complement():
+    table = tdpl.truth_table("axt_mul3_1")
+    assert [(inputs["A"], inputs["B"]) for inputs, _ in table] == [(a, b) for a in range(3) for b in range(3)]
+    for inputs, outputs in table:
+        product = inputs["A"] * inputs["B"] % 3
+        assert outputs == {"Y": product, "YN": 2 - product}
+
+
+def test_mul3_b_drives_literals_only():
+    sources = {branch.source for branches in tdpl.MUL3.outputs.values() for branch in branches}
+    assert sources == {0, 1, 2, "A", "AN"}
+    gates = {device.gate for branches in tdpl.MUL3.outputs.values() for branch in branches
+             for switch in branch.switches for device in tdpl.devices_of(switch)}
+    assert gates <= set(tdpl.MUL3.literals)
+
+
+def test_mul3_ynn_is_the_complement_network_of_y():
+    complement = tdpl.complement(tdpl.MUL3)
+    for inputs, outputs in tdpl.network_table(complement, ("A", "B")):
+        product = inputs["A"] * inputs["B"] % 3
+        assert outputs == {"Y": 2 - product, "YN": product}
+
+
+def test_mul3_one_path_per_output():
+    # Count by hand the terms that conduct, since a second path of the same level is no conflict.
+    for inputs in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
+        for output, branches in tdpl.MUL3.outputs.items():
+            on = [branch for branch in branches if tdpl.transmits(tdpl.MUL3, branch, inputs)]
+            assert len(on) == 1, (output, inputs)
+
+
+def test_mul3_eq16_has_two_paths():
+    twice = []
+    for inputs in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
+        on = [branch for branch in tdpl.MUL3_EQ16.outputs["Y"] if tdpl.transmits(tdpl.MUL3_EQ16, branch, inputs)]
+        if len(on) > 1:
+            twice.append((inputs["A"], inputs["B"]))
+    # (0, 0) and (0, 1) are the review's; the pass of B at A = 1 adds (1, 0) and (1, 1)
+    assert twice == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    for inputs, outputs in tdpl.network_table(tdpl.MUL3_EQ16, ("A", "B")):
+        assert outputs == {"Y": inputs["A"] * inputs["B"] % 3}
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the evaluator accepts two paths of the same level; its refusal is not on this branch")
+def test_mul3_eq16_refused():
+    refused = False
+    try:
+        tdpl.network_table(tdpl.MUL3_EQ16, ("A", "B"))
+    except tdpl.EvaluationError:
+        refused = True
+    assert refused
 
 
 def test_unknown_cell():
@@ -244,6 +298,9 @@ def test_count_by_hand():
     # partners add 1 on the A path and 2 on the B path of each output: 16 + 2 * 3 = 22
     assert tdpl.transistor_count("axt_and2n_1") == 22
     assert tdpl.transistor_count("axt_nti_1") == 2
+    # mul3 a side: 1 rail device, 4 on the A pair, 2 + 3 from the rails at B = 2, 4 on the VMID pairs,
+    # so 14; twice that and eight 2-device literals: 28 + 16 = 44
+    assert tdpl.transistor_count("axt_mul3_1") == 44
 
 
 # PAPER TABLES
