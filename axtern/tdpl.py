@@ -514,14 +514,18 @@ AND2N_NO_PARTNERS = Network(
 # A at B = 1. At B = 2 it is 2A mod 3, which is no pass of A, so sources 0, 2 and 1 are picked by the
 # literals of A. Every term holds a literal of B, so no two terms of an output conduct together.
 MUL3_LITERALS = {
-    "na": Literal("nti", "A"),
-    "pa": Literal("not", "na"),     # PTI(AN)
-    "nan": Literal("nti", "AN"),
-    "pan": Literal("not", "nan"),   # PTI(A)
-    "nb": Literal("nti", "B"),
-    "pb": Literal("not", "nb"),     # PTI(BN)
-    "nbn": Literal("nti", "BN"),
-    "pbn": Literal("not", "nbn"),   # PTI(B)
+    "w_na": Literal("nti", "A"),    # weak stage, which drives its inverter only
+    "pa": Literal("not", "w_na"),   # PTI(AN)
+    "na": Literal("not", "pa"),
+    "w_nan": Literal("nti", "AN"),
+    "pan": Literal("not", "w_nan"), # PTI(A)
+    "nan": Literal("not", "pan"),
+    "w_nb": Literal("nti", "B"),
+    "pb": Literal("not", "w_nb"),   # PTI(BN)
+    "nb": Literal("not", "pb"),
+    "w_nbn": Literal("nti", "BN"),
+    "pbn": Literal("not", "w_nbn"), # PTI(B)
+    "nbn": Literal("not", "pbn"),
 }
 
 MUL3 = Network(

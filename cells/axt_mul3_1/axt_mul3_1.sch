@@ -6,29 +6,29 @@ S {}
 E {}
 N 140 -1500 180 -1500 {lab=A}
 N 220 -1550 220 -1530 {lab=VPWR}
-N 220 -1470 220 -1450 {lab=na}
+N 220 -1470 220 -1450 {lab=w_na}
 N 220 -1500 260 -1500 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -1500 0 0 {name=M1
 W=0.42
-L=2
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 400 -1500 440 -1500 {lab=A}
-N 480 -1550 480 -1530 {lab=na}
+N 480 -1550 480 -1530 {lab=w_na}
 N 480 -1470 480 -1450 {lab=VGND}
 N 480 -1500 520 -1500 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -1500 0 0 {name=M2
 W=0.5
 L=0.35
 nf=1
-mult=2
+mult=4
 model=nfet_01v8
 spiceprefix=X
 }
-N 660 -1500 700 -1500 {lab=na}
+N 660 -1500 700 -1500 {lab=w_na}
 N 740 -1550 740 -1530 {lab=VPWR}
 N 740 -1470 740 -1450 {lab=pa}
 N 740 -1500 780 -1500 {lab=VPB}
@@ -40,7 +40,7 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 920 -1500 960 -1500 {lab=na}
+N 920 -1500 960 -1500 {lab=w_na}
 N 1000 -1550 1000 -1530 {lab=pa}
 N 1000 -1470 1000 -1450 {lab=VGND}
 N 1000 -1500 1040 -1500 {lab=VNB}
@@ -52,35 +52,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 1180 -1500 1220 -1500 {lab=AN}
+N 1180 -1500 1220 -1500 {lab=pa}
 N 1260 -1550 1260 -1530 {lab=VPWR}
-N 1260 -1470 1260 -1450 {lab=nan}
+N 1260 -1470 1260 -1450 {lab=na}
 N 1260 -1500 1300 -1500 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -1500 0 0 {name=M5
-W=0.42
-L=2
-nf=1
-mult=1
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-N 1440 -1500 1480 -1500 {lab=AN}
-N 1520 -1550 1520 -1530 {lab=nan}
-N 1520 -1470 1520 -1450 {lab=VGND}
-N 1520 -1500 1560 -1500 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -1500 0 0 {name=M6
-W=0.5
-L=0.35
-nf=1
-mult=2
-model=nfet_01v8
-spiceprefix=X
-}
-N 1700 -1500 1740 -1500 {lab=nan}
-N 1780 -1550 1780 -1530 {lab=VPWR}
-N 1780 -1470 1780 -1450 {lab=pan}
-N 1780 -1500 1820 -1500 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -1500 0 0 {name=M7
 W=0.9
 L=0.15
 nf=1
@@ -88,11 +64,11 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1960 -1500 2000 -1500 {lab=nan}
-N 2040 -1550 2040 -1530 {lab=pan}
-N 2040 -1470 2040 -1450 {lab=VGND}
-N 2040 -1500 2080 -1500 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -1500 0 0 {name=M8
+N 1440 -1500 1480 -1500 {lab=pa}
+N 1520 -1550 1520 -1530 {lab=na}
+N 1520 -1470 1520 -1450 {lab=VGND}
+N 1520 -1500 1560 -1500 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1500 0 0 {name=M6
 W=0.42
 L=0.15
 nf=1
@@ -100,33 +76,57 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 140 -1300 180 -1300 {lab=B}
-N 220 -1350 220 -1330 {lab=VPWR}
-N 220 -1270 220 -1250 {lab=nb}
-N 220 -1300 260 -1300 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -1300 0 0 {name=M9
+N 1700 -1500 1740 -1500 {lab=AN}
+N 1780 -1550 1780 -1530 {lab=VPWR}
+N 1780 -1470 1780 -1450 {lab=w_nan}
+N 1780 -1500 1820 -1500 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -1500 0 0 {name=M7
 W=0.42
-L=2
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 400 -1300 440 -1300 {lab=B}
-N 480 -1350 480 -1330 {lab=nb}
-N 480 -1270 480 -1250 {lab=VGND}
-N 480 -1300 520 -1300 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -1300 0 0 {name=M10
+N 1960 -1500 2000 -1500 {lab=AN}
+N 2040 -1550 2040 -1530 {lab=w_nan}
+N 2040 -1470 2040 -1450 {lab=VGND}
+N 2040 -1500 2080 -1500 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -1500 0 0 {name=M8
 W=0.5
 L=0.35
 nf=1
-mult=2
+mult=4
 model=nfet_01v8
 spiceprefix=X
 }
-N 660 -1300 700 -1300 {lab=nb}
+N 140 -1300 180 -1300 {lab=w_nan}
+N 220 -1350 220 -1330 {lab=VPWR}
+N 220 -1270 220 -1250 {lab=pan}
+N 220 -1300 260 -1300 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -1300 0 0 {name=M9
+W=0.9
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 400 -1300 440 -1300 {lab=w_nan}
+N 480 -1350 480 -1330 {lab=pan}
+N 480 -1270 480 -1250 {lab=VGND}
+N 480 -1300 520 -1300 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -1300 0 0 {name=M10
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 660 -1300 700 -1300 {lab=pan}
 N 740 -1350 740 -1330 {lab=VPWR}
-N 740 -1270 740 -1250 {lab=pb}
+N 740 -1270 740 -1250 {lab=nan}
 N 740 -1300 780 -1300 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -1300 0 0 {name=M11
 W=0.9
@@ -136,8 +136,8 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 920 -1300 960 -1300 {lab=nb}
-N 1000 -1350 1000 -1330 {lab=pb}
+N 920 -1300 960 -1300 {lab=pan}
+N 1000 -1350 1000 -1330 {lab=nan}
 N 1000 -1270 1000 -1250 {lab=VGND}
 N 1000 -1300 1040 -1300 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -1300 0 0 {name=M12
@@ -148,33 +148,33 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 1180 -1300 1220 -1300 {lab=BN}
+N 1180 -1300 1220 -1300 {lab=B}
 N 1260 -1350 1260 -1330 {lab=VPWR}
-N 1260 -1270 1260 -1250 {lab=nbn}
+N 1260 -1270 1260 -1250 {lab=w_nb}
 N 1260 -1300 1300 -1300 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -1300 0 0 {name=M13
 W=0.42
-L=2
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1440 -1300 1480 -1300 {lab=BN}
-N 1520 -1350 1520 -1330 {lab=nbn}
+N 1440 -1300 1480 -1300 {lab=B}
+N 1520 -1350 1520 -1330 {lab=w_nb}
 N 1520 -1270 1520 -1250 {lab=VGND}
 N 1520 -1300 1560 -1300 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1300 0 0 {name=M14
 W=0.5
 L=0.35
 nf=1
-mult=2
+mult=4
 model=nfet_01v8
 spiceprefix=X
 }
-N 1700 -1300 1740 -1300 {lab=nbn}
+N 1700 -1300 1740 -1300 {lab=w_nb}
 N 1780 -1350 1780 -1330 {lab=VPWR}
-N 1780 -1270 1780 -1250 {lab=pbn}
+N 1780 -1270 1780 -1250 {lab=pb}
 N 1780 -1300 1820 -1300 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -1300 0 0 {name=M15
 W=0.9
@@ -184,8 +184,8 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1960 -1300 2000 -1300 {lab=nbn}
-N 2040 -1350 2040 -1330 {lab=pbn}
+N 1960 -1300 2000 -1300 {lab=w_nb}
+N 2040 -1350 2040 -1330 {lab=pb}
 N 2040 -1270 2040 -1250 {lab=VGND}
 N 2040 -1300 2080 -1300 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 -1300 0 0 {name=M16
@@ -196,47 +196,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 140 -1100 180 -1100 {lab=nb}
-N 220 -1150 220 -1130 {lab=Y}
-N 220 -1070 220 -1050 {lab=VGND}
-N 220 -1100 260 -1100 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1100 0 0 {name=M17
-W=0.6
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 400 -1100 440 -1100 {lab=pb}
-N 480 -1150 480 -1130 {lab=ya_n}
-N 480 -1070 480 -1050 {lab=A}
-N 480 -1100 520 -1100 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -1100 0 0 {name=M18
-W=0.6
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 660 -1100 700 -1100 {lab=pbn}
-N 740 -1150 740 -1130 {lab=Y}
-N 740 -1070 740 -1050 {lab=ya_n}
-N 740 -1100 780 -1100 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -1100 0 0 {name=M19
-W=0.6
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 920 -1100 960 -1100 {lab=nb}
-N 1000 -1150 1000 -1130 {lab=A}
-N 1000 -1070 1000 -1050 {lab=ya_p}
-N 1000 -1100 1040 -1100 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 980 -1100 0 0 {name=M20
+N 140 -1100 180 -1100 {lab=pb}
+N 220 -1150 220 -1130 {lab=VPWR}
+N 220 -1070 220 -1050 {lab=nb}
+N 220 -1100 260 -1100 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -1100 0 0 {name=M17
 W=0.9
 L=0.15
 nf=1
@@ -244,9 +208,45 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1180 -1100 1220 -1100 {lab=nbn}
-N 1260 -1150 1260 -1130 {lab=ya_p}
-N 1260 -1070 1260 -1050 {lab=Y}
+N 400 -1100 440 -1100 {lab=pb}
+N 480 -1150 480 -1130 {lab=nb}
+N 480 -1070 480 -1050 {lab=VGND}
+N 480 -1100 520 -1100 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -1100 0 0 {name=M18
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 660 -1100 700 -1100 {lab=BN}
+N 740 -1150 740 -1130 {lab=VPWR}
+N 740 -1070 740 -1050 {lab=w_nbn}
+N 740 -1100 780 -1100 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -1100 0 0 {name=M19
+W=0.42
+L=1
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 920 -1100 960 -1100 {lab=BN}
+N 1000 -1150 1000 -1130 {lab=w_nbn}
+N 1000 -1070 1000 -1050 {lab=VGND}
+N 1000 -1100 1040 -1100 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -1100 0 0 {name=M20
+W=0.5
+L=0.35
+nf=1
+mult=4
+model=nfet_01v8
+spiceprefix=X
+}
+N 1180 -1100 1220 -1100 {lab=w_nbn}
+N 1260 -1150 1260 -1130 {lab=VPWR}
+N 1260 -1070 1260 -1050 {lab=pbn}
 N 1260 -1100 1300 -1100 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -1100 0 0 {name=M21
 W=0.9
@@ -256,69 +256,69 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1440 -1100 1480 -1100 {lab=na}
-N 1520 -1150 1520 -1130 {lab=yz}
+N 1440 -1100 1480 -1100 {lab=w_nbn}
+N 1520 -1150 1520 -1130 {lab=pbn}
 N 1520 -1070 1520 -1050 {lab=VGND}
 N 1520 -1100 1560 -1100 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1100 0 0 {name=M22
-W=0.6
+W=0.42
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 1700 -1100 1740 -1100 {lab=nbn}
-N 1780 -1150 1780 -1130 {lab=Y}
-N 1780 -1070 1780 -1050 {lab=yz}
-N 1780 -1100 1820 -1100 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -1100 0 0 {name=M23
-W=0.6
+N 1700 -1100 1740 -1100 {lab=pbn}
+N 1780 -1150 1780 -1130 {lab=VPWR}
+N 1780 -1070 1780 -1050 {lab=nbn}
+N 1780 -1100 1820 -1100 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -1100 0 0 {name=M23
+W=0.9
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 1960 -1100 2000 -1100 {lab=pbn}
-N 2040 -1150 2040 -1130 {lab=VPWR}
-N 2040 -1070 2040 -1050 {lab=yt1}
-N 2040 -1100 2080 -1100 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2020 -1100 0 0 {name=M24
-W=0.9
+N 2040 -1150 2040 -1130 {lab=nbn}
+N 2040 -1070 2040 -1050 {lab=VGND}
+N 2040 -1100 2080 -1100 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -1100 0 0 {name=M24
+W=0.42
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 140 -900 180 -900 {lab=na}
-N 220 -950 220 -930 {lab=yt1}
-N 220 -870 220 -850 {lab=yt2}
-N 220 -900 260 -900 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -900 0 0 {name=M25
-W=0.9
+N 140 -900 180 -900 {lab=nb}
+N 220 -950 220 -930 {lab=Y}
+N 220 -870 220 -850 {lab=VGND}
+N 220 -900 260 -900 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -900 0 0 {name=M25
+W=0.6
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 400 -900 440 -900 {lab=nan}
-N 480 -950 480 -930 {lab=yt2}
-N 480 -870 480 -850 {lab=Y}
-N 480 -900 520 -900 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 460 -900 0 0 {name=M26
-W=0.9
+N 400 -900 440 -900 {lab=pb}
+N 480 -950 480 -930 {lab=ya_n}
+N 480 -870 480 -850 {lab=A}
+N 480 -900 520 -900 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -900 0 0 {name=M26
+W=0.6
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 660 -900 700 -900 {lab=nan}
-N 740 -950 740 -930 {lab=ym_n}
-N 740 -870 740 -850 {lab=VMID}
+N 660 -900 700 -900 {lab=pbn}
+N 740 -950 740 -930 {lab=Y}
+N 740 -870 740 -850 {lab=ya_n}
 N 740 -900 780 -900 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -900 0 0 {name=M27
 W=0.6
@@ -328,21 +328,21 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 920 -900 960 -900 {lab=nbn}
-N 1000 -950 1000 -930 {lab=Y}
-N 1000 -870 1000 -850 {lab=ym_n}
-N 1000 -900 1040 -900 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -900 0 0 {name=M28
-W=0.6
+N 920 -900 960 -900 {lab=nb}
+N 1000 -950 1000 -930 {lab=A}
+N 1000 -870 1000 -850 {lab=ya_p}
+N 1000 -900 1040 -900 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 980 -900 0 0 {name=M28
+W=0.9
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1180 -900 1220 -900 {lab=pan}
-N 1260 -950 1260 -930 {lab=VMID}
-N 1260 -870 1260 -850 {lab=ym_p}
+N 1180 -900 1220 -900 {lab=nbn}
+N 1260 -950 1260 -930 {lab=ya_p}
+N 1260 -870 1260 -850 {lab=Y}
 N 1260 -900 1300 -900 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -900 0 0 {name=M29
 W=0.9
@@ -352,35 +352,11 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1440 -900 1480 -900 {lab=pbn}
-N 1520 -950 1520 -930 {lab=ym_p}
-N 1520 -870 1520 -850 {lab=Y}
-N 1520 -900 1560 -900 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 -900 0 0 {name=M30
-W=0.9
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-N 1700 -900 1740 -900 {lab=pb}
-N 1780 -950 1780 -930 {lab=VPWR}
-N 1780 -870 1780 -850 {lab=YN}
-N 1780 -900 1820 -900 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -900 0 0 {name=M31
-W=0.9
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-N 1960 -900 2000 -900 {lab=pb}
-N 2040 -950 2040 -930 {lab=yna_n}
-N 2040 -870 2040 -850 {lab=AN}
-N 2040 -900 2080 -900 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -900 0 0 {name=M32
+N 1440 -900 1480 -900 {lab=na}
+N 1520 -950 1520 -930 {lab=yz}
+N 1520 -870 1520 -850 {lab=VGND}
+N 1520 -900 1560 -900 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -900 0 0 {name=M30
 W=0.6
 L=0.15
 nf=1
@@ -388,11 +364,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 140 -700 180 -700 {lab=pbn}
-N 220 -750 220 -730 {lab=YN}
-N 220 -670 220 -650 {lab=yna_n}
-N 220 -700 260 -700 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M33
+N 1700 -900 1740 -900 {lab=nbn}
+N 1780 -950 1780 -930 {lab=Y}
+N 1780 -870 1780 -850 {lab=yz}
+N 1780 -900 1820 -900 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -900 0 0 {name=M31
 W=0.6
 L=0.15
 nf=1
@@ -400,9 +376,33 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 400 -700 440 -700 {lab=nb}
-N 480 -750 480 -730 {lab=AN}
-N 480 -670 480 -650 {lab=yna_p}
+N 1960 -900 2000 -900 {lab=pbn}
+N 2040 -950 2040 -930 {lab=VPWR}
+N 2040 -870 2040 -850 {lab=yt1}
+N 2040 -900 2080 -900 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2020 -900 0 0 {name=M32
+W=0.9
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 140 -700 180 -700 {lab=na}
+N 220 -750 220 -730 {lab=yt1}
+N 220 -670 220 -650 {lab=yt2}
+N 220 -700 260 -700 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -700 0 0 {name=M33
+W=0.9
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 400 -700 440 -700 {lab=nan}
+N 480 -750 480 -730 {lab=yt2}
+N 480 -670 480 -650 {lab=Y}
 N 480 -700 520 -700 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 460 -700 0 0 {name=M34
 W=0.9
@@ -412,33 +412,33 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 660 -700 700 -700 {lab=nbn}
-N 740 -750 740 -730 {lab=yna_p}
-N 740 -670 740 -650 {lab=YN}
-N 740 -700 780 -700 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -700 0 0 {name=M35
-W=0.9
+N 660 -700 700 -700 {lab=nan}
+N 740 -750 740 -730 {lab=ym_n}
+N 740 -670 740 -650 {lab=VMID}
+N 740 -700 780 -700 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -700 0 0 {name=M35
+W=0.6
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 920 -700 960 -700 {lab=pa}
-N 1000 -750 1000 -730 {lab=VPWR}
-N 1000 -670 1000 -650 {lab=ynz}
-N 1000 -700 1040 -700 {lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 980 -700 0 0 {name=M36
-W=0.9
+N 920 -700 960 -700 {lab=nbn}
+N 1000 -750 1000 -730 {lab=Y}
+N 1000 -670 1000 -650 {lab=ym_n}
+N 1000 -700 1040 -700 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -700 0 0 {name=M36
+W=0.6
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 1180 -700 1220 -700 {lab=pbn}
-N 1260 -750 1260 -730 {lab=ynz}
-N 1260 -670 1260 -650 {lab=YN}
+N 1180 -700 1220 -700 {lab=pan}
+N 1260 -750 1260 -730 {lab=VMID}
+N 1260 -670 1260 -650 {lab=ym_p}
 N 1260 -700 1300 -700 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -700 0 0 {name=M37
 W=0.9
@@ -448,33 +448,33 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1440 -700 1480 -700 {lab=pan}
-N 1520 -750 1520 -730 {lab=ynt1}
-N 1520 -670 1520 -650 {lab=VGND}
-N 1520 -700 1560 -700 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -700 0 0 {name=M38
-W=0.6
+N 1440 -700 1480 -700 {lab=pbn}
+N 1520 -750 1520 -730 {lab=ym_p}
+N 1520 -670 1520 -650 {lab=Y}
+N 1520 -700 1560 -700 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 -700 0 0 {name=M38
+W=0.9
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1700 -700 1740 -700 {lab=pa}
-N 1780 -750 1780 -730 {lab=ynt2}
-N 1780 -670 1780 -650 {lab=ynt1}
-N 1780 -700 1820 -700 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -700 0 0 {name=M39
-W=0.6
+N 1700 -700 1740 -700 {lab=pb}
+N 1780 -750 1780 -730 {lab=VPWR}
+N 1780 -670 1780 -650 {lab=YN}
+N 1780 -700 1820 -700 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -700 0 0 {name=M39
+W=0.9
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 1960 -700 2000 -700 {lab=nbn}
-N 2040 -750 2040 -730 {lab=YN}
-N 2040 -670 2040 -650 {lab=ynt2}
+N 1960 -700 2000 -700 {lab=pb}
+N 2040 -750 2040 -730 {lab=yna_n}
+N 2040 -670 2040 -650 {lab=AN}
 N 2040 -700 2080 -700 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 -700 0 0 {name=M40
 W=0.6
@@ -484,9 +484,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 140 -500 180 -500 {lab=nan}
-N 220 -550 220 -530 {lab=ynm_n}
-N 220 -470 220 -450 {lab=VMID}
+N 140 -500 180 -500 {lab=pbn}
+N 220 -550 220 -530 {lab=YN}
+N 220 -470 220 -450 {lab=yna_n}
 N 220 -500 260 -500 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=M41
 W=0.6
@@ -496,21 +496,21 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 400 -500 440 -500 {lab=nbn}
-N 480 -550 480 -530 {lab=YN}
-N 480 -470 480 -450 {lab=ynm_n}
-N 480 -500 520 -500 {lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -500 0 0 {name=M42
-W=0.6
+N 400 -500 440 -500 {lab=nb}
+N 480 -550 480 -530 {lab=AN}
+N 480 -470 480 -450 {lab=yna_p}
+N 480 -500 520 -500 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 460 -500 0 0 {name=M42
+W=0.9
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 660 -500 700 -500 {lab=pan}
-N 740 -550 740 -530 {lab=VMID}
-N 740 -470 740 -450 {lab=ynm_p}
+N 660 -500 700 -500 {lab=nbn}
+N 740 -550 740 -530 {lab=yna_p}
+N 740 -470 740 -450 {lab=YN}
 N 740 -500 780 -500 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -500 0 0 {name=M43
 W=0.9
@@ -520,11 +520,107 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 920 -500 960 -500 {lab=pbn}
-N 1000 -550 1000 -530 {lab=ynm_p}
-N 1000 -470 1000 -450 {lab=YN}
+N 920 -500 960 -500 {lab=pa}
+N 1000 -550 1000 -530 {lab=VPWR}
+N 1000 -470 1000 -450 {lab=ynz}
 N 1000 -500 1040 -500 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 980 -500 0 0 {name=M44
+W=0.9
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 1180 -500 1220 -500 {lab=pbn}
+N 1260 -550 1260 -530 {lab=ynz}
+N 1260 -470 1260 -450 {lab=YN}
+N 1260 -500 1300 -500 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -500 0 0 {name=M45
+W=0.9
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 1440 -500 1480 -500 {lab=pan}
+N 1520 -550 1520 -530 {lab=ynt1}
+N 1520 -470 1520 -450 {lab=VGND}
+N 1520 -500 1560 -500 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=M46
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 1700 -500 1740 -500 {lab=pa}
+N 1780 -550 1780 -530 {lab=ynt2}
+N 1780 -470 1780 -450 {lab=ynt1}
+N 1780 -500 1820 -500 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -500 0 0 {name=M47
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 1960 -500 2000 -500 {lab=nbn}
+N 2040 -550 2040 -530 {lab=YN}
+N 2040 -470 2040 -450 {lab=ynt2}
+N 2040 -500 2080 -500 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -500 0 0 {name=M48
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 140 -300 180 -300 {lab=nan}
+N 220 -350 220 -330 {lab=ynm_n}
+N 220 -270 220 -250 {lab=VMID}
+N 220 -300 260 -300 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M49
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 400 -300 440 -300 {lab=nbn}
+N 480 -350 480 -330 {lab=YN}
+N 480 -270 480 -250 {lab=ynm_n}
+N 480 -300 520 -300 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -300 0 0 {name=M50
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 660 -300 700 -300 {lab=pan}
+N 740 -350 740 -330 {lab=VMID}
+N 740 -270 740 -250 {lab=ynm_p}
+N 740 -300 780 -300 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -300 0 0 {name=M51
+W=0.9
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 920 -300 960 -300 {lab=pbn}
+N 1000 -350 1000 -330 {lab=ynm_p}
+N 1000 -270 1000 -250 {lab=YN}
+N 1000 -300 1040 -300 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 980 -300 0 0 {name=M52
 W=0.9
 L=0.15
 nf=1
@@ -556,189 +652,221 @@ C {devices/opin.sym} -200 -900 0 0 {name=p11 lab=YN}
 N -200 -900 -140 -900 {lab=YN}
 C {devices/lab_pin.sym} 140 -1500 0 0 {name=l0 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 220 -1550 3 0 {name=l1 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 220 -1450 1 0 {name=l2 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 220 -1450 1 0 {name=l2 sig_type=std_logic lab=w_na}
 C {devices/lab_pin.sym} 260 -1500 2 0 {name=l3 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 400 -1500 0 0 {name=l4 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 480 -1550 3 0 {name=l5 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 480 -1550 3 0 {name=l5 sig_type=std_logic lab=w_na}
 C {devices/lab_pin.sym} 480 -1450 1 0 {name=l6 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 -1500 2 0 {name=l7 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 660 -1500 0 0 {name=l8 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 660 -1500 0 0 {name=l8 sig_type=std_logic lab=w_na}
 C {devices/lab_pin.sym} 740 -1550 3 0 {name=l9 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 740 -1450 1 0 {name=l10 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 780 -1500 2 0 {name=l11 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 920 -1500 0 0 {name=l12 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 920 -1500 0 0 {name=l12 sig_type=std_logic lab=w_na}
 C {devices/lab_pin.sym} 1000 -1550 3 0 {name=l13 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1000 -1450 1 0 {name=l14 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1040 -1500 2 0 {name=l15 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 1180 -1500 0 0 {name=l16 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 1180 -1500 0 0 {name=l16 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1260 -1550 3 0 {name=l17 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1260 -1450 1 0 {name=l18 sig_type=std_logic lab=nan}
+C {devices/lab_pin.sym} 1260 -1450 1 0 {name=l18 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 1300 -1500 2 0 {name=l19 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1440 -1500 0 0 {name=l20 sig_type=std_logic lab=AN}
-C {devices/lab_pin.sym} 1520 -1550 3 0 {name=l21 sig_type=std_logic lab=nan}
+C {devices/lab_pin.sym} 1440 -1500 0 0 {name=l20 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1520 -1550 3 0 {name=l21 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 1520 -1450 1 0 {name=l22 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1560 -1500 2 0 {name=l23 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 1700 -1500 0 0 {name=l24 sig_type=std_logic lab=nan}
+C {devices/lab_pin.sym} 1700 -1500 0 0 {name=l24 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 1780 -1550 3 0 {name=l25 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1780 -1450 1 0 {name=l26 sig_type=std_logic lab=pan}
+C {devices/lab_pin.sym} 1780 -1450 1 0 {name=l26 sig_type=std_logic lab=w_nan}
 C {devices/lab_pin.sym} 1820 -1500 2 0 {name=l27 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1960 -1500 0 0 {name=l28 sig_type=std_logic lab=nan}
-C {devices/lab_pin.sym} 2040 -1550 3 0 {name=l29 sig_type=std_logic lab=pan}
+C {devices/lab_pin.sym} 1960 -1500 0 0 {name=l28 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 2040 -1550 3 0 {name=l29 sig_type=std_logic lab=w_nan}
 C {devices/lab_pin.sym} 2040 -1450 1 0 {name=l30 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 2080 -1500 2 0 {name=l31 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 140 -1300 0 0 {name=l32 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 140 -1300 0 0 {name=l32 sig_type=std_logic lab=w_nan}
 C {devices/lab_pin.sym} 220 -1350 3 0 {name=l33 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 220 -1250 1 0 {name=l34 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 220 -1250 1 0 {name=l34 sig_type=std_logic lab=pan}
 C {devices/lab_pin.sym} 260 -1300 2 0 {name=l35 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 400 -1300 0 0 {name=l36 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 480 -1350 3 0 {name=l37 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 400 -1300 0 0 {name=l36 sig_type=std_logic lab=w_nan}
+C {devices/lab_pin.sym} 480 -1350 3 0 {name=l37 sig_type=std_logic lab=pan}
 C {devices/lab_pin.sym} 480 -1250 1 0 {name=l38 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 -1300 2 0 {name=l39 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 660 -1300 0 0 {name=l40 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 660 -1300 0 0 {name=l40 sig_type=std_logic lab=pan}
 C {devices/lab_pin.sym} 740 -1350 3 0 {name=l41 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 740 -1250 1 0 {name=l42 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 740 -1250 1 0 {name=l42 sig_type=std_logic lab=nan}
 C {devices/lab_pin.sym} 780 -1300 2 0 {name=l43 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 920 -1300 0 0 {name=l44 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1000 -1350 3 0 {name=l45 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 920 -1300 0 0 {name=l44 sig_type=std_logic lab=pan}
+C {devices/lab_pin.sym} 1000 -1350 3 0 {name=l45 sig_type=std_logic lab=nan}
 C {devices/lab_pin.sym} 1000 -1250 1 0 {name=l46 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1040 -1300 2 0 {name=l47 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 1180 -1300 0 0 {name=l48 sig_type=std_logic lab=BN}
+C {devices/lab_pin.sym} 1180 -1300 0 0 {name=l48 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1260 -1350 3 0 {name=l49 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1260 -1250 1 0 {name=l50 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 1260 -1250 1 0 {name=l50 sig_type=std_logic lab=w_nb}
 C {devices/lab_pin.sym} 1300 -1300 2 0 {name=l51 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1440 -1300 0 0 {name=l52 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 1520 -1350 3 0 {name=l53 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 1440 -1300 0 0 {name=l52 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1520 -1350 3 0 {name=l53 sig_type=std_logic lab=w_nb}
 C {devices/lab_pin.sym} 1520 -1250 1 0 {name=l54 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1560 -1300 2 0 {name=l55 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 1700 -1300 0 0 {name=l56 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 1700 -1300 0 0 {name=l56 sig_type=std_logic lab=w_nb}
 C {devices/lab_pin.sym} 1780 -1350 3 0 {name=l57 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1780 -1250 1 0 {name=l58 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 1780 -1250 1 0 {name=l58 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 -1300 2 0 {name=l59 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1960 -1300 0 0 {name=l60 sig_type=std_logic lab=nbn}
-C {devices/lab_pin.sym} 2040 -1350 3 0 {name=l61 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 1960 -1300 0 0 {name=l60 sig_type=std_logic lab=w_nb}
+C {devices/lab_pin.sym} 2040 -1350 3 0 {name=l61 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2040 -1250 1 0 {name=l62 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 2080 -1300 2 0 {name=l63 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 140 -1100 0 0 {name=l64 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 220 -1150 3 0 {name=l65 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 220 -1050 1 0 {name=l66 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 260 -1100 2 0 {name=l67 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 140 -1100 0 0 {name=l64 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 220 -1150 3 0 {name=l65 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 220 -1050 1 0 {name=l66 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 260 -1100 2 0 {name=l67 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 400 -1100 0 0 {name=l68 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 480 -1150 3 0 {name=l69 sig_type=std_logic lab=ya_n}
-C {devices/lab_pin.sym} 480 -1050 1 0 {name=l70 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 480 -1150 3 0 {name=l69 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 480 -1050 1 0 {name=l70 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 -1100 2 0 {name=l71 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 660 -1100 0 0 {name=l72 sig_type=std_logic lab=pbn}
-C {devices/lab_pin.sym} 740 -1150 3 0 {name=l73 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 740 -1050 1 0 {name=l74 sig_type=std_logic lab=ya_n}
-C {devices/lab_pin.sym} 780 -1100 2 0 {name=l75 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 920 -1100 0 0 {name=l76 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1000 -1150 3 0 {name=l77 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1000 -1050 1 0 {name=l78 sig_type=std_logic lab=ya_p}
-C {devices/lab_pin.sym} 1040 -1100 2 0 {name=l79 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1180 -1100 0 0 {name=l80 sig_type=std_logic lab=nbn}
-C {devices/lab_pin.sym} 1260 -1150 3 0 {name=l81 sig_type=std_logic lab=ya_p}
-C {devices/lab_pin.sym} 1260 -1050 1 0 {name=l82 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 660 -1100 0 0 {name=l72 sig_type=std_logic lab=BN}
+C {devices/lab_pin.sym} 740 -1150 3 0 {name=l73 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 740 -1050 1 0 {name=l74 sig_type=std_logic lab=w_nbn}
+C {devices/lab_pin.sym} 780 -1100 2 0 {name=l75 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 920 -1100 0 0 {name=l76 sig_type=std_logic lab=BN}
+C {devices/lab_pin.sym} 1000 -1150 3 0 {name=l77 sig_type=std_logic lab=w_nbn}
+C {devices/lab_pin.sym} 1000 -1050 1 0 {name=l78 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1040 -1100 2 0 {name=l79 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 1180 -1100 0 0 {name=l80 sig_type=std_logic lab=w_nbn}
+C {devices/lab_pin.sym} 1260 -1150 3 0 {name=l81 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1260 -1050 1 0 {name=l82 sig_type=std_logic lab=pbn}
 C {devices/lab_pin.sym} 1300 -1100 2 0 {name=l83 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1440 -1100 0 0 {name=l84 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1520 -1150 3 0 {name=l85 sig_type=std_logic lab=yz}
+C {devices/lab_pin.sym} 1440 -1100 0 0 {name=l84 sig_type=std_logic lab=w_nbn}
+C {devices/lab_pin.sym} 1520 -1150 3 0 {name=l85 sig_type=std_logic lab=pbn}
 C {devices/lab_pin.sym} 1520 -1050 1 0 {name=l86 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1560 -1100 2 0 {name=l87 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 1700 -1100 0 0 {name=l88 sig_type=std_logic lab=nbn}
-C {devices/lab_pin.sym} 1780 -1150 3 0 {name=l89 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1780 -1050 1 0 {name=l90 sig_type=std_logic lab=yz}
-C {devices/lab_pin.sym} 1820 -1100 2 0 {name=l91 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 1700 -1100 0 0 {name=l88 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 1780 -1150 3 0 {name=l89 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1780 -1050 1 0 {name=l90 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 1820 -1100 2 0 {name=l91 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1960 -1100 0 0 {name=l92 sig_type=std_logic lab=pbn}
-C {devices/lab_pin.sym} 2040 -1150 3 0 {name=l93 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 2040 -1050 1 0 {name=l94 sig_type=std_logic lab=yt1}
-C {devices/lab_pin.sym} 2080 -1100 2 0 {name=l95 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 140 -900 0 0 {name=l96 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 220 -950 3 0 {name=l97 sig_type=std_logic lab=yt1}
-C {devices/lab_pin.sym} 220 -850 1 0 {name=l98 sig_type=std_logic lab=yt2}
-C {devices/lab_pin.sym} 260 -900 2 0 {name=l99 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 400 -900 0 0 {name=l100 sig_type=std_logic lab=nan}
-C {devices/lab_pin.sym} 480 -950 3 0 {name=l101 sig_type=std_logic lab=yt2}
-C {devices/lab_pin.sym} 480 -850 1 0 {name=l102 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 520 -900 2 0 {name=l103 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 660 -900 0 0 {name=l104 sig_type=std_logic lab=nan}
-C {devices/lab_pin.sym} 740 -950 3 0 {name=l105 sig_type=std_logic lab=ym_n}
-C {devices/lab_pin.sym} 740 -850 1 0 {name=l106 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 2040 -1150 3 0 {name=l93 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 2040 -1050 1 0 {name=l94 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 2080 -1100 2 0 {name=l95 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 140 -900 0 0 {name=l96 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 220 -950 3 0 {name=l97 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 220 -850 1 0 {name=l98 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 260 -900 2 0 {name=l99 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 400 -900 0 0 {name=l100 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 480 -950 3 0 {name=l101 sig_type=std_logic lab=ya_n}
+C {devices/lab_pin.sym} 480 -850 1 0 {name=l102 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 520 -900 2 0 {name=l103 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 660 -900 0 0 {name=l104 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 740 -950 3 0 {name=l105 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 740 -850 1 0 {name=l106 sig_type=std_logic lab=ya_n}
 C {devices/lab_pin.sym} 780 -900 2 0 {name=l107 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 920 -900 0 0 {name=l108 sig_type=std_logic lab=nbn}
-C {devices/lab_pin.sym} 1000 -950 3 0 {name=l109 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1000 -850 1 0 {name=l110 sig_type=std_logic lab=ym_n}
-C {devices/lab_pin.sym} 1040 -900 2 0 {name=l111 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 1180 -900 0 0 {name=l112 sig_type=std_logic lab=pan}
-C {devices/lab_pin.sym} 1260 -950 3 0 {name=l113 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 1260 -850 1 0 {name=l114 sig_type=std_logic lab=ym_p}
+C {devices/lab_pin.sym} 920 -900 0 0 {name=l108 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1000 -950 3 0 {name=l109 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1000 -850 1 0 {name=l110 sig_type=std_logic lab=ya_p}
+C {devices/lab_pin.sym} 1040 -900 2 0 {name=l111 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1180 -900 0 0 {name=l112 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 1260 -950 3 0 {name=l113 sig_type=std_logic lab=ya_p}
+C {devices/lab_pin.sym} 1260 -850 1 0 {name=l114 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1300 -900 2 0 {name=l115 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1440 -900 0 0 {name=l116 sig_type=std_logic lab=pbn}
-C {devices/lab_pin.sym} 1520 -950 3 0 {name=l117 sig_type=std_logic lab=ym_p}
-C {devices/lab_pin.sym} 1520 -850 1 0 {name=l118 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1560 -900 2 0 {name=l119 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1700 -900 0 0 {name=l120 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1780 -950 3 0 {name=l121 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1780 -850 1 0 {name=l122 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 1820 -900 2 0 {name=l123 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1960 -900 0 0 {name=l124 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2040 -950 3 0 {name=l125 sig_type=std_logic lab=yna_n}
-C {devices/lab_pin.sym} 2040 -850 1 0 {name=l126 sig_type=std_logic lab=AN}
-C {devices/lab_pin.sym} 2080 -900 2 0 {name=l127 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 140 -700 0 0 {name=l128 sig_type=std_logic lab=pbn}
-C {devices/lab_pin.sym} 220 -750 3 0 {name=l129 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 220 -650 1 0 {name=l130 sig_type=std_logic lab=yna_n}
-C {devices/lab_pin.sym} 260 -700 2 0 {name=l131 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 400 -700 0 0 {name=l132 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 480 -750 3 0 {name=l133 sig_type=std_logic lab=AN}
-C {devices/lab_pin.sym} 480 -650 1 0 {name=l134 sig_type=std_logic lab=yna_p}
+C {devices/lab_pin.sym} 1440 -900 0 0 {name=l116 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1520 -950 3 0 {name=l117 sig_type=std_logic lab=yz}
+C {devices/lab_pin.sym} 1520 -850 1 0 {name=l118 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1560 -900 2 0 {name=l119 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 1700 -900 0 0 {name=l120 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 1780 -950 3 0 {name=l121 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1780 -850 1 0 {name=l122 sig_type=std_logic lab=yz}
+C {devices/lab_pin.sym} 1820 -900 2 0 {name=l123 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 1960 -900 0 0 {name=l124 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 2040 -950 3 0 {name=l125 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 2040 -850 1 0 {name=l126 sig_type=std_logic lab=yt1}
+C {devices/lab_pin.sym} 2080 -900 2 0 {name=l127 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 140 -700 0 0 {name=l128 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 220 -750 3 0 {name=l129 sig_type=std_logic lab=yt1}
+C {devices/lab_pin.sym} 220 -650 1 0 {name=l130 sig_type=std_logic lab=yt2}
+C {devices/lab_pin.sym} 260 -700 2 0 {name=l131 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 400 -700 0 0 {name=l132 sig_type=std_logic lab=nan}
+C {devices/lab_pin.sym} 480 -750 3 0 {name=l133 sig_type=std_logic lab=yt2}
+C {devices/lab_pin.sym} 480 -650 1 0 {name=l134 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 520 -700 2 0 {name=l135 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 660 -700 0 0 {name=l136 sig_type=std_logic lab=nbn}
-C {devices/lab_pin.sym} 740 -750 3 0 {name=l137 sig_type=std_logic lab=yna_p}
-C {devices/lab_pin.sym} 740 -650 1 0 {name=l138 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 780 -700 2 0 {name=l139 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 920 -700 0 0 {name=l140 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1000 -750 3 0 {name=l141 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1000 -650 1 0 {name=l142 sig_type=std_logic lab=ynz}
-C {devices/lab_pin.sym} 1040 -700 2 0 {name=l143 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1180 -700 0 0 {name=l144 sig_type=std_logic lab=pbn}
-C {devices/lab_pin.sym} 1260 -750 3 0 {name=l145 sig_type=std_logic lab=ynz}
-C {devices/lab_pin.sym} 1260 -650 1 0 {name=l146 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 660 -700 0 0 {name=l136 sig_type=std_logic lab=nan}
+C {devices/lab_pin.sym} 740 -750 3 0 {name=l137 sig_type=std_logic lab=ym_n}
+C {devices/lab_pin.sym} 740 -650 1 0 {name=l138 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 780 -700 2 0 {name=l139 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 920 -700 0 0 {name=l140 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 1000 -750 3 0 {name=l141 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1000 -650 1 0 {name=l142 sig_type=std_logic lab=ym_n}
+C {devices/lab_pin.sym} 1040 -700 2 0 {name=l143 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 1180 -700 0 0 {name=l144 sig_type=std_logic lab=pan}
+C {devices/lab_pin.sym} 1260 -750 3 0 {name=l145 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 1260 -650 1 0 {name=l146 sig_type=std_logic lab=ym_p}
 C {devices/lab_pin.sym} 1300 -700 2 0 {name=l147 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 1440 -700 0 0 {name=l148 sig_type=std_logic lab=pan}
-C {devices/lab_pin.sym} 1520 -750 3 0 {name=l149 sig_type=std_logic lab=ynt1}
-C {devices/lab_pin.sym} 1520 -650 1 0 {name=l150 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 1560 -700 2 0 {name=l151 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 1700 -700 0 0 {name=l152 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1780 -750 3 0 {name=l153 sig_type=std_logic lab=ynt2}
-C {devices/lab_pin.sym} 1780 -650 1 0 {name=l154 sig_type=std_logic lab=ynt1}
-C {devices/lab_pin.sym} 1820 -700 2 0 {name=l155 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 1960 -700 0 0 {name=l156 sig_type=std_logic lab=nbn}
-C {devices/lab_pin.sym} 2040 -750 3 0 {name=l157 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 2040 -650 1 0 {name=l158 sig_type=std_logic lab=ynt2}
+C {devices/lab_pin.sym} 1440 -700 0 0 {name=l148 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 1520 -750 3 0 {name=l149 sig_type=std_logic lab=ym_p}
+C {devices/lab_pin.sym} 1520 -650 1 0 {name=l150 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1560 -700 2 0 {name=l151 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1700 -700 0 0 {name=l152 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1780 -750 3 0 {name=l153 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1780 -650 1 0 {name=l154 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 1820 -700 2 0 {name=l155 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1960 -700 0 0 {name=l156 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2040 -750 3 0 {name=l157 sig_type=std_logic lab=yna_n}
+C {devices/lab_pin.sym} 2040 -650 1 0 {name=l158 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 2080 -700 2 0 {name=l159 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 140 -500 0 0 {name=l160 sig_type=std_logic lab=nan}
-C {devices/lab_pin.sym} 220 -550 3 0 {name=l161 sig_type=std_logic lab=ynm_n}
-C {devices/lab_pin.sym} 220 -450 1 0 {name=l162 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 140 -500 0 0 {name=l160 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 220 -550 3 0 {name=l161 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 220 -450 1 0 {name=l162 sig_type=std_logic lab=yna_n}
 C {devices/lab_pin.sym} 260 -500 2 0 {name=l163 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 400 -500 0 0 {name=l164 sig_type=std_logic lab=nbn}
-C {devices/lab_pin.sym} 480 -550 3 0 {name=l165 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 480 -450 1 0 {name=l166 sig_type=std_logic lab=ynm_n}
-C {devices/lab_pin.sym} 520 -500 2 0 {name=l167 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 660 -500 0 0 {name=l168 sig_type=std_logic lab=pan}
-C {devices/lab_pin.sym} 740 -550 3 0 {name=l169 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 740 -450 1 0 {name=l170 sig_type=std_logic lab=ynm_p}
+C {devices/lab_pin.sym} 400 -500 0 0 {name=l164 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 480 -550 3 0 {name=l165 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 480 -450 1 0 {name=l166 sig_type=std_logic lab=yna_p}
+C {devices/lab_pin.sym} 520 -500 2 0 {name=l167 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 660 -500 0 0 {name=l168 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 740 -550 3 0 {name=l169 sig_type=std_logic lab=yna_p}
+C {devices/lab_pin.sym} 740 -450 1 0 {name=l170 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} 780 -500 2 0 {name=l171 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} 920 -500 0 0 {name=l172 sig_type=std_logic lab=pbn}
-C {devices/lab_pin.sym} 1000 -550 3 0 {name=l173 sig_type=std_logic lab=ynm_p}
-C {devices/lab_pin.sym} 1000 -450 1 0 {name=l174 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 920 -500 0 0 {name=l172 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1000 -550 3 0 {name=l173 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1000 -450 1 0 {name=l174 sig_type=std_logic lab=ynz}
 C {devices/lab_pin.sym} 1040 -500 2 0 {name=l175 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} -140 -1500 2 0 {name=l176 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} -140 -1440 2 0 {name=l177 sig_type=std_logic lab=AN}
-C {devices/lab_pin.sym} -140 -1380 2 0 {name=l178 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} -140 -1320 2 0 {name=l179 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} -140 -1260 2 0 {name=l180 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} -140 -1200 2 0 {name=l181 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} -140 -1140 2 0 {name=l182 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} -140 -1080 2 0 {name=l183 sig_type=std_logic lab=VPB}
-C {devices/lab_pin.sym} -140 -1020 2 0 {name=l184 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} -140 -960 2 0 {name=l185 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} -140 -900 2 0 {name=l186 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 1180 -500 0 0 {name=l176 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 1260 -550 3 0 {name=l177 sig_type=std_logic lab=ynz}
+C {devices/lab_pin.sym} 1260 -450 1 0 {name=l178 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 1300 -500 2 0 {name=l179 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1440 -500 0 0 {name=l180 sig_type=std_logic lab=pan}
+C {devices/lab_pin.sym} 1520 -550 3 0 {name=l181 sig_type=std_logic lab=ynt1}
+C {devices/lab_pin.sym} 1520 -450 1 0 {name=l182 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1560 -500 2 0 {name=l183 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 1700 -500 0 0 {name=l184 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1780 -550 3 0 {name=l185 sig_type=std_logic lab=ynt2}
+C {devices/lab_pin.sym} 1780 -450 1 0 {name=l186 sig_type=std_logic lab=ynt1}
+C {devices/lab_pin.sym} 1820 -500 2 0 {name=l187 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 1960 -500 0 0 {name=l188 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 2040 -550 3 0 {name=l189 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 2040 -450 1 0 {name=l190 sig_type=std_logic lab=ynt2}
+C {devices/lab_pin.sym} 2080 -500 2 0 {name=l191 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 140 -300 0 0 {name=l192 sig_type=std_logic lab=nan}
+C {devices/lab_pin.sym} 220 -350 3 0 {name=l193 sig_type=std_logic lab=ynm_n}
+C {devices/lab_pin.sym} 220 -250 1 0 {name=l194 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 260 -300 2 0 {name=l195 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 400 -300 0 0 {name=l196 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 480 -350 3 0 {name=l197 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 480 -250 1 0 {name=l198 sig_type=std_logic lab=ynm_n}
+C {devices/lab_pin.sym} 520 -300 2 0 {name=l199 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 660 -300 0 0 {name=l200 sig_type=std_logic lab=pan}
+C {devices/lab_pin.sym} 740 -350 3 0 {name=l201 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 740 -250 1 0 {name=l202 sig_type=std_logic lab=ynm_p}
+C {devices/lab_pin.sym} 780 -300 2 0 {name=l203 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l204 sig_type=std_logic lab=pbn}
+C {devices/lab_pin.sym} 1000 -350 3 0 {name=l205 sig_type=std_logic lab=ynm_p}
+C {devices/lab_pin.sym} 1000 -250 1 0 {name=l206 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 1040 -300 2 0 {name=l207 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} -140 -1500 2 0 {name=l208 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -140 -1440 2 0 {name=l209 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} -140 -1380 2 0 {name=l210 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} -140 -1320 2 0 {name=l211 sig_type=std_logic lab=BN}
+C {devices/lab_pin.sym} -140 -1260 2 0 {name=l212 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} -140 -1200 2 0 {name=l213 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} -140 -1140 2 0 {name=l214 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} -140 -1080 2 0 {name=l215 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} -140 -1020 2 0 {name=l216 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} -140 -960 2 0 {name=l217 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -140 -900 2 0 {name=l218 sig_type=std_logic lab=YN}
 T {VMID feeds the two transmission pairs of each output that pass level 1.} -200 -180 0 0 0.3 0.3 {}
