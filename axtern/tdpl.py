@@ -549,6 +549,18 @@ MUL3 = Network(
     complements=DUAL_RAIL,
 )
 
+# One inverter a literal, as the synthesis paper draws literal generators
+PAPER_LITERALS = {
+    "na": Literal("nti", "A"),
+    "pa": Literal("not", "na"),
+    "nan": Literal("nti", "AN"),
+    "pan": Literal("not", "nan"),
+    "nb": Literal("nti", "B"),
+    "pb": Literal("not", "nb"),
+    "nbn": Literal("nti", "BN"),
+    "pbn": Literal("not", "nbn"),
+}
+
 # Eq. 16 of the synthesis paper read as a network, with NTI literals and pairs on every passed input.
 # Y has two paths at A = 0 with B at 0 or 1, and at A = 1 with B at 0 or 1, where the pass of B overlaps.
 MUL3_EQ16 = Network(
@@ -559,13 +571,7 @@ MUL3_EQ16 = Network(
         Branch("B", (pair("pa", "na"), pair("pan", "nan"))),
         Branch(1, (pair("nan", "pan"), pair("nbn", "pbn"))),
     )},
-    literals={
-        "na": Literal("nti", "A"),
-        "pa": Literal("not", "na"),
-        "nan": Literal("nti", "AN"),
-        "pan": Literal("not", "nan"),
-        **MUL3_LITERALS,
-    },
+    literals=PAPER_LITERALS,
     complements=DUAL_RAIL,
 )
 

@@ -64,3 +64,17 @@ def test_missing_netlist_fails_in_one_line(tmp_path, capsys):
     assert bench.main(["mul3", "--corner", "tt", "--netlist", str(tmp_path / "absent.spice")]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "no netlist" in error
+
+
+def test_garbled_waveform_file(tmp_path):
+    path = tmp_path / "compare.txt"
+    path.write_text("time v(a_0_0)\n0 0\n1e-9 nokit\n")
+    with pytest.raises(bench.edge.EdgeError, match="does not parse"):
+        bench.measure(path, bench.Binary(), VDD, VMID)
+
+
+def test_missing_column(tmp_path):
+    path = tmp_path / "compare.txt"
+    path.write_text("time v(vpwr_0)\n0 1.8\n1e-9 1.8\n")
+    with pytest.raises(bench.CompareError, match="no column"):
+        bench.measure(path, bench.Binary(), VDD, VMID)

@@ -67,10 +67,7 @@ def test_mul3_b_drives_literals_only():
 def test_mul3_yn_is_the_complement_network_of_y():
     # The cell buffers each literal, so the complement would gate through the weak stages; the
     # network is checked with one inverter a literal, as the synthesis paper draws literals.
-    literals = {"na": Literal("nti", "A"), "pa": Literal("not", "na"), "nan": Literal("nti", "AN"),
-                "pan": Literal("not", "nan"), "nb": Literal("nti", "B"), "pb": Literal("not", "nb"),
-                "nbn": Literal("nti", "BN"), "pbn": Literal("not", "nbn")}
-    complement = tdpl.complement(Network(dict(tdpl.MUL3.outputs), literals, tdpl.DUAL_RAIL))
+    complement = tdpl.complement(Network(dict(tdpl.MUL3.outputs), dict(tdpl.PAPER_LITERALS), tdpl.DUAL_RAIL))
     for inputs, outputs in tdpl.network_table(complement, ("A", "B")):
         product = inputs["A"] * inputs["B"] % 3
         assert outputs == {"Y": 2 - product, "YN": product}

@@ -243,9 +243,8 @@ def measure(path, design, vdd, vmid):
         moving = {wire: (design.input_volts(change.levels(False), vdd, vmid)[wire],
                          design.input_volts(change.levels(True), vdd, vmid)[wire]) for wire in design.inputs}
         wire, (first, last) = next((wire, pair) for wire, pair in moving.items() if pair[0] != pair[1])
-        for name in (f"v({wire}_{index})",):
-            if name not in columns:
-                raise CompareError(f"{path} has no column {name}")
+        if f"v({wire}_{index})" not in columns:
+            raise CompareError(f"{path} has no column v({wire}_{index})")
         launch = edge.crossing(times, columns[f"v({wire}_{index})"], (first + last) / 2, rising=last > first)
         if launch is None:
             raise CompareError(f"{change.label}: input never crosses its midpoint")
