@@ -49,3 +49,54 @@ The figures were read from the GDS with:
 and the same for axt_fill_2 and fill_2. Sizes, classes and symmetry are those of lef/axt_fill_*.lef
 and the kit's sky130_fd_sc_hd.lef. `signoff run signoff/axtern.toml --only drc,abutment,lvs,lef,original`
 passes for both fill cells (the original check notes that cells with no device are not compared).
+
+## Mod-3 multiplier
+
+axt_mul3_1 is set beside the kit netlist that multiplies two binary-coded trits mod 3. Each trit is two
+wires, bit 1 set for level 2 and bit 0 for level 1, and code 11 never occurs. With that code unused the
+product is (a0 & b0) | (a1 & b1) for 1 and (a0 & b1) | (a1 & b0) for 2. Yosys with ABC maps
+benches/compare/mul3_binary.v onto the kit's tt Liberty as two sky130_fd_sc_hd__a22o_1
+(`benches/compare/synth.sh`, which writes benches/compare/mul3_binary_hd.v).
+
+`build/venv/bin/python benches/compare/bench.py DESIGN --corner CORNER` simulates either design with the
+kit's models at the project's corners (tt 1.80 V 25 C, ss 1.60 V 100 C). The binary netlist uses the
+kit's SPICE cells. axt_mul3_1 was run from its schematic netlist (`--netlist build/cells/axt_mul3_1.spice`),
+because it is not drawn. The bench steps one trit through every change of level with the other trit
+held at 0, 1 and 2 (36 changes), each from ideal sources with a 50 ps ramp, and loads every output wire
+with 5 fF. mul3 drives A/AN and B/BN as dual rails and the binary netlist drives both bits of a trit
+together.
+
+- Delay runs from the input's midpoint to the last midpoint crossing of each output wire that moves,
+  the worst over the changes.
+- Energy is what the supplies and the input sources deliver in the 30 ns after a change, less the
+  static power at the end of that time, averaged over the 36 changes. mul3 passes its load from the
+  input sources, so their energy counts for both designs.
+- Leakage is the static power before the change, averaged over the nine input states, and the worst of
+  them. mul3 draws it from VPWR and VMID.
+
+| | binary, 2 x a22o_1 | axt_mul3_1 (schematic) |
+|---|---|---|
+| wires a trit | 2 | 2 (dual rail) |
+| transistors | 20 | 64 |
+| area (um2) | 17.52 (Liberty) | not drawn, about 79 estimated (doc/sizing.md) |
+| worst delay, tt (ns) | 0.151 (a 2 -> 1, b = 2) | 0.832 (a 2 -> 0, b = 2) |
+| worst delay, ss (ns) | 0.223 (a 2 -> 1, b = 2) | 1.398 (a 2 -> 0, b = 2) |
+| energy per change, tt (fJ) | 16.32 | 39.61 |
+| energy per change, ss (fJ) | 13.05 | 31.86 |
+| leakage, mean and worst, tt (nW) | 0.0061, 0.0088 | 154.1, 462.3 |
+| leakage, mean and worst, ss (nW) | 0.0125, 0.0158 | 59.0, 176.8 |
+
+The binary netlist is about 6 times faster, uses less than half the energy and leaks four orders of
+magnitude less. mul3's leakage comes from the states with a trit at level 1, where both devices of a
+weak stage conduct. With no input at level 1 it is in the same range as the kit's. This is why the
+macro parks its inputs ahead of every literal.
+
+Three figures were checked against a second source. The binary worst delay lies between the kit's
+a22o_1 table entries around 50 ps and 5 fF at tt (0.13 to 0.15 ns). Its mean leakage over the nine legal
+states, 0.0061 nW, is of the order of twice the kit's cell_leakage_power of a22o_1 over all sixteen
+states (2 x 0.0041 nW). mul3's worst delay is 0.825 ns at tt and 1.376 ns at ss by the characteriser on
+the same netlist (doc/sizing.md), and its worst leakage equals VDD times the truth bench's worst static
+current (0.257 and 0.111 uA).
+
+The stretch rows that would hold mul3's area, ss delay and energy at the binary figures are not in
+signoff/axtern.toml, because sign-off has no extraction of mul3 to run them on.

@@ -413,3 +413,140 @@ These figures are for the extracted cell (`sizing.py extracted --netlist build/e
 calls into subcircuits of the same file, multiplies by m and prints `transistors = 24`. Sign-off runs
 it as the bench count_and2n, which also counts the extracted netlist (`drawn_transistors = 24`). The
 locked row and2n_transistors (at most 16) fails on it and stays on signoff/pending.
+
+## Mod-3 multiplier (study S3)
+
+axt_mul3_1 gives Y = A B mod 3 and YN = 2 - Y from the dual-rail pairs A/AN and B/BN. It keeps the
+function of eq. 16 and Fig. 4(b) of "A General Method in the Synthesis of Ternary Double Pass Transistor
+Circuits" (section 4), but only A/AN is passed and B/BN drives literals only. In the lane A is X and B is
+the shared K.
+
+Every term holds a literal of B, so exactly one term of each output conducts at every vector (review
+findings R15 and R16). At B = 0 and B = 1 the output is 0 and A. At B = 2 it is 2A mod 3, which maps
+0, 1, 2 to 0, 2, 1. That is not AN (2 - A maps 1 to 1), so it is no pass of either rail, and the three
+levels come from the supplies under the literals of A. The cell therefore needs literals of both
+inputs, as eq. 16 does.
+
+| output | B = 0 | B = 1 | B = 2, A = 0 | B = 2, A = 1 | B = 2, A = 2 |
+|---|---|---|---|---|---|
+| Y | VGND, nfet on nb | A, two series pairs (nfets on pb and pbn, pfets on nb and nbn) | VGND, nfets on nbn and na | VPWR, pfets on pbn, na and nan | VMID, pairs on nbn/pbn and nan/pan |
+| YN | VPWR, pfet on pb | AN, two series pairs as for Y | VPWR, pfets on pbn and pa | VGND, nfets on nbn, pa and pan | VMID, pairs as for Y |
+
+The literals are na = NTI(A), nan = NTI(AN), nb = NTI(B) and nbn = NTI(BN), with their inverses pa,
+pan, pb and pbn. Every transmission partner is gated from a binary literal (R8). The evaluator holds the
+network as axtern.tdpl.MUL3, and its tests check the product table, the single conducting term and
+YN as the complement network of Y. Eq. 16 read as a network (MUL3_EQ16) gives Y two conducting terms
+at (0, 0), (0, 1), (1, 0) and (1, 1). The evaluator accepts it, because both terms pass the same level,
+so that case is a listed miss until the evaluator refuses two paths.
+
+Pass devices are sized as in axt_and2n_1 (nfets 0.6/0.15, hvt pfets 0.9/0.15). With the literals below
+the schematic holds 64 transistors: 28 pass devices, and four literals of a weak stage and two inverters,
+each pull-down drawn as four fingers. The evaluator counts 52.
+
+### Literal speed
+
+The weak node of an NTI pulls up through a long hvt pfet, so its rise is slow, and inside a cell it
+drives several pass gates. We tried taking each literal and its inverse after one inverter, so that
+the weak node drives that inverter only, and then a shorter pull-up over twice the pull-down.
+
+`build/venv/bin/python benches/literals/speed.py CELL VARIANT --netlist NETLIST` rewrites the literal
+stages of a schematic netlist and runs, on the schematic devices:
+
+- the characteriser at one grid point (50 ps input slew, 5 fF load), worst delay over every level pair
+  and arc, at tt and ss;
+- axtern.fall at ss 25 C, the slowest step of an output from level 2 into VMID +- 10% of VDD;
+- a DC sweep of one literal's input for the weak node's switching point at tt 25 C and ss 25 and
+  100 C, with the margin under VMID less 10% of VDD;
+- the truth bench at tt and ss, for the swing rule and the worst static current.
+
+The inputs were benches/literals/axt_mul3_1_library_literals.spice, the mul3 schematic before the
+change, and benches/literals/axt_and2n_1.spice, the AND/NAND schematic as it stands here. Gate area is
+the sum of W x L over every device.
+
+| cell, variant | transistors | gate area (um2) | worst-pair delay ss (ns) | tt (ns) | slowest 2 -> 1 at ss 25 C (ns) | margin tt / ss 25 C / ss 100 C (mV) | static tt / ss (uA) |
+|---|---|---|---|---|---|---|---|
+| mul3, library literals | 48 | 8.702 | 3.608 | 2.018 | 9.608 | 40.0 / 39.9 / 48.0 | 0.145 / 0.069 |
+| mul3, buffered | 56 | 9.494 | 2.055 | 1.170 | 8.123 | 40.0 / 39.9 / 48.0 | 0.145 / 0.069 |
+| mul3, buffered, pull-up 0.42/1 over 4 x 0.5/0.35 | 64 | 9.214 | 1.376 | 0.825 | 7.508 | 40.9 / 45.7 / 51.6 | 0.257 / 0.111 |
+| and2n, as drawn | 24 | 4.351 | 2.608 | 1.400 | 7.606 | 40.0 / 39.9 / 48.0 | 0.073 / 0.034 |
+| and2n, buffered | 28 | 4.747 | 1.772 | 0.978 | 6.744 | 40.0 / 39.9 / 48.0 | 0.073 / 0.034 |
+| and2n, buffered, pull-up 0.42/1 over 4 x 0.5/0.35 | 32 | 4.607 | 1.091 | 0.630 | 6.132 | 40.9 / 45.7 / 51.6 | 0.128 / 0.055 |
+
+Every variant met the swing rule with no wrong vector at tt and ss. The slowest arc of mul3 with library
+literals was B to YN rising for B 1 -> 2 at A = 2, and with buffered literals A to YN rising for
+A 2 -> 0 at B = 2. The worst static current is drawn with an input at level 1, through the weak stage.
+
+Buffering alone cut the worst-pair delay of mul3 at ss by 43% for 8 more transistors and left the
+switching point where it was. The shorter pull-up cut it by 62% in all, and it raised every margin,
+because four pull-down fingers more than make up for the stronger pull-up. Its price is 16 transistors
+over the library literals and about 1.8 times the static current at a level-1 input, still a quarter
+of the 1 uA that the truth benches allow. We adopted it for axt_mul3_1.
+
+For axt_and2n_1 the same change would cut the worst-pair delay at ss from 2.61 to 1.09 ns for 8 more
+transistors. We report it as that cell's candidate and did not change its schematic.
+
+The switching points of the library literals match tech/levels.toml to 0.2 mV (0.5848, 0.5369 and
+0.5287 V there), which checks the sweep.
+
+### Schematic figures
+
+The adopted schematic, netlisted by xschem (build/cells/axt_mul3_1.spice), was run with the truth deck
+and axtern.fall. These are the study's figures for the last row of mul3.
+
+| figure | tt | ss |
+|---|---|---|
+| wrong vectors | 0 | 0 |
+| worst swing error | 7.5e-6 % | 6.3e-5 % |
+| worst static current | 0.257 uA | 0.111 uA |
+| worst-pair delay, 50 ps and 5 fF | 0.825 ns | 1.376 ns |
+
+The 2 -> 1 output steps at ss 25 C, each output loaded by an NTI and 5 fF and each input stepped by an
+ideal 80 ps ramp, come from `build/venv/bin/python -m axtern.fall axt_mul3_1 --corner ss --temp 25
+--netlist build/cells/axt_mul3_1.spice`:
+
+| output and step | to VMID +- 10% of VDD (ns) |
+|---|---|
+| YN for A 0 -> 1 at B = 1 | 5.536 |
+| Y for A 2 -> 1 at B = 1 | 6.677 |
+| Y for A 1 -> 2 at B = 2 | 6.673 |
+| YN for A 0 -> 2 at B = 2 | 1.557 |
+| YN for B 0 -> 1 at A = 1 | 6.348 |
+| Y for B 2 -> 1 at A = 1 | 7.508 |
+| Y for B 1 -> 2 at A = 2 | 6.582 |
+| YN for B 0 -> 2 at A = 2 | 1.639 |
+
+The slowest is Y for B 2 -> 1 at A = 1, where the A pass pairs take over from the pull-up as the
+literals of B fall to 0. Both steps that enter level 1 through the VMID pairs at B = 2 are fast, because
+there the literals of A move and the pairs are already on.
+
+The bench (axtern.fall) was checked against the AND/NAND study's deck on the extracted axt_and2n_1 at
+ss 25 C with VMID 0.737 V. It gave 10.73 ns for Y with B 2 -> 1 at A = 2 and 2.51 ns for Y with A 2 -> 1
+at B = 2, against 12.96 and 3.47 ns in the table above. That deck also loads each output with the
+source of a transmission pair and holds the preset for 15 ns in place of 40.
+
+For the row on the extracted cell we propose at most 15 ns at ss 25 C. The AND/NAND's slowest edge grew
+by 3.1 ns from schematic to layout, which would put mul3 near 10.6 ns, and 15 ns is the shortest hold
+after which every AND/NAND vector met the swing rule at ss 25 C.
+
+### Floor plan
+
+The cell is not drawn. By the AND/NAND's layout, where 14 pass devices take 6.2 um of row and a literal
+(an NTI with a 2 um pull-up and one inverter) takes 3.4 um with its spacing, the 28 pass devices of
+mul3 need about 12.4 um and its four buffered literals about 16 um. At about 29 um (63 sites) the cell
+is more than twice the 13.34 um that a tapless cell may have, so it must carry its own taps. It is also
+wider than the 27.14 um that the block's tap columns leave in inner rows. With the library literals
+(48 transistors) the estimate is about 26 um, which would fit between the columns of an inner row but
+not of the first and last rows. In either case the block's tap script must make room for a cell with
+taps of its own before mul3 can be placed.
+
+The literal nets make the routing dense. nb, pb, nbn, pbn, nan and pan each gate devices of both
+outputs, so six literals cross the middle of the cell whatever the order, with the pass sources and
+outputs beside them. The template leaves four met2 tracks beside the VMID strap.
+
+### Not run
+
+- Layout, extraction and every drawn check, so no figure above includes parasitics.
+- The truth bench, the static row, the fall-to-VMID row and the planted fault under sign-off, which need
+  the extracted cell.
+- The chain bench with mul3 driven from axt_and2n_1 and from another mul3, which is not on this branch.
+- Corners other than tt and ss, and temperatures other than those named.
