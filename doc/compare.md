@@ -96,7 +96,10 @@ a22o_1 table entries around 50 ps and 5 fF at tt (0.13 to 0.15 ns). Its mean lea
 states, 0.0061 nW, is of the order of twice the kit's cell_leakage_power of a22o_1 over all sixteen
 states (2 x 0.0041 nW). mul3's worst delay is 0.825 ns at tt and 1.376 ns at ss by the characteriser on
 the same netlist (doc/sizing.md), and its worst leakage equals VDD times the truth bench's worst static
-current (0.257 and 0.111 uA).
+current (0.257 and 0.111 uA). For energy, the change a 0 -> 1 at b = 1, which raises y0 of the binary
+netlist, drew 16.9 fJ from VPWR at tt, against 16.2 fJ for C V^2 of the 5 fF load. A rising input
+that moves no output can give a small negative figure, because the gates of the a22o_1 pull-ups then
+return charge to VPWR.
 
 The stretch rows that would hold mul3's area, ss delay and energy at the binary figures are not in
 signoff/axtern.toml, because sign-off has no extraction of mul3 to run them on.
