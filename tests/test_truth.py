@@ -357,3 +357,19 @@ def test_rail_gated_partner_past_the_static_bound(tmp_path):
     assert figures["drawn"]["static_ua"] < bound
     assert figures["rail"]["vectors_wrong"] >= 1
     assert figures["rail"]["static_ua"] > bound
+
+
+# MUL3 SCHEMATIC
+# axt_mul3_1 is not drawn, so its schematic stands in until sign-off can run truth_mul3 on the extraction.
+
+def test_mul3_schematic_meets_the_truth_rows(tmp_path):
+    subprocess.run([ROOT / "scripts" / "netlist.sh", "axt_mul3_1", tmp_path], check=True,
+                   capture_output=True)
+    corner = levels.corner("tt")
+    header = spice.header("tt", 25, {"vdd": corner.vdd, "vmid": corner.vmid})
+    vectors = truth.simulate("axt_mul3_1", tmp_path / "axt_mul3_1.spice", header, tmp_path / "run",
+                             corner.vdd, corner.vmid)
+    figures = truth.summary(vectors, corner.vdd, corner.vmid)
+    assert figures["vectors_wrong"] == 0
+    assert figures["swing_err_pct"] < 10
+    assert figures["static_ua"] < 1
