@@ -543,6 +543,12 @@ The literal nets make the routing dense. nb, pb, nbn, pbn, nan and pan each gate
 outputs, so six literals cross the middle of the cell whatever the order, with the pass sources and
 outputs beside them. The template leaves four met2 tracks beside the VMID strap.
 
+Half of the cell is literal generators, and in the lane those of B serve a K that all eight lanes
+share. Generating K's four literals once for the macro, and X's in a literal cell of their own, would
+leave mul3 as its 28 pass devices with binary literal pins, about 12.4 um (27 sites) by the same
+measure, which is within the tapless limit. That changes the cell's pins from the A AN B BN of the
+plan, so it is a question for the plan and not a change made here.
+
 ### Not run
 
 - Layout, extraction and every drawn check, so no figure above includes parasitics.
