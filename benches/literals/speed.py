@@ -179,6 +179,21 @@ def study(cell, variant, source):
     return text, transistors, results
 
 
+def margins(cell, variant, source):
+    """Switching point and NTI margin of one literal at every corner and temperature of the levels file."""
+    text = variant_netlist(Path(source).read_text(), variant)
+    folder = BUILD / cell / variant
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell}.spice"
+    netlist.write_text(text)
+    literal = "nb" if cell == "axt_mul3_1" else "na"
+    points = [(name, temp) for name in levels.read() for temp in levels.TEMPS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda point: switching_point(cell, netlist, literal, *point,
+                                                              folder / f"vsw_{point[0]}_{point[1]}"), points))
+    return list(zip(points, results))
+
+
 def supplies(corner_name):
     corner = levels.corner(corner_name)
     return corner.vdd, corner.vmid
@@ -196,6 +211,8 @@ def main(argv=None):
     parser.add_argument("variant", help=", ".join(VARIANTS))
     parser.add_argument("--netlist", type=Path, help="the cell's xschem netlist (default build/cells/CELL.spice)")
     parser.add_argument("--print", action="store_true", help="print the variant netlist and stop")
+    parser.add_argument("--margins", action="store_true",
+                        help="only the switching point and margin at every corner and temperature")
     args = parser.parse_args(argv)
     source = args.netlist or ROOT / "build" / "cells" / f"{args.cell}.spice"
 
@@ -204,6 +221,10 @@ def main(argv=None):
             raise StudyError(f"no netlist {source}")
         if args.print:
             sys.stdout.write(variant_netlist(source.read_text(), args.variant))
+            return 0
+        if args.margins:
+            for (corner, temp), (vsw, margin) in margins(args.cell, args.variant, source):
+                print(f"{corner} {temp} C: switching point {vsw:.4f} V, margin {margin:.1f} mV")
             return 0
         text, transistors, results = study(args.cell, args.variant, source)
     except (StudyError, characterise.CharacteriseError, fall.FallError, truth.TruthError,

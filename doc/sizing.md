@@ -488,6 +488,20 @@ transistors. We report it as that cell's candidate and did not change its schema
 The switching points of the library literals match tech/levels.toml to 0.2 mV (0.5848, 0.5369 and
 0.5287 V there), which checks the sweep.
 
+`speed.py axt_mul3_1 drawn --netlist build/cells/axt_mul3_1.spice --margins` repeats the sweep on the
+adopted literal at every corner and temperature of tech/levels.toml, each with its own VMID. The
+margin under VMID less 10% of VDD must be at least 20 mV.
+
+| corner | 25 C (mV) | 85 C (mV) | 100 C (mV) |
+|---|---|---|---|
+| tt | 40.9 | 54.7 | 58.1 |
+| ss | 45.7 | 50.1 | 51.6 |
+| ff | 38.0 | 56.4 | 60.7 |
+| sf | 43.2 | 57.1 | 60.6 |
+| fs | 38.2 | 52.2 | 55.7 |
+
+The library NTI has 40.0 mV at ff and fs 25 C, so the shorter pull-up gives up 2 mV there.
+
 ### Schematic figures
 
 The adopted schematic, netlisted by xschem (build/cells/axt_mul3_1.spice), was run with the truth deck
