@@ -477,7 +477,7 @@ literals was B to YN rising for B 1 -> 2 at A = 2, and with buffered literals A 
 A 2 -> 0 at B = 2. The worst static current is drawn with an input at level 1, through the weak stage.
 
 Buffering alone cut the worst-pair delay of mul3 at ss by 43% for 8 more transistors and left the
-switching point where it was. The shorter pull-up cut it by 62% in all, and it raised every margin,
+switching point where it was. The shorter pull-up cut it by 62% in all, and it raised the margins at tt and ss,
 because four pull-down fingers more than make up for the stronger pull-up. Its price is 16 transistors
 over the library literals and about 1.8 times the static current at a level-1 input, still a quarter
 of the 1 uA that the truth benches allow. We adopted it for axt_mul3_1.
@@ -550,8 +550,8 @@ mul3 need about 12.4 um and its four buffered literals about 16 um. At about 29 
 is more than twice the 13.34 um that a tapless cell may have, so it must carry its own taps. It is also
 wider than the 27.14 um that the block's tap columns leave in inner rows. With the library literals
 (48 transistors) the estimate is about 26 um, which would fit between the columns of an inner row but
-not of the first and last rows. In either case the block's tap script must make room for a cell with
-taps of its own before mul3 can be placed.
+not of the first and last rows. In either case the cell must carry taps of its own, and the block must
+keep it out of the first and last rows or make room for it there.
 
 The literal nets make the routing dense. nb, pb, nbn, pbn, nan and pan each gate devices of both
 outputs, so six literals cross the middle of the cell whatever the order, with the pass sources and
@@ -569,4 +569,4 @@ plan, so it is a question for the plan and not a change made here.
 - The truth bench, the static row, the fall-to-VMID row and the planted fault under sign-off, which need
   the extracted cell.
 - The chain bench with mul3 driven from axt_and2n_1 and from another mul3, which is not on this branch.
-- Corners other than tt and ss, and temperatures other than those named.
+- Corners other than tt and ss, except for the literal margins, and temperatures other than those named.
