@@ -153,14 +153,18 @@ def switching_point(cell, netlist, literal, corner_name, temp, folder):
     return figures["vsw"], levels.nti_margin_mv(figures["vsw"], corner.vmid, corner.vdd)
 
 
-def study(cell, variant, source):
+def write_variant(cell, variant, source):
+    """Write the variant netlist into its build folder; return its text, path, folder and swept literal."""
     text = variant_netlist(Path(source).read_text(), variant)
     folder = BUILD / cell / variant
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{cell}.spice"
     netlist.write_text(text)
-    literal = "nb" if cell == "axt_mul3_1" else "na"
+    return text, netlist, folder, "nb" if cell == "axt_mul3_1" else "na"
 
+
+def study(cell, variant, source):
+    text, netlist, folder, literal = write_variant(cell, variant, source)
     jobs = {
         "delay_ss": lambda: worst_delay(cell, netlist, "ss", folder / "char_ss"),
         "delay_tt": lambda: worst_delay(cell, netlist, "tt", folder / "char_tt"),
@@ -181,12 +185,7 @@ def study(cell, variant, source):
 
 def margins(cell, variant, source):
     """Switching point and NTI margin of one literal at every corner and temperature of the levels file."""
-    text = variant_netlist(Path(source).read_text(), variant)
-    folder = BUILD / cell / variant
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{cell}.spice"
-    netlist.write_text(text)
-    literal = "nb" if cell == "axt_mul3_1" else "na"
+    _, netlist, folder, literal = write_variant(cell, variant, source)
     points = [(name, temp) for name in levels.read() for temp in levels.TEMPS]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda point: switching_point(cell, netlist, literal, *point,
