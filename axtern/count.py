@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -58,7 +59,7 @@ def multiplier(parameters, source, number):
             number_value = float(parameters[key])
         except ValueError:
             raise CountError(f"{source}:{number}: {key}={parameters[key]} is not a number") from None
-        if number_value < 1 or number_value != int(number_value):
+        if not math.isfinite(number_value) or number_value < 1 or number_value != int(number_value):
             raise CountError(f"{source}:{number}: {key}={parameters[key]} is not a whole count")
         if key == "nf":
             # A folded device is drawn as m fingers in this library, so nf must stay 1.

@@ -59,6 +59,13 @@ def test_cli_missing_file_fails():
     assert "does not exist" in result.stderr
 
 
+@pytest.mark.parametrize("case, value", [("multiplier_nan.spice", "m=nan"), ("multiplier_inf.spice", "m=inf")])
+def test_cli_multiplier_that_is_not_a_number_fails(case, value):
+    result = run_cli("inv", "--netlist", str(CASES / case))
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr == f"axtern.count: inv: {CASES / case}:3: {value} is not a whole count\n"
+
+
 def test_cli_garbled_fails():
     result = run_cli("inv", "--netlist", str(CASES / "garbled.spice"))
     assert result.returncode == 1
