@@ -85,7 +85,7 @@ def find_header(lines, start, number):
 
 
 def read_values(lines, start, width, number):
-    """Rows after the heads, one row a line or one value a line."""
+    """Rows after the heads, one row a line or one value a line, and the first line after them."""
     data = [(index, line.split()) for index, line in enumerate(lines[start:], start) if line.strip()]
     if not data:
         raise CutError(f"Table {number}: no rows after the column heads")
@@ -100,9 +100,11 @@ def read_values(lines, start, width, number):
 
     first = data[0][1]
     rows = []
+    stop = None
     if len(first) == width and numeric(first):
         for index, tokens in data:
             if not numeric(tokens):
+                stop = (index, tokens)
                 break
             if len(tokens) != width:
                 raise CutError(f"Table {number}, line {index + 1}: {len(tokens)} values, not {width}")
@@ -111,6 +113,7 @@ def read_values(lines, start, width, number):
         values = []
         for index, tokens in data:
             if len(tokens) != 1 or not numeric(tokens):
+                stop = (index, tokens)
                 break
             values.append(level(tokens[0], index))
         if len(values) % width:
@@ -118,7 +121,7 @@ def read_values(lines, start, width, number):
         rows = [values[i:i + width] for i in range(0, len(values), width)]
     else:
         raise CutError(f"Table {number}, line {data[0][0] + 1}: unreadable row {' '.join(first)!r}")
-    return rows
+    return rows, stop
 
 
 def count_inputs(heads, number):
@@ -130,11 +133,20 @@ def count_inputs(heads, number):
     return inputs
 
 
-def check_inputs(inputs, rows, number):
+def check_inputs(inputs, rows, number, stop=None):
     expected = [list(vector) for vector in itertools.product(range(3), repeat=inputs)]
     found = [row[:inputs] for row in rows]
-    if found != expected:
-        raise CutError(f"Table {number}: {len(rows)} rows do not run over every input vector in order")
+    if found == expected:
+        return
+    for row, (vector, inputs_found) in enumerate(zip(expected, found), 1):
+        if vector != inputs_found:
+            raise CutError(f"Table {number}, row {row}: inputs {' '.join(map(str, inputs_found))}, "
+                           f"not {' '.join(map(str, vector))}, so the rows do not run over every input vector in order")
+    if len(found) < len(expected) and stop is not None:
+        index, tokens = stop
+        raise CutError(f"Table {number}: the rows do not run over every input vector, ending after "
+                       f"{len(found)} of {len(expected)} at line {index + 1}: {' '.join(tokens)!r}")
+    raise CutError(f"Table {number}: {len(rows)} rows do not run over every input vector in order")
 
 
 def cut(text, number):
@@ -147,8 +159,8 @@ def cut(text, number):
     header, heads = find_header(lines, caption, number)
     heads = name_heads(heads, f"Table {number}")
     inputs = count_inputs(heads, number)
-    rows = read_values(lines, header + 1, len(heads), number)
-    check_inputs(inputs, rows, number)
+    rows, stop = read_values(lines, header + 1, len(heads), number)
+    check_inputs(inputs, rows, number, stop)
     return title, heads, rows
 
 

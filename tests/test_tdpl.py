@@ -112,6 +112,10 @@ def test_nfet_threshold_is_high_acting(threshold, on):
     (Network({"Y": [Branch(0)]}), "Y has no branches"),
     (Network({"Y": (Branch(0, (tdpl.Pair(p("na"), n("na")),)),)}, {"na": Literal("nti", "A")}),
      "one n and one p"),
+    (Network({"Y": (Branch(0, (tdpl.Pair(n("na"), n("na")),)),)}, {"na": Literal("nti", "A")}),
+     "one n and one p"),
+    (Network({"Y": (Branch(0, (tdpl.Pair(p("na"), p("na")),)),)}, {"na": Literal("nti", "A")}),
+     "one n and one p"),
     (Network({"Y": (Branch(0, (n("q"),)),)}, {"q": ("nti", "A")}), "is not a Literal"),
     (Network({"Y": (Branch("q", (n("q"),)),)}, {"q": Literal("nti", "A")}), "literal q used as a source"),
     ({"Y": (Branch(0),)}, "is not a Network"),
@@ -370,7 +374,7 @@ def test_cutter_layouts(tmp_path):
     ("synthesis_table2_short.md", 2, "14 values do not fill rows of 5"),
     ("synthesis_table1_no_heads.md", 1, "no column heads"),
     ("gates_table1_short_row.md", 1, "4 values, not 5"),
-    ("gates_table2_letter.md", 2, "do not run over every input vector"),
+    ("gates_table2_letter.md", 2, "ending after 5 of 9 at line 13: '1 2 O 0 0'"),
     ("layouts.md", 4, "no column heads"),
     ("layouts.md", 5, "no caption for Table 5"),
     ("absent.md", 1, "does not exist"),
@@ -390,6 +394,7 @@ def test_cutter_refuses_garbled_copy(tmp_path, paper, number, message):
     ("X\t0 x <sup>0</sup>\t0 x <sup>0</sup>", "X\t0 x <sup>0</sup>\t2x2\t0 x <sup>0</sup>", "appears twice"),
     ("X_1\tX_2\tY_0", "X_1\tX_2", "no output columns"),
     ("TABLE 4", "Table 1 Again", "2 captions"),
+    ("0\t2\t0\n1\t0\t2", "1\t2\t0\n1\t0\t2", "row 1: inputs 1, not 0"),
 ])
 def test_cutter_refuses_garbled_layout(tmp_path, old, new, message):
     text = (CASES / "layouts.md").read_text()
