@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from axtern import block
+from axtern import block, cells
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
@@ -158,14 +158,28 @@ def test_kit_fill_cuts_the_strap(tmp_path):
 
 # MAKE BLOCK
 
+# The case runs on a copy of the Makefile, with the layouts and the venv marked old (make -o), so that
+# a checkout whose sources are newer than build/ does not rerun Magic or delete build/lef.
 def test_make_block_refuses_missing_liberty(tmp_path):
+    copy = tmp_path / "repository"
+    copy.mkdir()
+    shutil.copy(ROOT / "Makefile", copy)
+    shutil.copytree(ROOT / "axtern", copy / "axtern", ignore=shutil.ignore_patterns("__pycache__"))
+    for path in ("signoff/axtern.toml", "tech/levels.toml"):
+        (copy / path).parent.mkdir(exist_ok=True)
+        shutil.copy(ROOT / path, copy / path)
+    kept = ["build/venv/installed.stamp"] + [f"build/gds/{name}.gds" for name in cells.library_cells()]
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
     run = subprocess.run(
-        ["make", "block", f"BLOCK_LIB={tmp_path / 'absent.lib'}", f"BLOCK_WORK={tmp_path / 'block'}"],
-        cwd=ROOT, capture_output=True, text=True, timeout=600,
+        ["make", "block", *(f"--old-file={path}" for path in kept), f"BLOCK_LIB={tmp_path / 'absent.lib'}",
+         f"BLOCK_WORK={tmp_path / 'block'}"],
+        cwd=copy, env={**environment, "FLOW_HOME": ""}, capture_output=True, text=True, timeout=60,
     )
     assert run.returncode != 0
     assert "absent.lib is missing" in run.stderr
     assert not (tmp_path / "block").exists()
+    assert sorted(path.name for path in copy.iterdir()) == ["Makefile", "axtern", "signoff", "tech"]
 
 
 def test_vmid_refuses_block_without_supply_stripes(tmp_path):
