@@ -59,9 +59,12 @@ build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(VENV)
 
 # CHARACTERISATION
 # One ngspice process per cell and corner, on the netlist that sign-off extracts; make -j sets how many run at once.
-LIBNAME_tt := tt_025C_1v80
-LIBNAME_ss := ss_100C_1v60
-LIBS   := $(foreach corner,$(CORNERS),build/lib/axtern__$(LIBNAME_$(corner)).lib)
+# The kit-style library names (tt_025C_1v80) come from tech/levels.toml, through axtern.levels.
+LIBNAMES := $(shell $(PYTHON3) -m axtern.levels libraries --corners "$(CORNERS)")
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot name the libraries of corners $(CORNERS) from tech/levels.toml)
+endif
+LIBS   := $(LIBNAMES:%=build/lib/axtern__%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 
 RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
@@ -121,7 +124,7 @@ clean:
 # emptied first so that no step is skipped on a stale database. Two threads are plenty for this
 # block, and eight on a busy machine once took a minute over a two-second global placement.
 BLOCK_WORK    := build/block
-BLOCK_LIB     := lib/axtern__tt_025C_1v80.lib
+BLOCK_LIB     := lib/axtern__$(shell $(PYTHON3) -m axtern.levels libraries --corners tt).lib
 BLOCK_CORES   ?= 2
 BLOCK_NETLIST ?= block/axt_block.v
 

@@ -54,9 +54,12 @@ def header_supplies(text, where):
         if name not in params:
             raise BenchError(f"{where} has no .param {name}")
         try:
-            supplies.append(float(params[name]))
+            value = float(params[name])
         except ValueError:
             raise BenchError(f"{where}: .param {name} = {params[name]} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: .param {name} = {params[name]} is not a finite number")
+        supplies.append(value)
     return tuple(supplies)
 
 

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from axtern import bench, levels, spice, tdpl
+from axtern import bench, levels, liberty_reader, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "char"
@@ -35,8 +35,7 @@ SWITCH_SHARE = 0.5              # an output must cover this share of its nominal
 LEVELS = (0, 1, 2)
 BINARY = (0, 2)
 PAIRS = ((0, 1), (1, 0), (1, 2), (2, 1), (0, 2), (2, 0))
-SUPPLIES = ("VPWR", "VMID")
-WELLS = {"VPB": "VPWR", "VNB": "VGND"}
+POWERED = ("VPWR", "VMID")      # supplies whose current is counted as the cell's power
 HARMLESS = re.compile(r"^Warning: Model issue on line \d+ :$")   # the kit's metal resistor models carry tref
 RESULT = re.compile(r"^axt_(run|leak|unsettled)\s+(.*)$")
 
@@ -294,13 +293,6 @@ class Supply:
         return (0.0, self.vmid, self.vdd)[level]
 
 
-def subckt_ports(netlist, name):
-    match = re.search(r"^\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", netlist, re.MULTILINE | re.IGNORECASE)
-    if match is None or match.group(1) != name:
-        raise CharacteriseError(f"the netlist has no .subckt {name}")
-    return match.group(2).split()
-
-
 def _pwl(start_volts, end_volts, ramp):
     if ramp is None:
         return f"[ 0 {start_volts!r} 1 {start_volts!r} ]"
@@ -314,7 +306,7 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
     in ``steps`` and every grid point a transient that is lengthened until
     the outputs settle, written to raw files run<N>.
     """
-    known = set(cell.pins) | set(SUPPLIES) | {"VGND"} | set(WELLS)
+    known = set(cell.pins) | set(levels.SUPPLIES) | set(levels.WELLS)
     unknown = [port for port in ports if port not in known]
     if unknown:
         raise CharacteriseError(f"{cell.name} has ports {', '.join(unknown)} that the characteriser does not know")
@@ -332,9 +324,9 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
     ]
     lines += [f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in driven]
     lines += [f"c_{pin} {pin} 0 1f" for pin in cell.outputs]
-    lines.append(f"xdut {' '.join(WELLS.get(port, port) for port in ports)} {cell.name}")
+    lines.append(f"xdut {' '.join(levels.WELLS.get(port, port) for port in ports)} {cell.name}")
     saved = " ".join([f"v({pin})" for pin in driven + tuple(cell.outputs)]
-                     + [f"i({name.lower()})" for name in SUPPLIES]
+                     + [f"i({name.lower()})" for name in POWERED]
                      + [f"i(v_{pin})" for pin in driven])
 
     # ngspice cannot index a vector of one value, so each list carries its last value twice.
@@ -511,7 +503,7 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
     # The load's C V^2 is the supplies' only where they alone drive the output at its higher level.
     # A load charged through a pass device from an input is paid for by the input's driver.
     volts = {"VPWR": supply.vdd, "VMID": supply.vmid}
-    power = [sum(-volts[name] * vector(f"{name.lower()}#branch")[k] for name in SUPPLIES)
+    power = [sum(-volts[name] * vector(f"{name.lower()}#branch")[k] for name in POWERED)
              for k in range(len(times))]
     window = times[-1] - EDGE_START
     load_energy = 0.0
@@ -546,7 +538,10 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist} does not exist; run signoff extract first")
     grid = grid or kit_grid()
-    ports = subckt_ports(netlist.read_text(), cell_name)
+    try:
+        ports = spice.subckt_ports(netlist.read_text(), cell_name, str(netlist))
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
     for pin in cell.pins:
         if pin not in ports:
             raise CharacteriseError(f"{netlist}: {cell_name} has no port {pin}")
@@ -751,17 +746,20 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
     off by more than 5% and 2 ps, the worst errors, pin capacitances off by
     more than 5%, and the largest static supply current.
     """
-    from axtern import liberty
-
     cell = cell_model(cell_name)
     try:
-        library = liberty.parse(Path(library_path).read_text())
+        library = liberty_reader.parse(Path(library_path).read_text())
     except OSError as error:
         raise CharacteriseError(f"{library_path}: {error}") from None
-    maps = {name: float(value) for name, value in library.complex.get("voltage_map", [])}
+    maps = {values[0]: values[1:] for values in library.complex.get("voltage_map", []) if values}
     for name, value in (("VPWR", supply.vdd), ("VMID", supply.vmid)):
-        if name not in maps or abs(maps[name] - value) > 1e-6:
-            raise CharacteriseError(f"{library_path}: {name} is {maps.get(name)} V, the corner's {value} V")
+        try:
+            (text,) = maps[name]
+            written = float(text)
+        except (KeyError, ValueError):
+            raise CharacteriseError(f"{library_path}: no readable voltage_map of {name}") from None
+        if not math.isfinite(written) or abs(written - value) > 1e-6:
+            raise CharacteriseError(f"{library_path}: {name} is {text} V, the corner's {value} V")
     slews, loads = grid or kit_grid()
     if CAPACITANCE_POINT[0] != CENTRE[0]:
         raise CharacteriseError("the capacitance and the tables are not taken at one slew")
@@ -773,7 +771,7 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
     if cell.inputs:
         figures.update(capacitance_errors(library, cell, pin_capacitance(result, cell, point=(0, 0))))
         simulated = with_complements(cell, worst_tables(result, cell))
-        written = liberty.arcs(library, cell_name)
+        written = liberty_reader.arcs(library, cell_name)
         if set(simulated) != set(written):
             raise CharacteriseError(f"{cell_name}: Liberty arcs {sorted(written)} are not the cell's {sorted(simulated)}")
         for key, arc in sorted(simulated.items()):
@@ -792,8 +790,6 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
 
 def capacitance_errors(library, cell, simulated):
     """Return the count of Liberty pin capacitances compared, those more than 5% off, and the worst error."""
-    from axtern import liberty
-
     figures = {"capacitances": 0, "capacitance_off": 0, "worst_capacitance_error_pct": 0.0}
     written = library.one("cell", cell.name)
     for pin, edges in sorted(simulated.items()):
@@ -802,7 +798,7 @@ def capacitance_errors(library, cell, simulated):
             try:
                 value = float(group.attributes[f"{edge_name}_capacitance"])
             except (KeyError, ValueError):
-                raise liberty.LibertyError(f"{cell.name} pin {pin}: no readable {edge_name}_capacitance") from None
+                raise liberty_reader.LibertyError(f"{cell.name} pin {pin}: no readable {edge_name}_capacitance") from None
             if not edges[edge_name] > 0:
                 raise CharacteriseError(f"{cell.name} pin {pin}: simulated {edge_name} capacitance "
                                         f"{edges[edge_name]:.4g} pF is not positive")
@@ -830,11 +826,9 @@ def corner_supply(name):
 
 
 def run_check(cell_name):
-    from axtern import liberty
-
     netlist, header, folder, corner_name, supply = signoff_environment()
     corner = levels.corner(corner_name)
-    library = ROOT / "lib" / f"axtern__{liberty.library_name(corner)}.lib"
+    library = ROOT / "lib" / f"axtern__{levels.lib_corner(corner)}.lib"
     return check(cell_name, netlist, header, supply, folder / f"arcs_{cell_name}", library)
 
 
@@ -850,11 +844,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.signoff:
-        from axtern import liberty
-
         try:
             figures = run_check(args.cell)
-        except (CharacteriseError, levels.LevelsError, spice.SpiceError, liberty.LibertyError) as error:
+        except (CharacteriseError, levels.LevelsError, spice.SpiceError, liberty_reader.LibertyError) as error:
             print(f"axtern.characterise: {args.cell}: {error}", file=sys.stderr)
             return 1
         for name, value in figures.items():
@@ -887,6 +879,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # Run the imported module's main, so that its errors are the classes that axtern.liberty raises.
-    from axtern.characterise import main as imported_main
-    sys.exit(imported_main())
+    sys.exit(main())

@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import shutil
 import sys
 from dataclasses import dataclass
@@ -183,11 +182,7 @@ def reference_subcircuits(levels_file=levels.LEVELS_FILE):
 
 def cell_wrapper(netlist, cell):
     """Return a dut subcircuit around the cell of an extracted netlist, joined by port name."""
-    text = Path(netlist).read_text()
-    found = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise EdgeError(f"{netlist} has {len(found)} .subckt {cell} lines, not one")
-    ports = found[0].split()
+    ports = spice.subckt_ports(Path(netlist).read_text(), cell, str(netlist))
     if sorted(port.upper() for port in ports) != sorted(CELL_PORTS):
         raise EdgeError(f"{cell} has ports {' '.join(ports)}, not {' '.join(CELL_PORTS)}")
     local = {port: port.lower() for port in CELL_PORTS}
@@ -233,10 +228,11 @@ def measure(cell, netlist, header, folder, vdd, vmid):
     for path in (netlist, header):
         if not path.is_file():
             raise EdgeError(f"{path} does not exist")
+    wrapper = cell_wrapper(netlist, cell)
     run_folder = folder / f"edge_{cell}"
     run_folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(netlist, run_folder / "cell.spice")
-    return simulate(header.read_text(), cell_wrapper(netlist, cell), run_folder, vdd, vmid)
+    return simulate(header.read_text(), wrapper, run_folder, vdd, vmid)
 
 
 def main(argv=None):

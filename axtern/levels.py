@@ -28,6 +28,9 @@ VMID_DIGITS = 4                 # VMID in volts to 0.1 mV
 INPUTS = ("low", "mid_low", "mid", "mid_high", "high")
 INPUT_LABELS = ("0", "VMID - 10%", "VMID", "VMID + 10%", "VDD")
 
+SUPPLIES = ("VGND", "VMID", "VPWR")   # the supply net of each level
+WELLS = {"VPB": "VPWR", "VNB": "VGND"}  # wells are tied to the supply whose current they join
+
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 SMALL_CELL_MAX_W = 1.0          # NTI fingers up to this width fit a cell of about 7 sites
@@ -978,6 +981,9 @@ def main(argv=None):
                                    "(for example lib/axtern__{lib_corner}.lib)")
     report = commands.add_parser("table", help="print the Markdown tables of tech/levels.toml")
     report.add_argument("--levels", default=str(LEVELS_FILE))
+    names = commands.add_parser("libraries", help="print the kit-style Liberty name of each corner")
+    names.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    names.add_argument("--levels", default=str(LEVELS_FILE))
     args = parser.parse_args(argv)
 
     try:
@@ -995,6 +1001,8 @@ def main(argv=None):
             for name in short:
                 print(f"warning: corner {name} misses the {LIMIT_MV:g} mV literal margin; "
                       f"see {_shown(args.levels)}", file=sys.stderr)
+        elif args.command == "libraries":
+            print("\n".join(lib_corner(corner(name, args.levels)) for name in _corner_names(args.corners)))
         else:
             sys.stdout.write(table(args.levels))
     except (LevelsError, spice.SpiceError) as error:

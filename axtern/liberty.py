@@ -3,29 +3,19 @@ import json
 import math
 import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from axtern import characterise, levels
 from axtern.cells import CellError, read_macro
+from axtern.liberty_reader import LibertyError, arcs, parse
 
 TIMING_TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
                  ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
 POWER_TABLES = (("rise_power", "rise"), ("fall_power", "fall"))
 INPUT_MAX_TRANSITION = 1.5      # ns, the kit's default and the end of its slew index
+MAX_LOAD_PF = 1.0               # the kit's load index ends at 0.18 pF, and one given in fF would run past this
 LIBRARY_COMMAND = "python -m axtern.liberty lib --corner {corner}"
 VERILOG_COMMAND = "python -m axtern.liberty verilog"
-
-
-class LibertyError(Exception):
-    """A Liberty file that cannot be written or read as the project needs."""
-
-
-# NAMES
-
-def library_name(corner):
-    """Return the kit-style corner name, for example tt_025C_1v80."""
-    return f"{corner.process}_{corner.temp:03d}C_{corner.vdd:.2f}".replace(".", "v")
 
 
 # WRITING
@@ -54,6 +44,18 @@ def table_lines(name, template, grid, values, where, indent):
              f"{pad}    values("]
             + [row + (", \\" if k < len(rows) - 1 else ");") for k, row in enumerate(rows)]
             + [f"{pad}}}"])
+
+
+def check_grid(grid, where):
+    """Refuse an index that does not rise or that is not in ns and pF."""
+    for name, values, top in (("slew", grid[0], INPUT_MAX_TRANSITION), ("load", grid[1], MAX_LOAD_PF)):
+        for value in values:
+            _number(value, f"{where} {name} index")
+        if not values or values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:])):
+            raise LibertyError(f"{where}: the {name} index does not rise from above 0")
+        if values[-1] > top:
+            unit = "ns" if name == "slew" else "pF"
+            raise LibertyError(f"{where}: the {name} index ends at {values[-1]:g}, past {top:g} {unit}")
 
 
 def when(state, cell):
@@ -148,7 +150,7 @@ def cell_lines(cell, result, area):
 
 def library_text(corner, results, areas, command):
     """Return a whole Liberty library for one corner from characterisation results."""
-    name = library_name(corner)
+    name = levels.lib_corner(corner)
     where = f"axtern__{name}"
     if not results:
         raise LibertyError(f"{where}: no cells")
@@ -157,9 +159,11 @@ def library_text(corner, results, areas, command):
         if result["corner"]["name"] != corner.name:
             raise LibertyError(f"{result['cell']}: characterised at {result['corner']['name']}, not {corner.name}")
         for key in ("vdd", "vmid"):
+            _number(result[key], f"{result['cell']} {key}")
             if abs(result[key] - getattr(corner, key)) > 1e-9:
                 raise LibertyError(f"{result['cell']}: {key} {result[key]} differs from the corner's")
         cell_grid = (result["grid"]["slew_ns"], result["grid"]["load_pf"])
+        check_grid(cell_grid, result["cell"])
         if grid is not None and cell_grid != grid:
             raise LibertyError(f"{result['cell']}: its grid differs from the other cells'")
         grid = cell_grid
@@ -229,145 +233,6 @@ def library_text(corner, results, areas, command):
     return "\n".join(lines)
 
 
-# READING
-
-@dataclass
-class Group:
-    kind: str
-    name: str
-    attributes: dict = field(default_factory=dict)
-    complex: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def find(self, kind, name=None):
-        return [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
-
-    def one(self, kind, name=None):
-        found = self.find(kind, name)
-        if len(found) != 1:
-            label = f"{kind} {name}" if name else kind
-            raise LibertyError(f"{self.kind} {self.name}: {len(found)} groups {label}, expected one")
-        return found[0]
-
-
-TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.DOTALL)
-
-
-def _tokens(text):
-    position = 0
-    tokens = []
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if match is None or match.end() == position:
-            if text[position:].strip() == "":
-                break
-            raise LibertyError(f"unreadable Liberty text at character {position}: {text[position:position + 30]!r}")
-        position = match.end()
-        comment, string, punctuation, continuation, word = match.groups()
-        if comment or continuation:
-            continue
-        tokens.append(string if string is not None else punctuation if punctuation is not None else word)
-    return tokens
-
-
-def parse(text):
-    """Return the library group of a Liberty text; garbled text raises LibertyError."""
-    tokens = _tokens(text)
-    position = 0
-
-    def unquote(token):
-        return token[1:-1] if token.startswith('"') else token
-
-    def arguments():
-        nonlocal position
-        values = []
-        position += 1
-        while position < len(tokens) and tokens[position] != ")":
-            if tokens[position] != ",":
-                values.append(unquote(tokens[position]))
-            position += 1
-        if position >= len(tokens):
-            raise LibertyError("unclosed argument list")
-        position += 1
-        return values
-
-    def body(group):
-        nonlocal position
-        while position < len(tokens):
-            token = tokens[position]
-            if token == "}":
-                position += 1
-                return group
-            name = token
-            position += 1
-            if position >= len(tokens):
-                break
-            if tokens[position] == ":":
-                position += 1
-                value = []
-                while position < len(tokens) and tokens[position] != ";":
-                    value.append(unquote(tokens[position]))
-                    position += 1
-                position += 1
-                group.attributes[name] = " ".join(value)
-            elif tokens[position] == "(":
-                values = arguments()
-                if position < len(tokens) and tokens[position] == "{":
-                    position += 1
-                    group.groups.append(body(Group(name, values[0] if values else "")))
-                else:
-                    if position < len(tokens) and tokens[position] == ";":
-                        position += 1
-                    group.complex.setdefault(name, []).append(values)
-            else:
-                raise LibertyError(f"unexpected {tokens[position]!r} after {name!r}")
-        raise LibertyError(f"{group.kind} {group.name} is not closed")
-
-    if len(tokens) < 4 or tokens[0] != "library" or tokens[1] != "(":
-        raise LibertyError("the text does not start with a library group")
-    position = 1
-    values = arguments()
-    if position >= len(tokens) or tokens[position] != "{":
-        raise LibertyError("the library group has no body")
-    position += 1
-    library = body(Group("library", values[0] if values else ""))
-    if position != len(tokens):
-        raise LibertyError("text after the library group")
-    return library
-
-
-def read_table(group):
-    """Return (index_1, index_2, rows) of a table group as floats."""
-    try:
-        index_1 = [float(v) for v in group.complex["index_1"][0][0].split(",")]
-        index_2 = [float(v) for v in group.complex["index_2"][0][0].split(",")]
-        rows = [[float(v) for v in row.split(",")] for row in group.complex["values"][0]]
-    except (KeyError, IndexError, ValueError):
-        raise LibertyError(f"{group.kind} {group.name}: unreadable table") from None
-    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise LibertyError(f"{group.kind}: table size does not match its indices")
-    if any(not math.isfinite(v) for row in rows for v in row):
-        raise LibertyError(f"{group.kind}: table has a value that is not finite")
-    return index_1, index_2, rows
-
-
-def arcs(library, cell_name):
-    """Return {(related pin, output pin): {table name: (index_1, index_2, rows)}} of a cell."""
-    cell = library.one("cell", cell_name)
-    found = {}
-    for pin in cell.find("pin"):
-        for timing in pin.find("timing"):
-            related = timing.attributes.get("related_pin")
-            if not related:
-                raise LibertyError(f"{cell_name} pin {pin.name}: timing with no related_pin")
-            tables = {}
-            for name, _, _ in TIMING_TABLES:
-                tables[name] = read_table(timing.one(name))
-            tables["sense"] = timing.attributes.get("timing_sense")
-            found[(related, pin.name)] = tables
-    return found
-
-
 # VERILOG
 
 def specify_delays(libraries, cell_name, point=characterise.CENTRE):
@@ -426,6 +291,7 @@ def leakage_text(results, command=LEAKAGE_COMMAND):
             row = table.setdefault(key, {"when": when(state, cell) if cell.inputs else "cell_leakage_power"})
             if corner in row:
                 raise LibertyError(f"{result['cell']} state {label} appears twice at {corner}")
+            _number(entry["power_nw"], f"{result['cell']} state {label} at {corner}")
             row[corner] = entry["power_nw"]
     lines = [
         f"<!-- Generated by `{command}` from build/char/CORNER/CELL.json (make cells); do not edit. -->",
@@ -495,8 +361,8 @@ def main(argv=None):
     try:
         if args.command == "lib":
             corner = levels.corner(args.corner)
-            if library_name(corner) != args.name:
-                raise LibertyError(f"corner {args.corner} is {library_name(corner)}, not {args.name}")
+            if levels.lib_corner(corner) != args.name:
+                raise LibertyError(f"corner {args.corner} is {levels.lib_corner(corner)}, not {args.name}")
             results = _results(args.results)
             text = library_text(corner, results, _areas(args.lef),
                                 LIBRARY_COMMAND.format(corner=args.corner))

@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -39,30 +38,32 @@ def signoff_environment():
     return setting.netlist, setting.header, setting.folder, setting.vdd, setting.vmid
 
 
-def measure(cell, netlist, header, folder, vdd, vmid):
+def measure(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
     """Return the margins of a literal cell's netlist at the supplies given, which must
     agree with the header's within SUPPLY_TOLERANCE_V.  Nothing is written before the
     inputs have been checked."""
     if cell not in LITERALS:
         raise MarginBenchError(f"{cell} is not a literal cell; known: {', '.join(LITERALS)}")
-    literal, deck = LITERALS[cell]
     netlist_text = bench.read_text(netlist)
     header_text = bench.read_text(header)
-    if not re.search(rf"^\s*\.subckt\s+{cell}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
-        raise MarginBenchError(f"{netlist} has no subcircuit {cell}")
-
     bench.check_header(header_text, header, vdd, vmid)
     if not folder.is_dir():
         raise MarginBenchError(f"{folder} is not a folder")
+    return switching_margins(cell, netlist_text, header_text, folder, vdd, vmid, ngspice, netlist)
 
-    run_folder = folder / f"margin_{cell}"
+
+def switching_margins(cell, netlist_text, header_text, folder, vdd, vmid, ngspice="ngspice", source="netlist"):
+    """Run the switching-point deck of a literal cell in ``folder``/margin_CELL and return figures()."""
+    literal, deck = LITERALS[cell]
+    spice.subckt_ports(netlist_text, cell, str(source))
+    run_folder = Path(folder) / f"margin_{cell}"
     try:
         run_folder.mkdir(exist_ok=True)
         (run_folder / "cell.spice").write_text(netlist_text)
     except OSError as error:
         raise MarginBenchError(f"cannot write in {run_folder}: {error.strerror or error}") from None
-    result = spice.run(deck, run_folder, header_text, expect=("vsw", "vsw_last"))
-    vsw = levels.switching_point(result["vsw"], result["vsw_last"], f"{cell} at {header.name}")
+    result = spice.run(deck, run_folder, header_text, expect=("vsw", "vsw_last"), ngspice=ngspice)
+    vsw = levels.switching_point(result["vsw"], result["vsw_last"], f"{cell} in {run_folder}")
     return figures(vsw, vmid, vdd, literal)
 
 

@@ -21,6 +21,7 @@ PARAM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
 ERROR = re.compile(r"^\s*(\*+\s*)?(error\b|fatal\b)|\bfailed!|simulation interrupted",
                    re.IGNORECASE)
+GENERIC_ERROR = re.compile(r"fatal error in ngspice", re.IGNORECASE)   # follows the line that names the cause
 
 
 class SpiceError(RuntimeError):
@@ -40,6 +41,29 @@ def model_library():
 
 def _finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def subckt_ports(text, cell, source="netlist"):
+    """Return the ports of ``.subckt cell`` in a netlist, continuation lines included and
+    parameters dropped.  A cell that is missing, defined twice or has no ports raises."""
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            found.append([port for port in ports if "=" not in port])
+    if not found:
+        raise SpiceError(f"{source} holds no .subckt {cell}")
+    if len(found) > 1:
+        raise SpiceError(f"{source} defines .subckt {cell} {len(found)} times")
+    if not found[0]:
+        raise SpiceError(f"{source}: .subckt {cell} has no ports")
+    return found[0]
 
 
 def header(process, temp, params):
@@ -124,8 +148,18 @@ def execute(executable, folder, timeout, name=DECK_NAME):
     log = stdout + "\n" + stderr
     (folder / LOG_NAME).write_text(log)
     if process.returncode != 0:
-        raise SpiceError(f"{name} exited with status {process.returncode}; see {folder / LOG_NAME}")
+        cause = first_error(log)
+        where = f"{cause} (in {folder / LOG_NAME})" if cause else f"see {folder / LOG_NAME}"
+        raise SpiceError(f"{name} exited with status {process.returncode}: {where}")
     return log
+
+
+def first_error(log):
+    """Return the first error line of an ngspice log that names a cause, or None."""
+    for line in log.splitlines():
+        if ERROR.search(line) and not GENERIC_ERROR.search(line):
+            return line.strip()
+    return None
 
 
 def run(deck, folder, corner, expect=(), timeout=900, ngspice="ngspice"):

@@ -5,12 +5,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from axtern import bench, levels, spice, tdpl
+from axtern import bench, levels, margin, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 CELLS = ROOT / "cells"
-LEVEL_BENCHES = ROOT / "benches" / "levels"
 BUILD = ROOT / "build" / "truth"
 
 DEVIATION = levels.DEVIATION    # share of VDD that a settled output may stray from its level
@@ -20,17 +19,8 @@ DRIFT_LIMIT_MV = 1.0
 START_LIMIT = 0.05              # share of VDD within which the imposed start must be seen at t = 0
 LOAD_FF = 5
 VERILOG_STEP_NS = 100
-SUPPLIES = ("VPWR", "VMID", "VGND")
-LEVEL_SUPPLIES = ("VGND", "VMID", "VPWR")
-WELLS = {"VPB": "VPWR", "VNB": "VGND"}   # wells are tied to the supply whose current they join
 VERILOG_LEVELS = {"0": 0, "x": 1, "1": 2}
 VERILOG_VALUES = {0: "1'b0", 1: "1'bx", 2: "1'b1"}
-
-# LITERAL MARGINS
-LITERALS = {
-    "axt_nti_1": (LEVEL_BENCHES / "nti_cell.sp", levels.nti_margin_mv),
-    "axt_pti_1": (LEVEL_BENCHES / "pti_cell.sp", levels.pti_margin_mv),
-}
 
 SIGNOFF_KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD",
                 "SIGNOFF_VMID", "SIGNOFF_CORNER")
@@ -68,27 +58,9 @@ def starts(expected):
 
 # NETLIST PORTS
 
-def subckt_ports(text, cell, source="netlist"):
-    """Return the port names of ``.subckt cell`` in ``text``."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                ports += following[1:].split()
-            ports = [p for p in ports if "=" not in p]
-            if not ports:
-                raise TruthError(f"{source}: .subckt {cell} has no ports")
-            return ports
-    raise TruthError(f"{source} holds no .subckt {cell}")
-
-
 def check_ports(ports, inputs, outputs, source="netlist"):
-    signals = [p for p in ports if p not in SUPPLIES and p not in WELLS]
-    missing_supplies = [s for s in SUPPLIES if s not in ports]
+    signals = [p for p in ports if p not in levels.SUPPLIES and p not in levels.WELLS]
+    missing_supplies = [s for s in levels.SUPPLIES if s not in ports]
     if missing_supplies:
         raise TruthError(f"{source}: no supply port {', '.join(missing_supplies)}")
     expected = set(inputs) | set(outputs)
@@ -215,7 +187,7 @@ def deck(cell, ports, table, inputs, outputs, vdd, vmid):
                 lines.append(f"v{node(supply, index)} {node(supply, index)} 0 {value}")
             # Inputs are wired to the supply of their level, so a current that a pass device
             # draws through an input counts with that supply.
-            wiring = {**WELLS, **{pin: LEVEL_SUPPLIES[vector[pin]] for pin in inputs}}
+            wiring = {**levels.WELLS, **{pin: levels.SUPPLIES[vector[pin]] for pin in inputs}}
             nets = [node(wiring.get(port, port), index) for port in ports]
             lines.append(f"x{index} {' '.join(nets)} {cell}")
             for pin in outputs:
@@ -226,7 +198,7 @@ def deck(cell, ports, table, inputs, outputs, vdd, vmid):
                     name = figure_name(kind, index, pin)
                     measures.append(f"meas tran {name} find v({node(pin, index)}) at={time}n")
                     expect.append(name)
-            for supply in SUPPLIES:
+            for supply in levels.SUPPLIES:
                 name = figure_name("i", index, supply)
                 measures.append(f"meas tran {name} find i(v{node(supply, index)}) at={SETTLE_NS}n")
                 expect.append(name)
@@ -289,7 +261,7 @@ def collect(figures, table, outputs, vdd, vmid, verilog):
                                      f"{start[pin]}")
                 voltages[pin] = figures[figure_name("end", index, pin)]
                 drift[pin] = abs(voltages[pin] - figures[figure_name("early", index, pin)]) * 1000
-            currents = {s: figures[figure_name("i", index, s)] for s in SUPPLIES}
+            currents = {s: figures[figure_name("i", index, s)] for s in levels.SUPPLIES}
             runs.append(Run(start, voltages, drift, currents,
                             {pin: read_level(v, vdd, vmid) for pin, v in voltages.items()}))
         vectors.append(Vector(dict(vector), dict(expected), dict(verilog[number]), runs))
@@ -315,7 +287,7 @@ def simulate(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice", table=
     if not netlist.is_file():
         raise TruthError(f"no extracted netlist {netlist}; run `signoff extract "
                          f"signoff/axtern.toml {cell}`")
-    ports = subckt_ports(netlist.read_text(), cell, str(netlist))
+    ports = spice.subckt_ports(netlist.read_text(), cell, str(netlist))
     check_ports(ports, inputs, outputs, str(netlist))
     verilog = run_verilog(cell, CELLS / cell / f"{cell}.v", table, inputs, outputs,
                           folder / "verilog")
@@ -328,19 +300,6 @@ def simulate(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice", table=
     source.write_text(text)
     figures = spice.run(source, run_folder, header, expect=expect, ngspice=ngspice)
     return collect(figures, table, outputs, vdd, vmid, verilog)
-
-
-def margin(cell, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
-    """Return margin_mv of a literal cell from its switching-point deck."""
-    deck_path, rule = LITERALS[cell]
-    if not deck_path.is_file():
-        raise TruthError(f"no switching-point deck {deck_path}")
-    run_folder = folder / "margin"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(netlist, run_folder / "cell.spice")
-    result = spice.run(deck_path, run_folder, header, expect=("vsw", "vsw_last"), ngspice=ngspice)
-    vsw = levels.switching_point(result["vsw"], result["vsw_last"], cell)
-    return rule(vsw, vmid, vdd)
 
 
 def signoff_setting():
@@ -401,9 +360,10 @@ def main(argv=None):
             netlist, header, folder, vdd, vmid = corner_setting(args.cell, args.corner)
         vectors = simulate(args.cell, netlist, header, folder, vdd, vmid)
         figures = summary(vectors, vdd, vmid)
-        if args.cell in LITERALS:
-            figures["margin_mv"] = margin(args.cell, netlist, header, folder, vdd, vmid)
-    except (TruthError, tdpl.EvaluationError, levels.LevelsError, spice.SpiceError,
+        if args.cell in margin.LITERALS:
+            figures["margin_mv"] = margin.switching_margins(args.cell, netlist.read_text(), header, folder,
+                                                            vdd, vmid, source=netlist)["margin_mv"]
+    except (TruthError, tdpl.EvaluationError, levels.LevelsError, spice.SpiceError, margin.MarginBenchError,
             OSError, subprocess.TimeoutExpired) as error:
         print(f"axtern.truth: {args.cell}: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from axtern import cells, characterise, levels, liberty, spice
+from axtern import cells, characterise, levels, liberty, liberty_reader, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "char"
@@ -437,6 +437,14 @@ def test_arcs_bench_outside_signoff_fails(monkeypatch):
 
 
 # HAND CHECKS
+def test_ngspice_cause_given(tmp_path):
+    netlist = ROOT / "tests" / "cases" / "spice" / "nti_no_ends.spice"
+    with pytest.raises(characterise.CharacteriseError,
+                       match="status 1: Error: Mismatch of .subckt ... .ends statements!"):
+        characterise.characterise("axt_nti_1", netlist, ".param vdd=1.8\n.param vmid=0.82\n",
+                                  characterise.Supply(1.8, 0.82), tmp_path / "run", grid=((0.1,), (0.01,)))
+
+
 # These read the committed Liberty and the netlist that signoff extract wrote (make cells).
 
 TT_LIBRARY = ROOT / "lib" / "axtern__tt_025C_1v80.lib"
@@ -490,7 +498,7 @@ def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
     netlist = ROOT / "build" / "extracted" / f"{cell_name}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make cells first")
-    ports = characterise.subckt_ports(netlist.read_text(), cell_name)
+    ports = spice.subckt_ports(netlist.read_text(), cell_name)
     slew_ns = characterise.kit_grid()[0][characterise.CAPACITANCE_POINT[0]]
     start_time, ramp = 0.2e-9, slew_ns * 1e-9 / characterise.SLEW_SHARE
     supply = characterise.Supply(corner.vdd, corner.vmid)
@@ -549,8 +557,8 @@ def test_energy_against_load_cv2(tt_nti):
     _, arc = tt_nti
     library = liberty.parse(TT_LIBRARY.read_text())
     power = library.one("cell", "axt_nti_1").one("pin", "Y").one("internal_power")
-    _, loads, rise = liberty.read_table(power.one("rise_power"))
-    _, _, fall = liberty.read_table(power.one("fall_power"))
+    _, loads, rise = liberty_reader.read_table(power.one("rise_power"))
+    _, _, fall = liberty_reader.read_table(power.one("fall_power"))
     half_cv2 = 0.5 * (loads[-1] - loads[0]) * 1.8 ** 2
     assert rise[0][-1] - rise[0][0] == pytest.approx(half_cv2, rel=0.1)
     assert fall[0][-1] - fall[0][0] == pytest.approx(-half_cv2, rel=0.1)
@@ -562,8 +570,8 @@ def test_pass_output_energy_does_not_take_the_load_from_the_supplies():
     library = liberty.parse(TT_LIBRARY.read_text())
     pin = library.one("cell", "axt_and2n_1").one("pin", "Y")
     for power in pin.find("internal_power"):
-        _, loads, rise = liberty.read_table(power.one("rise_power"))
-        _, _, fall = liberty.read_table(power.one("fall_power"))
+        _, loads, rise = liberty_reader.read_table(power.one("rise_power"))
+        _, _, fall = liberty_reader.read_table(power.one("fall_power"))
         change = (rise[0][-1] + fall[0][-1]) - (rise[0][0] + fall[0][0])
         assert abs(change) < 0.1 * (loads[-1] - loads[0]) * 1.8 ** 2, power.attributes["related_pin"]
 
@@ -579,7 +587,7 @@ def test_and2n_edge_energy_against_a_long_run(tmp_path):
     for out, table in (("Y", "rise_power"), ("YN", "fall_power")):
         power = next(group for group in cell.one("pin", out).find("internal_power")
                      if group.attributes["related_pin"] == "B")
-        written += liberty.read_table(power.one(table))[2][0][0] * 1e-12
+        written += liberty_reader.read_table(power.one(table))[2][0][0] * 1e-12
     netlist = ROOT / "build" / "extracted" / "axt_and2n_1.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make cells first")

@@ -141,6 +141,18 @@ def test_garbled_supply(monkeypatch, tmp_path, vdd, vmid, message):
         edge.signoff_environment()
 
 
+def test_header_supply_that_is_not_a_number(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n.param vmid = nan\n")
+    for key in edge.SIGNOFF_KEYS:
+        monkeypatch.setenv(key, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VMID", str(VMID))
+    with pytest.raises(EdgeError, match=".param vmid = nan is not a finite number"):
+        edge.signoff_environment()
+
+
 def test_missing_netlist(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* empty\n")
@@ -156,15 +168,45 @@ def test_wrapper_joins_ports_by_name(tmp_path):
     assert ".subckt dut a vgnd vmid vnb vpb vpwr y" in wrapper
 
 
-@pytest.mark.parametrize("text, message", [
-    (".subckt axt_pti_1 A VGND VMID VNB VPB VPWR\n.ends\n", "has ports"),
-    (".subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y\n.ends\n", "0 .subckt axt_pti_1 lines"),
+@pytest.mark.parametrize("text, error, message", [
+    (".subckt axt_pti_1 A VGND VMID VNB VPB VPWR\n.ends\n", EdgeError, "has ports"),
+    (".subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y\n.ends\n", spice.SpiceError, "holds no .subckt axt_pti_1"),
 ])
-def test_wrapper_refuses_a_wrong_cell(tmp_path, text, message):
+def test_wrapper_refuses_a_wrong_cell(tmp_path, text, error, message):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(text)
-    with pytest.raises(EdgeError, match=message):
+    with pytest.raises(error, match=message):
         edge.cell_wrapper(netlist, "axt_pti_1")
+
+
+@pytest.mark.parametrize("cell, text, message", [
+    ("axt_pti_1", "", "holds no .subckt axt_pti_1"),
+    ("axt_nokit_1", ".subckt axt_pti_1 A VGND VMID VNB VPB VPWR Y\n.ends\n", "holds no .subckt axt_nokit_1"),
+])
+def test_bench_refuses_a_netlist_before_writing(monkeypatch, tmp_path, capsys, cell, text, message):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(text)
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n.param vmid={VMID}\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    values = {"SIGNOFF_NETLIST": netlist, "SIGNOFF_HEADER": header, "SIGNOFF_DIR": folder,
+              "SIGNOFF_VDD": VDD, "SIGNOFF_VMID": VMID}
+    for key, value in values.items():
+        monkeypatch.setenv(key, str(value))
+    assert edge.main([cell, "--signoff"]) == 1
+    err = capsys.readouterr().err
+    assert message in err and len(err.strip().splitlines()) == 1
+    assert list(folder.iterdir()) == []
+
+
+def test_ngspice_cause_given(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt axt_pti_1 A VGND VMID VNB VPB VPWR Y\nr1 A Y 1k\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n.param vmid={VMID}\n")
+    with pytest.raises(spice.SpiceError, match="status 1: Error: Mismatch of .subckt ... .ends statements!"):
+        edge.measure("axt_pti_1", netlist, header, tmp_path, VDD, VMID)
 
 
 # SECOND SIMULATION

@@ -115,8 +115,8 @@ def contact_mismatches(counted, stated):
 # BUILDS IN A COPY
 def copy_tree(tmp_path, cell):
     tree = tmp_path / "tree"
-    for part in ("Makefile", "axtern", "signoff/axtern.toml", "scripts/magic_cell.tcl", "cells/template.tcl",
-                 f"cells/{cell}"):
+    for part in ("Makefile", "axtern", "signoff/axtern.toml", "tech/levels.toml", "scripts/magic_cell.tcl",
+                 "cells/template.tcl", f"cells/{cell}"):
         source = ROOT / part
         (tree / part).parent.mkdir(parents=True, exist_ok=True)
         if source.is_dir():

@@ -930,6 +930,24 @@ def test_run_exit_status_fails(tmp_path, monkeypatch):
         _fake_run(tmp_path, monkeypatch, "good.out", exit_status=1)
 
 
+def test_run_exit_status_names_the_first_error(tmp_path, monkeypatch):
+    with pytest.raises(spice.SpiceError, match=r"status 1: Error: Mismatch of .subckt ... .ends statements! \(in "):
+        _fake_run(tmp_path, monkeypatch, "no_ends.out", exit_status=1)
+
+
+# Real ngspice runs, which stop while reading the deck.
+@pytest.mark.parametrize("header, message", [
+    (".subckt half a b\nr1 a b 1k\n", "Error: Mismatch of .subckt ... .ends statements!"),
+    (None, "section definition nokit not found"),
+])
+def test_ngspice_exit_names_its_cause(tmp_path, header, message):
+    if header is None:
+        header = f".lib {spice.model_library()} nokit\n"
+    with pytest.raises(spice.SpiceError, match="exited with status 1: ") as error:
+        spice.run(CASES / "spice" / "include_header.sp", tmp_path / "run", header)
+    assert message in str(error.value) and "\n" not in str(error.value)
+
+
 def test_run_missing_figure_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="did not print vsw_last"):
         _fake_run(tmp_path, monkeypatch, "good.out", expect=["vsw", "vsw_last"])

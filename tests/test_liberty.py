@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -22,8 +23,19 @@ def nti_library(delays=None, corner=TT):
 # NAMES
 
 def test_kit_style_names():
-    assert liberty.library_name(TT) == "tt_025C_1v80"
-    assert liberty.library_name(SS) == "ss_100C_1v60"
+    assert levels.lib_corner(TT) == "tt_025C_1v80"
+    assert levels.lib_corner(SS) == "ss_100C_1v60"
+
+
+def test_library_names_command(capsys):
+    assert levels.main(["libraries", "--corners", "tt ss"]) == 0
+    assert capsys.readouterr().out == "tt_025C_1v80\nss_100C_1v60\n"
+
+
+def test_library_names_of_an_unknown_corner_fail(capsys):
+    assert levels.main(["libraries", "--corners", "tt nokit"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "unknown corner 'nokit'" in err and len(err.strip().splitlines()) == 1
 
 
 # TABLES
@@ -190,3 +202,64 @@ def test_leakage_note_with_a_corner_missing_fails():
     ss["leakage"] = ss["leakage"][:2]
     with pytest.raises(liberty.LibertyError, match="A=2 has no figure at ss"):
         liberty.leakage_text([tt, ss])
+
+
+# BAD RESULTS
+
+def test_result_with_no_binary_state_fails():
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["leakage"] = [entry for entry in result["leakage"] if entry["state"]["A"] == 1]
+    with pytest.raises(liberty.LibertyError, match="no binary state to take leakage from"):
+        liberty.library_text(TT, [result], {"axt_nti_1": 8.7584}, "x")
+
+
+@pytest.mark.parametrize("key", ["vdd", "vmid"])
+def test_result_with_a_supply_that_is_not_a_number_fails(tmp_path, capsys, key):
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["corner"]["vmid"] = result["vmid"] = levels.corner("tt").vmid
+    result[key] = math.nan
+    path = tmp_path / "axt_nti_1.json"
+    path.write_text(json.dumps(result))
+    code = liberty.main(["lib", "--corner", "tt", "--name", "tt_025C_1v80", "--lef", "lef/axt_nti_1.lef",
+                         "--out", str(tmp_path / "out.lib"), str(path)])
+    err = capsys.readouterr().err
+    assert code == 1
+    assert f"{key}: nan is not a finite number" in err and len(err.strip().splitlines()) == 1
+    assert not (tmp_path / "out.lib").exists()
+
+
+@pytest.mark.parametrize("index, top, message", [
+    ("load_pf", 1.0, None),
+    ("load_pf", 1.001, "the load index ends at 1.001, past 1 pF"),
+    ("load_pf", 181.0, "the load index ends at 181, past 1 pF"),
+    ("slew_ns", 1.5, None),
+    ("slew_ns", 1.501, "the slew index ends at 1.501, past 1.5 ns"),
+])
+def test_grid_in_other_units_fails(index, top, message):
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["grid"][index][-1] = top
+    if message is None:
+        liberty.library_text(TT, [result], {"axt_nti_1": 8.7584}, "x")
+    else:
+        with pytest.raises(liberty.LibertyError, match=message):
+            liberty.library_text(TT, [result], {"axt_nti_1": 8.7584}, "x")
+
+
+@pytest.mark.parametrize("values", [[0.5, 0.3], [0.0, 0.3], [0.3, 0.3]])
+def test_grid_that_does_not_rise_fails(values):
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["grid"]["load_pf"][:2] = values
+    with pytest.raises(liberty.LibertyError, match="the load index does not rise from above 0"):
+        liberty.library_text(TT, [result], {"axt_nti_1": 8.7584}, "x")
+
+
+def test_leakage_note_with_a_figure_that_is_not_a_number_fails(tmp_path, capsys):
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["leakage"][1]["power_nw"] = math.nan
+    path = tmp_path / "axt_nti_1.json"
+    path.write_text(json.dumps(result))
+    code = liberty.main(["leakage", "--out", str(tmp_path / "leakage.md"), str(path)])
+    err = capsys.readouterr().err
+    assert code == 1
+    assert "state A=1 at tt: nan is not a finite number" in err and len(err.strip().splitlines()) == 1
+    assert not (tmp_path / "leakage.md").exists()

@@ -75,6 +75,14 @@ def test_missing_netlist(tmp_path):
         margin.measure("axt_nti_1", tmp_path / "absent.spice", header, tmp_path, 1.6, 0.7)
 
 
+def test_run_folder_that_is_a_file(tmp_path):
+    folder = tmp_path / "run"
+    folder.write_text("")
+    with pytest.raises(margin.MarginBenchError, match="run is not a folder"):
+        margin.measure("axt_nti_1", CASES / "axt_nti_1.spice", CASES / "header_tt.spice", folder, 1.8, 0.8199)
+    assert sorted(tmp_path.iterdir()) == [folder]
+
+
 def test_outside_signoff_fails(monkeypatch, capsys):
     for key in margin.SIGNOFF_KEYS:
         monkeypatch.delenv(key, raising=False)
@@ -96,7 +104,7 @@ def test_garbled_supply(monkeypatch, tmp_path):
 def _bench(monkeypatch, tmp_path, capsys, cell="axt_nti_1", vsw=0.5848, **settings):
     calls = []
 
-    def run(deck, folder, corner, expect=()):
+    def run(deck, folder, corner, expect=(), ngspice="ngspice"):
         calls.append((folder, corner))
         return {"vsw": vsw, "vsw_last": vsw}
 
@@ -137,7 +145,7 @@ def test_pti_bench_refuses_the_nti_netlist(monkeypatch, tmp_path, capsys):
     status, out, err, folder, calls = _bench(monkeypatch, tmp_path, capsys, cell="axt_pti_1",
                                              SIGNOFF_NETLIST=str(CASES / "axt_nti_1.spice"))
     assert (status, out, calls) == (1, "", [])
-    assert err == f"axtern.margin: axt_pti_1: {CASES / 'axt_nti_1.spice'} has no subcircuit axt_pti_1\n"
+    assert err == f"axtern.margin: axt_pti_1: {CASES / 'axt_nti_1.spice'} holds no .subckt axt_pti_1\n"
 
 
 def test_bench_takes_vmid_from_signoff(monkeypatch, tmp_path, capsys):
@@ -166,7 +174,8 @@ def test_bench_accepts_vmid_within_the_tolerance(monkeypatch, tmp_path, capsys):
     ({"SIGNOFF_HEADER": str(CASES / "header_no_vmid.spice")}, "header_no_vmid.spice has no .param vmid"),
     ({"SIGNOFF_HEADER": str(CASES / "binary.spice")}, "binary.spice is not a text file"),
     ({"SIGNOFF_NETLIST": str(CASES / "binary.spice")}, "binary.spice is not a text file"),
-    ({"SIGNOFF_NETLIST": str(CASES / "no_subckt.spice")}, "has no subcircuit axt_nti_1"),
+    ({"SIGNOFF_NETLIST": str(CASES / "no_subckt.spice")}, "holds no .subckt axt_nti_1"),
+    ({"SIGNOFF_HEADER": str(CASES / "header_vmid_nan.spice")}, ".param vmid = nan is not a finite number"),
     ({"SIGNOFF_NETLIST": str(CASES)}, "cannot be read: Is a directory"),
     ({"SIGNOFF_DIR": str(CASES / "header_tt.spice")}, "header_tt.spice is not a folder"),
 ])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from axtern import levels, spice, truth
+from axtern import levels, margin, spice, truth
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -109,12 +109,23 @@ def test_no_vectors_refused():
 
 def test_ports_read_with_continuation():
     text = "* x\n.subckt axt_nti_1 A VGND VMID\n+ VNB VPB VPWR Y\nM1 a b c d e\n.ends\n"
-    assert truth.subckt_ports(text, "axt_nti_1") == NTI_PORTS.split()
+    assert spice.subckt_ports(text, "axt_nti_1") == NTI_PORTS.split()
 
 
-def test_netlist_without_the_cell_refused():
-    with pytest.raises(truth.TruthError, match="no .subckt axt_nti_1"):
-        truth.subckt_ports(".subckt axt_pti_1 A Y\n.ends\n", "axt_nti_1")
+def test_ports_of_a_later_subcircuit_without_parameters():
+    text = ".subckt inner a b\n.ends\n.subckt axt_nti_1 A VGND VMID VNB VPB VPWR Y w=1\n.ends\n"
+    assert spice.subckt_ports(text, "axt_nti_1") == NTI_PORTS.split()
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt axt_pti_1 A Y\n.ends\n", "holds no .subckt axt_nti_1"),
+    ("", "holds no .subckt axt_nti_1"),
+    (".subckt axt_nti_1 A Y\n.ends\n.SUBCKT axt_nti_1 A Y\n.ends\n", "defines .subckt axt_nti_1 2 times"),
+    (".subckt axt_nti_1\n.ends\n", "has no ports"),
+])
+def test_netlist_without_one_cell_refused(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.subckt_ports(text, "axt_nti_1")
 
 
 @pytest.mark.parametrize("ports, message", [
@@ -220,29 +231,27 @@ def test_start_not_imposed_fails(tmp_path, monkeypatch):
 
 # MARGIN
 
-@pytest.mark.parametrize("cell, vsw, margin", [
+@pytest.mark.parametrize("cell, vsw, expected", [
     ("axt_nti_1", 0.6, (0.8199 - 0.6 - 0.18) * 1000),
     ("axt_pti_1", 1.1, (1.1 - 0.8199 - 0.18) * 1000),
 ])
-def test_margin_against_hand_calculation(tmp_path, monkeypatch, cell, vsw, margin):
+def test_margin_against_hand_calculation(tmp_path, monkeypatch, cell, vsw, expected):
     log = tmp_path / "fake.out"
     log.write_text(f"vsw = {vsw}\nvsw_last = {vsw}\n")
     monkeypatch.setenv("FAKE_NGSPICE_LOG", str(log))
-    monkeypatch.setitem(truth.LITERALS, cell, (CASES / "truth" / "nti_op.sp", truth.LITERALS[cell][1]))
-    netlist = tmp_path / "cell.spice"
-    netlist.write_text("* cell\n")
-    result = truth.margin(cell, netlist, "* header\n", tmp_path, VDD, VMID, ngspice=str(FAKE))
-    assert result == pytest.approx(margin)
+    monkeypatch.setitem(margin.LITERALS, cell, (margin.LITERALS[cell][0], CASES / "truth" / "nti_op.sp"))
+    result = margin.switching_margins(cell, f".subckt {cell} A Y\n.ends\n", "* header\n", tmp_path, VDD, VMID,
+                                      ngspice=str(FAKE))
+    assert result["margin_mv"] == pytest.approx(expected)
 
 
 def test_margin_with_two_crossings_fails(tmp_path, monkeypatch):
     log = tmp_path / "fake.out"
     log.write_text("vsw = 0.6\nvsw_last = 0.7\n")
     monkeypatch.setenv("FAKE_NGSPICE_LOG", str(log))
-    netlist = tmp_path / "cell.spice"
-    netlist.write_text("* cell\n")
     with pytest.raises(levels.LevelsError, match="crosses VDD/2"):
-        truth.margin("axt_nti_1", netlist, "* header\n", tmp_path, VDD, VMID, ngspice=str(FAKE))
+        margin.switching_margins("axt_nti_1", ".subckt axt_nti_1 A Y\n.ends\n", "* header\n", tmp_path,
+                                 VDD, VMID, ngspice=str(FAKE))
 
 
 # SIGN-OFF SETTING
@@ -268,11 +277,22 @@ def test_signoff_setting_read(monkeypatch, tmp_path):
     (".param vdd=1.8\n.param vmid=0.7\n", "VDD = 1.6 V from signoff, but .* sets 1.8 V"),
     (".param vdd=1.6\n", "has no .param vmid"),
     (".param vdd=1.6\n.param vmid=0.7v\n", "not a number"),
+    (".param vdd=1.6\n.param vmid = nan\n", "vmid = nan is not a finite number"),
+    (".param vdd=inf\n.param vmid=0.7\n", "vdd = inf is not a finite number"),
 ])
 def test_signoff_header_that_disagrees_refused(monkeypatch, tmp_path, header, message):
     signoff_environment(monkeypatch, tmp_path, header)
     with pytest.raises(truth.TruthError, match=message):
         truth.signoff_setting()
+
+
+def test_ngspice_cause_printed(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path, ".param vdd=1.6\n.param vmid=0.7\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "spice" / "nti_no_ends.spice"))
+    assert truth.main(["axt_nti_1", "--signoff"]) == 1
+    error = capsys.readouterr().err
+    assert "exited with status 1: Error: Mismatch of .subckt ... .ends statements!" in error
+    assert len(error.strip().splitlines()) == 1
 
 
 def test_outside_signoff_fails(monkeypatch, capsys):
