@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from axtern import count, spice  # noqa: E402
+from axtern import count, levels, spice, tdpl  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 DECK = HERE / "vectors.sp"
@@ -38,6 +38,10 @@ CORNERS = {
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def size_text(width, length, multiplier=1):
+    return f"w={width:g} l={length:g}" + (f" m={multiplier}" if multiplier > 1 else "")
 
 
 def level_expression(level):
@@ -91,10 +95,11 @@ def deck_text():
         "* LOADS",
         "* Each output drives one NTI input, the source of an on transmission pair and 5 fF.",
     ]
+    up, down = nti_sizes()
     for out in ("y", "yn"):
         lines += [
-            f"xnti_up_{out} nti_{out} {out} vpwr vpwr {PFET} w=0.42 l=2",
-            f"xnti_down_{out} nti_{out} {out} 0 0 {NFET} w=0.5 l=0.35 m=2",
+            f"xnti_up_{out} nti_{out} {out} vpwr vpwr {up.model} {size_text(up.w, up.l, up.fingers)}",
+            f"xnti_down_{out} nti_{out} {out} 0 0 {down.model} {size_text(down.w, down.l, down.fingers)}",
             f"xpass_n_{out} far_{out} vpwr {out} 0 {NFET} w=1.5 l=0.15",
             f"xpass_p_{out} far_{out} 0 {out} vpwr {PFET} w=2 l=0.15",
             f"cfar_{out} far_{out} 0 1f",
@@ -113,80 +118,97 @@ def deck_text():
 
 
 # NETWORK
-# Each entry is (name, kind, drain, gate, source, width, length, multiplier). The literal
-# devices follow the NTI of tech/levels.toml, and pa, pb are plain inverters of na, nbn.
+# Y is the pass network of tdpl.AND2N and YN its complement, so the NAND is never written out twice.
+# The NTI literals take the sizes of tech/levels.toml, and the inverters after them are sized here.
+def nti_sizes():
+    nti = levels.literals()["nti"]
+    return nti.up, nti.down
+
+
 def literal_devices(sizes):
+    up, down = nti_sizes()
     devices = []
-    for literal, inverse, source in (("na", "pa", "A"), ("nbn", "pb", "BN")):
-        devices += [
-            (f"up_{literal}", "p", literal, source, "VPWR", 0.42, 2.0, 1),
-            (f"down_{literal}", "n", literal, source, "VGND", 0.5, 0.35, 2),
-            (f"up_{inverse}", "p", inverse, literal, "VPWR", sizes["inv_p"], 0.15, 1),
-            (f"down_{inverse}", "n", inverse, literal, "VGND", sizes["inv_n"], 0.15, 1),
-        ]
+    for name, literal in tdpl.AND2N_LITERALS.items():
+        if literal.function == "nti":
+            devices += [
+                (f"up_{name}", "p", name, literal.signal, "VPWR", up.w, up.l, up.fingers),
+                (f"down_{name}", "n", name, literal.signal, "VGND", down.w, down.l, down.fingers),
+            ]
+        else:
+            devices += [
+                (f"up_{name}", "p", name, literal.signal, "VPWR", sizes["inv_p"], 0.15, 1),
+                (f"down_{name}", "n", name, literal.signal, "VGND", sizes["inv_n"], 0.15, 1),
+            ]
     return devices
 
 
-def and_devices(sizes, keep):
-    n, p = sizes["pass_n"], sizes["pass_p"]
-    devices = [
-        ("y_ground", "n", "Y", "na", "VGND", sizes["ground_n"], 0.15, 1),
-        ("y_a_p", "p", "Y", "pb", "A", p, 0.15, 1),
-        ("y_b_n1", "n", "Y", "pb", "y_b_n", n, 0.15, 1),
-        ("y_b_n2", "n", "y_b_n", "pa", "B", n, 0.15, 1),
-    ]
-    if "y_a_n" in keep:
-        devices.append(("y_a_n", "n", "Y", "nbn", "A", n, 0.15, 1))
-    if "y_b_p" in keep:
-        devices += [
-            ("y_b_p1", "p", "Y", "nbn", "y_b_p", p, 0.15, 1),
-            ("y_b_p2", "p", "y_b_p", "na", "B", p, 0.15, 1),
-        ]
+def pass_networks():
+    rails = tdpl.AND2N.complements
+    and_network = tdpl.Network({"Y": tdpl.AND2N.outputs["Y"]}, tdpl.AND2N.literals, rails)
+    nand_network = tdpl.complement(and_network)
+    if set(nand_network.literals) != set(tdpl.AND2N.literals):
+        raise ValueError("the complement of Y needs literals that the AND/NAND does not have")
+    return {"Y": and_network.outputs["Y"], "YN": nand_network.outputs["Y"]}
+
+
+def branch_devices(output, branch, sizes, dropped):
+    """Series devices of one branch, the output's end first; a dropped (output, source, kind) partner
+    leaves a single device where the network has a pair."""
+    if isinstance(branch.source, int):
+        source = {0: "VGND", 2: "VPWR"}[branch.source]
+        widths = {"n": sizes["ground_n"], "p": sizes["supply_p"]}
+    else:
+        source = branch.source
+        widths = {"n": sizes["pass_n"], "p": sizes["pass_p"]}
+    chains = {}
+    for switch in branch.switches:
+        for device in tdpl.devices_of(switch):
+            if isinstance(switch, tdpl.Pair) and (output, source, device.kind) in dropped:
+                continue
+            chains.setdefault(device.kind, []).append(device.gate)
+    devices = []
+    for kind, gates in chains.items():
+        label = f"{output}_{source}_{kind}".lower()
+        nodes = [output] + [f"{label}{k}" for k in range(1, len(gates))] + [source]
+        for k, gate in enumerate(gates):
+            name = label if len(gates) == 1 else f"{label}{k + 1}"
+            devices.append((name, kind, nodes[k], gate, nodes[k + 1], widths[kind], 0.15, 1))
     return devices
 
 
-def nand_devices(sizes, keep):
-    n, p = sizes["pass_n"], sizes["pass_p"]
-    devices = [
-        ("yn_supply", "p", "YN", "pa", "VPWR", sizes["supply_p"], 0.15, 1),
-        ("yn_an_n", "n", "YN", "nbn", "AN", n, 0.15, 1),
-        ("yn_bn_p1", "p", "YN", "na", "yn_bn_p", p, 0.15, 1),
-        ("yn_bn_p2", "p", "yn_bn_p", "nbn", "BN", p, 0.15, 1),
-    ]
-    if "yn_an_p" in keep:
-        devices.append(("yn_an_p", "p", "YN", "pb", "AN", p, 0.15, 1))
-    if "yn_bn_n" in keep:
-        devices += [
-            ("yn_bn_n1", "n", "YN", "pa", "yn_bn_n", n, 0.15, 1),
-            ("yn_bn_n2", "n", "yn_bn_n", "pb", "BN", n, 0.15, 1),
-        ]
-    return devices
+def pass_devices(sizes, dropped):
+    return [device for output, branches in pass_networks().items()
+            for branch in branches
+            for device in branch_devices(output, branch, sizes, dropped)]
 
 
 WIDE = {"pass_n": 1.5, "pass_p": 2.0, "ground_n": 1.0, "supply_p": 1.5, "inv_n": 0.42, "inv_p": 0.84}
 NARROW = {"pass_n": 0.6, "pass_p": 0.9, "ground_n": 0.6, "supply_p": 0.9, "inv_n": 0.42, "inv_p": 0.9}
 
-A_PARTNERS = {"y_a_n", "yn_an_p"}
+# PARTNERS LEFT OUT
+Y_B_P = {("Y", "B", "p")}
+YN_BN_N = {("YN", "BN", "n")}
+A_PARTNERS = {("Y", "A", "n"), ("YN", "AN", "p")}
 
 ATTEMPTS = {
-    "full": (WIDE, A_PARTNERS | {"y_b_p", "yn_bn_n"}),
-    "no_y_b_p": (WIDE, A_PARTNERS | {"yn_bn_n"}),
-    "no_partners_b": (WIDE, A_PARTNERS),
-    "narrow": (NARROW, A_PARTNERS | {"y_b_p", "yn_bn_n"}),
-    "narrow_no_y_b_p": (NARROW, A_PARTNERS | {"yn_bn_n"}),
-    "paper": (NARROW, set()),
-    "paper_wide": (WIDE, set()),
+    "full": (WIDE, set()),
+    "no_y_b_p": (WIDE, Y_B_P),
+    "no_partners_b": (WIDE, Y_B_P | YN_BN_N),
+    "narrow": (NARROW, set()),
+    "narrow_no_y_b_p": (NARROW, Y_B_P),
+    "paper": (NARROW, A_PARTNERS | Y_B_P | YN_BN_N),
+    "paper_wide": (WIDE, A_PARTNERS | Y_B_P | YN_BN_N),
 }
 
 
 def netlist_text(name):
-    sizes, keep = ATTEMPTS[name]
-    devices = literal_devices(sizes) + and_devices(sizes, keep) + nand_devices(sizes, keep)
+    sizes, dropped = ATTEMPTS[name]
+    devices = literal_devices(sizes) + pass_devices(sizes, dropped)
     lines = [f"* and2n sizing attempt {name}, {len(devices)} devices",
              ".subckt axt_and2n_1 A AN B BN VGND VMID VNB VPB VPWR Y YN"]
     for label, kind, drain, gate, source, width, length, multiplier in devices:
         model, body = (NFET, "VNB") if kind == "n" else (PFET, "VPB")
-        lines.append(f"x{label} {drain} {gate} {source} {body} {model} w={width} l={length} m={multiplier}")
+        lines.append(f"x{label} {drain} {gate} {source} {body} {model} {size_text(width, length, multiplier)}")
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -285,6 +307,17 @@ def run_one(attempt, corner, netlist=None):
     return worst, edges
 
 
+def marker(args):
+    command = ["python benches/and2n/sizing.py", args.attempt]
+    sources = ["benches/and2n/sizing.py", "benches/and2n/vectors.sp", "tech/levels.toml"]
+    if args.netlist:
+        command.append(f"--netlist {args.netlist}")
+        sources.append(args.netlist)
+    if args.corners != ",".join(CORNERS):
+        command.append(f"--corners {args.corners}")
+    return f"Generated by `{' '.join(command)}` from {', '.join(sources)}; do not edit."
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python benches/and2n/sizing.py")
     parser.add_argument("attempt", help="an attempt name, or 'deck' to print the vector deck")
@@ -305,6 +338,7 @@ def main(argv=None):
         results = list(pool.map(lambda corner: run_one(args.attempt, corner, args.netlist), corners))
     text = Path(args.netlist).read_text() if args.netlist else netlist_text(args.attempt)
     transistors = count.count(count.read_netlist(text, args.attempt), "axt_and2n_1", args.attempt)
+    print(marker(args))
     print(f"attempt {args.attempt}: {transistors} transistors")
     for corner, (worst, edges) in zip(corners, results):
         slowest = [delay for *_, delay in edges]
