@@ -148,6 +148,11 @@ def supply_driven(cell, assignment, output):
     return all(isinstance(source, int) for source in sources)
 
 
+def gates_only(cell, pin):
+    """Return True when ``pin`` is the source of no pass branch, so it drives only gates."""
+    return all(branch.source != pin for branches in cell.network.outputs.values() for branch in branches)
+
+
 def case_records(steps):
     return [{"pin": case.pin, "start": case.start, "end": case.end, "side": [list(s) for s in case.side],
              "outputs": [list(o) for o in case.outputs]} for case in steps]
@@ -521,15 +526,16 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
             load_energy += 0.5 * load_pf * 1e-12 * outputs[out]["step"] ** 2
     energy = integral(times, power, EDGE_START) - static_w * window - load_energy
 
-    # Input charge is taken over the ramp only. Later current is the output load charged through a
-    # pass device, or contention while a literal switches, and neither belongs in the pin capacitance.
-    ramp_end = EDGE_START + slew_ns * 1e-9 / SLEW_SHARE
+    # A pin that only drives gates gives its charge over the whole window, because the Miller charge
+    # of a slow output edge (NTI A 0->1) comes after the ramp. For a pass source the window stops at
+    # the ramp's end, since later current is the load charged through the pass device.
     charges = {}
     for pin in cell.inputs + tuple(cell.complements):
         swing = supply.volts(after[pin]) - supply.volts(before[pin])
         if swing:
-            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START, ramp_end)
-                       - static_inputs[pin] * (ramp_end - EDGE_START))
+            end = times[-1] if gates_only(cell, pin) else EDGE_START + slew_ns * 1e-9 / SLEW_SHARE
+            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START, end)
+                       - static_inputs[pin] * (end - EDGE_START))
             charges[pin] = charge / swing
     return {"outputs": outputs, "energy": energy, "capacitance": charges}
 

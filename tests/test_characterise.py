@@ -1,9 +1,10 @@
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from axtern import cells, characterise, levels, liberty, spice
+from axtern import cells, characterise, levels, liberty, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "char"
@@ -140,8 +141,12 @@ def test_capacitance_missing_an_edge_fails():
         characterise.pin_capacitance(result)
 
 
-def pass_input_run(tail_start):
-    """Vectors of an NTI A 0->2 step at 10 ps: 20 fF on the ramp, and 10 fC more from ``tail_start``."""
+# A pin that passes its level straight to Y, so its charge stops at the ramp's end
+PASS_SOURCE = replace(NTI, network=tdpl.Network({"Y": (tdpl.Branch("A"),)}))
+
+
+def input_run(tail_start, cell=PASS_SOURCE):
+    """Vectors of an A 0->2 step at 10 ps: 20 fF on the ramp, and 10 fC more from ``tail_start``."""
     supply = characterise.Supply(1.8, 0.82)
     ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
     tail_end = tail_start + 10e-12
@@ -160,13 +165,26 @@ def pass_input_run(tail_start):
     zeros = [0.0] * len(times)
     vectors = {"time": times, "v(a)": a, "v(y)": y, "i(vpwr)": zeros, "i(vmid)": zeros, "i(v_a)": current}
     case = characterise.Case("A", 0, 2, (), (("Y", 2, 0),))
-    return characterise.measure_run(vectors, NTI, case, supply, 0.0005, 0.01, 0.0, {"A": 0.0})
+    return characterise.measure_run(vectors, cell, case, supply, 0.0005, 0.01, 0.0, {"A": 0.0})
 
 
-def test_capacitance_leaves_out_charge_after_the_ramp():
+def test_pass_source_charge_stops_at_the_ramp():
     ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
-    assert pass_input_run(ramp_end + 1e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0, rel=0.02)
-    assert pass_input_run(ramp_end - 11e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0 + 10.0 / 1.8, rel=0.02)
+    assert input_run(ramp_end + 1e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0, rel=0.02)
+    assert input_run(ramp_end - 11e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0 + 10.0 / 1.8, rel=0.02)
+
+
+def test_gate_only_charge_runs_to_the_window_end():
+    ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
+    for tail_start in (ramp_end + 1e-12, 2.5e-9):
+        charge = input_run(tail_start, NTI)["capacitance"]["A"] * 1e15
+        assert charge == pytest.approx(20.0 + 10.0 / 1.8, rel=0.02)
+
+
+def test_which_pins_drive_only_gates():
+    assert characterise.gates_only(NTI, "A")
+    assert not characterise.gates_only(PASS_SOURCE, "A")
+    assert not any(characterise.gates_only(AND2N, pin) for pin in ("A", "AN", "B", "BN"))
 
 
 AND2N = characterise.cell_model("axt_and2n_1")
@@ -527,17 +545,19 @@ def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
 
 @pytest.mark.parametrize("cell_name", ["axt_nti_1", "axt_and2n_1"])
 def test_pin_capacitance_against_charge(cell_name, tmp_path):
-    # The A rise capacitance is the worst Q/V over the rising steps of A, with the charge taken over
-    # the input ramp at the centre slew. For axt_and2n_1 the whole-window charge of A 0->1 with B at 2
-    # is also taken, to show what is left out after the ramp (the output load and contention while
-    # the NTI of A switches).
+    # The A rise capacitance is the worst Q/V over the rising steps of A at the centre slew. The NTI's
+    # A drives only gates, so its charge runs for 5 ns, past the slow output edge. A of axt_and2n_1 is a
+    # pass source and its charge stops at the ramp's end. The whole-window charge of A 0->1 with B at 2
+    # is also taken, to show what that leaves out (the output load and contention while the NTI of A
+    # switches).
     corner = levels.corner("tt")
     library = liberty.parse(TT_LIBRARY.read_text())
     written = float(library.one("cell", cell_name).one("pin", "A").attributes["rise_capacitance"])
-    steps = [case for case in characterise.cases(characterise.cell_model(cell_name))
-             if case.pin == "A" and case.end > case.start]
+    model = characterise.cell_model(cell_name)
+    steps = [case for case in characterise.cases(model) if case.pin == "A" and case.end > case.start]
     ramp = characterise.kit_grid()[0][characterise.CAPACITANCE_POINT[0]] * 1e-9 / characterise.SLEW_SHARE
-    charges = ramp_charges(tmp_path, cell_name, corner, "A", steps, ramp)
+    window = 5e-9 if characterise.gates_only(model, "A") else ramp
+    charges = ramp_charges(tmp_path, cell_name, corner, "A", steps, window)
     assert written == pytest.approx(max(charges), rel=0.05)
     if cell_name == "axt_and2n_1":
         contended = [case for case in steps if (case.start, case.end, case.side) == (0, 1, (("B", 2),))]
