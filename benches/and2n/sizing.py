@@ -128,7 +128,7 @@ def nti_sizes():
 def literal_devices(sizes):
     up, down = nti_sizes()
     devices = []
-    for name, literal in tdpl.AND2N_LITERALS.items():
+    for name, literal in tdpl.AND2N.literals.items():
         if literal.function == "nti":
             devices += [
                 (f"up_{name}", "p", name, literal.signal, "VPWR", up.w, up.l, up.fingers),

@@ -50,16 +50,21 @@ characteriser reads it from the PDK at each run.
   levels 0 and 2 only, because these are the edges that Liberty's function describes. The rise plus
   fall energy then follows the kit's convention. Where one step moves two outputs (Y and YN), each
   output's table gets half the energy, so a tool that adds up both pins counts the edge once.
-- Pin capacitance is the charge drawn from the input source during its own ramp, less the final
-  state's static input current over the ramp, divided by the step. It is measured at the centre
-  slew (0.122 ns) and the smallest load (0.0005 pF), and is the worst over the pairs, per edge.
-  Current after the ramp is left out, because in a pass-transistor cell it is mostly the output
-  load charged through the pass device. Taken over the whole window at the grid centre, the load
-  put A of axt_and2n_1 at 126 fF.
-- The Miller charge of a literal that switches during the ramp is counted, and so is contention
-  during the ramp. In axt_and2n_1, A 0->1 with B at 2 drives Y through the pass pair while the NTI
-  of A, with only VMID on its gate, is slow to turn the pull-down of Y off. That pair sets the rise
-  capacitance of A.
+- Pin capacitance is the charge drawn from the input source, less the final state's static input
+  current over the same time, divided by the step. It is measured at the centre slew (0.122 ns) and
+  the smallest load (0.0005 pF), and is the worst over the pairs, per edge.
+- A pin that drives only gates (A of axt_nti_1 and axt_pti_1) gives its charge over the whole
+  window. The worst pair of the NTI is a step to or from VMID, where the output moves slowly and
+  most of the Miller charge arrives after the input ramp has ended. At tt, A 0->1 of axt_nti_1 gave
+  6.12 fF over the ramp alone (the last `make cells` before this rule) and 10.07 fF over the window,
+  where sign-off found 10.05 fF. The PTI's worst pair stays the full-swing step (5.77 fF for A 2->0 at tt).
+- A pin that is the source of a pass branch (every input of axt_and2n_1) gives its charge over its
+  own ramp only. Later current is mostly the output load charged through the pass device, and taken
+  over the whole window at the grid centre, the load put A of axt_and2n_1 at 126 fF. The Miller
+  charge of a literal that switches during the ramp is counted, and so is contention during the
+  ramp. In axt_and2n_1, A 0->1 with B at 2 drives Y through the pass pair while the NTI of A, with
+  only VMID on its gate, is slow to turn the pull-down of Y off. That pair sets the rise capacitance
+  of A.
 - A complement pin (AN, BN) has timing arcs with its pair's tables and the opposite sense, because
   both midpoints fall at the same time. It has no internal power of its own.
 - Leakage is an operating point per input state. States with every input at level 0 or 2 go into
@@ -94,7 +99,8 @@ these files, and the hand-written models stay the source of the function.
 
 ## Sign-off
 
-`signoff run signoff/axtern.toml --only liberty,arcs,logic,rebuilt,spec` on the cells built so far gave:
+After `make commit-views` with pin capacitances taken as above, we ran `signoff run
+signoff/axtern.toml --only lock,spec,arcs` and then `--only liberty,logic,rebuilt`. They gave:
 
 | check | cell | result |
 |---|---|---|
@@ -105,44 +111,102 @@ these files, and the hand-written models stay the source of the function.
 | logic, arcs | axt_tiem_1 | stated bench truth_tiem instead, as a level-1 output is `1'bx` in Verilog and no Liberty function holds it |
 | logic, arcs | axt_tap_1 | stated bench static_tap instead, as a tap has no signal pin |
 | logic, arcs | axt_fill_1, axt_fill_2 | nothing to simulate, as a fill cell has no output |
-| arcs | axt_nti_1 | rise delay, capacitance, energy and leakage pass; the fall delay and slew and the rise slew at 1.5 ns input slew do not |
-| arcs | axt_pti_1 | fall delay and slew, capacitance, energy and leakage pass; the rise delay (tt, ss) and rise slew (tt) do not |
+| arcs | axt_nti_1 | 19 of 24 items pass, among them the rise delay, capacitance, energy and leakage; the fall delay and slew and the rise slew at 1.5 ns input slew do not |
+| arcs | axt_pti_1 | 15 of 18 items pass, among them the fall delay and slew, capacitance, energy and leakage; the rise delay (tt, ss) and rise slew (tt) do not |
 | arcs | axt_and2n_1 | leakage, energy and the capacitance of AN, B and BN pass, and that of A at ss; the capacitance of A at tt and 209 of 244 delay and slew items do not |
 | spec | arcs benches | nti_arcs_tables_off, pti_arcs_tables_off, and2n_arcs_tables_off and and2n_capacitance_off are 0 at tt and ss |
 
-Sign-off's arcs check steps each input between 0 and 2 only, with the side inputs at 0 or 2, while
-Liberty holds the worst over every level pair and side level. For the NTI fall the worst pair is A
-from 0 to 1, where the pull-down has only VMID on its gate. At tt, slew 10 ps and load 1.3 fF the
-table gives 374 ps and sign-off's full-swing run 26 ps. At the 1.5 ns input slew the rise slew is
-worst from A 1 to 0 (771 ps against 520 ps for 2 to 0). For the PTI rise the worst pair is A from 2
-to 1, the slow edge of finding R11 (at tt, slew 0.28 ns and load 0.5 fF, 442 ps against 147 ps from
-2 to 0).
+Each configuration steps one level pair per input, set by the pin's `levels` key and by default 0 and
+VDD, with the side inputs at their two logic levels. Liberty holds the worst over every level pair
+and side level, and which pair is worst changes from one grid point to the next. For the NTI fall the
+worst pair is A from 0 to 1, where the pull-down has only VMID on its gate. At tt, slew 10 ps and load
+1.3 fF the table gives 373.6 ps and sign-off's full-swing run 26.15 ps. At the 1.5 ns input slew the
+rise slew is worst from A 1 to 0 (770.5 ps against 520.3 ps for 2 to 0). For the PTI rise the worst
+pair is A from 2 to 1, the slow edge of finding R11 (at tt, slew 0.28 ns and load 0.5 fF, 441.9 ps
+against 147.4 ps from 2 to 0).
 
-In axt_and2n_1 the worst cases hold an output at level 1 or pull it to VMID. The A to Y fall is
-worst from A 2 to 0 with B at 1, where Y falls from VMID (2209 ps against 29.9 ps with B at 2, tt,
-slew 53 ps, load 1.3 fF). The B to Y fall is worst from B 2 to 1 with A at 2, where Y is pulled from
-VDD to VMID (1375 ps against 187 ps at tt, slew 10 ps, load 1.3 fF). Every failing delay and slew
-item of the cell has the table above sign-off's figure. At each of them the characteriser's own
-full-swing run, at the same side state and grid point, was within 4.7% of sign-off's figure, so the
-difference is the level pair and not the measurement. The capacitance of A at tt is worst from A 0
-to 1 with B at 2. A then drives Y through the pass pair against the pull-down of Y, which the NTI
-of A, with VMID on its gate, turns off slowly (35.2 fF against sign-off's 11.1 to 23.1 fF over its
-full-swing steps). These items stand under 'tool:' rows of signoff/pending.
+In axt_and2n_1 the worst cases hold an output at level 1 or pull it to VMID. The A to Y fall is worst
+from A 2 to 0 with B at 1, where Y falls from VMID (2049 ps against sign-off's 29.67 ps with B at VDD,
+tt, slew 53 ps, load 1.3 fF). The B to Y fall is worst from B 2 to 1 with A at 2, where Y is pulled
+from VDD to VMID (1376 ps against 190.7 ps at tt, slew 10 ps, load 1.3 fF). Every failing delay and
+slew item of the cell has the table above sign-off's figure. The capacitance of A at tt is worst from
+A 0 to 1 with B at 2. A then drives Y through the pass pair against the pull-down of Y, which the NTI
+of A, with VMID on its gate, turns off slowly (35.18 fF against sign-off's 11 to 22.46 fF over its
+full-swing steps). These items stand in signoff/pending, each under the level pair that sets it.
 
-The arcs benches stand in for them. `python -m axtern.characterise CELL --signoff` simulates every
-pair again on sign-off's extraction with a 10 ps maximum step, at the grid centre and at the
-centre slew with the smallest load. It takes the worst over the pairs and compares it with each
+### Sign-off at the worst pair
+
+Sign-off's own arcs check was run once more at the worst pair of each literal, as the second
+simulation of the worst-pair delays. The configuration was kept outside the repository as
+/tmp/lvl/axtern_levels.toml and run from the project's root with `signoff run
+/tmp/lvl/axtern_levels.toml --only arcs -v`:
+
+```toml
+include = ["signoff/axtern.limits.toml", "signoff/axtern.corners.toml"]
+name = "axtern_levels"
+
+[library]
+cells = ["axt_nti_1", "axt_pti_1"]
+layout = "build/gds/{cell}.gds"
+schematic = "build/cells/{cell}.spice"
+lef = ["lef/{cell}.lef"]
+verilog = "verilog/{cell}.v"
+bias = {VMID = "vmid"}
+
+[[cell]]
+name = "axt_nti_1"
+levels = {A = [0, "vmid"]}
+
+[[cell]]
+name = "axt_pti_1"
+levels = {A = ["vmid", "vdd"]}
+```
+
+It passed 33 of 42 items. The items that the worst pair sets agree with Liberty:
+
+| cell | corner | item | Liberty | sign-off at the worst pair | full-swing run |
+|---|---|---|---|---|---|
+| axt_nti_1 | tt | A-Y fall delay, slew 10 ps, load 1.3 fF | 373.6 ps | 374.4 ps | 26.15 ps |
+| axt_nti_1 | tt | A-Y fall slew, same point | 226.1 ps | 226.2 ps | 12.47 ps |
+| axt_nti_1 | tt | A-Y rise slew, slew 1.5 ns, load 0.5 fF | 770.5 ps | 773.7 ps | 520.3 ps |
+| axt_nti_1 | ss | A-Y fall delay, slew 282 ps, load 3.6 fF | 1301 ps | 1302 ps | 150.4 ps |
+| axt_nti_1 | ss | A-Y fall slew, same point | 923.9 ps | 924.7 ps | 61.73 ps |
+| axt_nti_1 | tt, ss | A capacitance | 10.07, 9.792 fF | 10.05 to 10.06, 9.774 to 9.79 fF | |
+| axt_pti_1 | tt | A-Y rise delay, slew 282 ps, load 0.5 fF | 441.9 ps | 390.9 to 434.3 ps | 147.4 ps |
+| axt_pti_1 | ss | A-Y rise delay, slew 53 ps, load 181 fF | 2480 ps | 2461 ps | 1985 ps |
+
+The nine items that failed show why no single pair serves a cell:
+
+- The NTI rise delay at its three bends (tt) and at the ss grid point is worst from A 2 to 0, so
+  the table lies 7 to 54% above the step from VMID (at tt, slew 1.5 ns, load 0.5 fF, 1519 against
+  985.8 ps).
+- The leakage of state A of the NTI is taken with A at VMID, where the NTI draws 65.4 nW at tt and
+  27.5 nW at ss, against 2.171 and 2.335 pW in Liberty with A at VDD.
+- The leakage of state !A of the PTI is taken with A at VMID, 1.288 nW at tt and 1.673 nW at ss
+  against 4.156 and 8.337 pW in Liberty.
+- The PTI rise slew at tt, slew 282 ps, load 0.5 fF is 27.41 ps against 29.82 ps in Liberty. This one
+  is the table's own error. The characteriser run again at that point with a 1 ps maximum step gives
+  27.30 ps for A 2 to 1 (and 23.27 ps for 2 to 0, where the table holds 25.74 ps). The edge lasts
+  27 ps, which the characteriser's maximum step does not resolve, and the arcs_pti bench runs only
+  at the grid centre, so it does not reach this point. The item stays in signoff/pending without a 'tool:'
+  reason.
+
+### Arcs benches
+
+The arcs benches stand in for the open items. `python -m axtern.characterise CELL --signoff`
+simulates every pair again on sign-off's extraction with a 10 ps maximum step, at the grid centre and
+at the centre slew with the smallest load. It takes the worst over the pairs and compares it with each
 timing table and each rise and fall capacitance of the committed library. The rows
 CELL_arcs_tables_off allow no table more than 5% and 2 ps off, and and2n_capacitance_off allows no
 capacitance more than 5% off. The bench reads table names with its own mapping, apart from the
-writer's.
+writer's. The figures below are from the `--only lock,spec,arcs` run above (the benches' command.log).
 
 | bench | corner | worst table error | worst capacitance error |
 |---|---|---|---|
-| arcs_nti | tt, ss | 0.30%, 0.15% | |
-| arcs_pti | tt, ss | 2.7%, 1.5% | |
-| arcs_and2n | tt | 1.25% (3.8 ps) | 0.05% |
-| arcs_and2n | ss | 0.86% (4.8 ps) | 0.69% |
+| arcs_nti | tt, ss | 0.30%, 0.15% | 0.01%, 0.04% |
+| arcs_pti | tt, ss | 2.67%, 1.50% | 0.02%, 0.17% |
+| arcs_and2n | tt | 1.25% (4.2 ps) | 0.05% |
+| arcs_and2n | ss | 1.06% (5.0 ps) | 0.69% |
 
 The planted fault liberty_delay_edges_swapped (tests/faults/) makes the writer put the fall delays
 in `cell_rise`, and sign-off's faults check found the bench catching it with 2 tables off at tt.
@@ -159,7 +223,8 @@ swapped edge.
 | figure | second method | library | other | tolerance |
 |---|---|---|---|---|
 | axt_nti_1 rise delay, slew 10 ps, load 0.181 pF | C VDD/2 over the pull-up current at VDD/2 (4.618 uA, tech/levels.toml) | 36.03 ns | 35.33 ns | 15% |
-| A rise capacitance of axt_nti_1 and axt_and2n_1 | Q/V over the input ramp of every rising step of A, separate deck, 1 ps maximum step | 7.92 and 35.2 fF | within 5% | 5% |
+| A rise capacitance of axt_nti_1 and axt_and2n_1 | Q/V of every rising step of A, separate deck, 1 ps maximum step, over 5 ns (NTI) or the input ramp (AND/NAND) | 10.07 and 35.2 fF | within 5% | 5% |
+| worst-pair delay, slew and capacitance of axt_nti_1 and axt_pti_1 | sign-off's own arcs check at the worst pair (Sign-off at the worst pair, above) | 373.6 ps (NTI fall, tt) | 374.4 ps | 5% or 2 ps |
 | rise and fall energy, load 0.181 pF less load 0.0005 pF | half of C VDD^2 | 0.2975 and -0.2920 pJ | 0.2929 pJ | 10% |
 | axt_and2n_1 Y rise plus fall energy from A and from B, load 0.181 pF less load 0.0005 pF | no change, as the load is charged from A or B | 20.2 and 15.8 fJ | 0 | 0.1 C VDD^2 (58.6 fJ) |
 | axt_and2n_1 energy of B 0 to 2 with A at 2, slew 10 ps, load 0.5 fF | supply energy over 10 ns, separate deck | 19.8 fJ | 50.6 fJ | 10%, a listed miss |

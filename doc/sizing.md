@@ -322,26 +322,34 @@ nanosecond of each hold, and every attempt below drew less than 1 nA from VMID t
 The locked row and2n_transistors holds the count at 16, the figure of the synthesis paper's Table 3
 (review finding R9). We tried each smaller network below with the literals unchanged. The swing column
 for ss is the worst of the six ss points, and the edge column is the slowest 2 -> 1 edge at ss 25 C
-with VMID at 0.737 V.
+with VMID at 0.737 V. Every figure is from `python benches/and2n/sizing.py ATTEMPT`, and the printed
+runs of paper, no_partners_b and no_y_b_p are kept as doc/attempts/and2n_ATTEMPT.txt, the records of
+the locked row.
 
 | attempt | pass devices | transistors | worst swing tt | worst swing ss | slowest 2 -> 1 at ss 25 C | swing rule |
 |---|---|---|---|---|---|---|
-| paper | single devices as in Fig. 3(c), nfet 0.6, pfet 0.9 | 18 | 44.70% | 50.67% | 2 of 6 never settle | missed |
-| paper_wide | single devices, nfet 1.5, pfet 2 | 18 | 45.49% | 51.37% | 28.22 ns | missed |
-| no_partners_b | pairs only on the A and AN paths, nfet 1.5, pfet 2 | 20 | 44.69% | 50.55% | 29.01 ns | missed |
-| narrow_no_y_b_p | pfet partners of the B path to Y dropped, nfet 0.6, pfet 0.9 | 22 | 0.00% | 39.82% | 29.52 ns | missed |
-| no_y_b_p | pfet partners of the B path to Y dropped, nfet 1.5, pfet 2 | 22 | 0.00% | 9.59% | 10.57 ns | met, with 0.41% to spare |
-| full | every path that carries VMID a transmission pair, nfet 1.5, pfet 2 | 24 | 0.00% | 0.02% | 6.41 ns | met |
+| paper | single devices as in Fig. 3(c), nfet 0.6, pfet 0.9 | 18 | 44.89% | 50.90% | 2 of 6 never settle | missed |
+| paper_wide | single devices, nfet 1.5, pfet 2 | 18 | 45.83% | 51.78% | 28.32 ns | missed |
+| no_partners_b | pairs only on the A and AN paths, nfet 1.5, pfet 2 | 20 | 45.01% | 50.94% | 29.07 ns | missed |
+| narrow_no_y_b_p | pfet partners of the B path to Y dropped, nfet 0.6, pfet 0.9 | 22 | 0.00% | 39.86% | 29.52 ns | missed |
+| no_y_b_p | pfet partners of the B path to Y dropped, nfet 1.5, pfet 2 | 22 | 0.00% | 9.91% | 10.62 ns | met, with 0.09% to spare |
+| full | every path that carries VMID a transmission pair, nfet 1.5, pfet 2 | 24 | 0.00% | 0.02% | 6.44 ns | met |
 | narrow | every path that carries VMID a transmission pair, nfet 0.6, pfet 0.9 | 24 | 0.00% | 2.77% | 9.82 ns | met |
+
+The bench builds Y from the pass network of the evaluator (tdpl.AND2N) and YN as its complement, so
+the series pairs on the BN path to YN are gated from pb and nbn at the YN end, as in the drawn cell.
+The bench wrote the NAND out by hand before, with the gates of that path the other way round and the
+devices in another order, and the swing figures of the table then differed from these by up to 0.4%
+of VDD.
 
 The count includes the two NTI pull-downs at two fingers each, so the paper's own network comes to 18
 here. It fails as the planning sweep found. An hvt pfet cannot pass VMID up to YN, because its
 gate-source voltage is then only VMID, which is below its threshold. That leaves YN 0.7 to 0.8 V short
 for (2, 1) entered from (2, 2). Dropping the pfet partners of the B path to Y leaves two series nfets
-to pull Y from VDD down to VMID. At ss 25 C with VMID at 0.797 V this took 29.5 ns with wide devices,
-and narrow ones never settled. We did not accept no_y_b_p, because its margin of 0.41% rests on the
-30 ns hold. The full network at 24 transistors is the smallest that meets the rule with margin, so the
-count row stays open. No attempt reached 16 without missing the swing rule.
+to pull Y from VDD down to VMID. At ss 25 C with VMID at 0.797 V this took 29.76 ns with wide devices,
+and with narrow ones one edge never settled. We did not accept no_y_b_p, because it meets the rule
+only at the end of the 30 ns hold, with 0.09% to spare. The full network at 24 transistors is the
+smallest that meets the rule with margin, so the count row stays open. No attempt reached 16.
 
 ### Chosen sizes
 
