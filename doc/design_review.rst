@@ -96,8 +96,10 @@ First review
        count row of 16 can never be met.
      - Study S3 works toward 16 without missing the swing rule, and after three recorded attempts the
        locked specification is revised with out_of_reach.
-     - the count bench count_and2n (24 transistors) and the attempts in doc/sizing.md.
-     - open: five smaller networks miss the 10% swing at ss; the locked row is to be revised
+     - the count bench count_and2n (24 transistors), the attempts in doc/sizing.md and the row's
+       three records in doc/attempts/.
+     - out of reach: the locked row is revised; paper and no_partners_b miss the 10% swing at ss, and
+       no_y_b_p (22) meets it only at the end of the 30 ns hold
    * - R10
      - high
      - The sky130hd platform overwrites TAP_CELL_NAME after the design's config.mk, so the block gets

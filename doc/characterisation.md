@@ -57,7 +57,8 @@ characteriser reads it from the PDK at each run.
   window. The worst pair of the NTI is a step to or from VMID, where the output moves slowly and
   most of the Miller charge arrives after the input ramp has ended. At tt, A 0->1 of axt_nti_1 gave
   6.12 fF over the ramp alone (the last `make cells` before this rule) and 10.07 fF over the window,
-  where sign-off found 10.05 fF. The PTI's worst pair stays the full-swing step (5.77 fF for A 2->0 at tt).
+  where sign-off found 10.05 fF. The PTI's worst pair stays the full-swing step (5.77 fF for A 2->0
+  at tt).
 - A pin that is the source of a pass branch (every input of axt_and2n_1) gives its charge over its
   own ramp only. Later current is mostly the output load charged through the pass device, and taken
   over the whole window at the grid centre, the load put A of axt_and2n_1 at 126 fF. The Miller
@@ -184,12 +185,12 @@ The nine items that failed show why no single pair serves a cell:
   27.5 nW at ss, against 2.171 and 2.335 pW in Liberty with A at VDD.
 - The leakage of state !A of the PTI is taken with A at VMID, 1.288 nW at tt and 1.673 nW at ss
   against 4.156 and 8.337 pW in Liberty.
-- The PTI rise slew at tt, slew 282 ps, load 0.5 fF is 27.41 ps against 29.82 ps in Liberty. This one
-  is the table's own error. The characteriser run again at that point with a 1 ps maximum step gives
-  27.30 ps for A 2 to 1 (and 23.27 ps for 2 to 0, where the table holds 25.74 ps). The edge lasts
-  27 ps, which the characteriser's maximum step does not resolve, and the arcs_pti bench runs only
-  at the grid centre, so it does not reach this point. The item stays in signoff/pending without a 'tool:'
-  reason.
+- The PTI rise slew at tt, slew 282 ps, load 0.5 fF is 27.41 ps against 29.82 ps in Liberty. This
+  one is the table's own error. `characterise.characterise()` on axt_pti_1 at tt, with that single
+  grid point and a 1 ps maximum step, gives 27.30 ps for A 2 to 1 (and 23.27 ps for 2 to 0, where
+  the table holds 25.74 ps). The edge lasts 27 ps, which the characteriser's maximum step does not
+  resolve, and the arcs_pti bench runs only at the grid centre, so it does not reach this point.
+  The item stays in signoff/pending without a 'tool:' reason.
 
 ### Arcs benches
 
