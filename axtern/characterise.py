@@ -25,7 +25,7 @@ CAPACITANCE_POINT = (3, 0)      # centre slew and smallest load
 MAX_STEP = 25e-12               # R7 asks for 100 ps or less; at 50 ps a YN rise slew of axt_and2n_1 was 4% off
 EDGE_START = 0.2e-9
 SLEW_SHARE = 0.6                # a linear ramp spends 60% of its time between 20 and 80%
-WINDOW_STEPS = 200              # a short window gets a finer step than MAX_STEP, for fast edges
+WINDOW_STEPS = 1000             # a short window gets a finer step than MAX_STEP, for fast edges
 SETTLE_KOHM = 400               # first guess of the window after the ramp, per unit of load
 SETTLE_FLOOR = 1e-9
 SETTLE_TRIES = 6                # each try doubles the window
@@ -312,7 +312,7 @@ def _pwl(start_volts, end_volts, ramp):
     return f"[ 0 {start_volts!r} {EDGE_START!r} {start_volts!r} $&tend {end_volts!r} ]"
 
 
-def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
+def deck(cell, ports, supply, grid, steps, step=MAX_STEP, window_steps=WINDOW_STEPS):
     """Return the text of one characterisation deck of ``cell``.
 
     It runs an operating point for every static state, then for every case
@@ -394,7 +394,7 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
             "    let settled = 0",
             "    while settled lt 1",
             "      let tcheck = tend + 0.75 * (tstop - tend)",
-            f"      let tmax = tstop / {WINDOW_STEPS}",
+            f"      let tmax = tstop / {window_steps}",
             f"      if tmax gt {step!r}",
             f"        let tmax = {step!r}",
             "      end",
@@ -541,7 +541,7 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
 
 
 def characterise(cell_name, netlist, header_text, supply, folder, grid=None, step=MAX_STEP,
-                 timeout=3600, ngspice="ngspice", select=None):
+                 timeout=3600, ngspice="ngspice", select=None, window_steps=WINDOW_STEPS):
     """Characterise one cell at one corner in one ngspice process; return the result record.
 
     ``select``, a test on each Case, limits the run to some steps; such a
@@ -564,7 +564,7 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
     folder.mkdir(parents=True)
     shutil.copyfile(netlist, folder / "cell.spice")
     (folder / spice.HEADER_NAME).write_text(header_text)
-    (folder / spice.DECK_NAME).write_text(deck(cell, ports, supply, grid, steps, step))
+    (folder / spice.DECK_NAME).write_text(deck(cell, ports, supply, grid, steps, step, window_steps))
     log = run_ngspice(folder, timeout, ngspice)
     runs, leaks = parse_log(log, f"{cell_name} in {folder}")
 
@@ -733,6 +733,7 @@ def pin_capacitance(result, cell=None, point=CAPACITANCE_POINT):
 # ARCS BENCH
 
 CHECK_STEP = 10e-12
+CHECK_WINDOW_STEPS = 5000      # finer than the characteriser's, so the bench is a second simulation
 CHECKED_TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "slew"),   # apart from the writer's
                   "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "slew")}
 ARC_LIMIT_PCT = 5.0
@@ -772,7 +773,8 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
     if CAPACITANCE_POINT[0] != CENTRE[0]:
         raise CharacteriseError("the capacitance and the tables are not taken at one slew")
     points = ((slews[CENTRE[0]],), (loads[CAPACITANCE_POINT[1]], loads[CENTRE[1]]))
-    result = characterise(cell_name, netlist, header_text, supply, folder, grid=points, step=step)
+    result = characterise(cell_name, netlist, header_text, supply, folder, grid=points, step=step,
+                          window_steps=CHECK_WINDOW_STEPS)
 
     figures = {"tables": 0, "tables_off": 0, "worst_error_pct": 0.0, "worst_error_ps": 0.0,
                "capacitances": 0, "capacitance_off": 0, "worst_capacitance_error_pct": 0.0}

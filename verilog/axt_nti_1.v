@@ -11,7 +11,7 @@ module axt_nti_1 (A, Y);
              (A === 1'bx || A === 1'b1) ? 1'b0 : 1'bx;
 
   specify
-    (A => Y) = (4.794, 2.093);
+    (A => Y) = (4.792, 2.096);
   endspecify
 endmodule
 `endcelldefine

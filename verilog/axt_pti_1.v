@@ -11,7 +11,7 @@ module axt_pti_1 (A, Y);
              (A === 1'b1) ? 1'b0 : 1'bx;
 
   specify
-    (A => Y) = (0.779, 3.269);
+    (A => Y) = (0.781, 3.271);
   endspecify
 endmodule
 `endcelldefine

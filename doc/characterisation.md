@@ -79,12 +79,22 @@ VMID, and VPB and VNB are the n-well and p-well pins as in the kit.
 
 Each transient uses `.option gmin=1e-15 method=gear`. With the default trapezoidal method the supply
 current rang from point to point after the edge (about 7 uA either way at tt), which made the
-energy of a single point meaningless. The maximum time step is 25 ps, or the window divided by 200
+energy of a single point meaningless. The maximum time step is 25 ps, or the window divided by 1000
 where that is shorter. R7 asks for 100 ps or less. At 100 ps, though, the arcs_and2n bench
 (`signoff run signoff/axtern.toml --only spec`) found the B to YN rise slew of axt_and2n_1 at ss
 5.6% off its 10 ps run (453 against 429 ps at the grid centre). Characterised again at that point
-with a 50 ps step, the A to YN rise slew was still 4.2% off. Without the finer step for short windows the fall slew of
-axt_nti_1 at the smallest load was up to 12.7% off a 2 ps run.
+with a 50 ps step, the A to YN rise slew was still 4.2% off. Without the finer step for short
+windows the fall slew of axt_nti_1 at the smallest load was up to 12.7% off a 2 ps run.
+
+The window was first divided by 200. Sign-off's first run at the worst pair (Sign-off at the worst
+pair, below) then found the rise slew of axt_pti_1 at tt, slew 282 ps, load 0.5 fF, 2.4 ps under
+the table (27.41 against 29.82 ps), and `characterise.characterise()` at that single point with a
+1 ps maximum step gave 27.30 ps. That edge takes 27 ps
+after an input ramp of 470 ps, so the window is long and the step was about 9 ps. Characterising
+axt_pti_1 at tt again with the window divided by 1000 moved 20 of its 392 delay and slew points by
+more than 5% and 2 ps (up to 9.6 ps, all fast rise slews at the two largest input slews). At the
+three largest input slews and the three smallest loads, dividing by 5000 moved no point by more than
+0.6 ps from the run at 1000. The PTI run at tt took 30 s, against 27 s at 200.
 
 The window starts at the ramp end plus 1 ns plus 400 kohm times the load. It doubles, at most six
 times, until every moving output has covered half its nominal step and changed by less than 0.5% of
@@ -95,13 +105,15 @@ VDD over the last quarter of the window. A run that never settles fails the char
 verilog/CELL.v is the hand-written model cells/CELL/CELL.v with a specify block written by
 `python -m axtern.liberty verilog` from both libraries. Each path takes the worse of the tt and ss
 `cell_rise` and `cell_fall` at the table centre (slew 0.122 ns, load 0.0095 pF). For axt_nti_1 this
-is `(A => Y) = (4.794, 2.093)`, both from ss. `[library] verilog` in signoff/axtern.toml points at
+is `(A => Y) = (4.792, 2.096)`, both from ss. `[library] verilog` in signoff/axtern.toml points at
 these files, and the hand-written models stay the source of the function.
 
 ## Sign-off
 
-After `make commit-views` with pin capacitances taken as above, we ran `signoff run
-signoff/axtern.toml --only lock,spec,arcs` and then `--only liberty,logic,rebuilt`. They gave:
+After `make commit-views` with the pin capacitance and time step above, `signoff run
+signoff/axtern.toml --only lock,spec,arcs,liberty,logic,rebuilt` gave the results below. The arcs
+benches were run again with `--only spec` after their own step was made finer (Arcs benches, below).
+The lock check had no ../shared to read in this tree and was not applicable.
 
 | check | cell | result |
 |---|---|---|
@@ -121,18 +133,18 @@ Each configuration steps one level pair per input, set by the pin's `levels` key
 VDD, with the side inputs at their two logic levels. Liberty holds the worst over every level pair
 and side level, and which pair is worst changes from one grid point to the next. For the NTI fall the
 worst pair is A from 0 to 1, where the pull-down has only VMID on its gate. At tt, slew 10 ps and load
-1.3 fF the table gives 373.6 ps and sign-off's full-swing run 26.15 ps. At the 1.5 ns input slew the
-rise slew is worst from A 1 to 0 (770.5 ps against 520.3 ps for 2 to 0). For the PTI rise the worst
-pair is A from 2 to 1, the slow edge of finding R11 (at tt, slew 0.28 ns and load 0.5 fF, 441.9 ps
+1.3 fF the table gives 374.4 ps and sign-off's full-swing run 26.15 ps. At the 1.5 ns input slew the
+rise slew is worst from A 1 to 0 (769.9 ps against 520.2 ps for 2 to 0). For the PTI rise the worst
+pair is A from 2 to 1, the slow edge of finding R11 (at tt, slew 0.28 ns and load 0.5 fF, 442.2 ps
 against 147.4 ps from 2 to 0).
 
 In axt_and2n_1 the worst cases hold an output at level 1 or pull it to VMID. The A to Y fall is worst
-from A 2 to 0 with B at 1, where Y falls from VMID (2049 ps against sign-off's 29.67 ps with B at VDD,
+from A 2 to 0 with B at 1, where Y falls from VMID (2042 ps against sign-off's 29.66 ps with B at VDD,
 tt, slew 53 ps, load 1.3 fF). The B to Y fall is worst from B 2 to 1 with A at 2, where Y is pulled
-from VDD to VMID (1376 ps against 190.7 ps at tt, slew 10 ps, load 1.3 fF). Every failing delay and
+from VDD to VMID (1377 ps against 190.7 ps at tt, slew 10 ps, load 1.3 fF). Every failing delay and
 slew item of the cell has the table above sign-off's figure. The capacitance of A at tt is worst from
 A 0 to 1 with B at 2. A then drives Y through the pass pair against the pull-down of Y, which the NTI
-of A, with VMID on its gate, turns off slowly (35.18 fF against sign-off's 11 to 22.46 fF over its
+of A, with VMID on its gate, turns off slowly (35.21 fF against sign-off's 11 to 22.45 fF over its
 full-swing steps). These items stand in signoff/pending, each under the level pair that sets it.
 
 ### Sign-off at the worst pair
@@ -163,51 +175,56 @@ name = "axt_pti_1"
 levels = {A = ["vmid", "vdd"]}
 ```
 
-It passed 33 of 42 items. The items that the worst pair sets agree with Liberty:
+It passed 34 of 42 items. The items that the worst pair sets agree with Liberty:
 
 | cell | corner | item | Liberty | sign-off at the worst pair | full-swing run |
 |---|---|---|---|---|---|
-| axt_nti_1 | tt | A-Y fall delay, slew 10 ps, load 1.3 fF | 373.6 ps | 374.4 ps | 26.15 ps |
-| axt_nti_1 | tt | A-Y fall slew, same point | 226.1 ps | 226.2 ps | 12.47 ps |
-| axt_nti_1 | tt | A-Y rise slew, slew 1.5 ns, load 0.5 fF | 770.5 ps | 773.7 ps | 520.3 ps |
-| axt_nti_1 | ss | A-Y fall delay, slew 282 ps, load 3.6 fF | 1301 ps | 1302 ps | 150.4 ps |
-| axt_nti_1 | ss | A-Y fall slew, same point | 923.9 ps | 924.7 ps | 61.73 ps |
-| axt_nti_1 | tt, ss | A capacitance | 10.07, 9.792 fF | 10.05 to 10.06, 9.774 to 9.79 fF | |
-| axt_pti_1 | tt | A-Y rise delay, slew 282 ps, load 0.5 fF | 441.9 ps | 390.9 to 434.3 ps | 147.4 ps |
+| axt_nti_1 | tt | A-Y fall delay, slew 10 ps, load 1.3 fF | 374.4 ps | 374.3 ps | 26.15 ps |
+| axt_nti_1 | tt | A-Y fall slew, same point | 226.0 ps | 226.3 ps | 12.47 ps |
+| axt_nti_1 | tt | A-Y rise slew, slew 1.5 ns, load 0.5 fF | 769.9 ps | 773.7 ps | 520.2 ps |
+| axt_nti_1 | ss | A-Y fall delay, slew 282 ps, load 3.6 fF | 1303 ps | 1302 ps | 150.4 ps |
+| axt_nti_1 | ss | A-Y fall slew, same point | 923.7 ps | 924.7 ps | 61.73 ps |
+| axt_nti_1 | tt, ss | A capacitance | 10.07, 9.794 fF | 10.05 to 10.07, 9.774 to 9.79 fF | |
+| axt_pti_1 | tt | A-Y rise delay, slew 282 ps, load 0.5 fF | 442.2 ps | 434.3 ps | 147.4 ps |
+| axt_pti_1 | tt | A-Y rise slew, same point | 27.38 ps | 27.42 ps | 23.45 ps |
 | axt_pti_1 | ss | A-Y rise delay, slew 53 ps, load 181 fF | 2480 ps | 2461 ps | 1985 ps |
 
-The nine items that failed show why no single pair serves a cell:
+The full-swing column is from the sign-off run above. The eight items that failed show
+why no single pair serves a cell:
 
 - The NTI rise delay at its three bends (tt) and at the ss grid point is worst from A 2 to 0, so
-  the table lies 7 to 54% above the step from VMID (at tt, slew 1.5 ns, load 0.5 fF, 1519 against
-  985.8 ps).
+  the table lies 7 to 54% above the step from VMID (at tt, slew 1.5 ns, load 0.5 fF, 1520 against
+  985.9 ps).
 - The leakage of state A of the NTI is taken with A at VMID, where the NTI draws 65.4 nW at tt and
   27.5 nW at ss, against 2.171 and 2.335 pW in Liberty with A at VDD.
 - The leakage of state !A of the PTI is taken with A at VMID, 1.288 nW at tt and 1.673 nW at ss
   against 4.156 and 8.337 pW in Liberty.
-- The PTI rise slew at tt, slew 282 ps, load 0.5 fF is 27.41 ps against 29.82 ps in Liberty. This
-  one is the table's own error. `characterise.characterise()` on axt_pti_1 at tt, with that single
-  grid point and a 1 ps maximum step, gives 27.30 ps for A 2 to 1 (and 23.27 ps for 2 to 0, where
-  the table holds 25.74 ps). The edge lasts 27 ps, which the characteriser's maximum step does not
-  resolve, and the arcs_pti bench runs only at the grid centre, so it does not reach this point.
-  The item stays in signoff/pending without a 'tool:' reason.
+
+The first run of this configuration, against the library characterised with the window divided by
+200, also failed the PTI rise slew at tt (29.82 ps in Liberty against 27.41 ps), which led to the
+finer step above.
 
 ### Arcs benches
 
 The arcs benches stand in for the open items. `python -m axtern.characterise CELL --signoff`
-simulates every pair again on sign-off's extraction with a 10 ps maximum step, at the grid centre and
-at the centre slew with the smallest load. It takes the worst over the pairs and compares it with each
+simulates every pair again on sign-off's extraction, at the grid centre and at the centre slew with
+the smallest load. Its maximum step is 10 ps, or the window divided by 5000 where that is shorter.
+The bench must divide the window more finely than the characteriser does, because with both at 1000
+it repeated the characteriser's own runs and found every table within 0.07% and 2 ps. It takes the worst over the pairs and compares it with each
 timing table and each rise and fall capacitance of the committed library. The rows
 CELL_arcs_tables_off allow no table more than 5% and 2 ps off, and and2n_capacitance_off allows no
 capacitance more than 5% off. The bench reads table names with its own mapping, apart from the
-writer's. The figures below are from the `--only lock,spec,arcs` run above (the benches' command.log).
+writer's. The figures below are from the `--only spec` run (each bench's command.log). The largest
+error in percent and the largest in picoseconds may come from different tables.
 
-| bench | corner | worst table error | worst capacitance error |
+| bench | corner | largest table error | largest capacitance error |
 |---|---|---|---|
-| arcs_nti | tt, ss | 0.30%, 0.15% | 0.01%, 0.04% |
-| arcs_pti | tt, ss | 2.67%, 1.50% | 0.02%, 0.17% |
-| arcs_and2n | tt | 1.25% (4.2 ps) | 0.05% |
-| arcs_and2n | ss | 1.06% (5.0 ps) | 0.69% |
+| arcs_nti | tt | 0.08%, 2.1 ps | 0.007% |
+| arcs_nti | ss | 0.05%, 1.0 ps | 0.009% |
+| arcs_pti | tt | 0.06%, 0.2 ps | 0.02% |
+| arcs_pti | ss | 0.05%, 0.2 ps | 0.03% |
+| arcs_and2n | tt | 0.09%, 0.5 ps | 0.01% |
+| arcs_and2n | ss | 0.12%, 2.7 ps | 0.11% |
 
 The planted fault liberty_delay_edges_swapped (tests/faults/) makes the writer put the fall delays
 in `cell_rise`, and sign-off's faults check found the bench catching it with 2 tables off at tt.
@@ -225,10 +242,10 @@ swapped edge.
 |---|---|---|---|---|
 | axt_nti_1 rise delay, slew 10 ps, load 0.181 pF | C VDD/2 over the pull-up current at VDD/2 (4.618 uA, tech/levels.toml) | 36.03 ns | 35.33 ns | 15% |
 | A rise capacitance of axt_nti_1 and axt_and2n_1 | Q/V of every rising step of A, separate deck, 1 ps maximum step, over 5 ns (NTI) or the input ramp (AND/NAND) | 10.07 and 35.2 fF | within 5% | 5% |
-| worst-pair delay, slew and capacitance of axt_nti_1 and axt_pti_1 | sign-off's own arcs check at the worst pair (Sign-off at the worst pair, above) | 373.6 ps (NTI fall, tt) | 374.4 ps | 5% or 2 ps |
-| rise and fall energy, load 0.181 pF less load 0.0005 pF | half of C VDD^2 | 0.2975 and -0.2920 pJ | 0.2929 pJ | 10% |
-| axt_and2n_1 Y rise plus fall energy from A and from B, load 0.181 pF less load 0.0005 pF | no change, as the load is charged from A or B | 20.2 and 15.8 fJ | 0 | 0.1 C VDD^2 (58.6 fJ) |
-| axt_and2n_1 energy of B 0 to 2 with A at 2, slew 10 ps, load 0.5 fF | supply energy over 10 ns, separate deck | 19.8 fJ | 50.6 fJ | 10%, a listed miss |
+| worst-pair delay, slew and capacitance of axt_nti_1 and axt_pti_1 | sign-off's own arcs check at the worst pair (Sign-off at the worst pair, above) | 374.4 ps (NTI fall, tt) | 374.3 ps | 5% or 2 ps |
+| rise and fall energy, load 0.181 pF less load 0.0005 pF | half of C VDD^2 | 0.2969 and -0.2913 pJ | 0.2929 pJ | 10% |
+| axt_and2n_1 Y rise plus fall energy from A and from B, load 0.181 pF less load 0.0005 pF | no change, as the load is charged from A or B | 22.3 and 16.1 fJ | 0 | 0.1 C VDD^2 (58.6 fJ) |
+| axt_and2n_1 energy of B 0 to 2 with A at 2, slew 10 ps, load 0.5 fF | supply energy over 10 ns, separate deck | 20.0 fJ | 50.6 fJ | 10%, a listed miss |
 | leakage when `!A` and `A` | operating point, separate deck | 0.000504 and 0.00217 nW | within 5% | 5% |
 | fall delay and slew grid, 49 points each | the same runs with a 2 ps maximum step | | every point within the tolerance | 5% or 2 ps |
 
@@ -250,7 +267,10 @@ The machine has 8 cores, shared with other jobs. With build/ emptied except for 
 | the same and axt_and2n_1 | 100 ps | 211 s | 307 s | about 9 |
 | the same | 25 ps | 591 s | 903 s | 3 to 4 |
 
-Every run covers tt and ss, with netlists, layout and extraction included. We take CPU time over 2
+Every run covers tt and ss, with netlists, layout and extraction included. With the window divided
+by 1000 instead of 200, `time make -j2 commit-views` on the seven cells, extraction included, took
+647 s wall and 931 s CPU at a load average of about 11, against 342 s and 517 s for the same
+characterisation at 200 without extraction. We take CPU time over 2
 as the estimate for 2 cores, which gives 7.5 minutes for the five central cells at the 25 ps step.
 axt_and2n_1 has 20 input steps (980 runs a corner) against the 4 of each literal, and it takes most
 of the time.
