@@ -25,7 +25,7 @@ CAPACITANCE_POINT = (3, 0)      # centre slew and smallest load
 MAX_STEP = 25e-12               # R7 asks for 100 ps or less; at 50 ps a YN rise slew of axt_and2n_1 was 4% off
 EDGE_START = 0.2e-9
 SLEW_SHARE = 0.6                # a linear ramp spends 60% of its time between 20 and 80%
-WINDOW_STEPS = 200              # a short window gets a finer step than MAX_STEP, for fast edges
+WINDOW_STEPS = 1000             # a short window gets a finer step than MAX_STEP, for fast edges
 SETTLE_KOHM = 400               # first guess of the window after the ramp, per unit of load
 SETTLE_FLOOR = 1e-9
 SETTLE_TRIES = 6                # each try doubles the window
@@ -145,6 +145,11 @@ def supply_driven(cell, assignment, output):
     if not sources:
         raise CharacteriseError(f"{cell.name}: nothing drives {output} at {levels}")
     return all(isinstance(source, int) for source in sources)
+
+
+def gates_only(cell, pin):
+    """Return True when ``pin`` is the source of no pass branch, so it drives only gates."""
+    return all(branch.source != pin for branches in cell.network.outputs.values() for branch in branches)
 
 
 def case_records(steps):
@@ -299,7 +304,7 @@ def _pwl(start_volts, end_volts, ramp):
     return f"[ 0 {start_volts!r} {EDGE_START!r} {start_volts!r} $&tend {end_volts!r} ]"
 
 
-def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
+def deck(cell, ports, supply, grid, steps, step=MAX_STEP, window_steps=WINDOW_STEPS):
     """Return the text of one characterisation deck of ``cell``.
 
     It runs an operating point for every static state, then for every case
@@ -381,7 +386,7 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
             "    let settled = 0",
             "    while settled lt 1",
             "      let tcheck = tend + 0.75 * (tstop - tend)",
-            f"      let tmax = tstop / {WINDOW_STEPS}",
+            f"      let tmax = tstop / {window_steps}",
             f"      if tmax gt {step!r}",
             f"        let tmax = {step!r}",
             "      end",
@@ -513,21 +518,22 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
             load_energy += 0.5 * load_pf * 1e-12 * outputs[out]["step"] ** 2
     energy = integral(times, power, EDGE_START) - static_w * window - load_energy
 
-    # Input charge is taken over the ramp only. Later current is the output load charged through a
-    # pass device, or contention while a literal switches, and neither belongs in the pin capacitance.
-    ramp_end = EDGE_START + slew_ns * 1e-9 / SLEW_SHARE
+    # A pin that only drives gates gives its charge over the whole window, because the Miller charge
+    # of a slow output edge (NTI A 0->1) comes after the ramp. For a pass source the window stops at
+    # the ramp's end, since later current is the load charged through the pass device.
     charges = {}
     for pin in cell.inputs + tuple(cell.complements):
         swing = supply.volts(after[pin]) - supply.volts(before[pin])
         if swing:
-            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START, ramp_end)
-                       - static_inputs[pin] * (ramp_end - EDGE_START))
+            end = times[-1] if gates_only(cell, pin) else EDGE_START + slew_ns * 1e-9 / SLEW_SHARE
+            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START, end)
+                       - static_inputs[pin] * (end - EDGE_START))
             charges[pin] = charge / swing
     return {"outputs": outputs, "energy": energy, "capacitance": charges}
 
 
 def characterise(cell_name, netlist, header_text, supply, folder, grid=None, step=MAX_STEP,
-                 timeout=3600, ngspice="ngspice", select=None):
+                 timeout=3600, ngspice="ngspice", select=None, window_steps=WINDOW_STEPS):
     """Characterise one cell at one corner in one ngspice process; return the result record.
 
     ``select``, a test on each Case, limits the run to some steps; such a
@@ -553,7 +559,7 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
     folder.mkdir(parents=True)
     shutil.copyfile(netlist, folder / "cell.spice")
     (folder / spice.HEADER_NAME).write_text(header_text)
-    (folder / spice.DECK_NAME).write_text(deck(cell, ports, supply, grid, steps, step))
+    (folder / spice.DECK_NAME).write_text(deck(cell, ports, supply, grid, steps, step, window_steps))
     log = run_ngspice(folder, timeout, ngspice)
     runs, leaks = parse_log(log, f"{cell_name} in {folder}")
 
@@ -722,6 +728,7 @@ def pin_capacitance(result, cell=None, point=CAPACITANCE_POINT):
 # ARCS BENCH
 
 CHECK_STEP = 10e-12
+CHECK_WINDOW_STEPS = 5000      # finer than the characteriser's, so the bench is a second simulation
 CHECKED_TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "slew"),   # apart from the writer's
                   "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "slew")}
 ARC_LIMIT_PCT = 5.0
@@ -764,7 +771,8 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
     if CAPACITANCE_POINT[0] != CENTRE[0]:
         raise CharacteriseError("the capacitance and the tables are not taken at one slew")
     points = ((slews[CENTRE[0]],), (loads[CAPACITANCE_POINT[1]], loads[CENTRE[1]]))
-    result = characterise(cell_name, netlist, header_text, supply, folder, grid=points, step=step)
+    result = characterise(cell_name, netlist, header_text, supply, folder, grid=points, step=step,
+                          window_steps=CHECK_WINDOW_STEPS)
 
     figures = {"tables": 0, "tables_off": 0, "worst_error_pct": 0.0, "worst_error_ps": 0.0,
                "capacitances": 0, "capacitance_off": 0, "worst_capacitance_error_pct": 0.0}
