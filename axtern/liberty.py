@@ -330,13 +330,23 @@ def _areas(lefs):
     return areas
 
 
+RESULT_KEYS = {"cell": str, "vdd": (int, float), "vmid": (int, float), "grid": dict, "cases": list, "leakage": list,
+               "corner": dict}
+
+
 def _results(paths):
     results = []
     for path in paths:
         try:
-            results.append(json.loads(path.read_text()))
+            result = json.loads(path.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise LibertyError(f"{path}: {error}") from None
+        if not isinstance(result, dict):
+            raise LibertyError(f"{path}: not a characterisation result")
+        for key, kind in RESULT_KEYS.items():
+            if not isinstance(result.get(key), kind) or isinstance(result.get(key), bool):
+                raise LibertyError(f"{path}: no {key} of the characteriser's form")
+        results.append(result)
     return results
 
 
@@ -383,6 +393,11 @@ def main(argv=None):
             text = verilog_text(args.model.read_text(), cell_name, delays, VERILOG_COMMAND, sources)
     except (LibertyError, characterise.CharacteriseError, levels.LevelsError, OSError) as error:
         print(f"axtern.liberty: {error}", file=sys.stderr)
+        return 1
+    # A result can hold the right top-level keys and still lack a field deeper down.
+    except (KeyError, TypeError, IndexError) as error:
+        print(f"axtern.liberty: a result lacks a field the writer needs ({type(error).__name__}: {error})",
+              file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)

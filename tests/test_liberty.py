@@ -162,6 +162,38 @@ def test_command_refuses_a_garbled_result(tmp_path, capsys):
     assert not (tmp_path / "out.lib").exists()
 
 
+@pytest.mark.parametrize("key", ["cell", "grid", "cases", "leakage", "corner"])
+def test_command_refuses_a_result_without_a_key(tmp_path, capsys, key):
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    del result[key]
+    path = tmp_path / "axt_nti_1.json"
+    path.write_text(json.dumps(result))
+    code = liberty.main(["lib", "--corner", "tt", "--name", "tt_025C_1v80", "--lef", "lef/axt_nti_1.lef",
+                         "--out", str(tmp_path / "out.lib"), str(path)])
+    err = capsys.readouterr().err
+    assert code == 1
+    assert f"axt_nti_1.json: no {key} of the characteriser's form" in err and len(err.strip().splitlines()) == 1
+    assert not (tmp_path / "out.lib").exists()
+
+
+@pytest.mark.parametrize("command", ["lib", "leakage"])
+def test_command_refuses_a_result_without_a_deeper_field(tmp_path, capsys, command):
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["corner"]["vmid"] = result["vmid"] = levels.corner("tt").vmid
+    for entry in result["leakage"]:
+        del entry["state"]
+    path = tmp_path / "axt_nti_1.json"
+    path.write_text(json.dumps(result))
+    out = tmp_path / "out"
+    options = ["--corner", "tt", "--name", "tt_025C_1v80", "--lef", "lef/axt_nti_1.lef"] if command == "lib" else []
+    code = liberty.main([command, *options, "--out", str(out), str(path)])
+    err = capsys.readouterr().err
+    assert code == 1
+    assert "a result lacks a field the writer needs (KeyError: 'state')" in err
+    assert len(err.strip().splitlines()) == 1
+    assert not out.exists()
+
+
 # COMMITTED VIEWS
 
 def test_committed_libraries_hold_every_cell():
