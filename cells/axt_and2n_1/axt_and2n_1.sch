@@ -102,7 +102,7 @@ spiceprefix=X
 }
 N 660 -500 700 -500 {lab=na}
 N 740 -550 740 -530 {lab=Y}
-N 740 -470 740 -450 {lab=VGND}
+N 740 -470 740 -450 {lab=ydn}
 N 740 -500 780 -500 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -500 0 0 {name=M9
 W=0.6
@@ -185,7 +185,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 920 -300 960 -300 {lab=pa}
-N 1000 -350 1000 -330 {lab=VPWR}
+N 1000 -350 1000 -330 {lab=ynup}
 N 1000 -270 1000 -250 {lab=YN}
 N 1000 -300 1040 -300 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 980 -300 0 0 {name=M16
@@ -268,6 +268,30 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+N 140 100 180 100 {lab=pb}
+N 220 50 220 70 {lab=ydn}
+N 220 130 220 150 {lab=VGND}
+N 220 100 260 100 {lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M23
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 400 100 440 100 {lab=nbn}
+N 480 50 480 70 {lab=VPWR}
+N 480 130 480 150 {lab=ynup}
+N 480 100 520 100 {lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 460 100 0 0 {name=M24
+W=0.9
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
 C {devices/ipin.sym} -200 -700 0 0 {name=p1 lab=A}
 N -200 -700 -140 -700 {lab=A}
 C {devices/ipin.sym} -200 -640 0 0 {name=p2 lab=AN}
@@ -324,7 +348,7 @@ C {devices/lab_pin.sym} 480 -450 1 0 {name=l30 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 -500 2 0 {name=l31 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 660 -500 0 0 {name=l32 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 740 -550 3 0 {name=l33 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 740 -450 1 0 {name=l34 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 740 -450 1 0 {name=l34 sig_type=std_logic lab=ydn}
 C {devices/lab_pin.sym} 780 -500 2 0 {name=l35 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l36 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1000 -550 3 0 {name=l37 sig_type=std_logic lab=A}
@@ -351,7 +375,7 @@ C {devices/lab_pin.sym} 740 -350 3 0 {name=l57 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 740 -250 1 0 {name=l58 sig_type=std_logic lab=and_p}
 C {devices/lab_pin.sym} 780 -300 2 0 {name=l59 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l60 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1000 -350 3 0 {name=l61 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1000 -350 3 0 {name=l61 sig_type=std_logic lab=ynup}
 C {devices/lab_pin.sym} 1000 -250 1 0 {name=l62 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} 1040 -300 2 0 {name=l63 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l64 sig_type=std_logic lab=nbn}
@@ -389,4 +413,12 @@ C {devices/lab_pin.sym} -140 -280 2 0 {name=l95 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} -140 -220 2 0 {name=l96 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -140 -160 2 0 {name=l97 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -140 -100 2 0 {name=l98 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 140 100 0 0 {name=l99 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 220 50 3 0 {name=l100 sig_type=std_logic lab=ydn}
+C {devices/lab_pin.sym} 220 150 1 0 {name=l101 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 260 100 2 0 {name=l102 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 400 100 0 0 {name=l103 sig_type=std_logic lab=nbn}
+C {devices/lab_pin.sym} 480 50 3 0 {name=l104 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 480 150 1 0 {name=l105 sig_type=std_logic lab=ynup}
+C {devices/lab_pin.sym} 520 100 2 0 {name=l106 sig_type=std_logic lab=VPB}
 T {VMID passes through the cell on the strap and has no device here.} -200 -20 0 0 0.3 0.3 {}

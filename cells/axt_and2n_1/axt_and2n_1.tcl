@@ -15,9 +15,28 @@ set pad_bottom 1.0
 set pad_top 1.33
 set lane_bottom 1.52        ;# li lane above the poly contacts
 set lane_top 1.69
-set track {1 0.55 2 0.95 3 1.77}           ;# met2 tracks clear of the VMID strap
-set m1_bottom 1.42          ;# met1 lanes between the poly contacts and the p-lane
-set m2_bottom 1.745
+set low_lane_bottom 1.42    ;# met1 lanes between the poly contacts and the p-lane
+set high_lane_bottom 1.745
+
+# CONTACT AND VIA SIZES
+set contact_half 0.085      ;# licon and mcon, as axt::contact draws them
+set li_reach 0.165          ;# li past a diffusion contact's centre along the row's height
+set lane_half 0.07          ;# met1 lanes and met2 tracks
+set via_half 0.13           ;# via1 pads, as axt::via1 draws them
+set met2_space 0.14
+
+# MET2 TRACKS
+# Tracks 2 and 3 put a via1 pad one met2 space from the VMID strap, and track 1 one space below track 2's pads.
+set strap_bottom [expr {$axt::strap_y - $axt::strap_width / 2}]
+set strap_top [expr {$axt::strap_y + $axt::strap_width / 2}]
+set track_2 [expr {$strap_bottom - $met2_space - $via_half}]
+set track_3 [expr {$strap_top + $met2_space + $via_half}]
+set track_1 [expr {$track_2 - 2 * $via_half - $met2_space}]
+set track [list 1 $track_1 2 $track_2 3 $track_3]
+
+proc li_column {x y1 y2} {
+    axt::rect locali [expr {$x - $::contact_half}] $y1 [expr {$x + $::contact_half}] $y2
+}
 
 proc ndiff {x1 x2 width} {
     axt::rect ndiff $x1 $::n_bottom $x2 [expr {$::n_bottom + $width}]
@@ -29,28 +48,28 @@ proc pdiff {x1 x2 width} {
 
 proc ncon {x} {
     axt::contact ndc $x $::n_contact
-    axt::rect locali [expr {$x - 0.085}] 0.395 [expr {$x + 0.085}] 0.725
+    li_column $x [expr {$::n_contact - $::li_reach}] [expr {$::n_contact + $::li_reach}]
 }
 
 proc pcon {x} {
     axt::contact pdc $x $::p_contact
-    axt::rect locali [expr {$x - 0.085}] 1.99 [expr {$x + 0.085}] 2.32
+    li_column $x [expr {$::p_contact - $::li_reach}] [expr {$::p_contact + $::li_reach}]
 }
 
 # Contact from the diffusion straight to a rail
 proc to_vgnd {x} {
     ncon $x
-    axt::rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.725
+    li_column $x 0 [expr {$::n_contact + $::li_reach}]
 }
 
 proc to_vpwr {x} {
     pcon $x
-    axt::rect locali [expr {$x - 0.085}] 1.99 [expr {$x + 0.085}] 2.72
+    li_column $x [expr {$::p_contact - $::li_reach}] $axt::row_height
 }
 
 # li from an n-row contact to a p-row contact
 proc strip {x} {
-    axt::rect locali [expr {$x - 0.085}] 0.395 [expr {$x + 0.085}] 2.32
+    li_column $x [expr {$::n_contact - $::li_reach}] [expr {$::p_contact + $::li_reach}]
 }
 
 # Gate poly; y1 and y2 cover the diffusions it crosses with their end caps
@@ -69,7 +88,7 @@ proc pad {x} {
 
 proc pad_contact {x} {
     axt::contact pc $x $::pad_y
-    axt::rect locali [expr {$x - 0.085}] $::pad_bottom [expr {$x + 0.085}] $::pad_top
+    li_column $x $::pad_bottom $::pad_top
 }
 
 proc track_y {number} {
@@ -80,53 +99,58 @@ proc track_y {number} {
 proc pad_to_track {x number} {
     set y [track_y $number]
     axt::mcon $x $::pad_y
-    axt::rect metal1 [expr {$x - 0.16}] [expr {min($y - 0.13, $::pad_y - 0.115)}] \
-        [expr {$x + 0.16}] [expr {max($y + 0.13, $::pad_y + 0.115)}]
+    axt::rect metal1 [expr {$x - 0.16}] [expr {min($y - $::via_half, $::pad_y - 0.115)}] \
+        [expr {$x + 0.16}] [expr {max($y + $::via_half, $::pad_y + 0.115)}]
     axt::via1 $x $y
 }
 
 proc met2_track {number x1 x2} {
     set y [track_y $number]
-    axt::rect metal2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
+    axt::rect metal2 $x1 [expr {$y - $::lane_half}] $x2 [expr {$y + $::lane_half}]
 }
 
-proc n_lane {x1 x2} {
-    axt::rect metal1 $x1 0.49 $x2 0.63
+proc met1_lane {x1 x2 y} {
+    axt::rect metal1 $x1 [expr {$y - $::lane_half}] $x2 [expr {$y + $::lane_half}]
 }
 
-proc p_lane {x1 x2} {
-    axt::rect metal1 $x1 2.085 $x2 2.225
+proc met1_n_lane {x1 x2} {
+    met1_lane $x1 $x2 $::n_contact
 }
 
-proc m1_lane {x1 x2} {
-    axt::rect metal1 $x1 $::m1_bottom $x2 [expr {$::m1_bottom + 0.14}]
+proc met1_p_lane {x1 x2} {
+    met1_lane $x1 $x2 $::p_contact
 }
 
-proc m2_lane {x1 x2} {
-    axt::rect metal1 $x1 $::m2_bottom $x2 [expr {$::m2_bottom + 0.14}]
+proc met1_low_lane {x1 x2} {
+    met1_lane $x1 $x2 [expr {$::low_lane_bottom + $::lane_half}]
+}
+
+proc met1_high_lane {x1 x2} {
+    met1_lane $x1 $x2 [expr {$::high_lane_bottom + $::lane_half}]
 }
 
 set full_bottom [expr {$n_bottom - 0.13}]
 set full_top [expr {$p_top + 0.13}]
 
 # AND DEVICES
-# n: VGND | M9 na | Y | M11 nbn | A    and    Y | M12 pb | and_n | M13 pa | B
+# n: Y | M11 nbn | A    and    Y | M12 pb | and_n | M13 pa | B
 # p: B | M15 na | and_p | M14 nbn | Y | M10 pb | A
-ndiff 0.185 1.525 0.6
-ndiff 1.795 3.225 0.6
+ndiff 0.805 1.525 0.6
+ndiff 1.795 3.105 0.6
 pdiff 0.185 2.765 0.9
-foreach {x1 x2} {0.47 0.62 1.09 1.24 2.08 2.23} {
+gate 0.47 0.62 $pad_bottom $full_top
+hvt 0.47 0.62 0.9
+foreach {x1 x2} {1.09 1.24 2.08 2.23} {
     gate $x1 $x2 $full_bottom $full_top
     hvt $x1 $x2 0.9
 }
-gate 2.75 2.90 $full_bottom $pad_top
-axt::rect poly 2.75 $pad_bottom 3.555 $pad_top
+gate 2.63 2.78 $full_bottom $pad_top
+axt::rect poly 2.63 $pad_bottom 3.435 $pad_top
 
-to_vgnd 0.33
 ncon 0.95
 ncon 1.38
 ncon 1.94
-ncon 3.08
+ncon 2.96
 pcon 0.33
 pcon 1.94
 pcon 2.62
@@ -135,204 +159,237 @@ pcon 2.62
 pad 0.50
 pad 1.04
 pad 2.28
-pad 3.42
+pad 3.30
 pad_to_track 1.04 2
 
-# na from the literal on the M1 lane
+# na from the literal on the low met1 lane
 axt::mcon 0.50 $pad_y
 axt::rect metal1 0.355 1.05 0.645 1.56
-m1_lane 0.355 3.98
-axt::mcon 3.98 1.49
+met1_low_lane 0.355 3.86
+axt::mcon 3.86 1.49
 
 # pb along the poly-contact row, up to met2 past the na contact
 axt::mcon 2.28 $pad_y
-axt::rect metal1 2.28 1.095 4.45 1.235
-axt::rect metal1 4.29 1.05 4.61 1.90
-axt::via1 4.45 [track_y 3]
+axt::rect metal1 2.28 1.095 4.33 1.235
+axt::rect metal1 4.17 1.05 4.49 1.90
+axt::via1 4.33 [track_y 3]
 
 # AND OUTPUT Y
+# Y runs on met2 track 1 to its pull-down beside the literals of A.
 strip 1.94
 axt::mcon 0.95 $n_contact
 axt::mcon 1.94 $n_contact
-n_lane 0.95 1.94
+met1_n_lane 0.95 1.94
+axt::via1 1.45 [track_y 1]
+met2_track 1 1.45 6.2
 
 # AND INPUT A
 strip 1.38
 strip 2.62
 axt::mcon 1.38 $p_contact
 axt::mcon 2.62 $p_contact
-p_lane 1.38 2.62
+met1_p_lane 1.38 2.62
 axt::mcon 2.62 $n_contact
-n_lane 2.62 5.16
+met1_n_lane 2.62 5.04
 
 # AND INPUT B
-strip 3.08
-axt::rect locali 0.245 1.70 0.415 2.32
+strip 2.96
+li_column 0.33 1.70 [expr {$p_contact + $li_reach}]
+axt::rect locali 2.875 1.70 3.135 1.93
 axt::mcon 0.33 1.815
-axt::mcon 3.08 1.815
-m2_lane 0.33 3.08
+axt::mcon 3.05 1.815
+met1_high_lane 0.33 3.05
 
-# LITERALS OF A
-# n: pa | M4 na | VGND | M2 A | na | M2 A | VGND
+# LITERALS OF A AND THE PULL-DOWN OF Y
+# n: pa | M4 na | VGND | M2 A | na | M2 A | VGND | M23 pb | ydn | M9 na | Y
 # p: pa | M3 na | VPWR | M1 A (L = 2) | na
-ndiff 3.495 4.075 0.42
-ndiff 4.075 5.59 0.5
-pdiff 3.495 4.18 0.9
-pdiff 4.115 6.61 0.42
-gate 3.78 3.93 $full_bottom $full_top
-hvt 3.78 3.93 0.9
-gate 4.325 4.675 $full_bottom 1.965
-gate 4.955 5.305 $full_bottom 1.965
-gate 4.325 6.325 1.835 $full_top
-hvt 4.325 6.325 0.42
+ndiff 3.375 3.955 0.42
+ndiff 3.955 5.26 0.5
+ndiff 5.26 6.345 0.6
+pdiff 3.375 4.06 0.9
+pdiff 3.995 6.49 0.42
+gate 3.66 3.81 $full_bottom $full_top
+hvt 3.66 3.81 0.9
+gate 4.205 4.555 $full_bottom 1.965
+gate 4.835 5.185 $full_bottom 1.965
+gate 4.205 6.205 1.835 $full_top
+hvt 4.205 6.205 0.42
+gate 5.51 5.66 $full_bottom $pad_top
+gate 5.91 6.06 $full_bottom $pad_top
 
-ncon 3.64
-pcon 3.64
-strip 3.64
-to_vgnd 4.07
-to_vpwr 4.07
-ncon 4.815
-to_vgnd 5.445
-pcon 6.465
+ncon 3.52
+pcon 3.52
+strip 3.52
+to_vgnd 3.95
+to_vpwr 3.95
+ncon 4.695
+to_vgnd 5.325
+pcon 6.345
+ncon 6.2
 
-# na from both rows to the inverter gate and the li lane
-pad 3.98
-axt::rect locali 3.895 $pad_bottom 4.065 $lane_top
-axt::rect locali 4.73 0.395 4.90 $lane_top
-axt::rect locali 6.38 $pad_bottom 6.55 2.32
-axt::rect locali 3.895 $lane_bottom 6.55 $lane_top
+# na from both rows to the inverter gate, M9 and the li lane
+pad 3.86
+pad 6.02
+li_column 3.86 $pad_bottom $lane_top
+li_column 4.695 0.395 $lane_top
+li_column 6.345 $pad_bottom 2.32
+axt::rect locali 3.775 $lane_bottom 6.43 $lane_top
+axt::rect locali 5.935 $pad_bottom 6.43 $pad_top
 
 # pa from the strip to the AND gate M13
-axt::rect locali 3.335 $pad_bottom 3.725 $pad_top
+axt::rect locali 3.215 $pad_bottom 3.605 $pad_top
 
 # A
-pad_contact 5.16
-axt::mcon 5.16 $pad_y
-axt::rect metal1 5.015 0.445 5.305 1.28
+pad_contact 5.04
+axt::mcon 5.04 $pad_y
+axt::rect metal1 4.895 0.445 5.185 1.28
 
-# pa to the NAND on the M1 lane
-axt::mcon 3.64 $p_contact
-p_lane 3.64 6.10
-axt::rect metal1 5.90 $m1_bottom 6.10 2.225
-m1_lane 5.90 9.39
+# pb down from met2 to M23
+pad 5.54
+axt::mcon 5.54 $pad_y
+axt::rect metal1 5.395 1.05 5.685 1.90
+axt::via1 5.54 [track_y 3]
+
+# Y from met2 track 1
+axt::mcon 6.2 $n_contact
+axt::via1 6.2 [track_y 1]
+
+# pa to the NAND on the low met1 lane
+axt::mcon 3.52 $p_contact
+met1_p_lane 3.52 6.05
+axt::rect metal1 5.85 $low_lane_bottom 6.05 2.225
+met1_low_lane 5.85 9.085
 
 # NAND DEVICES
 # n: AN | M17 nbn | YN | M22 pb | nand_n | M21 pa | BN
-# p: BN | M19 na | nand_p | M20 nbn | YN    and    AN | M18 pb | YN | M16 pa | VPWR
-ndiff 7.305 9.69 0.6
-pdiff 6.88 8.155 0.9
-pdiff 8.425 9.69 0.9
-gate 7.165 7.315 $pad_bottom $full_top
-hvt 7.165 7.315 0.9
-axt::rect poly 6.505 $pad_bottom 7.315 $pad_top
-foreach {x1 x2} {7.59 7.74 8.71 8.86 9.255 9.405} {
+# p: BN | M19 na | nand_p | M20 nbn | YN    and    AN | M18 pb | YN | M16 pa | ynup | M24 nbn | VPWR
+ndiff 7.185 9.455 0.6
+pdiff 6.76 8.035 0.9
+pdiff 8.305 9.865 0.9
+gate 7.045 7.195 $pad_bottom $full_top
+hvt 7.045 7.195 0.9
+axt::rect poly 6.385 $pad_bottom 7.195 $pad_top
+foreach {x1 x2} {7.47 7.62 8.59 8.74 9.02 9.17} {
     gate $x1 $x2 $full_bottom $full_top
     hvt $x1 $x2 0.9
 }
+gate 9.43 9.58 $pad_bottom $full_top
+hvt 9.43 9.58 0.9
 
-pcon 7.025
-ncon 7.45
-ncon 8.01
-pcon 8.01
-pcon 8.57
-pcon 9.06
-to_vpwr 9.545
-ncon 9.545
+pcon 6.905
+ncon 7.33
+ncon 7.89
+pcon 7.89
+pcon 8.45
+pcon 8.88
+to_vpwr 9.72
+ncon 9.31
 
 # NAND GATES
 # M19 takes na straight from the literal's p-row contact.
-pad 6.64
-axt::rect locali 6.38 $pad_bottom 6.725 $pad_top
-pad 7.665
-pad 8.91
-pad 9.39
-pad_to_track 7.665 2
+pad 6.52
+axt::rect locali 6.26 $pad_bottom 6.605 $pad_top
+pad 7.545
+pad 8.57
+pad 9.085
+pad 9.565
+pad_to_track 7.545 2
 
-# pa is contacted from the M1 lane, so pb can pass under it to met2 east of the gate
-axt::rect locali 9.305 $pad_top 9.475 1.58
-axt::mcon 9.39 1.49
-axt::mcon 8.91 $pad_y
-axt::rect metal1 8.91 1.095 9.835 1.235
-axt::rect metal1 9.675 1.05 9.995 1.90
-axt::via1 9.835 [track_y 3]
+# pa from the low met1 lane
+li_column 9.085 $pad_top 1.58
+axt::mcon 9.085 1.49
+
+# pb from met2, clear of the pa contact
+axt::mcon 8.57 $pad_y
+axt::rect metal1 8.57 1.095 9.53 1.235
+axt::rect metal1 9.37 1.05 9.69 1.90
+axt::via1 9.53 [track_y 3]
+
+# nbn to M24 on li from the literal of BN
+li_column 9.565 $pad_top $lane_top
+axt::rect locali 9.48 $lane_bottom 10.37 $lane_top
 
 # NAND OUTPUT YN
 # YN and AN keep the p-row free above their strips, where the block router lands a via1.
-strip 8.01
-axt::rect locali 8.975 1.79 9.145 2.32
-axt::mcon 8.01 1.815
-axt::mcon 9.06 1.875
-m2_lane 8.01 9.06
+strip 7.89
+li_column 8.88 1.79 2.32
+axt::mcon 7.89 1.815
+axt::mcon 8.88 1.875
+met1_high_lane 7.89 8.88
 
 # NAND INPUT AN
-strip 8.57
-axt::mcon 7.45 $n_contact
-axt::mcon 8.57 $n_contact
-n_lane 7.45 8.57
+# AN steps left past the pb contact on its way between the rows.
+li_column 8.45 0.395 0.75
+axt::rect locali 8.145 0.58 8.535 0.75
+li_column 8.23 0.58 1.75
+axt::rect locali 8.145 1.58 8.535 1.75
+li_column 8.45 1.58 2.32
+axt::mcon 7.33 $n_contact
+axt::mcon 8.45 $n_contact
+met1_n_lane 7.33 8.45
 
 # NAND INPUT BN
 # BN runs under AN on met2 from the M19 contact, which li brings down past the diffusion.
-axt::rect locali 6.94 0.475 7.11 2.32
-axt::rect locali 6.86 0.475 7.11 0.75
-axt::mcon 6.945 $n_contact
-axt::via1 6.945 [track_y 1]
-met2_track 1 6.945 9.84
-axt::via1 9.84 [track_y 1]
-axt::rect locali 9.46 0.395 9.925 0.725
-axt::mcon 9.84 $n_contact
-n_lane 9.84 10.475
+li_column 6.905 0.475 2.32
+axt::rect locali 6.74 0.475 6.99 0.75
+axt::mcon 6.825 $n_contact
+axt::via1 6.825 [track_y 1]
+met2_track 1 6.825 9.31
+axt::via1 9.31 [track_y 1]
+axt::mcon 9.31 $n_contact
+met1_n_lane 9.31 10.575
 
 # LITERALS OF BN
 # n: VGND | M6 BN | nbn | M6 BN | VGND    and    VGND | M8 nbn | pb
 # p: nbn | M5 BN (L = 2) | VPWR | M7 nbn | pb
-ndiff 10.04 11.59 0.5
-ndiff 12.37 13.09 0.42
-pdiff 10.04 12.60 0.42
-pdiff 12.40 13.09 0.9
-gate 10.325 10.675 $full_bottom 1.965
-gate 10.955 11.305 $full_bottom 1.965
-gate 10.325 12.325 1.835 $full_top
-hvt 10.325 12.325 0.42
-gate 12.655 12.805 $full_bottom $full_top
-hvt 12.655 12.805 0.9
+ndiff 10.14 11.69 0.5
+ndiff 12.47 13.19 0.42
+pdiff 10.14 12.7 0.42
+pdiff 12.5 13.19 0.9
+gate 10.425 10.775 $full_bottom 1.965
+gate 11.055 11.405 $full_bottom 1.965
+gate 10.425 12.425 1.835 $full_top
+hvt 10.425 12.425 0.42
+gate 12.755 12.905 $full_bottom $full_top
+hvt 12.755 12.905 0.9
 
-to_vgnd 10.185
-pcon 10.185
-ncon 10.815
-to_vgnd 11.445
-to_vgnd 12.515
-to_vpwr 12.515
-ncon 12.945
-pcon 12.945
-strip 12.945
+to_vgnd 10.285
+pcon 10.285
+ncon 10.915
+to_vgnd 11.545
+to_vgnd 12.615
+to_vpwr 12.615
+ncon 13.045
+pcon 13.045
+strip 13.045
 
 # nbn to the inverter gate, the li lane and met2
-pad 12.605
-axt::rect locali 12.52 $pad_bottom 12.69 $lane_top
-axt::rect locali 10.73 0.395 10.90 $lane_top
-axt::rect locali 10.10 $lane_bottom 10.27 2.32
-axt::rect locali 10.10 $lane_bottom 12.69 $lane_top
-axt::mcon 11.70 1.605
-axt::rect metal1 11.54 0.82 11.86 1.72
-axt::via1 11.70 [track_y 2]
-met2_track 2 1.04 11.70
+pad 12.705
+li_column 12.705 $pad_bottom $lane_top
+li_column 10.915 0.395 $lane_top
+li_column 10.285 $lane_bottom 2.32
+axt::rect locali 10.2 $lane_bottom 12.79 $lane_top
+axt::mcon 11.8 1.605
+axt::rect metal1 11.64 0.82 11.96 1.72
+axt::via1 11.8 [track_y 2]
+met2_track 2 1.04 11.8
 
 # pb to met2
-axt::mcon 12.945 [track_y 3]
-axt::via1 12.945 [track_y 3]
-met2_track 3 4.45 12.945
+axt::mcon 13.045 [track_y 3]
+axt::via1 13.045 [track_y 3]
+met2_track 3 4.33 13.045
 
 # BN
-pad_contact 10.475
-axt::mcon 10.475 $pad_y
-axt::rect metal1 10.315 0.445 10.635 1.28
+pad_contact 10.575
+axt::mcon 10.575 $pad_y
+axt::rect metal1 10.415 0.445 10.735 1.28
 
 # PINS
-axt::pin A locali 5.075 $pad_bottom 5.245 $pad_top signal input
-axt::pin AN locali 8.485 1.02 8.655 1.35 signal input
-axt::pin B locali 2.995 1.02 3.165 1.35 signal input
-axt::pin BN locali 10.39 $pad_bottom 10.56 $pad_top signal input
+axt::pin A locali 4.955 $pad_bottom 5.125 $pad_top signal input
+axt::pin AN locali 8.145 1.02 8.315 1.35 signal input
+axt::pin B locali 2.875 1.02 3.045 1.35 signal input
+axt::pin BN locali 10.49 $pad_bottom 10.66 $pad_top signal input
 axt::pin Y locali 1.855 1.02 2.025 1.35 signal output
-axt::pin YN locali 7.925 1.02 8.095 1.35 signal output
+axt::pin YN locali 7.805 1.02 7.975 1.35 signal output
 
 axt::finish
