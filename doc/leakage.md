@@ -18,14 +18,14 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_pti_1 | A=0 | `!A` | 0.004156 | 0.008337 |
 | axt_pti_1 | A=1 | not written (level 1) | 1.288 | 1.673 |
 | axt_pti_1 | A=2 | `A` | 0.01099 | 0.01303 |
-| axt_and2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01355 | 0.04001 |
+| axt_and2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01355 | 0.03944 |
 | axt_and2n_1 | A=0 B=1 | not written (level 1) | 65.41 | 27.49 |
-| axt_and2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.01171 | 0.04785 |
+| axt_and2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.0117 | 0.04458 |
 | axt_and2n_1 | A=1 B=0 | not written (level 1) | 65.4 | 27.47 |
 | axt_and2n_1 | A=1 B=1 | not written (level 1) | 130.8 | 54.93 |
 | axt_and2n_1 | A=1 B=2 | not written (level 1) | 65.4 | 27.49 |
-| axt_and2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.009804 | 0.01903 |
+| axt_and2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.009805 | 0.01903 |
 | axt_and2n_1 | A=2 B=1 | not written (level 1) | 65.4 | 27.48 |
-| axt_and2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01089 | 0.03334 |
+| axt_and2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01088 | 0.03264 |
 | axt_fill_1 | none | `cell_leakage_power` | 0 | 0 |
 | axt_fill_2 | none | `cell_leakage_power` | 0 | 0 |
