@@ -20,6 +20,8 @@ set high_lane_bottom 1.745
 
 # CONTACT AND VIA SIZES
 set contact_half 0.085      ;# licon and mcon, as axt::contact draws them
+set pad_half 0.135          ;# poly around a licon (licon.8)
+set end_cap 0.13            ;# gate poly past the diffusion (poly.8)
 set li_reach 0.165          ;# li past a diffusion contact's centre along the row's height
 set lane_half 0.07          ;# met1 lanes and met2 tracks
 set via_half 0.13           ;# via1 pads, as axt::via1 draws them
@@ -82,7 +84,7 @@ proc hvt {x1 x2 width} {
 }
 
 proc pad {x} {
-    axt::rect poly [expr {$x - 0.135}] $::pad_bottom [expr {$x + 0.135}] $::pad_top
+    axt::rect poly [expr {$x - $::pad_half}] $::pad_bottom [expr {$x + $::pad_half}] $::pad_top
     pad_contact $x
 }
 
@@ -129,8 +131,8 @@ proc met1_high_lane {x1 x2} {
     met1_lane $x1 $x2 [expr {$::high_lane_bottom + $::lane_half}]
 }
 
-set full_bottom [expr {$n_bottom - 0.13}]
-set full_top [expr {$p_top + 0.13}]
+set full_bottom [expr {$n_bottom - $end_cap}]
+set full_top [expr {$p_top + $end_cap}]
 
 # AND DEVICES
 # n: Y | M11 nbn | A    and    Y | M12 pb | and_n | M13 pa | B
