@@ -284,13 +284,24 @@ Circuits" (section 4), with its complement for YN, and every literal inside the 
 
 - na = NTI(A) and nbn = NTI(BN), each an hvt pull-up over a two-finger nfet as in axt_nti_1.
 - pa = NOT na, which equals PTI(AN), and pb = NOT nbn, which equals PTI(B).
-- Y is pulled to VGND by an nfet on na. A reaches Y through a pfet on pb with an nfet partner on
-  nbn. B reaches Y through two nfets in series on pb and pa, with two pfet partners on nbn and na.
-- YN is pulled to VPWR by a pfet on pa. AN reaches YN through an nfet on nbn with a pfet partner on
-  pb. BN reaches YN through two pfets in series on na and nbn, with two nfet partners on pa and pb.
+- Y is pulled to VGND by two nfets in series, on na and pb. A reaches Y through a pfet on pb with an
+  nfet partner on nbn. B reaches Y through two nfets in series on pb and pa, with two pfet partners on
+  nbn and na.
+- YN is pulled to VPWR by two hvt pfets in series, on pa and nbn. AN reaches YN through an nfet on nbn
+  with a pfet partner on pb. BN reaches YN through two pfets in series on na and nbn, with two nfet
+  partners on pa and pb.
 
 Every partner is gated from a binary literal, never from a ternary rail (review finding R8). The cell
-is 29 sites (13.34 x 2.72 um) with no taps of its own, and it has 22 devices or 24 transistors.
+is 29 sites (13.34 x 2.72 um) with no taps of its own, and it has 24 devices or 26 transistors.
+
+Each output conducts through exactly one path at every input vector (review finding R15). The first
+cell pulled Y down on na alone, so at (0, 2) Y had both the pull-down and the pass pair from A, and
+YN likewise had its pull-up and the pass pair from AN. That cell passed its own truth bench, but a
+second copy driven on A/AN from its Y/YN held A at 0.394 V (tt) after a step from 0 to 1, under the
+NTI's switching point. The series nfet M23 on pb and the series hvt pfet M24 on nbn remove the second
+path. They share diffusion with the devices they extend (nodes ydn and ynup), and the cell keeps its
+29 sites: M9 and M23 sit beside the literals of A and reach Y on met2, and M24 sits at the VPWR end
+of the NAND's pull-up.
 
 ### Bench
 
@@ -355,14 +366,31 @@ in 29 sites beside the two 2 um NTI pull-ups. The NTIs are kept as in tech/level
 | M2, M6 | NTI pull-downs | nfet_01v8 | 2 x 0.5/0.35 |
 | M3, M7 | pull-ups of pa and pb | pfet_01v8_hvt | 0.9/0.15 |
 | M4, M8 | pull-downs of pa and pb | nfet_01v8 | 0.42/0.15 |
-| M9 | Y to VGND on na | nfet_01v8 | 0.6/0.15 |
+| M9, M23 | Y to VGND in series, on na and pb | nfet_01v8 | 0.6/0.15 |
 | M10, M11 | A to Y on pb (pfet) and nbn (nfet) | both | 0.9/0.15, 0.6/0.15 |
 | M12, M13 | B to Y, nfets on pb and pa | nfet_01v8 | 0.6/0.15 |
 | M14, M15 | B to Y, pfets on nbn and na | pfet_01v8_hvt | 0.9/0.15 |
-| M16 | YN to VPWR on pa | pfet_01v8_hvt | 0.9/0.15 |
+| M16, M24 | YN to VPWR in series, on pa and nbn | pfet_01v8_hvt | 0.9/0.15 |
 | M17, M18 | AN to YN on nbn (nfet) and pb (pfet) | both | 0.6/0.15, 0.9/0.15 |
 | M19, M20 | BN to YN, pfets on na and nbn | pfet_01v8_hvt | 0.9/0.15 |
 | M21, M22 | BN to YN, nfets on pa and pb | nfet_01v8 | 0.6/0.15 |
+
+M23 and M24 take the widths of the devices they extend, which are the widest single fingers the row
+allows. In each pair the device on the literal of A sits at the output and the device on the literal
+of B at the rail, so the node between them already sits at the rail when A switches. We compared the
+new cell with the first one in its truth bench (`signoff run signoff/axtern.toml --only spec`) and in
+the Liberty tables that `make cells` writes, taking the largest entry of each delay table:
+
+| figure | first cell | with M23 and M24 |
+|---|---|---|
+| worst swing error, truth_and2n (tt, ss) | 2.3e-6, 1.3e-5 % | 4.2e-6, 1.25e-5 % |
+| worst static current, truth_and2n (tt, ss) | 0.0727, 0.0343 uA | 0.0727, 0.0343 uA |
+| A or AN to YN rise, worst (tt, ss) | 3.88, 5.99 ns | 4.87, 7.43 ns |
+| B or BN to Y rise, worst (tt, ss) | 3.30, 5.47 ns | 3.59, 6.01 ns |
+| A or AN to Y fall, worst (tt, ss) | 3.61, 5.79 ns | 3.91, 6.33 ns |
+
+Every other delay table moved by 6% or less. The rise of YN from A, which the two series pfets carry,
+grew most. A second finger for either pfet would need a column that the row does not have.
 
 ### 2 -> 1 edges at ss 25 C
 
@@ -372,44 +400,46 @@ cell was run with `sizing.py extracted --netlist build/extracted/axt_and2n_1.spi
 
 | output, from -> vector | schematic, VMID 0.737 | extracted, VMID 0.695 | extracted, VMID 0.737 | extracted, VMID 0.797 |
 |---|---|---|---|---|
-| YN, (0, 0) -> (1, 1) | 9.72 | 13.72 | 12.62 | 12.22 |
-| YN, (0, 0) -> (1, 2) | 4.74 | 11.80 | 8.75 | 9.55 |
-| YN, (0, 0) -> (2, 1) | 7.66 | 5.97 | 8.72 | 10.52 |
-| Y, (2, 2) -> (1, 1) | 0.32 | 0.52 | 7.47 | 9.16 |
-| Y, (2, 2) -> (1, 2) | 3.07 | 2.22 | 3.47 | 4.51 |
-| Y, (2, 2) -> (2, 1) | 9.82 | 14.57 | 12.96 | 12.26 |
+| YN, (0, 0) -> (1, 1) | 9.72 | 13.26 | 12.37 | 12.12 |
+| YN, (0, 0) -> (1, 2) | 5.39 | 12.50 | 9.50 | 10.35 |
+| YN, (0, 0) -> (2, 1) | 7.66 | 5.91 | 8.72 | 10.52 |
+| Y, (2, 2) -> (1, 1) | 2.47 | 0.67 | 7.22 | 8.32 |
+| Y, (2, 2) -> (1, 2) | 3.01 | 2.76 | 4.07 | 4.97 |
+| Y, (2, 2) -> (2, 1) | 10.16 | 15.96 | 13.97 | 13.12 |
 
 The two slowest edges are those where a literal input moves from 0 or 2 to VMID and its NTI must
 switch with only VMID on the nfet gate. They are slower with the lower VMID, unlike the two series
 pairs of review finding R13. The edge of YN for (2, 1), which the two series pairs carry, is slower
-with the higher VMID, as R13 found. The slowest extracted edge at ss 25 C is 3.1 ns slower than the
-schematic's (12.96 against 9.82 ns). At ss 100 C the slowest extracted edge is 8.19 ns, and at tt it
-is 4.33 ns.
+with the higher VMID, as R13 found. The slowest extracted edge at ss 25 C is 3.8 ns slower than the
+schematic's (13.97 against 10.16 ns). At ss 100 C the slowest extracted edge is 8.89 ns, and at tt it
+is 4.73 ns. The first cell, without M23 and M24, gave 12.96, 8.19 and 4.33 ns in the same runs. Y
+now also carries its met2 route to M9, which adds to the load on every edge of Y.
 
-After extraction every settled output still meets the swing rule. The worst is YN for (1, 1) entered
-from (0, 0) at ss 25 C with VMID at 0.797 V, 3.84% of VDD from its level after 30 ns, because that
+After extraction every settled output still meets the swing rule. The worst is Y for (2, 1) entered
+from (2, 2) at ss 25 C with VMID at 0.797 V, 4.28% of VDD from its level after 30 ns, because that
 edge still has a slow tail.
 
 ### Hold time
 
 The same runs print the worst distance of any output from its level at shorter times after the input
-step, in % of VDD. A truth bench must hold each vector for at least 15 ns to meet the swing rule at
-ss 25 C, and 20 ns leaves 3.2% of VDD to spare. At tt every output is settled after 10 ns.
+step, in % of VDD. A truth bench must hold each vector for at least 20 ns to meet the swing rule at
+ss 25 C, which leaves 2.8% of VDD to spare. At 15 ns the low VMID misses it (12.72%). At tt every
+output is settled after 10 ns.
 
 | point | VMID (V) | 10 ns | 15 ns | 20 ns | 30 ns |
 |---|---|---|---|---|---|
-| ss25_low | 0.695 | 27.50 | 9.09 | 0.75 | 0.01 |
-| ss25 | 0.737 | 14.13 | 7.67 | 2.90 | 0.11 |
-| ss25_high | 0.797 | 12.22 | 8.73 | 6.78 | 3.84 |
-| ss100_low | 0.695 | 2.67 | 0.01 | 0.00 | 0.00 |
-| ss100 | 0.737 | 6.67 | 0.08 | 0.00 | 0.00 |
-| ss100_high | 0.797 | 5.90 | 0.65 | 0.15 | 0.01 |
+| ss25_low | 0.695 | 35.32 | 12.72 | 2.12 | 0.01 |
+| ss25 | 0.737 | 15.52 | 8.90 | 4.01 | 0.21 |
+| ss25_high | 0.797 | 13.22 | 9.14 | 7.21 | 4.28 |
+| ss100_low | 0.695 | 7.18 | 0.04 | 0.00 | 0.00 |
+| ss100 | 0.737 | 8.68 | 0.29 | 0.01 | 0.00 |
+| ss100_high | 0.797 | 9.01 | 0.90 | 0.20 | 0.01 |
 
 These figures are for the extracted cell (`sizing.py extracted --netlist build/extracted/axt_and2n_1.spice`).
 
 ### Transistor count
 
 `build/venv/bin/python -m axtern.count axt_and2n_1` reads build/cells/axt_and2n_1.spice, follows
-calls into subcircuits of the same file, multiplies by m and prints `transistors = 24`. Sign-off runs
-it as the bench count_and2n, which also counts the extracted netlist (`drawn_transistors = 24`). The
+calls into subcircuits of the same file, multiplies by m and prints `transistors = 26`. Sign-off runs
+it as the bench count_and2n, which also counts the extracted netlist (`drawn_transistors = 26`). The
 locked row and2n_transistors (at most 16) fails on it and stays on signoff/pending.
