@@ -301,10 +301,11 @@ pad_to_track 7.545 2
 li_column 9.085 $pad_top 1.58
 axt::mcon 9.085 1.49
 
-# pb from met2, clear of the pa contact
-axt::mcon 8.57 $pad_y
-axt::rect metal1 8.57 1.095 9.53 1.235
-axt::rect metal1 9.37 1.05 9.69 1.90
+# pb from met2, clear of the pa contact and of the AN pin
+axt::rect locali 8.485 $pad_bottom 8.83 $pad_top
+axt::mcon 8.745 1.085
+axt::rect metal1 8.745 1.03 9.53 1.17
+axt::rect metal1 9.37 1.03 9.69 1.90
 axt::via1 9.53 [track_y 3]
 
 # nbn to M24 on li from the literal of BN
@@ -312,12 +313,15 @@ li_column 9.565 $pad_top $lane_top
 axt::rect locali 9.48 $lane_bottom 10.37 $lane_top
 
 # NAND OUTPUT YN
-# YN and AN keep the p-row free above their strips, where the block router lands a via1.
+# YN and AN keep the p-row free above their strips, where the block router lands a via1. The mcon
+# on the second YN contact sits east of it, on the router's li grid (x = 0.23 + 0.46 k, y = 0.17 +
+# 0.34 k), because a router mcon that half overlaps ours fails ct.1 in the routed block.
 strip 7.89
 li_column 8.88 1.79 2.32
+axt::rect locali 8.795 1.785 9.055 1.955
 axt::mcon 7.89 1.815
-axt::mcon 8.88 1.875
-met1_high_lane 7.89 8.88
+axt::mcon 8.97 1.87
+met1_high_lane 7.89 8.97
 
 # NAND INPUT AN
 # AN steps left past the pb contact on its way between the rows.
