@@ -400,9 +400,9 @@ cell was run with `sizing.py extracted --netlist build/extracted/axt_and2n_1.spi
 
 | output, from -> vector | schematic, VMID 0.737 | extracted, VMID 0.695 | extracted, VMID 0.737 | extracted, VMID 0.797 |
 |---|---|---|---|---|
-| YN, (0, 0) -> (1, 1) | 9.72 | 13.26 | 12.37 | 12.12 |
+| YN, (0, 0) -> (1, 1) | 9.72 | 13.26 | 12.42 | 12.16 |
 | YN, (0, 0) -> (1, 2) | 5.39 | 12.50 | 9.50 | 10.35 |
-| YN, (0, 0) -> (2, 1) | 7.66 | 5.91 | 8.72 | 10.52 |
+| YN, (0, 0) -> (2, 1) | 7.66 | 5.97 | 8.72 | 10.52 |
 | Y, (2, 2) -> (1, 1) | 2.47 | 0.67 | 7.22 | 8.32 |
 | Y, (2, 2) -> (1, 2) | 3.01 | 2.76 | 4.07 | 4.97 |
 | Y, (2, 2) -> (2, 1) | 10.16 | 15.96 | 13.97 | 13.12 |
@@ -416,24 +416,24 @@ is 4.73 ns. The first cell, without M23 and M24, gave 12.96, 8.19 and 4.33 ns in
 now also carries its met2 route to M9, which adds to the load on every edge of Y.
 
 After extraction every settled output still meets the swing rule. The worst is Y for (2, 1) entered
-from (2, 2) at ss 25 C with VMID at 0.797 V, 4.28% of VDD from its level after 30 ns, because that
+from (2, 2) at ss 25 C with VMID at 0.797 V, 4.29% of VDD from its level after 30 ns, because that
 edge still has a slow tail.
 
 ### Hold time
 
 The same runs print the worst distance of any output from its level at shorter times after the input
 step, in % of VDD. A truth bench must hold each vector for at least 20 ns to meet the swing rule at
-ss 25 C, which leaves 2.8% of VDD to spare. At 15 ns the low VMID misses it (12.72%). At tt every
+ss 25 C, which leaves 2.8% of VDD to spare. At 15 ns the low VMID misses it (12.75%). At tt every
 output is settled after 10 ns.
 
 | point | VMID (V) | 10 ns | 15 ns | 20 ns | 30 ns |
 |---|---|---|---|---|---|
-| ss25_low | 0.695 | 35.32 | 12.72 | 2.12 | 0.01 |
-| ss25 | 0.737 | 15.52 | 8.90 | 4.01 | 0.21 |
-| ss25_high | 0.797 | 13.22 | 9.14 | 7.21 | 4.28 |
-| ss100_low | 0.695 | 7.18 | 0.04 | 0.00 | 0.00 |
-| ss100 | 0.737 | 8.68 | 0.29 | 0.01 | 0.00 |
-| ss100_high | 0.797 | 9.01 | 0.90 | 0.20 | 0.01 |
+| ss25_low | 0.695 | 35.39 | 12.75 | 2.13 | 0.01 |
+| ss25 | 0.737 | 15.53 | 8.91 | 4.01 | 0.21 |
+| ss25_high | 0.797 | 13.23 | 9.14 | 7.21 | 4.29 |
+| ss100_low | 0.695 | 7.21 | 0.04 | 0.00 | 0.00 |
+| ss100 | 0.737 | 8.69 | 0.29 | 0.01 | 0.00 |
+| ss100_high | 0.797 | 9.04 | 0.90 | 0.20 | 0.01 |
 
 These figures are for the extracted cell (`sizing.py extracted --netlist build/extracted/axt_and2n_1.spice`).
 
