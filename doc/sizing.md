@@ -388,9 +388,12 @@ the Liberty tables that `make cells` writes, taking the largest entry of each de
 | A or AN to YN rise, worst (tt, ss) | 3.88, 5.99 ns | 4.87, 7.43 ns |
 | B or BN to Y rise, worst (tt, ss) | 3.30, 5.47 ns | 3.59, 6.01 ns |
 | A or AN to Y fall, worst (tt, ss) | 3.61, 5.79 ns | 3.91, 6.33 ns |
+| A rise capacitance (tt, ss) | 35.2, 25.3 fF | 15.4, 14.5 fF |
 
 Every other delay table moved by 6% or less. The rise of YN from A, which the two series pfets carry,
 grew most. A second finger for either pfet would need a column that the row does not have.
+The rise capacitance of A fell by more than half, because A 0 -> 1 with B at 2 no longer drives Y
+against the pull-down while the NTI of A switches.
 
 ### 2 -> 1 edges at ss 25 C
 
