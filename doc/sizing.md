@@ -392,7 +392,7 @@ the Liberty tables that `make cells` writes, taking the largest entry of each de
 
 Every other delay table moved by 6% or less. The rise of YN from A, which the two series pfets carry,
 grew most. A second finger for either pfet would need a column that the row does not have.
-The rise capacitance of A fell by more than half, because A 0 -> 1 with B at 2 no longer drives Y
+The rise capacitance of A fell, because A 0 -> 1 with B at 2 no longer drives Y
 against the pull-down while the NTI of A switches.
 
 ### 2 -> 1 edges at ss 25 C
