@@ -16,8 +16,12 @@ class EvaluationError(ValueError):
     """A network that cannot be evaluated, or an unknown cell."""
 
 
-class ConflictError(EvaluationError):
-    """Two sources on at once with different levels."""
+class PathError(EvaluationError):
+    """More than one path conducting to an output at one vector."""
+
+
+class ConflictError(PathError):
+    """Paths on at once that pass different levels."""
 
 
 class HighImpedanceError(EvaluationError):
@@ -73,6 +77,7 @@ class Cell:
     name: str
     inputs: tuple               # independent inputs, first most significant
     network: Network
+    output_rails: dict = field(default_factory=dict)  # output -> its dual-rail partner, both ways
 
 
 def n(gate, threshold=None):
@@ -270,24 +275,47 @@ def transmits(network, branch, inputs):
 
 
 def evaluate(network, inputs):
-    """Output levels for one input vector, by transmission and union."""
+    """Output levels for one input vector, by transmission and union.
+
+    Exactly one path may conduct to each output. A second path is refused even where it passes the
+    same level, because a pass input then sees the cell's own pull against the cell that drives it.
+    """
     validate(network)
     check_vector(network, inputs)
     outputs = {}
     for output, branches in network.outputs.items():
-        passed = {}
-        for branch in branches:
-            if transmits(network, branch, inputs):
-                source = branch.source
-                level = source if isinstance(source, int) else signal_level(network, source, inputs)
-                passed.setdefault(level, source)
-        if not passed:
+        paths = [branch for branch in branches if transmits(network, branch, inputs)]
+        if not paths:
             raise HighImpedanceError(f"output {output} floats at {_vector_text(inputs)}")
-        if len(passed) > 1:
-            sources = ", ".join(f"{source} ({level})" for level, source in sorted(passed.items()))
-            raise ConflictError(f"output {output} at {_vector_text(inputs)}: sources {sources} on at once")
-        outputs[output] = next(iter(passed))
+        levels = {source_level(network, path.source, inputs) for path in paths}
+        if len(levels) > 1:
+            raise ConflictError(f"output {output} at {_vector_text(inputs)}: sources {_paths_text(paths)} "
+                                f"on at once")
+        if len(paths) > 1:
+            raise PathError(f"output {output} at {_vector_text(inputs)}: {len(paths)} paths conduct, "
+                            f"{_paths_text(paths)}")
+        outputs[output] = levels.pop()
     return outputs
+
+
+def source_level(network, source, inputs):
+    return source if isinstance(source, int) else signal_level(network, source, inputs)
+
+
+def path_text(branch):
+    if not branch.switches:
+        return f"{branch.source} tied"
+    switches = []
+    for switch in branch.switches:
+        if isinstance(switch, Pair):
+            switches.append(f"pair {switch.n.gate}/{switch.p.gate}")
+        else:
+            switches.append(f"{switch.kind}fet {switch.gate}")
+    return f"{branch.source} through {' and '.join(switches)}"
+
+
+def _paths_text(paths):
+    return ", ".join(f"[{path_text(path)}]" for path in paths)
 
 
 def check_vector(network, inputs):
@@ -474,16 +502,17 @@ AND2N_LITERALS = {
     "pb": Literal("not", "nbn"),    # PTI(B)
 }
 
-# AND/NAND with transmission pairs
+# AND/NAND with transmission pairs. The rail terms also need B below 2, so that at (0, 2) only the A
+# pair drives Y and YN.
 AND2N = Network(
     outputs={
         "Y": (
-            Branch(0, (n("na"),)),
+            Branch(0, (n("na"), n("pb"))),
             Branch("A", (pair("nbn", "pb"),)),
             Branch("B", (pair("pb", "nbn"), pair("pa", "na"))),
         ),
         "YN": (
-            Branch(2, (p("pa"),)),
+            Branch(2, (p("pa"), p("nbn"))),
             Branch("AN", (pair("nbn", "pb"),)),
             Branch("BN", (pair("pb", "nbn"), pair("pa", "na"))),
         ),
@@ -492,7 +521,8 @@ AND2N = Network(
     complements=DUAL_RAIL,
 )
 
-# AND/NAND as the synthesis paper draws it (eq. 14, Fig. 3(c)), 8 pass devices
+# AND/NAND as the synthesis paper draws it (eq. 14, Fig. 3(c)), 8 pass devices. It has two paths to
+# each output at (0, 2), so evaluate refuses it; it is kept for the paper's count.
 AND2N_NO_PARTNERS = Network(
     outputs={
         "Y": (
@@ -519,7 +549,7 @@ CELLS = {
     "axt_nti_1": Cell("axt_nti_1", ("A",), NTI),
     "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
-    "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N),
+    "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N, rails(("Y", "YN"))),
 }
 
 
@@ -527,6 +557,21 @@ def cell(name):
     if name not in CELLS:
         raise EvaluationError(f"unknown cell {name!r}; known: {', '.join(CELLS)}")
     return CELLS[name]
+
+
+def dual_rail_cells():
+    """Names of the cells whose outputs are dual-rail pairs, in the order of CELLS."""
+    return [name for name, entry in CELLS.items() if entry.output_rails]
+
+
+def pass_inputs(cell_name):
+    """Independent inputs of a cell that a branch passes, directly or through the partner rail."""
+    chosen = cell(cell_name)
+    network = chosen.network
+    sources = {branch.source for branches in network.outputs.values() for branch in branches
+               if isinstance(branch.source, str)}
+    return tuple(pin for pin in chosen.inputs
+                 if pin in sources or network.complements.get(pin) in sources)
 
 
 def truth_table(cell_name):

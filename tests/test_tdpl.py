@@ -33,9 +33,8 @@ def test_tiem():
     assert tdpl.transistor_count("axt_tiem_1") == 0
 
 
-@pytest.mark.parametrize("network", [tdpl.AND2N, tdpl.AND2N_NO_PARTNERS], ids=["partners", "no_partners"])
-def test_and2n_is_min_and_its_complement(network):
-    table = tdpl.network_table(network, ("A", "B"))
+def test_and2n_is_min_and_its_complement():
+    table = tdpl.network_table(tdpl.AND2N, ("A", "B"))
     assert len(table) == 9
     for inputs, outputs in table:
         assert inputs["AN"] == 2 - inputs["A"] and inputs["BN"] == 2 - inputs["B"]
@@ -72,9 +71,91 @@ def test_conflict_in_both_orders(first, second):
         tdpl.evaluate(network, {"A": 2})
 
 
-def test_equal_sources_on_together_are_no_conflict():
+# ONE PATH PER OUTPUT
+
+# AND/NAND before the one-path change: the rail terms lack the series device on B
+OLD_AND2N = Network(
+    outputs={
+        "Y": (
+            Branch(0, (n("na"),)),
+            Branch("A", (pair("nbn", "pb"),)),
+            Branch("B", (pair("pb", "nbn"), pair("pa", "na"))),
+        ),
+        "YN": (
+            Branch(2, (p("pa"),)),
+            Branch("AN", (pair("nbn", "pb"),)),
+            Branch("BN", (pair("pb", "nbn"), pair("pa", "na"))),
+        ),
+    },
+    literals=tdpl.AND2N_LITERALS,
+    complements=tdpl.DUAL_RAIL,
+)
+
+
+def test_two_terms_to_one_level_refused():
     network = Network({"Y": (Branch(0, (n("A", 0.5),)), Branch(0, (n("A", 1.5),)), Branch(2, (p("A", 0.5),)))})
-    assert tdpl.evaluate(network, {"A": 2}) == {"Y": 0}
+    assert tdpl.evaluate(network, {"A": 0}) == {"Y": 2}
+    assert tdpl.evaluate(network, {"A": 1}) == {"Y": 0}
+    with pytest.raises(tdpl.PathError, match=r"output Y at A=2: 2 paths conduct, \[0 through nfet A\], "
+                                             r"\[0 through nfet A\]$"):
+        tdpl.evaluate(network, {"A": 2})
+
+
+def test_old_and2n_refused_at_0_2():
+    vector = {"A": 0, "AN": 2, "B": 2, "BN": 0}
+    with pytest.raises(tdpl.PathError) as refusal:
+        tdpl.evaluate(OLD_AND2N, vector)
+    message = str(refusal.value)
+    assert message == ("output Y at A=0 AN=2 B=2 BN=0: 2 paths conduct, "
+                       "[0 through nfet na], [A through pair nbn/pb]")
+    assert "\n" not in message
+    assert not isinstance(refusal.value, tdpl.ConflictError)
+
+
+def test_old_and2n_refused_by_truth_table(monkeypatch):
+    monkeypatch.setitem(tdpl.CELLS, "axt_and2n_1", tdpl.Cell("axt_and2n_1", ("A", "B"), OLD_AND2N))
+    with pytest.raises(tdpl.PathError, match="output Y at A=0 AN=2 B=2 BN=0"):
+        tdpl.truth_table("axt_and2n_1")
+
+
+def test_one_path_and2n_has_one_path_at_every_vector():
+    for vector in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
+        for output, branches in tdpl.AND2N.outputs.items():
+            on = [branch for branch in branches if tdpl.transmits(tdpl.AND2N, branch, vector)]
+            assert len(on) == 1, (output, vector)
+
+
+def test_one_path_and2n_series_devices():
+    assert tdpl.AND2N.outputs["Y"][0] == Branch(0, (n("na"), n("pb")))
+    assert tdpl.AND2N.outputs["YN"][0] == Branch(2, (p("pa"), p("nbn")))
+    assert tdpl.evaluate(tdpl.AND2N, {"A": 0, "AN": 2, "B": 2, "BN": 0}) == {"Y": 0, "YN": 2}
+
+
+def test_transmission_pair_is_one_switch():
+    # both devices of the pair conduct at A=1 with the literal at 2, and that is still one path
+    network = Network({"Y": (Branch("A", (pair("nbn", "pb"),)), Branch(0, (n("pb"),)))},
+                      {"nbn": Literal("nti", "BN"), "pb": Literal("not", "nbn")}, tdpl.DUAL_RAIL)
+    vector = {"A": 1, "AN": 1, "B": 2, "BN": 0}
+    switch = network.outputs["Y"][0].switches[0]
+    assert all(tdpl.conducts(network, device, vector) for device in tdpl.devices_of(switch))
+    assert tdpl.evaluate(network, vector) == {"Y": 1}
+
+
+def test_paper_and2n_refused_at_0_2():
+    with pytest.raises(tdpl.PathError, match=r"output Y at A=0 AN=2 B=2 BN=0: 2 paths conduct, "
+                                             r"\[0 through nfet na\], \[A through pfet pb\]"):
+        tdpl.evaluate(tdpl.AND2N_NO_PARTNERS, {"A": 0, "AN": 2, "B": 2, "BN": 0})
+
+
+def test_conflict_is_a_path_error():
+    assert issubclass(tdpl.ConflictError, tdpl.PathError)
+    assert issubclass(tdpl.PathError, tdpl.EvaluationError)
+
+
+def test_dual_rail_cells_and_pass_inputs():
+    assert tdpl.dual_rail_cells() == ["axt_and2n_1"]
+    assert tdpl.pass_inputs("axt_and2n_1") == ("A", "B")
+    assert tdpl.pass_inputs("axt_nti_1") == ()
 
 
 def test_high_impedance():
@@ -206,7 +287,7 @@ def test_dual_of_and_is_or():
     result = tdpl.dual(tdpl.AND2N)
     assert result.literals["na"] == Literal("pti", "A")
     assert result.literals["pa"] == Literal("not", "na")
-    assert result.outputs["Y"][0] == Branch(2, (p("na"),))
+    assert result.outputs["Y"][0] == Branch(2, (p("na"), p("pb")))
     assert result.outputs["Y"][1] == Branch("A", (pair("pb", "nbn"),))
     for inputs, outputs in tdpl.network_table(result, ("A", "B")):
         high = max(inputs["A"], inputs["B"])
@@ -241,8 +322,9 @@ def test_dual_rail_cells_use_nti_literals_only():
 def test_count_by_hand():
     # 4 pass devices for AND, 4 for NAND, four 2-device literals: 8 + 8 = 16
     assert tdpl.count(tdpl.AND2N_NO_PARTNERS) == 16
-    # partners add 1 on the A path and 2 on the B path of each output: 16 + 2 * 3 = 22
-    assert tdpl.transistor_count("axt_and2n_1") == 22
+    # partners add 1 on the A path and 2 on the B path of each output, and one path per output adds a
+    # series device to each rail term: 16 + 2 * 3 + 2 = 24
+    assert tdpl.transistor_count("axt_and2n_1") == 24
     assert tdpl.transistor_count("axt_nti_1") == 2
 
 
@@ -302,9 +384,7 @@ def outputs_through_literals(network, vector):
 
 @pytest.mark.parametrize("fixture, network", [
     ("gates_table1.csv", tdpl.AND2N),
-    ("gates_table1.csv", tdpl.AND2N_NO_PARTNERS),
     ("gates_table2.csv", tdpl.dual(tdpl.AND2N)),
-    ("gates_table2.csv", tdpl.dual(tdpl.AND2N_NO_PARTNERS)),
 ])
 def test_gates_nand_and_nor_tables(fixture, network):
     table = tdpl.read_table(FIXTURES / fixture)
