@@ -285,11 +285,12 @@ class Reading:
         return truth.read_level(self.voltage, vdd, vmid) != self.level or self.drift_mv > DRIFT_LIMIT_MV
 
     def text(self, vdd, vmid):
-        before = self.case.source[self.step - 1] if self.step else None
-        step = f"step {self.step} ({'start' if before is None else f'{before} to {self.case.source[self.step]}'})"
+        change = f"{SEQUENCE[self.step - 1]} to {SEQUENCE[self.step]}" if self.step else "start"
         read = truth.read_level(self.voltage, vdd, vmid)
-        return (f"{self.case.label}, {step}: stage {self.stage} {self.output} at {self.voltage:.4f} V "
-                f"reads {'none' if read is None else read}, expected {self.level}, drift {self.drift_mv:.2f} mV")
+        return (f"{self.case.label}, driver {change}: stage {self.stage} {self.output} "
+                f"at {self.voltage:.4f} V "
+                f"reads {'none' if read is None else read}, expected {self.level}, "
+                f"drift {self.drift_mv:.2f} mV")
 
 
 def readings(cases_to_run, figures):

@@ -126,6 +126,11 @@ def test_wrong_level_counts():
     assert not reading(0.0, level=0).wrong(VDD, VMID)
 
 
+def test_reading_text():
+    assert reading(0.3944).text(VDD, VMID) == ("axt_and2n_1 to axt_and2n_1 on A B=0, 2 deep, driver 0 to 1: "
+                                               "stage 1 Y at 0.3944 V reads none, expected 1, drift 0.00 mV")
+
+
 def test_unsettled_output_counts():
     assert not reading(VMID, drift_mv=chain.DRIFT_LIMIT_MV - 0.01).wrong(VDD, VMID)
     assert reading(VMID, drift_mv=chain.DRIFT_LIMIT_MV + 0.01).wrong(VDD, VMID)
@@ -157,7 +162,8 @@ def figures_text(shift_v=0.0):
                     if not lines:
                         value += shift_v
                     for kind in ("watch", "end"):
-                        lines.append(f"{chain.figure_name(kind, case_index, step, stage_index, output)} = {value!r}")
+                        name = chain.figure_name(kind, case_index, step, stage_index, output)
+                        lines.append(f"{name} = {value!r}")
     return "\n".join(lines) + "\n"
 
 
