@@ -199,6 +199,66 @@ with ngspice. The findings and their fixes follow.
      - the count bench count_and2n
      - open: the pair has 24 transistors with NTI-only literals, not the 19 the review estimated
 
+Review of the one-path change
+-----------------------------
+
+After the central cells landed, a chain of two extracted axt_and2n_1 was run as a check that no truth
+bench makes, because each truth bench drives its cell from ideal sources. One reviewer with no part in
+the change then worked cases through it with ngspice on the schematic and extracted netlists, and the
+findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 25 23 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - R15
+     - high
+     - One axt_and2n_1 drives the A/AN of another with B at 2, and A steps from 0 to 1. Y of the first
+       cell had two paths at (0, 2), the pull-down on NTI(A) and the pass pair from A, so the driving
+       pair and the driven pull-down form a divider below the NTI's switching point and keep that
+       pull-down on.
+     - One conducting path per output at every vector. Y's pull-down also needs PTI(B) and YN's pull-up
+       NTI(BN), a series device each.
+     - The evaluator refuses a second conducting path (tests/test_tdpl.py, the first AND/NAND refused
+       at (0, 2)). The chain bench (doc/chain.md) and the locked row chain_wrong at tt and ss, 25 and
+       100 C.
+     - open: on main's cell chain_wrong is 52, 54, 54 and 54 at tt 25 C, tt 100 C, ss 25 C and ss
+       100 C, with the driven A at 0.3944 V (tt 25 C) and 0.3198 V (ss 25 C) against VMID 0.8048 and
+       0.7369 V
+   * - R16
+     - high
+     - Eq. 16 of the synthesis paper read as a network gives mul3's Y two paths at (0, 1) and two
+       pull-downs at (0, 0). Fed from the fixed AND/NAND with y = 1, x held at 0.468 V (tt) and 0.378 V
+       (ss 25 C) after a step from 0 to 1.
+     - axt_mul3_1 keeps the function with disjoint terms and passes one input only. K drives literals
+       only.
+     - the evaluator's refusal on mul3's network, the chain bench on its pass inputs (one link in
+       benches/chain/links.toml), and the lane truth bench.
+     - open: axt_mul3_1 not in the evaluator yet
+   * - R17
+     - medium
+     - axt_and2n_1 already fills 29 sites (13.34 um) with diffusion from x = 0.185 to 13.09 um, so
+       the two series devices have no free column, and or2n needs the same two.
+     - The series devices share diffusion with the devices they extend (nodes ydn and ynup) within 29
+       sites, or the cell carries its own taps.
+     - the LEF step's width check, drc and abutment.
+     - open: the redrawn cell is not on this branch
+   * - R18
+     - low
+     - A transmission pair passing VMID has two devices that both conduct, so counting device by device
+       would refuse every pair.
+     - A path is one term, a source and the product of its switches, and a transmission pair is one
+       switch.
+     - tests/test_tdpl.py accepts a lone pair with both devices on and refuses two terms to the same
+       level.
+     - met
+
 Planted faults
 --------------
 
@@ -217,6 +277,10 @@ that passes on the product to fail on the copy.
      - tests/faults/tiem_vmid_via_removed.patch leaves out the via1 between the TM path and the VMID
        strap of axt_tiem_1
      - lvs: the layout's res_generic_m1 has no end on VMID
+   * - and2n_pulldown_restored
+     - tests/faults/and2n_pulldown_restored.patch puts back the pull-down of Y and the pull-up of YN
+       without their series devices on B, as in the first axt_and2n_1
+     - spec chain_wrong (the chain bench)
    * - and2n_outputs_swapped
      - tests/faults/and2n_outputs_swapped.patch swaps Y and YN of axt_and2n_1 in the schematic and the
        layout, so the two views still agree
