@@ -21,9 +21,9 @@ EDGE_NS = 0.1
 DRIFT_LIMIT_MV = truth.DRIFT_LIMIT_MV
 SIGNOFF_KEYS = bench.KEYS + ("SIGNOFF_CORNER",)
 
-# Each level is held 1 us and read at its end. The review's closest chain still had 134 mV of the 160 mV
-# allowed at ss 25 C, on the 0 to 1 step through the B path, and three deep that path needs 20 to 50 ns
-# to come within 10% of VDD. An output that moves more than 1 mV over the second half counts wrong.
+# Each level is held 1 us and read at its end. The review's closest chain used 134 mV of the 160 mV
+# allowed at ss 25 C, and there the slowest step (2 to 1 through the B path, three deep) comes within
+# 10% of VDD only after 20 to 50 ns. An output that moves more than 1 mV over the second half counts wrong.
 HOLD_NS = 1000
 WATCH_NS = HOLD_NS / 2
 STEP_NS = 1

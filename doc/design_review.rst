@@ -228,9 +228,9 @@ findings follow.
      - The evaluator refuses a second conducting path (tests/test_tdpl.py, the first AND/NAND refused
        at (0, 2)). The chain bench (doc/chain.md) and the locked row chain_wrong at tt and ss, 25 and
        100 C.
-     - open: on main's cell chain_wrong is 52, 54, 54 and 54 at tt 25 C, tt 100 C, ss 25 C and ss
-       100 C, with the driven A at 0.3944 V (tt 25 C) and 0.3198 V (ss 25 C) against VMID 0.8048 and
-       0.7369 V
+     - met: chain_wrong 0 at tt and ss, 25 and 100 C (worst error 0.0012 mV). The first cell gave 52,
+       54, 54 and 54 at tt 25 C, tt 100 C, ss 25 C and ss 100 C, with the driven A at 0.3944 V (tt
+       25 C) and 0.3198 V (ss 25 C) against VMID 0.8048 and 0.7369 V
    * - R16
      - high
      - Eq. 16 of the synthesis paper read as a network gives mul3's Y two paths at (0, 1) and two
@@ -248,7 +248,8 @@ findings follow.
      - The series devices share diffusion with the devices they extend (nodes ydn and ynup) within 29
        sites, or the cell carries its own taps.
      - the LEF step's width check, drc and abutment.
-     - open: the redrawn cell is not on this branch
+     - the redrawn cell is 29 sites (13.34 um) by the LEF step; drc and abutment were not run with
+       the chain bench
    * - R18
      - low
      - A transmission pair passing VMID has two devices that both conduct, so counting device by device

@@ -43,11 +43,12 @@ each corner and temperature is one ngspice process with one thread.
 The driver's Y steps through 0 1 2 0 2 1 0, which holds every ordered change of level once. The ideal
 edges take 0.1 ns. Each level is held 1 us and read 1 ns before the next edge, and again 500 ns earlier.
 
-The hold leaves a wide margin. On the one-path cell at ss 25 C the slowest output (the 2 to 1 step
-through the B path, three deep) was still 268 mV from VMID with a 20 ns hold and within 16 mV of its
-level with a 50 ns hold, but moved by up to 211 mV over the second half of that hold. With 1 us every
-output moved by less than 0.01 mV. These runs used a hand-edited copy of the first extracted cell with
-the two series devices added, not the drawn cell.
+The hold leaves a wide margin. The review's closest chain used 134 mV of the 160 mV allowed at ss 25 C.
+On the drawn one-path cell at ss 25 C the slowest output is Y on the 2 to 1 step through the B path,
+three deep, with A at 2. With a 20 ns hold it was still 277 mV above VMID, and six outputs lay outside
+10% of VDD. With a 50 ns hold every output was within 29 mV of its level, but outputs still moved by up
+to 209 mV over the second half of the hold, so 35 counted unsettled. With 1 us none moved by 1 mV and the
+worst error was 0.0012 mV. These runs used the bench with its hold changed and nothing else.
 
 Every output of every stage (the driver's too, because it is the driven cell's input) counts once at
 each step in chain_wrong when it reads a level other than the evaluator's, lies more than 10% of VDD from
@@ -65,16 +66,26 @@ judged.
 
 | cell | tt 25 C | tt 100 C | ss 25 C | ss 100 C |
 |---|---|---|---|---|
-| first axt_and2n_1 (main) | 52 | 54 | 54 | 54 |
+| first axt_and2n_1 (main), chain_wrong | 52 | 54 | 54 | 54 |
+| one-path axt_and2n_1, chain_wrong | 0 | 0 | 0 | 0 |
+| one-path axt_and2n_1, worst_error_mv | 0.001 | 0.001 | 0.0012 | 0.001 |
 
-The figures are chain_wrong from `python -m axtern.chain --corner tt|ss --temp 25|100` on the extracted
-cells of main, 420 settled outputs a run. With B at 2 and the driver stepping from 0 to 1, the driven A
-(the driver's Y) settled at 0.3944 V (tt 25 C), 0.4147 V (tt 100 C), 0.3198 V (ss 25 C) and 0.3412 V
-(ss 100 C), and the driven Y at 0.1772 V at tt 25 C. The review's own ngspice runs gave 0.394 V and
-0.320 V for the driven A, which checks the bench's deck and reading against a second simulation.
-`signoff sim signoff/axtern.toml chain --corner tt --at temp=25` gave the same 52.
+Each run has 420 settled outputs. The first cell's figures come from `python -m axtern.chain --corner
+tt|ss --temp 25|100` on the extracted cells of main. The one-path cell's come from `signoff sim
+signoff/axtern.toml chain --at temp=25,100` on the cell as drawn on branch h-and2n (26 devices
+extracted).
+
+With B at 2 and the driver stepping from 0 to 1, the first cell's driven A (the driver's Y) settled at
+0.3944 V (tt 25 C), 0.4147 V (tt 100 C), 0.3198 V (ss 25 C) and 0.3412 V (ss 100 C), and the driven Y
+at 0.1772 V (tt 25 C) and 0.1410 V (ss 25 C). The review's own ngspice runs gave 0.394 V and 0.320 V for
+the driven A, which checks the bench's deck and reading against a second simulation. The bench then
+counts wrong outputs in every A-driven chain with B at 2 and in every three-deep chain, whose middle
+stage has B at 2.
 
 ## Run time
 
-One run of the bench over the first cell took 27 s at tt 25 C on one core, and 56 s through `signoff
-sim` with its extraction of the two cells.
+`taskset -c 2,3 signoff sim signoff/axtern.toml chain --at temp=25,100` took 2 min 32 s on two cores,
+with sign-off running two of the four corner and temperature runs at once. Each run is one ngspice
+process of 70 to 80 s, for 30 AND/NAND cells and 24 NTI loads over 7 us. The machine's load average
+was about 11 on 8 cores at the time, so these are upper figures. A single run of `python -m
+axtern.chain --corner tt` on main's cell took 27 s.
