@@ -82,10 +82,18 @@ the driven A, which checks the bench's deck and reading against a second simulat
 counts wrong outputs in every A-driven chain with B at 2 and in every three-deep chain, whose middle
 stage has B at 2.
 
+## Planted fault
+
+tests/faults/and2n_pulldown_restored.patch leaves the two series devices out of the schematic and the
+layout, so the views still agree and the cell's own truth bench passes. The `[[fault]]` entry
+and2n_pulldown_restored expects it to fail the row chain_wrong. With the patch applied in a working
+tree and the views rebuilt, the bench gave 52 wrong at tt 25 C and 54 at ss 25 C, as on main's cell. The
+entry itself was not run through `signoff run --only faults`.
+
 ## Run time
 
-`taskset -c 2,3 signoff sim signoff/axtern.toml chain --at temp=25,100` took 2 min 32 s on two cores,
-with sign-off running two of the four corner and temperature runs at once. Each run is one ngspice
+`taskset -c 2,3 signoff sim signoff/axtern.toml chain --at temp=25,100` took 2 min 32 s and 1 min 49 s
+in two runs on two cores, with sign-off running two of the four corner and temperature runs at once. Each run is one ngspice
 process of 70 to 80 s, for 30 AND/NAND cells and 24 NTI loads over 7 us. The machine's load average
 was about 11 on 8 cores at the time, so these are upper figures. A single run of `python -m
 axtern.chain --corner tt` on main's cell took 27 s.
