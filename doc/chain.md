@@ -48,7 +48,7 @@ On the drawn one-path cell at ss 25 C the slowest output is Y on the 2 to 1 step
 three deep, with A at 2. With a 20 ns hold it was still 277 mV above VMID, and six outputs lay outside
 10% of VDD. With a 50 ns hold every output was within 29 mV of its level, but outputs still moved by up
 to 209 mV over the second half of the hold, so 35 counted unsettled. With 1 us none moved by 1 mV and the
-worst error was 0.0012 mV. These runs used the bench with its hold changed and nothing else.
+worst error was 0.0012 mV. These runs changed only the hold and, in proportion, the time step.
 
 Every output of every stage (the driver's too, because it is the driven cell's input) counts once at
 each step in chain_wrong when it reads a level other than the evaluator's, lies more than 10% of VDD from
