@@ -93,7 +93,7 @@ entry itself was not run through `signoff run --only faults`.
 ## Run time
 
 `taskset -c 2,3 signoff sim signoff/axtern.toml chain --at temp=25,100` took 2 min 32 s and 1 min 49 s
-in two runs on two cores, with sign-off running two of the four corner and temperature runs at once. Each run is one ngspice
-process of 70 to 80 s, for 30 AND/NAND cells and 24 NTI loads over 7 us. The machine's load average
-was about 11 on 8 cores at the time, so these are upper figures. A single run of `python -m
-axtern.chain --corner tt` on main's cell took 27 s.
+in two runs on two cores, with sign-off running two of the four corner and temperature runs at once.
+Each run is one ngspice process of 70 to 80 s, for 30 AND/NAND cells and 24 NTI loads over 7 us. The
+machine's load average was about 11 on 8 cores at the time, so these are upper figures. A single run
+of `python -m axtern.chain --corner tt` on main's cell took 27 s.
