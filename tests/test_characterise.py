@@ -556,8 +556,9 @@ def test_pin_capacitance_against_charge(cell_name, tmp_path):
     # The A rise capacitance is the worst Q/V over the rising steps of A at the centre slew. The NTI's
     # A drives only gates, so its charge runs for 5 ns, past the slow output edge. A of axt_and2n_1 is a
     # pass source and its charge stops at the ramp's end. The whole-window charge of A 0->1 with B at 2
-    # is also taken, to show what that leaves out (the output load and contention while the NTI of A
-    # switches).
+    # is also taken, to show what that leaves out: Y and its load, charged through the pass pair after
+    # the ramp. The first AND/NAND drew more than 1.5 times the written figure there, from the
+    # contention with its pull-down that one path per output removed (review R15).
     corner = levels.corner("tt")
     library = liberty.parse(TT_LIBRARY.read_text())
     written = float(library.one("cell", cell_name).one("pin", "A").attributes["rise_capacitance"])
@@ -570,7 +571,7 @@ def test_pin_capacitance_against_charge(cell_name, tmp_path):
     if cell_name == "axt_and2n_1":
         contended = [case for case in steps if (case.start, case.end, case.side) == (0, 1, (("B", 2),))]
         whole = ramp_charges(tmp_path / "whole", cell_name, corner, "A", contended, 2.5e-9)
-        assert whole[0] > 1.5 * written
+        assert whole[0] > written
 
 
 def test_energy_against_load_cv2(tt_nti):

@@ -93,12 +93,13 @@ def test_cli_prints_both_figures():
 
 
 # HAND COUNT
-# axt_and2n_1.sch holds 22 devices: four literals of 2 devices each (na, pa, nbn, pb), where the
-# two NTI pull-downs are drawn as two 0.5 um fingers (mult=2), 7 AND pass devices (M9 to M15) and
-# 7 NAND pass devices (M16 to M22). That is 8 + 2 + 7 + 7 = 24 transistors.
+# axt_and2n_1.sch holds 24 devices: four literals of 2 devices each (na, pa, nbn, pb), where the
+# two NTI pull-downs are drawn as two 0.5 um fingers (mult=2), 8 AND pass devices (M9 to M15 and the
+# series M23 on pb) and 8 NAND pass devices (M16 to M22 and the series M24 on nbn). That is
+# 8 + 2 + 8 + 8 = 26 transistors.
 def test_schematic_count_matches_hand_count(tmp_path):
     result = subprocess.run(["bash", str(ROOT / "scripts" / "netlist.sh"), "axt_and2n_1", str(tmp_path)],
                             capture_output=True, text=True, timeout=120,
                             env={**os.environ, "HOME": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    assert count.count_file(tmp_path / "axt_and2n_1.spice", "axt_and2n_1") == 24
+    assert count.count_file(tmp_path / "axt_and2n_1.spice", "axt_and2n_1") == 26
