@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from axtern import bench, levels, spice, tdpl
+from axtern import bench, levels, liberty_reader, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "char"
@@ -25,7 +25,7 @@ CAPACITANCE_POINT = (3, 0)      # centre slew and smallest load
 MAX_STEP = 25e-12               # R7 asks for 100 ps or less; at 50 ps a YN rise slew of axt_and2n_1 was 4% off
 EDGE_START = 0.2e-9
 SLEW_SHARE = 0.6                # a linear ramp spends 60% of its time between 20 and 80%
-WINDOW_STEPS = 200              # a short window gets a finer step than MAX_STEP, for fast edges
+WINDOW_STEPS = 1000             # a short window gets a finer step than MAX_STEP, for fast edges
 SETTLE_KOHM = 400               # first guess of the window after the ramp, per unit of load
 SETTLE_FLOOR = 1e-9
 SETTLE_TRIES = 6                # each try doubles the window
@@ -35,8 +35,7 @@ SWITCH_SHARE = 0.5              # an output must cover this share of its nominal
 LEVELS = (0, 1, 2)
 BINARY = (0, 2)
 PAIRS = ((0, 1), (1, 0), (1, 2), (2, 1), (0, 2), (2, 0))
-SUPPLIES = ("VPWR", "VMID")
-WELLS = {"VPB": "VPWR", "VNB": "VGND"}
+POWERED = ("VPWR", "VMID")      # supplies whose current is counted as the cell's power
 HARMLESS = re.compile(r"^Warning: Model issue on line \d+ :$")   # the kit's metal resistor models carry tref
 RESULT = re.compile(r"^axt_(run|leak|unsettled)\s+(.*)$")
 
@@ -147,6 +146,11 @@ def supply_driven(cell, assignment, output):
     if not sources:
         raise CharacteriseError(f"{cell.name}: nothing drives {output} at {levels}")
     return all(isinstance(source, int) for source in sources)
+
+
+def gates_only(cell, pin):
+    """Return True when ``pin`` is the source of no pass branch, so it drives only gates."""
+    return all(branch.source != pin for branches in cell.network.outputs.values() for branch in branches)
 
 
 def case_records(steps):
@@ -295,27 +299,20 @@ class Supply:
         return (0.0, self.vmid, self.vdd)[level]
 
 
-def subckt_ports(netlist, name):
-    match = re.search(r"^\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", netlist, re.MULTILINE | re.IGNORECASE)
-    if match is None or match.group(1) != name:
-        raise CharacteriseError(f"the netlist has no .subckt {name}")
-    return match.group(2).split()
-
-
 def _pwl(start_volts, end_volts, ramp):
     if ramp is None:
         return f"[ 0 {start_volts!r} 1 {start_volts!r} ]"
     return f"[ 0 {start_volts!r} {EDGE_START!r} {start_volts!r} $&tend {end_volts!r} ]"
 
 
-def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
+def deck(cell, ports, supply, grid, steps, step=MAX_STEP, window_steps=WINDOW_STEPS):
     """Return the text of one characterisation deck of ``cell``.
 
     It runs an operating point for every static state, then for every case
     in ``steps`` and every grid point a transient that is lengthened until
     the outputs settle, written to raw files run<N>.
     """
-    known = set(cell.pins) | set(SUPPLIES) | {"VGND"} | set(WELLS)
+    known = set(cell.pins) | set(levels.SUPPLIES) | set(levels.WELLS)
     unknown = [port for port in ports if port not in known]
     if unknown:
         raise CharacteriseError(f"{cell.name} has ports {', '.join(unknown)} that the characteriser does not know")
@@ -333,9 +330,9 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
     ]
     lines += [f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in driven]
     lines += [f"c_{pin} {pin} 0 1f" for pin in cell.outputs]
-    lines.append(f"xdut {' '.join(WELLS.get(port, port) for port in ports)} {cell.name}")
+    lines.append(f"xdut {' '.join(levels.WELLS.get(port, port) for port in ports)} {cell.name}")
     saved = " ".join([f"v({pin})" for pin in driven + tuple(cell.outputs)]
-                     + [f"i({name.lower()})" for name in SUPPLIES]
+                     + [f"i({name.lower()})" for name in POWERED]
                      + [f"i(v_{pin})" for pin in driven])
 
     # ngspice cannot index a vector of one value, so each list carries its last value twice.
@@ -390,7 +387,7 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
             "    let settled = 0",
             "    while settled lt 1",
             "      let tcheck = tend + 0.75 * (tstop - tend)",
-            f"      let tmax = tstop / {WINDOW_STEPS}",
+            f"      let tmax = tstop / {window_steps}",
             f"      if tmax gt {step!r}",
             f"        let tmax = {step!r}",
             "      end",
@@ -512,7 +509,7 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
     # The load's C V^2 is the supplies' only where they alone drive the output at its higher level.
     # A load charged through a pass device from an input is paid for by the input's driver.
     volts = {"VPWR": supply.vdd, "VMID": supply.vmid}
-    power = [sum(-volts[name] * vector(f"{name.lower()}#branch")[k] for name in SUPPLIES)
+    power = [sum(-volts[name] * vector(f"{name.lower()}#branch")[k] for name in POWERED)
              for k in range(len(times))]
     window = times[-1] - EDGE_START
     load_energy = 0.0
@@ -522,21 +519,22 @@ def measure_run(vectors, cell, case, supply, load_pf, slew_ns, static_w, static_
             load_energy += 0.5 * load_pf * 1e-12 * outputs[out]["step"] ** 2
     energy = integral(times, power, EDGE_START) - static_w * window - load_energy
 
-    # Input charge is taken over the ramp only. Later current is the output load charged through a
-    # pass device, or contention while a literal switches, and neither belongs in the pin capacitance.
-    ramp_end = EDGE_START + slew_ns * 1e-9 / SLEW_SHARE
+    # A pin that only drives gates gives its charge over the whole window, because the Miller charge
+    # of a slow output edge (NTI A 0->1) comes after the ramp. For a pass source the window stops at
+    # the ramp's end, since later current is the load charged through the pass device.
     charges = {}
     for pin in cell.inputs + tuple(cell.complements):
         swing = supply.volts(after[pin]) - supply.volts(before[pin])
         if swing:
-            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START, ramp_end)
-                       - static_inputs[pin] * (ramp_end - EDGE_START))
+            end = times[-1] if gates_only(cell, pin) else EDGE_START + slew_ns * 1e-9 / SLEW_SHARE
+            charge = -(integral(times, vector(f"v_{pin.lower()}#branch"), EDGE_START, end)
+                       - static_inputs[pin] * (end - EDGE_START))
             charges[pin] = charge / swing
     return {"outputs": outputs, "energy": energy, "capacitance": charges}
 
 
 def characterise(cell_name, netlist, header_text, supply, folder, grid=None, step=MAX_STEP,
-                 timeout=3600, ngspice="ngspice", select=None):
+                 timeout=3600, ngspice="ngspice", select=None, window_steps=WINDOW_STEPS):
     """Characterise one cell at one corner in one ngspice process; return the result record.
 
     ``select``, a test on each Case, limits the run to some steps; such a
@@ -547,7 +545,10 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist} does not exist; run signoff extract first")
     grid = grid or kit_grid()
-    ports = subckt_ports(netlist.read_text(), cell_name)
+    try:
+        ports = spice.subckt_ports(netlist.read_text(), cell_name, str(netlist))
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
     for pin in cell.pins:
         if pin not in ports:
             raise CharacteriseError(f"{netlist}: {cell_name} has no port {pin}")
@@ -559,7 +560,7 @@ def characterise(cell_name, netlist, header_text, supply, folder, grid=None, ste
     folder.mkdir(parents=True)
     shutil.copyfile(netlist, folder / "cell.spice")
     (folder / spice.HEADER_NAME).write_text(header_text)
-    (folder / spice.DECK_NAME).write_text(deck(cell, ports, supply, grid, steps, step))
+    (folder / spice.DECK_NAME).write_text(deck(cell, ports, supply, grid, steps, step, window_steps))
     log = run_ngspice(folder, timeout, ngspice)
     runs, leaks = parse_log(log, f"{cell_name} in {folder}")
 
@@ -728,6 +729,7 @@ def pin_capacitance(result, cell=None, point=CAPACITANCE_POINT):
 # ARCS BENCH
 
 CHECK_STEP = 10e-12
+CHECK_WINDOW_STEPS = 5000      # finer than the characteriser's, so the bench is a second simulation
 CHECKED_TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "slew"),   # apart from the writer's
                   "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "slew")}
 ARC_LIMIT_PCT = 5.0
@@ -752,29 +754,33 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
     off by more than 5% and 2 ps, the worst errors, pin capacitances off by
     more than 5%, and the largest static supply current.
     """
-    from axtern import liberty
-
     cell = cell_model(cell_name)
     try:
-        library = liberty.parse(Path(library_path).read_text())
+        library = liberty_reader.parse(Path(library_path).read_text())
     except OSError as error:
         raise CharacteriseError(f"{library_path}: {error}") from None
-    maps = {name: float(value) for name, value in library.complex.get("voltage_map", [])}
+    maps = {values[0]: values[1:] for values in library.complex.get("voltage_map", []) if values}
     for name, value in (("VPWR", supply.vdd), ("VMID", supply.vmid)):
-        if name not in maps or abs(maps[name] - value) > 1e-6:
-            raise CharacteriseError(f"{library_path}: {name} is {maps.get(name)} V, the corner's {value} V")
+        try:
+            (text,) = maps[name]
+            written = float(text)
+        except (KeyError, ValueError):
+            raise CharacteriseError(f"{library_path}: no readable voltage_map of {name}") from None
+        if not math.isfinite(written) or abs(written - value) > 1e-6:
+            raise CharacteriseError(f"{library_path}: {name} is {text} V, the corner's {value} V")
     slews, loads = grid or kit_grid()
     if CAPACITANCE_POINT[0] != CENTRE[0]:
         raise CharacteriseError("the capacitance and the tables are not taken at one slew")
     points = ((slews[CENTRE[0]],), (loads[CAPACITANCE_POINT[1]], loads[CENTRE[1]]))
-    result = characterise(cell_name, netlist, header_text, supply, folder, grid=points, step=step)
+    result = characterise(cell_name, netlist, header_text, supply, folder, grid=points, step=step,
+                          window_steps=CHECK_WINDOW_STEPS)
 
     figures = {"tables": 0, "tables_off": 0, "worst_error_pct": 0.0, "worst_error_ps": 0.0,
                "capacitances": 0, "capacitance_off": 0, "worst_capacitance_error_pct": 0.0}
     if cell.inputs:
         figures.update(capacitance_errors(library, cell, pin_capacitance(result, cell, point=(0, 0))))
         simulated = with_complements(cell, worst_tables(result, cell))
-        written = liberty.arcs(library, cell_name)
+        written = liberty_reader.arcs(library, cell_name)
         if set(simulated) != set(written):
             raise CharacteriseError(f"{cell_name}: Liberty arcs {sorted(written)} are not the cell's {sorted(simulated)}")
         for key, arc in sorted(simulated.items()):
@@ -793,8 +799,6 @@ def check(cell_name, netlist, header_text, supply, folder, library_path, step=CH
 
 def capacitance_errors(library, cell, simulated):
     """Return the count of Liberty pin capacitances compared, those more than 5% off, and the worst error."""
-    from axtern import liberty
-
     figures = {"capacitances": 0, "capacitance_off": 0, "worst_capacitance_error_pct": 0.0}
     written = library.one("cell", cell.name)
     for pin, edges in sorted(simulated.items()):
@@ -803,7 +807,7 @@ def capacitance_errors(library, cell, simulated):
             try:
                 value = float(group.attributes[f"{edge_name}_capacitance"])
             except (KeyError, ValueError):
-                raise liberty.LibertyError(f"{cell.name} pin {pin}: no readable {edge_name}_capacitance") from None
+                raise liberty_reader.LibertyError(f"{cell.name} pin {pin}: no readable {edge_name}_capacitance") from None
             if not edges[edge_name] > 0:
                 raise CharacteriseError(f"{cell.name} pin {pin}: simulated {edge_name} capacitance "
                                         f"{edges[edge_name]:.4g} pF is not positive")
@@ -831,11 +835,9 @@ def corner_supply(name):
 
 
 def run_check(cell_name):
-    from axtern import liberty
-
     netlist, header, folder, corner_name, supply = signoff_environment()
     corner = levels.corner(corner_name)
-    library = ROOT / "lib" / f"axtern__{liberty.library_name(corner)}.lib"
+    library = ROOT / "lib" / f"axtern__{levels.lib_corner(corner)}.lib"
     return check(cell_name, netlist, header, supply, folder / f"arcs_{cell_name}", library)
 
 
@@ -851,11 +853,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.signoff:
-        from axtern import liberty
-
         try:
             figures = run_check(args.cell)
-        except (CharacteriseError, levels.LevelsError, spice.SpiceError, liberty.LibertyError) as error:
+        except (CharacteriseError, levels.LevelsError, spice.SpiceError, liberty_reader.LibertyError) as error:
             print(f"axtern.characterise: {args.cell}: {error}", file=sys.stderr)
             return 1
         for name, value in figures.items():
@@ -888,6 +888,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # Run the imported module's main, so that its errors are the classes that axtern.liberty raises.
-    from axtern.characterise import main as imported_main
-    sys.exit(imported_main())
+    sys.exit(main())

@@ -1,9 +1,10 @@
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from axtern import cells, characterise, levels, liberty, spice
+from axtern import cells, characterise, levels, liberty, liberty_reader, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "char"
@@ -140,8 +141,12 @@ def test_capacitance_missing_an_edge_fails():
         characterise.pin_capacitance(result)
 
 
-def pass_input_run(tail_start):
-    """Vectors of an NTI A 0->2 step at 10 ps: 20 fF on the ramp, and 10 fC more from ``tail_start``."""
+# A pin that passes its level straight to Y, so its charge stops at the ramp's end
+PASS_SOURCE = replace(NTI, network=tdpl.Network({"Y": (tdpl.Branch("A"),)}))
+
+
+def input_run(tail_start, cell=PASS_SOURCE):
+    """Vectors of an A 0->2 step at 10 ps: 20 fF on the ramp, and 10 fC more from ``tail_start``."""
     supply = characterise.Supply(1.8, 0.82)
     ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
     tail_end = tail_start + 10e-12
@@ -160,13 +165,26 @@ def pass_input_run(tail_start):
     zeros = [0.0] * len(times)
     vectors = {"time": times, "v(a)": a, "v(y)": y, "i(vpwr)": zeros, "i(vmid)": zeros, "i(v_a)": current}
     case = characterise.Case("A", 0, 2, (), (("Y", 2, 0),))
-    return characterise.measure_run(vectors, NTI, case, supply, 0.0005, 0.01, 0.0, {"A": 0.0})
+    return characterise.measure_run(vectors, cell, case, supply, 0.0005, 0.01, 0.0, {"A": 0.0})
 
 
-def test_capacitance_leaves_out_charge_after_the_ramp():
+def test_pass_source_charge_stops_at_the_ramp():
     ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
-    assert pass_input_run(ramp_end + 1e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0, rel=0.02)
-    assert pass_input_run(ramp_end - 11e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0 + 10.0 / 1.8, rel=0.02)
+    assert input_run(ramp_end + 1e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0, rel=0.02)
+    assert input_run(ramp_end - 11e-12)["capacitance"]["A"] * 1e15 == pytest.approx(20.0 + 10.0 / 1.8, rel=0.02)
+
+
+def test_gate_only_charge_runs_to_the_window_end():
+    ramp_end = characterise.EDGE_START + 0.01e-9 / characterise.SLEW_SHARE
+    for tail_start in (ramp_end + 1e-12, 2.5e-9):
+        charge = input_run(tail_start, NTI)["capacitance"]["A"] * 1e15
+        assert charge == pytest.approx(20.0 + 10.0 / 1.8, rel=0.02)
+
+
+def test_which_pins_drive_only_gates():
+    assert characterise.gates_only(NTI, "A")
+    assert not characterise.gates_only(PASS_SOURCE, "A")
+    assert not any(characterise.gates_only(AND2N, pin) for pin in ("A", "AN", "B", "BN"))
 
 
 AND2N = characterise.cell_model("axt_and2n_1")
@@ -437,6 +455,14 @@ def test_arcs_bench_outside_signoff_fails(monkeypatch):
 
 
 # HAND CHECKS
+def test_ngspice_cause_given(tmp_path):
+    netlist = ROOT / "tests" / "cases" / "spice" / "nti_no_ends.spice"
+    with pytest.raises(characterise.CharacteriseError,
+                       match="status 1: Error: Mismatch of .subckt ... .ends statements!"):
+        characterise.characterise("axt_nti_1", netlist, ".param vdd=1.8\n.param vmid=0.82\n",
+                                  characterise.Supply(1.8, 0.82), tmp_path / "run", grid=((0.1,), (0.01,)))
+
+
 # These read the committed Liberty and the netlist that signoff extract wrote (make cells).
 
 TT_LIBRARY = ROOT / "lib" / "axtern__tt_025C_1v80.lib"
@@ -490,7 +516,7 @@ def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
     netlist = ROOT / "build" / "extracted" / f"{cell_name}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make cells first")
-    ports = characterise.subckt_ports(netlist.read_text(), cell_name)
+    ports = spice.subckt_ports(netlist.read_text(), cell_name)
     slew_ns = characterise.kit_grid()[0][characterise.CAPACITANCE_POINT[0]]
     start_time, ramp = 0.2e-9, slew_ns * 1e-9 / characterise.SLEW_SHARE
     supply = characterise.Supply(corner.vdd, corner.vmid)
@@ -527,30 +553,33 @@ def ramp_charges(tmp_path, cell_name, corner, pin, steps, window):
 
 @pytest.mark.parametrize("cell_name", ["axt_nti_1", "axt_and2n_1"])
 def test_pin_capacitance_against_charge(cell_name, tmp_path):
-    # The A rise capacitance is the worst Q/V over the rising steps of A, with the charge taken over
-    # the input ramp at the centre slew. For axt_and2n_1 the whole-window charge of A 0->1 with B at 2
-    # is also taken, to show what is left out after the ramp (the output load and contention while
-    # the NTI of A switches).
+    # The A rise capacitance is the worst Q/V over the rising steps of A at the centre slew. The NTI's
+    # A drives only gates, so its charge runs for 5 ns, past the slow output edge. A of axt_and2n_1 is a
+    # pass source and its charge stops at the ramp's end. The whole-window charge of A 0->1 with B at 2
+    # is also taken, to show what that leaves out: Y and its load, charged through the pass pair after
+    # the ramp. The first AND/NAND drew more than 1.5 times the written figure there, from the
+    # contention with its pull-down that one path per output removed (review R15).
     corner = levels.corner("tt")
     library = liberty.parse(TT_LIBRARY.read_text())
     written = float(library.one("cell", cell_name).one("pin", "A").attributes["rise_capacitance"])
-    steps = [case for case in characterise.cases(characterise.cell_model(cell_name))
-             if case.pin == "A" and case.end > case.start]
+    model = characterise.cell_model(cell_name)
+    steps = [case for case in characterise.cases(model) if case.pin == "A" and case.end > case.start]
     ramp = characterise.kit_grid()[0][characterise.CAPACITANCE_POINT[0]] * 1e-9 / characterise.SLEW_SHARE
-    charges = ramp_charges(tmp_path, cell_name, corner, "A", steps, ramp)
+    window = 5e-9 if characterise.gates_only(model, "A") else ramp
+    charges = ramp_charges(tmp_path, cell_name, corner, "A", steps, window)
     assert written == pytest.approx(max(charges), rel=0.05)
     if cell_name == "axt_and2n_1":
         contended = [case for case in steps if (case.start, case.end, case.side) == (0, 1, (("B", 2),))]
         whole = ramp_charges(tmp_path / "whole", cell_name, corner, "A", contended, 2.5e-9)
-        assert whole[0] > 1.5 * written
+        assert whole[0] > written
 
 
 def test_energy_against_load_cv2(tt_nti):
     _, arc = tt_nti
     library = liberty.parse(TT_LIBRARY.read_text())
     power = library.one("cell", "axt_nti_1").one("pin", "Y").one("internal_power")
-    _, loads, rise = liberty.read_table(power.one("rise_power"))
-    _, _, fall = liberty.read_table(power.one("fall_power"))
+    _, loads, rise = liberty_reader.read_table(power.one("rise_power"))
+    _, _, fall = liberty_reader.read_table(power.one("fall_power"))
     half_cv2 = 0.5 * (loads[-1] - loads[0]) * 1.8 ** 2
     assert rise[0][-1] - rise[0][0] == pytest.approx(half_cv2, rel=0.1)
     assert fall[0][-1] - fall[0][0] == pytest.approx(-half_cv2, rel=0.1)
@@ -562,15 +591,15 @@ def test_pass_output_energy_does_not_take_the_load_from_the_supplies():
     library = liberty.parse(TT_LIBRARY.read_text())
     pin = library.one("cell", "axt_and2n_1").one("pin", "Y")
     for power in pin.find("internal_power"):
-        _, loads, rise = liberty.read_table(power.one("rise_power"))
-        _, _, fall = liberty.read_table(power.one("fall_power"))
+        _, loads, rise = liberty_reader.read_table(power.one("rise_power"))
+        _, _, fall = liberty_reader.read_table(power.one("fall_power"))
         change = (rise[0][-1] + fall[0][-1]) - (rise[0][0] + fall[0][0])
         assert abs(change) < 0.1 * (loads[-1] - loads[0]) * 1.8 ** 2, power.attributes["related_pin"]
 
 
 @pytest.mark.xfail(strict=True, reason="the window ends when the outputs settle, while the NTI of BN, "
                    "with its weak hvt pull-up, still draws crowbar current in the next inverter: "
-                   "19.8 fJ in the library against 50.3 fJ over 10 ns")
+                   "20.0 fJ in the library against 50.3 fJ over 10 ns")
 def test_and2n_edge_energy_against_a_long_run(tmp_path):
     # B 0->2 with A at 2 moves Y up and YN down, and each table holds half the edge's energy.
     library = liberty.parse(TT_LIBRARY.read_text())
@@ -579,7 +608,7 @@ def test_and2n_edge_energy_against_a_long_run(tmp_path):
     for out, table in (("Y", "rise_power"), ("YN", "fall_power")):
         power = next(group for group in cell.one("pin", out).find("internal_power")
                      if group.attributes["related_pin"] == "B")
-        written += liberty.read_table(power.one(table))[2][0][0] * 1e-12
+        written += liberty_reader.read_table(power.one(table))[2][0][0] * 1e-12
     netlist = ROOT / "build" / "extracted" / "axt_and2n_1.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make cells first")

@@ -33,9 +33,8 @@ def test_tiem():
     assert tdpl.transistor_count("axt_tiem_1") == 0
 
 
-@pytest.mark.parametrize("network", [tdpl.AND2N, tdpl.AND2N_NO_PARTNERS], ids=["partners", "no_partners"])
-def test_and2n_is_min_and_its_complement(network):
-    table = tdpl.network_table(network, ("A", "B"))
+def test_and2n_is_min_and_its_complement():
+    table = tdpl.network_table(tdpl.AND2N, ("A", "B"))
     assert len(table) == 9
     for inputs, outputs in table:
         assert inputs["AN"] == 2 - inputs["A"] and inputs["BN"] == 2 - inputs["B"]
@@ -74,7 +73,6 @@ def test_mul3_yn_is_the_complement_network_of_y():
 
 
 def test_mul3_one_path_per_output():
-    # Count by hand the terms that conduct, since a second path of the same level is no conflict.
     for inputs in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
         for output, branches in tdpl.MUL3.outputs.items():
             on = [branch for branch in branches if tdpl.transmits(tdpl.MUL3, branch, inputs)]
@@ -87,21 +85,15 @@ def test_mul3_eq16_has_two_paths():
         on = [branch for branch in tdpl.MUL3_EQ16.outputs["Y"] if tdpl.transmits(tdpl.MUL3_EQ16, branch, inputs)]
         if len(on) > 1:
             twice.append((inputs["A"], inputs["B"]))
+        assert {tdpl.source_level(tdpl.MUL3_EQ16, branch.source, inputs) for branch in on} == \
+            {inputs["A"] * inputs["B"] % 3}
     # (0, 0) and (0, 1) are the review's; the pass of B at A = 1 adds (1, 0) and (1, 1)
     assert twice == [(0, 0), (0, 1), (1, 0), (1, 1)]
-    for inputs, outputs in tdpl.network_table(tdpl.MUL3_EQ16, ("A", "B")):
-        assert outputs == {"Y": inputs["A"] * inputs["B"] % 3}
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the evaluator accepts two paths of the same level; its refusal is not on this branch")
 def test_mul3_eq16_refused():
-    refused = False
-    try:
+    with pytest.raises(tdpl.PathError, match="output Y at A=0 AN=2 B=0 BN=2: 2 paths conduct"):
         tdpl.network_table(tdpl.MUL3_EQ16, ("A", "B"))
-    except tdpl.EvaluationError:
-        refused = True
-    assert refused
 
 
 def test_unknown_cell():
@@ -128,9 +120,92 @@ def test_conflict_in_both_orders(first, second):
         tdpl.evaluate(network, {"A": 2})
 
 
-def test_equal_sources_on_together_are_no_conflict():
+# ONE PATH PER OUTPUT
+
+# AND/NAND before the one-path change: the rail terms lack the series device on B
+OLD_AND2N = Network(
+    outputs={
+        "Y": (
+            Branch(0, (n("na"),)),
+            Branch("A", (pair("nbn", "pb"),)),
+            Branch("B", (pair("pb", "nbn"), pair("pa", "na"))),
+        ),
+        "YN": (
+            Branch(2, (p("pa"),)),
+            Branch("AN", (pair("nbn", "pb"),)),
+            Branch("BN", (pair("pb", "nbn"), pair("pa", "na"))),
+        ),
+    },
+    literals=tdpl.AND2N_LITERALS,
+    complements=tdpl.DUAL_RAIL,
+)
+
+
+def test_two_terms_to_one_level_refused():
     network = Network({"Y": (Branch(0, (n("A", 0.5),)), Branch(0, (n("A", 1.5),)), Branch(2, (p("A", 0.5),)))})
-    assert tdpl.evaluate(network, {"A": 2}) == {"Y": 0}
+    assert tdpl.evaluate(network, {"A": 0}) == {"Y": 2}
+    assert tdpl.evaluate(network, {"A": 1}) == {"Y": 0}
+    with pytest.raises(tdpl.PathError, match=r"output Y at A=2: 2 paths conduct, \[0 through nfet A\], "
+                                             r"\[0 through nfet A\]$"):
+        tdpl.evaluate(network, {"A": 2})
+
+
+def test_old_and2n_refused_at_0_2():
+    vector = {"A": 0, "AN": 2, "B": 2, "BN": 0}
+    with pytest.raises(tdpl.PathError) as refusal:
+        tdpl.evaluate(OLD_AND2N, vector)
+    message = str(refusal.value)
+    assert message == ("output Y at A=0 AN=2 B=2 BN=0: 2 paths conduct, "
+                       "[0 through nfet na], [A through pair nbn/pb]")
+    assert "\n" not in message
+    assert not isinstance(refusal.value, tdpl.ConflictError)
+
+
+def test_old_and2n_refused_by_truth_table(monkeypatch):
+    monkeypatch.setitem(tdpl.CELLS, "axt_and2n_1", tdpl.Cell("axt_and2n_1", ("A", "B"), OLD_AND2N))
+    with pytest.raises(tdpl.PathError, match="output Y at A=0 AN=2 B=2 BN=0"):
+        tdpl.truth_table("axt_and2n_1")
+
+
+def test_one_path_and2n_has_one_path_at_every_vector():
+    for vector in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
+        for output, branches in tdpl.AND2N.outputs.items():
+            on = [branch for branch in branches if tdpl.transmits(tdpl.AND2N, branch, vector)]
+            assert len(on) == 1, (output, vector)
+
+
+def test_one_path_and2n_series_devices():
+    assert tdpl.AND2N.outputs["Y"][0] == Branch(0, (n("na"), n("pb")))
+    assert tdpl.AND2N.outputs["YN"][0] == Branch(2, (p("pa"), p("nbn")))
+    assert tdpl.evaluate(tdpl.AND2N, {"A": 0, "AN": 2, "B": 2, "BN": 0}) == {"Y": 0, "YN": 2}
+
+
+def test_transmission_pair_is_one_switch():
+    # both devices of the pair conduct at A=1 with the literal at 2, and that is still one path
+    network = Network({"Y": (Branch("A", (pair("nbn", "pb"),)), Branch(0, (n("pb"),)))},
+                      {"nbn": Literal("nti", "BN"), "pb": Literal("not", "nbn")}, tdpl.DUAL_RAIL)
+    vector = {"A": 1, "AN": 1, "B": 2, "BN": 0}
+    switch = network.outputs["Y"][0].switches[0]
+    assert all(tdpl.conducts(network, device, vector) for device in tdpl.devices_of(switch))
+    assert tdpl.evaluate(network, vector) == {"Y": 1}
+
+
+def test_paper_and2n_refused_at_0_2():
+    with pytest.raises(tdpl.PathError, match=r"output Y at A=0 AN=2 B=2 BN=0: 2 paths conduct, "
+                                             r"\[0 through nfet na\], \[A through pfet pb\]"):
+        tdpl.evaluate(tdpl.AND2N_NO_PARTNERS, {"A": 0, "AN": 2, "B": 2, "BN": 0})
+
+
+def test_conflict_is_a_path_error():
+    assert issubclass(tdpl.ConflictError, tdpl.PathError)
+    assert issubclass(tdpl.PathError, tdpl.EvaluationError)
+
+
+def test_dual_rail_cells_and_pass_inputs():
+    assert tdpl.dual_rail_cells() == ["axt_and2n_1"]
+    assert tdpl.pass_inputs("axt_and2n_1") == ("A", "B")
+    assert tdpl.pass_inputs("axt_nti_1") == ()
+    assert tdpl.pass_inputs("axt_mul3_1") == ("A",)
 
 
 def test_high_impedance():
@@ -167,6 +242,10 @@ def test_nfet_threshold_is_high_acting(threshold, on):
     (Network({"Y": ((0, ()),)}), "is not a Branch"),
     (Network({"Y": [Branch(0)]}), "Y has no branches"),
     (Network({"Y": (Branch(0, (tdpl.Pair(p("na"), n("na")),)),)}, {"na": Literal("nti", "A")}),
+     "one n and one p"),
+    (Network({"Y": (Branch(0, (tdpl.Pair(n("na"), n("na")),)),)}, {"na": Literal("nti", "A")}),
+     "one n and one p"),
+    (Network({"Y": (Branch(0, (tdpl.Pair(p("na"), p("na")),)),)}, {"na": Literal("nti", "A")}),
      "one n and one p"),
     (Network({"Y": (Branch(0, (n("q"),)),)}, {"q": ("nti", "A")}), "is not a Literal"),
     (Network({"Y": (Branch("q", (n("q"),)),)}, {"q": Literal("nti", "A")}), "literal q used as a source"),
@@ -262,7 +341,7 @@ def test_dual_of_and_is_or():
     result = tdpl.dual(tdpl.AND2N)
     assert result.literals["na"] == Literal("pti", "A")
     assert result.literals["pa"] == Literal("not", "na")
-    assert result.outputs["Y"][0] == Branch(2, (p("na"),))
+    assert result.outputs["Y"][0] == Branch(2, (p("na"), p("pb")))
     assert result.outputs["Y"][1] == Branch("A", (pair("pb", "nbn"),))
     for inputs, outputs in tdpl.network_table(result, ("A", "B")):
         high = max(inputs["A"], inputs["B"])
@@ -297,8 +376,9 @@ def test_dual_rail_cells_use_nti_literals_only():
 def test_count_by_hand():
     # 4 pass devices for AND, 4 for NAND, four 2-device literals: 8 + 8 = 16
     assert tdpl.count(tdpl.AND2N_NO_PARTNERS) == 16
-    # partners add 1 on the A path and 2 on the B path of each output: 16 + 2 * 3 = 22
-    assert tdpl.transistor_count("axt_and2n_1") == 22
+    # partners add 1 on the A path and 2 on the B path of each output, and one path per output adds a
+    # series device to each rail term: 16 + 2 * 3 + 2 = 24
+    assert tdpl.transistor_count("axt_and2n_1") == 24
     assert tdpl.transistor_count("axt_nti_1") == 2
     # mul3 a side: 1 rail device, 4 on the A pair, 2 + 3 from the rails at B = 2, 4 on the VMID pairs,
     # so 14; twice that and four literals of a weak stage and two inverters each: 28 + 24 = 52
@@ -361,9 +441,7 @@ def outputs_through_literals(network, vector):
 
 @pytest.mark.parametrize("fixture, network", [
     ("gates_table1.csv", tdpl.AND2N),
-    ("gates_table1.csv", tdpl.AND2N_NO_PARTNERS),
     ("gates_table2.csv", tdpl.dual(tdpl.AND2N)),
-    ("gates_table2.csv", tdpl.dual(tdpl.AND2N_NO_PARTNERS)),
 ])
 def test_gates_nand_and_nor_tables(fixture, network):
     table = tdpl.read_table(FIXTURES / fixture)
@@ -429,7 +507,7 @@ def test_cutter_layouts(tmp_path):
     ("synthesis_table2_short.md", 2, "14 values do not fill rows of 5"),
     ("synthesis_table1_no_heads.md", 1, "no column heads"),
     ("gates_table1_short_row.md", 1, "4 values, not 5"),
-    ("gates_table2_letter.md", 2, "do not run over every input vector"),
+    ("gates_table2_letter.md", 2, "ending after 5 of 9 at line 13: '1 2 O 0 0'"),
     ("layouts.md", 4, "no column heads"),
     ("layouts.md", 5, "no caption for Table 5"),
     ("absent.md", 1, "does not exist"),
@@ -449,6 +527,7 @@ def test_cutter_refuses_garbled_copy(tmp_path, paper, number, message):
     ("X\t0 x <sup>0</sup>\t0 x <sup>0</sup>", "X\t0 x <sup>0</sup>\t2x2\t0 x <sup>0</sup>", "appears twice"),
     ("X_1\tX_2\tY_0", "X_1\tX_2", "no output columns"),
     ("TABLE 4", "Table 1 Again", "2 captions"),
+    ("0\t2\t0\n1\t0\t2", "1\t2\t0\n1\t0\t2", "row 1: inputs 1, not 0"),
 ])
 def test_cutter_refuses_garbled_layout(tmp_path, old, new, message):
     text = (CASES / "layouts.md").read_text()

@@ -130,7 +130,7 @@ def worst_delay(cell, netlist, corner_name, folder):
 def switching_point(cell, netlist, literal, corner_name, temp, folder):
     """Input level at which the weak stage of ``literal`` crosses VDD/2, by a DC sweep of its pin."""
     corner, text = header(corner_name, temp)
-    ports = truth.subckt_ports(Path(netlist).read_text(), cell)
+    ports = spice.subckt_ports(Path(netlist).read_text(), cell)
     pin = {"nb": "B", "nbn": "BN", "na": "A", "nan": "AN"}[literal]
     partner = {"A": "AN", "AN": "A", "B": "BN", "BN": "B"}[pin]
     nets = {"VPWR": "vpwr", "VPB": "vpwr", "VMID": "vmid", "VGND": "0", "VNB": "0", pin: "drive",
