@@ -500,17 +500,17 @@ stages of a schematic netlist and runs, on the schematic devices:
 - the truth bench at tt and ss, for the swing rule and the worst static current.
 
 The inputs were benches/literals/axt_mul3_1_library_literals.spice, the mul3 schematic before the
-change, and benches/literals/axt_and2n_1.spice, the AND/NAND schematic as it stands here. Gate area is
-the sum of W x L over every device.
+change, and benches/literals/axt_and2n_1.spice, the AND/NAND schematic with one path per output.
+Gate area is the sum of W x L over every device.
 
 | cell, variant | transistors | gate area (um2) | worst-pair delay ss (ns) | tt (ns) | slowest 2 -> 1 at ss 25 C (ns) | margin tt / ss 25 C / ss 100 C (mV) | static tt / ss (uA) |
 |---|---|---|---|---|---|---|---|
 | mul3, library literals | 48 | 8.702 | 3.608 | 2.018 | 9.608 | 40.0 / 39.9 / 48.0 | 0.145 / 0.069 |
 | mul3, buffered | 56 | 9.494 | 2.055 | 1.170 | 8.123 | 40.0 / 39.9 / 48.0 | 0.145 / 0.069 |
 | mul3, buffered, pull-up 0.42/1 over 4 x 0.5/0.35 | 64 | 9.214 | 1.376 | 0.825 | 7.508 | 40.9 / 45.7 / 51.6 | 0.257 / 0.111 |
-| and2n, as drawn | 24 | 4.351 | 2.608 | 1.400 | 7.606 | 40.0 / 39.9 / 48.0 | 0.073 / 0.034 |
-| and2n, buffered | 28 | 4.747 | 1.772 | 0.978 | 6.744 | 40.0 / 39.9 / 48.0 | 0.073 / 0.034 |
-| and2n, buffered, pull-up 0.42/1 over 4 x 0.5/0.35 | 32 | 4.607 | 1.091 | 0.630 | 6.132 | 40.9 / 45.7 / 51.6 | 0.128 / 0.055 |
+| and2n, as drawn | 26 | 4.576 | 2.637 | 1.432 | 7.955 | 40.0 / 39.9 / 48.0 | 0.073 / 0.034 |
+| and2n, buffered | 30 | 4.972 | 1.831 | 1.023 | 6.747 | 40.0 / 39.9 / 48.0 | 0.073 / 0.034 |
+| and2n, buffered, pull-up 0.42/1 over 4 x 0.5/0.35 | 34 | 4.832 | 1.148 | 0.674 | 6.135 | 40.9 / 45.7 / 51.6 | 0.128 / 0.055 |
 
 Every variant met the swing rule with no wrong vector at tt and ss. The slowest arc of mul3 with library
 literals was B to YN rising for B 1 -> 2 at A = 2, and with buffered literals A to YN rising for
@@ -522,8 +522,9 @@ because four pull-down fingers more than make up for the stronger pull-up. Its p
 over the library literals and about 1.8 times the static current at a level-1 input, still a quarter
 of the 1 uA that the truth benches allow. We adopted it for axt_mul3_1.
 
-For axt_and2n_1 the same change would cut the worst-pair delay at ss from 2.61 to 1.09 ns for 8 more
-transistors. We report it as that cell's candidate and did not change its schematic.
+For axt_and2n_1 the same change would cut the worst-pair delay at ss from 2.64 to 1.15 ns (A to YN
+rising for A 2 -> 0 at B = 1 in every variant) for 8 more transistors. We report it as that cell's
+candidate and did not change its schematic.
 
 The switching points of the library literals match tech/levels.toml to 0.2 mV (0.5848, 0.5369 and
 0.5287 V there), which checks the sweep.
@@ -574,18 +575,19 @@ literals of B fall to 0. Both steps that enter level 1 through the VMID pairs at
 there the literals of A move and the pairs are already on.
 
 The bench (axtern.fall) was checked against the AND/NAND study's deck on the extracted axt_and2n_1 at
-ss 25 C with VMID 0.737 V. It gave 10.73 ns for Y with B 2 -> 1 at A = 2 and 2.51 ns for Y with A 2 -> 1
-at B = 2, against 12.96 and 3.47 ns in the table above. That deck also loads each output with the
-source of a transmission pair and holds the preset for 15 ns in place of 40.
+ss 25 C with VMID 0.737 V (`python -m axtern.fall axt_and2n_1 --corner ss --temp 25 --vmid 0.737`).
+It gave 11.78 ns for Y with B 2 -> 1 at A = 2 and 3.05 ns for Y with A 2 -> 1 at B = 2, against 13.97
+and 4.07 ns in the AND/NAND table above. That deck also loads each output with the source of a
+transmission pair and holds the preset for 15 ns in place of 40.
 
-For the row on the extracted cell we propose at most 15 ns at ss 25 C. The AND/NAND's slowest edge grew
-by 3.1 ns from schematic to layout, which would put mul3 near 10.6 ns, and 15 ns is the shortest hold
+For the row on the extracted cell we propose at most 20 ns at ss 25 C. The AND/NAND's slowest edge grew
+by 3.8 ns from schematic to layout, which would put mul3 near 11.3 ns, and 20 ns is the shortest hold
 after which every AND/NAND vector met the swing rule at ss 25 C.
 
 ### Floor plan
 
-The cell is not drawn. By the AND/NAND's layout, where 14 pass devices take 6.2 um of row and a literal
-(an NTI with a 2 um pull-up and one inverter) takes 3.4 um with its spacing, the 28 pass devices of
+The cell is not drawn. By the first drawing of the AND/NAND, where 14 pass devices took 6.2 um of row
+and a literal (an NTI with a 2 um pull-up and one inverter) 3.4 um with its spacing, the 28 pass devices of
 mul3 need about 12.4 um and its four buffered literals about 16 um. At about 29 um (63 sites) the cell
 is more than twice the 13.34 um that a tapless cell may have, so it must carry its own taps. It is also
 wider than the 27.14 um that the block's tap columns leave in inner rows. With the library literals
