@@ -320,7 +320,7 @@ def summary(found, vdd, vmid):
 def cell_ports(netlist_text, source, names):
     ports = {}
     for name in names:
-        found = truth.subckt_ports(netlist_text, name, source)
+        found = spice.subckt_ports(netlist_text, name, source)
         network = tdpl.cell(name).network
         inputs = set(tdpl.pins_of(network)) - set(network.outputs)
         truth.check_ports(found, inputs, network.outputs, source)

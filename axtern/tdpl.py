@@ -521,6 +521,17 @@ AND2N = Network(
     complements=DUAL_RAIL,
 )
 
+# The first drawn AND/NAND, before one path per output: its rail terms lack the series device on B, so
+# evaluate refuses it at (0, 2). The S3 attempt records and the chain fault were made on it.
+AND2N_FIRST = Network(
+    outputs={
+        "Y": (Branch(0, (n("na"),)),) + AND2N.outputs["Y"][1:],
+        "YN": (Branch(2, (p("pa"),)),) + AND2N.outputs["YN"][1:],
+    },
+    literals=AND2N_LITERALS,
+    complements=DUAL_RAIL,
+)
+
 # AND/NAND as the synthesis paper draws it (eq. 14, Fig. 3(c)), 8 pass devices. It has two paths to
 # each output at (0, 2), so evaluate refuses it; it is kept for the paper's count.
 AND2N_NO_PARTNERS = Network(

@@ -73,23 +73,7 @@ def test_conflict_in_both_orders(first, second):
 
 # ONE PATH PER OUTPUT
 
-# AND/NAND before the one-path change: the rail terms lack the series device on B
-OLD_AND2N = Network(
-    outputs={
-        "Y": (
-            Branch(0, (n("na"),)),
-            Branch("A", (pair("nbn", "pb"),)),
-            Branch("B", (pair("pb", "nbn"), pair("pa", "na"))),
-        ),
-        "YN": (
-            Branch(2, (p("pa"),)),
-            Branch("AN", (pair("nbn", "pb"),)),
-            Branch("BN", (pair("pb", "nbn"), pair("pa", "na"))),
-        ),
-    },
-    literals=tdpl.AND2N_LITERALS,
-    complements=tdpl.DUAL_RAIL,
-)
+OLD_AND2N = tdpl.AND2N_FIRST
 
 
 def test_two_terms_to_one_level_refused():

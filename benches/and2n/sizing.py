@@ -118,7 +118,9 @@ def deck_text():
 
 
 # NETWORK
-# Y is the pass network of tdpl.AND2N and YN its complement, so the NAND is never written out twice.
+# Y is the pass network of tdpl.AND2N_FIRST and YN its complement, so the NAND is never written out
+# twice. The attempts were recorded on the first AND/NAND, before its rail terms gained the series
+# device on B; each would need those two devices too under one path per output.
 # The NTI literals take the sizes of tech/levels.toml, and the inverters after them are sized here.
 def nti_sizes():
     nti = levels.literals()["nti"]
@@ -128,7 +130,7 @@ def nti_sizes():
 def literal_devices(sizes):
     up, down = nti_sizes()
     devices = []
-    for name, literal in tdpl.AND2N.literals.items():
+    for name, literal in tdpl.AND2N_FIRST.literals.items():
         if literal.function == "nti":
             devices += [
                 (f"up_{name}", "p", name, literal.signal, "VPWR", up.w, up.l, up.fingers),
@@ -143,10 +145,10 @@ def literal_devices(sizes):
 
 
 def pass_networks():
-    rails = tdpl.AND2N.complements
-    and_network = tdpl.Network({"Y": tdpl.AND2N.outputs["Y"]}, tdpl.AND2N.literals, rails)
+    first = tdpl.AND2N_FIRST
+    and_network = tdpl.Network({"Y": first.outputs["Y"]}, first.literals, first.complements)
     nand_network = tdpl.complement(and_network)
-    if set(nand_network.literals) != set(tdpl.AND2N.literals):
+    if set(nand_network.literals) != set(first.literals):
         raise ValueError("the complement of Y needs literals that the AND/NAND does not have")
     return {"Y": and_network.outputs["Y"], "YN": nand_network.outputs["Y"]}
 
