@@ -88,8 +88,9 @@ together.
 
 The binary netlist is about 6 times faster, uses less than half the energy and leaks four orders of
 magnitude less. mul3's leakage comes from the states with a trit at level 1, where both devices of a
-weak stage conduct. With no input at level 1 it is in the same range as the kit's. This is why the
-macro parks its inputs ahead of every literal.
+weak stage conduct (231 nW for one such trit at tt, 462 nW for two). With both trits at 0 or 2 it draws
+0.016 to 0.025 nW at tt, two to four times the binary netlist. This is why the macro parks its inputs
+ahead of every literal.
 
 Three figures were checked against a second source. The binary worst delay lies between the kit's
 a22o_1 table entries around 50 ps and 5 fF at tt (0.13 to 0.15 ns). Its mean leakage over the nine legal
