@@ -63,7 +63,7 @@ kit's models at the project's corners (tt 1.80 V 25 C, ss 1.60 V 100 C). The bin
 kit's SPICE cells. axt_mul3_1 was run from its schematic netlist (`--netlist build/cells/axt_mul3_1.spice`),
 because it is not drawn. The bench steps one trit through every change of level with the other trit
 held at 0, 1 and 2 (36 changes), each from ideal sources with a 50 ps ramp, and loads every output wire
-with 5 fF. mul3 drives A/AN and B/BN as dual rails and the binary netlist drives both bits of a trit
+with 5 fF. The bench drives A/AN and B/BN of mul3 as dual rails, and both bits of a binary trit
 together.
 
 - Delay runs from the input's midpoint to the last midpoint crossing of each output wire that moves,
@@ -92,10 +92,10 @@ weak stage conduct (231 nW for one such trit at tt, 462 nW for two). With both t
 0.016 to 0.025 nW at tt, two to four times the binary netlist. This is why the macro parks its inputs
 ahead of every literal.
 
-Three figures were checked against a second source. The binary worst delay lies between the kit's
+Each kind of figure was checked against a second source. The binary worst delay lies between the kit's
 a22o_1 table entries around 50 ps and 5 fF at tt (0.13 to 0.15 ns). Its mean leakage over the nine legal
-states, 0.0061 nW, is of the order of twice the kit's cell_leakage_power of a22o_1 over all sixteen
-states (2 x 0.0041 nW). mul3's worst delay is 0.825 ns at tt and 1.376 ns at ss by the characteriser on
+states, 0.0061 nW, is close to the 0.0081 nW of two a22o_1 by the kit's cell_leakage_power, which
+averages all sixteen states. mul3's worst delay is 0.825 ns at tt and 1.376 ns at ss by the characteriser on
 the same netlist (doc/sizing.md), and its worst leakage equals VDD times the truth bench's worst static
 current (0.257 and 0.111 uA). For energy, the change a 0 -> 1 at b = 1, which raises y0 of the binary
 netlist, drew 16.9 fJ from VPWR at tt, against 16.2 fJ for C V^2 of the 5 fF load. A rising input
