@@ -138,3 +138,45 @@ block: $(LAYOUTS) | $(VENV)
 		BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) > $(BLOCK_WORK).log 2>&1 || { tail -40 $(BLOCK_WORK).log; exit 1; }
 	grep -h "Design area" $(BLOCK_WORK)/logs/sky130hd/axt_block/base/6_report.log
 	$(PYTHON) -m axtern.block check $(BLOCK_WORK)/results/sky130hd/axt_block/base/6_final.odb
+
+# POWER-PIN AND BLACKBOX MODELS
+# Each functional model gets a copy with VPWR, VGND, VMID, VPB and VNB (those its LEF has) and a blackbox.
+POWER_MODELS := $(CELLS:%=build/verilog/%.pp.v) $(CELLS:%=build/verilog/%.blackbox.v)
+
+.PHONY: commit-power-models
+characterisation: $(POWER_MODELS)
+
+build/verilog/%.pp.v: build/verilog/%.v build/lef/%.lef axtern/models.py | $(VENV)
+	$(PYTHON) -m axtern.models power --model $< --lef build/lef/$*.lef --out $@
+
+build/verilog/%.blackbox.v: build/verilog/%.v build/lef/%.lef axtern/models.py | $(VENV)
+	$(PYTHON) -m axtern.models blackbox --model $< --lef build/lef/$*.lef --out $@
+
+commit-views: commit-power-models
+commit-power-models: $(POWER_MODELS)
+	mkdir -p verilog
+	cp $(POWER_MODELS) verilog/
+
+# DATASHEETS
+# One page a cell from the committed LEF and Liberty, the characterisation runs and a DC sweep of each
+# literal, with a KLayout picture of each layout. The pages are committed in doc/cells with the pictures.
+DATASHEETS     := build/datasheet
+LAYER_COLOURS  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PICTURES       := $(CELLS:%=$(DATASHEETS)/%.png)
+
+.PHONY: datasheet commit-datasheet
+datasheet: $(DATASHEETS)/index.md $(PICTURES)
+
+$(DATASHEETS)/index.md: characterisation $(NETLISTS) axtern/datasheet.py $(wildcard lef/*.lef lib/*.lib) | $(VENV)
+	$(PYTHON) -m axtern.datasheet --out $(DATASHEETS) --corners "$(CORNERS)"
+
+$(DATASHEETS)/%.png: build/gds/%.gds scripts/render_layout.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "datasheet: PYTHON_EXE, a Python with the klayout module, is not set" >&2; exit 1; }
+	mkdir -p $(DATASHEETS)
+	$(KLAYOUT_PYTHON) scripts/render_layout.py $< $(LAYER_COLOURS) $@
+
+commit-datasheet: datasheet
+	mkdir -p doc/cells
+	rm -f doc/cells/*.md doc/cells/*.svg doc/cells/*.png
+	cp $(DATASHEETS)/*.md $(DATASHEETS)/*.svg $(PICTURES) doc/cells/
