@@ -42,12 +42,13 @@ build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.sh
 # Old views are removed first, so that a failed Magic run leaves nothing for sign-off to pass on.
 # build/lef/CELL.lef goes too, because it would otherwise match the committed LEF.
 build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/template.tcl scripts/magic_cell.tcl
-	rm -f build/gds/$*.gds build/mag/$*.mag build/mag/$*.lef build/lef/$*.lef
-	mkdir -p build
-	AXT_CELL_SCRIPT=cells/$*/$*.tcl $(MAGIC) scripts/magic_cell.tcl > build/$*.magic.log 2>&1 \
+	@rm -f build/gds/$*.gds build/mag/$*.mag build/mag/$*.lef build/lef/$*.lef
+	@mkdir -p build
+	@AXT_CELL_SCRIPT=cells/$*/$*.tcl $(MAGIC) scripts/magic_cell.tcl > build/$*.magic.log 2>&1 \
 		&& test -s build/gds/$*.gds && test -s build/mag/$*.mag && test -s build/mag/$*.lef \
 		|| { tail -30 build/$*.magic.log; rm -f build/gds/$*.gds build/mag/$*.mag build/mag/$*.lef; \
 		     echo "make: Magic failed to build $*; see build/$*.magic.log" >&2; exit 1; }
+	@echo "cells: $* drawn; log build/$*.magic.log"
 
 build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 	rm -f $@
@@ -73,12 +74,14 @@ RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
 characterisation: $(LIBS) $(MODELS) build/doc/leakage.md
 
 build/extracted/%.spice: build/gds/%.gds signoff/axtern.toml
-	signoff extract signoff/axtern.toml $* > build/$*.extract.log 2>&1 || { tail -20 build/$*.extract.log; exit 1; }
-	test -s $@
+	@signoff extract signoff/axtern.toml $* > build/$*.extract.log 2>&1 || { tail -20 build/$*.extract.log; exit 1; }
+	@test -s $@
+	@echo "cells: $* extracted; log build/$*.extract.log"
 
 build/char/%.json: build/extracted/$$(notdir $$*).spice tech/levels.toml axtern/characterise.py axtern/spice.py \
 		axtern/levels.py | $(VENV)
-	$(PYTHON) -m axtern.characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@
+	@$(PYTHON) -m axtern.characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@ > /dev/null
+	@$(PYTHON) -m axtern.progress char $@
 
 build/lib/axtern__%.lib: $$(addprefix build/char/$$(firstword $$(subst _, ,$$*))/,$$(addsuffix .json,$$(CELLS))) \
 		$(LEFS) axtern/liberty.py | $(VENV)
@@ -133,9 +136,12 @@ block: $(LAYOUTS) | $(VENV)
 	@test -s $(BLOCK_LIB) || { echo "block: $(BLOCK_LIB) is missing; characterise the cells first" >&2; exit 1; }
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set" >&2; exit 1; }
 	rm -rf $(BLOCK_WORK)
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+	@rm -f $(BLOCK_WORK).status; echo "block: ORFS log $(BLOCK_WORK).log"
+	@{ $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
 		BLOCK_LIBS=$(abspath $(BLOCK_LIB)) NUM_CORES=$(BLOCK_CORES) \
-		BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) > $(BLOCK_WORK).log 2>&1 || { tail -40 $(BLOCK_WORK).log; exit 1; }
+		BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) 2>&1; echo $$? > $(BLOCK_WORK).status; } \
+		| tee $(BLOCK_WORK).log | $(PYTHON) -m axtern.progress block $(BLOCK_WORK)/logs/sky130hd/axt_block/base
+	@test "$$(cat $(BLOCK_WORK).status)" = 0 || { tail -40 $(BLOCK_WORK).log; exit 1; }
 	grep -h "Design area" $(BLOCK_WORK)/logs/sky130hd/axt_block/base/6_report.log
 	$(PYTHON) -m axtern.block check $(BLOCK_WORK)/results/sky130hd/axt_block/base/6_final.odb
 
