@@ -1,0 +1,39 @@
+# Included by a design's config.mk, after DESIGN_NAME and before its own floorplan settings.
+AXT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export PLATFORM = sky130hd
+
+# VIEWS
+# The GDS comes from `make cells` in the axtern tree, because layouts are not committed.
+AXTERN_LIBS ?= $(AXT_ROOT)/lib/axtern__tt_025C_1v80.lib
+ifeq ($(wildcard $(AXTERN_LIBS)),)
+$(error axtern: no Liberty at $(AXTERN_LIBS); characterise the cells first)
+endif
+ifeq ($(wildcard $(AXT_ROOT)/build/gds/*.gds),)
+$(error axtern: no GDS under $(AXT_ROOT)/build/gds; run make views in $(AXT_ROOT) first)
+endif
+export ADDITIONAL_LEFS = $(sort $(wildcard $(AXT_ROOT)/lef/*.lef))
+export ADDITIONAL_LIBS = $(AXTERN_LIBS)
+export ADDITIONAL_GDS  = $(sort $(wildcard $(AXT_ROOT)/build/gds/*.gds))
+
+# TAPS, FILL AND VMID
+# ORFS clears FILL_CELLS before global routing, where fill_rows.tcl needs the list.
+export AXT_FILL_CELLS       = axt_fill_1 axt_fill_2
+export FILL_CELLS           = $(AXT_FILL_CELLS)
+export TAPCELL_TCL          = $(AXT_ROOT)/block/tapcell.tcl
+export POST_SYNTH_TCL       = $(AXT_ROOT)/block/dont_touch.tcl
+export POST_PDN_TCL         = $(AXT_ROOT)/block/vmid.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(AXT_ROOT)/block/fill_rows.tcl
+export POST_FILLCELL_TCL    = $(AXT_ROOT)/block/check_rows.tcl
+
+# NO REPAIRS
+# Each of these would add or swap in a kit cell (buffer, tie or diode).
+export SKIP_REPAIR_TIE_FANOUT = 1
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_PRE_GRT = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export REMOVE_ABC_BUFFERS = 1
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0
