@@ -34,7 +34,7 @@ class Sheet:
     width: float
     height: float
     area: float
-    transistors: int
+    transistors: object          # a count, or why there is none
     pins: list
     model: object
     corners: list
@@ -75,9 +75,6 @@ def lef_pins(path):
             current.use = words[1].lower()
         elif words[:1] == ["END"] and current and words[1:] == [current.name]:
             current = None
-    for pin in pins:
-        if not pin.direction or not pin.use:
-            raise DatasheetError(f"{path}: pin {pin.name} has no DIRECTION or USE")
     return pins
 
 
@@ -200,7 +197,8 @@ def transfer_svg(cell, curves):
 
     # AXES
     bottom, left = PLOT_HEIGHT - PLOT_MARGIN, PLOT_MARGIN
-    parts.append(f'<path d="M{left} {PLOT_MARGIN}V{bottom}H{PLOT_WIDTH - PLOT_MARGIN}" fill="none" stroke="black"/>')
+    parts.append(f'<polyline points="{left},{PLOT_MARGIN} {left},{bottom} {PLOT_WIDTH - PLOT_MARGIN},{bottom}" '
+                 'fill="none" stroke="black"/>')
     step = 0.2
     for k in range(int(top / step + 1e-9) + 1):
         volts = k * step
@@ -213,9 +211,9 @@ def transfer_svg(cell, curves):
     # CURVES
     for index, (corner, (vmid, vsw, points)) in enumerate(curves.items()):
         colour = COLOURS.get(corner, "black")
-        path = "M" + "L".join(f"{x(vin):.1f} {y(vout):.1f}" for vin, vout in points)
+        curve = " ".join(f"{x(vin):.1f},{y(vout):.1f}" for vin, vout in points)
         vout_at_vsw = points[-1][0] / 2
-        parts += [f'<path d="{path}" fill="none" stroke="{colour}" stroke-width="1.5"/>',
+        parts += [f'<polyline points="{curve}" fill="none" stroke="{colour}" stroke-width="1.5"/>',
                   f'<line x1="{x(vmid):.1f}" y1="{PLOT_MARGIN}" x2="{x(vmid):.1f}" y2="{bottom}" '
                   f'stroke="{colour}" stroke-dasharray="4 3"/>',
                   f'<circle cx="{x(vsw):.1f}" cy="{y(vout_at_vsw):.1f}" r="3.5" fill="{colour}"/>',
@@ -230,10 +228,16 @@ def gather(cell, root, corners, libraries, build):
     lef = root / "lef" / f"{cell}.lef"
     try:
         macro = read_macro(read_text(lef), str(lef))
-        transistors = count.count_file(build / "cells" / f"{cell}.spice", cell)
         model = characterise.cell_model(cell)
-    except (CellError, count.CountError, characterise.CharacteriseError) as error:
+    except (CellError, characterise.CharacteriseError) as error:
         raise DatasheetError(str(error)) from None
+
+    # The counter knows only MOSFETs, so a cell with a diode gets the reason on its page instead.
+    try:
+        transistors = count.count_file(build / "cells" / f"{cell}.spice", cell)
+    except count.CountError as error:
+        transistors = f"not counted ({error})"
+        print(f"axtern.datasheet: {cell}: transistors not counted ({error})", file=sys.stderr)
 
     sheet = Sheet(cell, description(cell, root), macro.sites, macro.width, macro.height,
                   macro.width * macro.height, transistors, lef_pins(lef), model, list(corners))

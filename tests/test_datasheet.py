@@ -153,3 +153,15 @@ def test_unknown_corner_fails(tmp_path, capsys):
     out = tmp_path / "sheets"
     assert datasheet.main(["--out", str(out), "--corners", "tt nokit"]) == 1
     assert "nokit" in capsys.readouterr().err and not out.exists()
+
+
+def test_cell_the_counter_cannot_read_gets_the_reason_on_its_page(monkeypatch, capsys):
+    def refuse(path, cell):
+        raise datasheet.count.CountError(f"{path}:3: unknown element d1")
+
+    monkeypatch.setattr(datasheet.count, "count_file", refuse)
+    libraries = datasheet.liberty_cells(ROOT, ["tt"])
+    sheet = datasheet.gather("axt_tap_1", ROOT, ["tt"], libraries, BUILD)
+    page = datasheet.page_text(sheet)
+    assert "not counted (" in page and "unknown element d1" in page
+    assert "transistors not counted" in capsys.readouterr().err

@@ -30,6 +30,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 |---|---|---|
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file | built |
 | `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist waits for axt_mul3_1 |
+| `make datasheet` | writes a page per cell and an index into build/datasheet, with the literals' DC transfer curves at each corner and a KLayout picture of each layout; `make commit-datasheet` copies them into doc/cells | built |
 | `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1 and axt_and2n_1 |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's .mag, LEF and Verilog | not built yet |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | reports sleep current per supply | not built yet |
@@ -46,9 +47,17 @@ command gives a one-line error and a non-zero exit, and writes nothing.
 
 After a change to a layout, a cell or tech/levels.toml, `make commit-views` copies the rebuilt LEF,
 Liberty, Verilog, leakage note and sign-off corners into lef/, lib/, verilog/, doc/leakage.md and
-signoff/axtern.corners.toml, where they are committed. Sign-off's rebuilt check holds the committed
+signoff/axtern.corners.toml, where they are committed. verilog/ holds three models of each cell: the
+functional model with specify delays (CELL.v), a copy with the supply pins VPWR, VGND, VMID, VPB and VNB
+(CELL.pp.v), and a blackbox whose supply pins are under USE_POWER_PINS (CELL.blackbox.v). The datasheets
+in doc/cells are committed too, after `make commit-datasheet`. Sign-off's rebuilt check holds the committed
 copies equal to the ones just built. The cell list is kept once, in signoff/axtern.toml ([library]
 cells), so adding a cell is its folder under cells/ and one entry there.
+
+## Using the cells
+
+A design of the user's own includes block/axtern.mk from its ORFS config.mk, as the project's own block
+does. doc/use.md gives the settings and an example design, and doc/cells/index.md lists the cells.
 
 ## Levels
 
