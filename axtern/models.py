@@ -65,7 +65,7 @@ def supplies(pins, signals, source):
 def declarations(ports, rails):
     lines = [f"  {direction} {name};" for name, direction in ports]
     if rails:
-        lines.append(f"  inout {', '.join(rails)};")
+        lines.append(f"  input {', '.join(rails)};")
     return lines
 
 
@@ -103,7 +103,7 @@ def blackbox_text(cell, ports, rails, sources):
         lines.append("  " + ", ".join(names))
     lines += ["`ifdef USE_POWER_PINS", ("  , " if names else "  ") + ", ".join(rails), "`endif", ");"]
     lines += [f"  {direction} {name};" for name, direction in ports]
-    lines += ["`ifdef USE_POWER_PINS", f"  inout {', '.join(rails)};", "`endif", "endmodule", ""]
+    lines += ["`ifdef USE_POWER_PINS", f"  input {', '.join(rails)};", "`endif", "endmodule", ""]
     return "\n".join(lines)
 
 

@@ -13,6 +13,6 @@ module axt_and2n_1 (
   output Y;
   output YN;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VMID, VPB, VNB;
+  input VPWR, VGND, VMID, VPB, VNB;
 `endif
 endmodule

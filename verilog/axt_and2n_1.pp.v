@@ -54,7 +54,7 @@ module axt_and2n_1 (A, AN, B, BN, Y, YN, VPWR, VGND, VMID, VPB, VNB);
   input BN;
   output Y;
   output YN;
-  inout VPWR, VGND, VMID, VPB, VNB;
+  input VPWR, VGND, VMID, VPB, VNB;
 
   wire powered = (VPWR === 1'b1) && (VGND === 1'b0) && (VMID === 1'bx);
   wire Y_logic;

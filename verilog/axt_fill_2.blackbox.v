@@ -6,6 +6,6 @@ module axt_fill_2 (
 `endif
 );
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VMID, VPB, VNB;
+  input VPWR, VGND, VMID, VPB, VNB;
 `endif
 endmodule

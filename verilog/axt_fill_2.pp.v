@@ -2,6 +2,6 @@
 `timescale 1ns/1ps
 `celldefine
 module axt_fill_2 (VPWR, VGND, VMID, VPB, VNB);
-  inout VPWR, VGND, VMID, VPB, VNB;
+  input VPWR, VGND, VMID, VPB, VNB;
 endmodule
 `endcelldefine

@@ -21,7 +21,7 @@ endmodule
 module axt_nti_1 (A, Y, VPWR, VGND, VMID, VPB, VNB);
   input A;
   output Y;
-  inout VPWR, VGND, VMID, VPB, VNB;
+  input VPWR, VGND, VMID, VPB, VNB;
 
   wire powered = (VPWR === 1'b1) && (VGND === 1'b0) && (VMID === 1'bx);
   wire Y_logic;

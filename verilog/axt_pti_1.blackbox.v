@@ -9,6 +9,6 @@ module axt_pti_1 (
   input A;
   output Y;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VMID, VPB, VNB;
+  input VPWR, VGND, VMID, VPB, VNB;
 `endif
 endmodule

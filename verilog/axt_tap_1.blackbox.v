@@ -6,6 +6,6 @@ module axt_tap_1 (
 `endif
 );
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VMID;
+  input VPWR, VGND, VMID;
 `endif
 endmodule

@@ -2,6 +2,6 @@
 `timescale 1ns/1ps
 `celldefine
 module axt_tap_1 (VPWR, VGND, VMID);
-  inout VPWR, VGND, VMID;
+  input VPWR, VGND, VMID;
 endmodule
 `endcelldefine

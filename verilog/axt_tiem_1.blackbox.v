@@ -8,6 +8,6 @@ module axt_tiem_1 (
 );
   output TM;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VMID, VPB, VNB;
+  input VPWR, VGND, VMID, VPB, VNB;
 `endif
 endmodule

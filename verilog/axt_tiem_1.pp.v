@@ -13,7 +13,7 @@ endmodule
 `celldefine
 module axt_tiem_1 (TM, VPWR, VGND, VMID, VPB, VNB);
   output TM;
-  inout VPWR, VGND, VMID, VPB, VNB;
+  input VPWR, VGND, VMID, VPB, VNB;
 
   wire powered = (VPWR === 1'b1) && (VGND === 1'b0) && (VMID === 1'bx);
   wire TM_logic;
