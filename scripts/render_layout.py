@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 PIXELS_PER_UM = 120
+MAX_WIDTH = 2000                # pixels, which keeps a wide cell's picture near 100 kB
 
 
 def main(argv):
@@ -30,8 +31,9 @@ def main(argv):
     view.zoom_fit()
 
     box = layout.top_cell().dbbox()
-    width = round(box.width() * PIXELS_PER_UM)
-    height = round(box.height() * PIXELS_PER_UM)
+    scale = min(PIXELS_PER_UM, MAX_WIDTH / box.width())
+    width = round(box.width() * scale)
+    height = round(box.height() * scale)
     view.save_image(str(out), width, height)
     if not out.is_file() or out.stat().st_size == 0:
         print(f"render_layout: no image written to {out}", file=sys.stderr)

@@ -165,3 +165,10 @@ def test_cell_the_counter_cannot_read_gets_the_reason_on_its_page(monkeypatch, c
     page = datasheet.page_text(sheet)
     assert "not counted (" in page and "unknown element d1" in page
     assert "transistors not counted" in capsys.readouterr().err
+
+
+def test_committed_pictures_stay_small():
+    pictures = sorted((ROOT / "doc" / "cells").glob("*.png")) + sorted((ROOT / "doc" / "cells").glob("*.svg"))
+    assert pictures
+    for picture in pictures:
+        assert picture.stat().st_size < 200_000, picture.name

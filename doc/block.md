@@ -23,7 +23,9 @@ VDD and VSS are the platform's net names, and its global connections tie the cel
 ## How it is built
 
 The flow runs from $FLOW_HOME with block/config.mk, and every result, log and report goes to
-build/block, which `make block` empties first.
+build/block, which `make block` empties first. config.mk holds only the design, its floorplan and the
+router's pass limit, and includes block/axtern.mk for the rest, the same fragment that a user's design
+includes (doc/use.md). `make block` prints a line as each ORFS stage finishes, with the stage's log.
 
 - The netlist goes in through SYNTH_NETLIST_FILES, so Yosys only copies it. The views are the committed
   lef/*.lef, the typical Liberty lib/axtern__tt_025C_1v80.lib and the GDS from `make cells`. The flow
