@@ -6,7 +6,7 @@ from pathlib import Path
 
 from axtern import characterise, count, levels, margin, spice, tdpl
 from axtern.cells import CONFIG, CellError, library_cells, read_macro, read_text
-from axtern.liberty_reader import LibertyError, arcs, parse
+from axtern.liberty_reader import Group, LibertyError, arcs, parse
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "make datasheet"
@@ -271,7 +271,7 @@ def function_text(model):
     return ", ".join(f"{pin} = {function}" if function else f"{pin} at level 1" for pin, function in model.outputs.items())
 
 
-def page_text(sheet, has_layout=True):
+def page_text(sheet):
     model = sheet.model
     partners = {pin: partner for pin, partner in model.complements.items()}
     for pin, partner in list(partners.items()):
@@ -317,10 +317,10 @@ def page_text(sheet, has_layout=True):
     lines.append("")
 
     # TIMING
-    first = {corner: arcs(_library_of(sheet.liberty[corner]), sheet.cell) for corner in corners}
-    if any(first.values()):
+    timing = {corner: arcs(_library_of(sheet.liberty[corner]), sheet.cell) for corner in corners}
+    if any(timing.values()):
         i, j = characterise.CENTRE
-        sample = next(iter(next(table for table in first.values() if table).values()))
+        sample = next(iter(next(table for table in timing.values() if table).values()))
         slew, load = sample["cell_rise"][0][i], sample["cell_rise"][1][j]
         lines += ["## Timing", "",
                   f"Delay and slew at an input slew of {figure(slew)} ns and a load of {figure(load * 1000)} fF, "
@@ -328,7 +328,7 @@ def page_text(sheet, has_layout=True):
                   "| arc | sense | corner | rise delay (ns) | fall delay (ns) | rise slew (ns) | fall slew (ns) |",
                   "|---|---|---|---|---|---|---|"]
         for corner in corners:
-            for (related, out), tables in sorted(first[corner].items()):
+            for (related, out), tables in sorted(timing[corner].items()):
                 values = [tables[name][2][i][j] for name in ("cell_rise", "cell_fall", "rise_transition",
                                                             "fall_transition")]
                 lines.append(f"| {related} to {out} | {tables['sense']} | {corner} | "
@@ -355,7 +355,8 @@ def page_text(sheet, has_layout=True):
                                                       for corner in corners) + " |")
     lines += ["", "## Static current", "",
               "Current drawn from each supply with the inputs held at every level, from the characteriser's "
-              "operating points of the extracted cell. Complement pins sit at 2 minus their pair.", "",
+              "operating points of the extracted cell. Complement pins sit at 2 minus their pair, and the current "
+              "that the input sources carry is not counted.", "",
               "| inputs | " + " | ".join(f"{corner} VPWR (nA) | {corner} VMID (nA)" for corner in corners) + " |",
               "|---|" + "---|---|" * len(corners)]
     for index, (state, _, _) in enumerate(sheet.currents[corners[0]]):
@@ -375,14 +376,12 @@ def page_text(sheet, has_layout=True):
                            for corner, (vmid, vsw, _) in sheet.transfer.items())
         lines += [f"The DC transfer curve switches at {points}.", "",
                   f"![{sheet.cell} DC transfer]({sheet.cell}.transfer.svg)", ""]
-    if has_layout:
-        lines += [f"![{sheet.cell} layout]({sheet.cell}.png)", ""]
+    lines += [f"![{sheet.cell} layout]({sheet.cell}.png)", ""]
     return "\n".join(lines)
 
 
 def _library_of(cell_group):
     """A one-cell library around a cell group, so that the reader's arcs() can take it."""
-    from axtern.liberty_reader import Group
     return Group("library", "", groups=[cell_group])
 
 

@@ -25,7 +25,7 @@ Liberty leakage power of the states whose inputs are all at levels 0 and 2.
 
 ## Static current
 
-Current drawn from each supply with the inputs held at every level, from the characteriser's operating points of the extracted cell. Complement pins sit at 2 minus their pair.
+Current drawn from each supply with the inputs held at every level, from the characteriser's operating points of the extracted cell. Complement pins sit at 2 minus their pair, and the current that the input sources carry is not counted.
 
 | inputs | tt VPWR (nA) | tt VMID (nA) | ss VPWR (nA) | ss VMID (nA) |
 |---|---|---|---|---|
