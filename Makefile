@@ -153,10 +153,10 @@ POWER_MODELS := $(CELLS:%=build/verilog/%.pp.v) $(CELLS:%=build/verilog/%.blackb
 characterisation: $(POWER_MODELS)
 
 build/verilog/%.pp.v: build/verilog/%.v build/lef/%.lef axtern/models.py | $(VENV)
-	$(PYTHON) -m axtern.models power --model $< --lef build/lef/$*.lef --out $@
+	@$(PYTHON) -m axtern.models power --model $< --lef build/lef/$*.lef --out $@
 
 build/verilog/%.blackbox.v: build/verilog/%.v build/lef/%.lef axtern/models.py | $(VENV)
-	$(PYTHON) -m axtern.models blackbox --model $< --lef build/lef/$*.lef --out $@
+	@$(PYTHON) -m axtern.models blackbox --model $< --lef build/lef/$*.lef --out $@
 
 commit-views: commit-power-models
 commit-power-models: $(POWER_MODELS)
