@@ -28,7 +28,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 
 | command | what it does | state |
 |---|---|---|
-| `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file | built |
+| `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file; a line is printed as each cell is drawn, extracted and characterised, with its log | built |
 | `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist waits for axt_mul3_1 |
 | `make datasheet` | writes a page per cell and an index into build/datasheet, with the literals' DC transfer curves at each corner and a KLayout picture of each layout; `make commit-datasheet` copies them into doc/cells | built |
 | `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1 and axt_and2n_1 |
