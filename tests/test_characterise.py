@@ -599,7 +599,7 @@ def test_pass_output_energy_does_not_take_the_load_from_the_supplies():
 
 @pytest.mark.xfail(strict=True, reason="the window ends when the outputs settle, while the NTI of BN, "
                    "with its weak hvt pull-up, still draws crowbar current in the next inverter: "
-                   "20.0 fJ in the library against 50.3 fJ over 10 ns")
+                   "18.8 fJ in the library against 52.2 fJ over 10 ns")
 def test_and2n_edge_energy_against_a_long_run(tmp_path):
     # B 0->2 with A at 2 moves Y up and YN down, and each table holds half the edge's energy.
     library = liberty.parse(TT_LIBRARY.read_text())

@@ -45,8 +45,9 @@ characteriser reads it from the PDK at each run.
   but only where the evaluator finds nothing but fixed levels passing to the output at its higher
   level. An output charged through a pass device from an input (Y of axt_and2n_1 always, and YN
   unless A is at 0 with B below 2) is paid for by the input's driver, so its load stays in. Taking
-  it off regardless had given axt_and2n_1 a rise plus fall energy of -555 fJ at 0.181 pF (tt),
-  where sign-off's arcs check found 67 fJ from the supplies. Energy is taken over the steps between
+  it off regardless had given the first AND/NAND (the cell drawn before one path per output) a rise
+  plus fall energy of -555 fJ at 0.181 pF (tt), where sign-off's arcs check found 67 fJ from the
+  supplies. Energy is taken over the steps between
   levels 0 and 2 only, because these are the edges that Liberty's function describes. The rise plus
   fall energy then follows the kit's convention. Where one step moves two outputs (Y and YN), each
   output's table gets half the energy, so a tool that adds up both pins counts the edge once.
@@ -60,12 +61,14 @@ characteriser reads it from the PDK at each run.
   where sign-off found 10.05 fF. The PTI's worst pair stays the full-swing step (5.77 fF for A 2->0
   at tt).
 - A pin that is the source of a pass branch (every input of axt_and2n_1) gives its charge over its
-  own ramp only. Later current is mostly the output load charged through the pass device, and taken
-  over the whole window at the grid centre, the load put A of axt_and2n_1 at 126 fF. The Miller
-  charge of a literal that switches during the ramp is counted, and so is contention during the
-  ramp. In axt_and2n_1, A 0->1 with B at 2 drives Y through the pass pair while the NTI of A, with
-  only VMID on its gate, is slow to turn the pull-down of Y off. That pair sets the rise capacitance
-  of A.
+  own ramp only. Later current is mostly the output load charged through the pass device. Taken
+  over the whole window at the grid centre, the load put A of the first AND/NAND at 126 fF. The
+  Miller charge of a literal that switches during the ramp is counted, and so is any contention
+  during the ramp. In the first AND/NAND, A 0->1 with B at 2 drove Y through the pass pair while
+  the NTI of A, with only VMID on its gate, was slow to turn the pull-down of Y off, and that pair
+  set the rise capacitance of A at 35.2 fF (tt). The one-path cell has no such contention (review
+  R15). In the `make cells` of main behind the current lib/, its rise capacitance of A is 15.42 fF
+  at tt (A 0->2 with B at 2) and 14.50 fF at ss (A 0->1 with B at 2, with 0->2 at 14.48 fF).
 - A complement pin (AN, BN) has timing arcs with its pair's tables and the opposite sense, because
   both midpoints fall at the same time. It has no internal power of its own.
 - Leakage is an operating point per input state. States with every input at level 0 or 2 go into
@@ -81,9 +84,10 @@ Each transient uses `.option gmin=1e-15 method=gear`. With the default trapezoid
 current rang from point to point after the edge (about 7 uA either way at tt), which made the
 energy of a single point meaningless. The maximum time step is 25 ps, or the window divided by 1000
 where that is shorter. R7 asks for 100 ps or less. At 100 ps, though, the arcs_and2n bench
-(`signoff run signoff/axtern.toml --only spec`) found the B to YN rise slew of axt_and2n_1 at ss
-5.6% off its 10 ps run (453 against 429 ps at the grid centre). Characterised again at that point
-with a 50 ps step, the A to YN rise slew was still 4.2% off. Without the finer step for short
+(`signoff run signoff/axtern.toml --only spec`) found the B to YN rise slew of the first AND/NAND
+at ss 5.6% off its 10 ps run (453 against 429 ps at the grid centre). Characterised again at that
+point with a 50 ps step, its A to YN rise slew was still 4.2% off. These runs were not repeated on
+the one-path cell. Without the finer step for short
 windows the fall slew of axt_nti_1 at the smallest load was up to 12.7% off a 2 ps run.
 
 The window was first divided by 200. Sign-off's first run at the worst pair (Sign-off at the worst
@@ -110,14 +114,13 @@ these files, and the hand-written models stay the source of the function.
 
 ## Sign-off
 
-After `make commit-views` with the pin capacitance and time step above, `signoff run
-signoff/axtern.toml --only lock,spec,arcs,liberty,logic,rebuilt` gave the results below. The arcs
-benches were run again with `--only spec` after their own step was made finer (Arcs benches, below).
-The lock check had no ../shared to read in this tree and was not applicable.
+The results below come from `taskset -c 4,5 signoff run signoff/axtern.toml --only
+arcs,logic,liberty` on main's build with the one-path axt_and2n_1 (the `make cells` behind the
+current lib/, at commit 49ed12b). The spec row is from `--only spec` on the same build (Arcs benches,
+below). The rebuilt and lock checks were not run on this build.
 
 | check | cell | result |
 |---|---|---|
-| rebuilt | all | lib/, verilog/, lef/ and the corner file equal a fresh build |
 | liberty | all | OpenSTA and Yosys read both libraries, with pins, area and conditions agreeing |
 | logic | axt_nti_1, axt_pti_1 | passes at tt and ss, Verilog and Liberty function `!A` |
 | logic | axt_and2n_1 | passes at tt and ss with `legal = "(A ^ AN) & (B ^ BN)"`, functions `A&B` and `!(A&B)` |
@@ -126,7 +129,7 @@ The lock check had no ../shared to read in this tree and was not applicable.
 | logic, arcs | axt_fill_1, axt_fill_2 | nothing to simulate, as a fill cell has no output |
 | arcs | axt_nti_1 | 19 of 24 items pass, among them the rise delay, capacitance, energy and leakage; the fall delay and slew and the rise slew at 1.5 ns input slew do not |
 | arcs | axt_pti_1 | 15 of 18 items pass, among them the fall delay and slew, capacitance, energy and leakage; the rise delay (tt, ss) and rise slew (tt) do not |
-| arcs | axt_and2n_1 | leakage, energy and the capacitance of AN, B and BN pass, and that of A at ss; the capacitance of A at tt and 209 of 244 delay and slew items do not |
+| arcs | axt_and2n_1 | leakage, energy and the capacitance of A, AN, B and BN pass at tt and ss, as do 38 of the 232 delay and slew items; the other 194 do not |
 | spec | arcs benches | nti_arcs_tables_off, pti_arcs_tables_off, and2n_arcs_tables_off and and2n_capacitance_off are 0 at tt and ss |
 
 Each configuration steps one level pair per input, set by the pin's `levels` key and by default 0 and
@@ -139,13 +142,18 @@ pair is A from 2 to 1, the slow edge of finding R11 (at tt, slew 0.28 ns and loa
 against 147.4 ps from 2 to 0).
 
 In axt_and2n_1 the worst cases hold an output at level 1 or pull it to VMID. The A to Y fall is worst
-from A 2 to 0 with B at 1, where Y falls from VMID (2042 ps against sign-off's 29.66 ps with B at VDD,
+from A 2 to 0 with B at 1, where Y falls from VMID (2102 ps against sign-off's 33.73 ps with B at VDD,
 tt, slew 53 ps, load 1.3 fF). The B to Y fall is worst from B 2 to 1 with A at 2, where Y is pulled
-from VDD to VMID (1377 ps against 190.7 ps at tt, slew 10 ps, load 1.3 fF). Every failing delay and
-slew item of the cell has the table above sign-off's figure. The capacitance of A at tt is worst from
-A 0 to 1 with B at 2. A then drives Y through the pass pair against the pull-down of Y, which the NTI
-of A, with VMID on its gate, turns off slowly (35.21 fF against sign-off's 11 to 22.45 fF over its
-full-swing steps). These items stand in signoff/pending, each under the level pair that sets it.
+from VDD to VMID (1549 ps against 217.3 ps at tt, slew 10 ps, load 1.3 fF). Every failing delay and
+slew item of the cell has the table above sign-off's figure. These items stand in signoff/pending
+under the level pairs that set them.
+
+The capacitance of A now passes at both corners. Sign-off holds the pin's `capacitance`, the larger of
+rise and fall (15.42 fF at tt, 14.63 fF at ss), to the 11.11 to 16.98 fF and 11.15 to 17.23 fF of its
+full-swing steps. In the first AND/NAND it
+failed at tt. There, A 0 to 1 with B at 2 drove Y through the pass pair against the pull-down of Y,
+which the NTI of A turned off slowly with VMID on its gate (35.21 fF against sign-off's 11 to
+22.45 fF). One path per output removed that contention (review R15), and its pending row went with it.
 
 ### Sign-off at the worst pair
 
@@ -214,8 +222,9 @@ it repeated the characteriser's own runs and found every table within 0.07% and 
 timing table and each rise and fall capacitance of the committed library. The rows
 CELL_arcs_tables_off allow no table more than 5% and 2 ps off, and and2n_capacitance_off allows no
 capacitance more than 5% off. The bench reads table names with its own mapping, apart from the
-writer's. The figures below are from the `--only spec` run (each bench's command.log). The largest
-error in percent and the largest in picoseconds may come from different tables.
+writer's. The figures below are from `taskset -c 4,5 signoff run signoff/axtern.toml --only spec`
+on main's build at commit 49ed12b, with the one-path axt_and2n_1 (each bench's command.log). The
+largest error in percent and the largest in picoseconds may come from different tables.
 
 | bench | corner | largest table error | largest capacitance error |
 |---|---|---|---|
@@ -223,8 +232,8 @@ error in percent and the largest in picoseconds may come from different tables.
 | arcs_nti | ss | 0.05%, 1.0 ps | 0.009% |
 | arcs_pti | tt | 0.06%, 0.2 ps | 0.02% |
 | arcs_pti | ss | 0.05%, 0.2 ps | 0.03% |
-| arcs_and2n | tt | 0.09%, 0.5 ps | 0.01% |
-| arcs_and2n | ss | 0.12%, 2.7 ps | 0.11% |
+| arcs_and2n | tt | 0.07%, 0.5 ps | 0.01% |
+| arcs_and2n | ss | 0.11%, 2.7 ps | 0.10% |
 
 The planted fault liberty_delay_edges_swapped (tests/faults/) makes the writer put the fall delays
 in `cell_rise`, and sign-off's faults check found the bench catching it with 2 tables off at tt.
@@ -236,24 +245,33 @@ on axt_tap_1 is the static_tap bench, whose row holds the tap's largest DC suppl
 
 The tests in tests/test_characterise.py (`make test`) compare the committed tt library with a hand
 calculation or a separate ngspice deck. Tolerances are tight enough to catch a factor of 2 or a
-swapped edge.
+swapped edge. Apart from the worst-pair row, the figures below are from `pytest
+tests/test_characterise.py` on main's build at commit 49ed12b, with each test's two figures read by
+a script kept outside the repository that builds the same decks.
 
 | figure | second method | library | other | tolerance |
 |---|---|---|---|---|
 | axt_nti_1 rise delay, slew 10 ps, load 0.181 pF | C VDD/2 over the pull-up current at VDD/2 (4.618 uA, tech/levels.toml) | 36.03 ns | 35.33 ns | 15% |
-| A rise capacitance of axt_nti_1 and axt_and2n_1 | Q/V of every rising step of A, separate deck, 1 ps maximum step, over 5 ns (NTI) or the input ramp (AND/NAND) | 10.07 and 35.2 fF | within 5% | 5% |
+| A rise capacitance of axt_nti_1 and axt_and2n_1 | Q/V of every rising step of A, separate deck, 1 ps maximum step, over 5 ns (NTI) or the input ramp (AND/NAND) | 10.07 and 15.42 fF | 10.07 and 15.42 fF | 5% |
 | worst-pair delay, slew and capacitance of axt_nti_1 and axt_pti_1 | sign-off's own arcs check at the worst pair (Sign-off at the worst pair, above) | 374.4 ps (NTI fall, tt) | 374.3 ps | 5% or 2 ps |
 | rise and fall energy, load 0.181 pF less load 0.0005 pF | half of C VDD^2 | 0.2969 and -0.2913 pJ | 0.2929 pJ | 10% |
-| axt_and2n_1 Y rise plus fall energy from A and from B, load 0.181 pF less load 0.0005 pF | no change, as the load is charged from A or B | 22.3 and 16.1 fJ | 0 | 0.1 C VDD^2 (58.6 fJ) |
-| axt_and2n_1 energy of B 0 to 2 with A at 2, slew 10 ps, load 0.5 fF | supply energy over 10 ns, separate deck | 20.0 fJ | 50.6 fJ | 10%, a listed miss |
-| leakage when `!A` and `A` | operating point, separate deck | 0.000504 and 0.00217 nW | within 5% | 5% |
+| axt_and2n_1 Y rise plus fall energy from A and from B, load 0.181 pF less load 0.0005 pF | no change, as the load is charged from A or B | 11.8 and 16.8 fJ | 0 | 0.1 C VDD^2 (58.6 fJ) |
+| axt_and2n_1 energy of B 0 to 2 with A at 2, slew 10 ps, load 0.5 fF | supply energy over 10 ns, separate deck | 18.8 fJ | 52.2 fJ | 10%, a listed miss |
+| leakage when `!A` and `A` | operating point, separate deck | 0.000504 and 0.00217 nW | 0.000504 and 0.00217 nW | 5% |
 | fall delay and slew grid, 49 points each | the same runs with a 2 ps maximum step | | every point within the tolerance | 5% or 2 ps |
 
-The whole-window charge of A 0 to 1 with B at 2 in axt_and2n_1 is more than 1.5 times the ramp
-figure, which is what the ramp leaves out. The energy miss is a weakness of the window. The window
-ends once the outputs settle, while the NTI of BN, with its weak hvt pull-up, is still rising and
-the inverter after it still draws current. The delay and slew tables are not affected, but the
-energy of that edge is 2.5 times the library's. The test stays in as a strict expected failure.
+The capacitance test also takes the charge of A 0 to 1 with B at 2 in axt_and2n_1 over 2.5 ns,
+which adds Y and its load, charged through the pass pair after the ramp. In the one-path cell this
+is 20.1 fF, 1.30 times the written rise capacitance. In the first AND/NAND the same charge was more
+than 1.5 times its 35.2 fF, because of the contention on Y.
+
+The energy miss is a weakness of the window. The window ends once the outputs settle, while the NTI
+of BN, with its weak hvt pull-up, is still rising and the inverter after it still draws current.
+The delay and slew tables are not affected, but the energy of that edge is 2.8 times the library's
+(52.2 against 18.8 fJ). The same deck, probed from a script outside the repository, starts B at
+0.2 ns and has drawn 18.8 fJ by 1.5 ns. The NTI output of BN (nbn) is then at 0.22 V and passes VDD/2 near 3 ns, and the
+inverter after it (pb) draws 14.9 uW at 3 ns and falls by 5 ns, when the energy is 47.6 fJ. The test
+stays in as a strict expected failure.
 
 ## Run time
 
