@@ -47,9 +47,8 @@ characteriser reads it from the PDK at each run.
   unless A is at 0 with B below 2) is paid for by the input's driver, so its load stays in. Taking
   it off regardless had given the first AND/NAND (the cell drawn before one path per output) a rise
   plus fall energy of -555 fJ at 0.181 pF (tt), where sign-off's arcs check found 67 fJ from the
-  supplies. Energy is taken over the steps between
-  levels 0 and 2 only, because these are the edges that Liberty's function describes. The rise plus
-  fall energy then follows the kit's convention. Where one step moves two outputs (Y and YN), each
+  supplies. Energy is taken over the steps between levels 0 and 2 only, because these are the edges
+  that Liberty's function describes. The rise plus fall energy then follows the kit's convention. Where one step moves two outputs (Y and YN), each
   output's table gets half the energy, so a tool that adds up both pins counts the edge once.
 - Pin capacitance is the charge drawn from the input source, less the final state's static input
   current over the same time, divided by the step. It is measured at the centre slew (0.122 ns) and
@@ -87,8 +86,8 @@ where that is shorter. R7 asks for 100 ps or less. At 100 ps, though, the arcs_a
 (`signoff run signoff/axtern.toml --only spec`) found the B to YN rise slew of the first AND/NAND
 at ss 5.6% off its 10 ps run (453 against 429 ps at the grid centre). Characterised again at that
 point with a 50 ps step, its A to YN rise slew was still 4.2% off. These runs were not repeated on
-the one-path cell. Without the finer step for short
-windows the fall slew of axt_nti_1 at the smallest load was up to 12.7% off a 2 ps run.
+the one-path cell. Without the finer step for short windows the fall slew of axt_nti_1 at the
+smallest load was up to 12.7% off a 2 ps run.
 
 The window was first divided by 200. Sign-off's first run at the worst pair (Sign-off at the worst
 pair, below) then found the rise slew of axt_pti_1 at tt, slew 282 ps, load 0.5 fF, 2.4 ps under
@@ -218,8 +217,9 @@ The arcs benches stand in for the open items. `python -m axtern.characterise CEL
 simulates every pair again on sign-off's extraction, at the grid centre and at the centre slew with
 the smallest load. Its maximum step is 10 ps, or the window divided by 5000 where that is shorter.
 The bench must divide the window more finely than the characteriser does, because with both at 1000
-it repeated the characteriser's own runs and found every table within 0.07% and 2 ps. It takes the worst over the pairs and compares it with each
-timing table and each rise and fall capacitance of the committed library. The rows
+it repeated the characteriser's own runs and found every table within 0.07% and 2 ps. It takes the
+worst over the pairs and compares it with each timing table and each rise and fall capacitance of
+the committed library. The rows
 CELL_arcs_tables_off allow no table more than 5% and 2 ps off, and and2n_capacitance_off allows no
 capacitance more than 5% off. The bench reads table names with its own mapping, apart from the
 writer's. The figures below are from `taskset -c 4,5 signoff run signoff/axtern.toml --only spec`
@@ -269,9 +269,9 @@ The energy miss is a weakness of the window. The window ends once the outputs se
 of BN, with its weak hvt pull-up, is still rising and the inverter after it still draws current.
 The delay and slew tables are not affected, but the energy of that edge is 2.8 times the library's
 (52.2 against 18.8 fJ). The same deck, probed from a script outside the repository, starts B at
-0.2 ns and has drawn 18.8 fJ by 1.5 ns. The NTI output of BN (nbn) is then at 0.22 V and passes VDD/2 near 3 ns, and the
-inverter after it (pb) draws 14.9 uW at 3 ns and falls by 5 ns, when the energy is 47.6 fJ. The test
-stays in as a strict expected failure.
+0.2 ns and has drawn 18.8 fJ by 1.5 ns. The NTI output of BN (nbn) is then at 0.22 V and passes
+VDD/2 near 3 ns. The inverter after it (pb) draws 14.9 uW at 3 ns and has fallen by 5 ns, when the
+energy is 47.6 fJ. The test stays in as a strict expected failure.
 
 ## Run time
 
