@@ -514,12 +514,14 @@ AND2N_NO_PARTNERS = Network(
 NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
 PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
 TIEM = Network({"TM": (Branch(1),)})
+CONB = Network({"HI": (Branch(2),), "LO": (Branch(0),)})
 
 CELLS = {
     "axt_nti_1": Cell("axt_nti_1", ("A",), NTI),
     "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N),
+    "axt_conb_1": Cell("axt_conb_1", (), CONB),
 }
 
 

@@ -1,5 +1,5 @@
-// First axtern block: literal chains, a dual-rail AND and a VMID tie, placed as written.
-module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
+// First axtern block: literal chains, a dual-rail AND and the ties, placed as written.
+module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO);
   input A;
   input AN;
   input B;
@@ -10,6 +10,8 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
   output Y;
   output YN;
   output TM;
+  output HI;
+  output LO;
 
   wire a1, a2, a3, b1;
 
@@ -29,4 +31,7 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
 
   // VMID TIE
   axt_tiem_1 u_tiem (.TM(TM));
+
+  // LEVEL 0 AND 2 TIES
+  axt_conb_1 u_conb (.HI(HI), .LO(LO));
 endmodule

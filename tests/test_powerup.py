@@ -23,15 +23,20 @@ by Y 0 v = v(VPWR) * (v(A) < 0.3) + {nti_offset}
 .subckt axt_pti_1 A VGND VMID VNB VPB VPWR Y
 by Y 0 v = v(VPWR) * (v(A) < 1.2) + {pti_offset}
 .ends
+.subckt axt_conb_1 VGND VMID VNB VPB VPWR HI LO
+bhi HI 0 v = v(VPWR) + {hi_offset}
+blo LO 0 v = {lo_offset}
+.ends
 """
 
 
-def powerup(tmp_path, tie_offset=0.0, nti_offset=0.0, pti_offset=0.0, gj=0.0, gk=0.0):
+def powerup(tmp_path, tie_offset=0.0, nti_offset=0.0, pti_offset=0.0, gj=0.0, gk=0.0, hi_offset=0.0,
+            lo_offset=0.0):
     title, body = DECK.read_text().split("\n", 1)
     deck = tmp_path / "powerup.sp"
     deck.write_text(f"{title}\n.include corner.spice\n{body}")
     params = {"vdd": VDD, "vmid": VMID, "tie_offset": tie_offset, "nti_offset": nti_offset,
-              "pti_offset": pti_offset, "gj": gj, "gk": gk}
+              "pti_offset": pti_offset, "gj": gj, "gk": gk, "hi_offset": hi_offset, "lo_offset": lo_offset}
     header = "".join(f".param {name} = {value!r}\n" for name, value in params.items()) + STUBS
     return spice.run(deck, tmp_path / "run", header, expect=FIGURES)
 
@@ -65,6 +70,13 @@ def test_pti_high_outputs_past_the_swing_limit(tmp_path):
 
 def test_pti_low_output_past_the_swing_limit(tmp_path):
     assert powerup(tmp_path, pti_offset=0.161)["powerup_wrong"] == 3
+
+
+@pytest.mark.parametrize("hi_offset, lo_offset, wrong", [
+    (-0.161, 0.0, 3), (-0.159, 0.0, 0), (0.0, 0.161, 3), (0.0, 0.159, 0), (-0.161, 0.161, 6),
+])
+def test_level_ties_at_the_swing_limit(tmp_path, hi_offset, lo_offset, wrong):
+    assert powerup(tmp_path, hi_offset=hi_offset, lo_offset=lo_offset)["powerup_wrong"] == wrong
 
 
 def test_peak_from_vmid_before_vpwr(tmp_path):
