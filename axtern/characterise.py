@@ -37,7 +37,9 @@ BINARY = (0, 2)
 PAIRS = ((0, 1), (1, 0), (1, 2), (2, 1), (0, 2), (2, 0))
 SUPPLIES = ("VPWR", "VMID")
 WELLS = {"VPB": "VPWR", "VNB": "VGND"}
-HARMLESS = re.compile(r"^Warning: Model issue on line \d+ :$")   # the kit's metal resistor models carry tref
+# The kit's metal resistor models carry tref, and its diode models set IKR to 0, which only
+# drops high injection in reverse bias.
+HARMLESS = re.compile(r"^Warning: (Model issue on line \d+ :|[\w.]+:ndiode: IKR too small - model effect disabled!)$")
 RESULT = re.compile(r"^axt_(run|leak|unsettled)\s+(.*)$")
 
 
@@ -79,7 +81,8 @@ class CellModel:
         return tdpl.evaluate(self.network, self.input_levels(assignment))
 
 
-NO_LOGIC = ("axt_tap_1", "axt_fill_1", "axt_fill_2")
+NO_LOGIC = ("axt_tap_1", "axt_fill_1", "axt_fill_2", "axt_decapm_4")
+INPUT_ONLY = {"axt_ant_1": ("DIODE",)}      # pins with a capacitance and no arc
 FUNCTIONS = {                   # Liberty function of each output at full-swing inputs
     "axt_nti_1": {"Y": "!A"},
     "axt_pti_1": {"Y": "!A"},
@@ -93,9 +96,11 @@ def cell_model(name):
     """Return the characterisation model of a cell, its output levels from the evaluator."""
     if name in NO_LOGIC:
         return CellModel(name)
+    if name in INPUT_ONLY:
+        return CellModel(name, INPUT_ONLY[name])
     if name not in FUNCTIONS or name not in tdpl.CELLS:
         raise CharacteriseError(f"no characterisation data for {name}; known: "
-                                f"{', '.join(NO_LOGIC + tuple(FUNCTIONS))}")
+                                f"{', '.join(NO_LOGIC + tuple(INPUT_ONLY) + tuple(FUNCTIONS))}")
     reference = tdpl.cell(name)
     network = reference.network
     if set(FUNCTIONS[name]) != set(network.outputs):
@@ -121,7 +126,10 @@ class Case:
 
 
 def cases(cell):
-    """Return every input step of ``cell`` that moves an output, in a fixed order."""
+    """Return every input step of ``cell`` that moves an output, in a fixed order.
+
+    A cell with no output gets every level pair of each input, for its pin capacitance.
+    """
     found = []
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
@@ -134,7 +142,7 @@ def cases(cell):
                 after = cell.logic({pin: end, **dict(side)})
                 moved = tuple((out, before[out], after[out]) for out in cell.outputs
                               if before[out] != after[out])
-                if moved:
+                if moved or not cell.outputs:
                     found.append(Case(pin, start, end, side, moved))
     return found
 
@@ -398,7 +406,7 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
         ]
         lines += [f"      meas tran late_{out} find v({out}) at=$&tcheck" for out, _, _ in case.outputs]
         lines += [
-            f"      let ok = {checks}",
+            f"      let ok = {checks or 1}",
             "      set okay = $&ok",
             "      if $okay",
             f"        write run$&run {saved}",
