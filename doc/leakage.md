@@ -29,3 +29,8 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_and2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01089 | 0.03334 |
 | axt_fill_1 | none | `cell_leakage_power` | 0 | 0 |
 | axt_fill_2 | none | `cell_leakage_power` | 0 | 0 |
+| axt_conb_1 | none | `cell_leakage_power` | 0.004056 | 0.002746 |
+| axt_decapm_4 | none | `cell_leakage_power` | 2.498e-08 | 6.661e-08 |
+| axt_ant_1 | DIODE=0 | `!DIODE` | 0 | 0 |
+| axt_ant_1 | DIODE=1 | not written (level 1) | 0 | 0 |
+| axt_ant_1 | DIODE=2 | `DIODE` | 0 | 0 |

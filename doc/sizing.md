@@ -413,3 +413,53 @@ These figures are for the extracted cell (`sizing.py extracted --netlist build/e
 calls into subcircuits of the same file, multiplies by m and prints `transistors = 24`. Sign-off runs
 it as the bench count_and2n, which also counts the extracted netlist (`drawn_transistors = 24`). The
 locked row and2n_transistors (at most 16) fails on it and stays on signoff/pending.
+
+## Level 0 and 2 tie (study S2)
+
+axt_conb_1 drives HI at level 2 and LO at level 0. A diode-connected nfet (M1) holds the gate of the
+core pull-up (M2) near VGND, so M2 is on from the first millivolts of VPWR and HI follows the supply
+without any state to lose. LO comes from an inverter of HI (M3 over M4). Its hvt pull-up M3 is off
+with the whole of VPWR across it, which makes its threshold visible in the cell's VPWR current. A
+pull-up that is on with no voltage across it, such as M2, shows nothing in leakage whatever its
+threshold. The cell is 4 sites wide (1.84 um).
+
+| device | role | model | W/L (um) |
+|---|---|---|---|
+| M1 | diode, hold node to VGND | nfet_01v8 | 0.42/0.15 |
+| M2 | core pull-up, VPWR to HI, gate on hold | pfet_01v8_hvt | 0.42/0.15 |
+| M3 | LO pull-up, gate on HI | pfet_01v8_hvt | 0.42/0.15 |
+| M4 | LO pull-down, gate on HI | nfet_01v8 | 0.42/0.15 |
+
+The two pull-ups sit 0.74 um apart in x. A planted pfet_01v8 in place of M3 then keeps the 0.36 um
+spacing that Magic asks between hvt and standard-threshold gates, so the fault builds cleanly.
+
+### Pull-up length
+
+`python benches/conb/pullup.py` runs benches/conb/pullup.sp, one 0.42 um pull-up of each model, off
+with VPWR across it and its drain at VGND, on the kit's device models (no layout):
+
+| point | L (um) | hvt (pA) | pfet_01v8 (pA) | ratio |
+|---|---|---|---|---|
+| ss 85 C | 0.15 | 0.626 | 51 | 81.4 |
+| ss 85 C | 0.35 | 0.352 | 0.688 | 1.95 |
+| tt 85 C | 0.15 | 2.8 | 481 | 172 |
+| tt 85 C | 0.35 | 1.16 | 2.07 | 1.79 |
+| ss 100 C | 0.15 | 0.673 | 120 | 178 |
+| ss 100 C | 0.35 | 0.451 | 1.19 | 2.65 |
+
+We draw M3 at L = 0.15 um. A longer channel would save 0.27 pA per tie at ss 85 C, a few millionths of
+the 122 nA that one NTI draws with its input at VMID (tt 85 C, tech/levels.toml). At L = 0.35 um the
+two models differ by only 2x, so no bound on the cell's current could tell them apart with margin.
+
+### Leakage row and fault
+
+The bench leak_conb (benches/conb/leak.sp) takes an operating point of the extracted cell with HI
+and LO unloaded and prints its VPWR current. `signoff sim signoff/axtern.toml leak_conb --corner ss
+--at temp=85` gave 0.898 pA, and 51.2 pA with the fault tie_pullup_svt applied
+(tests/faults/tie_pullup_svt.patch, which redraws M3 as pfet_01v8 in the schematic and the layout).
+The row conb_vpwr_leak_pa holds the current at 2.7 pA, 3 times the hvt cell's figure, at ss 85 C
+only, because the tt corner leaks more (2.8 pA for M3 alone at tt 85 C).
+
+The truth bench truth_conb gives HI and LO within 1e-6 % of their rails at ss 100 C
+(`python -m axtern.truth axt_conb_1 --corner ss`), and the power-up bench settles both outputs in
+every sequence at tt and ss.
