@@ -1,4 +1,4 @@
-// First axtern block: literal chains, a dual-rail AND and the ties, placed as written.
+// First axtern block: literal chains, a dual-rail AND, the ties, a decap and a diode, placed as written.
 module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO);
   input A;
   input AN;
@@ -34,4 +34,8 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO);
 
   // LEVEL 0 AND 2 TIES
   axt_conb_1 u_conb (.HI(HI), .LO(LO));
+
+  // DECAP AND ANTENNA DIODE
+  axt_decapm_4 u_decap ();
+  axt_ant_1 u_ant (.DIODE(A));
 endmodule
