@@ -53,6 +53,12 @@ build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 	rm -f $@
 	$(PYTHON) -m axtern.cells lef $< $@
 
+# CELLS BUILT FROM CELLS
+# The spare reads its parts' GDS and their schematics go into its netlist, so it follows them.
+SPARE_PARTS := axt_tap_1 axt_conb_1 axt_nti_1 axt_pti_1 axt_and2n_1
+build/cells/axt_spare_1.spice: $(foreach part,$(SPARE_PARTS),cells/$(part)/$(part).sch cells/$(part)/$(part).sym)
+build/gds/axt_spare_1.gds: $(SPARE_PARTS:%=build/gds/%.gds)
+
 # LEVELS
 build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(VENV)
 	$(PYTHON) -m axtern.levels corners --corners "$(CORNERS)" --lib "lib/axtern__{lib_corner}.lib" --out $@

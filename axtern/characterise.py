@@ -89,6 +89,7 @@ FUNCTIONS = {                   # Liberty function of each output at full-swing 
     "axt_tiem_1": {"TM": None},
     "axt_and2n_1": {"Y": "A&B", "YN": "!(A&B)"},
     "axt_conb_1": {"HI": "1", "LO": "0"},
+    "axt_spare_1": {"NY": "1", "PY": "1", "Y": "0", "YN": "1"},
 }
 
 

@@ -516,12 +516,24 @@ PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
 TIEM = Network({"TM": (Branch(1),)})
 CONB = Network({"HI": (Branch(2),), "LO": (Branch(0),)})
 
+# The spare's gates sit at the levels that its tie gives their inputs.
+SPARE_LITERAL_INPUT = 0
+SPARE_AND_INPUTS = {"A": 0, "AN": 2, "B": 0, "BN": 2}
+_SPARE_AND = evaluate(AND2N, SPARE_AND_INPUTS)
+SPARE = Network({
+    "NY": (Branch(evaluate(NTI, {"A": SPARE_LITERAL_INPUT})["Y"]),),
+    "PY": (Branch(evaluate(PTI, {"A": SPARE_LITERAL_INPUT})["Y"]),),
+    "Y": (Branch(_SPARE_AND["Y"]),),
+    "YN": (Branch(_SPARE_AND["YN"]),),
+})
+
 CELLS = {
     "axt_nti_1": Cell("axt_nti_1", ("A",), NTI),
     "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N),
     "axt_conb_1": Cell("axt_conb_1", (), CONB),
+    "axt_spare_1": Cell("axt_spare_1", (), SPARE),
 }
 
 

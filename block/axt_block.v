@@ -1,5 +1,5 @@
-// First axtern block: literal chains, a dual-rail AND, the ties, a decap and a diode, placed as written.
-module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO);
+// First axtern block: literal chains, a dual-rail AND, the ties, a diode and a spare, placed as written.
+module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO, SNY, SPY, SY, SYN);
   input A;
   input AN;
   input B;
@@ -12,6 +12,10 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO);
   output TM;
   output HI;
   output LO;
+  output SNY;
+  output SPY;
+  output SY;
+  output SYN;
 
   wire a1, a2, a3, b1;
 
@@ -35,7 +39,9 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO);
   // LEVEL 0 AND 2 TIES
   axt_conb_1 u_conb (.HI(HI), .LO(LO));
 
-  // DECAP AND ANTENNA DIODE
-  axt_decapm_4 u_decap ();
+  // ANTENNA DIODE
   axt_ant_1 u_ant (.DIODE(A));
+
+  // SPARE GATES
+  axt_spare_1 u_spare (.NY(SNY), .PY(SPY), .Y(SY), .YN(SYN));
 endmodule

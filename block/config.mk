@@ -28,7 +28,8 @@ export PLACE_DENSITY = 0.30
 
 # TAPS, FILL AND VMID
 # ORFS clears FILL_CELLS before global routing, where fill_rows.tcl needs the list.
-export AXT_FILL_CELLS       = axt_fill_1 axt_fill_2
+# The decap goes in as fill, because the floorplan's dead-logic pass removes an instance with no signal pin.
+export AXT_FILL_CELLS       = axt_decapm_4 axt_fill_1 axt_fill_2
 export FILL_CELLS           = $(AXT_FILL_CELLS)
 export TAPCELL_TCL          = $(AXT_ROOT)/block/tapcell.tcl
 export POST_SYNTH_TCL       = $(AXT_ROOT)/block/dont_touch.tcl

@@ -33,11 +33,12 @@ netlist=$scratch/$cell.spice
 # NETLIST
 # The kit's rc opens a TCP port for a waveform viewer, which a batch run has no use for, so it is cleared.
 # The top cell is written as a .subckt in the pin order of its symbol, with the kit's lvs_format lines.
+# cells/ goes on the symbol path, so that a cell built from other cells names them as CELL/CELL.sym.
 # Each run gets its own HOME, because xschem creates ~/.xschem at start-up and two parallel runs
 # in a new HOME race to create it.
 if ! (cd "$scratch" && env -u DISPLAY HOME="$scratch" PDK=sky130A xschem -n -s -q -x -r \
       --rcfile "$rcfile" \
-      --tcl 'set bespice_listen_port {}; set top_is_subckt 1; set lvs_netlist 1' \
+      --tcl "set bespice_listen_port {}; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$root/cells" \
       -o "$scratch" -N "$cell.spice" "$schematic" >"$log" 2>&1); then
   cat "$log" >&2
   fail "xschem failed"
@@ -53,7 +54,7 @@ if grep -n 'IS MISSING' "$netlist" >&2; then
   fail "netlist has missing devices"
 fi
 [[ $(grep -c "^\.subckt $cell\b" "$netlist") -eq 1 ]] || fail "netlist has no .subckt $cell"
-[[ $(grep -c '^\.ends' "$netlist") -eq 1 ]] || fail "netlist has no .ends"
+[[ $(grep -c '^\.ends' "$netlist") -eq $(grep -c '^\.subckt ' "$netlist") ]] || fail "netlist has a .subckt with no .ends"
 
 mkdir -p "$outdir"
 cp "$netlist" "$outdir/$cell.spice"

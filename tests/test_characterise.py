@@ -50,6 +50,24 @@ def test_and2n_steps_cover_every_side_level():
     assert characterise.cell_model("axt_and2n_1").input_levels({"A": 0, "B": 1}) == {"A": 0, "B": 1, "AN": 2, "BN": 1}
 
 
+def test_input_only_pin_steps_every_pair():
+    diode = characterise.cell_model("axt_ant_1")
+    steps = characterise.cases(diode)
+    assert [case.label for case in steps] == ["DIODE 0->1", "DIODE 1->0", "DIODE 1->2", "DIODE 2->1",
+                                              "DIODE 0->2", "DIODE 2->0"]
+    assert all(case.outputs == () for case in steps)
+    assert characterise.worst_tables({"cell": "axt_ant_1", "grid": {"slew_ns": [0.1], "load_pf": [0.001]},
+                                      "cases": characterise.case_records(steps), "runs": []}) == {}
+
+
+def test_input_only_deck_takes_every_run():
+    diode = characterise.cell_model("axt_ant_1")
+    text = characterise.deck(diode, ["DIODE", "VGND", "VMID", "VNB", "VPB", "VPWR"],
+                             characterise.Supply(1.8, 0.82), ((0.1,), (0.001,)), characterise.cases(diode))
+    assert "let ok = 1" in text
+    assert "alter c_" not in text
+
+
 # WORST OVER PAIRS
 
 @pytest.mark.parametrize("first, second", [(2.0, 1.0), (1.0, 2.0)])
@@ -320,6 +338,16 @@ def test_state_with_missing_input_current_fails(tmp_path, monkeypatch):
 def test_model_warning_of_the_kit_resistor_passes():
     runs, leaks = characterise.parse_log((CASES / "resistor_warning.out").read_text(), "log")
     assert leaks == {0: (0.0, 0.0)}
+
+
+def test_model_warning_of_the_kit_diode_passes():
+    log = "Warning: xdut.x0:ndiode: IKR too small - model effect disabled!\naxt_leak 0 0 0 0\n"
+    assert characterise.parse_log(log, "log") == ({}, {0: (0.0, 0.0, 0.0)})
+
+
+def test_other_diode_warning_fails():
+    with pytest.raises(characterise.CharacteriseError, match="log line 1"):
+        characterise.parse_log("Warning: xdut.x0:ndiode: BV too small - model effect disabled!\n", "log")
 
 
 def test_garbled_raw_fails(tmp_path):

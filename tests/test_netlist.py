@@ -10,7 +10,8 @@ from axtern import cells, levels
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "netlist.sh"
 
-MODELS = {"sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_generic_m1"}
+MODELS = {"sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_generic_m1",
+          "sky130_fd_pr__diode_pw2nd_05v5"}
 RAILS = {"VGND", "VMID", "VPWR"}
 
 # Netlists read from the schematics once and kept as the expected result
@@ -29,6 +30,38 @@ KNOWN = {
     "axt_tap_1": {
         "ports": ["VGND", "VMID", "VPWR"],
         "devices": [],
+    },
+    "axt_conb_1": {
+        "ports": ["VGND", "VMID", "VNB", "VPB", "VPWR", "HI", "LO"],
+        "devices": [
+            ("sky130_fd_pr__nfet_01v8", ["hold", "hold", "VGND", "VNB"]),
+            ("sky130_fd_pr__pfet_01v8_hvt", ["HI", "hold", "VPWR", "VPB"]),
+            ("sky130_fd_pr__pfet_01v8_hvt", ["LO", "HI", "VPWR", "VPB"]),
+            ("sky130_fd_pr__nfet_01v8", ["LO", "HI", "VGND", "VNB"]),
+        ],
+    },
+    "axt_decapm_4": {
+        "ports": ["VGND", "VMID", "VNB", "VPB", "VPWR"],
+        "devices": [
+            ("sky130_fd_pr__pfet_01v8_hvt", ["VPWR", "VMID", "VPWR", "VPB"]),
+            ("sky130_fd_pr__nfet_01v8", ["VGND", "VMID", "VGND", "VNB"]),
+        ],
+    },
+    "axt_spare_1": {
+        "ports": ["VGND", "VMID", "VPWR", "NY", "PY", "Y", "YN"],
+        "devices": [
+            ("axt_tap_1", ["VGND", "VMID", "VPWR"]),
+            ("axt_conb_1", ["VGND", "VMID", "VGND", "VPWR", "VPWR", "hi", "lo"]),
+            ("axt_nti_1", ["lo", "VGND", "VMID", "VGND", "VPWR", "VPWR", "NY"]),
+            ("axt_pti_1", ["lo", "VGND", "VMID", "VGND", "VPWR", "VPWR", "PY"]),
+            ("axt_tap_1", ["VGND", "VMID", "VPWR"]),
+            ("axt_and2n_1", ["lo", "hi", "lo", "hi", "VGND", "VMID", "VGND", "VPWR", "VPWR", "Y", "YN"]),
+            ("axt_tap_1", ["VGND", "VMID", "VPWR"]),
+        ],
+    },
+    "axt_ant_1": {
+        "ports": ["DIODE", "VGND", "VMID", "VNB", "VPB", "VPWR"],
+        "devices": [("sky130_fd_pr__diode_pw2nd_05v5", ["VNB", "DIODE"])],
     },
 }
 
@@ -55,11 +88,12 @@ def read_subckt(path):
         else:
             lines.append(line)
 
+    # A cell built from other cells carries their subcircuits after its own.
     heads = [line for line in lines if line.lower().startswith(".subckt")]
-    assert len(heads) == 1, lines
-    start = lines.index(heads[0])
-    end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    assert start < end
+    own = [line for line in heads if line.split()[1] == path.stem]
+    assert len(own) == 1, lines
+    start = lines.index(own[0])
+    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
 
     name, *ports = heads[0].split()[1:]
     ports = [port for port in ports if "=" not in port]
@@ -81,7 +115,7 @@ def test_cell_netlist(cell, tmp_path):
     name, ports, devices = read_subckt(netlist)
     assert name == cell
     assert RAILS <= set(ports)
-    assert {model for model, _ in devices} <= MODELS
+    assert {model for model, _ in devices} <= MODELS | set(cells.library_cells())
     if cell in KNOWN:
         assert ports == KNOWN[cell]["ports"]
         assert sorted(devices) == sorted(KNOWN[cell]["devices"])

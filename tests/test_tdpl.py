@@ -426,3 +426,9 @@ def test_cutter_usage_error_is_one_line(tmp_path):
     result = cut(CASES / "layouts.md", "one", tmp_path / "table.csv")
     assert result.returncode == 2
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_spare_outputs_follow_its_tied_inputs():
+    table = tdpl.truth_table("axt_spare_1")
+    assert table == [({}, {"NY": 2, "PY": 2, "Y": 0, "YN": 2})]
+    assert tdpl.evaluate(tdpl.AND2N, tdpl.SPARE_AND_INPUTS) == {"Y": 0, "YN": 2}

@@ -30,18 +30,22 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 |---|---|---|
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file | built |
 | `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist waits for axt_mul3_1 |
-| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1 and axt_and2n_1 |
+| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1 and axt_conb_1 |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's .mag, LEF and Verilog | not built yet |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | reports sleep current per supply | not built yet |
 | `python -m axtern.levels sweep` | study S1, DC sweeps of the literals at tt, ss, ff, sf and fs, writes tech/levels.toml (doc/levels.md) | built |
 | `python -m axtern.levels corners --out FILE [--lib PATTERN]` | writes the sign-off corners with their VMID and Liberty files | built |
 | `python -m axtern.sizing study` | study S2, the PTI candidates and their edges (doc/sizing.md) | built |
 | `python -m axtern.count axt_and2n_1 --signoff` | transistor count from the xschem netlist | built |
+| `python benches/conb/pullup.py` | study S2, off-state leakage of the tie pull-up by model and length (doc/sizing.md) | built |
+| `python benches/compare/physical.py` | study S5, the kit's decap_4 and diode_2 under the axtern benches' conditions (doc/compare.md) | built |
 | `python scripts/cut_tables.py PAPER N OUT` | cuts a truth table from a text copy of a paper into tests/fixtures/ | built |
 
 The sign-off benches run the same modules with `--signoff` on the netlist that sign-off extracts:
 `axtern.margin` (literal switching points and margins), `axtern.truth`, `axtern.edge` (the PTI's slow
-edge), `axtern.characterise` (the worst-pair arcs and the tap) and `axtern.count`. Bad input to any
+edge), `axtern.characterise` (the worst-pair arcs and the tap), `axtern.antenna` (the diode's area and
+leakage) and `axtern.count`. The tie's leakage and the decap run as plain decks (benches/conb/leak.sp,
+benches/decap/decap.sp). Bad input to any
 command gives a one-line error and a non-zero exit, and writes nothing.
 
 After a change to a layout, a cell or tech/levels.toml, `make commit-views` copies the rebuilt LEF,
@@ -79,6 +83,9 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_tiem_1 | VMID tie, TM at level 1 | 1 | drawn checks pass; truth_tiem stands in for logic |
 | axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B) | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 24 transistors against the specification's 16 |
 | axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
+| axt_conb_1 | ties, HI at level 2 and LO at level 0 | 4 | drawn checks, logic, liberty and truth pass; the VPWR leakage row at ss 85 C passes and catches the fault tie_pullup_svt |
+| axt_decapm_4 | decap from VMID to VGND and from VPWR to VMID | 4 | drawn checks pass; stated bench decap |
+| axt_ant_1 | antenna diode on DIODE | 2 | drawn checks and liberty pass; stated bench antenna |
 
 Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI
 prints.

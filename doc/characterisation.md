@@ -150,6 +150,23 @@ That run was made before axt_and2n_1 was characterised and was not repeated here
 on axt_tap_1 is the static_tap bench, whose row holds the tap's largest DC supply current under
 0.001 nA (it printed 0 at both corners).
 
+### Tie, decap and antenna diode
+
+`signoff run signoff/axtern.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec`
+with axt_conb_1, axt_decapm_4 and axt_ant_1 in the library gave:
+
+| check | cell | result |
+|---|---|---|
+| logic | axt_conb_1 | passes at tt and ss, Verilog and Liberty functions `1` (HI) and `0` (LO); no arc to simulate |
+| logic, arcs | axt_decapm_4 | stated bench decap instead, as a decap has no signal pin |
+| logic, arcs | axt_ant_1 | stated bench antenna instead, as the diode has no output |
+| liberty | axt_ant_1 | passes with DIODE as an input pin with its capacitance and no arc |
+
+A cell with an input and no output is stepped over every level pair of that input with nothing to
+load, and its pin capacitance is the charge over the ramp divided by the swing, as for any other
+input. DIODE gives 0.964 fF at tt and 1.078 fF at ss, the worst over the pairs. The kit's diode_2,
+with 2% more diode area, carries 0.878 fF in its tt library.
+
 ## Checks against a second method
 
 The tests in tests/test_characterise.py (`make test`) compare the committed tt library with a hand
