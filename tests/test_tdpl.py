@@ -20,7 +20,7 @@ def levels_of(table, pin):
 # CELLS
 
 def test_cells_listed():
-    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1"}
+    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_conb_1", "axt_spare_1"}
 
 
 def test_nti_and_pti():
