@@ -3,6 +3,12 @@ source [file join [file dirname [info script]] .. template.tcl]
 axt::begin axt_spare_1 55 {VGND VMID VPWR NY PY Y YN}
 axt::wells 0
 
+# The parts carry their own implant bands. A band across the whole cell would cover the taps' diffusion
+# with the wrong implant, so the cell keeps only its standard-cell marker.
+proc axt::hints {{kind logic}} {
+    property MASKHINTS_STDCELL "0 0 [axt::internal $axt::width] [axt::internal $axt::row_height]"
+}
+
 # PARTS
 # The parts come in from their GDS, kept as written, because their .mag files hold no mask hints.
 gds readonly true
