@@ -35,8 +35,9 @@ First review
        no leakage bound catches the swap.
      - axt_conb_1 has a two-transistor core with a defined power-up state, and LO is an inverter of HI
        whose hvt pull-up is off with VPWR across it.
-     - the tie_pullup_svt fault against the conb leakage row, and a power-up bench of the tie cells.
-     - open: axt_conb_1 not built
+     - the tie_pullup_svt fault against the row conb_vpwr_leak_pa (0.898 pA against 2.7 pA at ss
+       85 C, 51.2 pA with the fault), and the power-up bench with axt_conb_1 (doc/sizing.md).
+     - met
    * - R3
      - high
      - Parking through and2n or or2n leaves literals on the raw input, 283 to 422 nA per input at
@@ -50,7 +51,7 @@ First review
      - VPWR comes up first and VMID is enabled from VPWR good.
      - benches/powerup/powerup.sp ramps VMID before, with and after VPWR at tt and ss for the tie and
        the literals, and holds the peak VMID current to 1 uA.
-     - met for axt_tiem_1, axt_nti_1 and axt_pti_1 (0 wrong, peak 0.041 uA); axt_conb_1 not drawn
+     - met for axt_tiem_1, axt_conb_1, axt_nti_1 and axt_pti_1 (0 wrong, peak 0.042 uA)
    * - R5
      - low
      - A 0.14 um VMID strap in a 1-site cell is under met2's minimum area.

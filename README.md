@@ -30,7 +30,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 |---|---|---|
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file | built |
 | `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist waits for axt_mul3_1 |
-| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1 and axt_conb_1 |
+| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1, axt_conb_1 and axt_spare_1 |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's .mag, LEF and Verilog | not built yet |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | reports sleep current per supply | not built yet |
 | `python -m axtern.levels sweep` | study S1, DC sweeps of the literals at tt, ss, ff, sf and fs, writes tech/levels.toml (doc/levels.md) | built |
@@ -86,6 +86,7 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_conb_1 | ties, HI at level 2 and LO at level 0 | 4 | drawn checks, logic, liberty and truth pass; the VPWR leakage row at ss 85 C passes and catches the fault tie_pullup_svt |
 | axt_decapm_4 | decap from VMID to VGND and from VPWR to VMID | 4 | drawn checks pass; stated bench decap |
 | axt_ant_1 | antenna diode on DIODE | 2 | drawn checks and liberty pass; stated bench antenna |
+| axt_spare_1 | spare NTI, PTI and dual-rail AND with every input tied through a conb inside, its own taps (doc/spare.md) | 55 | logic, liberty and truth pass |
 
 Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI
 prints.
