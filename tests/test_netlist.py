@@ -50,13 +50,13 @@ KNOWN = {
     "axt_spare_1": {
         "ports": ["VGND", "VMID", "VPWR", "NY", "PY", "Y", "YN"],
         "devices": [
-            ("axt_tap_1", ["VGND", "VMID", "VPWR"]),
-            ("axt_conb_1", ["VGND", "VMID", "VGND", "VPWR", "VPWR", "hi", "lo"]),
+            ("axt_conb_1", ["VGND", "VMID", "VGND", "VPWR", "VPWR", "low_hi", "lo"]),
             ("axt_nti_1", ["lo", "VGND", "VMID", "VGND", "VPWR", "VPWR", "NY"]),
             ("axt_pti_1", ["lo", "VGND", "VMID", "VGND", "VPWR", "VPWR", "PY"]),
             ("axt_tap_1", ["VGND", "VMID", "VPWR"]),
             ("axt_and2n_1", ["lo", "hi", "lo", "hi", "VGND", "VMID", "VGND", "VPWR", "VPWR", "Y", "YN"]),
             ("axt_tap_1", ["VGND", "VMID", "VPWR"]),
+            ("axt_conb_1", ["VGND", "VMID", "VGND", "VPWR", "VPWR", "hi", "high_lo"]),
         ],
     },
     "axt_ant_1": {
