@@ -4,7 +4,8 @@
 OpenROAD-flow-scripts on the sky130hd platform. It shows that the row cells place in unithd rows,
 that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC and LVS in
 sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1, one
-axt_and2n_1 and one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists.
+axt_and2n_1, one axt_tiem_1, one axt_conb_1, one axt_ant_1 on A and one axt_spare_1. The decap
+axt_decapm_4 goes in as fill. The lane netlist of the macro takes its place once axt_mul3_1 exists.
 
 | port | direction | carries | pin |
 |---|---|---|---|
@@ -14,6 +15,8 @@ axt_and2n_1 and one axt_tiem_1. The lane netlist of the macro takes its place on
 | YP | output | axt_pti_1 of B | as A and B |
 | Y, YN | output | AND and NAND of axt_and2n_1 | as A and B |
 | TM | output | level 1 from axt_tiem_1 | as A and B |
+| HI, LO | output | levels 2 and 0 from axt_conb_1 | as A and B |
+| SNY, SPY, SY, SYN | output | the resting outputs of axt_spare_1 | as A and B |
 | VDD | power | VPWR and VPB of every cell | met5 stripes |
 | VSS | ground | VGND and VNB of every cell | met5 stripes |
 | VMID | power | VMID of every cell | one met4 stripe |
@@ -35,6 +38,10 @@ build/block, which `make block` empties first.
   calls tapcell with axt_tap_1 directly, at the platform's distance of 14 um.
 - VDD and VSS get the platform's met1 followpins and met4 and met5 stripes. pdngen draws nothing for a
   third net (OpenROAD issue 2349), so block/vmid.tcl runs after it and draws VMID itself.
+- The floorplan's dead-logic pass removes an instance that has no signal pin, so the decap cannot be
+  placed from the netlist. It is the first master of the fill list instead (AXT_FILL_CELLS), and
+  filler_placement puts it in every gap of 4 sites or more. The spare's outputs are block ports for
+  the same reason.
 - Fill goes in before global routing (block/fill_rows.tcl), not after detailed routing as the platform
   does it. The router must see the strap in every gap, because fill placed after routing closes the
   strap over met2 wires laid across the gaps. A run with the platform's order showed this as VMID
@@ -77,13 +84,12 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 |---|---|
 | die | 60.72 x 57.12 um (3468 um2) |
 | core | 49.68 x 46.24 um, 17 rows (2297 um2) |
-| cell area without fill | 140 um2 (6 axt_nti_1, 1 axt_pti_1, 1 axt_and2n_1 of 36.285 um2, 1 axt_tiem_1 and 28 axt_tap_1), as the flow's report gives it |
-| utilisation | 6% |
-| fill | 846 axt_fill_2 and 32 axt_fill_1, so every row is covered |
+| cell area | 2197 um2 with the decaps, as the flow's report gives it (96% utilisation), of which the logic, ties, diode, spare and 28 axt_tap_1 take 220 um2 |
+| fill | 395 axt_decapm_4, 25 axt_fill_2 and 30 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
 | flow time | 1 min 2 s on 2 cores, of which the steps that ORFS times take 20 s |
-| detailed routing | 4 passes, with 9, 2, 1 and 0 violations |
-| sign-off routed | every item passes: 7 cells used as drawn, LVS with 42 devices matched, no DRC violation in KLayout or Magic |
+| detailed routing | 3 passes, with 4, 1 and 0 violations |
+| sign-off routed | every item passes: 11 cells used as drawn, LVS with 876 devices matched, no DRC violation in KLayout or Magic |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
@@ -92,7 +98,8 @@ come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 
 of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
 
 These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. The flow time moves
-with the machine's load, and earlier runs on a stand-in Liberty took up to 1 min 58 s.
+with the machine's load, and earlier runs on a stand-in Liberty took up to 1 min 58 s. It was measured
+before the ties, the diode, the spare and the decap fill joined the block, and not again since.
 
 ## Power sequencing
 
