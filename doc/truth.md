@@ -98,6 +98,16 @@ corner at its own temperature (tt 25 C, ss 100 C), with VMID from tech/levels.to
 | tiem_vectors_wrong | at most 0 | 0 | 0 |
 | tiem_swing_err_pct | at most 10 % | 0 | 0 |
 | tiem_static_ua | at most 0.001 uA | 4.6e-10 | 1.1e-9 |
+| conb_vectors_wrong | at most 0 | 0 | 0 |
+| conb_swing_err_pct | at most 10 % | 2.9e-7 | 4.2e-7 |
+| conb_static_ua | at most 0.001 uA | 2.6e-6 | 2.6e-6 |
+| spare_vectors_wrong | at most 0 | 0 | 0 |
+| spare_swing_err_pct | at most 10 % | 2.1e-6 | 6.3e-5 |
+| spare_static_ua | at most 0.001 uA | 4.9e-5 | 9.0e-5 |
+
+The conb and spare rows come from `signoff sim signoff/axtern.toml truth_conb` and `truth_spare` at
+each corner. The spare's inputs are tied inside, so it has one vector, and the evaluator takes its
+outputs from the networks of its parts at the tied levels (doc/spare.md).
 
 Note that the locked margin rows take margin_mv at each corner's own temperature only. Two project
 rows, nti_margin_temps_mv and pti_margin_temps_mv, hold the same rule at 25, 85 and 100 C on the
@@ -133,8 +143,9 @@ read 0 in place of 2 as well. This is the chain that R6 describes.
 ## Power-up bench
 
 benches/powerup/powerup.sp ramps VPWR and VMID over 1 us each in three copies of the same circuit: VMID
-before VPWR, with it, and after it. Each copy holds an axt_tiem_1, three axt_nti_1 and three
-axt_pti_1, with the literal inputs at VGND, at the tie's TM and at VPWR. At 5 us every output must
+before VPWR, with it, and after it. Each copy holds an axt_tiem_1, an axt_conb_1, three axt_nti_1 and
+three axt_pti_1, with the literal inputs at VGND, at the tie's TM and at VPWR. HI and LO of the conb
+are unloaded. At 5 us every output must
 read its level within 10% of VDD (powerup_wrong), and the peak VMID current over the three sequences
 is vmid_peak_ua.
 
@@ -145,8 +156,11 @@ VMID net and the literal inputs on TM. The largest peak came with VMID rising af
 
 | corner | powerup_wrong 25 C | powerup_wrong 100 C | vmid_peak_ua 25 C | vmid_peak_ua 100 C |
 |---|---|---|---|---|
-| tt | 0 | 0 | 0.0414 | 0.0379 |
-| ss | 0 | 0 | 0.0382 | 0.0344 |
+| tt | 0 | 0 | 0.0416 | 0.0380 |
+| ss | 0 | 0 | 0.0383 | 0.0345 |
+
+These figures come from `signoff sim signoff/axtern.toml powerup` at each corner, with axt_conb_1 in
+the bench.
 
 Note that VMID must still never exceed VPWR in use. The bench bounds what the cells draw when it does,
 and a cell that puts diffusion on VMID will show the R4 current here.
