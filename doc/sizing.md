@@ -458,7 +458,8 @@ and LO unloaded and prints its VPWR current. `signoff sim signoff/axtern.toml le
 --at temp=85` gave 0.898 pA, and 51.2 pA with the fault tie_pullup_svt applied
 (tests/faults/tie_pullup_svt.patch, which redraws M3 as pfet_01v8 in the schematic and the layout).
 The row conb_vpwr_leak_pa holds the current at 2.7 pA, 3 times the hvt cell's figure, at ss 85 C
-only, because the tt corner leaks more (2.8 pA for M3 alone at tt 85 C).
+only, because the tt corner leaks more (2.8 pA for M3 alone at tt 85 C). `signoff run
+signoff/axtern.toml --only faults` planted the patch in a copy and found the row failing at 51.2 pA.
 
 The truth bench truth_conb gives HI and LO within 1e-6 % of their rails at ss 100 C
 (`python -m axtern.truth axt_conb_1 --corner ss`), and the power-up bench settles both outputs in
