@@ -10,7 +10,7 @@ from axtern import spice  # noqa: E402
 DECK = Path(__file__).resolve().parent / "pullup.sp"
 BUILD = ROOT / "build" / "study" / "pullup"
 POINTS = {"ss_85": ("ss", 85, 1.6), "tt_85": ("tt", 85, 1.8), "ss_100": ("ss", 100, 1.6)}
-FIGURES = ("hvt_15_pa", "svt_15_pa", "ratio_15", "hvt_35_pa", "svt_35_pa", "ratio_35")
+FIGURES = ("hvt_15_pa", "svt_15_pa", "ratio_15", "hvt_35_pa", "svt_35_pa", "ratio_35", "drawn_pa")
 
 
 class StudyError(Exception):
@@ -41,6 +41,8 @@ def main(argv=None):
         for length in ("15", "35"):
             print(f"| {point.replace('_', ' ')} C | 0.{length} | {figures[f'hvt_{length}_pa']:.3g} "
                   f"| {figures[f'svt_{length}_pa']:.3g} | {figures[f'ratio_{length}']:.3g} |")
+    for point, figures in results.items():
+        print(f"{point.replace('_', ' ')} C: hvt 0.15 with the drawn junctions {figures['drawn_pa']:.4g} pA")
     return 0
 
 

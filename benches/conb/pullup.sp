@@ -12,6 +12,11 @@ xhvt_35 0 vpwr_hvt_35 vpwr_hvt_35 vpwr_hvt_35 sky130_fd_pr__pfet_01v8_hvt w=0.42
 vpwr_svt_35 vpwr_svt_35 0 {vdd}
 xsvt_35 0 vpwr_svt_35 vpwr_svt_35 vpwr_svt_35 sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
 
+* The hvt pull-up again with the junction areas that Magic extracts for M3 of axt_conb_1
+vpwr_drawn vpwr_drawn 0 {vdd}
+xdrawn 0 vpwr_drawn vpwr_drawn vpwr_drawn sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
++ ad=0.1113 pd=1.37 as=0.1554 ps=1.16
+
 .control
 op
 let hvt_15_pa = -1e12 * i(vpwr_hvt_15)
@@ -20,6 +25,7 @@ let hvt_35_pa = -1e12 * i(vpwr_hvt_35)
 let svt_35_pa = -1e12 * i(vpwr_svt_35)
 let ratio_15 = svt_15_pa / hvt_15_pa
 let ratio_35 = svt_35_pa / hvt_35_pa
-print hvt_15_pa svt_15_pa ratio_15 hvt_35_pa svt_35_pa ratio_35
+let drawn_pa = -1e12 * i(vpwr_drawn)
+print hvt_15_pa svt_15_pa ratio_15 hvt_35_pa svt_35_pa ratio_35 drawn_pa
 .endc
 .end

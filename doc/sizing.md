@@ -457,6 +457,11 @@ The bench leak_conb (benches/conb/leak.sp) takes an operating point of the extra
 and LO unloaded and prints its VPWR current. `signoff sim signoff/axtern.toml leak_conb --corner ss
 --at temp=85` gave 0.898 pA, and 51.2 pA with the fault tie_pullup_svt applied
 (tests/faults/tie_pullup_svt.patch, which redraws M3 as pfet_01v8 in the schematic and the layout).
+The same deck runs the hvt pull-up once more with the drain and source areas that Magic extracts for
+M3. It gives 0.8981 pA at ss 85 C, 3.067 pA at tt 85 C and 1.716 pA at ss 100 C, which are the cell's
+figures at each point to four digits, so the cell's VPWR current is M3 alone. The 0.27 pA over the
+table's figure at ss 85 C is M3's junctions, which the table's devices leave at zero area.
+
 The row conb_vpwr_leak_pa holds the current at 2.7 pA, 3 times the hvt cell's figure, at ss 85 C
 only, because the tt corner leaks more (2.8 pA for M3 alone at tt 85 C). `signoff run
 signoff/axtern.toml --only faults` planted the patch in a copy and found the row failing at 51.2 pA.
