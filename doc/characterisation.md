@@ -164,8 +164,11 @@ with axt_conb_1, axt_decapm_4 and axt_ant_1 in the library gave:
 
 A cell with an input and no output is stepped over every level pair of that input with nothing to
 load, and its pin capacitance is the charge over the ramp divided by the swing, as for any other
-input. DIODE gives 0.964 fF at tt and 1.078 fF at ss, the worst over the pairs. The kit's diode_2,
-with 2% more diode area, carries 0.878 fF in its tt library.
+input. DIODE gives 0.964 fF at tt and 1.078 fF at ss, the worst over the pairs (0 to 1, where the
+junction has the least reverse bias). For the full step from 0 to 2 it gives 0.902 fF at tt, of which
+0.39 fF is the extracted wiring of the pin, and the kit's diode_2, with 2% more diode area, carries
+0.878 fF in its tt library. The two agree within 3%, which we take as the second method for this
+figure (build/char/tt/axt_ant_1.json, read at the centre slew).
 
 ## Checks against a second method
 
