@@ -53,16 +53,16 @@ axt::via1 $pti_up 2.155
 # is too close for a second one.
 set and $origin(and)
 axt::via1 [expr {$and + 2.0}] 2.155
-axt::rect metal1 [expr {$and + 2.935}] 1.885 [expr {$and + 3.225}] 2.155
-axt::via1 [expr {$and + 3.08}] 2.155
-axt::mcon [expr {$and + 7.025}] 2.2
-axt::via1 [expr {$and + 7.025}] 2.2
-axt::mcon [expr {$and + 8.57}] 2.2
-axt::via1 [expr {$and + 8.57}] 2.2
+axt::rect metal1 [expr {$and + 2.905}] 1.885 [expr {$and + 3.195}] 2.155
+axt::via1 [expr {$and + 3.065}] 2.155
+axt::mcon [expr {$and + 6.905}] 2.2
+axt::via1 [expr {$and + 6.905}] 2.2
+axt::mcon [expr {$and + 8.45}] 2.2
+axt::via1 [expr {$and + 8.45}] 2.2
 
 # TIE LINES
-axt::rect metal2 [expr {$lo - 0.16}] 2.085 [expr {$and + 3.24}] 2.225
-axt::rect metal2 [expr {$and + 6.865}] 2.13 [expr {$hi + 0.16}] 2.27
+axt::rect metal2 [expr {$lo - 0.16}] 2.085 [expr {$and + 3.225}] 2.225
+axt::rect metal2 [expr {$and + 6.745}] 2.13 [expr {$hi + 0.16}] 2.27
 
 # OUTPUT PINS
 set ny [expr {$origin(nti) + 2.475}]
@@ -73,7 +73,7 @@ axt::rect locali $py 0.395 [expr {$py + 0.17}] 2.375
 axt::pin PY locali $py 0.395 [expr {$py + 0.17}] 2.375 signal output
 axt::rect locali [expr {$and + 1.855}] 0.395 [expr {$and + 2.025}] 2.32
 axt::pin Y locali [expr {$and + 1.855}] 0.395 [expr {$and + 2.025}] 2.32 signal output
-axt::rect locali [expr {$and + 7.925}] 0.395 [expr {$and + 8.095}] 2.32
-axt::pin YN locali [expr {$and + 7.925}] 0.395 [expr {$and + 8.095}] 2.32 signal output
+axt::rect locali [expr {$and + 7.805}] 0.395 [expr {$and + 7.975}] 2.32
+axt::pin YN locali [expr {$and + 7.805}] 0.395 [expr {$and + 7.975}] 2.32 signal output
 
 axt::finish
