@@ -38,15 +38,15 @@ gave every output within 6.3e-5 % of its rail and at most 90 pA of static supply
 | NY | output | NTI Y | x 4.315 to 4.485, y 1.450 to 2.325 |
 | PY | output | PTI Y | x 10.205 to 10.375, y 0.395 to 2.375 |
 | Y | output | AND Y | x 12.895 to 13.065, y 0.395 to 2.320 |
-| YN | output | AND YN | x 18.965 to 19.135, y 0.395 to 2.320 |
+| YN | output | AND YN | x 18.845 to 19.015, y 0.395 to 2.320 |
 | VGND, VPWR | | rails | met1, as every row cell |
 | VMID | | strap | met2, as every row cell |
 
 ## ECO access
 
 Each tie runs on its own met2 line above the VMID strap, where no part has met2, and the lines never
-overlap in x. LO runs from y = 2.085 to 2.225 um between x = 1.42 and 14.28 um. HI runs from
-y = 2.13 to 2.27 um between x = 17.905 and 25.26 um. Both stay clear of y = 2.535 um and above, where
+overlap in x. LO runs from y = 2.085 to 2.225 um between x = 1.42 and 14.265 um. HI runs from
+y = 2.13 to 2.27 um between x = 17.785 and 25.26 um. Both stay clear of y = 2.535 um and above, where
 the met2 of a block's rail vias reaches. Each input lands on its line through one via1:
 
 | input | via1 centre (um) | line |
@@ -54,12 +54,12 @@ the met2 of a block's rail vias reaches. Each input lands on its line through on
 | NTI A | 2.350, 2.155 | LO |
 | PTI A | 6.705, 2.155 | LO |
 | AND A | 13.040, 2.155 | LO |
-| AND B | 14.120, 2.155 | LO |
-| AND BN | 18.065, 2.200 | HI |
-| AND AN | 19.610, 2.200 | HI |
+| AND B | 14.105, 2.155 | LO |
+| AND BN | 17.945, 2.200 | HI |
+| AND AN | 19.490, 2.200 | HI |
 
 A metal ECO frees a gate by removing its via1 (or cutting the met2 beside it) and brings the new net
 in on met2 or met3 to the same met1 landing. A dual-rail input must be freed with its partner (A with
 AN, B with BN), so that the pair never sees two tie levels from one side. The via positions follow
-the current axt_and2n_1 pins. A redraw of the AND that moves A, B, AN or BN must move these vias too,
-and the spare's LVS fails while they land anywhere else.
+the axt_and2n_1 pins as drawn with one path per output. A redraw of the AND that moves A, B, AN or
+BN must move these vias too, and the spare's LVS fails while they land anywhere else.
