@@ -158,7 +158,10 @@ def supply_driven(cell, assignment, output):
 
 
 def gates_only(cell, pin):
-    """Return True when ``pin`` is the source of no pass branch, so it drives only gates."""
+    """Return True when ``pin`` is the source of no pass branch, so it drives only gates (or, in a
+    cell with no network, such as the antenna diode, only a junction)."""
+    if cell.network is None:
+        return True
     return all(branch.source != pin for branches in cell.network.outputs.values() for branch in branches)
 
 

@@ -61,6 +61,10 @@ def test_input_only_pin_steps_every_pair():
                                       "cases": characterise.case_records(steps), "runs": []}) == {}
 
 
+def test_input_only_pin_charges_over_the_whole_window():
+    assert characterise.gates_only(characterise.cell_model("axt_ant_1"), "DIODE")
+
+
 def test_input_only_deck_takes_every_run():
     diode = characterise.cell_model("axt_ant_1")
     text = characterise.deck(diode, ["DIODE", "VGND", "VMID", "VNB", "VPB", "VPWR"],

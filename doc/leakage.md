@@ -34,4 +34,4 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_ant_1 | DIODE=0 | `!DIODE` | 0 | 0 |
 | axt_ant_1 | DIODE=1 | not written (level 1) | 0 | 0 |
 | axt_ant_1 | DIODE=2 | `DIODE` | 0 | 0 |
-| axt_spare_1 | none | `cell_leakage_power` | 0.02634 | 0.0711 |
+| axt_spare_1 | none | `cell_leakage_power` | 0.02634 | 0.07052 |
