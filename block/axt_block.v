@@ -1,5 +1,5 @@
 // First axtern block: literal chains, a dual-rail AND, the ties, a diode and a spare, placed as written.
-module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO, SNY, SPY, SY, SYN);
+module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO, SNY);
   input A;
   input AN;
   input B;
@@ -13,9 +13,6 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO, SNY, SPY, SY, SYN
   output HI;
   output LO;
   output SNY;
-  output SPY;
-  output SY;
-  output SYN;
 
   wire a1, a2, a3, b1;
 
@@ -43,5 +40,7 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO, SNY, SPY, SY, SYN
   axt_ant_1 u_ant (.DIODE(A));
 
   // SPARE GATES
-  axt_spare_1 u_spare (.NY(SNY), .PY(SPY), .Y(SY), .YN(SYN));
+  // One output is a port, so that the floorplan's dead-logic pass keeps the instance, and the rest
+  // stay open as a spare's outputs do.
+  axt_spare_1 u_spare (.NY(SNY), .PY(), .Y(), .YN());
 endmodule

@@ -16,7 +16,7 @@ axt_decapm_4 goes in as fill. The lane netlist of the macro takes its place once
 | Y, YN | output | AND and NAND of axt_and2n_1 | as A and B |
 | TM | output | level 1 from axt_tiem_1 | as A and B |
 | HI, LO | output | levels 2 and 0 from axt_conb_1 | as A and B |
-| SNY, SPY, SY, SYN | output | the resting outputs of axt_spare_1 | as A and B |
+| SNY | output | NY of axt_spare_1, whose other outputs stay open | as A and B |
 | VDD | power | VPWR and VPB of every cell | met5 stripes |
 | VSS | ground | VGND and VNB of every cell | met5 stripes |
 | VMID | power | VMID of every cell | one met4 stripe |
@@ -40,8 +40,8 @@ build/block, which `make block` empties first.
   third net (OpenROAD issue 2349), so block/vmid.tcl runs after it and draws VMID itself.
 - The floorplan's dead-logic pass removes an instance that has no signal pin, so the decap cannot be
   placed from the netlist. It is the first master of the fill list instead (AXT_FILL_CELLS), and
-  filler_placement puts it in every gap of 4 sites or more. The spare's outputs are block ports for
-  the same reason.
+  filler_placement puts it in every gap of 4 sites or more. One output of the spare is a block port
+  for the same reason, and its other outputs stay open, as a spare's do.
 - Fill goes in before global routing (block/fill_rows.tcl), not after detailed routing as the platform
   does it. The router must see the strap in every gap, because fill placed after routing closes the
   strap over met2 wires laid across the gaps. A run with the platform's order showed this as VMID
@@ -84,12 +84,12 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 |---|---|
 | die | 60.72 x 57.12 um (3468 um2) |
 | core | 49.68 x 46.24 um, 17 rows (2297 um2) |
-| cell area | 2197 um2 with the decaps, as the flow's report gives it (96% utilisation), of which the logic, ties, diode, spare and 28 axt_tap_1 take 220 um2 |
-| fill | 395 axt_decapm_4, 25 axt_fill_2 and 30 axt_fill_1, so every row is covered |
+| cell area | 2187 um2 with the decaps, as the flow's report gives it (95% utilisation), of which the logic, ties, diode, spare and 28 axt_tap_1 take 220 um2 |
+| fill | 393 axt_decapm_4, 29 axt_fill_2 and 30 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
 | flow time | 1 min 2 s on 2 cores, of which the steps that ORFS times take 20 s |
-| detailed routing | 3 passes, with 4, 1 and 0 violations |
-| sign-off routed | every item passes: 11 cells used as drawn, LVS with 876 devices matched, no DRC violation in KLayout or Magic |
+| detailed routing | 4 passes, with 10, 4, 2 and 0 violations |
+| sign-off routed | fails on one KLayout item: via.1a and via.1a_a at (34.21, 27.73), where the router's via1 onto BN of u_and2n overlaps the cell's own via1 (x = 9.15 to 9.47 um, y = 0.42 to 0.68 um in the cell). Every cell is used as drawn, and LVS and Magic's DRC pass |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
@@ -99,7 +99,9 @@ of build/block.log. The routed figures come from `signoff run signoff/axtern.tom
 
 These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. The flow time moves
 with the machine's load, and earlier runs on a stand-in Liberty took up to 1 min 58 s. It was measured
-before the ties, the diode, the spare and the decap fill joined the block, and not again since.
+before the ties, the diode, the spare and the decap fill joined the block, and not again since. The
+same block with the AND/NAND as drawn before one path per output, and all four spare outputs as
+ports, passed every routed item (3 passes, 876 devices matched).
 
 ## Power sequencing
 
