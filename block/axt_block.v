@@ -1,5 +1,5 @@
-// First axtern block: literal chains, a dual-rail AND and a VMID tie, placed as written.
-module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
+// First axtern block: literal chains, a dual-rail AND, the ties, a diode and a spare, placed as written.
+module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM, HI, LO, SNY);
   input A;
   input AN;
   input B;
@@ -10,6 +10,9 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
   output Y;
   output YN;
   output TM;
+  output HI;
+  output LO;
+  output SNY;
 
   wire a1, a2, a3, b1;
 
@@ -29,4 +32,15 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
 
   // VMID TIE
   axt_tiem_1 u_tiem (.TM(TM));
+
+  // LEVEL 0 AND 2 TIES
+  axt_conb_1 u_conb (.HI(HI), .LO(LO));
+
+  // ANTENNA DIODE
+  axt_ant_1 u_ant (.DIODE(A));
+
+  // SPARE GATES
+  // One output is a port, so that the floorplan's dead-logic pass keeps the instance, and the rest
+  // stay open as a spare's outputs do.
+  axt_spare_1 u_spare (.NY(SNY), .PY(), .Y(), .YN());
 endmodule
