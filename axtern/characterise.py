@@ -85,6 +85,7 @@ FUNCTIONS = {                   # Liberty function of each output at full-swing 
     "axt_pti_1": {"Y": "!A"},
     "axt_tiem_1": {"TM": None},
     "axt_and2n_1": {"Y": "A&B", "YN": "!(A&B)"},
+    "axt_park_1": {"Y": "(A&!SLEEP)|(P&SLEEP)", "YN": "!((A&!SLEEP)|(P&SLEEP))"},
 }
 
 

@@ -510,6 +510,23 @@ AND2N_NO_PARTNERS = Network(
     complements=DUAL_RAIL,
 )
 
+# Park multiplexer: each rail passes through one transmission pair on the binary SLEEP/SLEEPN,
+# so no literal loads the raw pair.
+PARK = Network(
+    outputs={
+        "Y": (
+            Branch("A", (pair("SLEEPN", "SLEEP"),)),
+            Branch("P", (pair("SLEEP", "SLEEPN"),)),
+        ),
+        "YN": (
+            Branch("AN", (pair("SLEEPN", "SLEEP"),)),
+            Branch("PN", (pair("SLEEP", "SLEEPN"),)),
+        ),
+    },
+    complements=rails(("A", "AN"), ("P", "PN"), ("SLEEP", "SLEEPN")),
+    binary_pins=frozenset({"SLEEP", "SLEEPN"}),
+)
+
 # Single ratioed stages. The PTI cell may restore its stage with more devices than this network counts.
 NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
 PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
@@ -520,6 +537,7 @@ CELLS = {
     "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N),
+    "axt_park_1": Cell("axt_park_1", ("A", "P", "SLEEP"), PARK),
 }
 
 

@@ -20,7 +20,7 @@ def levels_of(table, pin):
 # CELLS
 
 def test_cells_listed():
-    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1"}
+    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_park_1"}
 
 
 def test_nti_and_pti():
@@ -46,6 +46,30 @@ def test_and2n_is_min_and_its_complement(network):
 def test_and2n_vector_order():
     order = [(inputs["A"], inputs["B"]) for inputs, _ in tdpl.truth_table("axt_and2n_1")]
     assert order == [(a, b) for a in range(3) for b in range(3)]
+
+
+def test_park_passes_a_awake_and_p_asleep():
+    table = tdpl.truth_table("axt_park_1")
+    assert len(table) == 18
+    for inputs, outputs in table:
+        chosen = inputs["P"] if inputs["SLEEP"] == 2 else inputs["A"]
+        assert outputs == {"Y": chosen, "YN": 2 - chosen}
+    assert tdpl.transistor_count("axt_park_1") == 8
+
+
+def test_park_needs_a_complementary_sleep_pair():
+    vector = {"A": 0, "AN": 2, "P": 2, "PN": 0, "SLEEP": 0, "SLEEPN": 0}
+    with pytest.raises(tdpl.EvaluationError, match="not complements"):
+        tdpl.evaluate(tdpl.PARK, vector)
+
+
+def test_park_with_one_pair_gated_backwards_joins_a_and_p():
+    outputs = dict(tdpl.PARK.outputs)
+    outputs["Y"] = (Branch("A", (pair("SLEEPN", "SLEEP"),)), Branch("P", (pair("SLEEPN", "SLEEP"),)))
+    backwards = Network(outputs, {}, tdpl.PARK.complements, tdpl.PARK.binary_pins)
+    vector = {"A": 0, "AN": 2, "P": 2, "PN": 0, "SLEEP": 0, "SLEEPN": 2}
+    with pytest.raises(tdpl.ConflictError, match="output Y"):
+        tdpl.evaluate(backwards, vector)
 
 
 def test_unknown_cell():
