@@ -1,14 +1,18 @@
-// First axtern block: literal chains, a dual-rail AND and a VMID tie, placed as written.
-module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
+// First axtern block: literal chains, a dual-rail AND, a park multiplexer and a VMID tie, placed as written.
+module axt_block (A, AN, B, BN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, PY, PYN, TM);
   input A;
   input AN;
   input B;
   input BN;
+  input SLEEP;
+  input SLEEPN;
   output YA;
   output YB;
   output YP;
   output Y;
   output YN;
+  output PY;
+  output PYN;
   output TM;
 
   wire a1, a2, a3, b1;
@@ -26,6 +30,9 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
 
   // DUAL-RAIL AND
   axt_and2n_1 u_and2n (.A(A), .AN(AN), .B(B), .BN(BN), .Y(Y), .YN(YN));
+
+  // PARK MULTIPLEXER
+  axt_park_1 u_park (.A(A), .AN(AN), .P(B), .PN(BN), .SLEEP(SLEEP), .SLEEPN(SLEEPN), .Y(PY), .YN(PYN));
 
   // VMID TIE
   axt_tiem_1 u_tiem (.TM(TM));

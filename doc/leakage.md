@@ -29,3 +29,21 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_and2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01089 | 0.03334 |
 | axt_fill_1 | none | `cell_leakage_power` | 0 | 0 |
 | axt_fill_2 | none | `cell_leakage_power` | 0 | 0 |
+| axt_park_1 | A=0 P=0 SLEEP=0 | `!A&!P&!SLEEP&AN&PN&SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=0 P=0 SLEEP=2 | `!A&!P&SLEEP&AN&PN&!SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=0 P=1 SLEEP=0 | not written (level 1) | 0.00268 | 0.01153 |
+| axt_park_1 | A=0 P=1 SLEEP=2 | not written (level 1) | 0.002681 | 0.01342 |
+| axt_park_1 | A=0 P=2 SLEEP=0 | `!A&P&!SLEEP&AN&!PN&SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=0 P=2 SLEEP=2 | `!A&P&SLEEP&AN&!PN&!SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=1 P=0 SLEEP=0 | not written (level 1) | 0.002681 | 0.01342 |
+| axt_park_1 | A=1 P=0 SLEEP=2 | not written (level 1) | 0.00268 | 0.01153 |
+| axt_park_1 | A=1 P=1 SLEEP=0 | not written (level 1) | 2.256e-05 | 0.01604 |
+| axt_park_1 | A=1 P=1 SLEEP=2 | not written (level 1) | 2.247e-05 | 0.01604 |
+| axt_park_1 | A=1 P=2 SLEEP=0 | not written (level 1) | 0.002681 | 0.01342 |
+| axt_park_1 | A=1 P=2 SLEEP=2 | not written (level 1) | 0.00268 | 0.01153 |
+| axt_park_1 | A=2 P=0 SLEEP=0 | `A&!P&!SLEEP&!AN&PN&SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=2 P=0 SLEEP=2 | `A&!P&SLEEP&!AN&PN&!SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=2 P=1 SLEEP=0 | not written (level 1) | 0.00268 | 0.01153 |
+| axt_park_1 | A=2 P=1 SLEEP=2 | not written (level 1) | 0.002681 | 0.01342 |
+| axt_park_1 | A=2 P=2 SLEEP=0 | `A&P&!SLEEP&!AN&!PN&SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=2 P=2 SLEEP=2 | `A&P&SLEEP&!AN&!PN&!SLEEPN` | 0.005338 | 0.008914 |
