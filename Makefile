@@ -135,3 +135,15 @@ block: $(LAYOUTS) | $(VENV)
 		BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) > $(BLOCK_WORK).log 2>&1 || { tail -40 $(BLOCK_WORK).log; exit 1; }
 	grep -h "Design area" $(BLOCK_WORK)/logs/sky130hd/axt_block/base/6_report.log
 	$(PYTHON) -m axtern.block check $(BLOCK_WORK)/results/sky130hd/axt_block/base/6_final.odb
+
+# BLOCK TIMING
+# OpenSTA on the routed block, with the SPEF of the flow's final step and the Liberty of both corners.
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/axt_block/base
+
+.PHONY: block-timing
+block-timing:
+	AXT_NETLIST=$(BLOCK_RESULTS)/6_final.v AXT_SPEF=$(BLOCK_RESULTS)/6_final.spef AXT_SDC=block/axt_block.sdc \
+		AXT_LIB_TT=lib/axtern__tt_025C_1v80.lib AXT_LIB_SS=lib/axtern__ss_100C_1v60.lib \
+		sta -no_init -no_splash -exit block/sta.tcl > $(BLOCK_WORK)/timing.log 2>&1 \
+		|| { tail -20 $(BLOCK_WORK)/timing.log; exit 1; }
+	cat $(BLOCK_WORK)/timing.log
