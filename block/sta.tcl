@@ -28,6 +28,5 @@ foreach corner {tt ss} {
     puts "AXT_CORNER $corner"
     report_checks -corner $corner -path_delay max -format full -fields {slew cap input_pin net} \
         -digits 3
-    report_worst_slack -corner $corner -max -digits 3
 }
 exit 0

@@ -4,15 +4,18 @@
 OpenROAD-flow-scripts on the sky130hd platform. It shows that the row cells place in unithd rows,
 that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC and LVS in
 sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1, one
-axt_and2n_1 and one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists.
+axt_and2n_1, one axt_park_1 and one axt_tiem_1. The lane netlist of the macro (block/lane.v, below)
+takes its place once axt_mul3_1 and the physical-only cells exist.
 
 | port | direction | carries | pin |
 |---|---|---|---|
 | A, B | input | chain inputs, and the AND/NAND's A and B | met2 or met3 at the die edge, placed by io_placement |
-| AN, BN | input | complement rails of A and B for axt_and2n_1 | as A and B |
+| AN, BN | input | complement rails of A and B for axt_and2n_1, and the park cell's A/AN and P/PN | as A and B |
+| SLEEP, SLEEPN | input | sleep pair of axt_park_1 | as A and B |
 | YA, YB | output | chain outputs | as A and B |
 | YP | output | axt_pti_1 of B | as A and B |
 | Y, YN | output | AND and NAND of axt_and2n_1 | as A and B |
+| PY, PYN | output | axt_park_1, A/AN awake and B/BN asleep | as A and B |
 | TM | output | level 1 from axt_tiem_1 | as A and B |
 | VDD | power | VPWR and VPB of every cell | met5 stripes |
 | VSS | ground | VGND and VNB of every cell | met5 stripes |
@@ -77,22 +80,79 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 |---|---|
 | die | 60.72 x 57.12 um (3468 um2) |
 | core | 49.68 x 46.24 um, 17 rows (2297 um2) |
-| cell area without fill | 140 um2 (6 axt_nti_1, 1 axt_pti_1, 1 axt_and2n_1 of 36.285 um2, 1 axt_tiem_1 and 28 axt_tap_1), as the flow's report gives it |
-| utilisation | 6% |
-| fill | 846 axt_fill_2 and 32 axt_fill_1, so every row is covered |
+| cell area without fill | 154 um2 (6 axt_nti_1, 1 axt_pti_1, 1 axt_and2n_1 of 36.285 um2, 1 axt_park_1 of 13.763 um2, 1 axt_tiem_1 and 28 axt_tap_1), as the flow's report gives it |
+| utilisation | 7% |
+| fill | 841 axt_fill_2 and 31 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
-| flow time | 1 min 2 s on 2 cores, of which the steps that ORFS times take 20 s |
-| detailed routing | 4 passes, with 9, 2, 1 and 0 violations |
-| sign-off routed | every item passes: 7 cells used as drawn, LVS with 42 devices matched, no DRC violation in KLayout or Magic |
+| flow time | 2 min 1 s on 2 cores, of which the steps that ORFS times take 50 s |
+| detailed routing | 4 passes, with 28, 7, 8 and 0 violations |
+| sign-off routed | every item passes: 8 cells used as drawn, LVS with 50 devices matched, no DRC violation in KLayout or Magic |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
-come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 make block` on an
-8-core machine with a load average near 9 from other jobs, and the step times are the table at the end
+come from `python -m axtern.block check`. The flow time is `time taskset -c 4,5 make block` on an
+8-core machine with a load average near 16 from other jobs, and the step times are the table at the end
 of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
 
 These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. The flow time moves
 with the machine's load, and earlier runs on a stand-in Liberty took up to 1 min 58 s.
+
+## Timing
+
+`make block-timing` runs OpenSTA on the routed block (block/sta.tcl). It reads the Liberty of tt and
+ss as two corners, the final netlist, the SPEF that the flow's last step extracts
+(6_final.spef) and block/axt_block.sdc, and prints the worst path at each corner to
+build/block/timing.log. A missing file or a Tcl error stops it with a non-zero exit.
+
+| corner | worst path | arrival |
+|---|---|---|
+| tt | A through the four axt_nti_1 of the A chain to YA | 11.008 ns |
+| ss | the same | 19.232 ns |
+
+These are from the run above. The paths are timed against the SDC's virtual clock of 10 ns, which is
+only there to time the ports, so the negative slack it reports is no claim about the block. Liberty
+holds each arc's worst level pair, so the figures are pessimistic for binary steps. TM is the one
+unconstrained endpoint, because the tie has no arc. The figures have not been compared with a second
+method.
+
+## Lane netlist
+
+block/lane.v is the macro's lane netlist, written by `python -m axtern.lane --lanes 8 --spares 2
+--decaps 4 --out block/lane.v`. Its module is axt_block, so `make block BLOCK_NETLIST=block/lane.v`
+runs it with the same config.mk, SDC and sign-off paths.
+
+| port | direction | carries |
+|---|---|---|
+| K, KN | input | scale factor, shared by every lane |
+| X[7:0], XN[7:0] | input | one trit for each lane |
+| PARK, PARKN | input | park level of every park cell, tied by the integrator |
+| SLEEP, SLEEPN | input | sleep pair, high while the macro sleeps |
+| Y[7:0], YN[7:0] | output | Y = K (x) X mod 3 for each lane |
+
+- One axt_park_1 parks K/KN, and one more each lane parks X/XN. Every mul3 input comes from a park
+  output, so no literal sees an unparked input (review finding R3).
+- mul3 passes A/AN and reads B/BN through its literals only. The parked X goes to A/AN, and the parked
+  K goes to B/BN of every lane, so K sees gate load and no pass path (R16).
+- Two axt_spare_1, four axt_decapm_4, and one axt_ant_1 on each of SLEEP and SLEEPN, the only ports
+  that reach gates and no diffusion. Taps and fill come from the flow's own scripts as in the first
+  block.
+- No tie cell is placed. PARK/PARKN stays a port, because `axtern.leak` refuses a macro whose park
+  level is tied inside, and the spares tie their own inputs.
+
+The generator checks every master's pins against its Verilog model in cells/ where one exists, and
+names the masters it could not check. On this branch those are axt_mul3_1, axt_spare_1,
+axt_decapm_4 and axt_ant_1, whose pin names are taken from the architecture's cell table and from
+the mul3 network on its own branch (A/AN passed, B/BN on literals). `make block` on the lane netlist
+has not been run, because those cells are not on main yet.
+
+### Input drive
+
+The lane's inputs reach pass devices through the park cell, so whatever drives X, XN, K and KN drives
+the mul3 output through two transmission pairs in series. The integrator must drive them from
+restoring outputs. The benches that judge these paths drive them from ideal sources with no series
+resistance: the truth bench wires each input to the supply of its level, and the chain bench drives
+its first cell with piecewise-linear voltage sources. A driver's own output resistance adds to the
+pairs' and slows every edge, above all the edges onto VMID.
 
 ## Power sequencing
 
