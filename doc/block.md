@@ -145,6 +145,26 @@ axt_decapm_4 and axt_ant_1, whose pin names are taken from the architecture's ce
 the mul3 network on its own branch (A/AN passed, B/BN on literals). `make block` on the lane netlist
 has not been run, because those cells are not on main yet.
 
+### Lane truth bench
+
+`python -m axtern.lane_truth --corner ss` runs one lane as a netlist of extracted cells: two
+axt_park_1 (K and X) and axt_mul3_1 from build/extracted, joined by port name as block/lane.v joins
+them. It takes every K, X and park level, awake and asleep (54 vectors), enters each output from both
+other levels, and judges the settled levels against the evaluator (the park network feeding the mul3
+network) and against the cells' own Verilog models joined the same way. It uses the deck, reading and
+figures of the cell truth bench (doc/truth.md), so vectors_wrong, swing_err_pct and static_ua mean the
+same there. One deck of all 108 lane copies did not finish within ngspice's 900 s, so the bench runs
+the vectors in decks of six, one after the other.
+
+On this branch mul3 is not in the evaluator yet, so the command stops with the evaluator's error. The
+machinery was run with axt_and2n_1 standing in for mul3, since it has the same pins and passes A/AN.
+At ss it took 6 min 43 s on 2 cores and gave vectors_wrong 3, swing_err_pct 44.6 and static_ua 52.0.
+The three wrong vectors are K = 2, X = 1, awake, each entered from 0, at every park level. The park
+output and that AND/NAND's pull-down on the NTI of its A form the divider of review finding R15, which
+holds the parked X under the NTI's switching point, because the AND/NAND on main still has two paths
+to Y at (0, 2). mul3 reads no literal of its passed input, so this case cannot arise in the lane, but it shows
+that a driven pass input behind the park cell is judged as the chain bench judges it.
+
 ### Input drive
 
 The lane's inputs reach pass devices through the park cell, so whatever drives X, XN, K and KN drives
