@@ -43,7 +43,8 @@ First review
        level 1, so sleep equals awake.
      - axt_park_1 parks each raw pair ahead of every literal, and PARK/PARKN is a macro port.
      - the leak bench at every park and raw input level.
-     - open: macro not built
+     - open: axt_park_1 is drawn and the lane netlist parks K and X ahead of mul3 (doc/park.md,
+       doc/block.md); the macro and the leak bench are not built
    * - R4
      - medium
      - VMID up while VPWR is down forward-biases every p+ junction on VMID in a well on VPWR.
@@ -129,9 +130,10 @@ Second review
      - A truth row for every lane of the extracted axt8 over all nine K, X vectors, and one for
        axt_park_1 at all three levels in both SLEEP states, each against the evaluator and the 10%
        swing.
-     - the rules are written into the pending rows brief:macro:axt8 and plan:cell:axt_park_1, and
-       come with those parts.
-     - open: parts not built
+     - the project rows park_vectors_wrong and park_swing_err_pct on truth_park; for the macro the
+       rule is in the pending row brief:macro:axt8, and ``python -m axtern.lane_truth`` runs one lane
+       of extracted cells over every K, X and park level once mul3 exists.
+     - met for axt_park_1 (0 wrong, at most 6.3e-6 % of VDD, tt and ss); open for the macro
    * - C2
      - not rated
      - The margin rule looks only at VMID. A PTI that switches near VDD reads a legal level 2 that is
