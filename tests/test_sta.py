@@ -1,0 +1,50 @@
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "block" / "sta.tcl"
+LIBS = {"AXT_LIB_TT": ROOT / "lib" / "axtern__tt_025C_1v80.lib",
+        "AXT_LIB_SS": ROOT / "lib" / "axtern__ss_100C_1v60.lib"}
+
+
+def run_sta(tmp_path, **files):
+    environment = {**os.environ, **{name: str(path) for name, path in files.items()}}
+    return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True,
+                          text=True, env=environment, cwd=tmp_path, timeout=120)
+
+
+def design(tmp_path):
+    netlist = tmp_path / "block.v"
+    netlist.write_text("module axt_block (A, Y);\n  input A;\n  output Y;\n"
+                       "  axt_nti_1 u_nti (.A(A), .Y(Y));\nendmodule\n")
+    spef = tmp_path / "block.spef"
+    spef.write_text('*SPEF "IEEE 1481-1998"\n*DESIGN "axt_block"\n*DATE ""\n*VENDOR ""\n*PROGRAM ""\n'
+                    '*VERSION ""\n*DESIGN_FLOW ""\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n'
+                    '*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n'
+                    '*D_NET A 0.002\n*CONN\n*P A I\n*I u_nti:A I\n*CAP\n1 A 0.002\n*END\n\n'
+                    '*D_NET Y 0.003\n*CONN\n*P Y O\n*I u_nti:Y O\n*CAP\n1 Y 0.003\n*END\n')
+    return {"AXT_NETLIST": netlist, "AXT_SPEF": spef, "AXT_SDC": ROOT / "block" / "axt_block.sdc", **LIBS}
+
+
+def test_reports_the_worst_path_at_both_corners(tmp_path):
+    result = run_sta(tmp_path, **design(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.count("Startpoint: A") == 2
+    assert "Corner: tt" in result.stdout and "Corner: ss" in result.stdout
+
+
+def test_missing_file_stops_the_run(tmp_path):
+    files = design(tmp_path)
+    files["AXT_SPEF"] = tmp_path / "absent.spef"
+    result = run_sta(tmp_path, **files)
+    assert result.returncode != 0
+    assert "sta.tcl: AXT_SPEF does not name a file" in result.stdout + result.stderr
+
+
+def test_garbled_spef_stops_the_run(tmp_path):
+    files = design(tmp_path)
+    files["AXT_SPEF"].write_text("*SPEF nonsense\n*D_NET\n")
+    result = run_sta(tmp_path, **files)
+    assert result.returncode != 0
+    assert "Startpoint" not in result.stdout
