@@ -160,8 +160,9 @@ the vectors in decks of six, one after the other.
 
 On this branch mul3 is not in the evaluator yet, so the command stops with the evaluator's error. The
 machinery was run with axt_and2n_1 standing in for mul3, since it has the same pins and passes A/AN.
-At ss it took 6 min 43 s on 2 cores and gave vectors_wrong 3, swing_err_pct 44.6 and static_ua 52.0.
-The three wrong vectors are K = 2, X = 1, awake, each entered from 0, at every park level. The park
+At ss it took 6 min 43 s on 2 cores and gave vectors_wrong 3, swing_err_pct 44.6 and static_ua 52.0,
+and at tt 5 min 0 s with 3, 44.2 and 99.7. The three wrong vectors are K = 2, X = 1, awake, each
+entered from 0, at every park level. The park
 output and that AND/NAND's pull-down on the NTI of its A form the divider of review finding R15, which
 holds the parked X under the NTI's switching point, because the AND/NAND on main still has two paths
 to Y at (0, 2). mul3 reads no literal of its passed input, so this case cannot arise in the lane, but it shows
