@@ -86,6 +86,11 @@ A, AN, P and PN load their driver with 5.2 to 5.6 fF, and SLEEP and SLEEPN with 
 same grid point. A pass input's figure includes the share of the output load that it charges during its
 own ramp.
 
+The cell's static power in every input state is in doc/leakage.md, from the same characterisation.
+It is at most 0.016 nW, with A and P both at level 1, at tt (25 C) and ss (100 C). Those figures
+count VPWR and VMID only, and the current that flows between the inputs through the off pairs is
+paid by their drivers. The truth bench's static_ua takes that current too, and it stays under 20 pA.
+
 ## Not done
 
 - The chain bench does not yet run park into mul3's pass input, nor another cell into the park cell's
