@@ -71,7 +71,7 @@ platform's own fill step.
 | masters, VMID and nets | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, there is at least one axt_tap_1, every VMID pin is on the VMID net, VMID has a power pin, and every signal net is dont_touch | `build/venv/bin/python -m axtern.block check` |
 | straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill, axtern fill and no supply stripes | `make test` (tests/test_block.py) |
 | routed | the block uses every row cell as now drawn, and its GDS passes DRC (KLayout and Magic) and LVS | `signoff run signoff/axtern.toml --only routed` |
-| timing script | block/sta.tcl reports both corners on a one-cell design, and stops on a missing or garbled input | `make test` (tests/test_sta.py) |
+| timing script | block/sta.tcl reports both corners on a one-cell design, one stage equals a hand lookup of its Liberty table, and a missing or garbled input stops it | `make test` (tests/test_sta.py) |
 | lane netlist | the generator's structure and limits, and each master's pins against its model where one exists | `make test` (tests/test_lane.py) |
 
 tests/test_block.py fails when `make block` has not been run, so CI must run it before `make test`.
