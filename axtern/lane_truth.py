@@ -71,7 +71,7 @@ def lane_netlist(netlists, product=PRODUCT):
         lines.append(netlists[master].rstrip())
     lines += ["", f".subckt {LANE} {' '.join(PORTS)}"]
     for name, (master, pins) in wiring(product).items():
-        ports = truth.subckt_ports(netlists[master], master, master)
+        ports = spice.subckt_ports(netlists[master], master, master)
         nets = {**{pin: pin for pin in SUPPLY_PINS}, **pins}
         unknown = [port for port in ports if port not in nets]
         unused = [pin for pin in nets if pin not in ports]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from axtern import lane_truth, tdpl, truth
+from axtern import lane_truth, spice, tdpl, truth
 
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = "axt_and2n_1"       # same pins as mul3, A/AN passed and B/BN on literals
@@ -65,7 +65,7 @@ def test_lane_netlist_refuses_ports_it_cannot_wire():
 def test_lane_netlist_needs_both_cells():
     with pytest.raises(lane_truth.LaneTruthError, match="no netlist given for axt_and2n_1"):
         lane_truth.lane_netlist({"axt_park_1": subckt("axt_park_1", PARK_PORTS)}, STAND_IN)
-    with pytest.raises(truth.TruthError, match="holds no .subckt axt_park_1"):
+    with pytest.raises(spice.SpiceError, match="holds no .subckt axt_park_1"):
         lane_truth.lane_netlist({"axt_park_1": "* empty\n", STAND_IN: subckt(STAND_IN, PRODUCT_PORTS)}, STAND_IN)
 
 
