@@ -26,6 +26,10 @@ read from the evaluator (axtern/tdpl.py):
 - The driver is fed from ideal sources on one input while its other inputs are held, chosen so that
   its Y takes each level once. A passed input is tried first. axt_and2n_1 drives on A with B at 2.
 
+axt_and2n_1 drives axt_park_1 on A and on P, with the other of the two at each level and SLEEP at 0
+and at 2, so each input is chained both while it is passed and while it is cut off. The park cell's own
+link as a driver, into the passed input of axt_mul3_1, waits for that cell.
+
 For each link we build one chain for each pass input of the driven cell, each combination of levels on
 its other inputs (0, 1 and 2, or 0 and 2 on a binary pin) and each depth:
 

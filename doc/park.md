@@ -93,7 +93,7 @@ paid by their drivers. The truth bench's static_ua takes that current too, and i
 
 ## Not done
 
-- The chain bench does not yet run park into mul3's pass input, nor another cell into the park cell's
-  own inputs. Both are entries of the chain bench's link list once that bench and axt_mul3_1 are on
-  main (plan:cell:axt_park_1 in signoff/pending).
+- The chain bench drives the park cell's A/AN and P/PN from axt_and2n_1 (doc/chain.md), but does not
+  yet run the park cell into mul3's passed input. That link waits for axt_mul3_1
+  (plan:cell:axt_park_1 in signoff/pending).
 - Sleep current per park level (study S4) needs the macro and the leak bench.
