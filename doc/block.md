@@ -86,9 +86,9 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 | utilisation | 7% |
 | fill | 841 axt_fill_2 and 31 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
-| flow time | 2 min 1 s on 2 cores, of which the steps that ORFS times take 50 s |
-| detailed routing | 4 passes, with 28, 7, 8 and 0 violations |
-| sign-off routed | every item passes: 8 cells used as drawn, LVS with 50 devices matched, no DRC violation in KLayout or Magic |
+| flow time | 2 min 7 s on 2 cores |
+| detailed routing | 4 passes, with 30, 9, 10 and 0 violations |
+| sign-off routed | fails: 8 cells used as drawn and LVS with 52 devices matched, but KLayout finds one via.2 error and Magic two via1 width errors, all at one router via beside axt_and2n_1 (see Limits) |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
@@ -189,6 +189,12 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
 
 ## Limits
 
+- With axt_park_1 in the block, BN also feeds the park cell's PN, and the router drops a via1 on BN
+  (M1M2_PR at 31.05, 27.71 um) whose cut lies closer than via.2's 0.17 um to axt_and2n_1's own BN
+  via1 at x = 6.945, y = 0.55 um in the cell. The cell LEFs carry no cut layers (no mcon and no
+  via1 shapes), so the router cannot see a cell's own vias, and any cell with an internal via1 on a pin
+  net can meet this. The routed check fails on it in this run. The fix belongs in the LEF abstracts or
+  in the cell, and neither is part of the park cell's work.
 - axt_and2n_1 has been routed only in this sparse block. The router reaches its pins on the met1 lanes
   of the n-row (y = 0.49 to 0.63 um) and p-row (1.745 to 2.225 um), through a via1 or on met1 out of
   the cell's ends. The cell keeps met2 of its own that a denser block may find in the way. nbn and pb
