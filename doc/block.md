@@ -108,15 +108,15 @@ build/block/timing.log. A missing file or a Tcl error stops it with a non-zero e
 
 | corner | worst path | arrival |
 |---|---|---|
-| tt | A through the four axt_nti_1 of the A chain to YA | 11.008 ns |
-| ss | the same | 19.232 ns |
+| tt | A through the four axt_nti_1 of the A chain to YA | 12.900 ns |
+| ss | the same | 22.595 ns |
 
 These are from the run above. The paths are timed against the SDC's virtual clock of 10 ns, which is
 only there to time the ports, so the negative slack it reports is no claim about the block. Liberty
 holds each arc's worst level pair, so the figures are pessimistic for binary steps. TM is the one
 unconstrained endpoint, because the tie has no arc. tests/test_sta.py holds one stage of the script's
 report to a bilinear lookup of the Liberty table by hand: axt_nti_1 rising into 7 fF at an input slew
-of 0.2 ns at tt gives 2.198 ns in both, against 0.872 ns for the falling table, so a swapped edge or
+of 0.2 ns at tt gives 2.199 ns in both, against 0.874 ns for the falling table, so a swapped edge or
 axis would show.
 
 ## Lane netlist
