@@ -521,6 +521,17 @@ AND2N = Network(
     complements=DUAL_RAIL,
 )
 
+# The first drawn AND/NAND, before one path per output: its rail terms lack the series device on B, so
+# evaluate refuses it at (0, 2). The S3 attempt records and the chain fault were made on it.
+AND2N_FIRST = Network(
+    outputs={
+        "Y": (Branch(0, (n("na"),)),) + AND2N.outputs["Y"][1:],
+        "YN": (Branch(2, (p("pa"),)),) + AND2N.outputs["YN"][1:],
+    },
+    literals=AND2N_LITERALS,
+    complements=DUAL_RAIL,
+)
+
 # AND/NAND as the synthesis paper draws it (eq. 14, Fig. 3(c)), 8 pass devices. It has two paths to
 # each output at (0, 2), so evaluate refuses it; it is kept for the paper's count.
 AND2N_NO_PARTNERS = Network(
@@ -557,6 +568,71 @@ PARK = Network(
     binary_pins=frozenset({"SLEEP", "SLEEPN"}),
 )
 
+# Mod-3 product Y = A (x) B and YN = 2 - Y, with A/AN the only pair that is passed. Y is 0 at B = 0 and
+# A at B = 1. At B = 2 it is 2A mod 3, which is no pass of A, so sources 0, 2 and 1 are picked by the
+# literals of A. Every term holds a literal of B, so no two terms of an output conduct together.
+MUL3_LITERALS = {
+    "w_na": Literal("nti", "A"),    # weak stage, which drives its inverter only
+    "pa": Literal("not", "w_na"),   # PTI(AN)
+    "na": Literal("not", "pa"),
+    "w_nan": Literal("nti", "AN"),
+    "pan": Literal("not", "w_nan"), # PTI(A)
+    "nan": Literal("not", "pan"),
+    "w_nb": Literal("nti", "B"),
+    "pb": Literal("not", "w_nb"),   # PTI(BN)
+    "nb": Literal("not", "pb"),
+    "w_nbn": Literal("nti", "BN"),
+    "pbn": Literal("not", "w_nbn"), # PTI(B)
+    "nbn": Literal("not", "pbn"),
+}
+
+MUL3 = Network(
+    outputs={
+        "Y": (
+            Branch(0, (n("nb"),)),
+            Branch("A", (pair("pbn", "nbn"), pair("pb", "nb"))),
+            Branch(0, (n("nbn"), n("na"))),
+            Branch(2, (p("pbn"), p("na"), p("nan"))),
+            Branch(1, (pair("nbn", "pbn"), pair("nan", "pan"))),
+        ),
+        "YN": (
+            Branch(2, (p("pb"),)),
+            Branch("AN", (pair("pbn", "nbn"), pair("pb", "nb"))),
+            Branch(2, (p("pbn"), p("pa"))),
+            Branch(0, (n("nbn"), n("pa"), n("pan"))),
+            Branch(1, (pair("nbn", "pbn"), pair("nan", "pan"))),
+        ),
+    },
+    literals=MUL3_LITERALS,
+    complements=DUAL_RAIL,
+)
+
+# One inverter a literal, as the synthesis paper draws literal generators
+PAPER_LITERALS = {
+    "na": Literal("nti", "A"),
+    "pa": Literal("not", "na"),
+    "nan": Literal("nti", "AN"),
+    "pan": Literal("not", "nan"),
+    "nb": Literal("nti", "B"),
+    "pb": Literal("not", "nb"),
+    "nbn": Literal("nti", "BN"),
+    "pbn": Literal("not", "nbn"),
+}
+
+# Eq. 16 of the synthesis paper read as a network, with NTI literals and pairs on every passed input.
+# Y has two paths at A = 0 with B at 0 or 1, and at A = 1 with B at 0 or 1, where the pass of B overlaps.
+MUL3_EQ16 = Network(
+    outputs={"Y": (
+        Branch(0, (n("nb"),)),
+        Branch(0, (n("na"),)),
+        Branch("A", (pair("pb", "nb"), pair("pbn", "nbn"))),
+        Branch("B", (pair("pa", "na"), pair("pan", "nan"))),
+        Branch(1, (pair("nan", "pan"), pair("nbn", "pbn"))),
+    )},
+    literals=PAPER_LITERALS,
+    complements=DUAL_RAIL,
+)
+
 # Single ratioed stages. The PTI cell may restore its stage with more devices than this network counts.
 NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
 PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
@@ -568,6 +644,9 @@ CELLS = {
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N, rails(("Y", "YN"))),
     "axt_park_1": Cell("axt_park_1", ("A", "P", "SLEEP"), PARK, rails(("Y", "YN"))),
+    # Y/YN is declared a rail pair once the cell is drawn, because the chain bench then drives its
+    # extraction from links.toml.
+    "axt_mul3_1": Cell("axt_mul3_1", ("A", "B"), MUL3),
 }
 
 

@@ -20,7 +20,7 @@ def levels_of(table, pin):
 # CELLS
 
 def test_cells_listed():
-    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_park_1"}
+    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_park_1", "axt_mul3_1"}
 
 
 def test_nti_and_pti():
@@ -71,6 +71,55 @@ def test_park_with_one_pair_gated_backwards_joins_a_and_p():
         tdpl.evaluate(backwards, vector)
 
 
+def test_mul3_is_the_product_mod_3_and_its_complement():
+    table = tdpl.truth_table("axt_mul3_1")
+    assert [(inputs["A"], inputs["B"]) for inputs, _ in table] == [(a, b) for a in range(3) for b in range(3)]
+    for inputs, outputs in table:
+        product = inputs["A"] * inputs["B"] % 3
+        assert outputs == {"Y": product, "YN": 2 - product}
+
+
+def test_mul3_b_drives_literals_only():
+    sources = {branch.source for branches in tdpl.MUL3.outputs.values() for branch in branches}
+    assert sources == {0, 1, 2, "A", "AN"}
+    gates = {device.gate for branches in tdpl.MUL3.outputs.values() for branch in branches
+             for switch in branch.switches for device in tdpl.devices_of(switch)}
+    assert gates <= set(tdpl.MUL3.literals)
+
+
+def test_mul3_yn_is_the_complement_network_of_y():
+    # The cell buffers each literal, so the complement would gate through the weak stages; the
+    # network is checked with one inverter a literal, as the synthesis paper draws literals.
+    complement = tdpl.complement(Network(dict(tdpl.MUL3.outputs), dict(tdpl.PAPER_LITERALS), tdpl.DUAL_RAIL))
+    for inputs, outputs in tdpl.network_table(complement, ("A", "B")):
+        product = inputs["A"] * inputs["B"] % 3
+        assert outputs == {"Y": 2 - product, "YN": product}
+
+
+def test_mul3_one_path_per_output():
+    for inputs in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
+        for output, branches in tdpl.MUL3.outputs.items():
+            on = [branch for branch in branches if tdpl.transmits(tdpl.MUL3, branch, inputs)]
+            assert len(on) == 1, (output, inputs)
+
+
+def test_mul3_eq16_has_two_paths():
+    twice = []
+    for inputs in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
+        on = [branch for branch in tdpl.MUL3_EQ16.outputs["Y"] if tdpl.transmits(tdpl.MUL3_EQ16, branch, inputs)]
+        if len(on) > 1:
+            twice.append((inputs["A"], inputs["B"]))
+        assert {tdpl.source_level(tdpl.MUL3_EQ16, branch.source, inputs) for branch in on} == \
+            {inputs["A"] * inputs["B"] % 3}
+    # (0, 0) and (0, 1) are the review's; the pass of B at A = 1 adds (1, 0) and (1, 1)
+    assert twice == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_mul3_eq16_refused():
+    with pytest.raises(tdpl.PathError, match="output Y at A=0 AN=2 B=0 BN=2: 2 paths conduct"):
+        tdpl.network_table(tdpl.MUL3_EQ16, ("A", "B"))
+
+
 def test_unknown_cell():
     with pytest.raises(tdpl.EvaluationError, match="unknown cell 'axt_nokit_1'"):
         tdpl.truth_table("axt_nokit_1")
@@ -97,23 +146,7 @@ def test_conflict_in_both_orders(first, second):
 
 # ONE PATH PER OUTPUT
 
-# AND/NAND before the one-path change: the rail terms lack the series device on B
-OLD_AND2N = Network(
-    outputs={
-        "Y": (
-            Branch(0, (n("na"),)),
-            Branch("A", (pair("nbn", "pb"),)),
-            Branch("B", (pair("pb", "nbn"), pair("pa", "na"))),
-        ),
-        "YN": (
-            Branch(2, (p("pa"),)),
-            Branch("AN", (pair("nbn", "pb"),)),
-            Branch("BN", (pair("pb", "nbn"), pair("pa", "na"))),
-        ),
-    },
-    literals=tdpl.AND2N_LITERALS,
-    complements=tdpl.DUAL_RAIL,
-)
+OLD_AND2N = tdpl.AND2N_FIRST
 
 
 def test_two_terms_to_one_level_refused():
@@ -181,6 +214,7 @@ def test_dual_rail_cells_and_pass_inputs():
     assert tdpl.pass_inputs("axt_and2n_1") == ("A", "B")
     assert tdpl.pass_inputs("axt_park_1") == ("A", "P")
     assert tdpl.pass_inputs("axt_nti_1") == ()
+    assert tdpl.pass_inputs("axt_mul3_1") == ("A",)
 
 
 def test_high_impedance():
@@ -355,6 +389,9 @@ def test_count_by_hand():
     # series device to each rail term: 16 + 2 * 3 + 2 = 24
     assert tdpl.transistor_count("axt_and2n_1") == 24
     assert tdpl.transistor_count("axt_nti_1") == 2
+    # mul3 a side: 1 rail device, 4 on the A pair, 2 + 3 from the rails at B = 2, 4 on the VMID pairs,
+    # so 14; twice that and four literals of a weak stage and two inverters each: 28 + 24 = 52
+    assert tdpl.transistor_count("axt_mul3_1") == 52
 
 
 # PAPER TABLES
