@@ -144,10 +144,9 @@ runs it with the same config.mk, SDC and sign-off paths.
   level is tied inside, and the spares tie their own inputs.
 
 The generator checks every master's pins against its Verilog model in cells/ where one exists, and
-names the masters it could not check. On this branch those are axt_mul3_1, axt_spare_1,
-axt_decapm_4 and axt_ant_1, whose pin names are taken from the architecture's cell table and from
-the mul3 network on its own branch (A/AN passed, B/BN on literals). `make block` on the lane netlist
-has not been run, because those cells are not on main yet.
+names the masters it could not check. Those are now axt_spare_1, axt_decapm_4 and axt_ant_1, whose
+pin names are taken from the architecture's cell table. `make block` on the lane netlist has not been
+run, because mul3 has no layout yet and the other three are not drawn.
 
 ### Lane truth bench
 
@@ -160,15 +159,22 @@ figures of the cell truth bench (doc/truth.md), so vectors_wrong, swing_err_pct 
 same there. One deck of all 108 lane copies did not finish within ngspice's 900 s, so the bench runs
 the vectors in decks of six, one after the other.
 
-On this branch mul3 is not in the evaluator yet, so the command stops with the evaluator's error. The
-machinery was run with axt_and2n_1 standing in for mul3, since it has the same pins and passes A/AN.
-At ss it took 6 min 43 s on 2 cores and gave vectors_wrong 3, swing_err_pct 44.6 and static_ua 52.0,
-and at tt 5 min 0 s with 3, 44.2 and 99.7. The three wrong vectors are K = 2, X = 1, awake, each
-entered from 0, at every park level. The park
-output and that AND/NAND's pull-down on the NTI of its A form the divider of review finding R15, which
-holds the parked X under the NTI's switching point, because the AND/NAND on main still has two paths
-to Y at (0, 2). mul3 reads no literal of its passed input, so this case cannot arise in the lane, but it shows
-that a driven pass input behind the park cell is judged as the chain bench judges it.
+mul3 has no layout yet, so its schematic netlist (scripts/netlist.sh axt_mul3_1) stood in for the
+extracted cell, beside the extracted park cells. Each run took 7 to 9 minutes on one core.
+
+| corner | vectors_wrong | swing_err_pct | static_ua |
+|---|---|---|---|
+| tt | 0 | 1.7e-5 | 0.257 |
+| ss | 0 | 1.3e-4 | 0.111 |
+
+mul3 reads the NTI of its passed input as well as passing it, so the parked X drives both a literal
+and a pass pair, the arrangement of review finding R15. Every vector settles right from both other
+levels at both corners, with no layout parasitics on mul3.
+
+An earlier run with axt_and2n_1 standing in for mul3 showed that the bench catches R15 through the
+park cell. With the AND/NAND that still had two paths to Y at (0, 2), K = 2 and X = 1 entered from 0
+held the parked X under the NTI's switching point at every park level (3 wrong at tt and ss, static_ua
+99.7 and 52.0). With the one-path AND/NAND the same run at ss gave 0 wrong.
 
 ### Input drive
 

@@ -94,6 +94,6 @@ paid by their drivers. The truth bench's static_ua takes that current too, and i
 ## Not done
 
 - The chain bench drives the park cell's A/AN and P/PN from axt_and2n_1 (doc/chain.md), but does not
-  yet run the park cell into mul3's passed input. That link waits for axt_mul3_1
+  yet run the park cell into mul3's passed input. That link waits for the layout of axt_mul3_1
   (plan:cell:axt_park_1 in signoff/pending).
 - Sleep current per park level (study S4) needs the macro and the leak bench.
