@@ -133,8 +133,9 @@ Second review
        axt_park_1 at all three levels in both SLEEP states, each against the evaluator and the 10%
        swing.
      - the project rows park_vectors_wrong and park_swing_err_pct on truth_park; for the macro the
-       rule is in the pending row brief:macro:axt8, and ``python -m axtern.lane_truth`` runs one lane
-       of extracted cells over every K, X and park level once mul3 exists.
+       rule is in the pending row specification:macro:axt8, and ``python -m axtern.lane_truth`` runs
+       one lane over every K, X and park level (0 wrong at tt and ss with mul3's schematic standing in
+       for its layout).
      - met for axt_park_1 (0 wrong, at most 6.3e-6 % of VDD, tt and ss); open for the macro
    * - C2
      - not rated
