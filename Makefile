@@ -192,3 +192,15 @@ commit-datasheet: datasheet
 	mkdir -p doc/cells
 	rm -f doc/cells/*.md doc/cells/*.svg doc/cells/*.png
 	cp $(DATASHEETS)/*.md $(DATASHEETS)/*.svg $(PICTURES) doc/cells/
+
+# BLOCK TIMING
+# OpenSTA on the routed block, with the SPEF of the flow's final step and the Liberty of both corners.
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/axt_block/base
+
+.PHONY: block-timing
+block-timing:
+	AXT_NETLIST=$(BLOCK_RESULTS)/6_final.v AXT_SPEF=$(BLOCK_RESULTS)/6_final.spef AXT_SDC=block/axt_block.sdc \
+		AXT_LIB_TT=lib/axtern__tt_025C_1v80.lib AXT_LIB_SS=lib/axtern__ss_100C_1v60.lib \
+		sta -no_init -no_splash -exit block/sta.tcl > $(BLOCK_WORK)/timing.log 2>&1 \
+		|| { tail -20 $(BLOCK_WORK)/timing.log; exit 1; }
+	cat $(BLOCK_WORK)/timing.log

@@ -551,6 +551,23 @@ AND2N_NO_PARTNERS = Network(
     complements=DUAL_RAIL,
 )
 
+# Park multiplexer: each rail passes through one transmission pair on the binary SLEEP/SLEEPN,
+# so no literal loads the raw pair.
+PARK = Network(
+    outputs={
+        "Y": (
+            Branch("A", (pair("SLEEPN", "SLEEP"),)),
+            Branch("P", (pair("SLEEP", "SLEEPN"),)),
+        ),
+        "YN": (
+            Branch("AN", (pair("SLEEPN", "SLEEP"),)),
+            Branch("PN", (pair("SLEEP", "SLEEPN"),)),
+        ),
+    },
+    complements=rails(("A", "AN"), ("P", "PN"), ("SLEEP", "SLEEPN")),
+    binary_pins=frozenset({"SLEEP", "SLEEPN"}),
+)
+
 # Mod-3 product Y = A (x) B and YN = 2 - Y, with A/AN the only pair that is passed. Y is 0 at B = 0 and
 # A at B = 1. At B = 2 it is 2A mod 3, which is no pass of A, so sources 0, 2 and 1 are picked by the
 # literals of A. Every term holds a literal of B, so no two terms of an output conduct together.
@@ -638,6 +655,7 @@ CELLS = {
     "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N, rails(("Y", "YN"))),
+    "axt_park_1": Cell("axt_park_1", ("A", "P", "SLEEP"), PARK, rails(("Y", "YN"))),
     # Y/YN is declared a rail pair once the cell is drawn, because the chain bench then drives its
     # extraction from links.toml.
     "axt_mul3_1": Cell("axt_mul3_1", ("A", "B"), MUL3),

@@ -13,6 +13,7 @@ LIMIT_V = 0.1 * VDD
 PORTS = {
     "axt_and2n_1": ["A", "AN", "B", "BN", "VGND", "VMID", "VNB", "VPB", "VPWR", "Y", "YN"],
     "axt_nti_1": ["A", "VGND", "VMID", "VNB", "VPB", "VPWR", "Y"],
+    "axt_park_1": ["A", "AN", "P", "PN", "SLEEP", "SLEEPN", "VGND", "VMID", "VNB", "VPB", "VPWR", "Y", "YN"],
 }
 NETLIST = "".join(f".subckt {name} {' '.join(ports)}\n.ends {name}\n" for name, ports in PORTS.items())
 HEADER = f".param vdd = {VDD}\n.param vmid = {VMID}\n"
@@ -25,12 +26,13 @@ def write_links(tmp_path, text):
 
 
 LINK = '[[link]]\ndriver = "axt_and2n_1"\ndriven = "axt_and2n_1"\n'
+PARK_LINK = '[[link]]\ndriver = "axt_and2n_1"\ndriven = "axt_park_1"\n'
 
 
 # LINKS
 
 def test_committed_links():
-    assert chain.read_links() == [chain.Link("axt_and2n_1", "axt_and2n_1")]
+    assert chain.read_links() == [chain.Link("axt_and2n_1", "axt_and2n_1"), chain.Link("axt_and2n_1", "axt_park_1")]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -53,9 +55,9 @@ def test_dual_rail_cell_without_link_refused(tmp_path, monkeypatch):
     monkeypatch.setitem(tdpl.CELLS, "axt_or2n_1", or2n)
     with pytest.raises(chain.ChainError, match="no link drives axt_or2n_1$"):
         chain.read_links()
-    links = chain.read_links(write_links(tmp_path, LINK + LINK.replace('driven = "axt_and2n_1"',
-                                                                       'driven = "axt_or2n_1"')))
-    assert len(chain.cases(links)) == 24
+    links = chain.read_links(write_links(tmp_path, LINK + PARK_LINK + LINK.replace('driven = "axt_and2n_1"',
+                                                                                   'driven = "axt_or2n_1"')))
+    assert len(chain.cases(links)) == 12 + 24 + 12
 
 
 # CASES
@@ -72,7 +74,7 @@ def test_and2n_follows_on_a_with_b_at_2():
 
 
 def test_and2n_cases():
-    found = chain.cases(chain.read_links())
+    found = [case for case in chain.cases(chain.read_links()) if case.link.driven == "axt_and2n_1"]
     assert len(found) == 2 * 3 * 2
     labels = [case.label for case in found]
     assert "axt_and2n_1 to axt_and2n_1 on A B=2, 2 deep" in labels
@@ -205,7 +207,7 @@ def test_stand_in_run_just_past_the_limit(signoff_run, capsys):
 
 @pytest.mark.parametrize("change, status, message", [
     (lambda text: text.replace(" = 0.0\n", " = 0.0.1\n", 1), 0, "does not parse"),
-    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", 0, "did not print end_12_6_3_yn"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", 0, "did not print end_36_6_3_yn"),
     (lambda text: "", 0, "did not print"),
     (lambda text: text + "Error: no such vector c1_s1_y\n", 0, "reported an error"),
     (lambda text: text, 1, "exited with status 1"),

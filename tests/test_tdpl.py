@@ -21,7 +21,7 @@ def levels_of(table, pin):
 
 def test_cells_listed():
     assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_mul3_1", "axt_conb_1",
-                               "axt_spare_1"}
+                               "axt_spare_1", "axt_park_1"}
 
 
 def test_nti_and_pti():
@@ -46,6 +46,30 @@ def test_and2n_is_min_and_its_complement():
 def test_and2n_vector_order():
     order = [(inputs["A"], inputs["B"]) for inputs, _ in tdpl.truth_table("axt_and2n_1")]
     assert order == [(a, b) for a in range(3) for b in range(3)]
+
+
+def test_park_passes_a_awake_and_p_asleep():
+    table = tdpl.truth_table("axt_park_1")
+    assert len(table) == 18
+    for inputs, outputs in table:
+        chosen = inputs["P"] if inputs["SLEEP"] == 2 else inputs["A"]
+        assert outputs == {"Y": chosen, "YN": 2 - chosen}
+    assert tdpl.transistor_count("axt_park_1") == 8
+
+
+def test_park_needs_a_complementary_sleep_pair():
+    vector = {"A": 0, "AN": 2, "P": 2, "PN": 0, "SLEEP": 0, "SLEEPN": 0}
+    with pytest.raises(tdpl.EvaluationError, match="not complements"):
+        tdpl.evaluate(tdpl.PARK, vector)
+
+
+def test_park_with_one_pair_gated_backwards_joins_a_and_p():
+    outputs = dict(tdpl.PARK.outputs)
+    outputs["Y"] = (Branch("A", (pair("SLEEPN", "SLEEP"),)), Branch("P", (pair("SLEEPN", "SLEEP"),)))
+    backwards = Network(outputs, {}, tdpl.PARK.complements, tdpl.PARK.binary_pins)
+    vector = {"A": 0, "AN": 2, "P": 2, "PN": 0, "SLEEP": 0, "SLEEPN": 2}
+    with pytest.raises(tdpl.ConflictError, match="output Y"):
+        tdpl.evaluate(backwards, vector)
 
 
 def test_mul3_is_the_product_mod_3_and_its_complement():
@@ -187,8 +211,9 @@ def test_conflict_is_a_path_error():
 
 
 def test_dual_rail_cells_and_pass_inputs():
-    assert tdpl.dual_rail_cells() == ["axt_and2n_1"]
+    assert tdpl.dual_rail_cells() == ["axt_and2n_1", "axt_park_1"]
     assert tdpl.pass_inputs("axt_and2n_1") == ("A", "B")
+    assert tdpl.pass_inputs("axt_park_1") == ("A", "P")
     assert tdpl.pass_inputs("axt_nti_1") == ()
     assert tdpl.pass_inputs("axt_mul3_1") == ("A",)
 

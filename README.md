@@ -29,9 +29,12 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | command | what it does | state |
 |---|---|---|
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file; a line is printed as each cell is drawn, extracted and characterised, with its log | built |
-| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist waits for axt_mul3_1 |
+| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist block/lane.v waits for axt_mul3_1 and the physical-only cells |
 | `make datasheet` | writes a page per cell and an index into build/datasheet, with the literals' DC transfer curves at each corner and a KLayout picture of each layout; `make commit-datasheet` copies them into doc/cells | built |
-| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over all 3 or 9 input vectors, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1, axt_conb_1 and axt_spare_1 |
+| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over every input vector, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1 and axt_park_1 |
+| `python -m axtern.lane --lanes 8 --spares 2 --decaps 4 --out block/lane.v` | writes the structural lane netlist that `make block BLOCK_NETLIST=block/lane.v` places and routes (doc/block.md) | built; the block waits for axt_mul3_1, axt_spare_1, axt_decapm_4 and axt_ant_1 |
+| `python -m axtern.lane_truth --corner ss` | ngspice on one lane of extracted cells (two park cells and mul3) over every K, X and park level, awake and asleep, beside the evaluator and the Verilog models (doc/block.md) | built; run with mul3's schematic standing in, until mul3 is drawn |
+| `make block-timing` | OpenSTA reads the routed block with the Liberty of tt and ss and the flow's SPEF, and reports the worst path at each corner | built |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's .mag, LEF and Verilog | not built yet |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | reports sleep current per supply | not built yet |
 | `python -m axtern.levels sweep` | study S1, DC sweeps of the literals at tt, ss, ff, sf and fs, writes tech/levels.toml (doc/levels.md) | built |
@@ -98,6 +101,7 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_decapm_4 | decap from VMID to VGND and from VPWR to VMID | 4 | drawn checks pass; stated bench decap; the block places it as fill |
 | axt_ant_1 | antenna diode on DIODE | 2 | drawn checks and liberty pass; stated bench antenna |
 | axt_spare_1 | spare NTI, PTI and dual-rail AND with every input tied through a conb inside, its own taps (doc/spare.md) | 58 | drawn checks, logic, liberty and truth pass; placed and routed in the block |
+| axt_park_1 | dual-rail park multiplexer, Y/YN = A/AN while SLEEP is low and P/PN while it is high (doc/park.md) | 11 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_park passes |
 
 Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI
 prints.

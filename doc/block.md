@@ -4,16 +4,19 @@
 OpenROAD-flow-scripts on the sky130hd platform. It shows that the row cells place in unithd rows,
 that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC and LVS in
 sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1, one
-axt_and2n_1, one axt_tiem_1, one axt_conb_1, one axt_ant_1 on A and one axt_spare_1. The decap
-axt_decapm_4 goes in as fill. The lane netlist of the macro takes its place once axt_mul3_1 exists.
+axt_and2n_1, one axt_park_1, one axt_tiem_1, one axt_conb_1, one axt_ant_1 on A and one axt_spare_1.
+The decap axt_decapm_4 goes in as fill. The lane netlist of the macro (block/lane.v, below) takes its
+place once axt_mul3_1 is drawn.
 
 | port | direction | carries | pin |
 |---|---|---|---|
 | A, B | input | chain inputs, and the AND/NAND's A and B | met2 or met3 at the die edge, placed by io_placement |
-| AN, BN | input | complement rails of A and B for axt_and2n_1 | as A and B |
+| AN, BN | input | complement rails of A and B for axt_and2n_1, and the park cell's A/AN and P/PN | as A and B |
+| SLEEP, SLEEPN | input | sleep pair of axt_park_1 | as A and B |
 | YA, YB | output | chain outputs | as A and B |
 | YP | output | axt_pti_1 of B | as A and B |
 | Y, YN | output | AND and NAND of axt_and2n_1 | as A and B |
+| PY, PYN | output | axt_park_1, A/AN awake and B/BN asleep | as A and B |
 | TM | output | level 1 from axt_tiem_1 | as A and B |
 | HI, LO | output | levels 2 and 0 from axt_conb_1 | as A and B |
 | SNY | output | NY of axt_spare_1, whose other outputs stay open | as A and B |
@@ -77,6 +80,8 @@ platform's own fill step.
 | masters, VMID and nets | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, there is at least one axt_tap_1, every VMID pin is on the VMID net, VMID has a power pin, and every signal net is dont_touch | `build/venv/bin/python -m axtern.block check` |
 | straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill, axtern fill and no supply stripes | `make test` (tests/test_block.py) |
 | routed | the block uses every row cell as now drawn, and its GDS passes DRC (KLayout and Magic) and LVS | `signoff run signoff/axtern.toml --only routed` |
+| timing script | block/sta.tcl reports both corners on a one-cell design, one stage equals a hand lookup of its Liberty table, and a missing or garbled input stops it | `make test` (tests/test_sta.py) |
+| lane netlist | the generator's structure and limits, and each master's pins against its model where one exists | `make test` (tests/test_lane.py) |
 
 tests/test_block.py fails when `make block` has not been run, so CI must run it before `make test`.
 
@@ -95,8 +100,8 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
-come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 make block` on an
-8-core machine with a load average near 9 from other jobs, and the step times are the table at the end
+come from `python -m axtern.block check`. The flow time is `time taskset -c 4,5 make block` on an
+8-core machine with a load average near 16 from other jobs, and the step times are the table at the end
 of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
 
 These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. The flow time moves
@@ -104,6 +109,92 @@ with the machine's load, and earlier runs on a stand-in Liberty took up to 1 min
 before the ties, the diode, the spare and the decap fill joined the block, and not again since. The
 same block with the AND/NAND as drawn before one path per output, and all four spare outputs as
 ports, passed every routed item (3 passes, 876 devices matched).
+
+## Timing
+
+`make block-timing` runs OpenSTA on the routed block (block/sta.tcl). It reads the Liberty of tt and
+ss as two corners, the final netlist, the SPEF that the flow's last step extracts
+(6_final.spef) and block/axt_block.sdc, and prints the worst path at each corner to
+build/block/timing.log. A missing file or a Tcl error stops it with a non-zero exit.
+
+| corner | worst path | arrival |
+|---|---|---|
+| tt | A through the four axt_nti_1 of the A chain to YA | 12.900 ns |
+| ss | the same | 22.595 ns |
+
+These are from the run above. The paths are timed against the SDC's virtual clock of 10 ns, which is
+only there to time the ports, so the negative slack it reports is no claim about the block. Liberty
+holds each arc's worst level pair, so the figures are pessimistic for binary steps. TM is the one
+unconstrained endpoint, because the tie has no arc. tests/test_sta.py holds one stage of the script's
+report to a bilinear lookup of the Liberty table by hand: axt_nti_1 rising into 7 fF at an input slew
+of 0.2 ns at tt gives 2.199 ns in both, against 0.874 ns for the falling table, so a swapped edge or
+axis would show.
+
+## Lane netlist
+
+block/lane.v is the macro's lane netlist, written by `python -m axtern.lane --lanes 8 --spares 2
+--decaps 4 --out block/lane.v`. Its module is axt_block, so `make block BLOCK_NETLIST=block/lane.v`
+runs it with the same config.mk, SDC and sign-off paths.
+
+| port | direction | carries |
+|---|---|---|
+| K, KN | input | scale factor, shared by every lane |
+| X[7:0], XN[7:0] | input | one trit for each lane |
+| PARK, PARKN | input | park level of every park cell, tied by the integrator |
+| SLEEP, SLEEPN | input | sleep pair, high while the macro sleeps |
+| Y[7:0], YN[7:0] | output | Y = K (x) X mod 3 for each lane |
+
+- One axt_park_1 parks K/KN, and one more each lane parks X/XN. Every mul3 input comes from a park
+  output, so no literal sees an unparked input (review finding R3).
+- mul3 passes A/AN and reads B/BN through its literals only. The parked X goes to A/AN, and the parked
+  K goes to B/BN of every lane, so K sees gate load and no pass path (R16).
+- Two axt_spare_1, four axt_decapm_4, and one axt_ant_1 on each of SLEEP and SLEEPN, the only ports
+  that reach gates and no diffusion. Taps and fill come from the flow's own scripts as in the first
+  block.
+- No tie cell is placed. PARK/PARKN stays a port, because `axtern.leak` refuses a macro whose park
+  level is tied inside, and the spares tie their own inputs.
+
+The generator checks every master's pins against its Verilog model in cells/ where one exists, and
+names the masters it could not check. Those are now axt_spare_1, axt_decapm_4 and axt_ant_1, whose
+pin names are taken from the architecture's cell table. `make block` on the lane netlist has not been
+run, because mul3 has no layout yet and the other three are not drawn.
+
+### Lane truth bench
+
+`python -m axtern.lane_truth --corner ss` runs one lane as a netlist of extracted cells: two
+axt_park_1 (K and X) and axt_mul3_1 from build/extracted, joined by port name as block/lane.v joins
+them. It takes every K, X and park level, awake and asleep (54 vectors), enters each output from both
+other levels, and judges the settled levels against the evaluator (the park network feeding the mul3
+network) and against the cells' own Verilog models joined the same way. It uses the deck, reading and
+figures of the cell truth bench (doc/truth.md), so vectors_wrong, swing_err_pct and static_ua mean the
+same there. One deck of all 108 lane copies did not finish within ngspice's 900 s, so the bench runs
+the vectors in decks of six, one after the other.
+
+mul3 has no layout yet, so its schematic netlist (scripts/netlist.sh axt_mul3_1) stood in for the
+extracted cell, beside the extracted park cells. Each run took 7 to 9 minutes on one core.
+
+| corner | vectors_wrong | swing_err_pct | static_ua |
+|---|---|---|---|
+| tt | 0 | 1.7e-5 | 0.257 |
+| ss | 0 | 1.3e-4 | 0.111 |
+
+mul3 reads the NTI of its passed input as well as passing it, so the parked X drives both a literal
+and a pass pair, the arrangement of review finding R15. Every vector settles right from both other
+levels at both corners, with no layout parasitics on mul3.
+
+An earlier run with axt_and2n_1 standing in for mul3 showed that the bench catches R15 through the
+park cell. With the AND/NAND that still had two paths to Y at (0, 2), K = 2 and X = 1 entered from 0
+held the parked X under the NTI's switching point at every park level (3 wrong at tt and ss, static_ua
+99.7 and 52.0). With the one-path AND/NAND the same run at ss gave 0 wrong.
+
+### Input drive
+
+The lane's inputs reach pass devices through the park cell, so whatever drives X, XN, K and KN drives
+the mul3 output through two transmission pairs in series. The integrator must drive them from
+restoring outputs. The benches that judge these paths drive them from ideal sources with no series
+resistance: the truth bench wires each input to the supply of its level, and the chain bench drives
+its first cell with piecewise-linear voltage sources. A driver's own output resistance adds to the
+pairs' and slows every edge, above all the edges onto VMID.
 
 ## Power sequencing
 
@@ -115,6 +206,12 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
 
 ## Limits
 
+- With axt_park_1 in the block, BN also feeds the park cell's PN, and the router drops a via1 on BN
+  (M1M2_PR at 31.05, 27.71 um) whose cut lies closer than via.2's 0.17 um to axt_and2n_1's own BN
+  via1 at x = 6.945, y = 0.55 um in the cell. The cell LEFs carry no cut layers (no mcon and no
+  via1 shapes), so the router cannot see a cell's own vias, and any cell with an internal via1 on a pin
+  net can meet this. The routed check fails on it in this run. The fix belongs in the LEF abstracts or
+  in the cell, and neither is part of the park cell's work.
 - axt_and2n_1 has been routed only in this sparse block. The router reaches its pins on the met1 lanes
   of the n-row (y = 0.49 to 0.63 um) and p-row (1.745 to 2.225 um), through a via1 or on met1 out of
   the cell's ends. The cell keeps met2 of its own that a denser block may find in the way. nbn and pb
