@@ -20,7 +20,8 @@ def levels_of(table, pin):
 # CELLS
 
 def test_cells_listed():
-    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_park_1"}
+    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_park_1",
+                               "axt_mul3_1"}
 
 
 def test_nti_and_pti():
@@ -70,6 +71,65 @@ def test_park_with_one_pair_gated_backwards_joins_a_and_p():
     vector = {"A": 0, "AN": 2, "P": 2, "PN": 0, "SLEEP": 0, "SLEEPN": 2}
     with pytest.raises(tdpl.ConflictError, match="output Y"):
         tdpl.evaluate(backwards, vector)
+
+
+def test_mul3_is_the_product_mod_3_and_its_complement():
+    table = tdpl.truth_table("axt_mul3_1")
+    assert [(inputs["A"], inputs["B"]) for inputs, _ in table] == [(a, b) for a in range(3) for b in range(3)]
+    for inputs, outputs in table:
+        product = inputs["A"] * inputs["B"] % 3
+        assert outputs == {"Y": product, "YN": 2 - product}
+
+
+def test_mul3_b_drives_literals_only():
+    sources = {branch.source for branches in tdpl.MUL3.outputs.values() for branch in branches}
+    assert sources == {0, 1, 2, "A", "AN"}
+    gates = {device.gate for branches in tdpl.MUL3.outputs.values() for branch in branches
+             for switch in branch.switches for device in tdpl.devices_of(switch)}
+    assert gates <= set(tdpl.MUL3.literals)
+
+
+def test_mul3_yn_is_the_complement_network_of_y():
+    # The cell buffers each literal, so the complement would gate through the weak stages; the
+    # network is checked with one inverter a literal, as the synthesis paper draws literals.
+    literals = {"na": Literal("nti", "A"), "pa": Literal("not", "na"), "nan": Literal("nti", "AN"),
+                "pan": Literal("not", "nan"), "nb": Literal("nti", "B"), "pb": Literal("not", "nb"),
+                "nbn": Literal("nti", "BN"), "pbn": Literal("not", "nbn")}
+    complement = tdpl.complement(Network(dict(tdpl.MUL3.outputs), literals, tdpl.DUAL_RAIL))
+    for inputs, outputs in tdpl.network_table(complement, ("A", "B")):
+        product = inputs["A"] * inputs["B"] % 3
+        assert outputs == {"Y": 2 - product, "YN": product}
+
+
+def test_mul3_one_path_per_output():
+    # Count by hand the terms that conduct, since a second path of the same level is no conflict.
+    for inputs in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
+        for output, branches in tdpl.MUL3.outputs.items():
+            on = [branch for branch in branches if tdpl.transmits(tdpl.MUL3, branch, inputs)]
+            assert len(on) == 1, (output, inputs)
+
+
+def test_mul3_eq16_has_two_paths():
+    twice = []
+    for inputs in tdpl.vectors(("A", "B"), tdpl.DUAL_RAIL):
+        on = [branch for branch in tdpl.MUL3_EQ16.outputs["Y"] if tdpl.transmits(tdpl.MUL3_EQ16, branch, inputs)]
+        if len(on) > 1:
+            twice.append((inputs["A"], inputs["B"]))
+    # (0, 0) and (0, 1) are the review's; the pass of B at A = 1 adds (1, 0) and (1, 1)
+    assert twice == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    for inputs, outputs in tdpl.network_table(tdpl.MUL3_EQ16, ("A", "B")):
+        assert outputs == {"Y": inputs["A"] * inputs["B"] % 3}
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the evaluator accepts two paths of the same level; its refusal is not on this branch")
+def test_mul3_eq16_refused():
+    refused = False
+    try:
+        tdpl.network_table(tdpl.MUL3_EQ16, ("A", "B"))
+    except tdpl.EvaluationError:
+        refused = True
+    assert refused
 
 
 def test_unknown_cell():
@@ -272,6 +332,9 @@ def test_count_by_hand():
     # partners add 1 on the A path and 2 on the B path of each output: 16 + 2 * 3 = 22
     assert tdpl.transistor_count("axt_and2n_1") == 22
     assert tdpl.transistor_count("axt_nti_1") == 2
+    # mul3 a side: 1 rail device, 4 on the A pair, 2 + 3 from the rails at B = 2, 4 on the VMID pairs,
+    # so 14; twice that and four literals of a weak stage and two inverters each: 28 + 24 = 52
+    assert tdpl.transistor_count("axt_mul3_1") == 52
 
 
 # PAPER TABLES
