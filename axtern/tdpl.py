@@ -590,6 +590,7 @@ MUL3_EQ16 = Network(
 NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
 PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
 TIEM = Network({"TM": (Branch(1),)})
+CONB = Network({"HI": (Branch(2),), "LO": (Branch(0),)})
 
 CELLS = {
     "axt_nti_1": Cell("axt_nti_1", ("A",), NTI),
@@ -598,6 +599,7 @@ CELLS = {
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N),
     "axt_park_1": Cell("axt_park_1", ("A", "P", "SLEEP"), PARK),
     "axt_mul3_1": Cell("axt_mul3_1", ("A", "B"), MUL3),
+    "axt_conb_1": Cell("axt_conb_1", (), CONB),
 }
 
 

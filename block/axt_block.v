@@ -1,5 +1,5 @@
-// First axtern block: literal chains, a dual-rail AND, a park multiplexer and a VMID tie, placed as written.
-module axt_block (A, AN, B, BN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, PY, PYN, TM);
+// First axtern block: literal chains, a dual-rail AND, a park multiplexer, the ties, a decap and a diode, placed as written.
+module axt_block (A, AN, B, BN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, PY, PYN, TM, HI, LO);
   input A;
   input AN;
   input B;
@@ -14,6 +14,8 @@ module axt_block (A, AN, B, BN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, PY, PYN, TM);
   output PY;
   output PYN;
   output TM;
+  output HI;
+  output LO;
 
   wire a1, a2, a3, b1;
 
@@ -36,4 +38,11 @@ module axt_block (A, AN, B, BN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, PY, PYN, TM);
 
   // VMID TIE
   axt_tiem_1 u_tiem (.TM(TM));
+
+  // LEVEL 0 AND 2 TIES
+  axt_conb_1 u_conb (.HI(HI), .LO(LO));
+
+  // DECAP AND ANTENNA DIODE
+  axt_decapm_4 u_decap ();
+  axt_ant_1 u_ant (.DIODE(A));
 endmodule

@@ -21,7 +21,7 @@ def levels_of(table, pin):
 
 def test_cells_listed():
     assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_park_1",
-                               "axt_mul3_1"}
+                               "axt_mul3_1", "axt_conb_1"}
 
 
 def test_nti_and_pti():
