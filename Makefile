@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all venv cells views commit-views test signoff clean
+.PHONY: all venv cells views macro commit-views test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -32,7 +32,7 @@ $(VENV): pyproject.toml
 	touch $@
 
 # CELLS
-cells: views characterisation build/signoff/axtern.corners.toml
+cells: views characterisation build/signoff/axtern.corners.toml macro
 
 views: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
@@ -108,6 +108,17 @@ commit-views: $(LEFS) build/signoff/axtern.corners.toml
 	mkdir -p lef
 	cp $(LEFS) lef/
 	cp build/signoff/axtern.corners.toml signoff/axtern.corners.toml
+
+# MACRO
+# The tiler writes the macro's netlists from the lane generator, and the leak bench reads axt8.spice.
+# axt_spare_1 is not drawn yet, so the macro is tiled without its two spares until it is.
+MACRO_SPARES ?= 0
+MACRO_VIEWS  := build/axt8/axt8.v build/axt8/axt8.spice
+
+macro: $(MACRO_VIEWS)
+
+$(MACRO_VIEWS) &: axtern/tile.py axtern/lane.py $(wildcard cells/*/*.sym) | $(VENV)
+	$(PYTHON) -m axtern.tile --lanes 8 --spares $(MACRO_SPARES) --out build/axt8
 
 # TESTS AND SIGN-OFF
 test: | $(VENV)
