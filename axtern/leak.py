@@ -3,7 +3,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from axtern import bench, lane, levels, spice
@@ -365,6 +365,8 @@ def main(argv=None):
     for supply in SUPPLIES:
         print(f"{supply.lower()}_na = {sleep.currents[supply] * 1e9:.6g}")
     print(f"sleep_nw = {sleep.power * 1e9:.6g}")
+    same = next(result for result in results if result.point == replace(sleep.point, sleep=False))
+    print(f"awake_same_inputs_nw = {same.power * 1e9:.6g}")
     print(f"awake_nw = {worst(results, False, args.park).power * 1e9:.6g}")
     return 0
 

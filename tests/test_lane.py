@@ -56,7 +56,7 @@ def test_park_level_and_sleep_are_ports_on_every_park_cell():
 
 
 def test_committed_netlist_is_the_generated_one():
-    assert COMMITTED.read_text() == lane.netlist(8, 2, 4)
+    assert COMMITTED.read_text() == lane.netlist(8, 2, 4, tie_park=lane.DEFAULT_PARK)
 
 
 # LIMITS
@@ -126,3 +126,33 @@ def test_command_refuses_garbled_count(tmp_path):
     result = run_cli("--lanes", "eight", "--out", str(out))
     assert result.returncode != 0
     assert not out.exists()
+
+
+# PARK LEVEL TIE
+
+@pytest.mark.parametrize("level, ties", [
+    (0, {("axt_conb_1", "LO"): "PARK", ("axt_conb_1", "HI"): "PARKN"}),
+    (2, {("axt_conb_1", "HI"): "PARK", ("axt_conb_1", "LO"): "PARKN"}),
+    (1, {("axt_tiem_1", "TM"): "PARKN"}),
+])
+def test_block_top_ties_the_park_level(level, ties):
+    placed = lane.instances(2, 0, 0, tie_park=level)
+    for (master, pin), net in ties.items():
+        assert nets_of(placed, master, pin)[-1] == net
+    text = lane.netlist(2, 0, 0, tie_park=level)
+    assert "module axt_block (K, KN, X, XN, SLEEP, SLEEPN, Y, YN);" in text
+    assert "wire PARK, PARKN, k_parked, kn_parked;" in text
+
+
+def test_level_1_ties_both_rails_to_vmid():
+    placed = lane.instances(1, 0, 0, tie_park=1)
+    assert nets_of(placed, "axt_tiem_1", "TM") == ["PARK", "PARKN"]
+
+
+def test_unknown_park_level_refused():
+    with pytest.raises(lane.LaneError, match="park level must be 0, 1 or 2, not 3"):
+        lane.instances(1, 0, 0, tie_park=3)
+
+
+def test_default_park_is_a_level():
+    assert lane.DEFAULT_PARK in (0, 1, 2)

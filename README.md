@@ -31,10 +31,10 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file | built |
 | `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist block/lane.v waits for axt_mul3_1 and the physical-only cells |
 | `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over every input vector, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1 and axt_park_1 |
-| `python -m axtern.lane --lanes 8 --spares 2 --decaps 4 --out block/lane.v` | writes the structural lane netlist that `make block BLOCK_NETLIST=block/lane.v` places and routes (doc/block.md) | built; the block waits for axt_mul3_1, axt_spare_1, axt_decapm_4 and axt_ant_1 |
+| `python -m axtern.lane --lanes 8 --spares 2 --decaps 4 --tie-park 0 --out block/lane.v` | writes the structural lane netlist, with PARK/PARKN tied to level 0 as the block's top, that `make block BLOCK_NETLIST=block/lane.v` places and routes (doc/block.md) | built; the block waits for axt_mul3_1, axt_spare_1, axt_decapm_4 and axt_ant_1 |
 | `make block-timing` | OpenSTA reads the routed block with the Liberty of tt and ss and the flow's SPEF, and reports the worst path at each corner | built |
-| `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's .mag, LEF and Verilog | not built yet |
-| `python -m axtern.leak build/axt8 --park 0 --temp 85` | reports sleep current per supply | not built yet |
+| `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's Verilog (axt8.v) and its SPICE netlist for LVS (axt8.spice) from the lane generator, with PARK/PARKN as a port | netlists built; the Magic drawing (axt8.mag) and its LEF are not; `make cells` tiles without spares until axt_spare_1 is drawn |
+| `python -m axtern.leak build/axt8 --park 0 --temp 85` | DC operating points of the macro netlist over the raw inputs X and K, asleep and awake, and the current drawn from VPWR, VMID and VGND at the worst sleep point (doc/parking.md) | built; runs on the tiler's axt8.spice over the extracted leaf cells until axt8 is drawn |
 | `python -m axtern.levels sweep` | study S1, DC sweeps of the literals at tt, ss, ff, sf and fs, writes tech/levels.toml (doc/levels.md) | built |
 | `python -m axtern.levels corners --out FILE [--lib PATTERN]` | writes the sign-off corners with their VMID and Liberty files | built |
 | `python -m axtern.sizing study` | study S2, the PTI candidates and their edges (doc/sizing.md) | built |
@@ -82,6 +82,13 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B) | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 24 transistors against the specification's 16 |
 | axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
 | axt_park_1 | dual-rail park multiplexer, Y/YN = A/AN while SLEEP is low and P/PN while it is high (doc/park.md) | 11 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_park passes |
+
+## Macro
+
+axt8 scales eight trits by one, Y = K (x) X mod 3, with one axt_mul3_1 a lane. Every raw input pair
+passes an axt_park_1 ahead of the literals, which holds the park level PARK/PARKN while SLEEP is high.
+PARK/PARKN is a port of the macro. It should be tied to level 0, which draws the least sleep power of
+the three park levels (doc/parking.md), and the block's top netlist ties it there.
 
 Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI
 prints.

@@ -117,15 +117,14 @@ method.
 
 ## Lane netlist
 
-block/lane.v is the macro's lane netlist, written by `python -m axtern.lane --lanes 8 --spares 2
---decaps 4 --out block/lane.v`. Its module is axt_block, so `make block BLOCK_NETLIST=block/lane.v`
-runs it with the same config.mk, SDC and sign-off paths.
+block/lane.v is the macro's lane netlist as the block's top, written by `python -m axtern.lane --lanes 8
+--spares 2 --decaps 4 --tie-park 0 --out block/lane.v`. Its module is axt_block, so `make block
+BLOCK_NETLIST=block/lane.v` runs it with the same config.mk, SDC and sign-off paths.
 
 | port | direction | carries |
 |---|---|---|
 | K, KN | input | scale factor, shared by every lane |
 | X[7:0], XN[7:0] | input | one trit for each lane |
-| PARK, PARKN | input | park level of every park cell, tied by the integrator |
 | SLEEP, SLEEPN | input | sleep pair, high while the macro sleeps |
 | Y[7:0], YN[7:0] | output | Y = K (x) X mod 3 for each lane |
 
@@ -136,8 +135,10 @@ runs it with the same config.mk, SDC and sign-off paths.
 - Two axt_spare_1, four axt_decapm_4, and one axt_ant_1 on each of SLEEP and SLEEPN, the only ports
   that reach gates and no diffusion. Taps and fill come from the flow's own scripts as in the first
   block.
-- No tie cell is placed. PARK/PARKN stays a port, because `axtern.leak` refuses a macro whose park
-  level is tied inside, and the spares tie their own inputs.
+- One axt_conb_1 ties PARK to level 0 (LO) and PARKN to level 2 (HI), the park level of least sleep
+  power in study S4 (doc/parking.md). The macro itself, axt8 from the tiler, keeps PARK/PARKN as a port,
+  because `axtern.leak` refuses a macro whose park level is tied inside. The spares tie their own
+  inputs.
 
 The generator checks every master's pins against its Verilog model in cells/ where one exists, and
 names the masters it could not check. On this branch those are axt_mul3_1, axt_spare_1,
