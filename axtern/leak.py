@@ -111,8 +111,9 @@ def assemble(macro_text, leaves, folder=EXTRACTED):
     return "\n".join(parts), ports, sources
 
 
-def port_nodes(ports):
-    """Bench node of every macro port; refuses a port the bench cannot drive or read."""
+def port_nodes(ports, per_lane=False):
+    """Bench node of every macro port, each lane's X/XN on a node of its own when ``per_lane`` is set;
+    refuses a port the bench cannot drive or read."""
     nodes = []
     for port in ports:
         source = PORT_SOURCE.match(port)
@@ -121,13 +122,16 @@ def port_nodes(ports):
             nodes.append(port.lower())
         elif port in WELLS:
             nodes.append(WELLS[port].lower())
+        elif source and per_lane and source.group(2):
+            nodes.append(f"{source.group(1).lower()}_{source.group(2)[1:-1]}")
         elif source:
             nodes.append(source.group(1).lower())
         elif output:
             nodes.append(f"{output.group(1).lower()}_{output.group(2)}")
         else:
             raise LeakError(f"{MACRO} port {port} is neither a supply, an input nor an output of the lanes")
-    for needed in ("vpwr", "vmid", "vgnd", *SOURCES):
+    shared = [source for source in SOURCES if not (per_lane and source in ("x", "xn"))]
+    for needed in ("vpwr", "vmid", "vgnd", *shared):
         if needed not in nodes:
             raise LeakError(f"{MACRO} has no port for {needed.upper()}")
     return nodes
