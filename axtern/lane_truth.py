@@ -55,24 +55,15 @@ def deck(ports, lanes, vdd, vmid, all_runs):
              f"vvpwr vpwr 0 {vdd!r}", f"vvmid vmid 0 {vmid!r}", "vvgnd vgnd 0 0"]
     for node in inputs:
         lines += [f"v{node} {node}_drive 0 0", f"r{node} {node}_drive {node} {SOURCE_OHMS!r}"]
-    lines += [f"xmacro {' '.join(leak.port_nodes(ports, per_lane=True))} {leak.MACRO}", "", ".control"]
-    expect = []
+    lines.append(f"xmacro {' '.join(leak.port_nodes(ports, per_lane=True))} {leak.MACRO}")
+    steps = []
     for run in all_runs:
         levels_now = {**shared, "k": run.k, "kn": 2 - run.k}
         for i in range(lanes):
             levels_now[f"x_{i}"], levels_now[f"xn_{i}"] = run.x(i), 2 - run.x(i)
-        lines += [f"alter v{node} dc = {volts[level]!r}" for node, level in levels_now.items()]
-        lines.append("op")
-        names = []
-        for i in range(lanes):
-            for output in ("y", "yn"):
-                name = f"v_{run.name}_{i}_{output}"
-                lines.append(f"let {name} = v({output}_{i})")
-                names.append(name)
-        lines.append(f"print {' '.join(names)}")
-        expect += names
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), expect
+        probes = {f"v_{run.name}_{i}_{output}": f"v({output}_{i})" for i in range(lanes) for output in ("y", "yn")}
+        steps.append(({node: volts[level] for node, level in levels_now.items()}, probes))
+    return leak.operating_points(lines, steps)
 
 
 def judge(figures, lanes, vdd, vmid, all_runs, table=None):
@@ -99,13 +90,7 @@ def simulate(macro_text, leaves, header, folder, vdd, vmid, ngspice="ngspice"):
     bench.check_supplies(vdd, vmid)
     lanes = lane_count(ports)
     all_runs = runs()
-    source_deck, expect = deck(ports, lanes, vdd, vmid, all_runs)
-    run_folder = Path(folder) / "spice"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "macro.spice").write_text(text)
-    deck_path = Path(folder) / "lane_truth.sp"
-    deck_path.write_text(source_deck)
-    figures = spice.run(deck_path, run_folder, header, expect=expect, ngspice=ngspice)
+    figures = leak.run_deck(text, *deck(ports, lanes, vdd, vmid, all_runs), folder, header, ngspice)
     return judge(figures, lanes, vdd, vmid, all_runs)
 
 

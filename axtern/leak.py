@@ -174,18 +174,26 @@ def deck(ports, vdd, vmid, run_points):
              f"vvmid vmid 0 {vmid!r}",
              "vvgnd vgnd 0 0"]
     lines += [f"v{source} {source} 0 0" for source in SOURCES]
-    lines += [f"xmacro {' '.join(port_nodes(ports))} {MACRO}", "", ".control"]
-    expect = []
+    lines.append(f"xmacro {' '.join(port_nodes(ports))} {MACRO}")
+    steps = []
     for point in run_points:
-        lines += [f"alter v{source} dc = {volts[level]!r}" for source, level in point.levels().items()]
+        alters = {source: volts[level] for source, level in point.levels().items()}
+        probes = {f"i_{point.name}_{source}": f"i(v{source})" for source in ("vpwr", "vmid", "vgnd", *SOURCES)}
+        steps.append((alters, probes))
+    return operating_points(lines, steps)
+
+
+def operating_points(lines, steps):
+    """Close a deck with one DC operating point a step; each step is (volts by source, {figure: expression}).
+    Returns the deck's text and the names of the figures it prints."""
+    lines = [*lines, "", ".control"]
+    expect = []
+    for alters, probes in steps:
+        lines += [f"alter v{source} dc = {volts!r}" for source, volts in alters.items()]
         lines.append("op")
-        names = []
-        for source in ("vpwr", "vmid", "vgnd", *SOURCES):
-            name = f"i_{point.name}_{source}"
-            lines.append(f"let {name} = i(v{source})")
-            names.append(name)
-        lines.append(f"print {' '.join(names)}")
-        expect += names
+        lines += [f"let {name} = {expression}" for name, expression in probes.items()]
+        lines.append(f"print {' '.join(probes)}")
+        expect += list(probes)
     lines += [".endc", ".end", ""]
     return "\n".join(lines), expect
 
@@ -269,14 +277,18 @@ def simulate(macro_text, leaves, header, folder, vdd, vmid, run_points, extracte
              ngspice="ngspice"):
     text, ports, sources = assemble(macro_text, leaves, extracted)
     bench.check_supplies(vdd, vmid)
-    source_deck, expect = deck(ports, vdd, vmid, run_points)
+    figures = run_deck(text, *deck(ports, vdd, vmid, run_points), folder, header, ngspice)
+    return judge(figures, run_points, vdd, vmid), sources
+
+
+def run_deck(macro_text, source_deck, expect, folder, header, ngspice="ngspice"):
+    """Run a deck over the assembled macro netlist in ``folder`` and return its figures."""
     run_folder = Path(folder) / "spice"
     run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "macro.spice").write_text(text)
-    deck_path = Path(folder) / "leak.sp"
+    (run_folder / "macro.spice").write_text(macro_text)
+    deck_path = Path(folder) / "deck.sp"
     deck_path.write_text(source_deck)
-    figures = spice.run(deck_path, run_folder, header, expect=expect, ngspice=ngspice)
-    return judge(figures, run_points, vdd, vmid), sources
+    return spice.run(deck_path, run_folder, header, expect=expect, ngspice=ngspice)
 
 
 def read_macro(folder):
