@@ -67,6 +67,10 @@ Note that levels 0 and 2 differ by about 1%. At level 2 every lane output sits a
 which mul3 passes from VMID, and VMID carries about 15 pA more than at level 0. The lead is within
 what a model or mismatch change could reverse, which is why the locked row holds it at every corner.
 
+The bench itself was run once with `signoff sim` at tt and ss, 85 C, from a copy of the configuration
+whose command adds `--leaf axt_mul3_1=build/cells/axt_mul3_1.spice`. It gave the figures above to the
+fourth digit, and `default_minus_lowest_nw = 0` at both corners.
+
 ## Hand check
 
 `benches/parking/by_cell.py` simulates each leaf cell alone at the pin levels it has in the sleeping
