@@ -47,3 +47,8 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_park_1 | A=2 P=1 SLEEP=2 | not written (level 1) | 0.002681 | 0.01342 |
 | axt_park_1 | A=2 P=2 SLEEP=0 | `A&P&!SLEEP&!AN&!PN&SLEEPN` | 0.005338 | 0.008914 |
 | axt_park_1 | A=2 P=2 SLEEP=2 | `A&P&SLEEP&!AN&!PN&!SLEEPN` | 0.005338 | 0.008914 |
+| axt_conb_1 | none | `cell_leakage_power` | 0.004056 | 0.002746 |
+| axt_decapm_4 | none | `cell_leakage_power` | 2.498e-08 | 6.661e-08 |
+| axt_ant_1 | DIODE=0 | `!DIODE` | 0 | 0 |
+| axt_ant_1 | DIODE=1 | not written (level 1) | 0 | 0 |
+| axt_ant_1 | DIODE=2 | `DIODE` | 0 | 0 |
