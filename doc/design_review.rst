@@ -42,8 +42,11 @@ First review
      - Parking through and2n or or2n leaves literals on the raw input, 283 to 422 nA per input at
        level 1, so sleep equals awake.
      - axt_park_1 parks each raw pair ahead of every literal, and PARK/PARKN is a macro port.
-     - the leak bench at every park and raw input level.
-     - open: macro not built
+     - the leak bench (axtern.leak) at every park and raw input level, tt and ss, 85 C, beside the
+       awake current; its refusal of a PARK port that is missing, rewired or carrying current
+       (tests/test_leak.py).
+     - open: measured on the tiler's netlist with mul3 from its schematic, level 0 lowest
+       (doc/parking.md); the sign-off bench waits for an extracted axt_mul3_1
    * - R4
      - medium
      - VMID up while VPWR is down forward-biases every p+ junction on VMID in a well on VPWR.
