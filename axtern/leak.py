@@ -15,15 +15,14 @@ MACRO = "axt8"
 NETLIST_NAME = f"{MACRO}.spice"
 
 LEVELS = (0, 1, 2)
-SUPPLIES = ("VPWR", "VMID", "VGND")
-WELLS = {"VPB": "VPWR", "VNB": "VGND"}
+SUPPLIES = ("VPWR", "VMID", "VGND")     # in the order reported
 # Bench sources, each named for the macro ports it drives. Every lane takes the same X, because the lanes
 # are alike and share only K, so the worst of eight lanes is the worst of one.
 SOURCES = ("k", "kn", "x", "xn", "park", "parkn", "sleep", "sleepn")
 PORT_SOURCE = re.compile(r"^(K|KN|X|XN|PARK|PARKN|SLEEP|SLEEPN)(\[\d+\])?$")
 OUTPUT_PORT = re.compile(r"^(Y|YN)\[(\d+)\]$")
 PARK_PORTS = ("PARK", "PARKN")
-PARK_LIMIT_NA = 100             # more than leakage, so PARK is joined to something inside the macro
+PARK_LIMIT_NA = 100             # a park source carrying more is joined to something inside the macro
 KCL_LIMIT_NA = 0.01             # the three supplies' currents must add up to zero
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VMID")
 INSTANCE = re.compile(r"^\s*x\S*\s", re.IGNORECASE)
@@ -120,8 +119,8 @@ def port_nodes(ports, per_lane=False):
         output = OUTPUT_PORT.match(port)
         if port in SUPPLIES:
             nodes.append(port.lower())
-        elif port in WELLS:
-            nodes.append(WELLS[port].lower())
+        elif port in levels.WELLS:
+            nodes.append(levels.WELLS[port].lower())
         elif source and per_lane and source.group(2):
             nodes.append(f"{source.group(1).lower()}_{source.group(2)[1:-1]}")
         elif source:

@@ -3,14 +3,12 @@ import re
 import sys
 from pathlib import Path
 
-from axtern import lane
+from axtern import lane, levels
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 MACRO = "axt8"
 COMMAND = "python -m axtern.tile"
-SUPPLIES = ("VGND", "VMID", "VPWR")
-WELLS = {"VPB": "VPWR", "VNB": "VGND"}      # the macro's taps tie the wells to the rails
 PORTS_PER_LINE = 8
 SYMBOL_PIN = re.compile(r"^B 5 .*\{.*\bname=([^\s}]+)", re.MULTILINE)
 
@@ -46,7 +44,7 @@ def symbol_ports(master, cells=CELLS):
 def macro_ports(lanes):
     bus = lambda name: [f"{name}[{k}]" for k in range(lanes)]
     return ["K", "KN", *bus("X"), *bus("XN"), "PARK", "PARKN", "SLEEP", "SLEEPN", *bus("Y"), *bus("YN"),
-            *SUPPLIES]
+            *levels.SUPPLIES]
 
 
 def generated(lanes, spares, decaps, out):
@@ -68,10 +66,11 @@ def spice_netlist(lanes, spares, decaps, out, cells=CELLS):
         if instance.master not in orders:
             orders[instance.master] = symbol_ports(instance.master, cells)
         nets = dict(instance.pins)
-        signals = [port for port in orders[instance.master] if port not in SUPPLIES and port not in WELLS]
+        ports = orders[instance.master]
+        signals = [port for port in ports if port not in levels.SUPPLIES and port not in levels.WELLS]
         if sorted(signals) != sorted(nets):
             raise TileError(f"{instance.master}: the symbol has pins {signals}, the lane connects {sorted(nets)}")
-        connected = [nets.get(port) or WELLS.get(port, port) for port in orders[instance.master]]
+        connected = [nets.get(port) or levels.WELLS.get(port, port) for port in ports]
         lines.append(f"x{instance.name} {' '.join(connected)} {instance.master}")
     lines += [".ends", ""]
     return "\n".join(lines)
