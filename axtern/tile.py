@@ -66,11 +66,11 @@ def spice_netlist(lanes, spares, decaps, out, cells=CELLS):
         if instance.master not in orders:
             orders[instance.master] = symbol_ports(instance.master, cells)
         nets = dict(instance.pins)
-        ports = orders[instance.master]
-        signals = [port for port in ports if port not in levels.SUPPLIES and port not in levels.WELLS]
+        order = orders[instance.master]
+        signals = [port for port in order if port not in levels.SUPPLIES and port not in levels.WELLS]
         if sorted(signals) != sorted(nets):
             raise TileError(f"{instance.master}: the symbol has pins {signals}, the lane connects {sorted(nets)}")
-        connected = [nets.get(port) or levels.WELLS.get(port, port) for port in ports]
+        connected = [nets.get(port) or levels.WELLS.get(port, port) for port in order]
         lines.append(f"x{instance.name} {' '.join(connected)} {instance.master}")
     lines += [".ends", ""]
     return "\n".join(lines)
