@@ -1,5 +1,7 @@
+import argparse
 import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,6 +9,14 @@ from axtern import spice
 
 KEYS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VMID")
 SUPPLY_TOLERANCE_V = 1e-4       # environment against the header's .param vdd and vmid
+
+
+class OneLineParser(argparse.ArgumentParser):
+    """An argument parser that reports a bad argument in one line and exits with status 2."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
 
 
 class BenchError(Exception):

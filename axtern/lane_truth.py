@@ -1,4 +1,3 @@
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -95,7 +94,7 @@ def simulate(macro_text, leaves, header, folder, vdd, vmid, ngspice="ngspice"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m axtern.lane_truth")
+    parser = bench.OneLineParser(prog="python -m axtern.lane_truth")
     parser.add_argument("macro", type=Path, help=f"folder of the tiler's {leak.NETLIST_NAME}")
     parser.add_argument("--leaf", type=leak.leaf_option, action="append", default=[],
                         help="CELL=NETLIST in place of build/extracted/CELL.spice")

@@ -333,7 +333,7 @@ def table_text(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m axtern.leak")
+    parser = bench.OneLineParser(prog="python -m axtern.leak")
     parser.add_argument("macro", type=Path, help=f"folder of the tiler's {NETLIST_NAME}")
     parser.add_argument("--leaf", type=leaf_option, action="append", default=[],
                         help="CELL=NETLIST in place of build/extracted/CELL.spice")

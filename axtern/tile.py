@@ -1,9 +1,8 @@
-import argparse
 import re
 import sys
 from pathlib import Path
 
-from axtern import lane, levels
+from axtern import bench, lane, levels
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -15,11 +14,6 @@ SYMBOL_PIN = re.compile(r"^B 5 .*\{.*\bname=([^\s}]+)", re.MULTILINE)
 
 class TileError(ValueError):
     pass
-
-
-class OneLineParser(argparse.ArgumentParser):
-    def error(self, message):
-        raise TileError(message)
 
 
 # LEAF PORTS
@@ -109,13 +103,13 @@ def prepare(out):
 
 
 def main(argv=None):
-    parser = OneLineParser(prog=COMMAND)
+    parser = bench.OneLineParser(prog=COMMAND)
     parser.add_argument("--lanes", type=int, default=8)
     parser.add_argument("--spares", type=int, default=2)
     parser.add_argument("--decaps", type=int, default=4)
     parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
     try:
-        args = parser.parse_args(argv)
         files = views(args.lanes, args.spares, args.decaps, args.out)
         prepare(args.out)
         for name, text in files.items():

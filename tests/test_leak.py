@@ -221,3 +221,15 @@ def test_park_tied_inside_by_a_resistor_is_refused(tmp_path):
     with pytest.raises(leak.LeakError, match="PARK draws .* so the park level is tied inside the macro"):
         leak.simulate((CASES / "park_resistor.spice").read_text(), {}, header, tmp_path, corner.vdd,
                       corner.vmid, [leak.Point(True, 2, 0, 0)])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("--park", "3", "--temp", "85"), "invalid choice: 3"),
+    (("--park", "0"), "--park needs --temp"),
+    (("--park", "0", "--temp", "hot"), "invalid float value: 'hot'"),
+    (("--park", "0", "--temp", "85", "--leaf", "axt_mul3_1"), "'axt_mul3_1' is not CELL=NETLIST"),
+])
+def test_bad_arguments_fail_in_one_line(tmp_path, arguments, message):
+    result = run_cli(str(tmp_path), *arguments)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1 and message in result.stderr

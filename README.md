@@ -35,6 +35,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | `make block-timing` | OpenSTA reads the routed block with the Liberty of tt and ss and the flow's SPEF, and reports the worst path at each corner | built |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's Verilog (axt8.v) and its SPICE netlist for LVS (axt8.spice) from the lane generator, with PARK/PARKN as a port | netlists built; the Magic drawing (axt8.mag) and its LEF are not; `make cells` tiles without spares until axt_spare_1 is drawn |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | DC operating points of the macro netlist over the raw inputs X and K, asleep and awake, and the current drawn from VPWR, VMID and VGND at the worst sleep point (doc/parking.md) | built; runs on the tiler's axt8.spice over the extracted leaf cells until axt8 is drawn |
+| `python -m axtern.lane_truth build/axt8 --corner ss` | DC operating points of the awake macro netlist, every lane over all nine K, X vectors against the evaluator and the 10% swing (doc/macro.md) | built; runs on the tiler's axt8.spice until axt8 is drawn |
 | `python -m axtern.levels sweep` | study S1, DC sweeps of the literals at tt, ss, ff, sf and fs, writes tech/levels.toml (doc/levels.md) | built |
 | `python -m axtern.levels corners --out FILE [--lib PATTERN]` | writes the sign-off corners with their VMID and Liberty files | built |
 | `python -m axtern.sizing study` | study S2, the PTI candidates and their edges (doc/sizing.md) | built |
@@ -43,7 +44,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 
 The sign-off benches run the same modules with `--signoff` on the netlist that sign-off extracts:
 `axtern.margin` (literal switching points and margins), `axtern.truth`, `axtern.edge` (the PTI's slow
-edge), `axtern.characterise` (the worst-pair arcs and the tap) and `axtern.count`. Bad input to any
+edge), `axtern.characterise` (the worst-pair arcs and the tap), `axtern.count` and `axtern.leak`. Bad input to any
 command gives a one-line error and a non-zero exit, and writes nothing.
 
 After a change to a layout, a cell or tech/levels.toml, `make commit-views` copies the rebuilt LEF,
