@@ -5,12 +5,12 @@ from pathlib import Path
 from axtern import bench, lane, leak, levels, spice, tdpl, truth
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build" / "lane_truth"
+BUILD = ROOT / "build" / "macro_truth"
 CELL = "axt_mul3_1"
 SOURCE_OHMS = 10e3              # series resistance of every input, a weak restoring driver
 
 
-class LaneTruthError(Exception):
+class MacroTruthError(Exception):
     pass
 
 
@@ -34,7 +34,7 @@ def runs():
 def lane_count(ports):
     lanes = sorted(int(port[2:-1]) for port in ports if port.startswith("X[") and port.endswith("]"))
     if not lanes or lanes != list(range(len(lanes))):
-        raise LaneTruthError(f"{leak.MACRO} has no lanes X[0] to X[n-1] among its ports")
+        raise MacroTruthError(f"{leak.MACRO} has no lanes X[0] to X[n-1] among its ports")
     return len(lanes)
 
 
@@ -49,7 +49,7 @@ def deck(ports, lanes, vdd, vmid, all_runs):
     shared = {"k": None, "kn": None, "park": lane.DEFAULT_PARK, "parkn": 2 - lane.DEFAULT_PARK,
               "sleep": 0, "sleepn": 2}
     inputs = list(shared) + [f"{rail}_{i}" for i in range(lanes) for rail in ("x", "xn")]
-    lines = [f"axtern lane truth bench of {leak.MACRO}", ".include corner.spice", ".include macro.spice",
+    lines = [f"axtern macro truth bench of {leak.MACRO}", ".include corner.spice", ".include macro.spice",
              ".option gmin=1e-15", "",
              f"vvpwr vpwr 0 {vdd!r}", f"vvmid vmid 0 {vmid!r}", "vvgnd vgnd 0 0"]
     for node in inputs:
@@ -94,7 +94,7 @@ def simulate(macro_text, leaves, header, folder, vdd, vmid, ngspice="ngspice"):
 
 
 def main(argv=None):
-    parser = bench.OneLineParser(prog="python -m axtern.lane_truth")
+    parser = bench.OneLineParser(prog="python -m axtern.macro_truth")
     parser.add_argument("macro", type=Path, help=f"folder of the tiler's {leak.NETLIST_NAME}")
     parser.add_argument("--leaf", type=leak.leaf_option, action="append", default=[],
                         help="CELL=NETLIST in place of build/extracted/CELL.spice")
@@ -109,16 +109,16 @@ def main(argv=None):
         if args.signoff:
             setting = bench.signoff_setting(leak.SIGNOFF_KEYS)
             macro_text = leak.signoff_netlist(macro_text, leaves)
-            header, folder, vdd, vmid = setting.header_text, setting.folder / "lane_truth", setting.vdd, setting.vmid
+            header, folder, vdd, vmid = setting.header_text, setting.folder / "macro_truth", setting.vdd, setting.vmid
         else:
             corner = levels.corner(args.corner)
             vdd, vmid = corner.vdd, corner.vmid
             header = spice.header(corner.process, corner.temp, {"vdd": vdd, "vmid": vmid})
             folder = BUILD / args.corner
         figures = simulate(macro_text, leaves, header, folder, vdd, vmid)
-    except (LaneTruthError, leak.LeakError, bench.BenchError, levels.LevelsError, spice.SpiceError,
+    except (MacroTruthError, leak.LeakError, bench.BenchError, levels.LevelsError, spice.SpiceError,
             tdpl.EvaluationError, OSError) as error:
-        print(f"axtern.lane_truth: {error}", file=sys.stderr)
+        print(f"axtern.macro_truth: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

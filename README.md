@@ -35,7 +35,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | `make block-timing` | OpenSTA reads the routed block with the Liberty of tt and ss and the flow's SPEF, and reports the worst path at each corner | built |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's Verilog (axt8.v) and its SPICE netlist for LVS (axt8.spice) from the lane generator, with PARK/PARKN as a port | netlists built; the Magic drawing (axt8.mag) and its LEF are not; `make cells` tiles without spares until axt_spare_1 is drawn |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | DC operating points of the macro netlist over the raw inputs X and K, asleep and awake, and the current drawn from VPWR, VMID and VGND at the worst sleep point (doc/parking.md) | built; runs on the tiler's axt8.spice over the extracted leaf cells until axt8 is drawn |
-| `python -m axtern.lane_truth build/axt8 --corner ss` | DC operating points of the awake macro netlist, every lane over all nine K, X vectors against the evaluator and the 10% swing (doc/macro.md) | built; runs on the tiler's axt8.spice until axt8 is drawn |
+| `python -m axtern.macro_truth build/axt8 --corner ss` | DC operating points of the awake macro netlist, every lane over all nine K, X vectors against the evaluator and the 10% swing (doc/macro.md) | built; runs on the tiler's axt8.spice until axt8 is drawn |
 | `python -m axtern.levels sweep` | study S1, DC sweeps of the literals at tt, ss, ff, sf and fs, writes tech/levels.toml (doc/levels.md) | built |
 | `python -m axtern.levels corners --out FILE [--lib PATTERN]` | writes the sign-off corners with their VMID and Liberty files | built |
 | `python -m axtern.sizing study` | study S2, the PTI candidates and their edges (doc/sizing.md) | built |

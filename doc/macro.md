@@ -27,12 +27,12 @@ itself (0 for park level 0). SLEEP and SLEEPN must be complementary.
 - PARK/PARKN should be tied to level 0 (PARK at 0, PARKN at 2). Level 0 draws the least sleep power of
   the three levels at tt and ss, 85 C, and level 1 draws as much as the worst awake state (doc/parking.md).
 - The raw inputs reach mul3's pass inputs through the park cell, so they must be driven from
-  restoring outputs. The lane truth bench drives every input through 10 kOhm.
+  restoring outputs. The macro truth bench drives every input through 10 kOhm.
 - VMID must never be above VPWR. VPWR comes up first, and VMID is enabled from VPWR good.
 
-## Lane truth
+## Macro truth
 
-`python -m axtern.lane_truth build/axt8 --corner C` solves DC operating points of the awake macro with
+`python -m axtern.macro_truth build/axt8 --corner C` solves DC operating points of the awake macro with
 PARK at its default. Each K is run three times with lane i at X = (i + shift) mod 3, so every lane sees
 all nine K, X vectors and neighbouring lanes differ. Each Y and YN is held to the evaluator's mul3 and
 to the 10% swing rule, and `vectors_wrong` counts the lane vectors that fail.
@@ -49,6 +49,6 @@ and loading are left to each cell's own truth bench.
 
 - The Magic drawing of the lane tile, its stamping into axt8.mag and the LEF from Magic. axt_mul3_1 has
   no layout yet, so no lane tile can be drawn.
-- axt8 as a sign-off [[cell]] with `row = false`, and the lane truth bench on its extraction.
+- axt8 as a sign-off [[cell]] with `row = false`, and the macro truth bench on its extraction.
 - The two axt_spare_1, which are not drawn. `make cells` tiles the macro without them until they are.
 - The area and ss sleep leakage of the macro beside a binary-coded sky130_fd_sc_hd lane.
