@@ -71,6 +71,8 @@ platform's own fill step.
 | masters, VMID and nets | every instance of the final database is an axtern cell, none is sky130_fd_sc_hd, there is at least one axt_tap_1, every VMID pin is on the VMID net, VMID has a power pin, and every signal net is dont_touch | `build/venv/bin/python -m axtern.block check` |
 | straps and stripes | floorplan cases with a kit tap in a row, a cut row, rows with gaps, kit fill, axtern fill and no supply stripes | `make test` (tests/test_block.py) |
 | routed | the block uses every row cell as now drawn, and its GDS passes DRC (KLayout and Magic) and LVS | `signoff run signoff/axtern.toml --only routed` |
+| timing script | block/sta.tcl reports both corners on a one-cell design, one stage equals a hand lookup of its Liberty table, and a missing or garbled input stops it | `make test` (tests/test_sta.py) |
+| lane netlist | the generator's structure and limits, and each master's pins against its model where one exists | `make test` (tests/test_lane.py) |
 
 tests/test_block.py fails when `make block` has not been run, so CI must run it before `make test`.
 
@@ -112,8 +114,10 @@ build/block/timing.log. A missing file or a Tcl error stops it with a non-zero e
 These are from the run above. The paths are timed against the SDC's virtual clock of 10 ns, which is
 only there to time the ports, so the negative slack it reports is no claim about the block. Liberty
 holds each arc's worst level pair, so the figures are pessimistic for binary steps. TM is the one
-unconstrained endpoint, because the tie has no arc. The figures have not been compared with a second
-method.
+unconstrained endpoint, because the tie has no arc. tests/test_sta.py holds one stage of the script's
+report to a bilinear lookup of the Liberty table by hand: axt_nti_1 rising into 7 fF at an input slew
+of 0.2 ns at tt gives 2.198 ns in both, against 0.872 ns for the falling table, so a swapped edge or
+axis would show.
 
 ## Lane netlist
 
@@ -145,6 +149,27 @@ names the masters it could not check. On this branch those are axt_mul3_1, axt_s
 axt_decapm_4 and axt_ant_1, whose pin names are taken from the architecture's cell table and from
 the mul3 network on its own branch (A/AN passed, B/BN on literals). `make block` on the lane netlist
 has not been run, because those cells are not on main yet.
+
+### Lane truth bench
+
+`python -m axtern.lane_truth --corner ss` runs one lane as a netlist of extracted cells: two
+axt_park_1 (K and X) and axt_mul3_1 from build/extracted, joined by port name as block/lane.v joins
+them. It takes every K, X and park level, awake and asleep (54 vectors), enters each output from both
+other levels, and judges the settled levels against the evaluator (the park network feeding the mul3
+network) and against the cells' own Verilog models joined the same way. It uses the deck, reading and
+figures of the cell truth bench (doc/truth.md), so vectors_wrong, swing_err_pct and static_ua mean the
+same there. One deck of all 108 lane copies did not finish within ngspice's 900 s, so the bench runs
+the vectors in decks of six, one after the other.
+
+On this branch mul3 is not in the evaluator yet, so the command stops with the evaluator's error. The
+machinery was run with axt_and2n_1 standing in for mul3, since it has the same pins and passes A/AN.
+At ss it took 6 min 43 s on 2 cores and gave vectors_wrong 3, swing_err_pct 44.6 and static_ua 52.0,
+and at tt 5 min 0 s with 3, 44.2 and 99.7. The three wrong vectors are K = 2, X = 1, awake, each
+entered from 0, at every park level. The park
+output and that AND/NAND's pull-down on the NTI of its A form the divider of review finding R15, which
+holds the parked X under the NTI's switching point, because the AND/NAND on main still has two paths
+to Y at (0, 2). mul3 reads no literal of its passed input, so this case cannot arise in the lane, but it shows
+that a driven pass input behind the park cell is judged as the chain bench judges it.
 
 ### Input drive
 
