@@ -90,6 +90,7 @@ FUNCTIONS = {                   # Liberty function of each output at full-swing 
     "axt_park_1": {"Y": "(A&!SLEEP)|(P&SLEEP)", "YN": "!((A&!SLEEP)|(P&SLEEP))"},
     "axt_mul3_1": {"Y": None, "YN": None},      # level 1 at A = B = 2, which no Liberty function holds
     "axt_conb_1": {"HI": "1", "LO": "0"},
+    "axt_spare_1": {"NY": "1", "PY": "1", "Y": "0", "YN": "1"},
 }
 
 

@@ -29,23 +29,27 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | command | what it does | state |
 |---|---|---|
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file | built |
-| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist block/lane.v waits for axt_mul3_1 and the physical-only cells |
-| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over every input vector, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1 and axt_park_1 |
-| `python -m axtern.lane --lanes 8 --spares 2 --decaps 4 --tie-park 0 --out block/lane.v` | writes the structural lane netlist, with PARK/PARKN tied to level 0 as the block's top, that `make block BLOCK_NETLIST=block/lane.v` places and routes (doc/block.md) | built; the block waits for axt_mul3_1, axt_spare_1, axt_decapm_4 and axt_ant_1 |
+| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist block/lane.v waits for axt_mul3_1 |
+| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over every input vector, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1, axt_park_1, axt_conb_1 and axt_spare_1 |
+| `python -m axtern.lane --lanes 8 --spares 2 --decaps 4 --tie-park 0 --out block/lane.v` | writes the structural lane netlist, with PARK/PARKN tied to level 0 as the block's top, that `make block BLOCK_NETLIST=block/lane.v` places and routes (doc/block.md) | built; the block waits for axt_mul3_1 |
 | `python -m axtern.lane_truth --corner ss` | ngspice on one lane of extracted cells (two park cells and mul3) over every K, X and park level, awake and asleep, beside the evaluator and the Verilog models (doc/block.md) | built; waits for axt_mul3_1 |
 | `make block-timing` | OpenSTA reads the routed block with the Liberty of tt and ss and the flow's SPEF, and reports the worst path at each corner | built |
-| `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's Verilog (axt8.v) and its SPICE netlist for LVS (axt8.spice) from the lane generator, with PARK/PARKN as a port | netlists built; the Magic drawing (axt8.mag) and its LEF are not; `make cells` tiles without spares until axt_spare_1 is drawn |
+| `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's Verilog (axt8.v) and its SPICE netlist for LVS (axt8.spice) from the lane generator, with PARK/PARKN as a port | netlists built; the Magic drawing (axt8.mag) and its LEF are not |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | DC operating points of the macro netlist over the raw inputs X and K, asleep and awake, and the current drawn from VPWR, VMID and VGND at the worst sleep point (doc/parking.md) | built; runs on the tiler's axt8.spice over the extracted leaf cells until axt8 is drawn |
 | `python -m axtern.macro_truth build/axt8 --corner ss` | DC operating points of the awake macro netlist, every lane over all nine K, X vectors against the evaluator and the 10% swing (doc/macro.md) | built; runs on the tiler's axt8.spice until axt8 is drawn |
 | `python -m axtern.levels sweep` | study S1, DC sweeps of the literals at tt, ss, ff, sf and fs, writes tech/levels.toml (doc/levels.md) | built |
 | `python -m axtern.levels corners --out FILE [--lib PATTERN]` | writes the sign-off corners with their VMID and Liberty files | built |
 | `python -m axtern.sizing study` | study S2, the PTI candidates and their edges (doc/sizing.md) | built |
 | `python -m axtern.count axt_and2n_1 --signoff` | transistor count from the xschem netlist | built |
+| `python benches/conb/pullup.py` | study S2, off-state leakage of the tie pull-up by model and length (doc/sizing.md) | built |
+| `python benches/compare/physical.py` | study S5, the kit's decap_4 and diode_2 under the axtern benches' conditions (doc/compare.md) | built |
 | `python scripts/cut_tables.py PAPER N OUT` | cuts a truth table from a text copy of a paper into tests/fixtures/ | built |
 
 The sign-off benches run the same modules with `--signoff` on the netlist that sign-off extracts:
 `axtern.margin` (literal switching points and margins), `axtern.truth`, `axtern.edge` (the PTI's slow
-edge), `axtern.characterise` (the worst-pair arcs and the tap), `axtern.count` and `axtern.leak`. Bad input to any
+edge), `axtern.characterise` (the worst-pair arcs and the tap), `axtern.antenna` (the diode's area and
+leakage), `axtern.count` and `axtern.leak`. The tie's leakage and the decap run as plain decks
+(benches/conb/leak.sp, benches/decap/decap.sp). Bad input to any
 command gives a one-line error and a non-zero exit, and writes nothing.
 
 After a change to a layout, a cell or tech/levels.toml, `make commit-views` copies the rebuilt LEF,
@@ -84,6 +88,11 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B) | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 24 transistors against the specification's 16 |
 | axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
 | axt_park_1 | dual-rail park multiplexer, Y/YN = A/AN while SLEEP is low and P/PN while it is high (doc/park.md) | 11 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_park passes |
+
+| axt_conb_1 | ties, HI at level 2 and LO at level 0 | 4 | drawn checks, logic, liberty and truth pass; the VPWR leakage row at ss 85 C passes and catches the fault tie_pullup_svt |
+| axt_decapm_4 | decap from VMID to VGND and from VPWR to VMID | 4 | drawn checks pass; stated bench decap |
+| axt_ant_1 | antenna diode on DIODE | 2 | drawn checks and liberty pass; stated bench antenna |
+| axt_spare_1 | spare NTI, PTI and dual-rail AND with every input tied through a conb inside, its own taps (doc/spare.md) | 55 | logic, liberty and truth pass |
 
 ## Macro
 
