@@ -117,14 +117,12 @@ commit-views: $(LEFS) build/signoff/axtern.corners.toml
 
 # MACRO
 # The tiler writes the macro's netlists from the lane generator, and the leak bench reads axt8.spice.
-# axt_spare_1 is not drawn yet, so the macro is tiled without its two spares until it is.
-MACRO_SPARES ?= 0
-MACRO_VIEWS  := build/axt8/axt8.v build/axt8/axt8.spice
+MACRO_VIEWS := build/axt8/axt8.v build/axt8/axt8.spice
 
 macro: $(MACRO_VIEWS)
 
 $(MACRO_VIEWS) &: axtern/tile.py axtern/lane.py $(wildcard cells/*/*.sym) | $(VENV)
-	$(PYTHON) -m axtern.tile --lanes 8 --spares $(MACRO_SPARES) --out build/axt8
+	$(PYTHON) -m axtern.tile --lanes 8 --spares 2 --out build/axt8
 
 # TESTS AND SIGN-OFF
 test: | $(VENV)

@@ -15,7 +15,7 @@ COMMAND = "python -m axtern.lane"
 PINS = {
     "axt_park_1": ("A", "AN", "P", "PN", "SLEEP", "SLEEPN", "Y", "YN"),
     "axt_mul3_1": ("A", "AN", "B", "BN", "Y", "YN"),
-    "axt_spare_1": (),
+    "axt_spare_1": ("NY", "PY", "Y", "YN"),
     "axt_decapm_4": (),
     "axt_ant_1": ("DIODE",),
     "axt_conb_1": ("HI", "LO"),
@@ -67,7 +67,8 @@ def instances(lanes, spares, decaps, tie_park=None):
         add("axt_mul3_1", f"u_mul3_{lane}", A=f"x_parked[{lane}]", AN=f"xn_parked[{lane}]",
             B="k_parked", BN="kn_parked", Y=f"Y[{lane}]", YN=f"YN[{lane}]")
     for spare in range(spares):
-        add("axt_spare_1", f"u_spare{spare}")
+        # A spare's outputs stay open until a change of the netlist takes the spare into use.
+        add("axt_spare_1", f"u_spare{spare}", **dict.fromkeys(PINS["axt_spare_1"]))
     for decap in range(decaps):
         add("axt_decapm_4", f"u_decap{decap}")
     for port in GATE_ONLY_INPUTS:
@@ -118,7 +119,7 @@ def netlist(lanes, spares, decaps, module=MODULE, generated=None, tie_park=None)
         if title != section:
             lines += ["", f"  // {title}"]
             section = title
-        connections = ", ".join(f".{pin}({net})" for pin, net in instance.pins)
+        connections = ", ".join(f".{pin}({net or ''})" for pin, net in instance.pins)
         lines.append(f"  {instance.master} {instance.name} ({connections});")
     lines += ["endmodule", ""]
     return "\n".join(lines)

@@ -64,7 +64,8 @@ def spice_netlist(lanes, spares, decaps, out, cells=CELLS):
         signals = [port for port in order if port not in levels.SUPPLIES and port not in levels.WELLS]
         if sorted(signals) != sorted(nets):
             raise TileError(f"{instance.master}: the symbol has pins {signals}, the lane connects {sorted(nets)}")
-        connected = [nets.get(port) or levels.WELLS.get(port, port) for port in order]
+        connected = [nets[port] or f"{instance.name}_{port.lower()}" if port in nets
+                     else levels.WELLS.get(port, port) for port in order]
         lines.append(f"x{instance.name} {' '.join(connected)} {instance.master}")
     lines += [".ends", ""]
     return "\n".join(lines)

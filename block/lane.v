@@ -29,8 +29,8 @@ module axt_block (K, KN, X, XN, SLEEP, SLEEPN, Y, YN);
   axt_mul3_1 u_mul3_7 (.A(x_parked[7]), .AN(xn_parked[7]), .B(k_parked), .BN(kn_parked), .Y(Y[7]), .YN(YN[7]));
 
   // SPARES
-  axt_spare_1 u_spare0 ();
-  axt_spare_1 u_spare1 ();
+  axt_spare_1 u_spare0 (.NY(), .PY(), .Y(), .YN());
+  axt_spare_1 u_spare1 (.NY(), .PY(), .Y(), .YN());
 
   // DECAPS
   axt_decapm_4 u_decap0 ();

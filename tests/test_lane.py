@@ -156,3 +156,10 @@ def test_unknown_park_level_refused():
 
 def test_default_park_is_a_level():
     assert lane.DEFAULT_PARK in (0, 1, 2)
+
+
+def test_spare_outputs_stay_open():
+    placed = lane.instances(1, 2, 0)
+    spares = [instance for instance in placed if instance.master == "axt_spare_1"]
+    assert [dict(instance.pins) for instance in spares] == [dict.fromkeys(("NY", "PY", "Y", "YN"))] * 2
+    assert "axt_spare_1 u_spare1 (.NY(), .PY(), .Y(), .YN());" in lane.netlist(1, 2, 0)

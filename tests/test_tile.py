@@ -123,3 +123,10 @@ def test_folders_made_before_a_failed_probe_are_removed(tmp_path, monkeypatch):
     with pytest.raises(tile.TileError, match="cannot be written: Permission denied"):
         tile.prepare(tmp_path / "new" / "deeper")
     assert not (tmp_path / "new").exists()
+
+
+def test_open_spare_outputs_get_nets_of_their_own():
+    spares = [words for words in instance_lines(tile.spice_netlist(1, 2, 0, "out")) if words[-1] == "axt_spare_1"]
+    outputs = [net for words in spares for net in words[4:-1]]
+    assert len(outputs) == 8 and len(set(outputs)) == 8
+    assert spares[0][1:4] == ["VGND", "VMID", "VPWR"]
