@@ -67,11 +67,9 @@ def leaf_text(master, leaves, folder=EXTRACTED):
     """Netlist text of a leaf master: from ``leaves`` when named there, else its extraction."""
     path = Path(leaves.get(master, Path(folder) / f"{master}.spice"))
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LeakError(f"no netlist of {master} at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LeakError(f"{path} cannot be read: {error}") from None
+        text = bench.read_text(path)
+    except bench.BenchError as error:
+        raise LeakError(f"no netlist of {master}: {error}") from None
     if master not in subckts(text):
         raise LeakError(f"{path} holds no .subckt {master}")
     return path, text
@@ -293,11 +291,9 @@ def run_deck(macro_text, source_deck, expect, folder, header, ngspice="ngspice")
 def read_macro(folder):
     path = Path(folder) / NETLIST_NAME
     try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise LeakError(f"no macro netlist {path}; run `python -m axtern.tile --out {folder}`") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LeakError(f"{path} cannot be read: {error}") from None
+        return bench.read_text(path)
+    except bench.BenchError as error:
+        raise LeakError(f"no macro netlist: {error}; run `python -m axtern.tile --out {folder}`") from None
 
 
 def signoff_netlist(macro_text, leaves):

@@ -22,11 +22,9 @@ def symbol_ports(master, cells=CELLS):
     """Ports of a master in the order of its xschem symbol, which is the order of its netlists."""
     path = Path(cells) / master / f"{master}.sym"
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TileError(f"no symbol {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TileError(f"{path} cannot be read: {error}") from None
+        text = bench.read_text(path)
+    except bench.BenchError as error:
+        raise TileError(f"no symbol: {error}") from None
     ports = SYMBOL_PIN.findall(text)
     if not ports or len(set(ports)) != len(ports):
         raise TileError(f"{path} has no pins or names a pin twice")
