@@ -10,7 +10,7 @@ from axtern import leak, levels, spice, tile  # noqa: E402
 BUILD = ROOT / "build" / "parking"
 
 
-def parts(park, x, k, lanes, decaps):
+def parts(park, x, k, lanes, spares, decaps):
     """(label, master, count, pin levels) of every leaf state in the sleeping macro."""
     sleep = {"SLEEP": 2, "SLEEPN": 0}
     parked = {"P": park, "PN": 2 - park, **sleep}
@@ -18,6 +18,7 @@ def parts(park, x, k, lanes, decaps):
         ("park cell of K", "axt_park_1", 1, {"A": k, "AN": 2 - k, **parked}),
         ("park cell of X", "axt_park_1", lanes, {"A": x, "AN": 2 - x, **parked}),
         ("mul3 on parked inputs", "axt_mul3_1", lanes, {"A": park, "AN": 2 - park, "B": park, "BN": 2 - park}),
+        ("spare", "axt_spare_1", spares, {}),
         ("decap", "axt_decapm_4", decaps, {}),
         ("diode on SLEEP", "axt_ant_1", 1, {"DIODE": 2}),
         ("diode on SLEEPN", "axt_ant_1", 1, {"DIODE": 0}),
@@ -53,13 +54,14 @@ def main(argv=None):
     parser.add_argument("--x", type=int, choices=leak.LEVELS, required=True)
     parser.add_argument("--k", type=int, choices=leak.LEVELS, required=True)
     parser.add_argument("--lanes", type=int, default=8)
+    parser.add_argument("--spares", type=int, default=2)
     parser.add_argument("--decaps", type=int, default=4)
     parser.add_argument("--leaf", type=leak.leaf_option, action="append", default=[])
     args = parser.parse_args(argv)
 
     try:
         corner = levels.corner(args.corner)
-        rows = parts(args.park, args.x, args.k, args.lanes, args.decaps)
+        rows = parts(args.park, args.x, args.k, args.lanes, args.spares, args.decaps)
         leaves = dict(args.leaf)
         netlists = sorted({str(leak.leaf_text(master, leaves)[0].resolve()) for _, master, _, _ in rows})
         text, expect = deck(rows, netlists)

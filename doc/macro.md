@@ -39,7 +39,7 @@ to the 10% swing rule, and `vectors_wrong` counts the lane vectors that fail.
 
 | corner | netlist | vectors_wrong | swing_err_pct |
 |---|---|---|---|
-| tt | tiler's axt8.spice, extracted park, decap and diode cells, mul3 from its schematic | 0 of 72 | 4.7e-6 % |
+| tt | tiler's axt8.spice, extracted park, spare, decap and diode cells, mul3 from its schematic | 0 of 72 | 4.7e-6 % |
 | ss | the same | 0 of 72 | 1.3e-5 % |
 
 The swing errors are tiny because a DC operating point has no load current and no time limit. Settling
@@ -50,5 +50,4 @@ and loading are left to each cell's own truth bench.
 - The Magic drawing of the lane tile, its stamping into axt8.mag and the LEF from Magic. axt_mul3_1 has
   no layout yet, so no lane tile can be drawn.
 - axt8 as a sign-off [[cell]] with `row = false`, and the macro truth bench on its extraction.
-- The two axt_spare_1, which are not drawn. `make cells` tiles the macro without them until they are.
 - The area and ss sleep leakage of the macro beside a binary-coded sky130_fd_sc_hd lane.
