@@ -147,7 +147,7 @@ class Point:
     def name(self):
         return f"{'s' if self.sleep else 'a'}{self.park}_{self.x}_{self.k}"
 
-    def levels(self):
+    def source_levels(self):
         """Level of each bench source."""
         sleep = 2 if self.sleep else 0
         return {"k": self.k, "kn": 2 - self.k, "x": self.x, "xn": 2 - self.x, "park": self.park,
@@ -174,7 +174,7 @@ def deck(ports, vdd, vmid, run_points):
     lines.append(f"xmacro {' '.join(port_nodes(ports))} {MACRO}")
     steps = []
     for point in run_points:
-        alters = {source: volts[level] for source, level in point.levels().items()}
+        alters = {source: volts[level] for source, level in point.source_levels().items()}
         probes = {f"i_{point.name}_{source}": f"i(v{source})" for source in ("vpwr", "vmid", "vgnd", *SOURCES)}
         steps.append((alters, probes))
     return operating_points(lines, steps)
@@ -200,7 +200,7 @@ def operating_points(lines, steps):
 def supply_currents(figures, point):
     """Current drawn from each supply in A, an input source counting with the supply of its level."""
     drawn = {supply: -figures[f"i_{point.name}_{supply.lower()}"] for supply in SUPPLIES}
-    for source, level in point.levels().items():
+    for source, level in point.source_levels().items():
         drawn[levels.SUPPLIES[level]] -= figures[f"i_{point.name}_{source}"]
     return drawn
 

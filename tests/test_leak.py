@@ -50,9 +50,9 @@ def test_input_current_counts_with_the_supply_of_its_level():
 
 
 def test_point_levels_are_complementary():
-    levels_of = leak.Point(True, 1, 0, 2).levels()
+    levels_of = leak.Point(True, 1, 0, 2).source_levels()
     assert levels_of == {"k": 2, "kn": 0, "x": 0, "xn": 2, "park": 1, "parkn": 1, "sleep": 2, "sleepn": 0}
-    assert leak.Point(False, 1, 0, 2).levels()["sleep"] == 0
+    assert leak.Point(False, 1, 0, 2).source_levels()["sleep"] == 0
 
 
 def test_points_cover_every_level_in_both_states():
