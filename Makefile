@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all venv cells views commit-views test signoff clean
+.PHONY: all venv cells views macro commit-views test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -32,7 +32,7 @@ $(VENV): pyproject.toml
 	touch $@
 
 # CELLS
-cells: views characterisation build/signoff/axtern.corners.toml
+cells: views characterisation build/signoff/axtern.corners.toml macro
 
 views: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
@@ -117,6 +117,15 @@ commit-views: $(LEFS) build/signoff/axtern.corners.toml
 	mkdir -p lef
 	cp $(LEFS) lef/
 	cp build/signoff/axtern.corners.toml signoff/axtern.corners.toml
+
+# MACRO
+# The tiler writes the macro's netlists from the lane generator, and the leak bench reads axt8.spice.
+MACRO_VIEWS := build/axt8/axt8.v build/axt8/axt8.spice
+
+macro: $(MACRO_VIEWS)
+
+$(MACRO_VIEWS) &: axtern/tile.py axtern/lane.py $(wildcard cells/*/*.sym) | $(VENV)
+	$(PYTHON) -m axtern.tile --lanes 8 --spares 2 --out build/axt8
 
 # TESTS AND SIGN-OFF
 test: | $(VENV)
