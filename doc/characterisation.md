@@ -276,7 +276,8 @@ energy is 47.6 fJ. The test stays in as a strict expected failure.
 ## Run time
 
 The machine has 8 cores, shared with other jobs. With build/ emptied except for the venv, `time make
--j2 cells` gave:
+-j2 cells` gave the figures below. Every run covers tt and ss, with netlists, layout and extraction
+included, and the last two rows built the first AND/NAND.
 
 | cells | maximum step | wall time | CPU time | load average during the run |
 |---|---|---|---|---|
@@ -285,16 +286,29 @@ The machine has 8 cores, shared with other jobs. With build/ emptied except for 
 | the same and axt_and2n_1 | 100 ps | 211 s | 307 s | about 9 |
 | the same | 25 ps | 591 s | 903 s | 3 to 4 |
 
-Every run covers tt and ss, with netlists, layout and extraction included. With the window divided
-by 1000 instead of 200, `time make -j2 commit-views` on the seven cells, extraction included, took
-647 s wall and 931 s CPU at a load average of about 11, against 342 s and 517 s for the same
-characterisation at 200 without extraction. We take CPU time over 2
-as the estimate for 2 cores, which gives 7.5 minutes for the five central cells at the 25 ps step.
-axt_and2n_1 has 20 input steps (980 runs a corner) against the 4 of each literal, and it takes most
-of the time.
+With the window divided by 1000 instead of 200, `time make -j2 commit-views` on the seven cells of
+the first AND/NAND's library, extraction included, took 647 s wall and 931 s CPU at a load average
+of about 11, against 342 s and 517 s for the same characterisation at 200 without extraction.
 
-The step of 25 ps cost about 0.26 s of CPU time per run against 0.11 s at 100 ps. At that rate the
-plan's 12,348 edges would need about 53 CPU-minutes, or about 27 minutes on 2 cores, which is over
-the budget of 20 minutes. The fine step matters only near the edges, so a step that is fine during
-the ramp and the output's transition and coarse while the window waits to settle would win most of
-it back. This is an estimate, as only five cells are built.
+On main's build at commit 49ed12b, with the one-path axt_and2n_1, we timed the characterisation
+alone under `taskset -c 4,5 make -j2`, one corner at a time, at a load average of 5 to 12:
+
+| corner | runs | wall time | CPU time |
+|---|---|---|---|
+| tt | 1372 | 446 s | 435 s |
+| ss | 1372 | 654 s | 496 s |
+
+The libraries, Verilog models and leakage table that they wrote were equal, byte for byte, to the
+committed ones. axt_and2n_1 has 20 input steps (980 runs a corner) against the 4 of each literal
+(196 runs), and its single process takes most of the time. A corner on its own therefore takes at
+least its CPU time even on 2 cores. With both corners to build, the two processes of axt_and2n_1
+run side by side, and we take CPU time over 2 as the estimate for 2 cores, which gives about 7.8
+minutes for the seven cells.
+
+The step of 25 ps cost about 0.26 s of CPU time per run on the first AND/NAND with the window
+divided by 200, against 0.11 s at 100 ps. On the one-path cell, with the window divided by 1000, a
+run costs about 0.34 s. At that rate the plan's 12,348 edges would need about 70 CPU-minutes, or
+about 35 minutes on 2 cores, which is over the budget of 20 minutes. The fine step matters only
+near the edges, so a step that is fine during the ramp and the output's transition and coarse
+while the window waits to settle would win most of it back. This is an estimate, as only five
+cells are built.
