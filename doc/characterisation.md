@@ -48,8 +48,9 @@ characteriser reads it from the PDK at each run.
   it off regardless had given the first AND/NAND (the cell drawn before one path per output) a rise
   plus fall energy of -555 fJ at 0.181 pF (tt), where sign-off's arcs check found 67 fJ from the
   supplies. Energy is taken over the steps between levels 0 and 2 only, because these are the edges
-  that Liberty's function describes. The rise plus fall energy then follows the kit's convention. Where one step moves two outputs (Y and YN), each
-  output's table gets half the energy, so a tool that adds up both pins counts the edge once.
+  that Liberty's function describes. The rise plus fall energy then follows the kit's convention.
+  Where one step moves two outputs (Y and YN), each output's table gets half the energy, so a tool
+  that adds up both pins counts the edge once.
 - Pin capacitance is the charge drawn from the input source, less the final state's static input
   current over the same time, divided by the step. It is measured at the centre slew (0.122 ns) and
   the smallest load (0.0005 pF), and is the worst over the pairs, per edge.
