@@ -311,5 +311,5 @@ divided by 200, against 0.11 s at 100 ps. On the one-path cell, with the window 
 run costs about 0.34 s. At that rate the plan's 12,348 edges would need about 70 CPU-minutes, or
 about 35 minutes on 2 cores, which is over the budget of 20 minutes. The fine step matters only
 near the edges, so a step that is fine during the ramp and the output's transition and coarse
-while the window waits to settle would win most of it back. This is an estimate, as only five
-cells are built.
+while the window waits to settle would win most of it back. This is an estimate from the five
+cells with runs at commit 49ed12b.
