@@ -248,7 +248,9 @@ findings follow.
        only.
      - the evaluator's refusal on mul3's network, the chain bench on its pass inputs (one link in
        benches/chain/links.toml), and the lane truth bench.
-     - open: axt_mul3_1 not in the evaluator yet
+     - open: the evaluator holds mul3's network with one conducting term per output (tdpl.MUL3) and
+       refuses eq. 16 read as a network at (0, 0) (tests/test_tdpl.py). The cell is placed in 59
+       sites but not routed (doc/sizing.md), so the chain and lane benches wait for its layout
    * - R17
      - medium
      - axt_and2n_1 already fills 29 sites (13.34 um) with diffusion from x = 0.185 to 13.09 um, so
@@ -256,8 +258,8 @@ findings follow.
      - The series devices share diffusion with the devices they extend (nodes ydn and ynup) within 29
        sites, or the cell carries its own taps.
      - the LEF step's width check, drc and abutment.
-     - the redrawn cell is 29 sites (13.34 um) by the LEF step; drc and abutment were not run with
-       the chain bench
+     - met: the redrawn cell is 29 sites (13.34 um) by the LEF step, and drc and abutment pass in
+       ``signoff run signoff/axtern.toml``
    * - R18
      - low
      - A transmission pair passing VMID has two devices that both conduct, so counting device by device
