@@ -510,6 +510,43 @@ AND2N_NO_PARTNERS = Network(
     complements=DUAL_RAIL,
 )
 
+# AND/NAND with one path per output: Y's pull-down also needs PTI(B), and YN's pull-up NTI(BN)
+AND2N_ONE_PATH = Network(
+    outputs={
+        "Y": (Branch(0, (n("na"), n("pb"))),) + AND2N.outputs["Y"][1:],
+        "YN": (Branch(2, (p("pa"), p("nbn"))),) + AND2N.outputs["YN"][1:],
+    },
+    literals=AND2N_LITERALS,
+    complements=DUAL_RAIL,
+)
+
+# OR/NOR by the duality rules. The literal names follow the AND's, so na is PTI(A) = 2 - NTI(AN) here.
+OR2N = nti_only(dual(AND2N_ONE_PATH))
+
+# Cycling x (+) 1 and its complement, with every literal an NTI. Level 1 goes through a pair gated by
+# binary literals, and 0 and 2 come from the rails, so the outputs restore.
+CYC1 = Network(
+    outputs={
+        "Y": (
+            Branch(1, (pair("n0", "p0"),)),
+            Branch(2, (p("n0"), p("n2"))),
+            Branch(0, (n("n2"),)),
+        ),
+        "YN": (
+            Branch(1, (pair("n0", "p0"),)),
+            Branch(0, (n("p0"), n("p2"))),
+            Branch(2, (p("p2"),)),
+        ),
+    },
+    literals={
+        "n0": Literal("nti", "A"),      # 2 at A = 0
+        "p0": Literal("not", "n0"),
+        "n2": Literal("nti", "AN"),     # 2 at A = 2
+        "p2": Literal("not", "n2"),
+    },
+    complements=UNARY_RAILS,
+)
+
 # Single ratioed stages. The PTI cell may restore its stage with more devices than this network counts.
 NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
 PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
@@ -520,6 +557,8 @@ CELLS = {
     "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N),
+    "axt_or2n_1": Cell("axt_or2n_1", ("A", "B"), OR2N),
+    "axt_cyc1_1": Cell("axt_cyc1_1", ("A",), CYC1),
 }
 
 
