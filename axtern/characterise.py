@@ -85,6 +85,7 @@ FUNCTIONS = {                   # Liberty function of each output at full-swing 
     "axt_pti_1": {"Y": "!A"},
     "axt_tiem_1": {"TM": None},
     "axt_and2n_1": {"Y": "A&B", "YN": "!(A&B)"},
+    "axt_cyc1_1": {"Y": None, "YN": None},      # level 1 at A = 0, which no Liberty function carries
 }
 
 
@@ -372,8 +373,10 @@ def deck(cell, ports, supply, grid, steps, step=MAX_STEP):
             else:
                 wave = _pwl(supply.volts(before[pin]), supply.volts(after[pin]), True)
             lines.append(f"  alter @v_{pin}[pwl] = {wave}")
+        # The end is held to the target level, not to the distance moved, because an output of a
+        # non-monotone cell (axt_cyc1_1) passes another level on the way and may rest there a while.
         checks = " and ".join(
-            f"(abs(v({out})[length(time) - 1] - v({out})[0]) gt "
+            f"(abs(v({out})[length(time) - 1] - {supply.volts(end)!r}) lt "
             f"{SWITCH_SHARE * abs(supply.volts(end) - supply.volts(start))!r})"
             f" and (abs(v({out})[length(time) - 1] - late_{out}) lt {settle!r})"
             for out, start, end in case.outputs)

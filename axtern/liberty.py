@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import json
 import math
 import re
@@ -62,6 +63,12 @@ def when(state, cell):
         return None
     pins = cell.inputs + tuple(cell.complements)
     return "&".join(pin if state[pin] == 2 else f"!{pin}" for pin in pins)
+
+
+def reaches_level_2(cell, pin):
+    """True where the evaluator drives ``pin`` to level 2 in some input state."""
+    return any(cell.logic(dict(zip(cell.inputs, combination)))[pin] == 2
+               for combination in itertools.product(*(cell.levels(name) for name in cell.inputs)))
 
 
 def cell_lines(cell, result, area):
@@ -133,7 +140,7 @@ def cell_lines(cell, result, area):
                      for row in arc[edge_name]["slew"] for value in row]
             lines += [f"            max_capacitance : {_number(max(grid[1]), where)};",
                       f"            max_transition : {_number(max(slews), where)};"]
-        ground, power = ("VGND", "VMID") if function is None else ("VGND", "VPWR")
+        ground, power = ("VGND", "VPWR") if function or reaches_level_2(cell, pin) else ("VGND", "VMID")
         lines += [f'            related_ground_pin : "{ground}";', f'            related_power_pin : "{power}";']
         for related, arc in [(related, timing[(related, out)]) for related, out in sorted(timing) if out == pin]:
             lines += ["            timing () {", f'                related_pin : "{related}";']

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from axtern import cells, levels
+from axtern import cells, levels, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "netlist.sh"
@@ -188,3 +188,88 @@ def test_missing_symbol_fails(tmp_path):
     assert result.returncode != 0
     assert result.stderr == f"netlist.sh: axt_tap_1: missing {cell}/axt_tap_1.sym\n"
     assert not (tmp_path / "out").exists()
+
+
+# DUAL-RAIL CELLS AGAINST THE EVALUATOR
+# The schematic's pass devices, grouped into switches (a pair where an nfet and a pfet join the same two
+# nets), must make up exactly the evaluator's branches, and each literal must be its generator.
+RAIL_LEVELS = {"VGND": 0, "VMID": 1, "VPWR": 2}
+
+
+def kind_of(model):
+    return "p" if "pfet" in model else "n"
+
+
+def switch_edges(devices, literals):
+    groups = {}
+    for model, (drain, gate, source, _) in devices:
+        if drain in literals or source in literals:
+            continue
+        groups.setdefault(frozenset((drain, source)), []).append(tdpl.Device(kind_of(model), gate))
+    edges = []
+    for nets, found in groups.items():
+        kinds = sorted(device.kind for device in found)
+        assert kinds in (["n"], ["p"], ["n", "p"]), (nets, found)
+        if kinds == ["n", "p"]:
+            by_kind = {device.kind: device for device in found}
+            switch = tdpl.Pair(by_kind["n"], by_kind["p"])
+        else:
+            switch = found[0]
+        edges.append((tuple(sorted(nets)), switch))
+    return edges
+
+
+def branches_of(edges, output, ports):
+    """(source, sorted switches) of every path from output through internal nets to a port or rail."""
+    found = []
+
+    def walk(net, used, switches):
+        for index, (nets, switch) in enumerate(edges):
+            if index in used or net not in nets:
+                continue
+            other = nets[1] if nets[0] == net else nets[0]
+            path = switches + [switch]
+            if other in RAIL_LEVELS or other in ports:
+                found.append((RAIL_LEVELS.get(other, other), sorted(map(repr, path)), index, frozenset(used)))
+            else:
+                walk(other, used | {index}, path)
+
+    walk(output, frozenset(), [])
+    return found
+
+
+def drawn_form(branch):
+    """A series of transmission pairs is drawn as an nfet chain beside a pfet chain, which conducts
+    alike because each partner's gate is the binary complement of its pair's."""
+    source = str(branch.source)
+    if len(branch.switches) > 1 and all(isinstance(switch, tdpl.Pair) for switch in branch.switches):
+        return [(source, sorted(repr(switch.n) for switch in branch.switches)),
+                (source, sorted(repr(switch.p) for switch in branch.switches))]
+    return [(source, sorted(map(repr, branch.switches)))]
+
+
+@pytest.mark.parametrize("cell", ["axt_or2n_1", "axt_cyc1_1"])
+def test_schematic_is_the_evaluator_network(cell, tmp_path):
+    result = run_netlist(cell, tmp_path, tmp_home=tmp_path / "home")
+    assert result.returncode == 0, result.stderr
+    _, ports, devices = read_subckt(tmp_path / f"{cell}.spice")
+    network = tdpl.cell(cell).network
+
+    # LITERAL GENERATORS
+    for name, literal in network.literals.items():
+        signal = literal.signal
+        made = sorted((kind_of(model), gate, frozenset((drain, source)))
+                      for model, (drain, gate, source, _) in devices if name in (drain, source))
+        assert {entry[:2] for entry in made} == {("p", signal), ("n", signal)}, name
+        assert {entry[2] for entry in made} == {frozenset((name, "VPWR")), frozenset((name, "VGND"))}, name
+
+    # PASS NETWORK
+    edges = switch_edges(devices, set(network.literals))
+    used = set()
+    for output, branches in network.outputs.items():
+        drawn = branches_of(edges, output, set(ports) - {output})
+        expected = sorted(entry for branch in branches for entry in drawn_form(branch))
+        assert sorted((str(source), switches) for source, switches, _, _ in drawn) == expected, output
+        for _, _, last, before in drawn:
+            used |= before | {last}
+    assert used == set(range(len(edges)))

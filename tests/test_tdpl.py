@@ -20,7 +20,7 @@ def levels_of(table, pin):
 # CELLS
 
 def test_cells_listed():
-    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1"}
+    assert set(tdpl.CELLS) == {"axt_nti_1", "axt_pti_1", "axt_tiem_1", "axt_and2n_1", "axt_or2n_1", "axt_cyc1_1"}
 
 
 def test_nti_and_pti():
@@ -46,6 +46,54 @@ def test_and2n_is_min_and_its_complement(network):
 def test_and2n_vector_order():
     order = [(inputs["A"], inputs["B"]) for inputs, _ in tdpl.truth_table("axt_and2n_1")]
     assert order == [(a, b) for a in range(3) for b in range(3)]
+
+
+def conducting(network, vector):
+    return {output: [branch for branch in branches if tdpl.transmits(network, branch, vector)]
+            for output, branches in network.outputs.items()}
+
+
+@pytest.mark.parametrize("network", [tdpl.AND2N_ONE_PATH, tdpl.OR2N, tdpl.CYC1], ids=["and2n", "or2n", "cyc1"])
+def test_one_path_per_output(network):
+    inputs = ("A",) if network is tdpl.CYC1 else ("A", "B")
+    for vector in tdpl.vectors(inputs, network.complements):
+        assert all(len(paths) == 1 for paths in conducting(network, vector).values()), vector
+
+
+def test_or2n_is_the_dual_of_the_one_path_and2n():
+    assert tdpl.cell("axt_or2n_1").network == tdpl.nti_only(tdpl.dual(tdpl.AND2N_ONE_PATH))
+    assert tdpl.OR2N.outputs["Y"][0] == Branch(2, (p("na"), p("pb")))
+    assert tdpl.OR2N.outputs["YN"][0] == Branch(0, (n("pa"), n("nbn")))
+    for inputs, outputs in tdpl.truth_table("axt_or2n_1"):
+        high = max(inputs["A"], inputs["B"])
+        assert outputs == {"Y": high, "YN": 2 - high}
+
+
+def test_or2n_count_by_hand():
+    # the one-path AND/NAND's 24: 8 pass devices a side with the series rail device, four 2-device literals
+    assert tdpl.transistor_count("axt_or2n_1") == tdpl.count(tdpl.AND2N_ONE_PATH) == 24
+
+
+def test_cyc1_is_the_cycling_function_and_its_complement():
+    table = tdpl.read_table(FIXTURES / "synthesis_table2.csv")
+    result = tdpl.truth_table("axt_cyc1_1")
+    assert [outputs["Y"] for _, outputs in result] == [row["x (+) 1"] for row in table.rows]
+    assert all(outputs["YN"] == 2 - outputs["Y"] for _, outputs in result)
+    assert tdpl.complement(tdpl.CYC1).outputs["Y"] == tdpl.CYC1.outputs["YN"]
+
+
+def test_cyc1_count_by_hand():
+    # 5 pass devices a side (a pair, two in series, one) and four 2-device literals
+    assert tdpl.transistor_count("axt_cyc1_1") == 18
+
+
+def test_cyc1_and_or2n_pass_no_ternary_gate():
+    for name in ("axt_or2n_1", "axt_cyc1_1"):
+        network = tdpl.cell(name).network
+        tdpl.check_pass_gates(network)
+        gates = {device.gate for branches in network.outputs.values() for branch in branches
+                 for switch in branch.switches for device in tdpl.devices_of(switch)}
+        assert gates <= set(network.literals), name
 
 
 def test_unknown_cell():

@@ -1,0 +1,33 @@
+// Dual-rail ternary cycling function x (+) 1 of the pair A/AN, and its complement.
+`timescale 1ns/1ps
+`celldefine
+module axt_cyc1_1 (A, AN, Y, YN);
+  input A, AN;
+  output Y, YN;
+
+  // LEVEL DECODE
+  // The pair gives 0, 1 or 2, or 3 where the rails are undriven or disagree (AN must be 2 - A).
+  function [1:0] trit (input rail, input rail_n);
+    begin
+      if (rail === 1'b0 && rail_n === 1'b1)
+        trit = 2'd0;
+      else if (rail === 1'bx && rail_n === 1'bx)
+        trit = 2'd1;
+      else if (rail === 1'b1 && rail_n === 1'b0)
+        trit = 2'd2;
+      else
+        trit = 2'd3;
+    end
+  endfunction
+
+  function level (input [1:0] value);
+    level = (value == 2'd0) ? 1'b0 : (value == 2'd2) ? 1'b1 : 1'bx;
+  endfunction
+
+  wire [1:0] a = trit(A, AN);
+  wire [1:0] next = (a == 2'd3) ? 2'd3 : (a == 2'd2) ? 2'd0 : a + 2'd1;
+
+  assign Y = level(next);
+  assign YN = (next == 2'd3) ? 1'bx : level(2'd2 - next);
+endmodule
+`endcelldefine

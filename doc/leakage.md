@@ -29,3 +29,6 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_and2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01089 | 0.03334 |
 | axt_fill_1 | none | `cell_leakage_power` | 0 | 0 |
 | axt_fill_2 | none | `cell_leakage_power` | 0 | 0 |
+| axt_cyc1_1 | A=0 | `!A&AN` | 0.005482 | 0.03301 |
+| axt_cyc1_1 | A=1 | not written (level 1) | 130.8 | 54.92 |
+| axt_cyc1_1 | A=2 | `A&!AN` | 0.01085 | 0.03597 |
