@@ -631,3 +631,21 @@ def test_fall_grid_against_a_2_ps_run(tt_nti, tmp_path):
                 if characterise.compare(rows[i][j], fine[kind][i][j])[2]:
                     offs.append((name, i, j, rows[i][j], fine[kind][i][j]))
     assert offs == []
+
+
+def test_window_waits_out_a_pass_through_level_2(tmp_path):
+    # On A 0->2, Y of axt_cyc1_1 visits level 2 while the slow NTI of AN rises, then falls to 0.
+    # The window must run past that visit, so Y's fall is measured after it and not within it.
+    netlist = ROOT / "build" / "extracted" / "axt_cyc1_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make cells first")
+    corner, header = tt_header()
+    slews, loads = characterise.kit_grid()
+    step = lambda case: (case.pin, case.start, case.end) == ("A", 0, 2)
+    result = characterise.characterise("axt_cyc1_1", netlist, header, characterise.Supply(corner.vdd, corner.vmid),
+                                       tmp_path / "run", grid=([slews[0]], [loads[0]]), select=step)
+    (record,) = result["runs"]
+    y_fall, yn_rise = record["outputs"]["Y"], record["outputs"]["YN"]
+    assert (y_fall["edge"], yn_rise["edge"]) == ("fall", "rise")
+    # The NTI of AN has its hvt pull-up of L = 2, so its output takes well over a nanosecond to rise.
+    assert y_fall["delay"] > 1e-9 and yn_rise["delay"] > 1e-9

@@ -190,3 +190,9 @@ def test_leakage_note_with_a_corner_missing_fails():
     ss["leakage"] = ss["leakage"][:2]
     with pytest.raises(liberty.LibertyError, match="A=2 has no figure at ss"):
         liberty.leakage_text([tt, ss])
+
+
+def test_function_less_output_relates_to_vpwr_where_it_reaches_level_2():
+    cycling = characterise.cell_model("axt_cyc1_1")
+    assert liberty.reaches_level_2(cycling, "Y") and liberty.reaches_level_2(cycling, "YN")
+    assert not liberty.reaches_level_2(characterise.cell_model("axt_tiem_1"), "TM")
