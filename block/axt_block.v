@@ -1,5 +1,5 @@
-// First axtern block: literal chains, a dual-rail AND and a VMID tie, placed as written.
-module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
+// First axtern block: literal chains, dual-rail AND and cycling cells and a VMID tie, placed as written.
+module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, YC, YCN, TM);
   input A;
   input AN;
   input B;
@@ -9,6 +9,8 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
   output YP;
   output Y;
   output YN;
+  output YC;
+  output YCN;
   output TM;
 
   wire a1, a2, a3, b1;
@@ -26,6 +28,9 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, TM);
 
   // DUAL-RAIL AND
   axt_and2n_1 u_and2n (.A(A), .AN(AN), .B(B), .BN(BN), .Y(Y), .YN(YN));
+
+  // DUAL-RAIL CYCLING
+  axt_cyc1_1 u_cyc1 (.A(A), .AN(AN), .Y(YC), .YN(YCN));
 
   // VMID TIE
   axt_tiem_1 u_tiem (.TM(TM));
