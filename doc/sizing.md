@@ -413,3 +413,75 @@ These figures are for the extracted cell (`sizing.py extracted --netlist build/e
 calls into subcircuits of the same file, multiplies by m and prints `transistors = 24`. Sign-off runs
 it as the bench count_and2n, which also counts the extracted netlist (`drawn_transistors = 24`). The
 locked row and2n_transistors (at most 16) fails on it and stays on signoff/pending.
+
+## Cycling x (+) 1 (study S3)
+
+axt_cyc1_1 gives Y = x (+) 1 and YN = 2 - Y from the dual-rail pair A/AN, after eq. 8 and Table 2 of
+"A General Method in the Synthesis of Ternary Double Pass Transistor Circuits" (sections 3 and 4).
+Every literal is an NTI or its inverse:
+
+- n0 = NTI(A), 2 only at A = 0, and n2 = NTI(AN), 2 only at A = 2, each as in axt_nti_1.
+- p0 = NOT n0 and p2 = NOT n2.
+- Y takes VMID through a pair on n0/p0 at A = 0, VPWR through two pfets in series on n0 and n2 at
+  A = 1, and VGND through an nfet on n2 at A = 2.
+- YN is the complement: VMID through a second n0/p0 pair, VGND through two nfets on p0 and p2, and
+  VPWR through a pfet on p2.
+
+Eq. 8 passes x itself to the output at A = 2. We pass the rail instead, so both outputs restore and
+every path has a binary literal on its gates. Each output has one conducting path at every input.
+
+The two pairs that pass VMID are split columns: their pfet halves share poly above the p-row and
+their nfet halves share poly below the n-row, so each pair needs one poly contact. That leaves room
+for only 0.6 um pfets and 0.5 um nfets in the pairs. The cell is 25 sites (11.5 x 2.72 um) and has 18
+transistors (20 with the NTI pull-downs at two fingers).
+
+| devices | role | model | W/L (um) |
+|---|---|---|---|
+| M1, M5 | NTI pull-ups of A and AN | pfet_01v8_hvt | 0.42/2 |
+| M2, M6 | NTI pull-downs | nfet_01v8 | 2 x 0.5/0.35 |
+| M3, M7, M4, M8 | inverters to p0 and p2 | pfet_01v8_hvt, nfet_01v8 | 0.9/0.15, 0.42/0.15 |
+| M9, M10 | VMID to Y on n0 (nfet) and p0 (pfet) | both | 0.5/0.15, 0.6/0.15 |
+| M11, M12 | Y to VPWR on n0 and n2 | pfet_01v8_hvt | 0.9/0.15 |
+| M13 | Y to VGND on n2 | nfet_01v8 | 0.6/0.15 |
+| M14, M15 | VMID to YN on n0 (nfet) and p0 (pfet) | both | 0.5/0.15, 0.6/0.15 |
+| M16, M17 | YN to VGND on p0 and p2 | nfet_01v8 | 0.6/0.15 |
+| M18 | YN to VPWR on p2 | pfet_01v8_hvt | 0.9/0.15 |
+
+### Worst-pair delays
+
+From the Liberty files at the grid centre (input slew 122 ps, load 9.5 fF), each the worst over the
+level pairs (`make cells`):
+
+| arc | tt rise | tt fall | ss rise | ss fall | worst pair |
+|---|---|---|---|---|---|
+| A to Y | 1.17 ns | 2.33 ns | 2.32 ns | 4.21 ns | rise A 2->1, fall A 1->0 |
+| A to YN | 2.59 ns | 1.05 ns | 4.72 ns | 2.10 ns | rise A 1->0, fall A 2->1 |
+
+Each worst pair is a step to or from level 1 on A, where one NTI has VMID on its gate and its L = 2
+pull-up must bring n0 or n2 to VDD.
+
+The cell is not monotone. On a step of A from 0 to 2, A passes level 1, where Y is 2. While NTI(AN)
+is still low, Y rises toward VDD before it falls to 0 (about 2 ns at tt), and YN dips toward 0. The
+characteriser therefore holds the end of each window to the target level rather than to the distance
+moved, and the Liberty delay of that step is taken after the visit.
+
+### 2 -> 1 edges and swing
+
+`build/venv/bin/python benches/cyc1/edges.py` steps A on the extracted cell, with each output loaded by
+one axt_nti_1 input and 5 fF, and times each output from the midpoint of the 80 ps input ramp to its
+last crossing into 10% of VDD around its level. VMID is 0.8048 V at tt and 0.7369 V at ss.
+
+| step | tt 25 C | ss 25 C | ss 100 C |
+|---|---|---|---|
+| Y 2 -> 1, A 1 -> 0 | 3.70 ns | 10.70 ns | 6.79 ns |
+| YN 2 -> 1, A 2 -> 0 | 0.21 ns | 0.31 ns | 0.33 ns |
+| Y 1 -> 0, A 0 -> 2 | 2.36 ns | 4.56 ns | 4.30 ns |
+| YN 1 -> 2, A 0 -> 2 | 2.46 ns | 4.86 ns | 4.50 ns |
+
+The slow edge is Y from 2 to 1 when A falls from VMID to 0. The pair that brings Y to VMID opens only
+once n0 has risen, and n0 rises through the NTI's weak pull-up, slowest at ss 25 C as in the AND/NAND.
+YN from 2 to 1 on A 2 -> 0 is fast, because n0 leaves 0 at the start of the ramp.
+
+The truth bench (`signoff run signoff/axtern.toml --only spec`, truth_cyc1) settles every output within
+5.1e-7 % of VDD at tt and 6.3e-6 % at ss, against the limit of 10%, with a worst static current of
+0.073 uA (tt) and 0.034 uA (ss), drawn at A = 1 where both NTIs see VMID.
