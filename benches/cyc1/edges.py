@@ -61,12 +61,14 @@ def deck(vdd, vmid):
 
 def run(point):
     process, temp, vdd, vmid = POINTS[point]
-    folder = BUILD / point
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, source in (("cyc1.spice", "axt_cyc1_1"), ("nti.spice", "axt_nti_1")):
-        netlist = EXTRACTED / f"{source}.spice"
+    netlists = {name: EXTRACTED / f"{source}.spice" for name, source in (("cyc1.spice", "axt_cyc1_1"),
+                                                                            ("nti.spice", "axt_nti_1"))}
+    for netlist in netlists.values():
         if not netlist.is_file():
             raise SystemExit(f"edges.py: {netlist} is missing; run make cells first")
+    folder = BUILD / point
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, netlist in netlists.items():
         (folder / name).write_text(netlist.read_text())
     source = folder / "edges.sp"
     source.write_text(deck(vdd, vmid))
