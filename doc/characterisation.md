@@ -81,8 +81,11 @@ with a 50 ps step, the A to YN rise slew was still 4.2% off. Without the finer s
 axt_nti_1 at the smallest load was up to 12.7% off a 2 ps run.
 
 The window starts at the ramp end plus 1 ns plus 400 kohm times the load. It doubles, at most six
-times, until every moving output has covered half its nominal step and changed by less than 0.5% of
-VDD over the last quarter of the window. A run that never settles fails the characterisation.
+times, until every moving output ends within half its nominal step of its target level and changed by
+less than 0.5% of VDD over the last quarter of the window. A run that never settles fails the
+characterisation. The target, not the distance moved, is what counts, because an output of
+axt_cyc1_1 passes level 2 for about 2 ns at tt on its way from 1 to 0 and can rest there long enough
+to look settled. With the distance rule a 1 ns window ended during that visit.
 
 ## Verilog delays
 
