@@ -1,7 +1,7 @@
 # axtern cells beside sky130_fd_sc_hd
 
-Each physical-only cell is set beside its nearest sky130_fd_sc_hd cell. The logic cells will be set
-beside the kit netlists that do the same work on binary-coded trits once they are characterised.
+Each physical-only cell is set beside its nearest sky130_fd_sc_hd cell, and each characterised logic
+cell beside a kit netlist that does the same work on binary-coded trits.
 
 ## Fill cells
 
@@ -49,3 +49,64 @@ The figures were read from the GDS with:
 and the same for axt_fill_2 and fill_2. Sizes, classes and symmetry are those of lef/axt_fill_*.lef
 and the kit's sky130_fd_sc_hd.lef. `signoff run signoff/axtern.toml --only drc,abutment,lvs,lef,original`
 passes for both fill cells (the original check notes that cells with no device are not compared).
+
+## Logic cells
+
+A binary-coded trit travels on two wires in thermometer code, x1 = (x >= 1) and x2 = (x >= 2), so
+levels 0, 1 and 2 are (0, 0), (1, 0) and (1, 1). A dual-rail axtern trit also uses two wires (A and
+AN). The kit netlists are in benches/compare/binary.sp:
+
+| axtern cell | work | binary-coded netlist | kit cells |
+|---|---|---|---|
+| axt_and2n_1 | min(A, B) and 2 - min(A, B) | bin_min2: y1 = a1 & b1, y2 = a2 & b2, yn1 = !(a2 & b2), yn2 = !(a1 & b1) | 2 x and2_1, 2 x nand2_1 |
+| axt_cyc1_1 | x (+) 1 and 2 - (x (+) 1) | bin_cyc1: y1 = !x2, y2 = x1 & !x2, yn1 = !(x1 & !x2), yn2 = x2 | inv_1, and2b_1, nand2b_1, buf_1 |
+
+`build/venv/bin/python benches/compare/compare.py` runs both sides the same way. Every ordered change
+of the input vector is stepped once (72 for two trits, 6 for one), each in its own instance with its
+own supplies. Every input wire is driven by an ideal linear ramp of 100 ps (60 ps from 20 to 80%), and
+every output wire carries 5 fF. The axtern cells are the netlists that `signoff extract` writes, and
+the kit cells are the kit's SPICE netlists, both with the combined models at tt (1.80 V, 25 C) and ss
+(1.60 V, 100 C), with VMID from tech/levels.toml.
+
+- Area is the LEF size, summed over the kit cells.
+- Delay runs from the input midpoint to the last crossing of the midpoint between an output's two
+  levels, and for a binary-coded trit to the later of its two wires. The worst over all changes is
+  given, with the change that set it.
+- Energy per input change is the charge that every source delivers, the input sources included, over
+  30 ns after the step, times its voltage, less the final state's static power over that time. The
+  input sources count because an axtern pass input charges the load itself. The mean over all changes
+  is given.
+- Leakage is the static power of every source at the end of each change, mean and worst over states.
+
+| design | corner | area (um2) | worst delay (ns) | worst change (inputs) | energy per input change (fJ) | leakage mean / worst (nW) |
+|---|---|---|---|---|---|---|
+| axt_and2n_1 | tt | 36.28 | 2.323 | (2, 1) to (0, 1) | 66.4 | 44.9 / 131 |
+| bin_min2 | tt | 20.02 | 0.133 | (1, 1) to (1, 0) | 28.7 | 1.44 / 3.53 |
+| axt_and2n_1 | ss | 36.28 | 4.357 | (2, 1) to (0, 1) | 53.5 | 19.9 / 54.9 |
+| bin_min2 | ss | 20.02 | 0.201 | (1, 1) to (1, 0) | 22.7 | 1.63 / 3.98 |
+| axt_cyc1_1 | tt | 31.28 | 2.534 | 1 to 0 | 66.9 | 43.6 / 131 |
+| bin_cyc1 | tt | 21.27 | 0.161 | 2 to 1 | 45.3 | 0.35 / 1.02 |
+| axt_cyc1_1 | ss | 31.28 | 4.605 | 1 to 0 | 52.9 | 18.3 / 54.9 |
+| bin_cyc1 | ss | 21.27 | 0.242 | 2 to 1 | 35.9 | 0.401 / 1.17 |
+
+The binary-coded netlists are 1.5 to 1.8 times smaller, about 17 times faster at their worst change
+and draw 1.5 to 2.3 times less energy per change. The axtern worst changes are those where an input
+leaves level 1 and an NTI with VMID on its gate must switch through its weak L = 2 pull-up. The
+axtern leakage is led by states with an input at level 1, where a literal has both devices partly on
+(130.8 nW at tt in doc/leakage.md for both cells). With all inputs at 0 or 2 the axtern cells leak 5 to
+50 pW, below the kit netlists' 0.35 to 3.5 nW. The axtern cells need no encoder, since the literals
+are inside, and they carry a third level on the same two wires only where a design keeps its signals
+ternary.
+
+### Checks of the figures
+
+- Leakage: the worst state of each axtern cell here (131 nW at tt, 54.9 nW at ss) equals the
+  characteriser's operating point at A = 1 (and B = 1) in doc/leakage.md (130.8 and 54.93 nW), a second
+  simulation by another deck.
+- Delay: the worst change of axt_and2n_1 is A from 2 to 0 with B at 1, the pair that Liberty holds as
+  worst for the A to Y fall (2.05 ns at tt, 53 ps and 1.3 fF, in signoff/pending). For axt_cyc1_1 the
+  bench gives 2.53 ns at tt for A from 1 to 0, where the Liberty worst pair of the A to Y fall, A 1 to
+  0, interpolates to 2.26 ns at 53 ps and 5 fF. The 12% between them was not traced further.
+- Energy: a rising output wire of the kit netlists at least draws C VDD^2, 16.2 fJ at tt for 5 fF,
+  and every binary change moves one or two wires up or down, so the means of 28.7 and 45.3 fJ are of
+  the right size. No tighter hand check of energy was made.
