@@ -89,12 +89,12 @@ the kit cells are the kit's SPICE netlists, both with the combined models at tt 
 | axt_cyc1_1 | ss | 31.28 | 4.605 | 1 to 0 | 52.9 | 18.3 / 54.9 |
 | bin_cyc1 | ss | 21.27 | 0.242 | 2 to 1 | 35.9 | 0.401 / 1.17 |
 
-The binary-coded netlists are 1.5 to 1.8 times smaller, about 17 times faster at their worst change
-and draw 1.5 to 2.3 times less energy per change. The axtern worst changes are those where an input
+The binary-coded netlists are 1.5 to 1.8 times smaller, 16 to 22 times faster at their worst change
+and draw 1.5 to 2.4 times less energy per change. The axtern worst changes are those where an input
 leaves level 1 and an NTI with VMID on its gate must switch through its weak L = 2 pull-up. The
 axtern leakage is led by states with an input at level 1, where a literal has both devices partly on
 (130.8 nW at tt in doc/leakage.md for both cells). With all inputs at 0 or 2 the axtern cells leak 5 to
-50 pW, below the kit netlists' 0.35 to 3.5 nW. The axtern cells need no encoder, since the literals
+50 pW, below the kit netlists. 0.35 to 4 nW. The axtern cells need no encoder, since the literals
 are inside, and they carry a third level on the same two wires only where a design keeps its signals
 ternary.
 
