@@ -94,9 +94,7 @@ and draw 1.5 to 2.4 times less energy per change. The axtern worst changes are t
 leaves level 1 and an NTI with VMID on its gate must switch through its weak L = 2 pull-up. The
 axtern leakage is led by states with an input at level 1, where a literal has both devices partly on
 (130.8 nW at tt in doc/leakage.md for both cells). With all inputs at 0 or 2 the axtern cells leak 5 to
-50 pW, below the kit netlists' 0.35 to 4 nW. The axtern cells need no encoder, since the literals
-are inside, and they carry a third level on the same two wires only where a design keeps its signals
-ternary.
+50 pW, below the kit netlists' 0.35 to 4 nW.
 
 ### Checks of the figures
 
