@@ -86,6 +86,7 @@ FUNCTIONS = {                   # Liberty function of each output at full-swing 
     "axt_tiem_1": {"TM": None},
     "axt_and2n_1": {"Y": "A&B", "YN": "!(A&B)"},
     "axt_cyc1_1": {"Y": None, "YN": None},      # level 1 at A = 0, which no Liberty function carries
+    "axt_or2n_1": {"Y": "A|B", "YN": "!(A|B)"},
 }
 
 

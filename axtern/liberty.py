@@ -71,7 +71,12 @@ def reaches_level_2(cell, pin):
                for combination in itertools.product(*(cell.levels(name) for name in cell.inputs)))
 
 
-def cell_lines(cell, result, area):
+BODY_PINS = frozenset({"VNB", "VPB"})
+
+
+def cell_lines(cell, result, area, bodies=BODY_PINS):
+    """Return the Liberty lines of one cell; ``bodies`` are the well pins it has, none for a cell with
+    taps of its own."""
     where = f"{cell.name} at {result['corner']['name']}"
     grid = (result["grid"]["slew_ns"], result["grid"]["load_pf"])
     if any(len(index) != characterise.GRID_SIZE for index in grid):
@@ -91,18 +96,20 @@ def cell_lines(cell, result, area):
                       f'            when : "{condition}";', "        }"]
 
     # SUPPLIES
-    lines += [
-        '        pg_pin ("VGND") {', '            pg_type : "primary_ground";',
-        '            related_bias_pin : "VNB";', '            voltage_name : "VGND";', "        }",
-        '        pg_pin ("VMID") {', '            pg_type : "primary_power";',
-        '            voltage_name : "VMID";', "        }",
-        '        pg_pin ("VNB") {', '            pg_type : "pwell";',
-        '            physical_connection : "device_layer";', '            voltage_name : "VNB";', "        }",
-        '        pg_pin ("VPB") {', '            pg_type : "nwell";',
-        '            physical_connection : "device_layer";', '            voltage_name : "VPB";', "        }",
-        '        pg_pin ("VPWR") {', '            pg_type : "primary_power";',
-        '            related_bias_pin : "VPB";', '            voltage_name : "VPWR";', "        }",
-    ]
+    lines += ['        pg_pin ("VGND") {', '            pg_type : "primary_ground";']
+    lines += ['            related_bias_pin : "VNB";'] if "VNB" in bodies else []
+    lines += ['            voltage_name : "VGND";', "        }",
+              '        pg_pin ("VMID") {', '            pg_type : "primary_power";',
+              '            voltage_name : "VMID";', "        }"]
+    if "VNB" in bodies:
+        lines += ['        pg_pin ("VNB") {', '            pg_type : "pwell";',
+                  '            physical_connection : "device_layer";', '            voltage_name : "VNB";', "        }"]
+    if "VPB" in bodies:
+        lines += ['        pg_pin ("VPB") {', '            pg_type : "nwell";',
+                  '            physical_connection : "device_layer";', '            voltage_name : "VPB";', "        }"]
+    lines += ['        pg_pin ("VPWR") {', '            pg_type : "primary_power";']
+    lines += ['            related_bias_pin : "VPB";'] if "VPB" in bodies else []
+    lines += ['            voltage_name : "VPWR";', "        }"]
 
     # INPUTS
     capacitance = characterise.pin_capacitance(result, cell) if cell.inputs else {}
@@ -153,8 +160,12 @@ def cell_lines(cell, result, area):
     return lines
 
 
-def library_text(corner, results, areas, command):
-    """Return a whole Liberty library for one corner from characterisation results."""
+def library_text(corner, results, areas, command, bodies=None):
+    """Return a whole Liberty library for one corner from characterisation results.
+
+    ``bodies`` maps a cell to its well pins; a cell it leaves out has both.
+    """
+    bodies = bodies or {}
     name = library_name(corner)
     where = f"axtern__{name}"
     if not results:
@@ -231,7 +242,7 @@ def library_text(corner, results, areas, command):
         cell = characterise.cell_model(result["cell"])
         if result["cell"] not in areas:
             raise LibertyError(f"{result['cell']}: no area")
-        lines += cell_lines(cell, result, areas[result["cell"]])
+        lines += cell_lines(cell, result, areas[result["cell"]], bodies.get(result["cell"], BODY_PINS))
     lines += ["}", ""]
     return "\n".join(lines)
 
@@ -471,6 +482,19 @@ def _areas(lefs):
     return areas
 
 
+def _body_pins(lefs):
+    """Return each LEF macro's well pins."""
+    bodies = {}
+    for path in lefs:
+        try:
+            text = Path(path).read_text()
+            macro = read_macro(text, str(path))
+        except (OSError, CellError) as error:
+            raise LibertyError(f"{path}: {error}") from None
+        bodies[macro.name] = frozenset(pin for pin in BODY_PINS if re.search(rf"^\s*PIN {pin}\s*$", text, re.M))
+    return bodies
+
+
 def _results(paths):
     results = []
     for path in paths:
@@ -506,7 +530,7 @@ def main(argv=None):
                 raise LibertyError(f"corner {args.corner} is {library_name(corner)}, not {args.name}")
             results = _results(args.results)
             text = library_text(corner, results, _areas(args.lef),
-                                LIBRARY_COMMAND.format(corner=args.corner))
+                                LIBRARY_COMMAND.format(corner=args.corner), _body_pins(args.lef))
             parse(text)
         elif args.command == "leakage":
             results = _results(args.results)

@@ -1,5 +1,5 @@
-// First axtern block: literal chains, dual-rail AND and cycling cells and a VMID tie, placed as written.
-module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, YC, YCN, TM);
+// First axtern block: literal chains, dual-rail AND, OR and cycling cells and a VMID tie, placed as written.
+module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, YO, YON, YC, YCN, TM);
   input A;
   input AN;
   input B;
@@ -9,6 +9,8 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, YC, YCN, TM);
   output YP;
   output Y;
   output YN;
+  output YO;
+  output YON;
   output YC;
   output YCN;
   output TM;
@@ -28,6 +30,9 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, YC, YCN, TM);
 
   // DUAL-RAIL AND
   axt_and2n_1 u_and2n (.A(A), .AN(AN), .B(B), .BN(BN), .Y(Y), .YN(YN));
+
+  // DUAL-RAIL OR
+  axt_or2n_1 u_or2n (.A(A), .AN(AN), .B(B), .BN(BN), .Y(YO), .YN(YON));
 
   // DUAL-RAIL CYCLING
   axt_cyc1_1 u_cyc1 (.A(A), .AN(AN), .Y(YC), .YN(YCN));

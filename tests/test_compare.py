@@ -25,6 +25,7 @@ def test_ternary_pin_drives_its_complement_rail():
 def test_binary_netlists_do_the_evaluator_s_work():
     # Read each kit cell as its Boolean function and hold the netlist's outputs to the evaluator.
     gates = {"and2_1": lambda a, b: a & b, "nand2_1": lambda a, b: 1 - (a & b), "inv_1": lambda a: 1 - a,
+             "or2_1": lambda a, b: a | b, "nor2_1": lambda a, b: 1 - (a | b),
              "buf_1": lambda a: a, "and2b_1": lambda a_n, b: (1 - a_n) & b,
              "nand2b_1": lambda a_n, b: 1 - ((1 - a_n) & b)}
     subckts, current = {}, None
@@ -39,7 +40,7 @@ def test_binary_netlists_do_the_evaluator_s_work():
             current = None
         elif current:
             subckts[current].append(words)
-    for name, design in (("bin_min2", "axt_and2n_1"), ("bin_cyc1", "axt_cyc1_1")):
+    for name, design in (("bin_min2", "axt_and2n_1"), ("bin_max2", "axt_or2n_1"), ("bin_cyc1", "axt_cyc1_1")):
         for vector, expected in compare.tdpl.truth_table(design):
             nets = {}
             for pin in compare.tdpl.cell(design).inputs:
@@ -99,4 +100,4 @@ def test_area_read_from_lef(tmp_path):
 def test_unknown_design_fails(capsys):
     assert compare.main(["bin_nokit"]) == 1
     assert capsys.readouterr().err == "compare.py: unknown design bin_nokit; known: " \
-        "axt_and2n_1, bin_min2, axt_cyc1_1, bin_cyc1\n"
+        "axt_and2n_1, bin_min2, axt_or2n_1, bin_max2, axt_cyc1_1, bin_cyc1\n"

@@ -196,3 +196,25 @@ def test_function_less_output_relates_to_vpwr_where_it_reaches_level_2():
     cycling = characterise.cell_model("axt_cyc1_1")
     assert liberty.reaches_level_2(cycling, "Y") and liberty.reaches_level_2(cycling, "YN")
     assert not liberty.reaches_level_2(characterise.cell_model("axt_tiem_1"), "TM")
+
+
+def test_cell_with_its_own_taps_has_no_well_pins():
+    result = synthetic({0: 2.0, 1: 0.5, 2: 1.0, 3: 0.7})
+    result["corner"]["name"] = TT.name
+    result["vdd"], result["vmid"] = TT.vdd, TT.vmid
+    text = liberty.library_text(TT, [result], {"axt_nti_1": 8.7584}, "x", {"axt_nti_1": frozenset()})
+    cell = liberty.parse(text).one("cell", "axt_nti_1")
+    assert {pin.name for pin in cell.find("pg_pin")} == {"VPWR", "VGND", "VMID"}
+    assert "related_bias_pin" not in text
+
+
+def test_well_pins_read_from_the_lef(tmp_path):
+    tapped = tmp_path / "tapped.lef"
+    tapped.write_text("MACRO tapped\n  CLASS CORE ;\n  FOREIGN tapped ;\n  SIZE 0.46 BY 2.72 ;\n  SITE unithd ;\n"
+                      "  PIN VPWR\n  END VPWR\nEND tapped\nEND LIBRARY\n")
+    plain = tmp_path / "plain.lef"
+    plain.write_text(tapped.read_text().replace("tapped", "plain").replace("  PIN VPWR\n  END VPWR\n",
+                     "  PIN VPB\n  END VPB\n  PIN VNB\n  END VNB\n"))
+    assert liberty._body_pins([tapped, plain]) == {"tapped": frozenset(), "plain": frozenset({"VPB", "VNB"})}
+    with pytest.raises(liberty.LibertyError, match="missing.lef"):
+        liberty._body_pins([tmp_path / "missing.lef"])

@@ -68,12 +68,16 @@ rows and 13.34 in the first and last rows. A tapless cell is therefore at most 2
 of `make cells` (python -m axtern.cells lef) refuses a wider cell unless it is marked as carrying its own
 taps.
 
-A cell with taps of its own ties its n-well to VPWR and its p-well to VGND. Its schematic must then
-have no VPB or VNB port. We drew a trial copy of axt_cyc1_1 at 27 sites with a tap column (the
-contacts of axt_tap_1, and the tap's nsdm and psdm bands in that column only), and `signoff run
-signoff/axtern.toml --only lvs` failed it with "the ports VGND and VNB are shorted (that net is the
-substrate's); the ports VPB and VPWR are shorted". Such a cell also needs its Liberty written without
-the VPB and VNB pg_pins, which axtern/liberty.py does not do yet.
+A cell with taps of its own ties its n-well to VPWR and its p-well to VGND, so it has no VPB or VNB
+port. A trial copy of axt_cyc1_1 at 27 sites with a tap column and its body pins kept failed `signoff
+run signoff/axtern.toml --only lvs` with "the ports VGND and VNB are shorted (that net is the
+substrate's); the ports VPB and VPWR are shorted".
+
+axt_or2n_1 is such a cell, 41 sites wide. Its tap column (x = 10.62 to 11.08) holds the contacts of
+axt_tap_1, and the cell overrides `axt::hints` so that this column gets the tap's nsdm and psdm bands.
+Its schematic ties the pfet bodies to VPWR and the nfet bodies to VGND. The Makefile lists it in
+OWN_TAPS, which lets the LEF step pass its width, and axtern/liberty.py writes the VPB and VNB pg_pins
+only for cells whose LEF has those pins.
 
 The contacts of axt_tap_1 are listed below. tests/test_layout.py counts them in the built GDS, because
 sign-off's drawn checks still pass when one of the two nsc is left out.
