@@ -467,7 +467,7 @@ moved, and the Liberty delay of that step is taken after the visit.
 
 ### 2 -> 1 edges and swing
 
-`build/venv/bin/python benches/cyc1/edges.py` steps A on the extracted cell, with each output loaded by
+`build/venv/bin/python benches/edges/edges.py axt_cyc1_1` steps A on the extracted cell, with each output loaded by
 one axt_nti_1 input and 5 fF, and times each output from the midpoint of the 80 ps input ramp to its
 last crossing into 10% of VDD around its level. VMID is 0.8048 V at tt and 0.7369 V at ss.
 
