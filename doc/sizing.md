@@ -485,3 +485,41 @@ YN from 2 to 1 on A 2 -> 0 is fast, because n0 leaves 0 at the start of the ramp
 The truth bench (`signoff run signoff/axtern.toml --only spec`, truth_cyc1) settles every output within
 5.1e-7 % of VDD at tt and 6.3e-6 % at ss, against the limit of 10%, with a worst static current of
 0.073 uA (tt) and 0.034 uA (ss), drawn at A = 1 where both NTIs see VMID.
+
+## OR/NOR (study S3)
+
+axt_or2n_1 gives Y = max(A, B) and YN = 2 - max(A, B). Its network is the dual of the AND/NAND with
+one path per output, by the duality rules of "A General Method in the Synthesis of Ternary Double
+Pass Transistor Circuits" (section 4): nfets and pfets swap, levels 0 and 2 swap, and NTI and PTI
+literals swap. Each PTI is then drawn as the inverse of an NTI of the partner rail:
+
+- pa = NTI(AN), 2 only at A = 2, and na = NOT pa, which equals PTI(A).
+- pb = NTI(B), 2 only at B = 0, and nbn = NOT pb, which equals PTI(BN).
+- Y is pulled to VPWR through two pfets in series on na and pb (A = 2 and B above 0). A reaches Y
+  through an nfet on pb with a pfet partner on nbn (B = 0). B reaches Y through nfets on nbn and na
+  with pfet partners on pb and pa.
+- YN is pulled to VGND through two nfets in series on pa and nbn. AN and BN reach YN through the
+  same pairs as A and B reach Y.
+
+The evaluator builds the network as `nti_only(dual(...))` of the one-path AND/NAND, and a test holds the
+schematic's devices and connections to it. Each output has one conducting path at every input.
+
+The 24 devices did not fit the 29 sites of a tapless cell in the arrangements we worked through,
+because the four literal nets and the four inputs cross between the OR and NOR devices and the two
+literal blocks. The cell is 41 sites wide (18.86 x 2.72 um) and carries its own taps. From left to right it holds the OR
+devices, the literals of B, a region where pa and na change places with pb and nbn on the met2 tracks,
+the tap column, the literals of AN and the NOR devices.
+
+| devices | role | model | W/L (um) |
+|---|---|---|---|
+| M1, M5 | NTI pull-ups of AN and B | pfet_01v8_hvt | 0.42/2 |
+| M2, M6 | NTI pull-downs | nfet_01v8 | 2 x 0.5/0.35 |
+| M3, M7, M4, M8 | inverters to na and nbn | pfet_01v8_hvt, nfet_01v8 | 0.9/0.15, 0.42/0.15 |
+| M9, M23 | Y to VPWR on na and pb | pfet_01v8_hvt | 0.9/0.15 |
+| M10, M11 | A to Y on pb (nfet) and nbn (pfet) | both | 0.6/0.15, 0.9/0.15 |
+| M12, M13 | B to Y, pfets on pb and pa | pfet_01v8_hvt | 0.9/0.15 |
+| M14, M15 | B to Y, nfets on nbn and na | nfet_01v8 | 0.6/0.15 |
+| M16, M24 | YN to VGND on pa and nbn | nfet_01v8 | 0.6/0.15 |
+| M17, M18 | AN to YN on nbn (pfet) and pb (nfet) | both | 0.9/0.15, 0.6/0.15 |
+| M19, M20 | BN to YN, nfets on na and nbn | nfet_01v8 | 0.6/0.15 |
+| M21, M22 | BN to YN, pfets on pa and pb | pfet_01v8_hvt | 0.9/0.15 |
