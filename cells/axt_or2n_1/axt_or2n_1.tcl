@@ -68,17 +68,15 @@ pad 3.795
 pad_to_track 3.795 1
 
 # OR SOURCES AND OUTPUT
-# B reaches the p-row end on met2 and the literal's input on the n-lane.
+# B reaches the literal's input on met2 from the n-row end and on the n-lane from the p-row end. Track 4
+# stays free above Y, where the router lands on the Y lane.
 ncon 0.33
-rect locali 0.245 0.395 0.415 2.255
-mcon 0.33 [track_y 4]
-via1 0.33 [track_y 4]
+rect locali 0.245 0.395 0.415 1.855
+mcon 0.33 [track_y 3]
+via1 0.33 [track_y 3]
 pcon 4.24
 strip 4.24
 mcon 4.24 $n_contact
-mcon 4.24 [track_y 4]
-via1 4.24 [track_y 4]
-met2_track 4 0.33 4.24
 
 # A from the p-row down to the n-lane
 pcon 1.01
@@ -120,6 +118,9 @@ rect metal1 2.255 1.49 2.575 1.90
 via1 2.415 [track_y 3]
 
 set origin 0.0
+rect metal1 6.16 1.05 6.48 1.90
+via1 6.32 [track_y 3]
+met2_track 3 0.33 6.32
 rect metal1 1.19 1.745 4.96 1.885
 rect metal1 3.155 1.42 5.28 1.56
 rect metal1 4.095 0.49 6.465 0.63
@@ -188,14 +189,14 @@ set origin 0.0
 met2_track 3 [step_x pa_up] 12.91
 met2_track 4 [step_x na_up] 14.155
 met2_track 1 [step_x pb] 16.42
-met2_track 2 [step_x nbn] 18.015
+met2_track 2 [step_x nbn] 18.205
 
 # NOR DEVICES
 # p:                   AN | M17 nbn | YN | M22 pb | nor_p ............ | M21 pa | BN
 # n: BN | M19 na | nor_n | M20 nbn | YN | M18 pb | AN  ||  VGND | M16 pa | nor_dn | M24 nbn | YN
-ndiff 14.575 16.905 0.6
-ndiff 17.175 18.505 0.6
-pdiff 15.255 17.895 0.9
+ndiff 14.575 17.095 0.6
+ndiff 17.365 18.695 0.6
+pdiff 15.255 18.085 0.9
 
 gate 14.86 15.01 $full_bottom $pad_top
 pad 15.06
@@ -212,16 +213,16 @@ hvt 16.22 16.37 0.9
 pad 16.42
 pad_to_track 16.42 1
 
-gate 17.46 17.61 $full_bottom $full_top
-hvt 17.46 17.61 0.9
-pad 17.535
-mcon 17.535 $pad_y
-rect metal1 17.375 1.05 17.695 1.56
-rect metal1 13.67 1.42 17.695 1.56
+gate 17.65 17.80 $full_bottom $full_top
+hvt 17.65 17.80 0.9
+pad 17.725
+mcon 17.725 $pad_y
+rect metal1 17.565 1.05 17.885 1.56
+rect metal1 13.67 1.42 17.885 1.56
 
-gate 17.94 18.09 $full_bottom $pad_top
-pad 18.015
-pad_to_track 18.015 2
+gate 18.13 18.28 $full_bottom $pad_top
+pad 18.205
+pad_to_track 18.205 2
 
 # NOR SOURCES AND OUTPUT
 # BN on met2 from the n-row end to the p-row end
@@ -229,20 +230,21 @@ ncon 14.72
 rect locali 14.635 0.395 14.805 2.255
 mcon 14.72 [track_y 4]
 via1 14.72 [track_y 4]
-pcon 17.75
-mcon 17.75 [track_y 4]
-via1 17.75 [track_y 4]
-met2_track 4 14.72 17.75
+pcon 17.94
+mcon 17.94 [track_y 4]
+via1 17.94 [track_y 4]
+met2_track 4 14.72 17.94
 
-# AN: p-row to the n-row strip over nor_p, and down to the n-lane to the literal's input
+# AN: p-row to the n-row strip over nor_p, and down to the n-lane to the literal's input. Track 1 is
+# free beside the n-row contact, where the router lands.
 pcon 15.40
 strip 15.40
 mcon 15.40 $n_contact
 mcon 15.40 $p_contact
-ncon 16.76
-rect locali 16.675 0.395 16.845 2.32
-mcon 16.76 $p_contact
-rect metal1 15.255 2.085 16.905 2.225
+ncon 16.95
+rect locali 16.865 0.395 17.035 2.32
+mcon 16.95 $p_contact
+rect metal1 15.255 2.085 17.095 2.225
 rect metal1 11.525 0.49 15.545 0.63
 
 # YN: the second n-row contact joins the strip on the met1 lane above the pads
@@ -250,12 +252,12 @@ ncon 16.08
 pcon 16.08
 strip 16.08
 mcon 16.08 1.815
-ncon 18.36
-rect locali 18.275 0.395 18.445 1.90
-mcon 18.36 1.815
-rect metal1 15.935 1.745 18.505 1.885
+ncon 18.55
+rect locali 18.465 0.395 18.635 1.90
+mcon 18.55 1.815
+rect metal1 15.935 1.745 18.695 1.885
 
-to_vgnd 17.32
+to_vgnd 17.51
 
 axt::pin AN locali 15.315 $pad_bottom 15.485 $pad_top signal input
 axt::pin BN locali 14.635 $pad_bottom 14.805 $pad_top signal input
