@@ -174,10 +174,9 @@ rect locali 0.145 1.695 0.315 $axt::row_height
 set origin 11.25
 literal_inverter_right
 
-# pa and na up to met2 for the OR devices
-mcon 1.66 1.605
-rect metal1 1.50 1.49 1.82 1.90
-via1 1.66 [track_y 3]
+# pa and na up to met2 for the OR devices; pa's via sits over the tap column so that track 3 is free
+# above the AN input, where the router lands on a met1 stub of the input's contact
+mcon 0.145 [track_y 4]
 mcon 2.905 [track_y 4]
 via1 2.905 [track_y 4]
 
@@ -186,7 +185,11 @@ mcon 2.905 $pad_y
 mcon 2.565 1.535
 
 set origin 0.0
-met2_track 3 [step_x pa_up] 12.91
+rect metal1 10.69 2.055 11.54 2.285
+rect metal1 10.69 1.64 11.01 2.285
+via1 10.85 [track_y 3]
+rect metal1 11.70 1.28 11.84 1.90
+met2_track 3 [step_x pa_up] 10.85
 met2_track 4 [step_x na_up] 14.155
 met2_track 1 [step_x pb] 16.42
 met2_track 2 [step_x nbn] 18.205
