@@ -1,9 +1,13 @@
 // First axtern block: literal chains, dual-rail AND, OR and cycling cells and a VMID tie, placed as written.
-module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, YO, YON, YC, YCN, TM);
+module axt_block (A, AN, B, BN, C, CN, D, DN, YA, YB, YP, Y, YN, YO, YON, YC, YCN, TM);
   input A;
   input AN;
   input B;
   input BN;
+  input C;
+  input CN;
+  input D;
+  input DN;
   output YA;
   output YB;
   output YP;
@@ -32,7 +36,7 @@ module axt_block (A, AN, B, BN, YA, YB, YP, Y, YN, YO, YON, YC, YCN, TM);
   axt_and2n_1 u_and2n (.A(A), .AN(AN), .B(B), .BN(BN), .Y(Y), .YN(YN));
 
   // DUAL-RAIL OR
-  axt_or2n_1 u_or2n (.A(A), .AN(AN), .B(B), .BN(BN), .Y(YO), .YN(YON));
+  axt_or2n_1 u_or2n (.A(C), .AN(CN), .B(D), .BN(DN), .Y(YO), .YN(YON));
 
   // DUAL-RAIL CYCLING
   axt_cyc1_1 u_cyc1 (.A(A), .AN(AN), .Y(YC), .YN(YCN));

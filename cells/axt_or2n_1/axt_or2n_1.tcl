@@ -190,6 +190,10 @@ rect metal1 10.69 1.64 11.01 2.285
 via1 10.85 [track_y 3]
 rect metal1 11.70 1.28 11.84 1.90
 met2_track 3 [step_x pa_up] 10.85
+
+# AN on track 3 to the right edge, a met2 landing that the router reaches without crossing a rail
+via1 11.77 [track_y 3]
+met2_track 3 11.77 18.70
 met2_track 4 [step_x na_up] 14.155
 met2_track 1 [step_x pb] 16.42
 met2_track 2 [step_x nbn] 18.205
