@@ -4,7 +4,8 @@
 OpenROAD-flow-scripts on the sky130hd platform. It shows that the row cells place in unithd rows,
 that taps, fill and the VMID strap form whole rows, and that the routed GDS passes DRC and LVS in
 sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1, one
-axt_and2n_1 and one axt_tiem_1. The lane netlist of the macro takes its place once axt_mul3_1 exists.
+axt_and2n_1, one axt_or2n_1, one axt_cyc1_1 and one axt_tiem_1. The lane netlist of the macro takes its
+place once axt_mul3_1 exists.
 
 | port | direction | carries | pin |
 |---|---|---|---|
@@ -12,7 +13,10 @@ axt_and2n_1 and one axt_tiem_1. The lane netlist of the macro takes its place on
 | AN, BN | input | complement rails of A and B for axt_and2n_1 | as A and B |
 | YA, YB | output | chain outputs | as A and B |
 | YP | output | axt_pti_1 of B | as A and B |
+| C, CN, D, DN | input | dual-rail inputs of axt_or2n_1 | as A and B |
 | Y, YN | output | AND and NAND of axt_and2n_1 | as A and B |
+| YO, YON | output | OR and NOR of axt_or2n_1 | as A and B |
+| YC, YCN | output | x (+) 1 of A and its complement, from axt_cyc1_1 | as A and B |
 | TM | output | level 1 from axt_tiem_1 | as A and B |
 | VDD | power | VPWR and VPB of every cell | met5 stripes |
 | VSS | ground | VGND and VNB of every cell | met5 stripes |
@@ -39,6 +43,13 @@ build/block, which `make block` empties first.
   does it. The router must see the strap in every gap, because fill placed after routing closes the
   strap over met2 wires laid across the gaps. A run with the platform's order showed this as VMID
   shorted to A, B and YA in sign-off's LVS, and met2.2 errors beside the strap.
+- axt_or2n_1 has inputs of its own (C, CN, D and DN). In three runs with A, AN, B and BN shared and
+  one with its own inputs, the router reached an input of the cell on met1 where the cell's met2
+  tracks left no room for a via, and ran that met1 across the next rail. DRT reported a short with
+  VDD or VSS, and sign-off's LVS the port shorted to vdd or vss. The cell now brings AN out on met2 to
+  its right edge, and with its own inputs the block routes clean. We did not rerun with the inputs
+  shared. Setting MIN_ROUTING_LAYER to met2 instead left 26 violations after eight passes, and we
+  dropped it.
 - No step takes a random seed. Two runs gave the same routed database (the sha1 that ORFS prints for
   each step in build/block.log).
 
