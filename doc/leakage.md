@@ -34,10 +34,10 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_cyc1_1 | A=2 | `A&!AN` | 0.01085 | 0.03597 |
 | axt_or2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01088 | 0.03409 |
 | axt_or2n_1 | A=0 B=1 | not written (level 1) | 65.4 | 27.48 |
-| axt_or2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.009806 | 0.02014 |
+| axt_or2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.009805 | 0.02082 |
 | axt_or2n_1 | A=1 B=0 | not written (level 1) | 65.4 | 27.49 |
 | axt_or2n_1 | A=1 B=1 | not written (level 1) | 130.8 | 54.93 |
 | axt_or2n_1 | A=1 B=2 | not written (level 1) | 65.4 | 27.47 |
-| axt_or2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.0117 | 0.04355 |
+| axt_or2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.0117 | 0.04357 |
 | axt_or2n_1 | A=2 B=1 | not written (level 1) | 65.41 | 27.5 |
-| axt_or2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01355 | 0.04359 |
+| axt_or2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01355 | 0.04427 |
