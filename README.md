@@ -79,7 +79,7 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_tiem_1 | VMID tie, TM at level 1 | 1 | drawn checks pass; truth_tiem stands in for logic |
 | axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B) | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 24 transistors against the specification's 16 |
 | axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
-| axt_or2n_1 | dual-rail OR/NOR, Y = max(A, B), YN = 2 - max(A, B), with its own taps | 41 | drawn checks, truth and routed pass (see signoff/pending for the rest) |
+| axt_or2n_1 | dual-rail OR/NOR, Y = max(A, B), YN = 2 - max(A, B), with its own taps and no well pins | 41 | drawn checks, logic, liberty, truth and routed pass; worst-pair arcs under 'tool:' rows, arcs_or2n passes |
 | axt_cyc1_1 | dual-rail cycling, Y = x (+) 1, YN = 2 - Y | 25 | drawn checks, liberty, truth and routed pass; logic and arcs under 'tool:' rows (level 1 at A = 0), truth_cyc1 and arcs_cyc1 stand in |
 
 Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI

@@ -523,3 +523,43 @@ the tap column, the literals of AN and the NOR devices.
 | M17, M18 | AN to YN on nbn (pfet) and pb (nfet) | both | 0.9/0.15, 0.6/0.15 |
 | M19, M20 | BN to YN, nfets on na and nbn | nfet_01v8 | 0.6/0.15 |
 | M21, M22 | BN to YN, pfets on pa and pb | pfet_01v8_hvt | 0.9/0.15 |
+
+### Worst-pair delays
+
+From the Liberty files at the grid centre (input slew 122 ps, load 9.5 fF), each the worst over the
+level pairs and side levels (`make cells`):
+
+| arc | tt rise | tt fall | ss rise | ss fall | worst pair, rise and fall |
+|---|---|---|---|---|---|
+| A to Y | 3.18 ns | 1.84 ns | 5.88 ns | 3.88 ns | A 0->2 with B at 1, A 2->1 with B at 1 |
+| A to YN | 1.51 ns | 2.74 ns | 3.09 ns | 5.02 ns | A 2->1 with B at 1, A 0->2 with B at 1 |
+| B to Y | 1.60 ns | 0.27 ns | 3.27 ns | 0.49 ns | B 0->1 with A at 0, B 2->1 with A at 0 |
+| B to YN | 0.18 ns | 1.84 ns | 0.25 ns | 3.88 ns | B 1->0 with A at 0, B 0->1 with A at 0 |
+
+The slow arcs wait for NTI(AN) or NTI(B) to rise through their L = 2 pull-ups: A to Y rises only once
+pa has risen and na fallen, so that the two series pfets to VPWR conduct.
+
+### 2 -> 1 edges and swing
+
+`build/venv/bin/python benches/edges/edges.py axt_or2n_1` steps each input on the extracted cell with
+the other input held, loads each output with one axt_nti_1 input and 5 fF, and times each output to
+its last crossing into 10% of VDD around its level. The 2 -> 1 edges (review finding R13) are:
+
+| edge | tt 25 C | ss 25 C | ss 100 C |
+|---|---|---|---|
+| Y 2 -> 1, A 2 -> 1 with B at 1 | 2.56 ns | 12.97 ns | 6.13 ns |
+| YN 2 -> 1, B 0 -> 1 with A at 0 | 2.49 ns | 12.48 ns | 5.93 ns |
+| Y 2 -> 1, A 2 -> 0 with B at 1 | 1.19 ns | 7.90 ns | 3.00 ns |
+| Y 2 -> 1, B 2 -> 1 with A at 0 | 1.02 ns | 7.64 ns | 2.75 ns |
+| Y 2 -> 1, B 2 -> 1 with A at 1 | 1.01 ns | 7.61 ns | 2.74 ns |
+| Y 2 -> 1, A 2 -> 1 with B at 0 | 0.34 ns | 3.15 ns | 0.98 ns |
+| YN 2 -> 1, A 0 -> 1 with B at 0 | 0.37 ns | 2.83 ns | 1.03 ns |
+| Y 2 -> 1, B 2 -> 0 with A at 1 | 0.10 ns | 0.14 ns | 0.15 ns |
+
+Every output settles within the 40 ns run. The slowest 2 -> 1 edges, 13.0 and 12.5 ns at ss 25 C,
+are close to the slowest extracted edge of the AND/NAND on its own bench (12.96 ns), and they are also
+the slowest edges of any kind in this run.
+
+The truth bench (`signoff run signoff/axtern.toml --only spec`, truth_or2n) settles every output within
+7.2e-6 % of VDD at tt and 1.9e-5 % at ss, with a worst static current of 0.073 uA (tt) and 0.034 uA
+(ss), drawn at A = B = 1 where both NTIs see VMID.

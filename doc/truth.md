@@ -98,6 +98,9 @@ corner at its own temperature (tt 25 C, ss 100 C), with VMID from tech/levels.to
 | tiem_vectors_wrong | at most 0 | 0 | 0 |
 | tiem_swing_err_pct | at most 10 % | 0 | 0 |
 | tiem_static_ua | at most 0.001 uA | 4.6e-10 | 1.1e-9 |
+| or2n_vectors_wrong | at most 0 | 0 | 0 |
+| or2n_swing_err_pct | at most 10 % | 7.2e-6 | 1.9e-5 |
+| or2n_static_ua | at most 1 uA | 0.0727 | 0.0343 |
 | cyc1_vectors_wrong | at most 0 | 0 | 0 |
 | cyc1_swing_err_pct | at most 10 % | 5.1e-7 | 6.3e-6 |
 | cyc1_static_ua | at most 1 uA | 0.0727 | 0.0343 |
