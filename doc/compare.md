@@ -59,9 +59,12 @@ AN). The kit netlists are in benches/compare/binary.sp:
 | axtern cell | work | binary-coded netlist | kit cells |
 |---|---|---|---|
 | axt_and2n_1 | min(A, B) and 2 - min(A, B) | bin_min2: y1 = a1 & b1, y2 = a2 & b2, yn1 = !(a2 & b2), yn2 = !(a1 & b1) | 2 x and2_1, 2 x nand2_1 |
+| axt_or2n_1 | max(A, B) and 2 - max(A, B) | bin_max2: y1 = a1 \| b1, y2 = a2 \| b2, yn1 = !(a2 \| b2), yn2 = !(a1 \| b1) | 2 x or2_1, 2 x nor2_1 |
 | axt_cyc1_1 | x (+) 1 and 2 - (x (+) 1) | bin_cyc1: y1 = !x2, y2 = x1 & !x2, yn1 = !(x1 & !x2), yn2 = x2 | inv_1, and2b_1, nand2b_1, buf_1 |
 
-`build/venv/bin/python benches/compare/compare.py` runs both sides the same way. Every ordered change
+`build/venv/bin/python benches/compare/compare.py` runs both sides the same way. The table below comes
+from two of its runs, one for the AND/NAND and cycling pairs and one for the OR/NOR pair
+(`compare.py axt_or2n_1 bin_max2`). Every ordered change
 of the input vector is stepped once (72 for two trits, 6 for one), each in its own instance with its
 own supplies. Every input wire is driven by an ideal linear ramp of 100 ps (60 ps from 20 to 80%), and
 every output wire carries 5 fF. The axtern cells are the netlists that `signoff extract` writes, and
@@ -84,17 +87,22 @@ the kit cells are the kit's SPICE netlists, both with the combined models at tt 
 | bin_min2 | tt | 20.02 | 0.133 | (1, 1) to (1, 0) | 28.7 | 1.44 / 3.53 |
 | axt_and2n_1 | ss | 36.28 | 4.357 | (2, 1) to (0, 1) | 53.5 | 19.9 / 54.9 |
 | bin_min2 | ss | 20.02 | 0.201 | (1, 1) to (1, 0) | 22.7 | 1.63 / 3.98 |
+| axt_or2n_1 | tt | 51.30 | 3.192 | (0, 1) to (2, 1) | 76.8 | 44.3 / 131 |
+| bin_max2 | tt | 20.02 | 0.201 | (1, 1) to (0, 0) | 28.8 | 0.595 / 2.64 |
+| axt_or2n_1 | ss | 51.30 | 5.942 | (0, 1) to (2, 1) | 61.1 | 19.2 / 54.9 |
+| bin_max2 | ss | 20.02 | 0.328 | (1, 1) to (0, 0) | 22.9 | 0.635 / 2.80 |
 | axt_cyc1_1 | tt | 31.28 | 2.534 | 1 to 0 | 66.9 | 43.6 / 131 |
 | bin_cyc1 | tt | 21.27 | 0.161 | 2 to 1 | 45.3 | 0.35 / 1.02 |
 | axt_cyc1_1 | ss | 31.28 | 4.605 | 1 to 0 | 52.9 | 18.3 / 54.9 |
 | bin_cyc1 | ss | 21.27 | 0.242 | 2 to 1 | 35.9 | 0.401 / 1.17 |
 
-The binary-coded netlists are 1.5 to 1.8 times smaller, 16 to 22 times faster at their worst change
-and draw 1.5 to 2.4 times less energy per change. The axtern worst changes are those where an input
+The binary-coded netlists are 1.5 to 2.6 times smaller, 16 to 22 times faster at their worst change
+and draw 1.5 to 2.7 times less energy per change. The OR/NOR is the largest of the three because it
+carries its own tap column (doc/template.md). The axtern worst changes are those where an input
 leaves level 1 and an NTI with VMID on its gate must switch through its weak L = 2 pull-up. The
 axtern leakage is led by states with an input at level 1, where a literal has both devices partly on
-(130.8 nW at tt in doc/leakage.md for both cells). With all inputs at 0 or 2 the axtern cells leak 5 to
-50 pW, below the kit netlists' 0.35 to 4 nW.
+(130.8 nW at tt in doc/leakage.md for all three cells). With all inputs at 0 or 2 the axtern cells leak
+5 to 50 pW, below the kit netlists' 0.35 to 4 nW.
 
 ### Checks of the figures
 
@@ -104,7 +112,9 @@ axtern leakage is led by states with an input at level 1, where a literal has bo
 - Delay: the worst change of axt_and2n_1 is A from 2 to 0 with B at 1, the pair that Liberty holds as
   worst for the A to Y fall (2.05 ns at tt, 53 ps and 1.3 fF, in signoff/pending). For axt_cyc1_1 the
   bench gives 2.53 ns at tt for A from 1 to 0, where the Liberty worst pair of the A to Y fall, A 1 to
-  0, interpolates to 2.26 ns at 53 ps and 5 fF. The 12% between them was not traced further.
+  0, interpolates to 2.26 ns at 53 ps and 5 fF. The 12% between them was not traced further. The
+  worst change of axt_or2n_1 is A from 0 to 2 with B at 1 (3.19 ns at tt), and the Liberty A to Y rise
+  at 53 ps and 5 fF interpolates to 3.21 ns.
 - Energy: a rising output wire of the kit netlists at least draws C VDD^2, 16.2 fJ at tt for 5 fF,
   and every binary change moves one or two wires up or down, so the means of 28.7 and 45.3 fJ are of
   the right size. No tighter hand check of energy was made.
