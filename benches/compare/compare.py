@@ -20,7 +20,7 @@ KIT_SPICE = KIT / "spice" / "sky130_fd_sc_hd.spice"
 KIT_LEF = KIT / "lef" / "sky130_fd_sc_hd.lef"
 
 # BENCH SETTINGS
-RAMP_NS = 0.1                   # ideal input ramp, 0 to 100%
+RAMP_NS = 0.05                  # ideal input ramp, 0 to 100%
 LOAD_FF = 5                     # on every output wire
 PRESET_NS = 30
 WINDOW_NS = 30

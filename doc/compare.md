@@ -63,13 +63,12 @@ AN). The kit netlists are in benches/compare/binary.sp:
 | axt_cyc1_1 | x (+) 1 and 2 - (x (+) 1) | bin_cyc1: y1 = !x2, y2 = x1 & !x2, yn1 = !(x1 & !x2), yn2 = x2 | inv_1, and2b_1, nand2b_1, buf_1 |
 
 `build/venv/bin/python benches/compare/compare.py` runs both sides the same way. The table below comes
-from two of its runs, one for the AND/NAND and cycling pairs and one for the OR/NOR pair
-(`compare.py axt_or2n_1 bin_max2`). Every ordered change
-of the input vector is stepped once (72 for two trits, 6 for one), each in its own instance with its
-own supplies. Every input wire is driven by an ideal linear ramp of 100 ps (60 ps from 20 to 80%), and
-every output wire carries 5 fF. The axtern cells are the netlists that `signoff extract` writes, and
-the kit cells are the kit's SPICE netlists, both with the combined models at tt (1.80 V, 25 C) and ss
-(1.60 V, 100 C), with VMID from tech/levels.toml.
+from two of its runs, one for the AND/NAND and cycling pairs and one for the OR/NOR pair (`compare.py
+axt_or2n_1 bin_max2`). Every ordered change of the input vector is stepped once (72 for two trits, 6 for
+one), each in its own instance with its own supplies. Every input wire is driven by an ideal linear ramp
+of 50 ps (30 ps from 20 to 80%), and every output wire carries 5 fF. The axtern cells are the netlists
+that `signoff extract` writes, and the kit cells are the kit's SPICE netlists, both with the combined
+models at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), with VMID from tech/levels.toml.
 
 - Area is the LEF size, summed over the kit cells.
 - Delay runs from the input midpoint to the last crossing of the midpoint between an output's two
@@ -83,21 +82,21 @@ the kit cells are the kit's SPICE netlists, both with the combined models at tt 
 
 | design | corner | area (um2) | worst delay (ns) | worst change (inputs) | energy per input change (fJ) | leakage mean / worst (nW) |
 |---|---|---|---|---|---|---|
-| axt_and2n_1 | tt | 36.28 | 2.323 | (2, 1) to (0, 1) | 66.4 | 44.9 / 131 |
-| bin_min2 | tt | 20.02 | 0.133 | (1, 1) to (1, 0) | 28.7 | 1.44 / 3.53 |
-| axt_and2n_1 | ss | 36.28 | 4.357 | (2, 1) to (0, 1) | 53.5 | 19.9 / 54.9 |
-| bin_min2 | ss | 20.02 | 0.201 | (1, 1) to (1, 0) | 22.7 | 1.63 / 3.98 |
-| axt_or2n_1 | tt | 51.30 | 3.192 | (0, 1) to (2, 1) | 76.8 | 44.3 / 131 |
-| bin_max2 | tt | 20.02 | 0.201 | (1, 1) to (0, 0) | 28.8 | 0.595 / 2.64 |
-| axt_or2n_1 | ss | 51.30 | 5.942 | (0, 1) to (2, 1) | 61.1 | 19.2 / 54.9 |
-| bin_max2 | ss | 20.02 | 0.328 | (1, 1) to (0, 0) | 22.9 | 0.635 / 2.80 |
-| axt_cyc1_1 | tt | 31.28 | 2.534 | 1 to 0 | 66.9 | 43.6 / 131 |
-| bin_cyc1 | tt | 21.27 | 0.161 | 2 to 1 | 45.3 | 0.35 / 1.02 |
-| axt_cyc1_1 | ss | 31.28 | 4.605 | 1 to 0 | 52.9 | 18.3 / 54.9 |
-| bin_cyc1 | ss | 21.27 | 0.242 | 2 to 1 | 35.9 | 0.401 / 1.17 |
+| axt_and2n_1 | tt | 36.28 | 2.401 | (2, 1) to (0, 1) | 66.1 | 44.8 / 131 |
+| bin_min2 | tt | 20.02 | 0.120 | (1, 1) to (1, 0) | 29.1 | 1.44 / 3.53 |
+| axt_and2n_1 | ss | 36.28 | 4.477 | (2, 1) to (0, 1) | 53.3 | 19.9 / 54.9 |
+| bin_min2 | ss | 20.02 | 0.186 | (1, 1) to (1, 0) | 22.9 | 1.63 / 3.99 |
+| axt_or2n_1 | tt | 51.30 | 3.274 | (0, 1) to (2, 1) | 77.0 | 44.3 / 131 |
+| bin_max2 | tt | 20.02 | 0.189 | (1, 1) to (0, 0) | 29.2 | 0.594 / 2.63 |
+| axt_or2n_1 | ss | 51.30 | 6.059 | (0, 1) to (2, 1) | 61.1 | 19.2 / 54.9 |
+| bin_max2 | ss | 20.02 | 0.319 | (1, 1) to (0, 0) | 23.1 | 0.634 / 2.80 |
+| axt_cyc1_1 | tt | 31.28 | 2.527 | 1 to 0 | 67.1 | 43.6 / 131 |
+| bin_cyc1 | tt | 21.27 | 0.146 | 2 to 1 | 45.8 | 0.349 / 1.01 |
+| axt_cyc1_1 | ss | 31.28 | 4.591 | 1 to 0 | 53.0 | 18.3 / 54.9 |
+| bin_cyc1 | ss | 21.27 | 0.226 | 2 to 1 | 36.1 | 0.400 / 1.17 |
 
-The binary-coded netlists are 1.5 to 2.6 times smaller, 16 to 22 times faster at their worst change
-and draw 1.5 to 2.7 times less energy per change. The OR/NOR is the largest of the three because it
+The binary-coded netlists are 1.5 to 2.6 times smaller, 17 to 24 times faster at their worst change
+and draw 1.5 to 2.6 times less energy per change. The OR/NOR is the largest of the three because it
 carries its own tap column (doc/template.md). The axtern worst changes are those where an input
 leaves level 1 and an NTI with VMID on its gate must switch through its weak L = 2 pull-up. The
 axtern leakage is led by states with an input at level 1, where a literal has both devices partly on
@@ -109,12 +108,11 @@ axtern leakage is led by states with an input at level 1, where a literal has bo
 - Leakage: the worst state of each axtern cell here (131 nW at tt, 54.9 nW at ss) equals the
   characteriser's operating point at A = 1 (and B = 1) in doc/leakage.md (130.8 and 54.93 nW), a second
   simulation by another deck.
-- Delay: the worst change of axt_and2n_1 is A from 2 to 0 with B at 1, the pair that Liberty holds as
-  worst for the A to Y fall (2.05 ns at tt, 53 ps and 1.3 fF, in signoff/pending). For axt_cyc1_1 the
-  bench gives 2.53 ns at tt for A from 1 to 0, where the Liberty worst pair of the A to Y fall, A 1 to
-  0, interpolates to 2.26 ns at 53 ps and 5 fF. The 12% between them was not traced further. The
-  worst change of axt_or2n_1 is A from 0 to 2 with B at 1 (3.19 ns at tt), and the Liberty A to Y rise
-  at 53 ps and 5 fF interpolates to 3.21 ns.
+- Delay: at 30 ps and 5 fF the tt Liberty tables of the arcs that the axtern worst changes move
+  interpolate to 2.17 ns for the A to Y fall of axt_and2n_1 (A 2 to 0, B
+  at 1), 2.25 ns for the A to Y fall of axt_cyc1_1 (A 1 to 0) and 3.28 ns for the A to Y rise of
+  axt_or2n_1 (A 0 to 2, B at 1). The bench gives 2.40, 2.53 and 3.27 ns. The OR/NOR agrees within 1%,
+  and the 10 to 12% by which the other two exceed their tables was not traced further.
 - Energy: a rising output wire of the kit netlists at least draws C VDD^2, 16.2 fJ at tt for 5 fF,
-  and every binary change moves one or two wires up or down, so the means of 28.7 and 45.3 fJ are of
+  and every binary change moves one or two wires up or down, so the means of 29.1 to 45.8 fJ are of
   the right size. No tighter hand check of energy was made.
