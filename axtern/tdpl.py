@@ -633,6 +633,33 @@ MUL3_EQ16 = Network(
     complements=DUAL_RAIL,
 )
 
+# OR/NOR by the duality rules. The literal names follow the AND's, so na is PTI(A) = 2 - NTI(AN) here.
+OR2N = nti_only(dual(AND2N))
+
+# Cycling x (+) 1 and its complement, with every literal an NTI. Level 1 goes through a pair gated by
+# binary literals, and 0 and 2 come from the rails, so the outputs restore.
+CYC1 = Network(
+    outputs={
+        "Y": (
+            Branch(1, (pair("n0", "p0"),)),
+            Branch(2, (p("n0"), p("n2"))),
+            Branch(0, (n("n2"),)),
+        ),
+        "YN": (
+            Branch(1, (pair("n0", "p0"),)),
+            Branch(0, (n("p0"), n("p2"))),
+            Branch(2, (p("p2"),)),
+        ),
+    },
+    literals={
+        "n0": Literal("nti", "A"),      # 2 at A = 0
+        "p0": Literal("not", "n0"),
+        "n2": Literal("nti", "AN"),     # 2 at A = 2
+        "p2": Literal("not", "n2"),
+    },
+    complements=UNARY_RAILS,
+)
+
 # Single ratioed stages. The PTI cell may restore its stage with more devices than this network counts.
 NTI = Network({"Y": (Branch(2, (p("A", 0.5),)), Branch(0, (n("A", 0.5),)))})
 PTI = Network({"Y": (Branch(2, (p("A", 1.5),)), Branch(0, (n("A", 1.5),)))})
@@ -661,6 +688,8 @@ CELLS = {
     "axt_mul3_1": Cell("axt_mul3_1", ("A", "B"), MUL3),
     "axt_conb_1": Cell("axt_conb_1", (), CONB),
     "axt_spare_1": Cell("axt_spare_1", (), SPARE),
+    "axt_or2n_1": Cell("axt_or2n_1", ("A", "B"), OR2N, rails(("Y", "YN"))),
+    "axt_cyc1_1": Cell("axt_cyc1_1", ("A",), CYC1, rails(("Y", "YN"))),
 }
 
 

@@ -1,10 +1,15 @@
-// First axtern block: literal chains, a dual-rail AND, a park multiplexer, the ties, a diode and a spare,
-// placed as written.
-module axt_block (A, AN, B, BN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, PY, PYN, TM, HI, LO, SNY);
+// First axtern block: literal chains, dual-rail AND, OR and cycling cells, a park multiplexer, the ties,
+// a diode and a spare, placed as written.
+module axt_block (A, AN, B, BN, C, CN, D, DN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, YO, YON, YC, YCN, PY, PYN, TM,
+                  HI, LO, SNY);
   input A;
   input AN;
   input B;
   input BN;
+  input C;
+  input CN;
+  input D;
+  input DN;
   input SLEEP;
   input SLEEPN;
   output YA;
@@ -14,6 +19,10 @@ module axt_block (A, AN, B, BN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, PY, PYN, TM, H
   output YN;
   output PY;
   output PYN;
+  output YO;
+  output YON;
+  output YC;
+  output YCN;
   output TM;
   output HI;
   output LO;
@@ -34,6 +43,12 @@ module axt_block (A, AN, B, BN, SLEEP, SLEEPN, YA, YB, YP, Y, YN, PY, PYN, TM, H
 
   // DUAL-RAIL AND
   axt_and2n_1 u_and2n (.A(A), .AN(AN), .B(B), .BN(BN), .Y(Y), .YN(YN));
+
+  // DUAL-RAIL OR
+  axt_or2n_1 u_or2n (.A(C), .AN(CN), .B(D), .BN(DN), .Y(YO), .YN(YON));
+
+  // DUAL-RAIL CYCLING
+  axt_cyc1_1 u_cyc1 (.A(A), .AN(AN), .Y(YC), .YN(YCN));
 
   // PARK MULTIPLEXER
   axt_park_1 u_park (.A(A), .AN(AN), .P(B), .PN(BN), .SLEEP(SLEEP), .SLEEPN(SLEEPN), .Y(PY), .YN(PYN));

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -288,6 +289,7 @@ def test_makefile_stops_on_a_garbled_cell_list(tmp_path):
 # COMMITTED VIEWS
 def test_committed_lefs_are_the_library():
     names = cells.library_cells()
+    assert set(cells.OWN_TAPS) <= set(names)
     assert sorted(path.stem for path in (ROOT / "lef").glob("*.lef")) == sorted(names)
     for name in names:
         lef = ROOT / "lef" / f"{name}.lef"

@@ -104,6 +104,8 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_spare_1 | spare NTI, PTI and dual-rail AND with every input tied through a conb inside, its own taps (doc/spare.md) | 58 | drawn checks, logic, liberty and truth pass; placed and routed in the block |
 | axt_park_1 | dual-rail park multiplexer, Y/YN = A/AN while SLEEP is low and P/PN while it is high (doc/park.md) | 11 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_park passes |
 
+| axt_or2n_1 | dual-rail OR/NOR, Y = max(A, B), YN = 2 - max(A, B), with its own taps and no well pins | 41 | drawn checks, logic, liberty, truth and routed pass; worst-pair arcs under 'tool:' rows, arcs_or2n passes |
+| axt_cyc1_1 | dual-rail cycling, Y = x (+) 1, YN = 2 - Y | 25 | drawn checks, liberty, truth and routed pass; logic and arcs under 'tool:' rows (level 1 at A = 0), truth_cyc1 and arcs_cyc1 stand in |
 ## Macro
 
 axt8 scales eight trits by one, Y = K (x) X mod 3, with one axt_mul3_1 a lane. Every raw input pair
