@@ -41,7 +41,8 @@ build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.sh
 
 # Old views are removed first, so that a failed Magic run leaves nothing for sign-off to pass on.
 # build/lef/CELL.lef goes too, because it would otherwise match the committed LEF.
-build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/template.tcl scripts/magic_cell.tcl
+build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/template.tcl cells/rows.tcl \
+		scripts/magic_cell.tcl
 	rm -f build/gds/$*.gds build/mag/$*.mag build/mag/$*.lef build/lef/$*.lef
 	mkdir -p build
 	AXT_CELL_SCRIPT=cells/$*/$*.tcl $(MAGIC) scripts/magic_cell.tcl > build/$*.magic.log 2>&1 \
@@ -49,9 +50,12 @@ build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/templ
 		|| { tail -30 build/$*.magic.log; rm -f build/gds/$*.gds build/mag/$*.mag build/mag/$*.lef; \
 		     echo "make: Magic failed to build $*; see build/$*.magic.log" >&2; exit 1; }
 
+# Cells wider than the tapless limit carry their own taps and say so here.
+OWN_TAPS := axt_or2n_1 axt_mul3_1
+
 build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 	rm -f $@
-	$(PYTHON) -m axtern.cells lef $< $@
+	$(PYTHON) -m axtern.cells lef $(if $(filter $*,$(OWN_TAPS)),--own-taps) $< $@
 
 # LEVELS
 build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(VENV)
