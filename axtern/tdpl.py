@@ -551,24 +551,21 @@ AND2N_NO_PARTNERS = Network(
     complements=DUAL_RAIL,
 )
 
+# Each literal is an NTI and one inverter, as the synthesis paper draws literal generators
+PAPER_LITERALS = {
+    "na": Literal("nti", "A"),
+    "pa": Literal("not", "na"),
+    "nan": Literal("nti", "AN"),
+    "pan": Literal("not", "nan"),
+    "nb": Literal("nti", "B"),
+    "pb": Literal("not", "nb"),
+    "nbn": Literal("nti", "BN"),
+    "pbn": Literal("not", "nbn"),
+}
+
 # Mod-3 product Y = A (x) B and YN = 2 - Y, with A/AN the only pair that is passed. Y is 0 at B = 0 and
 # A at B = 1. At B = 2 it is 2A mod 3, which is no pass of A, so sources 0, 2 and 1 are picked by the
 # literals of A. Every term holds a literal of B, so no two terms of an output conduct together.
-MUL3_LITERALS = {
-    "w_na": Literal("nti", "A"),    # weak stage, which drives its inverter only
-    "pa": Literal("not", "w_na"),   # PTI(AN)
-    "na": Literal("not", "pa"),
-    "w_nan": Literal("nti", "AN"),
-    "pan": Literal("not", "w_nan"), # PTI(A)
-    "nan": Literal("not", "pan"),
-    "w_nb": Literal("nti", "B"),
-    "pb": Literal("not", "w_nb"),   # PTI(BN)
-    "nb": Literal("not", "pb"),
-    "w_nbn": Literal("nti", "BN"),
-    "pbn": Literal("not", "w_nbn"), # PTI(B)
-    "nbn": Literal("not", "pbn"),
-}
-
 MUL3 = Network(
     outputs={
         "Y": (
@@ -586,21 +583,9 @@ MUL3 = Network(
             Branch(1, (pair("nbn", "pbn"), pair("nan", "pan"))),
         ),
     },
-    literals=MUL3_LITERALS,
+    literals=PAPER_LITERALS,
     complements=DUAL_RAIL,
 )
-
-# One inverter a literal, as the synthesis paper draws literal generators
-PAPER_LITERALS = {
-    "na": Literal("nti", "A"),
-    "pa": Literal("not", "na"),
-    "nan": Literal("nti", "AN"),
-    "pan": Literal("not", "nan"),
-    "nb": Literal("nti", "B"),
-    "pb": Literal("not", "nb"),
-    "nbn": Literal("nti", "BN"),
-    "pbn": Literal("not", "nbn"),
-}
 
 # Eq. 16 of the synthesis paper read as a network, with NTI literals and pairs on every passed input.
 # Y has two paths at A = 0 with B at 0 or 1, and at A = 1 with B at 0 or 1, where the pass of B overlaps.

@@ -64,9 +64,7 @@ def test_mul3_b_drives_literals_only():
 
 
 def test_mul3_yn_is_the_complement_network_of_y():
-    # The cell buffers each literal, so the complement would gate through the weak stages; the
-    # network is checked with one inverter a literal, as the synthesis paper draws literals.
-    complement = tdpl.complement(Network(dict(tdpl.MUL3.outputs), dict(tdpl.PAPER_LITERALS), tdpl.DUAL_RAIL))
+    complement = tdpl.complement(tdpl.MUL3)
     for inputs, outputs in tdpl.network_table(complement, ("A", "B")):
         product = inputs["A"] * inputs["B"] % 3
         assert outputs == {"Y": 2 - product, "YN": product}
@@ -365,8 +363,8 @@ def test_count_by_hand():
     assert tdpl.transistor_count("axt_and2n_1") == 24
     assert tdpl.transistor_count("axt_nti_1") == 2
     # mul3 a side: 1 rail device, 4 on the A pair, 2 + 3 from the rails at B = 2, 4 on the VMID pairs,
-    # so 14; twice that and four literals of a weak stage and two inverters each: 28 + 24 = 52
-    assert tdpl.transistor_count("axt_mul3_1") == 52
+    # so 14; twice that and four literals of an NTI and an inverter: 28 + 16 = 44
+    assert tdpl.transistor_count("axt_mul3_1") == 44
 
 
 # PAPER TABLES
