@@ -116,7 +116,7 @@ def contact_mismatches(counted, stated):
 def copy_tree(tmp_path, cell):
     tree = tmp_path / "tree"
     for part in ("Makefile", "axtern", "signoff/axtern.toml", "tech/levels.toml", "scripts/magic_cell.tcl",
-                 "cells/template.tcl", f"cells/{cell}"):
+                 "cells/template.tcl", "cells/rows.tcl", f"cells/{cell}"):
         source = ROOT / part
         (tree / part).parent.mkdir(parents=True, exist_ok=True)
         if source.is_dir():
