@@ -2,7 +2,8 @@ source [file join [file dirname [info script]] .. template.tcl]
 source [file join [file dirname [info script]] .. rows.tcl]
 
 # The cell is wider than the tapless limit, so it ties its wells in a tap column of its own and has no
-# VPB or VNB pin.
+# VPB or VNB pin. Only the literal blocks and the diffusion contacts are wired. The nets between the
+# blocks are not routed, so the cell is kept out of the library.
 axt::begin axt_mul3_1 59 {A AN B BN VGND VMID VPWR Y YN}
 axt::wells 0
 
@@ -60,8 +61,8 @@ literal_inverter_right BN
 set origin 0.0
 
 # Y PULL-UP AND PULL-DOWNS
-# n: Y | ...... | M24 nbn | yz | M22 na | VGND | M17 nb | Y | ...... | Y
-# p: VPWR | M25 pbn | yt1 | ...... | M26 na | yt2 | ...... | M27 nan | Y
+# n: Y | ...... | M23 nbn | yz | M22 na | VGND | M17 nb | Y | ...... | Y
+# p: VPWR | M24 pbn | yt1 | ...... | M25 na | yt2 | ...... | M26 nan | Y
 pass_rows 3.60 6.00
 pgate 3.84
 ngate 4.32
@@ -83,8 +84,8 @@ literal_inverter_right A
 set origin 0.0
 
 # Y PASS AND VMID PAIRS
-# n: VMID | ...... | M28 nan | ym_n | M29 nbn | Y | M19 pbn | ya_n | ...... | M18 pb | A
-# p: A | M20 nb | ya_p | ...... | M21 nbn | Y | M31 pbn | ym_p | M30 pan | VMID | ...... | VMID
+# n: VMID | ...... | M27 nan | ym_n | M28 nbn | Y | M19 pbn | ya_n | ...... | M18 pb | A
+# p: A | M20 nb | ya_p | ...... | M21 nbn | Y | M30 pbn | ym_p | M29 pan | VMID | ...... | VMID
 # The Y contact sits 0.34 from both gates, so that its strip clears their pads.
 pass_rows 9.88 12.96
 pgate 10.12
@@ -116,8 +117,8 @@ rect locali 0.145 1.695 0.315 $axt::row_height
 set origin 0.0
 
 # YN PASS AND VMID PAIRS
-# n: AN | M33 pb | yna_n | ...... | M34 pbn | YN | M43 nbn | ynm_n | M42 nan | VMID | ...... | VMID
-# p: VMID | ...... | M44 pan | ynm_p | M45 pbn | YN | M36 nbn | yna_p | ...... | M35 nb | AN
+# n: AN | M32 pb | yna_n | ...... | M33 pbn | YN | M42 nbn | ynm_n | M41 nan | VMID | ...... | VMID
+# p: VMID | ...... | M43 pan | ynm_p | M44 pbn | YN | M35 nbn | yna_p | ...... | M34 nb | AN
 pass_rows 14.05 17.13
 ngate 14.29
 pgate 14.77
@@ -143,8 +144,8 @@ literal_inverter_left AN
 set origin 0.0
 
 # YN PULL-UP AND PULL-DOWNS
-# n: YN | ...... | M41 nbn | ynt2 | M40 pa | ynt1 | ...... | M39 pan | VGND
-# p: YN | M38 pbn | ynz | ...... | M37 pa | VPWR | M32 pb | YN | ...... | YN
+# n: YN | ...... | M40 nbn | ynt2 | M39 pa | ynt1 | ...... | M38 pan | VGND
+# p: YN | M37 pbn | ynz | ...... | M36 pa | VPWR | M31 pb | YN | ...... | YN
 pass_rows 21.075 23.475
 pgate 21.315
 ngate 21.795

@@ -479,9 +479,11 @@ network as axtern.tdpl.MUL3, and its tests check the product table, the single c
 YN as the complement network of Y. Eq. 16 read as a network (MUL3_EQ16) gives Y two conducting terms
 at (0, 0), (0, 1), (1, 0) and (1, 1), and the evaluator refuses it at (0, 0).
 
-Pass devices are sized as in axt_and2n_1 (nfets 0.6/0.15, hvt pfets 0.9/0.15). With the literals below
-the schematic holds 64 transistors: 28 pass devices, and four literals of a weak stage and two inverters,
-each pull-down drawn as four fingers. The evaluator counts 52.
+Pass devices are sized as in axt_and2n_1 (nfets 0.6/0.15, hvt pfets 0.9/0.15). Each literal is the library
+literal, an NTI (hvt pull-up 0.42/2 over two nfet fingers of 0.5/0.35) and one minimum inverter. The
+schematic holds 48 transistors, 28 pass devices and 20 in the literals. The evaluator counts 44, because
+it takes each NTI pull-down as one device. The cell has its own taps, so its bodies are on VPWR and VGND
+and it has no VPB or VNB pin.
 
 ### Literal speed
 
@@ -520,7 +522,21 @@ Buffering alone cut the worst-pair delay of mul3 at ss by 43% for 8 more transis
 switching point where it was. The shorter pull-up cut it by 62% in all, and it raised the margins at tt and ss,
 because four pull-down fingers more than make up for the stronger pull-up. Its price is 16 transistors
 over the library literals and about 1.8 times the static current at a level-1 input, still a quarter
-of the 1 uA that the truth benches allow. We adopted it for axt_mul3_1.
+of the 1 uA that the truth benches allow. The study adopted it for axt_mul3_1.
+
+That form was not drawn, because it does not fit the row. With 64 transistors it was estimated at about
+29 um (63 sites), and a cell with its own taps may be at most 27.14 um (59 sites) wide, which is what
+the block's tap columns leave in an inner row. The library literals already fill 59 sites when placed
+(see Floor plan). axt_mul3_1 therefore keeps the library literals, the first row of the table, and gives
+up the study's gains. This is a listed miss of the literal study, with these figures from the table:
+
+| figure | library literals (schematic) | adopted, not drawn |
+|---|---|---|
+| transistors | 48 | 64 |
+| worst-pair delay, ss / tt (ns) | 3.608 / 2.018 | 1.376 / 0.825 |
+| slowest 2 -> 1 at ss 25 C (ns) | 9.608 | 7.508 |
+| literal margin, tt / ss 25 C / ss 100 C (mV) | 40.0 / 39.9 / 48.0 | 40.9 / 45.7 / 51.6 |
+| worst static current, tt / ss (uA) | 0.145 / 0.069 | 0.257 / 0.111 |
 
 For axt_and2n_1 the same change would cut the worst-pair delay at ss from 2.64 to 1.15 ns (A to YN
 rising for A 2 -> 0 at B = 1 in every variant) for 8 more transistors. We report it as that cell's
@@ -529,9 +545,9 @@ candidate and did not change its schematic.
 The switching points of the library literals match tech/levels.toml to 0.2 mV (0.5848, 0.5369 and
 0.5287 V there), which checks the sweep.
 
-`speed.py axt_mul3_1 drawn --netlist build/cells/axt_mul3_1.spice --margins` repeats the sweep on the
-adopted literal at every corner and temperature of tech/levels.toml, each with its own VMID. The
-margin under VMID less 10% of VDD must be at least 20 mV.
+`speed.py axt_mul3_1 drawn --netlist NETLIST --margins` repeats the sweep on the adopted literal at
+every corner and temperature of tech/levels.toml, each with its own VMID. The margin under VMID less 10%
+of VDD must be at least 20 mV. The table below was run on the buffered schematic, before it was given up.
 
 | corner | 25 C (mV) | 85 C (mV) | 100 C (mV) |
 |---|---|---|---|
@@ -545,15 +561,16 @@ The library NTI has 40.0 mV at ff and fs 25 C, so the shorter pull-up gives up 2
 
 ### Schematic figures
 
-The adopted schematic, netlisted by xschem (build/cells/axt_mul3_1.spice), was run with the truth deck
-and axtern.fall. These are the study's figures for the last row of mul3.
+The schematic with library literals, netlisted by xschem (build/cells/axt_mul3_1.spice), was run with
+the truth deck (axtern.truth.simulate at tt and ss) and axtern.fall. Its devices are those of the
+study's library-literal netlist, so the worst-pair delay is the study's.
 
 | figure | tt | ss |
 |---|---|---|
 | wrong vectors | 0 | 0 |
 | worst swing error | 7.5e-6 % | 6.3e-5 % |
-| worst static current | 0.257 uA | 0.111 uA |
-| worst-pair delay, 50 ps and 5 fF | 0.825 ns | 1.376 ns |
+| worst static current | 0.145 uA | 0.069 uA |
+| worst-pair delay, 50 ps and 5 fF | 2.018 ns | 3.608 ns |
 
 The 2 -> 1 output steps at ss 25 C, each output loaded by an NTI and 5 fF and each input stepped by an
 ideal 80 ps ramp, come from `build/venv/bin/python -m axtern.fall axt_mul3_1 --corner ss --temp 25
@@ -561,18 +578,18 @@ ideal 80 ps ramp, come from `build/venv/bin/python -m axtern.fall axt_mul3_1 --c
 
 | output and step | to VMID +- 10% of VDD (ns) |
 |---|---|
-| YN for A 0 -> 1 at B = 1 | 5.536 |
-| Y for A 2 -> 1 at B = 1 | 6.677 |
-| Y for A 1 -> 2 at B = 2 | 6.673 |
-| YN for A 0 -> 2 at B = 2 | 1.557 |
-| YN for B 0 -> 1 at A = 1 | 6.348 |
-| Y for B 2 -> 1 at A = 1 | 7.508 |
-| Y for B 1 -> 2 at A = 2 | 6.582 |
-| YN for B 0 -> 2 at A = 2 | 1.639 |
+| YN for A 0 -> 1 at B = 1 | 5.489 |
+| Y for A 2 -> 1 at B = 1 | 7.111 |
+| Y for A 1 -> 2 at B = 2 | 9.182 |
+| YN for A 0 -> 2 at B = 2 | 4.133 |
+| YN for B 0 -> 1 at A = 1 | 7.738 |
+| Y for B 2 -> 1 at A = 1 | 9.422 |
+| Y for B 1 -> 2 at A = 2 | 9.608 |
+| YN for B 0 -> 2 at A = 2 | 5.388 |
 
-The slowest is Y for B 2 -> 1 at A = 1, where the A pass pairs take over from the pull-up as the
-literals of B fall to 0. Both steps that enter level 1 through the VMID pairs at B = 2 are fast, because
-there the literals of A move and the pairs are already on.
+The slowest is Y for B 1 -> 2 at A = 2, which enters level 1 through the VMID pairs once nbn has risen
+through the long pull-up of its NTI. The slowest step matches the study's 9.608 ns for the library
+literals.
 
 The bench (axtern.fall) was checked against the AND/NAND study's deck on the extracted axt_and2n_1 at
 ss 25 C with VMID 0.737 V (`python -m axtern.fall axt_and2n_1 --corner ss --temp 25 --vmid 0.737`).
@@ -581,23 +598,49 @@ and 4.07 ns in the AND/NAND table above. That deck also loads each output with t
 transmission pair and holds the preset for 15 ns in place of 40.
 
 For the row on the extracted cell we propose at most 20 ns at ss 25 C. The AND/NAND's slowest edge grew
-by 3.8 ns from schematic to layout, which would put mul3 near 11.3 ns, and 20 ns is the shortest hold
+by 3.8 ns from schematic to layout, which would put mul3 near 13.4 ns, and 20 ns is the shortest hold
 after which every AND/NAND vector met the swing rule at ss 25 C.
 
 ### Floor plan
 
-The cell is not drawn. By the first drawing of the AND/NAND, where 14 pass devices took 6.2 um of row
-and a literal (an NTI with a 2 um pull-up and one inverter) 3.4 um with its spacing, the 28 pass devices of
-mul3 need about 12.4 um and its four buffered literals about 16 um. At about 29 um (63 sites) the cell
-is more than twice the 13.34 um that a tapless cell may have, so it must carry its own taps. It is also
-wider than the 27.14 um that the block's tap columns leave in inner rows. With the library literals
-(48 transistors) the estimate is about 26 um, which would fit between the columns of an inner row but
-not of the first and last rows. In either case the cell must carry taps of its own, and the block must
-keep it out of the first and last rows or make room for it there.
+cells/axt_mul3_1/axt_mul3_1.tcl places every device at 59 sites (27.14 um), the widest that a cell with
+its own taps may be. Magic's DRC passes on it, but only the literal blocks and the diffusion contacts
+are wired. The blocks, from the left:
 
-The literal nets make the routing dense. nb, pb, nbn, pbn, nan and pan each gate devices of both
-outputs, so six literals cross the middle of the cell whatever the order, with the pass sources and
-outputs beside them. The template leaves four met2 tracks beside the VMID strap.
+| x (um) | block | devices |
+|---|---|---|
+| 0.135 to 3.185 | literals of BN (nbn, pbn) | M13 to M16 |
+| 3.455 to 6.145 | Y pull-up and pull-downs | M17, M22 to M26 |
+| 6.415 to 9.465 | literals of A (na, pa) | M1 to M4 |
+| 9.735 to 13.105 | Y pass and VMID pairs | M18 to M21, M27 to M30 |
+| 13.275 to 13.735 | tap column | |
+| 13.905 to 17.275 | YN pass and VMID pairs | M32 to M35, M41 to M44 |
+| 17.545 to 20.66 | literals of AN (nan, pan) | M5 to M8 |
+| 20.93 to 23.62 | YN pull-up and pull-downs | M31, M36 to M40 |
+| 23.89 to 27.005 | literals of B (nb, pb) | M9 to M12 |
+
+Pass devices sit on a 0.48 um pitch, which the poly contacts set: one row of them fits between the
+diffusions, each 0.27 wide and 0.21 from the next. Where an nfet and a pfet share a gate net they share
+one column, so the 28 pass devices take 22 columns. The output contact of each pass group lies between
+two shared gates and is 0.34 from both, so that its li strip clears their pads. That took the last 0.4
+um, and the B literals end 0.135 from the cell edge.
+
+We found no routing of the literal nets within this width, for these reasons:
+
+- Over every order of the eight blocks, the busiest boundary between blocks carries at least seven
+  nets, counting the literals, A, AN, Y and YN.
+- Inside a pass group a pad reaches met2 tracks 2 and 3, the two met1 lanes above the pads, or the li
+  lane. Tracks 1 and 4 lie over the contact lanes, and a via down to them meets the mcon of a contact
+  0.24 away. A via to track 3 also cuts both met1 lanes.
+- nbn and pbn have gates in all four pass groups, so they hold tracks 2 and 3 along the cell.
+- pa, pb, pan, nan and nb must all run the length of the YN pass group, beside AN on track 1 and YN on
+  track 4. The pbn via cuts the met1 lanes and the YN strip cuts the li lane, so only met2 beside the
+  rails runs through, and it can be reached only by a jog where track 1 or 4 is free.
+- A VMID contact reaches the strap through a met1 column that no pad mcon may come within 0.3 of, which
+  is found only at the ends of a pass group beside a literal or the tap.
+
+The cell therefore stays out of `[library] cells`, and its LEF, extraction, characterisation, sign-off
+benches, planted fault and place in the block all wait for a routing.
 
 Half of the cell is literal generators, and in the lane those of B serve a K that all eight lanes
 share. Generating K's four literals once for the macro, and X's in a literal cell of their own, would
@@ -607,7 +650,8 @@ plan, so it is a question for the plan and not a change made here.
 
 ### Not run
 
-- Layout, extraction and every drawn check, so no figure above includes parasitics.
+- Routing, extraction and every drawn check but Magic's DRC on the placement, so no figure above
+  includes parasitics.
 - The truth bench, the static row, the fall-to-VMID row and the planted fault under sign-off, which need
   the extracted cell.
 - The chain bench with mul3 driven from axt_and2n_1 and from another mul3, which is not on this branch.
