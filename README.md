@@ -79,7 +79,7 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_pti_1 | positive ternary inverter, 0 1 2 to 2 2 0, a diode-stack first stage and two inverters | 12 | drawn checks, logic, liberty, truth and the slow-edge row pass; worst-pair arcs under 'tool:' rows, arcs_pti passes |
 | axt_tiem_1 | VMID tie, TM at level 1 | 1 | drawn checks pass; truth_tiem stands in for logic |
 | axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B), one conducting path per output | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 26 transistors against the specification's 16 |
-| axt_mul3_1 | dual-rail product mod 3, Y = A B mod 3, YN = 2 - Y; A/AN is passed and B/BN drives literals only | not drawn | schematic, symbol, Verilog and evaluator network; truth met on the schematic at tt and ss; no layout, so no drawn check or sign-off bench |
+| axt_mul3_1 | dual-rail product mod 3, Y = A B mod 3, YN = 2 - Y; A/AN is passed and B/BN drives literals only | 59 | placed but not routed, so not in the library and no drawn check or sign-off bench; schematic, symbol, Verilog and evaluator network; truth met on the schematic at tt and ss |
 | axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
 
 Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI
