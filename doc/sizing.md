@@ -628,7 +628,8 @@ um, and the B literals end 0.135 from the cell edge.
 We found no routing of the literal nets within this width, for these reasons:
 
 - Over every order of the eight blocks, the busiest boundary between blocks carries at least seven
-  nets, counting the literals, A, AN, Y and YN.
+  nets, counting the literals, A, AN, Y and YN, and at least five literal nets run the whole length of
+  some pass group, beside that group's own gate and contact nets.
 - Inside a pass group a pad reaches met2 tracks 2 and 3, the two met1 lanes above the pads, or the li
   lane. Tracks 1 and 4 lie over the contact lanes, and a via down to them meets the mcon of a contact
   0.24 away. A via to track 3 also cuts both met1 lanes.
