@@ -61,7 +61,7 @@ benches/compare/mul3_binary.v onto the kit's tt Liberty as two sky130_fd_sc_hd__
 `build/venv/bin/python benches/compare/bench.py DESIGN --corner CORNER` simulates either design with the
 kit's models at the project's corners (tt 1.80 V 25 C, ss 1.60 V 100 C). The binary netlist uses the
 kit's SPICE cells. axt_mul3_1 was run from its schematic netlist (`--netlist build/cells/axt_mul3_1.spice`),
-because it is not drawn. The bench steps one trit through every change of level with the other trit
+with the library literals, because it is not routed. The bench steps one trit through every change of level with the other trit
 held at 0, 1 and 2 (36 changes), each from ideal sources with a 50 ps ramp, and loads every output wire
 with 5 fF. The bench drives A/AN and B/BN of mul3 as dual rails, and both bits of a binary trit
 together.
@@ -77,27 +77,27 @@ together.
 | | binary, 2 x a22o_1 | axt_mul3_1 (schematic) |
 |---|---|---|
 | wires a trit | 2 | 2 (dual rail) |
-| transistors | 20 | 64 |
-| area (um2) | 17.52 (Liberty) | not drawn, about 79 estimated (doc/sizing.md) |
-| worst delay, tt (ns) | 0.151 (a 2 -> 1, b = 2) | 0.832 (a 2 -> 0, b = 2) |
-| worst delay, ss (ns) | 0.223 (a 2 -> 1, b = 2) | 1.398 (a 2 -> 0, b = 2) |
-| energy per change, tt (fJ) | 16.32 | 39.61 |
-| energy per change, ss (fJ) | 13.05 | 31.86 |
-| leakage, mean and worst, tt (nW) | 0.0061, 0.0088 | 154.1, 462.3 |
-| leakage, mean and worst, ss (nW) | 0.0125, 0.0158 | 59.0, 176.8 |
+| transistors | 20 | 48 |
+| area (um2) | 17.52 (Liberty) | 73.82, the placement's 59 sites (doc/sizing.md) |
+| worst delay, tt (ns) | 0.151 (a 2 -> 1, b = 2) | 2.021 (b 0 -> 2, a = 1) |
+| worst delay, ss (ns) | 0.223 (a 2 -> 1, b = 2) | 3.663 (b 0 -> 2, a = 1) |
+| energy per change, tt (fJ) | 16.32 | 35.65 |
+| energy per change, ss (fJ) | 13.05 | 28.31 |
+| leakage, mean and worst, tt (nW) | 0.0061, 0.0088 | 87.21, 261.6 |
+| leakage, mean and worst, ss (nW) | 0.0125, 0.0158 | 36.63, 109.8 |
 
-The binary netlist is about 6 times faster, uses less than half the energy and leaks four orders of
-magnitude less. mul3's leakage comes from the states with a trit at level 1, where both devices of a
-weak stage conduct (231 nW for one such trit at tt, 462 nW for two). With both trits at 0 or 2 it draws
-0.016 to 0.025 nW at tt, two to four times the binary netlist. This is why the macro parks its inputs
-ahead of every literal.
+The binary netlist is 13 to 16 times faster, uses less than half the energy and leaks four orders of
+magnitude less. mul3's leakage comes from the states with a trit at level 1, where both devices of an
+NTI conduct. The worst state at tt, both trits at level 1, draws 261.6 nW, and the mean of 87.21 nW is
+what about 131 nW for each level-1 trit gives over the nine states. This is why the macro parks its
+inputs ahead of every literal.
 
 Each kind of figure was checked against a second source. The binary worst delay lies between the kit's
 a22o_1 table entries around 50 ps and 5 fF at tt (0.13 to 0.15 ns). Its mean leakage over the nine legal
 states, 0.0061 nW, is close to the 0.0081 nW of two a22o_1 by the kit's cell_leakage_power, which
-averages all sixteen states. mul3's worst delay is 0.825 ns at tt and 1.376 ns at ss by the characteriser on
-the same netlist (doc/sizing.md), and its worst leakage equals VDD times the truth bench's worst static
-current (0.257 and 0.111 uA). For energy, the change a 0 -> 1 at b = 1, which raises y0 of the binary
+averages all sixteen states. mul3's worst delay is 2.018 ns at tt and 3.608 ns at ss by the characteriser on
+the same devices (doc/sizing.md), and its worst leakage equals VDD times the truth bench's worst static
+current (0.145 and 0.069 uA). For energy, the change a 0 -> 1 at b = 1, which raises y0 of the binary
 netlist, drew 16.9 fJ from VPWR at tt, against 16.2 fJ for C V^2 of the 5 fF load. A rising input
 that moves no output can give a small negative figure, because the gates of the a22o_1 pull-ups then
 return charge to VPWR.
