@@ -52,8 +52,6 @@ proc pass_rows {first last} {
     pdiff [expr {$first - 0.145}] [expr {$last + 0.145}] 0.9
 }
 
-set origin 0.0
-
 # LITERALS OF BN
 # nbn = NTI(BN) on the li lane, pbn from the inverter at the right end
 set origin 0.135
