@@ -51,7 +51,6 @@ build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/templ
 		     echo "make: Magic failed to build $*; see build/$*.magic.log" >&2; exit 1; }
 	@echo "cells: $* drawn; log build/$*.magic.log"
 
-
 build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 	rm -f $@
 	$(PYTHON) -m axtern.cells lef $< $@
