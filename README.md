@@ -29,10 +29,10 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | command | what it does | state |
 |---|---|---|
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file; a line is printed as each cell is drawn, extracted and characterised, with its log | built |
-| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist block/lane.v waits for axt_mul3_1 and the physical-only cells |
+| `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist block/lane.v waits for the layout of axt_mul3_1 |
 | `make datasheet` | writes a page per cell and an index into build/datasheet, with the literals' DC transfer curves at each corner and a KLayout picture of each layout; `make commit-datasheet` copies them into doc/cells | built |
-| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over every input vector, printed beside the evaluator and the Verilog model (doc/truth.md) | built for axt_nti_1, axt_pti_1, axt_tiem_1, axt_and2n_1 and axt_park_1 |
-| `python -m axtern.lane --lanes 8 --spares 2 --decaps 4 --tie-park 0 --out block/lane.v` | writes the structural lane netlist, with PARK/PARKN tied to level 0 as the block's top, that `make block BLOCK_NETLIST=block/lane.v` places and routes (doc/block.md) | built; the block waits for axt_mul3_1 |
+| `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over every input vector, printed beside the evaluator and the Verilog model (doc/truth.md) | built for every cell with logic in the library; axt_mul3_1 has no layout, so no extracted netlist to run |
+| `python -m axtern.lane --lanes 8 --spares 2 --decaps 4 --tie-park 0 --out block/lane.v` | writes the structural lane netlist, with PARK/PARKN tied to level 0 as the block's top, that `make block BLOCK_NETLIST=block/lane.v` places and routes (doc/block.md) | built; the block waits for the layout of axt_mul3_1 |
 | `python -m axtern.lane_truth --corner ss` | ngspice on one lane of extracted cells (two park cells and mul3) over every K, X and park level, awake and asleep, beside the evaluator and the Verilog models (doc/block.md) | built; run with mul3's schematic standing in, until mul3 is drawn |
 | `make block-timing` | OpenSTA reads the routed block with the Liberty of tt and ss and the flow's SPEF, and reports the worst path at each corner | built |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's Verilog (axt8.v) and its SPICE netlist for LVS (axt8.spice) from the lane generator, with PARK/PARKN as a port | netlists built; the Magic drawing (axt8.mag) and its LEF are not |
@@ -42,6 +42,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | `python -m axtern.levels corners --out FILE [--lib PATTERN]` | writes the sign-off corners with their VMID and Liberty files | built |
 | `python -m axtern.sizing study` | study S2, the PTI candidates and their edges (doc/sizing.md) | built |
 | `python -m axtern.count axt_and2n_1 --signoff` | transistor count from the xschem netlist | built |
+| `python -m axtern.chain --corner ss --temp 25` | every pass input pair of every dual-rail cell driven from another extracted dual-rail cell, two and three deep (doc/chain.md) | built |
 | `python -m axtern.fall CELL --corner ss --temp 25` | times every output step of a dual-rail cell from level 2 into VMID +- 10% of VDD (doc/sizing.md) | built, run on the schematic of axt_mul3_1 |
 | `python benches/conb/pullup.py` | study S2, off-state leakage of the tie pull-up by model and length (doc/sizing.md) | built |
 | `python benches/compare/physical.py` | study S5, the kit's decap_4 and diode_2 under the axtern benches' conditions (doc/compare.md) | built |
@@ -103,15 +104,17 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_ant_1 | antenna diode on DIODE | 2 | drawn checks and liberty pass; stated bench antenna |
 | axt_spare_1 | spare NTI, PTI and dual-rail AND with every input tied through a conb inside, its own taps (doc/spare.md) | 58 | drawn checks, logic, liberty and truth pass; placed and routed in the block |
 | axt_park_1 | dual-rail park multiplexer, Y/YN = A/AN while SLEEP is low and P/PN while it is high (doc/park.md) | 11 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_park passes |
-
 | axt_or2n_1 | dual-rail OR/NOR, Y = max(A, B), YN = 2 - max(A, B), with its own taps and no well pins | 41 | drawn checks, logic, liberty, truth and routed pass; worst-pair arcs under 'tool:' rows, arcs_or2n passes |
 | axt_cyc1_1 | dual-rail cycling, Y = x (+) 1, YN = 2 - Y | 25 | drawn checks, liberty, truth and routed pass; logic and arcs under 'tool:' rows (level 1 at A = 0), truth_cyc1 and arcs_cyc1 stand in |
+
 ## Macro
 
 axt8 scales eight trits by one, Y = K (x) X mod 3, with one axt_mul3_1 a lane. Every raw input pair
 passes an axt_park_1 ahead of the literals, which holds the park level PARK/PARKN while SLEEP is high.
 PARK/PARKN is a port of the macro. It should be tied to level 0, which draws the least sleep power of
 the three park levels (doc/parking.md), and the block's top netlist ties it there.
+
+## Open items
 
 Every cell, figure, command and check not built or met yet is listed in signoff/pending, which CI
 prints.
