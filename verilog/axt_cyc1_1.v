@@ -32,10 +32,10 @@ module axt_cyc1_1 (A, AN, Y, YN);
   assign YN = (next == 2'd3) ? 1'bx : level(2'd2 - next);
 
   specify
-    (A => Y) = (2.317, 4.205);
-    (A => YN) = (4.712, 2.103);
-    (AN => Y) = (2.317, 4.205);
-    (AN => YN) = (4.712, 2.103);
+    (A => Y) = (2.320, 4.205);
+    (A => YN) = (4.712, 2.106);
+    (AN => Y) = (2.320, 4.205);
+    (AN => YN) = (4.712, 2.106);
   endspecify
 endmodule
 `endcelldefine

@@ -35,3 +35,33 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_ant_1 | DIODE=1 | not written (level 1) | 0 | 0 |
 | axt_ant_1 | DIODE=2 | `DIODE` | 0 | 0 |
 | axt_spare_1 | none | `cell_leakage_power` | 0.02634 | 0.07052 |
+| axt_park_1 | A=0 P=0 SLEEP=0 | `!A&!P&!SLEEP&AN&PN&SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=0 P=0 SLEEP=2 | `!A&!P&SLEEP&AN&PN&!SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=0 P=1 SLEEP=0 | not written (level 1) | 0.00268 | 0.01153 |
+| axt_park_1 | A=0 P=1 SLEEP=2 | not written (level 1) | 0.002681 | 0.01342 |
+| axt_park_1 | A=0 P=2 SLEEP=0 | `!A&P&!SLEEP&AN&!PN&SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=0 P=2 SLEEP=2 | `!A&P&SLEEP&AN&!PN&!SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=1 P=0 SLEEP=0 | not written (level 1) | 0.002681 | 0.01342 |
+| axt_park_1 | A=1 P=0 SLEEP=2 | not written (level 1) | 0.00268 | 0.01153 |
+| axt_park_1 | A=1 P=1 SLEEP=0 | not written (level 1) | 2.256e-05 | 0.01604 |
+| axt_park_1 | A=1 P=1 SLEEP=2 | not written (level 1) | 2.247e-05 | 0.01604 |
+| axt_park_1 | A=1 P=2 SLEEP=0 | not written (level 1) | 0.002681 | 0.01342 |
+| axt_park_1 | A=1 P=2 SLEEP=2 | not written (level 1) | 0.00268 | 0.01153 |
+| axt_park_1 | A=2 P=0 SLEEP=0 | `A&!P&!SLEEP&!AN&PN&SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=2 P=0 SLEEP=2 | `A&!P&SLEEP&!AN&PN&!SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=2 P=1 SLEEP=0 | not written (level 1) | 0.00268 | 0.01153 |
+| axt_park_1 | A=2 P=1 SLEEP=2 | not written (level 1) | 0.002681 | 0.01342 |
+| axt_park_1 | A=2 P=2 SLEEP=0 | `A&P&!SLEEP&!AN&!PN&SLEEPN` | 0.005338 | 0.008914 |
+| axt_park_1 | A=2 P=2 SLEEP=2 | `A&P&SLEEP&!AN&!PN&!SLEEPN` | 0.005338 | 0.008914 |
+| axt_or2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01088 | 0.03409 |
+| axt_or2n_1 | A=0 B=1 | not written (level 1) | 65.4 | 27.48 |
+| axt_or2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.009805 | 0.02082 |
+| axt_or2n_1 | A=1 B=0 | not written (level 1) | 65.4 | 27.49 |
+| axt_or2n_1 | A=1 B=1 | not written (level 1) | 130.8 | 54.93 |
+| axt_or2n_1 | A=1 B=2 | not written (level 1) | 65.4 | 27.47 |
+| axt_or2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.0117 | 0.04357 |
+| axt_or2n_1 | A=2 B=1 | not written (level 1) | 65.41 | 27.5 |
+| axt_or2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01355 | 0.04427 |
+| axt_cyc1_1 | A=0 | `!A&AN` | 0.005482 | 0.03301 |
+| axt_cyc1_1 | A=1 | not written (level 1) | 130.8 | 54.92 |
+| axt_cyc1_1 | A=2 | `A&!AN` | 0.01085 | 0.03597 |
