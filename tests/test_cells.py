@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from axtern import cells
@@ -46,7 +47,9 @@ def test_30_sites_with_own_taps(tmp_path):
 
 def test_listed_wide_cell_takes_its_own_taps(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cells, "OWN_TAPS", ("axt_wide_30",))
-    assert cells.main(["lef", str(CASES / "axt_wide_30.lef"), str(tmp_path / "axt_wide_30.lef")]) == 0
+    gds = write_gds(tmp_path / "gds" / "axt_wide_30.gds", "axt_wide_30")
+    out = tmp_path / "axt_wide_30.lef"
+    assert cells.main(["lef", str(CASES / "axt_wide_30.lef"), str(out), "--gds", str(gds)]) == 0
     assert "30 sites" in capsys.readouterr().out
 
 
@@ -174,14 +177,15 @@ def test_output_that_is_a_folder(tmp_path):
 
 
 # COMMAND LINE
-def run_lef(raw, out, capsys):
-    code = cells.main(["lef", str(raw), str(out)])
+def run_lef(raw, out, capsys, gds=None):
+    code = cells.main(["lef", str(raw), str(out)] + (["--gds", str(gds)] if gds else []))
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
 
 def test_command_writes_a_good_lef(tmp_path, capsys):
-    code, out, err = run_lef(CASES / "axt_wide_29.lef", tmp_path / "axt_wide_29.lef", capsys)
+    gds = write_gds(tmp_path / "gds" / "axt_wide_29.gds", "axt_wide_29")
+    code, out, err = run_lef(CASES / "axt_wide_29.lef", tmp_path / "axt_wide_29.lef", capsys, gds)
     assert (code, out, err) == (0, "axt_wide_29: 29 sites, 13.34 x 2.72 um\n", "")
 
 
@@ -203,7 +207,8 @@ def test_command_refuses_in_one_line(raw, out_name, tmp_path, capsys):
 
 def test_command_refuses_a_folder_as_output(tmp_path, capsys):
     (tmp_path / "axt_wide_29.lef").mkdir()
-    code, out, err = run_lef(CASES / "axt_wide_29.lef", tmp_path / "axt_wide_29.lef", capsys)
+    gds = write_gds(tmp_path / "gds" / "axt_wide_29.gds", "axt_wide_29")
+    code, out, err = run_lef(CASES / "axt_wide_29.lef", tmp_path / "axt_wide_29.lef", capsys, gds)
     assert code == 1 and len(err.splitlines()) == 1
     assert list((tmp_path / "axt_wide_29.lef").iterdir()) == []
 
@@ -296,3 +301,137 @@ def test_committed_lefs_are_the_library():
         macro = cells.read_macro(text, str(lef))
         assert macro.name == name
         cells.check_row_cell(macro, name in cells.OWN_TAPS)
+
+
+# VIA1 CUTS AS OBSTRUCTIONS
+VIA1 = {"layer": 68, "datatype": 44}
+
+
+def write_gds(path, name, cuts=(), shapes=(), part_cuts=(), part_origin=(0, 0)):
+    """A GDS holding cell name with via1 cuts, other via1 polygons and an instance of a part with cuts of its own."""
+    library = gdstk.Library()
+    cell = library.new_cell(name)
+    for left, bottom, right, top in cuts:
+        cell.add(gdstk.rectangle((left, bottom), (right, top), **VIA1))
+    for points in shapes:
+        cell.add(gdstk.Polygon(points, **VIA1))
+    cell.add(gdstk.rectangle((0, 0), (1.38, 2.72), layer=68, datatype=20))
+    if part_cuts:
+        part = library.new_cell(f"{name}_part")
+        for left, bottom, right, top in part_cuts:
+            part.add(gdstk.rectangle((left, bottom), (right, top), **VIA1))
+        cell.add(gdstk.Reference(part, part_origin))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return path
+
+
+def obstruction_lines(path):
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    start = lines.index("OBS")
+    return lines[start + 1:lines.index("END", start)]
+
+
+def test_cuts_join_the_macro_obstructions(tmp_path):
+    gds = write_gds(tmp_path / "gds" / "axt_cuts_1.gds", "axt_cuts_1",
+                    cuts=[(0.915, 0.475, 1.065, 0.625), (0.235, 0.475, 0.385, 0.625)],
+                    part_cuts=[(0.0, 0.0, 0.15, 0.15)], part_origin=(0.5, 1.9))
+    out = tmp_path / "out" / "axt_cuts_1.lef"
+    cells.finish_lef(CASES / "axt_cuts_1.lef", out, "cells", gds=gds)
+    assert obstruction_lines(out) == [
+        "LAYER met1 ;",
+        "RECT 0.910 0.420 1.230 0.680 ;",
+        "LAYER via ;",
+        "RECT 0.235 0.475 0.385 0.625 ;",
+        "RECT 0.915 0.475 1.065 0.625 ;",
+        "RECT 0.500 1.900 0.650 2.050 ;",
+    ]
+    assert cells.read_macro(out.read_text(), str(out)).name == "axt_cuts_1"
+
+
+def test_cuts_open_an_obstruction_block(tmp_path):
+    gds = write_gds(tmp_path / "gds" / "axt_wide_29.gds", "axt_wide_29", cuts=[(9.235, 0.475, 9.385, 0.625)])
+    out = tmp_path / "out" / "axt_wide_29.lef"
+    cells.finish_lef(CASES / "axt_wide_29.lef", out, "cells", gds=gds)
+    text = out.read_text()
+    assert "  OBS\n      LAYER via ;\n        RECT 9.235 0.475 9.385 0.625 ;\n  END\nEND axt_wide_29\n" in text
+    cells.read_macro(text, str(out))
+
+
+def test_cell_without_cuts_keeps_its_lef(tmp_path):
+    gds = write_gds(tmp_path / "gds" / "axt_cuts_1.gds", "axt_cuts_1")
+    out = tmp_path / "out" / "axt_cuts_1.lef"
+    cells.finish_lef(CASES / "axt_cuts_1.lef", out, "cells", gds=gds)
+    assert out.read_text().splitlines()[1:] == (CASES / "axt_cuts_1.lef").read_text().splitlines()
+
+
+def test_committed_and2n_lef_blocks_the_bn_cut():
+    lines = obstruction_lines(ROOT / "lef" / "axt_and2n_1.lef")
+    via = lines.index("LAYER via ;")
+    following = [index for index, line in enumerate(lines) if line.startswith("LAYER")]
+    end = next((index for index in following if index > via), len(lines))
+    assert "RECT 9.235 0.475 9.385 0.625 ;" in lines[via + 1:end]
+
+
+def refused_cuts(tmp_path, gds, message):
+    out = tmp_path / "out" / "axt_cuts_1.lef"
+    with pytest.raises(cells.CellError, match=message):
+        cells.finish_lef(CASES / "axt_cuts_1.lef", out, "cells", gds=gds)
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_gds_refused(tmp_path):
+    refused_cuts(tmp_path, tmp_path / "gds" / "axt_cuts_1.gds", "axt_cuts_1.gds: no GDS written")
+
+
+@pytest.mark.parametrize("content", [b"", b"not a GDS\n", b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02"])
+def test_garbled_gds_refused(content, tmp_path):
+    gds = tmp_path / "gds" / "axt_cuts_1.gds"
+    gds.parent.mkdir()
+    gds.write_bytes(content)
+    refused_cuts(tmp_path, gds, "axt_cuts_1.gds: unreadable GDS")
+
+
+def test_truncated_gds_refused(tmp_path):
+    gds = write_gds(tmp_path / "gds" / "axt_cuts_1.gds", "axt_cuts_1", cuts=[(0.235, 0.475, 0.385, 0.625)])
+    gds.write_bytes(gds.read_bytes()[:-40])
+    refused_cuts(tmp_path, gds, "unreadable GDS")
+
+
+def test_gds_of_another_cell_refused(tmp_path):
+    gds = write_gds(tmp_path / "gds" / "axt_cuts_1.gds", "axt_tap_1")
+    refused_cuts(tmp_path, gds, "axt_cuts_1.gds: no cell axt_cuts_1")
+
+
+@pytest.mark.parametrize("points", [
+    [(0.2, 0.4), (0.5, 0.4), (0.5, 0.55), (0.35, 0.55), (0.35, 0.7), (0.2, 0.7)],
+    [(0.2, 0.4), (0.35, 0.45), (0.35, 0.6), (0.2, 0.55)],
+    [(0.2, 0.4), (0.35, 0.55), (0.35, 0.4), (0.2, 0.55)],
+])
+def test_cut_that_is_not_a_rectangle_refused(points, tmp_path):
+    gds = write_gds(tmp_path / "gds" / "axt_cuts_1.gds", "axt_cuts_1", shapes=[points])
+    refused_cuts(tmp_path, gds, r"via1 cut at \(0.200, 0.400\) in axt_cuts_1 is not a rectangle")
+
+
+def test_command_reads_the_gds_beside_the_magic_folder(tmp_path, capsys):
+    raw = tmp_path / "mag" / "axt_cuts_1.lef"
+    raw.parent.mkdir()
+    raw.write_text((CASES / "axt_cuts_1.lef").read_text())
+    write_gds(tmp_path / "gds" / "axt_cuts_1.gds", "axt_cuts_1", cuts=[(0.235, 0.475, 0.385, 0.625)])
+    out = tmp_path / "lef" / "axt_cuts_1.lef"
+    code, printed, err = run_lef(raw, out, capsys)
+    assert (code, printed, err) == (0, "axt_cuts_1: 3 sites, 1.38 x 2.72 um\n", "")
+    assert obstruction_lines(out)[-2:] == ["LAYER via ;", "RECT 0.235 0.475 0.385 0.625 ;"]
+
+
+@pytest.mark.parametrize("content", [None, b"not a GDS\n"])
+def test_command_refuses_a_missing_or_garbled_gds_in_one_line(content, tmp_path, capfd):
+    gds = tmp_path / "axt_cuts_1.gds"
+    if content is not None:
+        gds.write_bytes(content)
+    out = tmp_path / "lef" / "axt_cuts_1.lef"
+    code = cells.main(["lef", str(CASES / "axt_cuts_1.lef"), str(out), "--gds", str(gds)])
+    captured = capfd.readouterr()
+    assert code == 1 and captured.out == ""
+    assert len(captured.err.splitlines()) == 1 and captured.err.startswith("axtern.cells: ")
+    assert not out.parent.exists()
