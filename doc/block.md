@@ -48,6 +48,8 @@ includes (doc/use.md). `make block` prints a line as each ORFS stage finishes, w
   does it. The router must see the strap in every gap, because fill placed after routing closes the
   strap over met2 wires laid across the gaps. A run with the platform's order showed this as VMID
   shorted to A, B and YA in sign-off's LVS, and met2.2 errors beside the strap.
+- The cell LEFs carry every via1 cut of the cell as an obstruction on the via layer, so that the
+  router keeps its own cuts at the via spacing from them (see "Cell via1 cuts" below).
 - No step takes a random seed. Two runs gave the same routed database (the sha1 that ORFS prints for
   each step in build/block.log).
 
@@ -89,21 +91,45 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 | cell area | 2187 um2 with the decaps, as the flow's report gives it (95% utilisation), of which the logic, ties, diode, spare and 28 axt_tap_1 take 220 um2 |
 | fill | 393 axt_decapm_4, 29 axt_fill_2 and 30 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
-| flow time | 1 min 2 s on 2 cores, of which the steps that ORFS times take 20 s |
-| detailed routing | 4 passes, with 10, 4, 2 and 0 violations |
-| sign-off routed | fails on one KLayout item: via.1a and via.1a_a at (34.21, 27.73), where the router's via1 onto BN of u_and2n overlaps the cell's own via1 (x = 9.15 to 9.47 um, y = 0.42 to 0.68 um in the cell). Every cell is used as drawn, and LVS and Magic's DRC pass |
+| flow time | 1 min 7 s on 2 cores, of which the steps that ORFS times take 26 s |
+| detailed routing | 4 passes, with 10, 2, 2 and 0 violations |
+| sign-off routed | 14 of 14 items pass: every cell used as drawn, no KLayout or Magic DRC violation, 876 devices matched in LVS |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
-come from `python -m axtern.block check`. The flow time is `time taskset -c 6,7 make block` on an
-8-core machine with a load average near 9 from other jobs, and the step times are the table at the end
-of build/block.log. The routed figures come from `signoff run signoff/axtern.toml --only routed`.
+come from `python -m axtern.block check`. The flow time is `time taskset -c 0,1 make block` on an
+8-core machine with a load average between 7 and 9 from other jobs, and the step times are the table
+at the end of build/block.log. The routed figures come from
+`taskset -c 0,1 signoff run signoff/axtern.toml --only routed,lef,rebuilt`, run on that block.
 
-These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib. The flow time moves
-with the machine's load, and earlier runs on a stand-in Liberty took up to 1 min 58 s. It was measured
-before the ties, the diode, the spare and the decap fill joined the block, and not again since. The
-same block with the AND/NAND as drawn before one path per output, and all four spare outputs as
-ports, passed every routed item (3 passes, 876 devices matched).
+These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib and LEFs with the via1
+obstructions, after `make -j2 cells` and `make commit-views`. The flow time moves with the machine's
+load, and earlier runs on a stand-in Liberty took up to 1 min 58 s.
+
+## Cell via1 cuts
+
+Magic writes every shape of a pin's net into its port, on li1, met1 and met2, but no cut. With the
+one-path AND/NAND, the tie, decap, antenna and spare cells in the block, `make block` still routed
+with 0 violations, and sign-off's routed check failed on KLayout via.1a and via.1a_a at
+(34.21, 27.73). There the router had dropped a via1 onto BN of u_and2n (placed at 24.84, 27.20)
+half over the cell's own via1 cut (x = 9.235 to 9.385 um, y = 0.475 to 0.625 um in the cell), which
+joins the two cuts into one shape that is not a 0.15 um square. Nothing in the LEF told the router
+that a cut was there, and the two cuts are on the same net, so no spacing rule applied.
+
+The LEF step (`python -m axtern.cells lef`) now reads the cell's GDS, which Magic writes with the raw
+LEF, and adds each via1 cut (GDS 68/44, its subcells' included) to the macro's OBS on the via layer.
+The router sees the cell's cuts as blockages and cannot place a cut over one. On the same netlist it
+reaches BN through a via1 at cell x = 10.35 um, 0.89 um clear of that cut, and sign-off's routed check
+passes every item. The step refuses a missing or unreadable GDS, a GDS without the cell and a cut that
+is not a rectangle, and writes no LEF then. The AND/NAND's drawing is unchanged. The obstructions were
+added to the AND/NAND (11 cuts), the spare (19), the tie axt_tiem_1 (1) and the decap (1).
+
+In the same sign-off run the lef check passed 33 of 33 items and rebuilt 47 of 48. The item that
+failed is doc/cells, which holds no datasheet yet for axt_conb_1, axt_decapm_4, axt_ant_1 and
+axt_spare_1. Every committed LEF equals the one just built.
+
+Before this change the same block, with the AND/NAND as drawn before one path per output and all four
+spare outputs as ports, passed every routed item (3 passes, 876 devices matched).
 
 ## Power sequencing
 
@@ -124,6 +150,9 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
   logs/sky130hd/axt_block/base/5_2_route.log). The earlier drawing had met2 over every pin lane and left
   4 shorts after 20 passes. With only the obstruction met2 removed from its LEF, the same run cleared
   in 7 passes, which is how the cause was confirmed.
+- Only via1 cuts are written as obstructions. The cells also draw mcon cuts (85 in the AND/NAND)
+  under met1 that the router could meet when it reaches an li1 pin, and none of the cells draws via2.
+  No mcon overlap has been seen in this block.
 - Antennas are judged only by OpenROAD's check_antennas in the route step (0 net and 0 pin
   violations), on the gate areas that the cell LEFs state. Sign-off's routed check does not judge them.
 - No metal fill is inserted (USE_FILL stays off), and sign-off's routed check does not judge density.
