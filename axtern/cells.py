@@ -26,8 +26,6 @@ BLOCKS = {"MACRO": True, "PIN": True, "PORT": False, "OBS": False}  # keyword: w
 
 VIA1_LEF_LAYER = "via"
 VIA1_GDS_LAYER = (68, 44)
-
-
 Rect = tuple[float, float, float, float]  # left, bottom, right, top in um
 
 
