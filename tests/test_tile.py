@@ -50,10 +50,12 @@ def test_verilog_is_the_lane_netlist_as_module_axt8():
 
 
 @pytest.mark.parametrize("master", ["axt_park_1", "axt_mul3_1", "axt_decapm_4", "axt_ant_1"])
-def test_symbol_order_is_the_netlist_order(master):
+def test_symbol_order_is_the_netlist_order(master, tmp_path):
     netlist = BUILT / f"{master}.spice"
     if not netlist.is_file():
-        pytest.skip(f"{netlist} is not built in this tree")
+        # mul3 is outside the library until it is routed, so make cells does not netlist it
+        subprocess.run([str(ROOT / "scripts" / "netlist.sh"), master, str(tmp_path)], check=True)
+        netlist = tmp_path / f"{master}.spice"
     assert list(tile.symbol_ports(master)) == spice.subckt_ports(netlist.read_text(), master)
 
 

@@ -103,23 +103,20 @@ tests/test_block.py fails when `make block` has not been run, so CI must run it 
 |---|---|
 | die | 60.72 x 57.12 um (3468 um2) |
 | core | 49.68 x 46.24 um, 17 rows (2297 um2) |
-| cell area | 2187 um2 with the decaps, as the flow's report gives it (95% utilisation), of which the logic, ties, diode, spare and 28 axt_tap_1 take 220 um2 |
-| fill | 393 axt_decapm_4, 29 axt_fill_2 and 30 axt_fill_1, so every row is covered |
+| cell area | 2198 um2 with the decaps, as the flow's report gives it (96% utilisation), of which the logic, ties, diode, spare and 28 axt_tap_1 take 317 um2 |
+| fill | 376 axt_decapm_4, 25 axt_fill_2 and 29 axt_fill_1, so every row is covered |
 | VMID | 2 met4 stripes, a via stack on each of the 17 rows under each |
-| flow time | 1 min 7 s on 2 cores, of which the steps that ORFS times take 26 s |
-| detailed routing | 4 passes, with 10, 2, 2 and 0 violations |
-| sign-off routed | 14 of 14 items pass: every cell used as drawn, no KLayout or Magic DRC violation, 876 devices matched in LVS |
+| flow time | 1 min 48 s, of which detailed routing takes 26 s |
+| detailed routing | 4 passes, with 14, 9, 9 and 0 violations |
+| sign-off routed | 17 of 17 items pass |
 
 Area and utilisation are the last "Design area" line of
 build/block/logs/sky130hd/axt_block/base/6_report.log, which `make block` prints. The instance counts
-come from `python -m axtern.block check`. The flow time is `time taskset -c 0,1 make block` on an
-8-core machine with a load average between 7 and 9 from other jobs, and the step times are the table
-at the end of build/block.log. The routed figures come from
-`taskset -c 0,1 signoff run signoff/axtern.toml --only routed,lef,rebuilt`, run on that block.
-
-These figures come from a run on the committed lib/axtern__tt_025C_1v80.lib and LEFs with the via1
-obstructions, after `make -j2 cells` and `make commit-views`. The flow time moves with the machine's
-load, and earlier runs on a stand-in Liberty took up to 1 min 58 s.
+come from `python -m axtern.block check`. The flow time is `time taskset -c 0-3 make block` on an
+8-core machine that was running a CI job and two other builds at the time, and the routing figures come
+from build/block/logs/sky130hd/axt_block/base/5_2_route.log. The routed figures come from
+`taskset -c 0-4 signoff run signoff/axtern.toml --only routed,lef,rebuilt`, run on that block after
+`make cells` and `make commit-views` on main with all 14 library cells.
 
 ## Cell via1 cuts
 
@@ -139,9 +136,9 @@ passes every item. The step refuses a missing or unreadable GDS, a GDS without t
 is not a rectangle, and writes no LEF then. The AND/NAND's drawing is unchanged. The obstructions were
 added to the AND/NAND (11 cuts), the spare (19), the tie axt_tiem_1 (1) and the decap (1).
 
-In the same sign-off run the lef check passed 33 of 33 items and rebuilt 47 of 48. The item that
-failed is doc/cells, which holds no datasheet yet for axt_conb_1, axt_decapm_4, axt_ant_1 and
-axt_spare_1. Every committed LEF equals the one just built.
+In the run of the Results table the lef check passed 42 of 42 items. The obstructions are 11 cuts in
+the AND/NAND, 23 in the OR/NOR, 10 in the cycling cell, 8 in the park cell, 19 in the spare and 1 each in
+the tie axt_tiem_1 and the decap.
 
 Before this change the same block, with the AND/NAND as drawn before one path per output and all four
 spare outputs as ports, passed every routed item (3 passes, 876 devices matched).
@@ -155,10 +152,13 @@ build/block/timing.log. A missing file or a Tcl error stops it with a non-zero e
 
 | corner | worst path | arrival |
 |---|---|---|
-| tt | A through the four axt_nti_1 of the A chain to YA | 12.900 ns |
-| ss | the same | 22.595 ns |
+| tt | A through the four axt_nti_1 of the A chain to YA | 13.674 ns |
+| ss | the same | 23.879 ns |
 
-These are from the run above. The paths are timed against the SDC's virtual clock of 10 ns, which is
+These are from `make block-timing` on the block of the Results table. OpenSTA warns that u_ant (the antenna
+diode) in the SPEF is not found. The flow writes 6_final.v without the masters that OpenROAD's
+find_physical_only_masters returns, and axt_ant_1 is one of them, so the diode's pin load is missing
+from net A in the report. The paths are timed against the SDC's virtual clock of 10 ns, which is
 only there to time the ports, so the negative slack it reports is no claim about the block. Liberty
 holds each arc's worst level pair, so the figures are pessimistic for binary steps. TM is the one
 unconstrained endpoint, because the tie has no arc. tests/test_sta.py holds one stage of the script's
@@ -243,12 +243,6 @@ first. The block has no circuit of its own that enforces this, so whoever feeds 
 
 ## Limits
 
-- With axt_park_1 in the block, BN also feeds the park cell's PN, and the router drops a via1 on BN
-  (M1M2_PR at 31.05, 27.71 um) whose cut lies closer than via.2's 0.17 um to axt_and2n_1's own BN
-  via1 at x = 6.945, y = 0.55 um in the cell. The cell LEFs carry no cut layers (no mcon and no
-  via1 shapes), so the router cannot see a cell's own vias, and any cell with an internal via1 on a pin
-  net can meet this. The routed check fails on it in this run. The fix belongs in the LEF abstracts or
-  in the cell, and neither is part of the park cell's work.
 - axt_and2n_1 has been routed only in this sparse block. The router reaches its pins on the met1 lanes
   of the n-row (y = 0.49 to 0.63 um) and p-row (1.745 to 2.225 um), through a via1 or on met1 out of
   the cell's ends. The cell keeps met2 of its own that a denser block may find in the way. nbn and pb
