@@ -28,6 +28,7 @@ HOLD_NS = 1000
 WATCH_NS = HOLD_NS / 2
 STEP_NS = 1
 MAX_STEP_NS = 5
+CASES_PER_DECK = 12             # one deck of all 72 chains ran past ngspice's 900 s at tt
 
 
 class ChainError(Exception):
@@ -195,8 +196,8 @@ def source_text(name, node, levels_by_step, vdd, vmid):
     return f"v{name} {node} 0 pwl({' '.join(points)})"
 
 
-def deck(cases_to_run, ports, vdd, vmid):
-    """The transient deck for every case at once, and the names of the figures it prints."""
+def deck(cases_to_run, ports, vdd, vmid, first=1):
+    """The transient deck for the cases, numbered from ``first``, and the names of its figures."""
     lines = ["axtern chain bench",
              ".include corner.spice",
              ".include cells.spice",
@@ -211,7 +212,7 @@ def deck(cases_to_run, ports, vdd, vmid):
     level_nets = ("vgnd", "vmid", "vpwr")
     measures, expect = [], []
 
-    for case_index, case in enumerate(cases_to_run, 1):
+    for case_index, case in enumerate(cases_to_run, first):
         lines.append(f"* {case.label.upper()}")
         first = case.stages[0]
         complements = tdpl.cell(first.cell).network.complements
@@ -329,19 +330,23 @@ def cell_ports(netlist_text, source, names):
 
 
 def simulate(links, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
-    """Run every chain of ``links`` in one ngspice process; return the readings."""
+    """Run every chain of ``links``, CASES_PER_DECK to an ngspice process; return the readings."""
     cases_to_run = cases(links)
     names = sorted({stage.cell for case in cases_to_run for stage in case.stages} | {LOAD_CELL})
     netlist_text = bench.read_text(netlist)
     ports = cell_ports(netlist_text, str(netlist), names)
-    text, expect = deck(cases_to_run, ports, vdd, vmid)
 
-    source = folder / "chain.sp"
-    run_folder = folder / "spice"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    source.write_text(text)
-    (run_folder / "cells.spice").write_text(netlist_text)
-    figures = spice.run(source, run_folder, header, expect=expect, ngspice=ngspice)
+    figures = {}
+    for start in range(0, len(cases_to_run), CASES_PER_DECK):
+        number = start // CASES_PER_DECK + 1
+        text, expect = deck(cases_to_run[start:start + CASES_PER_DECK], ports, vdd, vmid, first=start + 1)
+        source = folder / f"chain{number}.sp"
+        run_folder = folder / f"spice{number}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        source.write_text(text)
+        (run_folder / "cells.spice").write_text(netlist_text)
+        found = spice.run(source, run_folder, header, expect=expect, ngspice=ngspice)
+        figures.update((name, found[name]) for name in expect)
     return readings(cases_to_run, figures)
 
 

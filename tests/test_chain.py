@@ -214,6 +214,18 @@ def test_stand_in_run_just_past_the_limit(signoff_run, capsys):
     assert float(out[1].split("=")[1]) == pytest.approx(181.0)
 
 
+def test_cases_split_into_decks_numbered_on(signoff_run, tmp_path):
+    signoff_run(figures_text())
+    assert chain.main(["--signoff"]) == 0
+    count = len(chain.cases(chain.read_links()))
+    decks = sorted((tmp_path / "run" / "chain").glob("chain*.sp"))
+    assert len(decks) == -(-count // chain.CASES_PER_DECK) > 1
+    second = (tmp_path / "run" / "chain" / "chain2.sp").read_text()
+    first_case = chain.CASES_PER_DECK + 1
+    assert f"vc{first_case}_in " in second and "vc1_in " not in second
+    assert f"vc{first_case - 1}_in " not in second
+
+
 @pytest.mark.parametrize("change, status, message", [
     (lambda text: text.replace(" = 0.0\n", " = 0.0.1\n", 1), 0, "does not parse"),
     (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", 0, "did not print end_72_6_3_yn"),

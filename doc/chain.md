@@ -39,8 +39,10 @@ its other inputs (0, 1 and 2, or 0 and 2 on a binary pin) and each depth:
 | 3 | ideal source, driver, a second driver fed on the same input, driven cell |
 
 Y and YN of one stage drive the pass pair of the next (for example A and AN). The driven cell's Y and YN
-each load one axt_nti_1 input and 5 fF. Every chain runs in one ngspice deck with shared supplies, so
-each corner and temperature is one ngspice process with one thread.
+each load one axt_nti_1 input and 5 fF. The chains run twelve to a deck with shared supplies (CASES_PER_DECK in
+axtern/chain.py), and the decks of one corner and temperature run one after the other, each an ngspice
+process with one thread. One deck of all 72 chains ran past the 900 s time-out at tt 25 C in a sign-off
+run on a loaded machine.
 
 ## Steps and reading
 
@@ -96,8 +98,9 @@ entry itself was not run through `signoff run --only faults`.
 
 ## Run time
 
-`taskset -c 2,3 signoff sim signoff/axtern.toml chain --at temp=25,100` took 2 min 32 s and 1 min 49 s
-in two runs on two cores, with sign-off running two of the four corner and temperature runs at once.
-Each run is one ngspice process of 70 to 80 s, for 30 AND/NAND cells and 24 NTI loads over 7 us. The
-machine's load average was about 11 on 8 cores at the time, so these are upper figures. A single run
-of `python -m axtern.chain --corner tt` on main's cell took 27 s.
+`python -m axtern.chain --corner tt` (25 C) and `python -m axtern.chain --corner ss` (100 C) each took
+5 min 50 s on one core (taskset -c 3 and -c 4), six decks of about a minute each, with every one of the
+72 chains settling right (chain_wrong = 0; worst error 0.001 mV at tt and 0.0024 mV at ss). The machine
+ran a CI job and two cell builds at the time, so these are upper figures. Sign-off runs four corner and
+temperature points, so the bench costs about 23 core-minutes of a CI run.
+
