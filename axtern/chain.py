@@ -28,7 +28,7 @@ HOLD_NS = 1000
 WATCH_NS = HOLD_NS / 2
 STEP_NS = 1
 MAX_STEP_NS = 5
-CASES_PER_DECK = 12             # one deck of all 72 chains ran past ngspice's 900 s at tt
+CASES_PER_DECK = 6              # one deck of all 72 chains ran past the 900 s time-out at tt
 
 
 class ChainError(Exception):

@@ -39,10 +39,12 @@ its other inputs (0, 1 and 2, or 0 and 2 on a binary pin) and each depth:
 | 3 | ideal source, driver, a second driver fed on the same input, driven cell |
 
 Y and YN of one stage drive the pass pair of the next (for example A and AN). The driven cell's Y and YN
-each load one axt_nti_1 input and 5 fF. The chains run twelve to a deck with shared supplies (CASES_PER_DECK in
+each load one axt_nti_1 input and 5 fF. The chains run six to a deck with shared supplies (CASES_PER_DECK in
 axtern/chain.py), and the decks of one corner and temperature run one after the other, each an ngspice
 process with one thread. One deck of all 72 chains ran past the 900 s time-out at tt 25 C in a sign-off
-run on a loaded machine.
+run on a loaded machine. On the first twelve chains at tt 25 C, one core each at the same time, one deck
+took 116 s, two decks of six 82 s and four decks of three 101 s (/tmp scripts calling
+`chain.simulate` with each CASES_PER_DECK, not committed).
 
 ## Steps and reading
 
@@ -98,8 +100,9 @@ entry itself was not run through `signoff run --only faults`.
 
 ## Run time
 
-`python -m axtern.chain --corner tt` (25 C) and `python -m axtern.chain --corner ss` (100 C) each took
-5 min 50 s on one core (taskset -c 3 and -c 4), six decks of about a minute each, with every one of the
+With twelve chains to a deck, `python -m axtern.chain --corner tt` (25 C) and `python -m axtern.chain
+--corner ss` (100 C) each took 5 min 50 s on one core (taskset -c 3 and -c 4), six decks of about a
+minute each, with every one of the
 72 chains settling right (chain_wrong = 0; worst error 0.001 mV at tt and 0.0024 mV at ss). The machine
 ran a CI job and two cell builds at the time, so these are upper figures. Sign-off runs four corner and
 temperature points, so the bench costs about 23 core-minutes of a CI run.
