@@ -196,8 +196,8 @@ def source_text(name, node, levels_by_step, vdd, vmid):
     return f"v{name} {node} 0 pwl({' '.join(points)})"
 
 
-def deck(cases_to_run, ports, vdd, vmid, first=1):
-    """The transient deck for the cases, numbered from ``first``, and the names of its figures."""
+def deck(cases_to_run, ports, vdd, vmid, start=1):
+    """The transient deck for the cases, numbered from ``start``, and the names of its figures."""
     lines = ["axtern chain bench",
              ".include corner.spice",
              ".include cells.spice",
@@ -212,7 +212,7 @@ def deck(cases_to_run, ports, vdd, vmid, first=1):
     level_nets = ("vgnd", "vmid", "vpwr")
     measures, expect = [], []
 
-    for case_index, case in enumerate(cases_to_run, first):
+    for case_index, case in enumerate(cases_to_run, start):
         lines.append(f"* {case.label.upper()}")
         first = case.stages[0]
         complements = tdpl.cell(first.cell).network.complements
@@ -339,7 +339,7 @@ def simulate(links, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
     figures = {}
     for start in range(0, len(cases_to_run), CASES_PER_DECK):
         number = start // CASES_PER_DECK + 1
-        text, expect = deck(cases_to_run[start:start + CASES_PER_DECK], ports, vdd, vmid, first=start + 1)
+        text, expect = deck(cases_to_run[start:start + CASES_PER_DECK], ports, vdd, vmid, start=start + 1)
         source = folder / f"chain{number}.sp"
         run_folder = folder / f"spice{number}"
         run_folder.mkdir(parents=True, exist_ok=True)
