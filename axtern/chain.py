@@ -195,8 +195,8 @@ def source_text(name, node, levels_by_step, vdd, vmid):
     return f"v{name} {node} 0 pwl({' '.join(points)})"
 
 
-def deck(cases_to_run, ports, vdd, vmid):
-    """The transient deck for every case at once, and the names of the figures it prints."""
+def deck(cases_to_run, ports, vdd, vmid, first=1):
+    """The transient deck for cases_to_run, numbered from first, and the names of the figures it prints."""
     lines = ["axtern chain bench",
              ".include corner.spice",
              ".include cells.spice",
@@ -211,7 +211,7 @@ def deck(cases_to_run, ports, vdd, vmid):
     level_nets = ("vgnd", "vmid", "vpwr")
     measures, expect = [], []
 
-    for case_index, case in enumerate(cases_to_run, 1):
+    for case_index, case in enumerate(cases_to_run, first):
         lines.append(f"* {case.label.upper()}")
         first = case.stages[0]
         complements = tdpl.cell(first.cell).network.complements
@@ -293,9 +293,9 @@ class Reading:
                 f"drift {self.drift_mv:.2f} mV")
 
 
-def readings(cases_to_run, figures):
+def readings(cases_to_run, figures, first=1):
     found = []
-    for case_index, case in enumerate(cases_to_run, 1):
+    for case_index, case in enumerate(cases_to_run, first):
         for step, outputs in enumerate(expected(case)):
             for stage_index, levels_by_output in enumerate(outputs, 1):
                 for output, level in levels_by_output.items():
@@ -329,20 +329,31 @@ def cell_ports(netlist_text, source, names):
 
 
 def simulate(links, netlist, header, folder, vdd, vmid, ngspice="ngspice"):
-    """Run every chain of ``links`` in one ngspice process; return the readings."""
+    """Run the chains of each link in an ngspice process of its own, one link after the other; return
+    the readings. Cases are numbered across the links, so every figure name is the same as in one deck."""
     cases_to_run = cases(links)
     names = sorted({stage.cell for case in cases_to_run for stage in case.stages} | {LOAD_CELL})
     netlist_text = bench.read_text(netlist)
     ports = cell_ports(netlist_text, str(netlist), names)
-    text, expect = deck(cases_to_run, ports, vdd, vmid)
 
-    source = folder / "chain.sp"
-    run_folder = folder / "spice"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    source.write_text(text)
-    (run_folder / "cells.spice").write_text(netlist_text)
-    figures = spice.run(source, run_folder, header, expect=expect, ngspice=ngspice)
-    return readings(cases_to_run, figures)
+    # One deck of every chain ran past ngspice's 900 s at ss once mul3 joined, so each link gets its own.
+    found = []
+    first = 1
+    for number, link in enumerate(links, 1):
+        link_cases = [case for case in cases_to_run if case.link == link]
+        if not link_cases:
+            continue
+        text, expect = deck(link_cases, ports, vdd, vmid, first)
+        link_folder = folder / f"link{number}"
+        run_folder = link_folder / "spice"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        source = link_folder / "chain.sp"
+        source.write_text(text)
+        (run_folder / "cells.spice").write_text(netlist_text)
+        figures = spice.run(source, run_folder, header, expect=expect, ngspice=ngspice)
+        found += readings(link_cases, figures, first)
+        first += len(link_cases)
+    return found
 
 
 def corner_setting(corner_name, temp):

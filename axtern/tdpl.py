@@ -668,9 +668,7 @@ CELLS = {
     "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
     "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N, rails(("Y", "YN"))),
     "axt_park_1": Cell("axt_park_1", ("A", "P", "SLEEP"), PARK, rails(("Y", "YN"))),
-    # Y/YN is declared a rail pair once the cell is drawn, because the chain bench then drives its
-    # extraction from links.toml.
-    "axt_mul3_1": Cell("axt_mul3_1", ("A", "B"), MUL3),
+    "axt_mul3_1": Cell("axt_mul3_1", ("A", "B"), MUL3, rails(("Y", "YN"))),
     "axt_conb_1": Cell("axt_conb_1", (), CONB),
     "axt_spare_1": Cell("axt_spare_1", (), SPARE),
     "axt_or2n_1": Cell("axt_or2n_1", ("A", "B"), OR2N, rails(("Y", "YN"))),

@@ -437,3 +437,57 @@ def test_command_refuses_a_missing_or_garbled_gds_in_one_line(content, tmp_path,
     assert code == 1 and captured.out == ""
     assert len(captured.err.splitlines()) == 1 and captured.err.startswith("axtern.cells: ")
     assert not out.parent.exists()
+
+
+# MET3
+def met3_case(tmp_path, rects, place="  OBS", lines_in=None):
+    """axt_cuts_1 with met3 rectangles added after the line place."""
+    lines = (CASES / "axt_cuts_1.lef").read_text().splitlines()
+    at = lines.index(place) + 1
+    lines[at:at] = lines_in or (["      LAYER met3 ;"] + [f"        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;"
+                                                         for left, bottom, right, top in rects])
+    raw = tmp_path / "raw" / "axt_cuts_1.lef"
+    raw.parent.mkdir()
+    raw.write_text("\n".join(lines) + "\n")
+    return raw
+
+
+@pytest.mark.parametrize("rect", [(0.1, 0.15, 1.0, 0.81), (0.1, 1.91, 1.0, 2.57)])
+def test_met3_in_its_bands_passes(tmp_path, rect):
+    out = tmp_path / "out" / "axt_cuts_1.lef"
+    cells.finish_lef(met3_case(tmp_path, [rect]), out, "cells")
+    assert "LAYER met3 ;" in out.read_text()
+
+
+@pytest.mark.parametrize("rect, message", [
+    ((0.1, 0.5, 1.0, 0.815), r"\(0.100, 0.500\) to \(1.000, 0.815\) reaches into the VMID band"),
+    ((0.1, 1.905, 1.0, 2.2), "reaches into the VMID band"),
+    ((0.1, 0.5, 1.0, 2.2), "reaches into the VMID band"),
+    ((0.1, 0.145, 1.0, 0.5), "within 0.15 um of the row edge"),
+    ((0.1, 2.2, 1.0, 2.575), "within 0.15 um of the row edge"),
+])
+def test_met3_past_its_bands_refused(tmp_path, rect, message):
+    out = tmp_path / "out" / "axt_cuts_1.lef"
+    with pytest.raises(cells.CellError, match=message):
+        cells.finish_lef(met3_case(tmp_path, [(0.1, 0.3, 1.0, 0.6), rect]), out, "cells")
+    assert not out.parent.exists()
+
+
+def test_met3_of_a_pin_is_checked(tmp_path):
+    raw = met3_case(tmp_path, [(0.15, 1.0, 0.47, 1.5)], place="    PORT")
+    with pytest.raises(cells.CellError, match="reaches into the VMID band"):
+        cells.finish_lef(raw, tmp_path / "out" / "axt_cuts_1.lef", "cells")
+
+
+def test_garbled_met3_rect_refused(tmp_path):
+    raw = met3_case(tmp_path, [], lines_in=["      LAYER met3 ;", "        RECT 0.100 0.300 1.000 ;"])
+    with pytest.raises(cells.CellError, match=r"axt_cuts_1.lef:\d+: unreadable RECT on met3"):
+        cells.finish_lef(raw, tmp_path / "out" / "axt_cuts_1.lef", "cells")
+
+
+def test_committed_mul3_lef_keeps_met3_in_its_bands():
+    lef = ROOT / "lef" / "axt_mul3_1.lef"
+    text = lef.read_text()
+    cells.check_met3(text, str(lef))
+    rects = cells.met3_rects(text, str(lef))
+    assert {(bottom, top) for _, bottom, _, top in rects} == {(0.385, 0.715), (2.005, 2.335)}

@@ -16,6 +16,7 @@ PORTS = {
     "axt_park_1": ["A", "AN", "P", "PN", "SLEEP", "SLEEPN", "VGND", "VMID", "VNB", "VPB", "VPWR", "Y", "YN"],
     "axt_or2n_1": ["A", "AN", "B", "BN", "VGND", "VMID", "VPWR", "Y", "YN"],
     "axt_cyc1_1": ["A", "AN", "VGND", "VMID", "VNB", "VPB", "VPWR", "Y", "YN"],
+    "axt_mul3_1": ["A", "AN", "B", "BN", "VGND", "VMID", "VPWR", "Y", "YN"],
 }
 NETLIST = "".join(f".subckt {name} {' '.join(ports)}\n.ends {name}\n" for name, ports in PORTS.items())
 HEADER = f".param vdd = {VDD}\n.param vmid = {VMID}\n"
@@ -36,7 +37,9 @@ PARK_LINK = '[[link]]\ndriver = "axt_and2n_1"\ndriven = "axt_park_1"\n'
 def test_committed_links():
     assert chain.read_links() == [chain.Link("axt_and2n_1", "axt_and2n_1"), chain.Link("axt_and2n_1", "axt_park_1"),
                                   chain.Link("axt_and2n_1", "axt_or2n_1"), chain.Link("axt_or2n_1", "axt_or2n_1"),
-                                  chain.Link("axt_cyc1_1", "axt_and2n_1"), chain.Link("axt_and2n_1", "axt_cyc1_1")]
+                                  chain.Link("axt_cyc1_1", "axt_and2n_1"), chain.Link("axt_and2n_1", "axt_cyc1_1"),
+                                  chain.Link("axt_and2n_1", "axt_mul3_1"), chain.Link("axt_park_1", "axt_mul3_1"),
+                                  chain.Link("axt_mul3_1", "axt_mul3_1")]
 
 
 def test_cycling_cell_passes_nothing_so_its_link_makes_no_chain():
@@ -62,11 +65,12 @@ def test_bad_links_refused(tmp_path, text, message):
 
 
 def test_dual_rail_cell_without_link_refused(tmp_path):
-    with pytest.raises(chain.ChainError, match="no link drives axt_or2n_1, axt_cyc1_1$"):
+    with pytest.raises(chain.ChainError, match="no link drives axt_mul3_1, axt_or2n_1, axt_cyc1_1$"):
         chain.read_links(write_links(tmp_path, LINK + PARK_LINK))
-    links = chain.read_links(write_links(tmp_path, LINK + PARK_LINK + LINK.replace('driven = "axt_and2n_1"',
-                             'driven = "axt_or2n_1"') + LINK.replace('driven = "axt_and2n_1"', 'driven = "axt_cyc1_1"')))
-    assert len(chain.cases(links)) == 12 + 24 + 12
+    others = "".join(LINK.replace('driven = "axt_and2n_1"', f'driven = "{name}"')
+                     for name in ("axt_or2n_1", "axt_cyc1_1", "axt_mul3_1"))
+    links = chain.read_links(write_links(tmp_path, LINK + PARK_LINK + others))
+    assert len(chain.cases(links)) == 12 + 24 + 12 + 6
 
 
 # CASES
@@ -206,6 +210,18 @@ def test_stand_in_run_at_the_levels(signoff_run, capsys):
     assert capsys.readouterr().out == "chain_wrong = 0\nworst_error_mv = 0\n"
 
 
+def test_each_link_runs_in_a_deck_of_its_own(signoff_run, tmp_path):
+    signoff_run(figures_text())
+    assert chain.main(["--signoff"]) == 0
+    links = chain.read_links()
+    found = chain.cases(links)
+    decks = sorted((tmp_path / "run" / "chain").glob("link*/chain.sp"))
+    assert len(decks) == len({case.link for case in found})
+    first_link = [case for case in found if case.link == links[0]]
+    second = (tmp_path / "run" / "chain" / "link2" / "chain.sp").read_text()
+    assert f"\nx{len(first_link) + 1}_1 " in second and "\nx1_1 " not in second
+
+
 def test_stand_in_run_just_past_the_limit(signoff_run, capsys):
     signoff_run(figures_text(shift_v=LIMIT_V + 0.001))
     assert chain.main(["--signoff"]) == 0
@@ -216,7 +232,7 @@ def test_stand_in_run_just_past_the_limit(signoff_run, capsys):
 
 @pytest.mark.parametrize("change, status, message", [
     (lambda text: text.replace(" = 0.0\n", " = 0.0.1\n", 1), 0, "does not parse"),
-    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", 0, "did not print end_72_6_3_yn"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", 0, "did not print end_90_6_3_yn"),
     (lambda text: "", 0, "did not print"),
     (lambda text: text + "Error: no such vector c1_s1_y\n", 0, "reported an error"),
     (lambda text: text, 1, "exited with status 1"),

@@ -6,7 +6,7 @@ that taps, fill and the VMID strap form whole rows, and that the routed GDS pass
 sign-off. The netlist (block/axt_block.v) holds two chains of axt_nti_1, one axt_pti_1, one
 axt_and2n_1, one axt_or2n_1, one axt_cyc1_1, one axt_park_1, one axt_tiem_1, one axt_conb_1, one
 axt_ant_1 on A and one axt_spare_1. The decap axt_decapm_4 goes in as fill. The lane netlist of the
-macro (block/lane.v, below) takes its place once axt_mul3_1 is drawn.
+macro (block/lane.v, below) is to take its place; it has not been through the flow yet.
 
 | port | direction | carries | pin |
 |---|---|---|---|
@@ -194,7 +194,7 @@ BLOCK_NETLIST=block/lane.v` runs it with the same config.mk, SDC and sign-off pa
 The generator checks every master's pins against its Verilog model in cells/ where one exists, and
 names the masters it could not check. Those are now axt_spare_1, axt_decapm_4 and axt_ant_1, whose
 pin names are taken from the architecture's cell table. `make block` on the lane netlist has not been
-run, because mul3 has no layout yet and the other three are not drawn.
+run.
 
 ### Lane truth bench
 
@@ -207,8 +207,8 @@ figures of the cell truth bench (doc/truth.md), so vectors_wrong, swing_err_pct 
 same there. One deck of all 108 lane copies did not finish within ngspice's 900 s, so the bench runs
 the vectors in decks of six, one after the other.
 
-mul3 has no layout yet, so its schematic netlist (scripts/netlist.sh axt_mul3_1) stood in for the
-extracted cell, beside the extracted park cells. Each run took 7 to 9 minutes on one core.
+mul3 had no layout when these runs were made, so its schematic netlist (scripts/netlist.sh axt_mul3_1)
+stood in for the extracted cell, beside the extracted park cells. Each run took 7 to 9 minutes on one core.
 
 | corner | vectors_wrong | swing_err_pct | static_ua |
 |---|---|---|---|

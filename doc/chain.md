@@ -27,8 +27,11 @@ read from the evaluator (axtern/tdpl.py):
   its Y takes each level once. A passed input is tried first. axt_and2n_1 drives on A with B at 2.
 
 axt_and2n_1 drives axt_park_1 on A and on P, with the other of the two at each level and SLEEP at 0
-and at 2, so each input is chained both while it is passed and while it is cut off. The park cell's own
-link as a driver, into the passed input of axt_mul3_1, waits for that cell.
+and at 2, so each input is chained both while it is passed and while it is cut off.
+
+axt_mul3_1 is driven on A from axt_and2n_1, from axt_park_1 and from another mul3, with B at 0, 1 and
+2. In the lane the park cell drives X (A) of mul3, so that link is the lane's own. As a driver, mul3
+passes A with B at 1.
 
 For each link we build one chain for each pass input of the driven cell, each combination of levels on
 its other inputs (0, 1 and 2, or 0 and 2 on a binary pin) and each depth:

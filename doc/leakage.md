@@ -65,3 +65,12 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_cyc1_1 | A=0 | `!A&AN` | 0.005482 | 0.03301 |
 | axt_cyc1_1 | A=1 | not written (level 1) | 130.8 | 54.92 |
 | axt_cyc1_1 | A=2 | `A&!AN` | 0.01085 | 0.03597 |
+| axt_mul3_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01646 | 0.07514 |
+| axt_mul3_1 | A=0 B=1 | not written (level 1) | 130.8 | 54.95 |
+| axt_mul3_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.01408 | 0.08142 |
+| axt_mul3_1 | A=1 B=0 | not written (level 1) | 130.8 | 54.97 |
+| axt_mul3_1 | A=1 B=1 | not written (level 1) | 261.6 | 109.8 |
+| axt_mul3_1 | A=1 B=2 | not written (level 1) | 130.8 | 54.98 |
+| axt_mul3_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.01916 | 0.08367 |
+| axt_mul3_1 | A=2 B=1 | not written (level 1) | 130.8 | 54.95 |
+| axt_mul3_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.0111 | 0.07859 |

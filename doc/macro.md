@@ -47,7 +47,6 @@ and loading are left to each cell's own truth bench.
 
 ## Not done
 
-- The Magic drawing of the lane tile, its stamping into axt8.mag and the LEF from Magic. axt_mul3_1 has
-  no layout yet, so no lane tile can be drawn.
+- The Magic drawing of the lane tile, its stamping into axt8.mag and the LEF from Magic.
 - axt8 as a sign-off [[cell]] with `row = false`, and the macro truth bench on its extraction.
 - The area and ss sleep leakage of the macro beside a binary-coded sky130_fd_sc_hd lane.

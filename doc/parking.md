@@ -35,7 +35,7 @@ The figures below come from axt8.spice as `make cells` writes it (`python -m axt
 | leaf | count | netlist |
 |---|---|---|
 | axt_park_1 | 9 | build/extracted, written by `signoff extract` |
-| axt_mul3_1 | 8 | build/cells/axt_mul3_1.spice, the xschem netlist of the schematic (`scripts/netlist.sh axt_mul3_1 build/cells`), because the cell has no layout yet |
+| axt_mul3_1 | 8 | build/cells/axt_mul3_1.spice, the xschem netlist of the schematic (`scripts/netlist.sh axt_mul3_1 build/cells`), because the cell had no layout when these runs were made |
 | axt_spare_1 | 2 | build/extracted |
 | axt_decapm_4 | 4 | build/extracted |
 | axt_ant_1 | 2 | build/extracted |

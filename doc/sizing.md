@@ -747,65 +747,116 @@ It gave 11.78 ns for Y with B 2 -> 1 at A = 2 and 3.05 ns for Y with A 2 -> 1 at
 and 4.07 ns in the AND/NAND table above. That deck also loads each output with the source of a
 transmission pair and holds the preset for 15 ns in place of 40.
 
-For the row on the extracted cell we propose at most 20 ns at ss 25 C. The AND/NAND's slowest edge grew
-by 3.8 ns from schematic to layout, which would put mul3 near 13.4 ns, and 20 ns is the shortest hold
-after which every AND/NAND vector met the swing rule at ss 25 C.
+The row on the extracted cell (mul3_fall_to_1_ns in signoff/axtern.toml) holds at most 20 ns at ss
+25 C. The AND/NAND's slowest edge grew by 3.8 ns from schematic to layout, which would put mul3 near
+13.4 ns, and 20 ns is the shortest hold after which every AND/NAND vector met the swing rule at ss
+25 C.
+
+### Extracted cell
+
+These runs use build/extracted/axt_mul3_1.spice, which `make cells` writes with `signoff extract` from
+the drawn cell.
+
+| figure | tt | ss |
+|---|---|---|
+| wrong vectors | 0 | 0 |
+| worst swing error | 5.6e-5 % | 1.25e-4 % |
+| worst static current | 0.145 uA | 0.0687 uA |
+
+The truth figures come from `build/venv/bin/python -m axtern.truth axt_mul3_1 --corner tt` and
+`--corner ss` (18 vectors each, every output entered from both other levels). The worst static current
+is drawn at A = B = 1, where both NTIs of the A pair and of the B pair see VMID, as on the schematic.
+
+`build/venv/bin/python -m axtern.fall axt_mul3_1 --corner ss --temp 25` gave the 2 -> 1 steps below on
+the extraction, beside the schematic's figures from the table above.
+
+| output and step | extracted (ns) | schematic (ns) |
+|---|---|---|
+| YN for A 0 -> 1 at B = 1 | 6.823 | 5.489 |
+| Y for A 2 -> 1 at B = 1 | 9.831 | 7.111 |
+| Y for A 1 -> 2 at B = 2 | 15.906 | 9.182 |
+| YN for A 0 -> 2 at B = 2 | 9.458 | 4.133 |
+| YN for B 0 -> 1 at A = 1 | 12.825 | 7.738 |
+| Y for B 2 -> 1 at A = 1 | 14.681 | 9.422 |
+| Y for B 1 -> 2 at A = 2 | 16.762 | 9.608 |
+| YN for B 0 -> 2 at A = 2 | 11.318 | 5.388 |
+
+The slowest step is still Y for B 1 -> 2 at A = 2, now 16.76 ns, under the 20 ns bound by 3.2 ns. It
+grew by 7.2 ns from the schematic, almost twice the AND/NAND's 3.8 ns. The literal nets of mul3 run
+across most of the cell's 27 um on their tracks (see Floor plan), which adds their wiring to the load
+of each weak NTI pull-up. We did not measure that share separately.
 
 ### Floor plan
 
-cells/axt_mul3_1/axt_mul3_1.tcl places every device at 59 sites (27.14 um), the widest that a cell with
-its own taps may be. Magic's DRC passes on it, but only the literal blocks and the diffusion contacts
-are wired. The blocks, from the left:
+cells/axt_mul3_1/axt_mul3_1.tcl draws the cell in 59 sites (27.14 um), the widest that a cell with
+its own taps may be. The blocks, from the left:
 
 | x (um) | block | devices |
 |---|---|---|
-| 0.135 to 3.185 | literals of BN (nbn, pbn) | M13 to M16 |
-| 3.455 to 6.145 | Y pull-up and pull-downs | M17, M22 to M26 |
-| 6.415 to 9.465 | literals of A (na, pa) | M1 to M4 |
-| 9.735 to 13.105 | Y pass and VMID pairs | M18 to M21, M27 to M30 |
-| 13.275 to 13.735 | tap column | |
-| 13.905 to 17.275 | YN pass and VMID pairs | M32 to M35, M41 to M44 |
-| 17.545 to 20.66 | literals of AN (nan, pan) | M5 to M8 |
-| 20.93 to 23.62 | YN pull-up and pull-downs | M31, M36 to M40 |
-| 23.89 to 27.005 | literals of B (nb, pb) | M9 to M12 |
+| 0.135 to 3.505 | Y pass and VMID pairs | M18 to M21, M27 to M30 |
+| 3.775 to 6.465 | Y pull-up and pull-downs | M17, M22 to M26 |
+| 6.735 to 9.785 | literals of A (na, pa) | M1 to M4 |
+| 10.055 to 12.745 | YN pull-up and pull-downs | M31, M36 to M40 |
+| 13.015 to 16.385 | YN pass and VMID pairs | M32 to M35, M41 to M44 |
+| 16.555 to 17.015 | tap column | |
+| 17.185 to 20.235 | literals of AN (nan, pan) | M5 to M8 |
+| 20.505 to 23.555 | literals of B (nb, pb) | M9 to M12 |
+| 23.825 to 26.875 | literals of BN (nbn, pbn) | M13 to M16 |
 
-Pass devices sit on a 0.48 um pitch, which the poly contacts set: one row of them fits between the
-diffusions, each 0.27 wide and 0.21 from the next. Where an nfet and a pfet share a gate net they share
-one column, so the 28 pass devices take 22 columns. The output contact of each pass group lies between
-two shared gates and is 0.34 from both, so that its li strip clears their pads. That took the last 0.4
-um, and the B literals end 0.135 from the cell edge.
+Pass devices sit on a 0.48 um pitch, which the poly contacts set, and an nfet and a pfet share a
+column where they share a gate net, so each pass group has six columns. The literals of A sit
+between the two pull groups, so that na reaches its gate in the Y group and pa its gate in the YN
+group on the li lane over the pads. The other three literal blocks sit together at the right end, and
+each of the six nets that they drive has one track from its literal to the far end of the cell:
 
-We found no routing of the literal nets within this width, for these reasons:
+| net | track | y (um) |
+|---|---|---|
+| nbn | met2 under the VMID strap | 0.88 to 1.02 |
+| pbn | met2 over the VMID strap | 1.70 to 1.84 |
+| pb | met3, lower band | 0.385 to 0.715 |
+| nb | met3, upper band | 2.005 to 2.335 |
+| pan | met2 along the VGND rail | 0.07 to 0.21 |
+| nan | met2 along the VPWR rail | 2.51 to 2.65 |
 
-- Over every order of the eight blocks, the busiest boundary between blocks carries at least seven
-  nets, counting the literals, A, AN, Y and YN, and at least five literal nets run the whole length of
-  some pass group, beside that group's own gate and contact nets.
-- Inside a pass group a pad reaches met2 tracks 2 and 3, the two met1 lanes above the pads, or the li
-  lane. Tracks 1 and 4 lie over the contact lanes, and a via down to them meets the mcon of a contact
-  0.24 away. A via to track 3 also cuts both met1 lanes.
-- nbn and pbn have gates in all four pass groups, so they hold tracks 2 and 3 along the cell.
-- pa, pb, pan, nan and nb must all run the length of the YN pass group, beside AN on track 1 and YN on
-  track 4. The pbn via cuts the met1 lanes and the YN strip cuts the li lane, so only met2 beside the
-  rails runs through, and it can be reached only by a jog where track 1 or 4 is free.
-- A VMID contact reaches the strap through a met1 column that no pad mcon may come within 0.3 of, which
-  is found only at the ends of a pass group beside a literal or the tap.
+A gate reaches its track through a met1 stem from its pad, straight to a via on the two met2 tracks
+beside the strap and otherwise to a via at y = 0.55 or 2.17, from which a via2 rises to met3 or a met2
+jog runs to the rail. No drop crosses another net's track, which is what blocked the earlier
+placement: with met1 and met2 only, a drop to the tracks beside the rails cut the track next to it,
+and no order of the blocks then left enough tracks past the busiest boundary.
 
-The cell therefore stays out of `[library] cells`, and its LEF, extraction, characterisation, sign-off
-benches, planted fault and place in the block all wait for a routing.
+- Each pass group has A (AN in the YN group) at both ends, on the p-row at one and the n-row at the
+  other. The p side runs on li over the p-row to the gate next to the output strip, crosses to the
+  n-row on met1 over the strip, and runs on li over the n-row to the other end. A leaves the Y pass
+  group there on a met1 lane at y = 0.56 for the input of its literal. AN leaves the YN group from its
+  p end, over the tap column on met1, for the input of its literal.
+- The output strip of each pass group reaches the strip of its pull group on the li lane, and the
+  pins Y and YN are on the pull groups' strips.
+- VMID reaches the strap through a met2 spine at the cell's left end, and elsewhere through a via
+  placed on the strap beside the contact, so that every track passes the ends of the pass groups.
+- In each pull group the output strip passes between two pads 0.24 um apart. One of them is moved
+  0.20 um off its gate, and the strip steps 0.10 um aside between the pads.
+
+The tap column no longer sits at the centre (doc/template.md, Taps). met3 stays in the two bands that
+doc/template.md gives, which the LEF step checks.
+
+The outputs are reachable only on li. Y and YN are the strips of the pull groups, between pads whose
+met1 stems rise on both sides, under the met2 tracks. With u_mul3 added to block/axt_block.v on C/CN
+and D/DN, `make block` placed the cell, but detailed routing stayed at two violations through its 15th
+iteration, both shorts on met1 between the new outputs and VDD, at (24.11, 24.24) to (24.25, 24.72)
+for YM and (29.14, 24.24) to (29.28, 24.72) for YMN. The run was stopped there and the netlist
+restored. The cell needs an output landing that the router can reach, such as a met1 pad on each
+output with room for a via1 beside the met2 tracks, which changes the extraction and so the
+characterisation.
 
 Half of the cell is literal generators, and in the lane those of B serve a K that all eight lanes
 share. Generating K's four literals once for the macro, and X's in a literal cell of their own, would
-leave mul3 as its 28 pass devices with binary literal pins, about 12.4 um (27 sites) by the same
-measure, which is within the tapless limit. That changes the cell's pins from the A AN B BN of the
+leave mul3 as its 28 pass devices with binary literal pins, about 12.4 um (27 sites) at the same
+pitch, which is within the tapless limit. That changes the cell's pins from the A AN B BN of the
 plan, so it is a question for the plan and not a change made here.
 
 ### Not run
 
-- Routing, extraction and every drawn check but Magic's DRC on the placement, so no figure above
-  includes parasitics.
-- The truth bench, the static row, the fall-to-VMID row and the planted fault under sign-off, which need
-  the extracted cell.
-- The chain bench with mul3 driven from axt_and2n_1 and from another mul3, which is not on this branch.
+- A routed block with axt_mul3_1 in it (see Floor plan), so sign-off's routed check does not cover it.
 - Corners other than tt and ss, except for the literal margins, and temperatures other than those named.
 
 ## Level 0 and 2 tie (study S2)

@@ -35,6 +35,29 @@ cells join into one line along the row. It is 0.28 wide everywhere, the drawn wi
 block's VMID stripes can drop a via2 anywhere along it. That also keeps a 1-site piece (0.129 um2) above
 met2's minimum area of 0.0676 um2. VMID never uses the met1 rails.
 
+## met3 in a cell
+
+A cell may route on met3, in two bands only:
+
+| band | y (um) |
+|---|---|
+| lower | 0.15 to 0.81 |
+| upper | 1.91 to 2.57 |
+
+Wherever a met4 VMID stripe crosses a row, the block drops a via stack onto the strap with a 1.0 x
+0.5 um met3 pad centred on y = 1.36 (doc/block.md, VMID). No cell met3 may come between y = 0.81
+and 1.91, so that this pad, which can land anywhere along the row, keeps met3's 0.3 um spacing from
+it. The 0.15 um margin at the top and bottom edges leaves 0.3 um between the met3 of two rows that
+share a rail. Each band holds one 0.30 um track with the 0.33 um pad of a via2 on it, and tracks
+of different nets along a band keep 0.30 um apart in x.
+
+The LEF step (python -m axtern.cells lef) refuses a cell whose LEF has met3, in a pin or an
+obstruction, outside these bands. Magic writes every met3 shape of an internal net into OBS, and a
+via2 cut lies 0.065 um inside its met3 pad, so the router's own met3 and cuts keep their spacing
+from the cell's cuts without a via2 obstruction. axt_mul3_1 is the only cell that uses met3.
+
+## Implants
+
 The implant, well and hvtp edges are those of the sky130_fd_sc_hd cells, so the implants of neighbours
 merge without notches. Magic derives implants from the diffusion it is given, and it writes areaid.sc only
 around its standard-cell device types, so the template sets the full-width edges through Magic's
@@ -78,6 +101,10 @@ axt_tap_1, and the cell overrides `axt::hints` so that this column gets the tap'
 Its schematic ties the pfet bodies to VPWR and the nfet bodies to VGND. The Makefile lists it in
 OWN_TAPS, which lets the LEF step pass its width, and axtern/liberty.py writes the VPB and VNB pg_pins
 only for cells whose LEF has those pins.
+
+axt_mul3_1 fills the 27.14 um between two tap columns of an inner row. Its own tap column is at x =
+16.555 to 17.015, between its YN pass group and the literals of AN, where the routing left room. With
+the block's tap columns at both of its ends, no point of the cell is more than 8.4 um from a tap.
 
 The contacts of axt_tap_1 are listed below. tests/test_layout.py counts them in the built GDS, because
 sign-off's drawn checks still pass when one of the two nsc is left out.

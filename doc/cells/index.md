@@ -12,8 +12,9 @@
 | [axt_fill_2](axt_fill_2.md) | Fill with rails, wells and the VMID strap, and no logic. | 2 | 2.502 | 0 | VGND VMID VNB VPB VPWR |
 | [axt_conb_1](axt_conb_1.md) | Tie cell that holds HI at level 2 and LO at level 0. | 4 | 5.005 | 4 | VGND VMID VNB VPB VPWR HI LO |
 | [axt_decapm_4](axt_decapm_4.md) | Decoupling capacitance on VMID with no logic. | 4 | 5.005 | 2 | VGND VMID VNB VPB VPWR |
-| [axt_ant_1](axt_ant_1.md) | Antenna diode with no logic. | 2 | 2.502 | not counted (/work/main/build/cells/axt_ant_1.spice:4: unknown device sky130_fd_pr__diode_pw2nd_05v5) | DIODE VGND VMID VNB VPB VPWR |
+| [axt_ant_1](axt_ant_1.md) | Antenna diode with no logic. | 2 | 2.502 | not counted (/work/wt/mul3r/build/cells/axt_ant_1.spice:4: unknown device sky130_fd_pr__diode_pw2nd_05v5) | DIODE VGND VMID VNB VPB VPWR |
 | [axt_spare_1](axt_spare_1.md) | Spare literal pair and dual-rail AND, every input tied inside. | 58 | 72.57 | 49 | VGND VMID VPWR NY PY Y YN |
 | [axt_park_1](axt_park_1.md) | Dual-rail park multiplexer: A/AN while SLEEP is low, P/PN while it is high. | 11 | 13.76 | 8 | A AN P PN SLEEP SLEEPN VGND VMID VNB VPB VPWR Y YN |
 | [axt_or2n_1](axt_or2n_1.md) | Dual-rail ternary OR and NOR of the pairs A/AN and B/BN. | 41 | 51.3 | 26 | A AN B BN VGND VMID VPWR Y YN |
 | [axt_cyc1_1](axt_cyc1_1.md) | Dual-rail ternary cycling function x (+) 1 of the pair A/AN, and its complement. | 25 | 31.28 | 20 | A AN VGND VMID VNB VPB VPWR Y YN |
+| [axt_mul3_1](axt_mul3_1.md) | Dual-rail ternary product mod 3 of the pairs A/AN and B/BN, with its complement. | 59 | 73.82 | 48 | A AN B BN VGND VMID VPWR Y YN |
