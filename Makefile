@@ -5,17 +5,19 @@ VENV    := build/venv/installed.stamp
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # CELL LIST
-# The cells are listed once, in signoff/axtern.toml. PYTHON3 reads them, because the venv may not exist yet.
+# Each cell is defined once, in cells/NAME/NAME.toml, and the library is every cell whose definition puts
+# it there. PYTHON3 reads them, because the venv may not exist yet.
 CELLS := $(shell $(PYTHON3) -m axtern.cells list)
 ifneq ($(.SHELLSTATUS),0)
-$(error cannot read the cell list from signoff/axtern.toml)
+$(error cannot read the cell list from the definitions in cells/)
 endif
+DEFINITIONS := $(wildcard cells/*/*.toml)
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all venv cells views macro commit-views test signoff clean
+.PHONY: all venv cells views macro definitions commit-views test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -32,7 +34,7 @@ $(VENV): pyproject.toml
 	touch $@
 
 # CELLS
-cells: views characterisation build/signoff/axtern.corners.toml macro
+cells: views characterisation build/signoff/axtern.corners.toml build/signoff/axtern.cells.toml macro
 
 views: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
@@ -51,7 +53,7 @@ build/gds/%.gds build/mag/%.mag build/mag/%.lef &: cells/$$*/$$*.tcl cells/templ
 		     echo "make: Magic failed to build $*; see build/$*.magic.log" >&2; exit 1; }
 	@echo "cells: $* drawn; log build/$*.magic.log"
 
-build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
+build/lef/%.lef: build/mag/%.lef cells/$$*/$$*.toml axtern/cells.py | $(VENV)
 	rm -f $@
 	$(PYTHON) -m axtern.cells lef $< $@
 
@@ -60,6 +62,16 @@ build/lef/%.lef: build/mag/%.lef axtern/cells.py | $(VENV)
 SPARE_PARTS := axt_tap_1 axt_conb_1 axt_nti_1 axt_pti_1 axt_and2n_1
 build/cells/axt_spare_1.spice: $(foreach part,$(SPARE_PARTS),cells/$(part)/$(part).sch cells/$(part)/$(part).sym)
 build/gds/axt_spare_1.gds: $(SPARE_PARTS:%=build/gds/%.gds)
+
+# DEFINITIONS
+# Sign-off's cell list and the README's cell table are written from the definitions. The table takes
+# each cell's sites from its committed LEF.
+build/signoff/axtern.cells.toml: $(DEFINITIONS) axtern/cells.py axtern/definition.py
+	$(PYTHON3) -m axtern.cells signoff --out $@
+
+definitions: build/signoff/axtern.cells.toml
+	cp build/signoff/axtern.cells.toml signoff/axtern.cells.toml
+	$(PYTHON3) -m axtern.cells readme
 
 # LEVELS
 build/signoff/axtern.corners.toml: tech/levels.toml axtern/levels.py | $(VENV)
@@ -114,10 +126,12 @@ clean-characterisation:
 
 # COMMITTED VIEWS
 # The committed copies are what users and the block read; sign-off's rebuilt check holds them equal.
-commit-views: $(LEFS) build/signoff/axtern.corners.toml
+commit-views: $(LEFS) build/signoff/axtern.corners.toml build/signoff/axtern.cells.toml
 	mkdir -p lef
 	cp $(LEFS) lef/
 	cp build/signoff/axtern.corners.toml signoff/axtern.corners.toml
+	cp build/signoff/axtern.cells.toml signoff/axtern.cells.toml
+	$(PYTHON3) -m axtern.cells readme
 
 # MACRO
 # The tiler writes the macro's netlists from the lane generator, and the leak bench reads axt8.spice.

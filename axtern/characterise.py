@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from axtern import bench, levels, liberty_reader, spice, tdpl
+from axtern import bench, definition, levels, liberty_reader, spice, tdpl
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "char"
@@ -80,38 +80,28 @@ class CellModel:
         return tdpl.evaluate(self.network, self.input_levels(assignment))
 
 
-NO_LOGIC = ("axt_tap_1", "axt_fill_1", "axt_fill_2", "axt_decapm_4")
-INPUT_ONLY = {"axt_ant_1": ("DIODE",)}      # pins with a capacitance and no arc
-FUNCTIONS = {                   # Liberty function of each output at full-swing inputs
-    "axt_nti_1": {"Y": "!A"},
-    "axt_pti_1": {"Y": "!A"},
-    "axt_tiem_1": {"TM": None},
-    "axt_and2n_1": {"Y": "A&B", "YN": "!(A&B)"},
-    "axt_park_1": {"Y": "(A&!SLEEP)|(P&SLEEP)", "YN": "!((A&!SLEEP)|(P&SLEEP))"},
-    "axt_mul3_1": {"Y": None, "YN": None},      # level 1 at A = B = 2, which no Liberty function holds
-    "axt_conb_1": {"HI": "1", "LO": "0"},
-    "axt_spare_1": {"NY": "1", "PY": "1", "Y": "0", "YN": "1"},
-    "axt_cyc1_1": {"Y": None, "YN": None},      # level 1 at A = 0, which no Liberty function carries
-    "axt_or2n_1": {"Y": "A|B", "YN": "!(A|B)"},
-}
-
-
-def cell_model(name):
-    """Return the characterisation model of a cell, its output levels from the evaluator."""
-    if name in NO_LOGIC:
+def cell_model(name, cells=definition.CELLS):
+    """Return the characterisation model of a cell from its definition, its output levels from the evaluator."""
+    try:
+        defined = definition.cell(name, cells)
+    except definition.DefinitionError as error:
+        raise CharacteriseError(f"no characterisation data for {name}: {error}") from None
+    if defined.kind in definition.WITHOUT_PINS:
         return CellModel(name)
-    if name in INPUT_ONLY:
-        return CellModel(name, INPUT_ONLY[name])
-    if name not in FUNCTIONS or name not in tdpl.CELLS:
-        raise CharacteriseError(f"no characterisation data for {name}; known: "
-                                f"{', '.join(NO_LOGIC + tuple(INPUT_ONLY) + tuple(FUNCTIONS))}")
-    reference = tdpl.cell(name)
+    if defined.kind == "antenna":
+        return CellModel(name, defined.inputs)      # pins with a capacitance and no arc
+
+    try:
+        reference = tdpl.cell(name)
+    except tdpl.EvaluationError as error:
+        raise CharacteriseError(f"{name}: {error}") from None
     network = reference.network
-    if set(FUNCTIONS[name]) != set(network.outputs):
-        raise CharacteriseError(f"{name}: Liberty functions for {sorted(FUNCTIONS[name])}, "
-                                f"but the evaluator's outputs are {sorted(network.outputs)}")
+    functions = {pin.name: pin.liberty for pin in defined.outputs}
+    if set(functions) != set(network.outputs):
+        raise CharacteriseError(f"{name}: the definition's outputs are {sorted(functions)}, "
+                                f"but the evaluator's are {sorted(network.outputs)}")
     complements = {pin: partner for pin, partner in network.complements.items() if pin not in reference.inputs}
-    return CellModel(name, tuple(reference.inputs), dict(FUNCTIONS[name]), complements, network,
+    return CellModel(name, tuple(reference.inputs), functions, complements, network,
                      frozenset(network.binary_pins))
 
 

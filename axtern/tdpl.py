@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from axtern import definition
+
 LEVELS = (0, 1, 2)
 BINARY_LEVELS = (0, 2)
 THRESHOLDS = (0.5, 1.5)
@@ -662,20 +664,35 @@ SPARE = Network({
     "YN": (Branch(_SPARE_AND["YN"]),),
 })
 
-CELLS = {
-    "axt_nti_1": Cell("axt_nti_1", ("A",), NTI),
-    "axt_pti_1": Cell("axt_pti_1", ("A",), PTI),
-    "axt_tiem_1": Cell("axt_tiem_1", (), TIEM),
-    "axt_and2n_1": Cell("axt_and2n_1", ("A", "B"), AND2N, rails(("Y", "YN"))),
-    "axt_park_1": Cell("axt_park_1", ("A", "P", "SLEEP"), PARK, rails(("Y", "YN"))),
-    # Y/YN is declared a rail pair once the cell is drawn, because the chain bench then drives its
-    # extraction from links.toml.
-    "axt_mul3_1": Cell("axt_mul3_1", ("A", "B"), MUL3),
-    "axt_conb_1": Cell("axt_conb_1", (), CONB),
-    "axt_spare_1": Cell("axt_spare_1", (), SPARE),
-    "axt_or2n_1": Cell("axt_or2n_1", ("A", "B"), OR2N, rails(("Y", "YN"))),
-    "axt_cyc1_1": Cell("axt_cyc1_1", ("A",), CYC1, rails(("Y", "YN"))),
-}
+# The definitions in cells/ name their networks by these names.
+NETWORKS = {"NTI": NTI, "PTI": PTI, "TIEM": TIEM, "CONB": CONB, "AND2N": AND2N, "PARK": PARK, "MUL3": MUL3,
+            "SPARE": SPARE, "OR2N": OR2N, "CYC1": CYC1}
+
+
+def defined_cell(defined, networks=NETWORKS):
+    """The evaluator's cell for a definition, refused where the network's pins or pairs differ from it."""
+    where = f"cells/{defined.name}: function {defined.function}"
+    if defined.function not in networks:
+        raise EvaluationError(f"{where} is not a network of the evaluator; known: {', '.join(networks)}")
+    network = networks[defined.function]
+    inputs = {pin.name for pin in defined.pins if pin.direction == "input"}
+    outputs = {pin.name for pin in defined.outputs}
+    if set(network.outputs) != outputs:
+        raise EvaluationError(f"{where} has outputs {sorted(network.outputs)}, the definition {sorted(outputs)}")
+    if pins_of(network) != inputs:
+        raise EvaluationError(f"{where} has inputs {sorted(pins_of(network))}, the definition {sorted(inputs)}")
+    pairs = {(pin, partner) for pin, partner in network.complements.items() if pin in inputs}
+    declared = {(pin.name, pin.partner) for pin in defined.pins if pin.name in inputs and pin.partner}
+    if pairs != declared:
+        raise EvaluationError(f"{where} pairs {sorted(pairs)}, the definition {sorted(declared)}")
+
+    # A cell outside the library has no extracted netlist for the chain bench to drive, so its outputs
+    # become a rail pair when it joins.
+    output_rails = rails(*defined.output_pairs) if defined.library else {}
+    return Cell(defined.name, defined.inputs, network, output_rails)
+
+
+CELLS = {name: defined_cell(defined) for name, defined in definition.definitions().items() if defined.function}
 
 
 def cell(name):

@@ -165,8 +165,9 @@ def test_make_block_refuses_missing_liberty(tmp_path):
     copy.mkdir()
     shutil.copy(ROOT / "Makefile", copy)
     shutil.copytree(ROOT / "axtern", copy / "axtern", ignore=shutil.ignore_patterns("__pycache__"))
-    for path in ("signoff/axtern.toml", "tech/levels.toml"):
-        (copy / path).parent.mkdir(exist_ok=True)
+    definitions = [path.relative_to(ROOT) for path in (ROOT / "cells").glob("*/*.toml")]
+    for path in ("signoff/axtern.toml", "tech/levels.toml", *definitions):
+        (copy / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / path, copy / path)
     kept = ["build/venv/installed.stamp"] + [f"build/gds/{name}.gds" for name in cells.library_cells()]
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
@@ -179,7 +180,7 @@ def test_make_block_refuses_missing_liberty(tmp_path):
     assert run.returncode != 0
     assert "absent.lib is missing" in run.stderr
     assert not (tmp_path / "block").exists()
-    assert sorted(path.name for path in copy.iterdir()) == ["Makefile", "axtern", "signoff", "tech"]
+    assert sorted(path.name for path in copy.iterdir()) == ["Makefile", "axtern", "cells", "signoff", "tech"]
 
 
 def test_vmid_refuses_block_without_supply_stripes(tmp_path):

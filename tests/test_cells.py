@@ -46,18 +46,41 @@ def test_30_sites_with_own_taps(tmp_path):
     assert finish("axt_wide_30", tmp_path, own_taps=True).sites == 30
 
 
-def test_listed_wide_cell_takes_its_own_taps(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(cells, "OWN_TAPS", ("axt_wide_30",))
+def define(folder, name, text='kind = "fill"\ndescription = "A cell."\n'):
+    (folder / name).mkdir(parents=True)
+    (folder / name / f"{name}.toml").write_text(text)
+    return folder
+
+
+def test_wide_cell_with_own_taps_in_its_definition(tmp_path, capsys):
+    definitions = define(tmp_path / "cells", "axt_wide_30", 'kind = "fill"\ndescription = "A cell."\nown_taps = true\n')
     gds = write_gds(tmp_path / "gds" / "axt_wide_30.gds", "axt_wide_30")
     out = tmp_path / "axt_wide_30.lef"
-    assert cells.main(["lef", str(CASES / "axt_wide_30.lef"), str(out), "--gds", str(gds)]) == 0
+    assert cells.main(["lef", str(CASES / "axt_wide_30.lef"), str(out), "--gds", str(gds),
+                       "--cells", str(definitions)]) == 0
     assert "30 sites" in capsys.readouterr().out
 
 
-def test_unlisted_wide_cell_refused_by_the_command(tmp_path, capsys):
-    assert cells.main(["lef", str(CASES / "axt_wide_30.lef"), str(tmp_path / "axt_wide_30.lef")]) == 1
+def test_wide_cell_without_own_taps_refused_by_the_command(tmp_path, capsys):
+    definitions = define(tmp_path / "cells", "axt_wide_30")
+    out = tmp_path / "out" / "axt_wide_30.lef"
+    assert cells.main(["lef", str(CASES / "axt_wide_30.lef"), str(out), "--cells", str(definitions)]) == 1
     assert "past the 29-site limit" in capsys.readouterr().err
-    assert list(tmp_path.iterdir()) == []
+    assert not out.parent.exists()
+
+
+@pytest.mark.parametrize("text", [None, "own_taps = \n"])
+def test_cell_with_a_missing_or_garbled_definition_refused_by_the_command(text, tmp_path, capsys):
+    definitions = tmp_path / "cells"
+    definitions.mkdir()
+    if text is not None:
+        define(definitions, "axt_wide_29", text)
+    gds = write_gds(tmp_path / "gds" / "axt_wide_29.gds", "axt_wide_29")
+    out = tmp_path / "out" / "axt_wide_29.lef"
+    assert cells.main(["lef", str(CASES / "axt_wide_29.lef"), str(out), "--gds", str(gds),
+                       "--cells", str(definitions)]) == 1
+    assert "axt_wide_29.toml: " in capsys.readouterr().err
+    assert not out.parent.exists()
 
 
 def test_width_off_the_site_grid(tmp_path):
@@ -178,15 +201,24 @@ def test_output_that_is_a_folder(tmp_path):
 
 
 # COMMAND LINE
-def run_lef(raw, out, capsys, gds=None):
-    code = cells.main(["lef", str(raw), str(out)] + (["--gds", str(gds)] if gds else []))
+@pytest.fixture(scope="module")
+def case_cells(tmp_path_factory):
+    """A plain definition for each case cell, because the LEF step reads own_taps from it."""
+    folder = tmp_path_factory.mktemp("cells")
+    for name in sorted({path.stem for path in CASES.glob("*.lef")} | {"axt_tap_1"}):
+        define(folder, name)
+    return folder
+
+
+def run_lef(raw, out, capsys, case_cells, gds=None):
+    code = cells.main(["lef", str(raw), str(out), "--cells", str(case_cells)] + (["--gds", str(gds)] if gds else []))
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
 
-def test_command_writes_a_good_lef(tmp_path, capsys):
+def test_command_writes_a_good_lef(tmp_path, capsys, case_cells):
     gds = write_gds(tmp_path / "gds" / "axt_wide_29.gds", "axt_wide_29")
-    code, out, err = run_lef(CASES / "axt_wide_29.lef", tmp_path / "axt_wide_29.lef", capsys, gds)
+    code, out, err = run_lef(CASES / "axt_wide_29.lef", tmp_path / "axt_wide_29.lef", capsys, case_cells, gds)
     assert (code, out, err) == (0, "axt_wide_29: 29 sites, 13.34 x 2.72 um\n", "")
 
 
@@ -199,33 +231,34 @@ def test_command_writes_a_good_lef(tmp_path, capsys):
     ("axt_huge", "axt_huge"),
     ("axt_garbled", "axt_garbled"),
 ])
-def test_command_refuses_in_one_line(raw, out_name, tmp_path, capsys):
-    code, out, err = run_lef(CASES / f"{raw}.lef", tmp_path / f"{out_name}.lef", capsys)
+def test_command_refuses_in_one_line(raw, out_name, tmp_path, capsys, case_cells):
+    code, out, err = run_lef(CASES / f"{raw}.lef", tmp_path / f"{out_name}.lef", capsys, case_cells)
     assert code == 1 and out == ""
     assert len(err.splitlines()) == 1 and err.startswith("axtern.cells: ")
     assert list(tmp_path.iterdir()) == []
 
 
-def test_command_refuses_a_folder_as_output(tmp_path, capsys):
+def test_command_refuses_a_folder_as_output(tmp_path, capsys, case_cells):
     (tmp_path / "axt_wide_29.lef").mkdir()
     gds = write_gds(tmp_path / "gds" / "axt_wide_29.gds", "axt_wide_29")
-    code, out, err = run_lef(CASES / "axt_wide_29.lef", tmp_path / "axt_wide_29.lef", capsys, gds)
+    code, out, err = run_lef(CASES / "axt_wide_29.lef", tmp_path / "axt_wide_29.lef", capsys, case_cells, gds)
     assert code == 1 and len(err.splitlines()) == 1
     assert list((tmp_path / "axt_wide_29.lef").iterdir()) == []
 
 
-def test_command_refuses_a_folder_as_input(tmp_path, capsys):
-    code, out, err = run_lef(tmp_path, tmp_path / "axt_wide_29.lef", capsys)
+def test_command_refuses_a_folder_as_input(tmp_path, capsys, case_cells):
+    code, out, err = run_lef(tmp_path, tmp_path / "axt_wide_29.lef", capsys, case_cells)
     assert code == 1 and err == f"axtern.cells: {tmp_path}: is a folder, not a LEF\n"
     assert list(tmp_path.iterdir()) == []
 
 
-def test_module_gives_no_traceback(tmp_path):
+def test_module_gives_no_traceback(tmp_path, case_cells):
     result = subprocess.run(
-        [sys.executable, "-m", "axtern.cells", "lef", str(CASES / "axt_huge.lef"), str(tmp_path / "axt_huge.lef")],
+        [sys.executable, "-m", "axtern.cells", "lef", str(CASES / "axt_huge.lef"), str(tmp_path / "axt_huge.lef"),
+         "--cells", str(case_cells)],
         capture_output=True, text=True, timeout=60, cwd=ROOT,
     )
-    assert result.returncode == 1
+    assert result.returncode == 1 and "unreadable SIZE" in result.stderr
     assert result.stderr.startswith("axtern.cells: ") and len(result.stderr.splitlines()) == 1
     assert list(tmp_path.iterdir()) == []
 
@@ -239,35 +272,34 @@ def test_bad_arguments_in_one_line(capsys):
 
 
 # CELL LIST
-def write_config(tmp_path, text):
-    config = tmp_path / "axtern.toml"
-    config.write_text(text)
-    return config
-
-
 def test_cell_list_of_the_library():
     names = cells.library_cells()
     assert {"axt_tap_1", "axt_nti_1", "axt_tiem_1"} <= set(names)
+    assert names == sorted(names)
     for name in names:
         assert (ROOT / "cells" / name / f"{name}.tcl").is_file()
 
 
+def test_cell_list_leaves_out_a_cell_outside_the_library(tmp_path):
+    define(tmp_path, "axt_tap_1")
+    define(tmp_path, "axt_new_1", 'kind = "fill"\ndescription = "A cell."\nlibrary = false\n')
+    assert cells.library_cells(tmp_path) == ["axt_tap_1"]
+
+
 @pytest.mark.parametrize("text, message", [
-    ('[library]\ncells = ["axt_tap_1", "axt_tap_1"]\n', "names a cell twice"),
-    ('[library]\ncells = []\n', "is not a list of cell names"),
-    ('[library]\ncells = "axt_tap_1"\n', "is not a list of cell names"),
-    ('library = 3\n', "is not a list of cell names"),
-    ('[library]\ncells = ["../axt_tap_1"]\n', "holds '../axt_tap_1', not a cell name"),
-    ('[library\ncells = ["axt_tap_1"]\n', "unreadable"),
+    ('kind = "tap"\n', "description must be one line"),
+    ('kind = "nokind"\ndescription = "A cell."\n', "kind 'nokind' is not one of"),
+    ('[kind\n', "unreadable"),
 ])
-def test_bad_cell_list_refused(text, message, tmp_path):
+def test_bad_definition_refused_by_the_list(text, message, tmp_path):
+    define(tmp_path, "axt_tap_1", text)
     with pytest.raises(cells.CellError, match=message):
-        cells.library_cells(write_config(tmp_path, text))
+        cells.library_cells(tmp_path)
 
 
-def test_missing_cell_list_refused(tmp_path, capsys):
-    assert cells.main(["list", "--config", str(tmp_path / "absent.toml")]) == 1
-    assert "absent.toml: unreadable" in capsys.readouterr().err
+def test_missing_definitions_refused(tmp_path, capsys):
+    assert cells.main(["list", "--cells", str(tmp_path / "absent")]) == 1
+    assert "absent: no cells folder" in capsys.readouterr().err
 
 
 def test_makefile_reads_the_cell_list():
@@ -276,25 +308,25 @@ def test_makefile_reads_the_cell_list():
     assert result.returncode == 0, result.stderr
     for name in cells.library_cells():
         assert f"AXT_CELL_SCRIPT=cells/{name}/{name}.tcl" in result.stdout
+    assert "AXT_CELL_SCRIPT=cells/axt_mul3_1/axt_mul3_1.tcl" not in result.stdout
 
 
-def test_makefile_stops_on_a_garbled_cell_list(tmp_path):
+def test_makefile_stops_on_a_garbled_definition(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path)
     shutil.copytree(ROOT / "axtern", tmp_path / "axtern")
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "axtern.toml").write_text('[library\ncells = ["axt_tap_1"]\n')
+    define(tmp_path / "cells", "axt_tap_1", '[kind\ndescription = "A tap."\n')
 
     result = subprocess.run(["make", "-n", "views"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
                             env=MAKE_ENV)
     assert result.returncode != 0
-    assert "cannot read the cell list from signoff/axtern.toml" in result.stderr
+    assert "cannot read the cell list from the definitions in cells/" in result.stderr
     assert result.stdout == ""
 
 
 # COMMITTED VIEWS
 def test_committed_lefs_are_the_library():
     names = cells.library_cells()
-    assert set(cells.OWN_TAPS) <= set(names)
+    assert {"axt_or2n_1", "axt_spare_1"} <= {name for name in names if cells.has_own_taps(name)}
     assert sorted(path.stem for path in (ROOT / "lef").glob("*.lef")) == sorted(names)
     for name in names:
         lef = ROOT / "lef" / f"{name}.lef"
@@ -302,7 +334,7 @@ def test_committed_lefs_are_the_library():
         assert text.splitlines()[0] == f"# Generated by `make cells` from {cells.cell_sources(name)}; do not edit."
         macro = cells.read_macro(text, str(lef))
         assert macro.name == name
-        cells.check_row_cell(macro, name in cells.OWN_TAPS)
+        cells.check_row_cell(macro, cells.has_own_taps(name))
 
 
 # VIA1 CUTS AS OBSTRUCTIONS
@@ -415,25 +447,25 @@ def test_cut_that_is_not_a_rectangle_refused(points, tmp_path):
     refused_cuts(tmp_path, gds, r"via1 cut at \(0.200, 0.400\) in axt_cuts_1 is not a rectangle")
 
 
-def test_command_reads_the_gds_beside_the_magic_folder(tmp_path, capsys):
+def test_command_reads_the_gds_beside_the_magic_folder(tmp_path, capsys, case_cells):
     raw = tmp_path / "mag" / "axt_cuts_1.lef"
     raw.parent.mkdir()
     raw.write_text((CASES / "axt_cuts_1.lef").read_text())
     write_gds(tmp_path / "gds" / "axt_cuts_1.gds", "axt_cuts_1", cuts=[(0.235, 0.475, 0.385, 0.625)])
     out = tmp_path / "lef" / "axt_cuts_1.lef"
-    code, printed, err = run_lef(raw, out, capsys)
+    code, printed, err = run_lef(raw, out, capsys, case_cells)
     assert (code, printed, err) == (0, "axt_cuts_1: 3 sites, 1.38 x 2.72 um\n", "")
     assert obstruction_lines(out)[-2:] == ["LAYER via ;", "RECT 0.235 0.475 0.385 0.625 ;"]
 
 
 @pytest.mark.parametrize("content", [None, b"not a GDS\n"])
-def test_command_refuses_a_missing_or_garbled_gds_in_one_line(content, tmp_path, capfd):
+def test_command_refuses_a_missing_or_garbled_gds_in_one_line(content, tmp_path, capfd, case_cells):
     gds = tmp_path / "axt_cuts_1.gds"
     if content is not None:
         gds.write_bytes(content)
     out = tmp_path / "lef" / "axt_cuts_1.lef"
-    code = cells.main(["lef", str(CASES / "axt_cuts_1.lef"), str(out), "--gds", str(gds)])
+    code = cells.main(["lef", str(CASES / "axt_cuts_1.lef"), str(out), "--gds", str(gds), "--cells", str(case_cells)])
     captured = capfd.readouterr()
-    assert code == 1 and captured.out == ""
+    assert code == 1 and captured.out == "" and "axt_cuts_1.gds: " in captured.err
     assert len(captured.err.splitlines()) == 1 and captured.err.startswith("axtern.cells: ")
     assert not out.parent.exists()

@@ -62,7 +62,7 @@ def test_bad_links_refused(tmp_path, text, message):
 
 
 def test_dual_rail_cell_without_link_refused(tmp_path):
-    with pytest.raises(chain.ChainError, match="no link drives axt_or2n_1, axt_cyc1_1$"):
+    with pytest.raises(chain.ChainError, match="no link drives axt_cyc1_1, axt_or2n_1$"):
         chain.read_links(write_links(tmp_path, LINK + PARK_LINK))
     links = chain.read_links(write_links(tmp_path, LINK + PARK_LINK + LINK.replace('driven = "axt_and2n_1"',
                              'driven = "axt_or2n_1"') + LINK.replace('driven = "axt_and2n_1"', 'driven = "axt_cyc1_1"')))

@@ -124,14 +124,17 @@ def test_nti_page_holds_its_level_one_current():
     assert 30 < float(row.split("|")[2]) < 45
 
 
-def test_cell_added_to_the_list_without_a_lef_fails_and_writes_nothing(tmp_path, capsys):
-    config = tmp_path / "axtern.toml"
-    text = (ROOT / "signoff" / "axtern.toml").read_text()
-    config.write_text(text.replace('cells = ["axt_tap_1",', 'cells = ["axt_new_1", "axt_tap_1",', 1))
+def test_cell_added_without_a_lef_fails_and_writes_nothing(tmp_path, capsys):
+    root = tmp_path / "tree"
+    for folder in ("lef", "lib", "cells"):
+        shutil.copytree(ROOT / folder, root / folder)
+    # The name sorts first, so that the cell is reached before any build output is read.
+    (root / "cells" / "axt_aaa_1").mkdir()
+    (root / "cells" / "axt_aaa_1" / "axt_aaa_1.toml").write_text('kind = "fill"\ndescription = "A new fill."\n')
     out = tmp_path / "sheets"
-    code = datasheet.main(["--out", str(out), "--config", str(config)])
+    code = datasheet.main(["--out", str(out), "--root", str(root)])
     error = capsys.readouterr().err
-    assert code == 1 and "axt_new_1" in error and len(error.strip().splitlines()) == 1
+    assert code == 1 and "axt_aaa_1" in error and len(error.strip().splitlines()) == 1
     assert not out.exists()
 
 

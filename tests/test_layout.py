@@ -271,6 +271,8 @@ def test_refused_lef_leaves_no_view(tmp_path):
     for view in (raw, stale):
         view.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "tests" / "cases" / "lef" / "axt_wide_30.lef", raw)
+    (tree / "cells" / "axt_wide_30").mkdir()
+    (tree / "cells" / "axt_wide_30" / "axt_wide_30.toml").write_text('kind = "fill"\ndescription = "A wide cell."\n')
     stale.write_text("earlier build\n")
     os.utime(stale, (1e9, 1e9))
 

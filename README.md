@@ -29,6 +29,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | command | what it does | state |
 |---|---|---|
 | `make cells CORNERS="tt ss"` | netlists each cell's xschem schematic, draws it with Magic, writes GDS and LEF, extracts it with `signoff extract`, characterises it at each corner into build/lib, and writes Verilog with specify delays from the Liberty file; a line is printed as each cell is drawn, extracted and characterised, with its log | built |
+| `make definitions` | writes sign-off's cell list (signoff/axtern.cells.toml) and the README's cell table from the cell definitions | built |
 | `make block` | OpenROAD-flow-scripts places and routes block/axt_block.v in sky130hd rows of axtern cells (doc/block.md) | built for a test netlist of every row cell; the lane netlist block/lane.v waits for the layout of axt_mul3_1 |
 | `make datasheet` | writes a page per cell and an index into build/datasheet, with the literals' DC transfer curves at each corner and a KLayout picture of each layout; `make commit-datasheet` copies them into doc/cells | built |
 | `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over every input vector, printed beside the evaluator and the Verilog model (doc/truth.md) | built for every cell with logic in the library; axt_mul3_1 has no layout, so no extracted netlist to run |
@@ -61,8 +62,8 @@ signoff/axtern.corners.toml, where they are committed. verilog/ holds three mode
 functional model with specify delays (CELL.v), a copy with the supply pins VPWR, VGND, VMID, VPB and VNB
 (CELL.pp.v), and a blackbox whose supply pins are under USE_POWER_PINS (CELL.blackbox.v). The datasheets
 in doc/cells are committed too, after `make commit-datasheet`. Sign-off's rebuilt check holds the committed
-copies equal to the ones just built. The cell list is kept once, in signoff/axtern.toml ([library]
-cells), so adding a cell is its folder under cells/ and one entry there.
+copies equal to the ones just built. `make commit-views` also rewrites sign-off's cell list and the cell
+table below from the cell definitions.
 
 ## Using the cells
 
@@ -90,22 +91,66 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 
 ## Cells
 
-| cell | function | sites | state |
-|---|---|---|---|
-| axt_tap_1 | well and substrate tap | 1 | drawn checks pass; stated bench static_tap |
-| axt_nti_1 | negative ternary inverter, 0 1 2 to 2 0 0 | 7 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_nti passes |
-| axt_pti_1 | positive ternary inverter, 0 1 2 to 2 2 0, a diode-stack first stage and two inverters | 12 | drawn checks, logic, liberty, truth and the slow-edge row pass; worst-pair arcs under 'tool:' rows, arcs_pti passes |
-| axt_tiem_1 | VMID tie, TM at level 1 | 1 | drawn checks pass; truth_tiem stands in for logic |
-| axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B), one conducting path per output | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 26 transistors against the specification's 16 |
-| axt_mul3_1 | dual-rail product mod 3, Y = A B mod 3, YN = 2 - Y; A/AN is passed and B/BN drives literals only | 59 | placed but not routed, so not in the library and no drawn check or sign-off bench; schematic, symbol, Verilog and evaluator network; truth met on the schematic at tt and ss |
-| axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
-| axt_conb_1 | ties, HI at level 2 and LO at level 0 | 4 | drawn checks, logic, liberty and truth pass; the VPWR leakage row at ss 85 C passes and catches the fault tie_pullup_svt |
-| axt_decapm_4 | decap from VMID to VGND and from VPWR to VMID | 4 | drawn checks pass; stated bench decap; the block places it as fill |
-| axt_ant_1 | antenna diode on DIODE | 2 | drawn checks and liberty pass; stated bench antenna |
-| axt_spare_1 | spare NTI, PTI and dual-rail AND with every input tied through a conb inside, its own taps (doc/spare.md) | 58 | drawn checks, logic, liberty and truth pass; placed and routed in the block |
-| axt_park_1 | dual-rail park multiplexer, Y/YN = A/AN while SLEEP is low and P/PN while it is high (doc/park.md) | 11 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_park passes |
-| axt_or2n_1 | dual-rail OR/NOR, Y = max(A, B), YN = 2 - max(A, B), with its own taps and no well pins | 41 | drawn checks, logic, liberty, truth and routed pass; worst-pair arcs under 'tool:' rows, arcs_or2n passes |
-| axt_cyc1_1 | dual-rail cycling, Y = x (+) 1, YN = 2 - Y | 25 | drawn checks, liberty, truth and routed pass; logic and arcs under 'tool:' rows (level 1 at A = 0), truth_cyc1 and arcs_cyc1 stand in |
+Each cell is defined once, in cells/NAME/NAME.toml beside its schematic, symbol, layout script and Verilog
+model. The definition gives the cell's kind, its function by the evaluator's name for its network, its
+signal pins with their direction, complement partner and Liberty function, and a one-line description
+(doc/template.md lists the keys). The Makefile, the evaluator, the characteriser, sign-off's cell list
+in signoff/axtern.cells.toml, the datasheets and the table below are all read from the definitions.
+
+<!-- Generated by `make definitions` from cells/*/NAME.toml and lef/ (axtern/cells.py); do not edit. -->
+
+| cell | kind | description | inputs | outputs | sites | library |
+|---|---|---|---|---|---|---|
+| axt_and2n_1 | logic | Dual-rail ternary AND and NAND of the pairs A/AN and B/BN, Y = min(A, B) and YN = 2 - Y. | A AN B BN | Y YN | 29 | yes |
+| axt_ant_1 | antenna | Antenna diode on DIODE with no logic. | DIODE |  | 2 | yes |
+| axt_conb_1 | tie | Tie cell that holds HI at level 2 and LO at level 0. |  | HI LO | 4 | yes |
+| axt_cyc1_1 | logic | Dual-rail ternary cycling function x (+) 1 of the pair A/AN, and its complement. | A AN | Y YN | 25 | yes |
+| axt_decapm_4 | decap | Decoupling capacitance from VMID to VGND and from VPWR to VMID, with no logic. |  |  | 4 | yes |
+| axt_fill_1 | fill | Fill with rails, wells and the VMID strap, and no logic. |  |  | 1 | yes |
+| axt_fill_2 | fill | Fill with rails, wells and the VMID strap, and no logic. |  |  | 2 | yes |
+| axt_mul3_1 | logic | Dual-rail ternary product mod 3 of the pairs A/AN and B/BN, Y = A B mod 3 and YN = 2 - Y. | A AN B BN | Y YN | no LEF | not yet |
+| axt_nti_1 | logic | Negative ternary inverter with a binary output, 0 1 2 to 2 0 0. | A | Y | 7 | yes |
+| axt_or2n_1 | logic | Dual-rail ternary OR and NOR of the pairs A/AN and B/BN, Y = max(A, B) and YN = 2 - Y. | A AN B BN | Y YN | 41 | yes |
+| axt_park_1 | logic | Dual-rail park multiplexer, Y/YN = A/AN while SLEEP is low and P/PN while it is high. | A AN P PN SLEEP SLEEPN | Y YN | 11 | yes |
+| axt_pti_1 | logic | Positive ternary inverter with a binary output, 0 1 2 to 2 2 0. | A | Y | 12 | yes |
+| axt_spare_1 | logic | Spare NTI, PTI and dual-rail AND with every input tied inside. |  | NY PY Y YN | 58 | yes |
+| axt_tap_1 | tap | Well and substrate tap with no logic. |  |  | 1 | yes |
+| axt_tiem_1 | tie | Tie cell that holds TM at level 1. |  | TM | 1 | yes |
+
+<!-- End of the generated cell table. -->
+
+A new cell is its folder under cells/, definition included, after which `make definitions` rewrites
+sign-off's cell list and this table. A cell whose function is new to the evaluator needs its network in
+axtern/tdpl.py first. A cell stays out of the library while its definition holds `library = false`, as
+axt_mul3_1 does until its layout is routed. Its sign-off benches are added to signoff/axtern.toml as the
+cell needs them.
+
+The cells stand in sign-off as follows, and every check not met yet has its row in signoff/pending.
+
+- axt_and2n_1: drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n
+  passes. It has one conducting path per output and 26 transistors against the specification's 16.
+- axt_ant_1: drawn checks and liberty pass; stated bench antenna.
+- axt_conb_1: drawn checks, logic, liberty and truth pass. The VPWR leakage row at ss 85 C passes and
+  catches the fault tie_pullup_svt.
+- axt_cyc1_1: drawn checks, liberty, truth and routed pass; logic and arcs under 'tool:' rows (level 1 at
+  A = 0), where truth_cyc1 and arcs_cyc1 stand in.
+- axt_decapm_4: drawn checks pass; stated bench decap. The block places it as fill.
+- axt_fill_1, axt_fill_2: drawn checks pass.
+- axt_mul3_1: placed in 59 sites but not routed, so not in the library and with no drawn check or
+  sign-off bench. Its schematic, symbol, Verilog and evaluator network exist, and truth is met on the
+  schematic at tt and ss. A/AN is passed and B/BN drives literals only.
+- axt_nti_1: drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_nti
+  passes.
+- axt_or2n_1: drawn checks, logic, liberty, truth and routed pass; worst-pair arcs under 'tool:' rows,
+  arcs_or2n passes. It carries its own taps and has no well pins.
+- axt_park_1: drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_park
+  passes (doc/park.md).
+- axt_pti_1: drawn checks, logic, liberty, truth and the slow-edge row pass; worst-pair arcs under 'tool:'
+  rows, arcs_pti passes. It has a diode-stack first stage and two inverters.
+- axt_spare_1: drawn checks, logic, liberty and truth pass; placed and routed in the block. It carries its
+  own taps, and a conb inside ties every input (doc/spare.md).
+- axt_tap_1: drawn checks pass; stated bench static_tap.
+- axt_tiem_1: drawn checks pass; truth_tiem stands in for logic.
 
 ## Macro
 
@@ -123,7 +168,7 @@ prints.
 
 The project is signed off by `signoff`, a tool installed on the machine, which this project needs and does
 not contain. It is configured in signoff/axtern.toml, which includes the locked signoff/axtern.limits.toml
-and the generated signoff/axtern.corners.toml.
+and the generated signoff/axtern.corners.toml and signoff/axtern.cells.toml.
 
     signoff run signoff/axtern.toml
 

@@ -10,14 +10,6 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 
 | cell | inputs | Liberty | tt (nW) | ss (nW) |
 |---|---|---|---|---|
-| axt_tap_1 | none | `cell_leakage_power` | 0 | 0 |
-| axt_nti_1 | A=0 | `!A` | 0.0005038 | 0.01315 |
-| axt_nti_1 | A=1 | not written (level 1) | 65.4 | 27.45 |
-| axt_nti_1 | A=2 | `A` | 0.002171 | 0.002335 |
-| axt_tiem_1 | none | `cell_leakage_power` | 0 | 0 |
-| axt_pti_1 | A=0 | `!A` | 0.004156 | 0.008337 |
-| axt_pti_1 | A=1 | not written (level 1) | 1.288 | 1.673 |
-| axt_pti_1 | A=2 | `A` | 0.01099 | 0.01303 |
 | axt_and2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01355 | 0.03944 |
 | axt_and2n_1 | A=0 B=1 | not written (level 1) | 65.41 | 27.49 |
 | axt_and2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.0117 | 0.04458 |
@@ -27,14 +19,28 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_and2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.009805 | 0.01903 |
 | axt_and2n_1 | A=2 B=1 | not written (level 1) | 65.4 | 27.48 |
 | axt_and2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01088 | 0.03264 |
-| axt_fill_1 | none | `cell_leakage_power` | 0 | 0 |
-| axt_fill_2 | none | `cell_leakage_power` | 0 | 0 |
-| axt_conb_1 | none | `cell_leakage_power` | 0.004056 | 0.002746 |
-| axt_decapm_4 | none | `cell_leakage_power` | 2.498e-08 | 6.661e-08 |
 | axt_ant_1 | DIODE=0 | `!DIODE` | 0 | 0 |
 | axt_ant_1 | DIODE=1 | not written (level 1) | 0 | 0 |
 | axt_ant_1 | DIODE=2 | `DIODE` | 0 | 0 |
-| axt_spare_1 | none | `cell_leakage_power` | 0.02634 | 0.07052 |
+| axt_conb_1 | none | `cell_leakage_power` | 0.004056 | 0.002746 |
+| axt_cyc1_1 | A=0 | `!A&AN` | 0.005482 | 0.03301 |
+| axt_cyc1_1 | A=1 | not written (level 1) | 130.8 | 54.92 |
+| axt_cyc1_1 | A=2 | `A&!AN` | 0.01085 | 0.03597 |
+| axt_decapm_4 | none | `cell_leakage_power` | 2.498e-08 | 6.661e-08 |
+| axt_fill_1 | none | `cell_leakage_power` | 0 | 0 |
+| axt_fill_2 | none | `cell_leakage_power` | 0 | 0 |
+| axt_nti_1 | A=0 | `!A` | 0.0005038 | 0.01315 |
+| axt_nti_1 | A=1 | not written (level 1) | 65.4 | 27.45 |
+| axt_nti_1 | A=2 | `A` | 0.002171 | 0.002335 |
+| axt_or2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01088 | 0.03409 |
+| axt_or2n_1 | A=0 B=1 | not written (level 1) | 65.4 | 27.48 |
+| axt_or2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.009805 | 0.02082 |
+| axt_or2n_1 | A=1 B=0 | not written (level 1) | 65.4 | 27.49 |
+| axt_or2n_1 | A=1 B=1 | not written (level 1) | 130.8 | 54.93 |
+| axt_or2n_1 | A=1 B=2 | not written (level 1) | 65.4 | 27.47 |
+| axt_or2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.0117 | 0.04357 |
+| axt_or2n_1 | A=2 B=1 | not written (level 1) | 65.41 | 27.5 |
+| axt_or2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01355 | 0.04427 |
 | axt_park_1 | A=0 P=0 SLEEP=0 | `!A&!P&!SLEEP&AN&PN&SLEEPN` | 0.005338 | 0.008914 |
 | axt_park_1 | A=0 P=0 SLEEP=2 | `!A&!P&SLEEP&AN&PN&!SLEEPN` | 0.005338 | 0.008914 |
 | axt_park_1 | A=0 P=1 SLEEP=0 | not written (level 1) | 0.00268 | 0.01153 |
@@ -53,15 +59,9 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_park_1 | A=2 P=1 SLEEP=2 | not written (level 1) | 0.002681 | 0.01342 |
 | axt_park_1 | A=2 P=2 SLEEP=0 | `A&P&!SLEEP&!AN&!PN&SLEEPN` | 0.005338 | 0.008914 |
 | axt_park_1 | A=2 P=2 SLEEP=2 | `A&P&SLEEP&!AN&!PN&!SLEEPN` | 0.005338 | 0.008914 |
-| axt_or2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01088 | 0.03409 |
-| axt_or2n_1 | A=0 B=1 | not written (level 1) | 65.4 | 27.48 |
-| axt_or2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.009805 | 0.02082 |
-| axt_or2n_1 | A=1 B=0 | not written (level 1) | 65.4 | 27.49 |
-| axt_or2n_1 | A=1 B=1 | not written (level 1) | 130.8 | 54.93 |
-| axt_or2n_1 | A=1 B=2 | not written (level 1) | 65.4 | 27.47 |
-| axt_or2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.0117 | 0.04357 |
-| axt_or2n_1 | A=2 B=1 | not written (level 1) | 65.41 | 27.5 |
-| axt_or2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01355 | 0.04427 |
-| axt_cyc1_1 | A=0 | `!A&AN` | 0.005482 | 0.03301 |
-| axt_cyc1_1 | A=1 | not written (level 1) | 130.8 | 54.92 |
-| axt_cyc1_1 | A=2 | `A&!AN` | 0.01085 | 0.03597 |
+| axt_pti_1 | A=0 | `!A` | 0.004156 | 0.008337 |
+| axt_pti_1 | A=1 | not written (level 1) | 1.288 | 1.673 |
+| axt_pti_1 | A=2 | `A` | 0.01099 | 0.01303 |
+| axt_spare_1 | none | `cell_leakage_power` | 0.02634 | 0.07052 |
+| axt_tap_1 | none | `cell_leakage_power` | 0 | 0 |
+| axt_tiem_1 | none | `cell_leakage_power` | 0 | 0 |

@@ -790,8 +790,9 @@ We found no routing of the literal nets within this width, for these reasons:
 - A VMID contact reaches the strap through a met1 column that no pad mcon may come within 0.3 of, which
   is found only at the ends of a pass group beside a literal or the tap.
 
-The cell therefore stays out of `[library] cells`, and its LEF, extraction, characterisation, sign-off
-benches, planted fault and place in the block all wait for a routing.
+The cell therefore stays out of the library (its definition holds `library = false`), and its LEF,
+extraction, characterisation, sign-off benches, planted fault and place in the block all wait for a
+routing.
 
 Half of the cell is literal generators, and in the lane those of B serve a K that all eight lanes
 share. Generating K's four literals once for the macro, and X's in a literal cell of their own, would

@@ -7,10 +7,40 @@ and writes the .mag, GDS and LEF. Magic numbers the ports in the schematic's ord
 netlist agree. Cell scripts take row figures such as `$axt::row_height` and `$axt::strap_y` from the
 template rather than repeating them.
 
-The cells are listed once, in `[library] cells` of signoff/axtern.toml, which the Makefile and the tests
-read. A new cell is its folder cells/NAME/ (schematic, symbol, layout script and Verilog model) and one
-entry in that list. When Magic fails on a cell, `make` removes that cell's GDS, .mag and LEF and names
-its log (build/NAME.magic.log), so sign-off never sees an earlier layout.
+A new cell is its folder cells/NAME/, which holds the schematic, symbol, layout script, Verilog model and
+the definition NAME.toml. The Makefile, the evaluator, the characteriser, the datasheets and the tests
+take the library's cells from the definitions, and `make definitions` writes sign-off's cell list
+(signoff/axtern.cells.toml) and the README's cell table from them. Nothing else lists the cells. When
+Magic fails on a cell, `make` removes that cell's GDS, .mag and LEF and names its log
+(build/NAME.magic.log), so sign-off never sees an earlier layout.
+
+## Definition
+
+A definition is a short TOML file, read by axtern/definition.py:
+
+| key | value |
+|---|---|
+| kind | logic, tie, tap, fill, decap or antenna |
+| function | the evaluator's name for the cell's network in axtern/tdpl.py (NTI, AND2N, PARK), for logic and tie cells only |
+| description | one sentence, shown in the README and the datasheet |
+| pins | the signal pins, each with name, direction (input or output), partner and, for an output, liberty |
+| library | false while the cell is kept out of the library (default true) |
+| own_taps | true for a cell that carries its own taps and may be wider than 29 sites (default false) |
+
+A pin's partner always sits at 2 minus its level, and the two name each other. The independent inputs
+are the input pins in their order, less the second pin of each pair, with the first the most significant.
+The liberty entry is the output's Liberty function with every input at level 0 or 2. It is left out
+where an output can sit at level 1 at such inputs, as Y of axt_cyc1_1 does at A = 0. Supply pins are
+not listed, because they come from the layout. The evaluator refuses a definition whose pins or pairs
+differ from its network, and sign-off's legal input states follow from the input pairs.
+
+    kind = "logic"
+    function = "NTI"
+    description = "Negative ternary inverter with a binary output, 0 1 2 to 2 0 0."
+    pins = [
+        {name = "A", direction = "input"},
+        {name = "Y", direction = "output", liberty = "!A"},
+    ]
 
 ## Numbers
 
@@ -75,8 +105,8 @@ substrate's); the ports VPB and VPWR are shorted".
 
 axt_or2n_1 is such a cell, 41 sites wide. Its tap column (x = 10.62 to 11.08) holds the contacts of
 axt_tap_1, and the cell overrides `axt::hints` so that this column gets the tap's nsdm and psdm bands.
-Its schematic ties the pfet bodies to VPWR and the nfet bodies to VGND. The Makefile lists it in
-OWN_TAPS, which lets the LEF step pass its width, and axtern/liberty.py writes the VPB and VNB pg_pins
+Its schematic ties the pfet bodies to VPWR and the nfet bodies to VGND. Its definition sets `own_taps`,
+which lets the LEF step pass its width, and axtern/liberty.py writes the VPB and VNB pg_pins
 only for cells whose LEF has those pins.
 
 The contacts of axt_tap_1 are listed below. tests/test_layout.py counts them in the built GDS, because
