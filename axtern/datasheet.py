@@ -227,12 +227,14 @@ def gather(cell, root, corners, libraries, build):
     except (CellError, characterise.CharacteriseError) as error:
         raise DatasheetError(str(error)) from None
 
-    # The counter knows only MOSFETs, so a cell with a diode gets the reason on its page instead.
+    # The counter knows only MOSFETs, so a cell with a diode gets the reason on its page instead. The
+    # page names the netlist as build/cells, because the committed page must not depend on the checkout.
     try:
         transistors = count.count_file(build / "cells" / f"{cell}.spice", cell)
     except count.CountError as error:
-        transistors = f"not counted ({error})"
-        print(f"axtern.datasheet: {cell}: transistors not counted ({error})", file=sys.stderr)
+        reason = str(error).replace(f"{build}/", "build/")
+        transistors = f"not counted ({reason})"
+        print(f"axtern.datasheet: {cell}: transistors not counted ({reason})", file=sys.stderr)
 
     sheet = Sheet(cell, description(cell, root), macro.sites, macro.width, macro.height,
                   macro.width * macro.height, transistors, lef_pins(lef), model, list(corners))

@@ -166,7 +166,8 @@ def test_cell_the_counter_cannot_read_gets_the_reason_on_its_page(monkeypatch, c
     libraries = datasheet.liberty_cells(ROOT, ["tt"])
     sheet = datasheet.gather("axt_tap_1", ROOT, ["tt"], libraries, BUILD)
     page = datasheet.page_text(sheet)
-    assert "not counted (" in page and "unknown element d1" in page
+    assert "not counted (build/cells/axt_tap_1.spice:3: unknown element d1)" in page
+    assert str(ROOT) not in page
     assert "transistors not counted" in capsys.readouterr().err
 
 
