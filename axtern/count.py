@@ -7,6 +7,7 @@ from pathlib import Path
 
 TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
 PASSIVE = ("c", "r")  # elements of a netlist that hold no transistor
+DIODE = re.compile(r"^sky130_fd_pr__diode_\w+$", re.IGNORECASE)
 PARAMETER = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 MULTIPLIERS = ("m", "mult")
 
@@ -128,6 +129,8 @@ def count(subcircuits, cell, source="netlist", open_calls=()):
     for number, master, times in subcircuits[cell]:
         if TRANSISTOR.match(master):
             total += times
+        elif DIODE.match(master):
+            continue
         elif master in subcircuits:
             if master in open_calls or master == cell:
                 raise CountError(f"{source}:{number}: {master} calls itself")

@@ -24,6 +24,10 @@ def test_subcircuit_calls_are_followed():
     assert count.count_file(CASES / "subckt_call.spice", "buf") == 5
 
 
+def test_kit_diode_is_no_transistor():
+    assert count.count_file(CASES / "diode.spice", "clamp") == 1
+
+
 def test_multiplier_on_device_and_call():
     assert count.count_file(CASES / "multiplier.spice", "inv") == 3
     assert count.count_file(CASES / "multiplier.spice", "pair") == 6
@@ -31,7 +35,7 @@ def test_multiplier_on_device_and_call():
 
 @pytest.mark.parametrize("case, message", [
     ("garbled.spice", "parameter"),
-    ("unknown_device.spice", "unknown device sky130_fd_pr__diode_pw2nd_05v5"),
+    ("unknown_device.spice", "unknown device esd_clamp"),
     ("fraction.spice", "not a whole count"),
     ("no_ends.spice", "no .ends"),
 ])
