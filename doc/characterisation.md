@@ -299,6 +299,11 @@ energy is 47.6 fJ. The test stays in as a strict expected failure.
 
 ## Run time
 
+With axt_mul3_1 in the library, `time make -j3 cells` from a build/ without views or a venv took
+65 min 27 s wall and 115 min 50 s CPU, at a load average of 9 to 13 from other jobs. axt_mul3_1 has
+1176 runs a corner, the most after axt_park_1's 2352, and its tt and ss processes ran side by side near
+the end.
+
 The machine has 8 cores, shared with other jobs. With build/ emptied except for the venv, `time make
 -j2 cells` gave the figures below. Every run covers tt and ss, with netlists, layout and extraction
 included, and the last two rows built the first AND/NAND.

@@ -73,6 +73,17 @@ The bench itself was run once with `signoff sim` at tt and ss, 85 C, from a copy
 whose command adds `--leaf axt_mul3_1=build/cells/axt_mul3_1.spice`. It gave the figures above to the
 fourth digit, and `default_minus_lowest_nw = 0` at both corners.
 
+With axt_mul3_1 drawn, `signoff sim signoff/axtern.toml leak` ran the bench on the extracted cell at
+85 C and met the row sleep_default_lowest at tt and ss (`default_minus_lowest_nw = 0`):
+
+| corner | sleep, park 0 (nW) | sleep, park 1 (nW) | sleep, park 2 (nW) |
+|---|---|---|---|
+| tt | 1.016 | 7008 | 1.021 |
+| ss | 0.3867 | 594.9 | 0.3959 |
+
+Level 0 stays the lowest, by 5 pW at tt and 9 pW at ss. The level-1 figures are about half of those
+above from the schematic netlist. We have not looked into that difference.
+
 ## Hand check
 
 `benches/parking/by_cell.py` simulates each leaf cell alone at the pin levels it has in the sleeping
@@ -97,7 +108,6 @@ The sum is 1.2369 nW against the macro's 1.2373 nW. The same check at tt park le
 
 ## Not done
 
-- The sign-off leak bench needs build/extracted/axt_mul3_1.spice, which exists once axt_mul3_1 is
-  drawn. Until then it fails, and sleep_default_lowest stays in signoff/pending. None of the figures
-  above is from a sign-off run.
+- The results table above comes from the schematic netlist of mul3, not from a sign-off run; only the
+  second table is from the extracted cell.
 - axt8 is not drawn, so no figure here is from an extracted macro.

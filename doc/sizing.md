@@ -781,6 +781,10 @@ the extraction, beside the schematic's figures from the table above.
 | Y for B 1 -> 2 at A = 2 | 16.762 | 9.608 |
 | YN for B 0 -> 2 at A = 2 | 11.318 | 5.388 |
 
+`signoff sim signoff/axtern.toml truth_mul3 fall_mul3` gave the same figures on sign-off's own
+extraction, and met the rows mul3_vectors_wrong, mul3_swing_err_pct, mul3_static_ua and
+mul3_fall_to_1_ns.
+
 The slowest step is still Y for B 1 -> 2 at A = 2, now 16.76 ns, under the 20 ns bound by 3.2 ns. It
 grew by 7.2 ns from the schematic, almost twice the AND/NAND's 3.8 ns. The literal nets of mul3 run
 across most of the cell's 27 um on their tracks (see Floor plan), which adds their wiring to the load
