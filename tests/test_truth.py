@@ -380,7 +380,7 @@ def test_rail_gated_partner_past_the_static_bound(tmp_path):
 
 
 # MUL3 SCHEMATIC
-# axt_mul3_1 is not drawn, so its schematic stands in until sign-off can run truth_mul3 on the extraction.
+# Sign-off runs truth_mul3 on the extraction; the schematic keeps the figures that doc/sizing.md gives for it.
 
 def test_mul3_schematic_meets_the_truth_rows(tmp_path):
     subprocess.run([ROOT / "scripts" / "netlist.sh", "axt_mul3_1", tmp_path], check=True,

@@ -824,9 +824,9 @@ each of the six nets that they drive has one track from its literal to the far e
 
 A gate reaches its track through a met1 stem from its pad, straight to a via on the two met2 tracks
 beside the strap and otherwise to a via at y = 0.55 or 2.17, from which a via2 rises to met3 or a met2
-jog runs to the rail. No drop crosses another net's track, which is what blocked the earlier
-placement: with met1 and met2 only, a drop to the tracks beside the rails cut the track next to it,
-and no order of the blocks then left enough tracks past the busiest boundary.
+jog runs to the rail. No drop crosses another net's track. The earlier placement had met1 and met2
+only, and its busiest boundary between blocks carried at least seven nets. met3 adds the two tracks
+that take nb and pb, and the three literal blocks at one end feed every pass group from the same side.
 
 - Each pass group has A (AN in the YN group) at both ends, on the p-row at one and the n-row at the
   other. The p side runs on li over the p-row to the gate next to the output strip, crosses to the
@@ -837,8 +837,8 @@ and no order of the blocks then left enough tracks past the busiest boundary.
   pins Y and YN are on the pull groups' strips.
 - VMID reaches the strap through a met2 spine at the cell's left end, and elsewhere through a via
   placed on the strap beside the contact, so that every track passes the ends of the pass groups.
-- In each pull group the output strip passes between two pads 0.24 um apart. One of them is moved
-  0.20 um off its gate, and the strip steps 0.10 um aside between the pads.
+- In each pull group the output strip passes between two pads, each 0.24 um from it. One of them is
+  moved 0.20 um off its gate, and the strip steps 0.10 um aside between the pads.
 
 The tap column no longer sits at the centre (doc/template.md, Taps). met3 stays in the two bands that
 doc/template.md gives, which the LEF step checks.

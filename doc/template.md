@@ -98,7 +98,7 @@ substrate's); the ports VPB and VPWR are shorted".
 
 axt_or2n_1 is such a cell, 41 sites wide. Its tap column (x = 10.62 to 11.08) holds the contacts of
 axt_tap_1, and the cell overrides `axt::hints` so that this column gets the tap's nsdm and psdm bands.
-Its schematic ties the pfet bodies to VPWR and the nfet bodies to VGND. The Makefile lists it in
+Its schematic ties the pfet bodies to VPWR and the nfet bodies to VGND. axtern/cells.py lists it in
 OWN_TAPS, which lets the LEF step pass its width, and axtern/liberty.py writes the VPB and VNB pg_pins
 only for cells whose LEF has those pins.
 
