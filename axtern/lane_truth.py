@@ -15,6 +15,7 @@ LANE = "axt_lane"
 PARK = "axt_park_1"
 PRODUCT = "axt_mul3_1"
 SUPPLY_PINS = ("VGND", "VMID", "VNB", "VPB", "VPWR")
+BODY_PINS = ("VNB", "VPB")      # absent from a cell with taps of its own, such as axt_mul3_1
 VECTORS_PER_DECK = 6
 PORTS = ("K", "KN", "X", "XN", "PARK", "PARKN", "SLEEP", "SLEEPN", *SUPPLY_PINS, "Y", "YN")
 
@@ -74,7 +75,7 @@ def lane_netlist(netlists, product=PRODUCT):
         ports = spice.subckt_ports(netlists[master], master, master)
         nets = {**{pin: pin for pin in SUPPLY_PINS}, **pins}
         unknown = [port for port in ports if port not in nets]
-        unused = [pin for pin in nets if pin not in ports]
+        unused = [pin for pin in nets if pin not in ports and pin not in BODY_PINS]
         if unknown or unused:
             raise LaneTruthError(f"{master}: ports {ports} do not match the lane's wiring "
                                  f"(unwired {unknown}, absent {unused})")

@@ -62,6 +62,21 @@ def test_lane_netlist_refuses_ports_it_cannot_wire():
         lane_truth.lane_netlist(netlists, STAND_IN)
 
 
+def test_lane_netlist_takes_a_product_with_its_own_taps():
+    own_taps = [port for port in PRODUCT_PORTS if port not in ("VNB", "VPB")]
+    netlists = {"axt_park_1": subckt("axt_park_1", PARK_PORTS), STAND_IN: subckt(STAND_IN, own_taps)}
+    text = lane_truth.lane_netlist(netlists, STAND_IN)
+    product = next(line.split() for line in text.splitlines() if line.startswith("xproduct"))
+    assert dict(zip(own_taps, product[1:-1]))["VPWR"] == "VPWR" and "VPB" not in product
+
+
+def test_lane_netlist_refuses_a_missing_supply():
+    netlists = {"axt_park_1": subckt("axt_park_1", PARK_PORTS),
+                STAND_IN: subckt(STAND_IN, [port for port in PRODUCT_PORTS if port != "VMID"])}
+    with pytest.raises(lane_truth.LaneTruthError, match=r"absent \['VMID'\]"):
+        lane_truth.lane_netlist(netlists, STAND_IN)
+
+
 def test_lane_netlist_needs_both_cells():
     with pytest.raises(lane_truth.LaneTruthError, match="no netlist given for axt_and2n_1"):
         lane_truth.lane_netlist({"axt_park_1": subckt("axt_park_1", PARK_PORTS)}, STAND_IN)

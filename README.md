@@ -33,7 +33,7 @@ Python venv in build/venv (pytest and gdstk come from PyPI).
 | `make datasheet` | writes a page per cell and an index into build/datasheet, with the literals' DC transfer curves at each corner and a KLayout picture of each layout; `make commit-datasheet` copies them into doc/cells | built |
 | `python -m axtern.truth CELL --corner ss` | ngspice on the extracted cell over every input vector, printed beside the evaluator and the Verilog model (doc/truth.md) | built for every cell with logic in the library |
 | `python -m axtern.lane --lanes 8 --spares 2 --decaps 4 --tie-park 0 --out block/lane.v` | writes the structural lane netlist, with PARK/PARKN tied to level 0 as the block's top, that `make block BLOCK_NETLIST=block/lane.v` places and routes (doc/block.md) | built; `make block` has not been run on it |
-| `python -m axtern.lane_truth --corner ss` | ngspice on one lane of extracted cells (two park cells and mul3) over every K, X and park level, awake and asleep, beside the evaluator and the Verilog models (doc/block.md) | built; run with mul3's schematic standing in, not yet on the extracted mul3 |
+| `python -m axtern.lane_truth --corner ss` | ngspice on one lane of extracted cells (two park cells and mul3) over every K, X and park level, awake and asleep, beside the evaluator and the Verilog models (doc/block.md) | built; run on the extracted mul3 at tt and ss with no wrong vector |
 | `make block-timing` | OpenSTA reads the routed block with the Liberty of tt and ss and the flow's SPEF, and reports the worst path at each corner | built |
 | `python -m axtern.tile --lanes 8 --spares 2 --out build/axt8` | writes the macro's Verilog (axt8.v) and its SPICE netlist for LVS (axt8.spice) from the lane generator, with PARK/PARKN as a port | netlists built; the Magic drawing (axt8.mag) and its LEF are not |
 | `python -m axtern.leak build/axt8 --park 0 --temp 85` | DC operating points of the macro netlist over the raw inputs X and K, asleep and awake, and the current drawn from VPWR, VMID and VGND at the worst sleep point (doc/parking.md) | built; runs on the tiler's axt8.spice over the extracted leaf cells until axt8 is drawn |
@@ -97,7 +97,7 @@ junction while VPWR is down. VPWR comes up first and VMID is enabled from VPWR g
 | axt_pti_1 | positive ternary inverter, 0 1 2 to 2 2 0, a diode-stack first stage and two inverters | 12 | drawn checks, logic, liberty, truth and the slow-edge row pass; worst-pair arcs under 'tool:' rows, arcs_pti passes |
 | axt_tiem_1 | VMID tie, TM at level 1 | 1 | drawn checks pass; truth_tiem stands in for logic |
 | axt_and2n_1 | dual-rail AND/NAND, Y = min(A, B), YN = 2 - min(A, B), one conducting path per output | 29 | drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_and2n passes; 26 transistors against the specification's 16 |
-| axt_mul3_1 | dual-rail product mod 3, Y = A B mod 3, YN = 2 - Y; A/AN is passed and B/BN drives literals only; its own taps and met3 inside (doc/sizing.md) | 59 | drawn checks pass; truth, chain (from and2n, park and mul3) and the 2 -> 1 edge row met on the extraction in direct runs; not in the routed block, whose router could not reach Y and YN (doc/sizing.md) |
+| axt_mul3_1 | dual-rail product mod 3, Y = A B mod 3, YN = 2 - Y; A/AN is passed and B/BN drives literals only; its own taps and met3 inside (doc/sizing.md) | 59 | drawn checks pass; truth, static, chain (from and2n, park and mul3), arcs_mul3 and the 2 -> 1 edge row met under signoff sim; logic and arcs under 'tool:' rows; not in the routed block, whose router could not reach Y and YN, so routed fails (doc/sizing.md) |
 | axt_fill_1, axt_fill_2 | fill with rails, wells and the VMID strap | 1, 2 | drawn checks pass |
 | axt_conb_1 | ties, HI at level 2 and LO at level 0 | 4 | drawn checks, logic, liberty and truth pass; the VPWR leakage row at ss 85 C passes and catches the fault tie_pullup_svt |
 | axt_decapm_4 | decap from VMID to VGND and from VPWR to VMID | 4 | drawn checks pass; stated bench decap; the block places it as fill |

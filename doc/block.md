@@ -215,6 +215,16 @@ stood in for the extracted cell, beside the extracted park cells. Each run took 
 | tt | 0 | 1.7e-5 | 0.257 |
 | ss | 0 | 1.3e-4 | 0.111 |
 
+With axt_mul3_1 drawn, the same command on its extraction (build/extracted/axt_mul3_1.spice) took
+10 min 49 s a corner, tt and ss side by side on two cores:
+
+| corner | vectors_wrong | swing_err_pct | static_ua |
+|---|---|---|---|
+| tt | 0 | 5.6e-5 | 0.145 |
+| ss | 0 | 1.25e-4 | 0.0687 |
+
+The bench now accepts a cell without VPB and VNB, since a cell with taps of its own has no body pins.
+
 mul3 reads the NTI of its passed input as well as passing it, so the parked X drives both a literal
 and a pass pair, the arrangement of review finding R15. Every vector settles right from both other
 levels at both corners, with no layout parasitics on mul3.
