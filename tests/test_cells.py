@@ -517,8 +517,8 @@ def test_garbled_met3_rect_refused(tmp_path):
         cells.finish_lef(raw, tmp_path / "out" / "axt_cuts_1.lef", "cells")
 
 
-def test_committed_mul3_lef_keeps_met3_in_its_bands():
-    lef = ROOT / "lef" / "axt_mul3_1.lef"
+def test_mul3_lef_keeps_met3_in_its_bands():
+    lef = ROOT / "tests" / "cases" / "lef" / "axt_mul3_1.lef"     # from make cells while mul3 was in the library
     text = lef.read_text()
     cells.check_met3(text, str(lef))
     rects = cells.met3_rects(text, str(lef))

@@ -37,9 +37,7 @@ PARK_LINK = '[[link]]\ndriver = "axt_and2n_1"\ndriven = "axt_park_1"\n'
 def test_committed_links():
     assert chain.read_links() == [chain.Link("axt_and2n_1", "axt_and2n_1"), chain.Link("axt_and2n_1", "axt_park_1"),
                                   chain.Link("axt_and2n_1", "axt_or2n_1"), chain.Link("axt_or2n_1", "axt_or2n_1"),
-                                  chain.Link("axt_cyc1_1", "axt_and2n_1"), chain.Link("axt_and2n_1", "axt_cyc1_1"),
-                                  chain.Link("axt_and2n_1", "axt_mul3_1"), chain.Link("axt_park_1", "axt_mul3_1"),
-                                  chain.Link("axt_mul3_1", "axt_mul3_1")]
+                                  chain.Link("axt_cyc1_1", "axt_and2n_1"), chain.Link("axt_and2n_1", "axt_cyc1_1")]
 
 
 def test_cycling_cell_passes_nothing_so_its_link_makes_no_chain():
@@ -65,12 +63,12 @@ def test_bad_links_refused(tmp_path, text, message):
 
 
 def test_dual_rail_cell_without_link_refused(tmp_path):
-    with pytest.raises(chain.ChainError, match="no link drives axt_cyc1_1, axt_mul3_1, axt_or2n_1$"):
+    with pytest.raises(chain.ChainError, match="no link drives axt_cyc1_1, axt_or2n_1$"):
         chain.read_links(write_links(tmp_path, LINK + PARK_LINK))
     others = "".join(LINK.replace('driven = "axt_and2n_1"', f'driven = "{name}"')
-                     for name in ("axt_or2n_1", "axt_cyc1_1", "axt_mul3_1"))
+                     for name in ("axt_or2n_1", "axt_cyc1_1"))
     links = chain.read_links(write_links(tmp_path, LINK + PARK_LINK + others))
-    assert len(chain.cases(links)) == 12 + 24 + 12 + 6
+    assert len(chain.cases(links)) == 12 + 24 + 12
 
 
 # CASES
@@ -232,7 +230,7 @@ def test_cases_split_into_decks_numbered_on(signoff_run, tmp_path):
 
 @pytest.mark.parametrize("change, status, message", [
     (lambda text: text.replace(" = 0.0\n", " = 0.0.1\n", 1), 0, "does not parse"),
-    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", 0, "did not print end_90_6_3_yn"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", 0, "did not print end_72_6_3_yn"),
     (lambda text: "", 0, "did not print"),
     (lambda text: text + "Error: no such vector c1_s1_y\n", 0, "reported an error"),
     (lambda text: text, 1, "exited with status 1"),

@@ -39,8 +39,9 @@ def test_every_cell_folder_has_a_definition():
     assert list(definition.definitions()) == folders
 
 
-def test_library_is_every_cell():
-    assert cells.library_cells() == list(definition.definitions())
+def test_library_is_every_cell_but_mul3():
+    assert "axt_mul3_1" not in cells.library_cells()
+    assert sorted(cells.library_cells() + ["axt_mul3_1"]) == list(definition.definitions())
 
 
 @pytest.mark.parametrize("name", sorted(definition.definitions()))
@@ -271,6 +272,8 @@ def test_evaluator_cell_from_a_definition(tmp_path):
 def test_cell_outside_the_library_has_no_output_rails(tmp_path):
     text = (ROOT / "cells" / "axt_and2n_1" / "axt_and2n_1.toml").read_text() + "library = false\n"
     assert evaluator_cell(tmp_path, text).output_rails == {}
+    assert tdpl.CELLS["axt_mul3_1"].output_rails == {}
+    assert "axt_mul3_1" not in tdpl.dual_rail_cells()
 
 
 def test_unknown_function_refused(tmp_path):

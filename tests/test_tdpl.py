@@ -257,7 +257,7 @@ def test_conflict_is_a_path_error():
 
 
 def test_dual_rail_cells_and_pass_inputs():
-    assert tdpl.dual_rail_cells() == ["axt_and2n_1", "axt_cyc1_1", "axt_mul3_1", "axt_or2n_1", "axt_park_1"]
+    assert tdpl.dual_rail_cells() == ["axt_and2n_1", "axt_cyc1_1", "axt_or2n_1", "axt_park_1"]
     assert tdpl.pass_inputs("axt_and2n_1") == ("A", "B")
     assert tdpl.pass_inputs("axt_park_1") == ("A", "P")
     assert tdpl.pass_inputs("axt_or2n_1") == ("A", "B")

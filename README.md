@@ -108,7 +108,7 @@ in signoff/axtern.cells.toml, the datasheets and the table below are all read fr
 | axt_decapm_4 | decap | Decoupling capacitance from VMID to VGND and from VPWR to VMID, with no logic. |  |  | 4 | yes |
 | axt_fill_1 | fill | Fill with rails, wells and the VMID strap, and no logic. |  |  | 1 | yes |
 | axt_fill_2 | fill | Fill with rails, wells and the VMID strap, and no logic. |  |  | 2 | yes |
-| axt_mul3_1 | logic | Dual-rail ternary product mod 3 of the pairs A/AN and B/BN, Y = A B mod 3 and YN = 2 - Y. | A AN B BN | Y YN | 59 | yes |
+| axt_mul3_1 | logic | Dual-rail ternary product mod 3 of the pairs A/AN and B/BN, Y = A B mod 3 and YN = 2 - Y. | A AN B BN | Y YN | no LEF | not yet |
 | axt_nti_1 | logic | Negative ternary inverter with a binary output, 0 1 2 to 2 0 0. | A | Y | 7 | yes |
 | axt_or2n_1 | logic | Dual-rail ternary OR and NOR of the pairs A/AN and B/BN, Y = max(A, B) and YN = 2 - Y. | A AN B BN | Y YN | 41 | yes |
 | axt_park_1 | logic | Dual-rail park multiplexer, Y/YN = A/AN while SLEEP is low and P/PN while it is high. | A AN P PN SLEEP SLEEPN | Y YN | 11 | yes |
@@ -122,7 +122,7 @@ in signoff/axtern.cells.toml, the datasheets and the table below are all read fr
 A new cell is its folder under cells/, definition included, after which `make definitions` rewrites
 sign-off's cell list and this table. A cell whose function is new to the evaluator needs its network in
 axtern/tdpl.py first. A cell stays out of the library while its definition holds `library = false`, as
-axt_mul3_1 does until its layout is routed. Its sign-off benches are added to signoff/axtern.toml as the
+axt_mul3_1 does until the block's router can reach its outputs. Its sign-off benches are added to signoff/axtern.toml as the
 cell needs them.
 
 The cells stand in sign-off as follows, and every check not met yet has its row in signoff/pending.
@@ -136,9 +136,11 @@ The cells stand in sign-off as follows, and every check not met yet has its row 
   A = 0), where truth_cyc1 and arcs_cyc1 stand in.
 - axt_decapm_4: drawn checks pass; stated bench decap. The block places it as fill.
 - axt_fill_1, axt_fill_2: drawn checks pass.
-- axt_mul3_1: placed in 59 sites but not routed, so not in the library and with no drawn check or
-  sign-off bench. Its schematic, symbol, Verilog and evaluator network exist, and truth is met on the
-  schematic at tt and ss. A/AN is passed and B/BN drives literals only.
+- axt_mul3_1: drawn and routed in 59 sites with its own taps and met3 inside, Magic DRC clean and netgen
+  matching its schematic. Its truth, static, chain, arcs and 2 -> 1 edge figures were met on the
+  extraction while it was in the library (doc/sizing.md). It is out of the library, because the block's
+  router cannot reach its outputs Y and YN, so sign-off runs none of its checks. A/AN is passed and B/BN
+  drives literals only.
 - axt_nti_1: drawn checks, logic, liberty and truth pass; worst-pair arcs under 'tool:' rows, arcs_nti
   passes.
 - axt_or2n_1: drawn checks, logic, liberty, truth and routed pass; worst-pair arcs under 'tool:' rows,

@@ -29,9 +29,11 @@ read from the evaluator (axtern/tdpl.py):
 axt_and2n_1 drives axt_park_1 on A and on P, with the other of the two at each level and SLEEP at 0
 and at 2, so each input is chained both while it is passed and while it is cut off.
 
-axt_mul3_1 is driven on A from axt_and2n_1, from axt_park_1 and from another mul3, with B at 0, 1 and
-2. In the lane the park cell drives X (A) of mul3, so that link is the lane's own. As a driver, mul3
-passes A with B at 1.
+While axt_mul3_1 was in the library it was driven on A from axt_and2n_1, from axt_park_1 and from
+another mul3, with B at 0, 1 and 2, and every chain settled right at tt and ss, 25 and 100 C (sign-off's
+chain run took 15 min 23 s). In the lane the park cell drives X (A) of mul3, so that link is the lane's
+own. The cell is out of the library until the block's router can reach its outputs (doc/sizing.md), so
+links.toml holds no mul3 link now.
 
 For each link we build one chain for each pass input of the driven cell, each combination of levels on
 its other inputs (0, 1 and 2, or 0 and 2 on a binary pin) and each depth:

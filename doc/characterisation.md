@@ -299,7 +299,7 @@ energy is 47.6 fJ. The test stays in as a strict expected failure.
 
 ## Run time
 
-With axt_mul3_1 in the library, `time make -j3 cells` from a build/ without views or a venv took
+With axt_mul3_1 in the library, as it was for a while on branch work, `time make -j3 cells` from a build/ without views or a venv took
 65 min 27 s wall and 115 min 50 s CPU, at a load average of 9 to 13 from other jobs. axt_mul3_1 has
 1176 runs a corner, the most after axt_park_1's 2352, and its tt and ss processes ran side by side near
 the end.

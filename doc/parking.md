@@ -73,8 +73,10 @@ The bench itself was run once with `signoff sim` at tt and ss, 85 C, from a copy
 whose command adds `--leaf axt_mul3_1=build/cells/axt_mul3_1.spice`. It gave the figures above to the
 fourth digit, and `default_minus_lowest_nw = 0` at both corners.
 
-With axt_mul3_1 drawn, `signoff sim signoff/axtern.toml leak` ran the bench on the extracted cell at
-85 C and met the row sleep_default_lowest at tt and ss (`default_minus_lowest_nw = 0`):
+With axt_mul3_1 drawn and in the library, `signoff sim signoff/axtern.toml leak` ran the bench on the
+extracted cell at 85 C and met the row sleep_default_lowest at tt and ss (`default_minus_lowest_nw =
+0`). The cell has since left the library (doc/sizing.md), so sign-off builds no extraction of it and
+the row stays in signoff/pending:
 
 | corner | sleep, park 0 (nW) | sleep, park 1 (nW) | sleep, park 2 (nW) |
 |---|---|---|---|

@@ -747,15 +747,15 @@ It gave 11.78 ns for Y with B 2 -> 1 at A = 2 and 3.05 ns for Y with A 2 -> 1 at
 and 4.07 ns in the AND/NAND table above. That deck also loads each output with the source of a
 transmission pair and holds the preset for 15 ns in place of 40.
 
-The row on the extracted cell (mul3_fall_to_1_ns in signoff/axtern.toml) holds at most 20 ns at ss
-25 C. The AND/NAND's slowest edge grew by 3.8 ns from schematic to layout, which would put mul3 near
+The row on the extracted cell (mul3_fall_to_1_ns, run while the cell was in the library) holds at most
+20 ns at ss 25 C. The AND/NAND's slowest edge grew by 3.8 ns from schematic to layout, which would put mul3 near
 13.4 ns, and 20 ns is the shortest hold after which every AND/NAND vector met the swing rule at ss
 25 C.
 
 ### Extracted cell
 
-These runs use build/extracted/axt_mul3_1.spice, which `make cells` writes with `signoff extract` from
-the drawn cell.
+These runs use build/extracted/axt_mul3_1.spice, which `make cells` wrote with `signoff extract` from
+the drawn cell while its definition put it in the library, on branch work that is merged.
 
 | figure | tt | ss |
 |---|---|---|
@@ -783,7 +783,8 @@ the extraction, beside the schematic's figures from the table above.
 
 `signoff sim signoff/axtern.toml truth_mul3 fall_mul3` gave the same figures on sign-off's own
 extraction, and met the rows mul3_vectors_wrong, mul3_swing_err_pct, mul3_static_ua and
-mul3_fall_to_1_ns.
+mul3_fall_to_1_ns. The cell then left the library (below), so these benches and rows are out of
+signoff/axtern.toml and the locked rows stand in signoff/pending.
 
 The slowest step is still Y for B 1 -> 2 at A = 2, now 16.76 ns, under the 20 ns bound by 3.2 ns. It
 grew by 7.2 ns from the schematic, almost twice the AND/NAND's 3.8 ns. The literal nets of mul3 run
@@ -852,6 +853,13 @@ restored. The cell needs an output landing that the router can reach, such as a 
 output with room for a via1 beside the met2 tracks, which changes the extraction and so the
 characterisation.
 
+Sign-off's routed check holds every library cell to be used in the routed block, so with mul3 in the
+library and out of the block the check fails, and that is no tool fault. The definition therefore holds
+`library = false` until the output landing is drawn. Its benches, its rows and the planted fault
+mul3_literal_cut leave signoff/axtern.toml with it, the LEF that `make cells` wrote for it is kept as a
+test case of the met3 bands (tests/cases/lef/axt_mul3_1.lef), and its Liberty, Verilog views and
+datasheet are not committed.
+
 Half of the cell is literal generators, and in the lane those of B serve a K that all eight lanes
 share. Generating K's four literals once for the macro, and X's in a literal cell of their own, would
 leave mul3 as its 28 pass devices with binary literal pins, about 12.4 um (27 sites) at the same
@@ -860,7 +868,8 @@ plan, so it is a question for the plan and not a change made here.
 
 ### Not run
 
-- A routed block with axt_mul3_1 in it (see Floor plan), so sign-off's routed check does not cover it.
+- A routed block with axt_mul3_1 in it (see Floor plan), so the cell is out of the library and sign-off
+  runs none of its checks.
 - Corners other than tt and ss, except for the literal margins, and temperatures other than those named.
 
 ## Level 0 and 2 tie (study S2)

@@ -84,7 +84,7 @@ of different nets along a band keep 0.30 um apart in x.
 The LEF step (python -m axtern.cells lef) refuses a cell whose LEF has met3, in a pin or an
 obstruction, outside these bands. Magic writes every met3 shape of an internal net into OBS, and a
 via2 cut lies 0.065 um inside its met3 pad, so the router's own met3 and cuts keep their spacing
-from the cell's cuts without a via2 obstruction. axt_mul3_1 is the only cell that uses met3.
+from the cell's cuts without a via2 obstruction. axt_mul3_1, outside the library for now, is the only cell that uses met3.
 
 ## Implants
 
