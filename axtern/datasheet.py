@@ -227,8 +227,8 @@ def gather(cell, root, corners, libraries, build):
     except (CellError, characterise.CharacteriseError) as error:
         raise DatasheetError(str(error)) from None
 
-    # The counter knows only MOSFETs, so a cell with a diode gets the reason on its page instead. The
-    # page names the netlist as build/cells, because the committed page must not depend on the checkout.
+    # A netlist that the counter refuses gets the reason on its page instead. The page names the
+    # netlist as build/cells, because the committed page must not depend on the checkout.
     try:
         transistors = count.count_file(build / "cells" / f"{cell}.spice", cell)
     except count.CountError as error:

@@ -5,7 +5,7 @@ Antenna diode on DIODE with no logic.
 
 | function (Liberty, inputs at levels 0 and 2) | sites | size (um) | area (um2) | transistors |
 |---|---|---|---|---|
-| none | 2 | 0.92 x 2.72 | 2.502 | not counted (build/cells/axt_ant_1.spice:4: unknown device sky130_fd_pr__diode_pw2nd_05v5) |
+| none | 2 | 0.92 x 2.72 | 2.502 | 0 |
 
 ## Pins
 

@@ -4,7 +4,7 @@
 | cell | description | sites | area (um2) | transistors | pins |
 |---|---|---|---|---|---|
 | [axt_and2n_1](axt_and2n_1.md) | Dual-rail ternary AND and NAND of the pairs A/AN and B/BN, Y = min(A, B) and YN = 2 - Y. | 29 | 36.28 | 26 | A AN B BN VGND VMID VNB VPB VPWR Y YN |
-| [axt_ant_1](axt_ant_1.md) | Antenna diode on DIODE with no logic. | 2 | 2.502 | not counted (build/cells/axt_ant_1.spice:4: unknown device sky130_fd_pr__diode_pw2nd_05v5) | DIODE VGND VMID VNB VPB VPWR |
+| [axt_ant_1](axt_ant_1.md) | Antenna diode on DIODE with no logic. | 2 | 2.502 | 0 | DIODE VGND VMID VNB VPB VPWR |
 | [axt_conb_1](axt_conb_1.md) | Tie cell that holds HI at level 2 and LO at level 0. | 4 | 5.005 | 4 | VGND VMID VNB VPB VPWR HI LO |
 | [axt_cyc1_1](axt_cyc1_1.md) | Dual-rail ternary cycling function x (+) 1 of the pair A/AN, and its complement. | 25 | 31.28 | 20 | A AN VGND VMID VNB VPB VPWR Y YN |
 | [axt_decapm_4](axt_decapm_4.md) | Decoupling capacitance from VMID to VGND and from VPWR to VMID, with no logic. | 4 | 5.005 | 2 | VGND VMID VNB VPB VPWR |
