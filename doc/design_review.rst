@@ -249,8 +249,11 @@ findings follow.
      - the evaluator's refusal on mul3's network, the chain bench on its pass inputs (one link in
        benches/chain/links.toml), and the lane truth bench.
      - open: the evaluator holds mul3's network with one conducting term per output (tdpl.MUL3) and
-       refuses eq. 16 read as a network at (0, 0) (tests/test_tdpl.py). The cell is placed in 59
-       sites but not routed (doc/sizing.md), so the chain and lane benches wait for its layout
+       refuses eq. 16 read as a network at (0, 0) (tests/test_tdpl.py). The cell is routed in 59
+       sites, and while it was in the library the chain bench from axt_and2n_1, axt_park_1 and mul3
+       gave 0 wrong at tt and ss, 25 and 100 C, and the lane truth bench on its extraction 0 wrong at
+       tt and ss (doc/chain.md, doc/block.md). It is out of the library until the block's router can
+       reach its outputs, so sign-off's chain run no longer covers it
    * - R17
      - medium
      - axt_and2n_1 already fills 29 sites (13.34 um) with diffusion from x = 0.185 to 13.09 um, so
