@@ -93,7 +93,7 @@ paid by their drivers. The truth bench's static_ua takes that current too, and i
 
 ## Not done
 
-- The chain bench drives the park cell's A/AN and P/PN from axt_and2n_1 (doc/chain.md), but does not
-  yet run the park cell into mul3's passed input. That link waits for the layout of axt_mul3_1
-  (plan:cell:axt_park_1 in signoff/pending).
+- The chain bench drives the park cell's A/AN and P/PN from axt_and2n_1 (doc/chain.md). The park cell
+  into mul3's passed input ran only while mul3 was in the library (0 wrong at tt and ss, 25 and 100 C),
+  and sign-off's chain run does not hold it while mul3 is out (plan:cell:axt_park_1 in signoff/pending).
 - Sleep current per park level (study S4) needs the macro and the leak bench.
