@@ -96,4 +96,5 @@ paid by their drivers. The truth bench's static_ua takes that current too, and i
 - The chain bench drives the park cell's A/AN and P/PN from axt_and2n_1 (doc/chain.md). The park cell
   into mul3's passed input ran only while mul3 was in the library (0 wrong at tt and ss, 25 and 100 C),
   and sign-off's chain run does not hold it while mul3 is out (plan:cell:axt_park_1 in signoff/pending).
-- Sleep current per park level (study S4) needs the macro and the leak bench.
+- Sleep current per park level (study S4) is measured on the tiler's netlist of the macro
+  (doc/parking.md), not on a drawn macro.
