@@ -59,24 +59,9 @@ An input at level 1 leaves both devices of a literal partly on, which is why tho
 | axt_park_1 | A=2 P=1 SLEEP=2 | not written (level 1) | 0.002681 | 0.01342 |
 | axt_park_1 | A=2 P=2 SLEEP=0 | `A&P&!SLEEP&!AN&!PN&SLEEPN` | 0.005338 | 0.008914 |
 | axt_park_1 | A=2 P=2 SLEEP=2 | `A&P&SLEEP&!AN&!PN&!SLEEPN` | 0.005338 | 0.008914 |
-| axt_or2n_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01088 | 0.03409 |
-| axt_or2n_1 | A=0 B=1 | not written (level 1) | 65.4 | 27.48 |
-| axt_or2n_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.009805 | 0.02082 |
-| axt_or2n_1 | A=1 B=0 | not written (level 1) | 65.4 | 27.49 |
-| axt_or2n_1 | A=1 B=1 | not written (level 1) | 130.8 | 54.93 |
-| axt_or2n_1 | A=1 B=2 | not written (level 1) | 65.4 | 27.47 |
-| axt_or2n_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.0117 | 0.04357 |
-| axt_or2n_1 | A=2 B=1 | not written (level 1) | 65.41 | 27.5 |
-| axt_or2n_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.01355 | 0.04427 |
-| axt_cyc1_1 | A=0 | `!A&AN` | 0.005482 | 0.03301 |
-| axt_cyc1_1 | A=1 | not written (level 1) | 130.8 | 54.92 |
-| axt_cyc1_1 | A=2 | `A&!AN` | 0.01085 | 0.03597 |
-| axt_mul3_1 | A=0 B=0 | `!A&!B&AN&BN` | 0.01646 | 0.07514 |
-| axt_mul3_1 | A=0 B=1 | not written (level 1) | 130.8 | 54.95 |
-| axt_mul3_1 | A=0 B=2 | `!A&B&AN&!BN` | 0.01408 | 0.08142 |
-| axt_mul3_1 | A=1 B=0 | not written (level 1) | 130.8 | 54.97 |
-| axt_mul3_1 | A=1 B=1 | not written (level 1) | 261.6 | 109.8 |
-| axt_mul3_1 | A=1 B=2 | not written (level 1) | 130.8 | 54.98 |
-| axt_mul3_1 | A=2 B=0 | `A&!B&!AN&BN` | 0.01916 | 0.08367 |
-| axt_mul3_1 | A=2 B=1 | not written (level 1) | 130.8 | 54.95 |
-| axt_mul3_1 | A=2 B=2 | `A&B&!AN&!BN` | 0.0111 | 0.07859 |
+| axt_pti_1 | A=0 | `!A` | 0.004156 | 0.008337 |
+| axt_pti_1 | A=1 | not written (level 1) | 1.288 | 1.673 |
+| axt_pti_1 | A=2 | `A` | 0.01099 | 0.01303 |
+| axt_spare_1 | none | `cell_leakage_power` | 0.02634 | 0.07052 |
+| axt_tap_1 | none | `cell_leakage_power` | 0 | 0 |
+| axt_tiem_1 | none | `cell_leakage_power` | 0 | 0 |
