@@ -299,6 +299,12 @@ energy is 47.6 fJ. The test stays in as a strict expected failure.
 
 ## Run time
 
+The `make cells` stage of .ci/run, on a fresh clone with the fourteen library cells of commit 072dd13
+or later, took 2488 s under `taskset -c 6,7` (two cores, while other builds ran on the other six), 1013 s
+under `taskset -c 0-5` and 718 s on all eight cores. On two cores that stage alone takes most of the
+60 minutes that CI may take, so a two-core CI run does not end in time (the closing notes give the
+other stages).
+
 With axt_mul3_1 in the library, as it was for a while on branch work, `time make -j3 cells` from a build/ without views or a venv took
 65 min 27 s wall and 115 min 50 s CPU, at a load average of 9 to 13 from other jobs. axt_mul3_1 has
 1176 runs a corner, the most after axt_park_1's 2352, and its tt and ss processes ran side by side near
