@@ -301,9 +301,10 @@ energy is 47.6 fJ. The test stays in as a strict expected failure.
 
 The `make cells` stage of .ci/run, on a fresh clone with the fourteen library cells of commit 072dd13
 or later, took 2488 s under `taskset -c 6,7` (two cores, while other builds ran on the other six), 1013 s
-under `taskset -c 0-5` and 718 s on all eight cores. On two cores that stage alone takes most of the
-60 minutes that CI may take, so a two-core CI run does not end in time (the closing notes give the
-other stages).
+under `taskset -c 0-5` and 718 s on all eight cores. In the two-core run the later stages took 212 s (block),
+57 s (datasheet) and 404 s (tests), and sign-off had run 48 minutes, still in its planted faults, when
+it was stopped, so a CI run on two cores does not end within 60 minutes. Sign-off's own arcs check
+took 2016 s of it, and the fault and2n_pulldown_restored runs the whole spec group a second time.
 
 With axt_mul3_1 in the library, as it was for a while on branch work, `time make -j3 cells` from a build/ without views or a venv took
 65 min 27 s wall and 115 min 50 s CPU, at a load average of 9 to 13 from other jobs. axt_mul3_1 has
