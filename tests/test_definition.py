@@ -373,17 +373,8 @@ def test_readme_command_refuses_a_garbled_definition(tmp_path, capsys):
 
 
 # A NEW CELL FOLDER
-def copy_project(tmp_path):
-    tree = tmp_path / "tree"
-    for part in ("Makefile", "README.md", "pyproject.toml", "axtern", "cells", "lef", "scripts", "tech/levels.toml",
-                 "signoff/axtern.cells.toml"):
-        source = ROOT / part
-        (tree / part).parent.mkdir(parents=True, exist_ok=True)
-        if source.is_dir():
-            shutil.copytree(source, tree / part, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy(source, tree / part)
-    return tree
+PROJECT_PARTS = ("Makefile", "README.md", "pyproject.toml", "axtern", "cells", "lef", "scripts", "tech/levels.toml",
+                 "signoff/axtern.cells.toml")
 
 
 def add_test_cell(tree):
@@ -397,8 +388,8 @@ def add_test_cell(tree):
     (folder / "axt_test_1.toml").write_text('kind = "fill"\ndescription = "Fill for the new-folder test."\n')
 
 
-def test_new_cell_folder_joins_the_list_the_readme_and_the_datasheet_index(tmp_path, monkeypatch):
-    tree = copy_project(tmp_path)
+def test_new_cell_folder_joins_the_list_the_readme_and_the_datasheet_index(project_copy, tmp_path, monkeypatch):
+    tree = project_copy(PROJECT_PARTS)
     add_test_cell(tree)
 
     # MAKEFILE AND SIGN-OFF LIST
@@ -435,8 +426,8 @@ def test_new_cell_folder_joins_the_list_the_readme_and_the_datasheet_index(tmp_p
     assert index.count("](") == len(cells.library_cells()) + 1
 
 
-def test_new_cell_outside_the_library_is_only_in_the_readme(tmp_path):
-    tree = copy_project(tmp_path)
+def test_new_cell_outside_the_library_is_only_in_the_readme(project_copy):
+    tree = project_copy(PROJECT_PARTS)
     add_test_cell(tree)
     path = tree / "cells" / "axt_test_1" / "axt_test_1.toml"
     path.write_text(path.read_text() + "library = false\n")

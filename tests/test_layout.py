@@ -113,17 +113,9 @@ def contact_mismatches(counted, stated):
 
 
 # BUILDS IN A COPY
-def copy_tree(tmp_path, cell):
-    tree = tmp_path / "tree"
-    for part in ("Makefile", "axtern", "signoff/axtern.toml", "tech/levels.toml", "scripts/magic_cell.tcl",
-                 "cells/template.tcl", "cells/rows.tcl", f"cells/{cell}"):
-        source = ROOT / part
-        (tree / part).parent.mkdir(parents=True, exist_ok=True)
-        if source.is_dir():
-            shutil.copytree(source, tree / part, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy(source, tree / part)
-    return tree
+def tree_parts(cell):
+    return ("Makefile", "axtern", "signoff/axtern.toml", "tech/levels.toml", "scripts/magic_cell.tcl",
+            "cells/template.tcl", "cells/rows.tcl", f"cells/{cell}")
 
 
 def apply_fault(tree, name):
@@ -145,8 +137,8 @@ def test_built_tap_has_the_stated_contacts():
     assert contact_mismatches(counted, stated_tap_contacts()) == []
 
 
-def test_tap_one_ntap_contact_short_is_caught(tmp_path):
-    tree = copy_tree(tmp_path, "axt_tap_1")
+def test_tap_one_ntap_contact_short_is_caught(project_copy):
+    tree = project_copy(tree_parts("axt_tap_1"))
     apply_fault(tree, "tap_ntap_contact_removed")
     result = make_layout(tree, "axt_tap_1")
     assert result.returncode == 0, result.stdout + result.stderr
@@ -247,8 +239,8 @@ def test_nti_poly_contact_distance_as_stated():
 
 # STALE VIEWS
 @pytest.mark.parametrize("fault", ["tap_finish_removed", "tap_script_error"])
-def test_failed_magic_build_leaves_no_view(fault, tmp_path):
-    tree = copy_tree(tmp_path, "axt_tap_1")
+def test_failed_magic_build_leaves_no_view(fault, project_copy):
+    tree = project_copy(tree_parts("axt_tap_1"))
     views = [tree / "build" / "gds" / "axt_tap_1.gds", tree / "build" / "mag" / "axt_tap_1.mag",
              tree / "build" / "mag" / "axt_tap_1.lef", tree / "build" / "lef" / "axt_tap_1.lef"]
     for view in views:
@@ -264,8 +256,8 @@ def test_failed_magic_build_leaves_no_view(fault, tmp_path):
     assert [view for view in views if view.exists()] == []
 
 
-def test_refused_lef_leaves_no_view(tmp_path):
-    tree = copy_tree(tmp_path, "axt_tap_1")
+def test_refused_lef_leaves_no_view(project_copy):
+    tree = project_copy(tree_parts("axt_tap_1"))
     raw = tree / "build" / "mag" / "axt_wide_30.lef"
     stale = tree / "build" / "lef" / "axt_wide_30.lef"
     for view in (raw, stale):
