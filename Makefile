@@ -126,12 +126,12 @@ clean-characterisation:
 
 # COMMITTED VIEWS
 # The committed copies are what users and the block read; sign-off's rebuilt check holds them equal.
-commit-views: $(LEFS) build/signoff/axtern.corners.toml build/signoff/axtern.cells.toml
+# The README's table reads lef/, so the definitions are written after the LEFs are copied.
+commit-views: $(LEFS) build/signoff/axtern.corners.toml
 	mkdir -p lef
 	cp $(LEFS) lef/
 	cp build/signoff/axtern.corners.toml signoff/axtern.corners.toml
-	cp build/signoff/axtern.cells.toml signoff/axtern.cells.toml
-	$(PYTHON3) -m axtern.cells readme
+	$(MAKE) --no-print-directory definitions
 
 # MACRO
 # The tiler writes the macro's netlists from the lane generator, and the leak bench reads axt8.spice.
