@@ -69,6 +69,10 @@ characteriser reads it from the PDK at each run.
   set the rise capacitance of A at 35.2 fF (tt). The one-path cell has no such contention (review
   R15). In the `make cells` of main behind the current lib/, its rise capacitance of A is 15.42 fF
   at tt (A 0->2 with B at 2) and 14.50 fF at ss (A 0->1 with B at 2, with 0->2 at 14.48 fF).
+  A timer therefore leaves that load out of the driving cell's delay. An edge onto VMID through a
+  transmission pair also ends in a tail that the tables' ramp does not have. A cell driven by
+  axt_park_1 arrived after OpenSTA's maximum arrival at tt and ss, on B 0 to 1 of axt_or2n_1 with A
+  at 0 and on A 2 to 1 of axt_pti_1.
 - A complement pin (AN, BN) has timing arcs with its pair's tables and the opposite sense, because
   both midpoints fall at the same time. It has no internal power of its own.
 - Leakage is an operating point per input state. States with every input at level 0 or 2 go into

@@ -59,6 +59,10 @@ trit_decode.sdc:
     set_output_delay 2 -clock vclk [all_outputs]
     set_load 0.005 [all_outputs]
 
+The Liberty tables hold for cells driven by straight ramps. OpenSTA underrates a stage whose input is
+driven by a cell that passes an input to its output (axt_and2n_1, axt_or2n_1, axt_park_1), above all on
+steps to level 1 (doc/characterisation.md), so such a stage must be timed by simulation.
+
 config.mk, with AXTERN_HOME set to the axtern tree:
 
     DESIGN_HOME := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
