@@ -303,12 +303,14 @@ energy is 47.6 fJ. The test stays in as a strict expected failure.
 
 ## Run time
 
-The `make cells` stage of .ci/run, on a fresh clone with the fourteen library cells of commit 072dd13
-or later, took 2488 s under `taskset -c 6,7` (two cores, while other builds ran on the other six), 1013 s
-under `taskset -c 0-5` and 718 s on all eight cores. In the two-core run the later stages took 212 s (block),
-57 s (datasheet) and 404 s (tests), and sign-off had run 48 minutes, still in its planted faults, when
-it was stopped, so a CI run on two cores does not end within 60 minutes. Sign-off's own arcs check
-took 2016 s of it, and the fault and2n_pulldown_restored runs the whole spec group a second time.
+`.ci/run` on a fresh clone of commit 78c0bef, with the fourteen library cells, ended green in 2820 s
+under `taskset -c 0,1` (two cores, with the other six idle): install 20 s, make cells 1343 s, make block
+75 s, make datasheet 33 s, make test 312 s and sign-off 1037 s. Sign-off's spec check printed 609 s and
+its planted faults 427 s, which add up to the stage's time, so its other checks (arcs printed 320 s) ran
+beside spec. On all eight cores the same commit took 1550 s, 483 s of it in make cells. An earlier
+two-core run, of commit 072dd13 under `taskset -c 6,7` while other builds ran on the other six cores,
+took 2488 s in make cells and 3161 s up to sign-off, and was stopped after 48 minutes of sign-off, so a
+loaded machine can still take CI past 60 minutes.
 
 With axt_mul3_1 in the library, as it was for a while on branch work, `time make -j3 cells` from a build/ without views or a venv took
 65 min 27 s wall and 115 min 50 s CPU, at a load average of 9 to 13 from other jobs. axt_mul3_1 has
