@@ -305,12 +305,11 @@ energy is 47.6 fJ. The test stays in as a strict expected failure.
 
 `.ci/run` on a fresh clone of commit 78c0bef, with the fourteen library cells, ended green in 2820 s
 under `taskset -c 0,1` (two cores, with the other six idle): install 20 s, make cells 1343 s, make block
-75 s, make datasheet 33 s, make test 312 s and sign-off 1037 s. Sign-off's spec check printed 609 s and
-its planted faults 427 s, which add up to the stage's time, so its other checks (arcs printed 320 s) ran
-beside spec. On all eight cores the same commit took 1550 s, 483 s of it in make cells. An earlier
-two-core run, of commit 072dd13 under `taskset -c 6,7` while other builds ran on the other six cores,
-took 2488 s in make cells and 3161 s up to sign-off, and was stopped after 48 minutes of sign-off, so a
-loaded machine can still take CI past 60 minutes.
+75 s, make datasheet 33 s, make test 312 s and sign-off 1037 s. Sign-off's check lines printed 609 s for
+spec, 320 s for arcs and 427 s for the planted faults. On all eight cores the same commit took 1550 s,
+483 s of it in make cells. An earlier two-core run, of commit 072dd13 under `taskset -c 6,7` while other
+builds ran on the other six cores, took 2488 s in make cells and 3161 s up to sign-off, and was stopped
+after 48 minutes of sign-off, so a loaded machine can still take CI past 60 minutes.
 
 With axt_mul3_1 in the library, as it was for a while on branch work, `time make -j3 cells` from a build/ without views or a venv took
 65 min 27 s wall and 115 min 50 s CPU, at a load average of 9 to 13 from other jobs. axt_mul3_1 has
